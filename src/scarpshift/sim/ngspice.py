@@ -1,0 +1,59 @@
+"""ngspice with the kit's models: one small, separately tested runner.
+
+A deck reports its results by ``echo RESULT <name> <value>`` lines in its .control
+block; anything ngspice calls an error, or a missing RESULT, is a failure.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+from pathlib import Path
+
+from .. import tech
+from ..verify.tools import ToolError, require, run
+from .corners import Corner
+
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
+_RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
+_ERROR = re.compile(r"^\s*(Error|ERROR)\b.*$|^.*(fatal error|Simulation interrupted|singular matrix|"
+                    r"Timestep too small|could not find|unknown subckt).*$", re.M | re.I)
+
+
+def header(c: Corner, hv: bool = False) -> str:
+    """Model and temperature lines for a corner."""
+    s = f".lib cornerMOSlv.lib {c.model}\n"
+    if hv:
+        s += f".lib cornerMOShv.lib {c.model}\n"
+    return s + f".temp {c.temp:g}\n"
+
+
+def simulate(deck: str, work: Path, name: str, expect: list[str], timeout: float = 900) -> dict[str, float]:
+    exe = require("ngspice", "install ngspice (with the kit's OSDI models) on PATH")
+    work.mkdir(parents=True, exist_ok=True)
+    shutil.copy(tech.kit_file(SPICEINIT), work / ".spiceinit")
+    path = work / f"{name}.sp"
+    path.write_text(deck)
+    log = work / f"{name}.log"
+    run([exe, "-b", path.name], log, cwd=work, timeout=timeout,
+        env={"PDK": "ihp-sg13g2", "PDK_ROOT": str(tech.pdk_root().parent)})
+    text = log.read_text(errors="replace")
+    err = _ERROR.search(text)
+    if err:
+        raise ToolError(f"{log}: ngspice error: {err.group(0).strip()[:160]}")
+    res = {}
+    for k, v in _RESULT.findall(text):
+        try:
+            res[k] = float(v)
+        except ValueError:
+            raise ToolError(f"{log}: result {k} is not a number ({v}); check the measurement") from None
+    missing = [k for k in expect if k not in res]
+    if missing:
+        raise ToolError(f"{log}: ngspice gave no result for {', '.join(missing)}; read the log")
+    return res
+
+
+def subckt_pins(spice: Path, name: str) -> list[str]:
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", Path(spice).read_text(), re.M | re.I)
+    if not m:
+        raise ToolError(f"{spice}: no .subckt {name}; re-extract the cell")
+    return m.group(1).split()

@@ -1,0 +1,59 @@
+"""The kit's KLayout DRC (run_drc.py), counted from its report database.
+
+The script's exit code and log summary are not trusted: violations are the items of
+the ``*_full.lyrdb`` it writes.
+"""
+from __future__ import annotations
+
+import shutil
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import tech
+from .tools import ToolError, kit_python, run
+
+RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
+
+
+@dataclass
+class DrcResult:
+    cell: str
+    errors: int
+    by_rule: dict = field(default_factory=dict)
+    report: Path | None = None
+
+    @property
+    def clean(self) -> bool:
+        return self.errors == 0
+
+
+def count_lyrdb(path: Path) -> Counter:
+    import klayout.rdb as rdb
+    db = rdb.ReportDatabase("")
+    try:
+        db.load(str(path))
+    except Exception as e:  # klayout raises RuntimeError with a long text
+        raise ToolError(f"{path}: unreadable DRC report ({str(e).splitlines()[0]}); rerun the DRC") from None
+    c: Counter = Counter()
+    for it in db.each_item():
+        c[db.category_by_id(it.category_id()).name()] += 1
+    return c
+
+
+def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
+    gds = Path(gds)
+    if not gds.is_file():
+        raise ToolError(f"{gds}: no such GDS; build it first (make gds)")
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    script = tech.kit_file(RUN_DRC)
+    cmd = [kit_python(), str(script), f"--path={gds.resolve()}", f"--topcell={top}", "--no_density",
+           "--mp=1", f"--run_dir={run_dir.resolve()}"]
+    run(cmd, run_dir / "run.log")
+    dbs = sorted(run_dir.glob("*_full.lyrdb"))
+    if not dbs:
+        raise ToolError(f"{run_dir / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")
+    c = count_lyrdb(dbs[0])
+    return DrcResult(top, sum(c.values()), dict(c), dbs[0])

@@ -1,0 +1,76 @@
+"""The kit's KLayout LVS (run_lvs.py) against a hand-written CDL schematic.
+
+The script always exits 0: the verdict is read from the .lvsdb cross-reference (every
+circuit pair must match) and checked against the log's summary line. Cells with no
+devices (fill, tap) give the kit deck nothing to compare; they get a net check
+(:mod:`.netcheck`) instead, which is reported as such.
+"""
+from __future__ import annotations
+
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import tech
+from . import netcheck
+from .netlist import top_subckt
+from .tools import ToolError, kit_python, run
+
+RUN_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
+
+
+@dataclass
+class LvsResult:
+    cell: str
+    match: bool
+    method: str
+    detail: str = ""
+
+
+def read_lvsdb(path: Path) -> tuple[bool, str]:
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    try:
+        lvs.read(str(path))
+    except Exception as e:
+        raise ToolError(f"{path}: unreadable LVS database ({str(e).splitlines()[0]}); rerun LVS") from None
+    xref = lvs.xref()
+    if xref is None:
+        return False, "no cross-reference in the lvsdb"
+    bad, n = [], 0
+    for cp in xref.each_circuit_pair():
+        n += 1
+        st = cp.status()
+        if st not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
+            a, b = cp.first(), cp.second()
+            bad.append(f"{a.name if a else '-'}/{b.name if b else '-'}:{st}")
+    if n == 0:
+        return False, "no circuit compared"
+    return not bad, "; ".join(bad) or f"{n} circuit(s) match"
+
+
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, must_join: tuple[str, ...] = ()) -> LvsResult:
+    gds, cdl = Path(gds), Path(cdl)
+    if not gds.is_file():
+        raise ToolError(f"{gds}: no such GDS; build it first (make gds)")
+    sch = top_subckt(cdl, top)  # raises a clear NetlistError on a malformed schematic
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    if not sch.devices:
+        ok, detail = netcheck.check(gds, top, sch.pins, must_join)
+        (run_dir / "netcheck.txt").write_text(f"{'MATCH' if ok else 'MISMATCH'}: {detail}\n")
+        return LvsResult(top, ok, "netcheck", detail)
+    cmd = [kit_python(), str(tech.kit_file(RUN_LVS)), f"--layout={gds.resolve()}",
+           f"--netlist={cdl.resolve()}", f"--topcell={top}", f"--run_dir={run_dir.resolve()}"]
+    run(cmd, run_dir / "run.log")
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise ToolError(f"{run_dir / 'run.log'}: run_lvs.py left no .lvsdb; read the log")
+    ok, detail = read_lvsdb(dbs[0])
+    log = (run_dir / "run.log").read_text(errors="replace")
+    said_match = "Netlists match" in log and "don't match" not in log
+    if ok != said_match:
+        raise ToolError(f"{run_dir / 'run.log'}: lvsdb says {'match' if ok else 'mismatch'} "
+                        f"but the log says otherwise; inspect both")
+    return LvsResult(top, ok, "kit LVS", detail)

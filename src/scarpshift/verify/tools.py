@@ -1,0 +1,39 @@
+"""Running external tools: a missing tool or a failed run is one clear line, never a pass."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+
+class ToolError(RuntimeError):
+    """A tool is missing, failed, or left no result file."""
+
+
+def require(exe: str, hint: str) -> str:
+    p = shutil.which(exe) if os.sep not in exe else (exe if os.access(exe, os.X_OK) else None)
+    if not p:
+        raise ToolError(f"{exe}: not found; {hint}")
+    return p
+
+
+def kit_python() -> str:
+    """The Python that runs the kit's run_drc.py / run_lvs.py (needs klayout, docopt...)."""
+    exe = os.environ.get("SCARP_KIT_PYTHON") or os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python"
+    return require(exe, "set SCARP_KIT_PYTHON to a Python with klayout and docopt (the kit's run_drc.py needs it)")
+
+
+def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float = 1800,
+        env: dict | None = None) -> int:
+    """Run cmd, output to log; returns the exit code (callers judge results from files)."""
+    log.parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as f:
+        try:
+            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, timeout=timeout,
+                               env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL)
+        except subprocess.TimeoutExpired:
+            raise ToolError(f"{cmd[0]}: timed out after {timeout:.0f} s; see {log}") from None
+        except OSError as e:
+            raise ToolError(f"{cmd[0]}: could not start ({e}); check the installation") from None
+    return p.returncode
