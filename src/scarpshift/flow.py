@@ -1,0 +1,145 @@
+"""Run every step for many cells side by side (one process per cell, nproc wide) and
+write the results table to build/reports/."""
+from __future__ import annotations
+
+import json
+import os
+import sys
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+from . import cells
+
+BUILD = cells.repo_root() / "build"
+
+
+def paths(name: str) -> dict[str, Path]:
+    return {
+        "gds": BUILD / "gds" / f"{name}.gds",
+        "drc": BUILD / "drc" / name,
+        "lvs": BUILD / "lvs" / name,
+        "magic": BUILD / "pex" / "work" / name,
+        "pex": BUILD / "pex" / f"{name}.spice",
+        "sim": BUILD / "sim" / name,
+    }
+
+
+@dataclass
+class CellResult:
+    cell: str
+    drc_errors: int | None = None
+    drc_rules: dict = field(default_factory=dict)
+    lvs: str = "not run"          # MATCH / MISMATCH (method)
+    netgen: str = "not run"       # MATCH / MISMATCH / n/a
+    sim: str = "n/a"              # PASS / FAIL (what) / n/a
+    error: str = ""
+    seconds: float = 0.0
+    steps: dict = field(default_factory=dict)
+
+    @property
+    def ok(self) -> bool:
+        return (not self.error and self.drc_errors == 0 and self.lvs.startswith("MATCH")
+                and not self.netgen.startswith("MISMATCH") and not self.sim.startswith("FAIL"))
+
+
+def _say(name: str, step: str, t0: float) -> None:
+    print(f"  [{name}] {step} done in {time.time() - t0:.1f} s", flush=True)
+
+
+def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult:
+    """All steps for one cell; any tool error is recorded, never turned into a pass."""
+    from .layout.gds import write_gds
+    from .verify import drc, lvs, magic, netgen
+    from .verify.tools import ToolError
+    r = CellResult(name)
+    start = time.time()
+    try:
+        spec = cells.load(name)
+        p = paths(name)
+        if "gds" in steps:
+            t = time.time(); write_gds(spec, p["gds"]); r.steps["gds"] = time.time() - t; _say(name, "gds", t)
+        if "drc" in steps:
+            t = time.time()
+            d = drc.run_drc(p["gds"], name, p["drc"])
+            r.drc_errors, r.drc_rules = d.errors, d.by_rule
+            r.steps["drc"] = time.time() - t; _say(name, f"drc ({d.errors} errors)", t)
+        if "lvs" in steps:
+            t = time.time()
+            must_join = tuple(spec.raw.get("must_join") or ())
+            lv = lvs.run_lvs(p["gds"], spec.cdl, name, p["lvs"], must_join)
+            r.lvs = f"{'MATCH' if lv.match else 'MISMATCH'} ({lv.method})"
+            if not lv.match:
+                r.lvs += f": {lv.detail}"
+            r.steps["lvs"] = time.time() - t; _say(name, f"lvs {r.lvs}", t)
+        if "pex" in steps:
+            t = time.time()
+            ex = magic.extract(p["gds"], name, p["magic"])
+            p["pex"].write_text(ex.pex.read_text())
+            if magic.count_devices(ex.lvs) == 0:
+                r.netgen = "n/a (no devices)"
+            else:
+                ng = netgen.compare(ex.lvs, spec.cdl, name, p["lvs"] / "netgen")
+                r.netgen = "MATCH" if ng.match else f"MISMATCH (see {ng.report})"
+            r.steps["pex"] = time.time() - t; _say(name, f"magic + netgen {r.netgen}", t)
+        if "sim" in steps and spec.raw.get("dc_test"):
+            from .sim.tie_dc import run_tie_dc
+            t = time.time()
+            levels = run_tie_dc(spec, p["pex"], p["sim"])
+            bad = [lv for lv in levels if not lv.ok]
+            r.sim = ("PASS " if not bad else "FAIL ") + "; ".join(f"{lv.corner}: {lv.note}" for lv in levels)
+            r.steps["sim"] = time.time() - t; _say(name, f"dc test {'PASS' if not bad else 'FAIL'}", t)
+    except (ToolError, cells.CellError, ValueError, OSError) as e:
+        r.error = str(e).splitlines()[0]
+    except Exception as e:  # a bug: keep the trace, fail the cell
+        r.error = f"{type(e).__name__}: {e} | {traceback.format_exc().splitlines()[-3].strip()}"
+    r.seconds = time.time() - start
+    return r
+
+
+def workers() -> int:
+    return max(1, len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1)
+
+
+def run_all(names: list[str], steps=("gds", "drc", "lvs", "pex", "sim"), report: Path | None = None) -> list[CellResult]:
+    n = min(workers(), len(names)) or 1
+    print(f"scarp: {len(names)} cell(s), steps {'/'.join(steps)}, {n} process(es)", flush=True)
+    results: list[CellResult] = []
+    with ProcessPoolExecutor(max_workers=n) as ex:
+        futs = {ex.submit(run_cell, name, steps): name for name in names}
+        for f in as_completed(futs):
+            r = f.result()
+            results.append(r)
+            print(f"[{len(results)}/{len(names)}] {r.cell}: {'ok' if r.ok else 'FAILED'} "
+                  f"({r.seconds:.1f} s){' - ' + r.error if r.error else ''}", flush=True)
+    results.sort(key=lambda r: r.cell)
+    write_report(results, report or BUILD / "reports" / "results")
+    return results
+
+
+def table(results: list[CellResult]) -> str:
+    rows = ["| cell | DRC errors | LVS | netgen | extracted sim | time (s) | result |",
+            "|---|---:|---|---|---|---:|---|"]
+    for r in results:
+        drc = "-" if r.drc_errors is None else str(r.drc_errors)
+        if r.drc_rules:
+            drc += " (" + ", ".join(f"{k}: {v}" for k, v in sorted(r.drc_rules.items())) + ")"
+        sim = r.sim.split(" ", 1)[0] if r.sim else ""
+        res = "PASS" if r.ok else f"FAIL{': ' + r.error if r.error else ''}"
+        rows.append(f"| {r.cell} | {drc} | {r.lvs} | {r.netgen} | {sim} | {r.seconds:.1f} | {res} |")
+    return "\n".join(rows)
+
+
+def write_report(results: list[CellResult], stem: Path) -> None:
+    stem.parent.mkdir(parents=True, exist_ok=True)
+    md = ["# Cell results", "", "Kit DRC (--no_density, counted from the lyrdb), kit LVS against the "
+          "hand-written schematic (net check for cells without devices), Magic + netgen second "
+          "opinion, extracted DC tests.", "", table(results), ""]
+    for r in results:
+        if r.sim not in ("n/a", ""):
+            md += [f"- {r.cell}: {r.sim}"]
+    stem.with_suffix(".md").write_text("\n".join(md) + "\n")
+    stem.with_suffix(".json").write_text(json.dumps([{**asdict(r), "ok": r.ok} for r in results], indent=1))
+    print("\n" + table(results) + f"\n\nreport: {stem.with_suffix('.md')}", flush=True)
