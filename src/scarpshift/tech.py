@@ -144,3 +144,11 @@ def snap(v: float) -> float:
     """Round to the manufacturing grid."""
     g = rule("grid")
     return round(round(v / g) * g, 4)
+
+
+@functools.lru_cache(maxsize=None)
+def kit_version() -> str:
+    """The kit's standard-cell revision, for the headers of generated views."""
+    notes = kit_file("libs.ref/sg13g2_stdcell/doc/ReleaseNotes.txt").read_text(errors="replace")
+    m = re.search(r"Revision\s*:\s*(\S+)", notes)
+    return f"ihp-sg13g2 sg13g2_stdcell {m.group(1) if m else 'unknown revision'}"

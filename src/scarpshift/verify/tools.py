@@ -19,9 +19,11 @@ def require(exe: str, hint: str) -> str:
 
 
 def kit_python() -> str:
-    """The Python that runs the kit's run_drc.py / run_lvs.py (needs klayout, docopt...)."""
-    exe = os.environ.get("SCARP_KIT_PYTHON") or os.environ.get("PYTHON_EXE") or "/opt/eda/bin/python"
-    return require(exe, "set SCARP_KIT_PYTHON to a Python with klayout and docopt (the kit's run_drc.py needs it)")
+    """The Python that runs the kit's run_drc.py / run_lvs.py: ours (they need only klayout),
+    unless SCARP_KIT_PYTHON names another."""
+    import sys
+    exe = os.environ.get("SCARP_KIT_PYTHON") or sys.executable
+    return require(exe, "set SCARP_KIT_PYTHON to a Python that has the klayout module")
 
 
 def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float = 1800,

@@ -1,0 +1,134 @@
+"""The `scarp` command: build, check and report the library's cells."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import cells, tech
+from .verify.netlist import NetlistError
+from .verify.tools import ToolError
+
+STEPS = ("gds", "drc", "lvs", "pex", "sim")
+
+
+def _names(args_cells: list[str]) -> list[str]:
+    if not args_cells:
+        return [c.name for c in cells.discover()]
+    for n in args_cells:
+        cells.load(n)  # clear error naming the folder for an unknown cell
+    return args_cells
+
+
+def cmd_list(a) -> int:
+    for c in cells.discover():
+        print(f"{c.name:16s} {c.family:6s} {c.function}")
+    return 0
+
+
+def cmd_run(a) -> int:
+    from . import flow
+    steps = tuple(s for s in a.steps.split(",") if s)
+    bad = [s for s in steps if s not in STEPS]
+    if bad:
+        raise ValueError(f"unknown step(s) {', '.join(bad)}; steps are {', '.join(STEPS)}")
+    results = flow.run_all(_names(a.cells), steps)
+    failed = [r.cell for r in results if not r.ok]
+    if failed:
+        print(f"scarp: FAILED: {', '.join(failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def cmd_gds(a) -> int:
+    from .flow import paths
+    from .layout.gds import write_gds
+    for n in _names(a.cells):
+        t = time.time()
+        print(f"{write_gds(cells.load(n), paths(n)['gds'])} ({time.time() - t:.1f} s)")
+    return 0
+
+
+def cmd_lef(a) -> int:
+    from .flow import BUILD
+    from .views.lef import write_lef
+    print(write_lef(cells.discover(), BUILD / "gds", Path(a.out)))
+    return 0
+
+
+def cmd_png(a) -> int:
+    from .flow import BUILD, paths
+    from .views.png import layout_png
+    for n in _names(a.cells):
+        print(layout_png(paths(n)["gds"], n, BUILD / "reports" / "png" / f"{n}.png", 500, 900))
+    return 0
+
+
+def cmd_abut(a) -> int:
+    from .block.abutment import build
+    from .flow import BUILD
+    from .verify.drc import run_drc
+    from .views.png import layout_png
+    top = "scarp_abut"
+    t = time.time()
+    gds = build(Path(a.case), BUILD / "gds" / f"{top}.gds", top)
+    print(f"abutment array: {gds} ({time.time() - t:.1f} s); kit DRC...", flush=True)
+    r = run_drc(gds, top, BUILD / "drc" / top)
+    png = layout_png(gds, top, BUILD / "reports" / "png" / f"{top}.png", 1600, 600)
+    rep = BUILD / "reports" / "abutment.md"
+    rules = ", ".join(f"{k}: {v}" for k, v in sorted(r.by_rule.items())) or "none"
+    rep.write_text(f"# Abutment array\n\nplan: {a.case}\n\n| array | DRC errors | rules | time (s) |\n"
+                   f"|---|---:|---|---:|\n| {top} | {r.errors} | {rules} | {time.time() - t:.1f} |\n\n"
+                   f"picture: {png}\n")
+    print(rep.read_text())
+    return 0 if r.clean else 1
+
+
+def cmd_doctor(a) -> int:
+    """Check the kit and every external tool, one line each."""
+    import shutil
+    ok = True
+    try:
+        print(f"kit       {tech.pdk_root()} ({tech.kit_version()})")
+    except tech.KitError as e:
+        print(f"kit       MISSING: {e}")
+        ok = False
+    for exe in ("klayout", "magic", "netgen", "ngspice"):
+        p = shutil.which(exe)
+        print(f"{exe:9s} {p or 'MISSING: not on PATH'}")
+        ok &= bool(p)
+    return 0 if ok else 1
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="scarp", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("list", help="cells found in cells/").set_defaults(fn=cmd_list)
+    p = sub.add_parser("run", help="generate and check cells side by side, then write the results table")
+    p.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    p.add_argument("--steps", default=",".join(STEPS), help=f"comma list of {', '.join(STEPS)}")
+    p.set_defaults(fn=cmd_run)
+    p = sub.add_parser("gds", help="write GDS only")
+    p.add_argument("cells", nargs="*")
+    p.set_defaults(fn=cmd_gds)
+    p = sub.add_parser("png", help="a PNG of each cell's layout")
+    p.add_argument("cells", nargs="*")
+    p.set_defaults(fn=cmd_png)
+    p = sub.add_parser("lef", help="write the library LEF")
+    p.add_argument("--out", default=str(cells.repo_root() / "lib" / "scarp_dh.lef"))
+    p.set_defaults(fn=cmd_lef)
+    p = sub.add_parser("abut", help="build the abutment array with kit cells and run the kit DRC on it")
+    p.add_argument("--case", default=str(cells.repo_root() / "tests" / "cases" / "abutment.yaml"))
+    p.set_defaults(fn=cmd_abut)
+    sub.add_parser("doctor", help="check the kit and the tools").set_defaults(fn=cmd_doctor)
+    a = ap.parse_args(argv)
+    try:
+        return a.fn(a)
+    except (tech.KitError, cells.CellError, ToolError, NetlistError, ValueError) as e:
+        print(f"scarp: error: {str(e).splitlines()[0]}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
