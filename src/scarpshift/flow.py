@@ -137,6 +137,12 @@ def write_report(results: list[CellResult], stem: Path) -> None:
     md = ["# Cell results", "", "Kit DRC (--no_density, counted from the lyrdb), kit LVS against the "
           "hand-written schematic (net check for cells without devices), Magic + netgen second "
           "opinion, extracted DC tests.", "", table(results), ""]
+    from .tech import rule
+    lu = max(rule("LU_a"), rule("LU_b"))
+    md += [f"Tap spacing: the kit's latch-up rules LU.a/LU.b allow at most {lu:g} um from any "
+           f"diffusion to a well or substrate tie, so tapless cells sit between scarp_tapdh cells "
+           f"placed at most {2 * lu:g} um apart (edge to edge). Cells with devices carry their own "
+           f"rail ties; fill cells have no diffusion.", ""]
     for r in results:
         if r.sim not in ("n/a", ""):
             md += [f"- {r.cell}: {r.sim}"]

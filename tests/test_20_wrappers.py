@@ -1,0 +1,136 @@
+"""Level 2: each verification wrapper, proven on known-bad inputs (it must report them)."""
+import shutil
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from scarpshift import cells, tech
+from scarpshift.flow import paths
+from scarpshift.layout.draw import Canvas, new_layout
+from scarpshift.layout.gds import write_gds
+from scarpshift.sim.corners import corner
+from scarpshift.sim.ngspice import header, simulate
+from scarpshift.verify import drc, lvs, magic, netcheck, netgen
+from scarpshift.verify.netlist import NetlistError, read_cdl
+from scarpshift.verify.tools import ToolError
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def tiehi(tmp_path_factory):
+    d = tmp_path_factory.mktemp("tiehi")
+    spec = cells.load("scarp_tiehi")
+    return spec, write_gds(spec, d / "scarp_tiehi.gds")
+
+
+def _m1_pair(tmp_path, gap):
+    ly = new_layout()
+    cv = Canvas(ly, "m1_pair")
+    w = tech.rule("M1_a")
+    cv.box("Metal1", 0, 0, w, 2)
+    cv.box("Metal1", w + gap, 0, 2 * w + gap, 2)
+    out = tmp_path / "m1_pair.gds"
+    ly.write(str(out))
+    return out
+
+
+def test_drc_counts_a_spacing_below_the_rule(tmp_path):
+    bad = drc.run_drc(_m1_pair(tmp_path, tech.rule("M1_b") - 0.02), "m1_pair", tmp_path / "bad")
+    assert bad.errors >= 1 and "M1.b" in bad.by_rule, bad.by_rule
+
+
+def test_drc_passes_the_same_pair_at_the_rule(tmp_path):
+    ok = drc.run_drc(_m1_pair(tmp_path, tech.rule("M1_b")), "m1_pair", tmp_path / "ok")
+    assert ok.errors == 0, ok.by_rule
+
+
+def test_drc_missing_gds_is_an_error(tmp_path):
+    with pytest.raises(ToolError, match="no such GDS"):
+        drc.run_drc(tmp_path / "none.gds", "x", tmp_path / "r")
+
+
+def _changed_schematic(tmp_path, old, new):
+    src = cells.load("scarp_tiehi").cdl.read_text()
+    assert old in src
+    p = tmp_path / "scarp_tiehi.cdl"
+    p.write_text(src.replace(old, new, 1))
+    return p
+
+
+def test_lvs_matches_the_hand_written_schematic(tiehi, tmp_path):
+    spec, gds = tiehi
+    assert lvs.run_lvs(gds, spec.cdl, spec.name, tmp_path / "lvs").match
+
+
+def test_lvs_reports_one_device_changed(tiehi, tmp_path):
+    spec, gds = tiehi
+    bad = _changed_schematic(tmp_path, "MN0 A B VSS VSS sg13_lv_nmos m=1 w=640.00n",
+                             "MN0 A B VSS VSS sg13_lv_nmos m=1 w=900.00n")
+    r = lvs.run_lvs(gds, bad, spec.name, tmp_path / "lvs")
+    assert not r.match and r.method == "kit LVS"
+
+
+def test_lvs_reports_a_swapped_connection(tiehi, tmp_path):
+    spec, gds = tiehi
+    bad = _changed_schematic(tmp_path, "MP1 L_HI A VDD", "MP1 L_HI B VDD")
+    assert not lvs.run_lvs(gds, bad, spec.name, tmp_path / "lvs").match
+
+
+def test_malformed_schematic_names_file_and_line(tmp_path):
+    p = tmp_path / "bad.cdl"
+    p.write_text(".SUBCKT x A B\nM1 A B VSS sg13_lv_nmos w=1u\n.ENDS\n")
+    with pytest.raises(NetlistError, match=r"bad.cdl:2: MOS M1 needs 4 nodes"):
+        read_cdl(p)
+    p.write_text(".SUBCKT x A B\n")
+    with pytest.raises(NetlistError, match="has no .ENDS"):
+        read_cdl(p)
+
+
+def test_netcheck_reports_a_split_rail_unless_declared(tmp_path):
+    spec = cells.load("scarp_fill_2")
+    gds = write_gds(spec, tmp_path / "f.gds")
+    ok, why = netcheck.check(gds, spec.name, ["VDD", "VSS"], must_join=())
+    assert not ok and "VSS split into 2 nets" in why
+    assert netcheck.check(gds, spec.name, ["VDD", "VSS"], must_join=("VSS",))[0]
+    ok, why = netcheck.check(gds, spec.name, ["VDD", "VSS", "X"], must_join=("VSS",))
+    assert not ok and "pin X not found" in why
+
+
+def test_netcheck_reports_a_transistor(tiehi):
+    spec, gds = tiehi
+    ok, why = netcheck.check(gds, spec.name, ["VDD", "VSS", "L_HI"])
+    assert not ok and "transistor" in why
+
+
+def test_magic_and_netgen_agree_and_catch_a_change(tiehi, tmp_path):
+    spec, gds = tiehi
+    ex = magic.extract(gds, spec.name, tmp_path / "mag")
+    assert magic.count_devices(ex.lvs) == 3
+    assert " C" in ex.pex.read_text() or "\nC" in ex.pex.read_text()  # parasitic caps present
+    assert netgen.compare(ex.lvs, spec.cdl, spec.name, tmp_path / "ng_ok").match
+    bad = _changed_schematic(tmp_path, "MP1 L_HI A VDD", "MP1 L_HI B VDD")
+    assert not netgen.compare(ex.lvs, bad, spec.name, tmp_path / "ng_bad").match
+
+
+def test_magic_on_a_missing_file_is_an_error(tmp_path):
+    with pytest.raises(ToolError, match="no such GDS"):
+        magic.extract(tmp_path / "none.gds", "x", tmp_path / "w")
+
+
+def test_ngspice_gives_results_and_reports_errors(tmp_path):
+    c = corner("tt")
+    deck = f"* divider\n{header(c)}V1 a 0 1.2\nR1 a b 1k\nR2 b 0 1k\n.control\nop\necho RESULT vb $&v(b)\n.endc\n.end\n"
+    assert simulate(deck, tmp_path, "ok", ["vb"])["vb"] == pytest.approx(0.6)
+    with pytest.raises(ToolError, match="no result for vb|ngspice error"):
+        simulate(deck.replace("R2 b 0 1k", "X9 b 0 nosuchsubckt"), tmp_path, "bad", ["vb"])
+
+
+def test_missing_tool_is_one_clear_error(monkeypatch, tmp_path, tiehi):
+    spec, gds = tiehi
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ToolError, match="magic: not found"):
+        magic.extract(gds, spec.name, tmp_path / "w")
+    with pytest.raises(ToolError, match="ngspice: not found"):
+        simulate("* x\n.end\n", tmp_path, "x", [])
