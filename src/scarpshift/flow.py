@@ -91,6 +91,15 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
             bad = [lv for lv in levels if not lv.ok]
             r.sim = ("PASS " if not bad else "FAIL ") + "; ".join(f"{lv.corner}: {lv.note}" for lv in levels)
             r.steps["sim"] = time.time() - t; _say(name, f"dc test {'PASS' if not bad else 'FAIL'}", t)
+        if "sim" in steps and spec.raw.get("logic"):
+            from .sim.logic import check_logic
+            t = time.time()
+            lres = check_logic(spec, p["pex"], p["sim"] / "logic")
+            bad = [x for x in lres if not x.ok]
+            text = "; ".join(f"{x.corner}: {x.note}" for x in lres)
+            r.sim = ("FAIL " if bad or r.sim.startswith("FAIL") else "PASS ") + \
+                (r.sim.split(" ", 1)[1] + "; " if r.sim not in ("n/a", "") else "") + text
+            r.steps["logic"] = time.time() - t; _say(name, f"logic test {'PASS' if not bad else 'FAIL'}", t)
     except (ToolError, cells.CellError, ValueError, OSError) as e:
         r.error = str(e).splitlines()[0]
     except Exception as e:  # a bug: keep the trace, fail the cell

@@ -1,0 +1,166 @@
+"""Extracted netlist against the Verilog model, for every input vector.
+
+cell.yaml declares the test::
+
+    logic:
+      inputs: [A, EN]            # the order of the vector bits (first = MSB)
+      outputs: [X]
+      domains: {A: VDD, EN: VDD, X: VDDH}   # supply of each pin (default VDD)
+      supplies: {VDDH: 3.3}      # fixed supplies; VDD follows the corner; VSS = 0
+      load_ff: 10                # on every output
+      period_ns: 5               # each vector is held this long
+      corners:                   # names from sim/corners.py, or overrides
+        - tt
+        - ss
+        - {name: ss_cold, model: ss, temp: -40, VDD: 1.08, VDDH: 3.6}
+
+The model is run with Icarus Verilog (one line per vector); the netlist with ngspice,
+each vector held for a period, outputs sampled at the end of it: above 80 % of the pin's
+supply is 1, below 20 % is 0, anything between is X and fails.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..cells import CellError
+from ..verify.tools import ToolError, require, run
+from .corners import Corner, corner
+from .ngspice import header, simulate, subckt_pins
+
+HI, LO = 0.8, 0.2
+
+
+@dataclass
+class LogicResult:
+    corner: str
+    vectors: int
+    mismatches: list[str]
+
+    @property
+    def ok(self) -> bool:
+        return not self.mismatches
+
+    @property
+    def note(self) -> str:
+        if self.ok:
+            return f"{self.vectors} vectors match the model"
+        return f"{len(self.mismatches)}/{self.vectors} vectors differ: " + "; ".join(self.mismatches[:4])
+
+
+def _cfg(spec) -> dict:
+    t = spec.raw.get("logic")
+    where = spec.folder / "cell.yaml"
+    if not isinstance(t, dict) or not t.get("inputs") or not t.get("outputs"):
+        raise CellError(f"{where}: logic needs 'inputs' and 'outputs' lists")
+    return t
+
+
+def model_table(spec, inputs: list[str], outputs: list[str], work: Path) -> dict[tuple, tuple]:
+    """Run the Verilog model over every input vector: {(in bits): (out chars)}."""
+    iverilog = require("iverilog", "install Icarus Verilog (iverilog) on PATH")
+    vvp = require("vvp", "install Icarus Verilog (vvp) on PATH")
+    if not spec.verilog.is_file():
+        raise CellError(f"{spec.verilog}: no Verilog model; write the cell's model")
+    work.mkdir(parents=True, exist_ok=True)
+    n = len(inputs)
+    decl = "\n".join(f"  reg {i};" for i in inputs) + "\n" + "\n".join(f"  wire {o};" for o in outputs)
+    conn = ", ".join(f".{p}({p})" for p in inputs + outputs)
+    fmt = " ".join(["%b"] * len(outputs))
+    tb = f"""`timescale 1ns/1ps
+module tb;
+{decl}
+  integer v;
+  {spec.name} dut ({conn});
+  initial begin
+    for (v = 0; v < {2 ** n}; v = v + 1) begin
+      {{{', '.join(inputs)}}} = v;
+      #1 $display("VEC %0d {fmt}", v, {', '.join(outputs)});
+    end
+    $finish;
+  end
+endmodule
+"""
+    (work / "tb.v").write_text(tb)
+    rc = run([iverilog, "-o", "tb.vvp", "tb.v", str(spec.verilog.resolve())], work / "iverilog.log", cwd=work)
+    if rc != 0:
+        raise ToolError(f"{work / 'iverilog.log'}: the model {spec.verilog} does not compile; read the log")
+    run([vvp, "-n", "tb.vvp"], work / "vvp.log", cwd=work)
+    table = {}
+    for line in (work / "vvp.log").read_text().splitlines():
+        if line.startswith("VEC "):
+            _, v, *outs = line.split()
+            bits = tuple(int(b) for b in format(int(v), f"0{n}b"))
+            table[bits] = tuple(o.lower() for o in outs)
+    if len(table) != 2 ** n:
+        raise ToolError(f"{work / 'vvp.log'}: the model gave {len(table)} of {2 ** n} vectors; read the log")
+    return table
+
+
+def _corner(entry, spec) -> tuple[Corner, dict]:
+    if isinstance(entry, str):
+        return corner(entry), {}
+    if isinstance(entry, dict) and "name" in entry:
+        base = corner(entry.get("model", "tt").replace("mos_", ""))
+        vdd = float(entry.get("VDD", base.vdd))
+        c = Corner(entry["name"], base.model, vdd, float(entry.get("temp", base.temp)))
+        return c, {k: float(v) for k, v in entry.items() if k not in ("name", "model", "temp", "VDD")}
+    raise CellError(f"{spec.folder / 'cell.yaml'}: a logic corner is a name or a mapping with 'name'")
+
+
+def check_logic(spec, netlist: Path, work: Path, corners=None) -> list[LogicResult]:
+    t = _cfg(spec)
+    inputs, outputs = list(t["inputs"]), list(t["outputs"])
+    domains = t.get("domains") or {}
+    fixed = {k: float(v) for k, v in (t.get("supplies") or {}).items()}
+    load = float(t.get("load_ff", 10)) * 1e-15
+    per = float(t.get("period_ns", 5)) * 1e-9
+    edge = min(per / 50, 50e-12)
+    table = model_table(spec, inputs, outputs, work / "model")
+    pins = subckt_pins(netlist, spec.name)
+    supplies = [p for p in pins if p not in inputs + outputs]
+    vectors = list(itertools.product((0, 1), repeat=len(inputs)))
+    # walk all vectors, then again in reverse, so every vector is reached from two sides
+    order = vectors + vectors[::-1]
+    out = []
+    for entry in corners or t.get("corners") or ["tt", "ss"]:
+        c, over = _corner(entry, spec)
+        volts = {"VSS": 0.0, "VDD": c.vdd, **fixed, **over}
+        missing = [s for s in supplies if s not in volts]
+        if missing:
+            raise CellError(f"{spec.folder / 'cell.yaml'}: no voltage for supply pin(s) {', '.join(missing)}; "
+                            f"add them to logic.supplies")
+        src = [f"V{s} {s} 0 {volts[s]}" for s in supplies]
+        for i in inputs:
+            v = volts[domains.get(i, "VDD")]
+            pts = []
+            for k, vec in enumerate(order):
+                lvl = v * vec[inputs.index(i)]
+                pts.append(f"{k * per + (edge if k else 0):.4e} {lvl}")
+                pts.append(f"{(k + 1) * per:.4e} {lvl}")
+            src.append(f"VIN_{i} {i} 0 PWL(" + " ".join(pts) + ")")
+        loads = [f"CL_{o} {o} 0 {load}" for o in outputs]
+        lines_ctrl = [f"tran {edge / 5:.3e} {len(order) * per:.4e}"]
+        for k in range(len(order)):
+            tk = (k + 1) * per - edge
+            for o in outputs:
+                lines_ctrl.append(f"meas tran m_{o}_{k} find v({o}) at={tk:.4e}")
+                lines_ctrl.append(f"echo RESULT {o}_{k} $&m_{o}_{k}")
+        deck = "\n".join([f"* {spec.name} logic test, corner {c.name}", header(c, hv=True).rstrip(),
+                          f".include {Path(netlist).resolve()}", *src,
+                          f"X1 {' '.join(pins)} {spec.name}", *loads,
+                          ".control", "set noaskquit", *lines_ctrl, ".endc", ".end", ""])
+        want = [f"{o}_{k}" for k in range(len(order)) for o in outputs]
+        res = simulate(deck, work / c.name, f"{spec.name}_logic", want)
+        bad = []
+        for k, vec in enumerate(order):
+            exp = table[vec]
+            for j, o in enumerate(outputs):
+                vo = volts[domains.get(o, "VDD")]
+                v = res[f"{o}_{k}"]
+                got = "1" if v > HI * vo else "0" if v < LO * vo else "x"
+                if got != exp[j] or got == "x":
+                    bad.append(f"{dict(zip(inputs, vec))} -> {o}={v:.3f} V, model {exp[j]}")
+        out.append(LogicResult(c.name, len(order), bad))
+    return out
