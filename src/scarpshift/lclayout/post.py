@@ -1,0 +1,192 @@
+"""Complete lclayout's raw GDS for SG13G2 with klayout.db (the documented post-process).
+
+lclayout (with ``tech/sg13g2_lclayout.py``) places and routes the transistors, poly,
+contacts, Metal1 (and Metal2 where it must) and the two Metal1 rails. For the kit's DRC
+and LVS and for abutment with the kit's rows it leaves out, or draws differently:
+
+1. texts: lclayout writes net names as texts on drawing layers; only pin texts on
+   ``Metal1.text`` are kept.
+2. width: lclayout's width is (gates + 1) x its gate pitch (0.72 um); the cell is
+   widened to whole kit sites (0.48 um), rails and boundary with it.
+3. NWell: lclayout's well (a scratch layer) is replaced by the kit rows' own NWell
+   (bottom edge and overhang measured from the kit's cells, :func:`tech.kit_nwell_edge`),
+   up to cover the VDD rail tap.
+4. pSD: none from lclayout; one box over all pFET active (a scratch layer), enclosing it
+   by pSD.c across and pSD.i along the gates, as our other generators draw it.
+5. rail taps: lclayout's well taps are switched off in the tech file; like the kit's cells
+   we put an Activ strip with a row of contacts under each rail (pSD under VSS).
+6. Metal1 end caps (M1.c1): lclayout's contact pads are as wide as a wire (M1.c = 0);
+   where Metal1 does not already extend M1.c1 beyond a contact, it is lengthened along
+   the direction that stays clear of other nets.
+7. Metal1 area (M1.d): a too-small Metal1 island (a gate's pin pad) is lengthened the same way.
+8. pins: rail pins span the full width, every pin shape carries its one label.
+
+Nothing is waived: the result goes to the kit's DRC and LVS like every other cell.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import tech
+from ..layout.template import sites
+from ..tech import rule
+
+SCRATCH_PDIFF = (1001, 0)   # as in tech/sg13g2_lclayout.py
+SCRATCH_NWELL = (1002, 0)
+KEEP_TEXT = ("Metal1.text", "Metal2.text")
+
+
+def _n(um: float) -> int:
+    return int(round(tech.snap(um) / tech.DBU))
+
+
+class PostError(ValueError):
+    pass
+
+
+def _grow_clear(m1: kdb.Region, target: kdb.Box, need: list[kdb.Box]) -> kdb.Box | None:
+    """The first candidate box that, added to the Metal1 polygon holding target, keeps
+    M1.b from every other Metal1 polygon."""
+    space = _n(rule("M1_b"))
+    own = m1.interacting(kdb.Region(target))
+    others = m1 - own
+    for cand in need:
+        grown = kdb.Region(cand)
+        if others.interacting(grown.sized(space - 1)).is_empty():
+            return cand
+    return None
+
+
+def complete(raw_gds: Path, top: str, out_layout: kdb.Layout) -> kdb.Cell:
+    """Read lclayout's GDS, complete it, and copy the cell into out_layout."""
+    src = kdb.Layout()
+    src.read(str(raw_gds))
+    c = src.cell(top)
+    if c is None:
+        raise PostError(f"{raw_gds}: lclayout wrote no cell {top}")
+    if abs(src.dbu - tech.DBU) > 1e-12:
+        raise PostError(f"{raw_gds}: dbu {src.dbu} um, expected {tech.DBU}; check db_unit in tech/sg13g2_lclayout.py")
+
+    def li(name: str) -> int:
+        return src.layer(*tech.layer(name))
+
+    def region(ld) -> kdb.Region:
+        return kdb.Region(c.shapes(src.layer(*ld)))
+
+    row = tech.row()
+    H = _n(row.height)
+    half_rail = _n(row.rail_w) // 2
+    bnd = region(tech.layer("prBoundary.boundary")).bbox()
+    if bnd.empty() or bnd.bottom != 0 or bnd.top != H or bnd.left != 0:
+        raise PostError(f"{raw_gds}: lclayout boundary {bnd} is not (0,0)..(w,{H}); check unit_cell_height")
+    W = _n(sites(bnd.width() * tech.DBU))
+
+    # 1. texts: pin labels only, on the text layers
+    pin_texts: list[tuple[str, kdb.Text]] = []
+    for l in src.layer_indexes():
+        info = src.get_info(l)
+        texts = [s for s in c.shapes(l).each() if s.is_text()]
+        for s in texts:
+            if (info.layer, info.datatype) in [tech.layer(k) for k in KEEP_TEXT]:
+                pin_texts.append((next(k for k in KEEP_TEXT if tech.layer(k) == (info.layer, info.datatype)), s.text))
+            c.shapes(l).erase(s)
+
+    # 3./4. wells and implant from the scratch layers
+    pdiff = region(SCRATCH_PDIFF)
+    for ld in (SCRATCH_PDIFF, SCRATCH_NWELL):
+        c.shapes(src.layer(*ld)).clear()
+    nw_bottom, nw_over = tech.kit_nwell_edge()
+    half_tap = _n(rule("Cnt_a") / 2 + rule("Cnt_c"))
+    c.shapes(li("NWell")).insert(kdb.Box(-_n(nw_over), _n(nw_bottom), W + _n(nw_over), H + half_tap + _n(nw_over)))
+    if not pdiff.is_empty():
+        b = pdiff.bbox()
+        c.shapes(li("pSD")).insert(b.enlarged(_n(rule("pSD_c")), _n(rule("pSD_i"))))
+
+    # 2. width, rails and boundary
+    c.shapes(li("prBoundary.boundary")).clear()
+    c.shapes(li("prBoundary.boundary")).insert(kdb.Box(0, 0, W, H))
+    for y in (0, H):
+        c.shapes(li("Metal1")).insert(kdb.Box(0, y - half_rail, W, y + half_rail))
+    c.shapes(li("Metal1.pin")).clear()
+
+    # 5. rail taps
+    a, pitch = _n(rule("Cnt_a")), _n(row.site_w)
+    for y, p_tap in ((0, True), (H, False)):
+        c.shapes(li("Activ")).insert(kdb.Box(0, y - half_tap, W, y + half_tap))
+        if p_tap:
+            e = _n(rule("pSD_c1"))
+            c.shapes(li("pSD")).insert(kdb.Box(-e, y - half_tap - e, W + e, y + half_tap + e))
+        x = pitch // 2
+        while x + a // 2 <= W:
+            c.shapes(li("Cont")).insert(kdb.Box(x - a // 2, y - a // 2, x + a // 2, y + a // 2))
+            x += pitch
+
+    # 6. Metal1 end caps over contacts
+    m1l = li("Metal1")
+    cap = _n(rule("M1_c1"))
+    for cont in kdb.Region(c.shapes(li("Cont"))).each():
+        cb = cont.bbox()
+        m1 = kdb.Region(c.shapes(m1l)).merged()
+        if (kdb.Region(cb.enlarged(cap, 0)) - m1).is_empty() or (kdb.Region(cb.enlarged(0, cap)) - m1).is_empty():
+            continue
+        fix = _grow_clear(m1, cb, [cb.enlarged(0, cap), cb.enlarged(cap, 0)])
+        if fix is None:
+            raise PostError(f"{raw_gds}: no room for a Metal1 end cap over the contact at {cb}; "
+                            f"change the placement or the tech file's routing pitch")
+        c.shapes(m1l).insert(fix)
+
+    # 7. Metal1 area
+    min_area = rule("M1_d") / tech.DBU ** 2
+    w1 = _n(rule("M1_a"))
+    for _ in range(3):
+        m1 = kdb.Region(c.shapes(m1l)).merged()
+        small = [p for p in m1.each() if p.area() < min_area]
+        if not small:
+            break
+        for p in small:
+            b = p.bbox()
+            need_h = int(-(-min_area // max(b.width(), w1)))
+            need_w = int(-(-min_area // max(b.height(), w1)))
+            g = _n(rule("grid"))
+            grow_y = -(-(max(0, need_h - b.height()) + 1) // (2 * g)) * g
+            grow_x = -(-(max(0, need_w - b.width()) + 1) // (2 * g)) * g
+            need_h, need_w = b.height() + 2 * grow_y, b.width() + 2 * grow_x
+            cands = [b.enlarged(0, grow_y), b.enlarged(grow_x, 0),
+                     kdb.Box(b.left, b.bottom, b.right, b.bottom + max(need_h, b.height())),
+                     kdb.Box(b.left, b.top - max(need_h, b.height()), b.right, b.top)]
+            cands = [k for k in cands if k.bottom >= half_rail and k.top <= H - half_rail] or cands
+            fix = _grow_clear(m1, b, cands)
+            if fix is None:
+                raise PostError(f"{raw_gds}: no room to bring the Metal1 island at {b} to the M1.d area")
+            c.shapes(m1l).insert(fix)
+    c.shapes(m1l).insert(kdb.Region(c.shapes(m1l)).merged())  # merged copy, then drop the pieces
+    merged = kdb.Region(c.shapes(m1l)).merged()
+    c.shapes(m1l).clear()
+    c.shapes(m1l).insert(merged)
+
+    # 8. pins: rails, then each labelled signal pin = the Metal1 polygon under its label
+    for k in KEEP_TEXT:
+        c.shapes(li(k)).clear()
+    t1 = li("Metal1.text")
+    for net, y in (("VSS", 0), ("VDD", H)):
+        c.shapes(li("Metal1.pin")).insert(kdb.Box(0, y - half_rail, W, y + half_rail))
+        c.shapes(t1).insert(kdb.Text(net, kdb.Trans(W // 2, y)))
+    seen = set()
+    for lname, t in pin_texts:
+        if t.string in ("VDD", "VSS") or t.string in seen:
+            continue
+        metal = lname.split(".")[0]
+        pt = kdb.Point(t.x, t.y)
+        hit = [p for p in kdb.Region(c.shapes(li(metal))).merged().each() if p.inside(pt)]
+        if len(hit) != 1:
+            raise PostError(f"{raw_gds}: pin {t.string} label at {pt} is on {len(hit)} {metal} shapes; expected one")
+        c.shapes(li(f"{metal}.pin")).insert(hit[0])
+        c.shapes(li(f"{metal}.text")).insert(kdb.Text(t.string, kdb.Trans(pt)))
+        seen.add(t.string)
+
+    # copy into the caller's layout
+    dst = out_layout.create_cell(top)
+    dst.copy_tree(c)
+    return dst
