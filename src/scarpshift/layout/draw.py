@@ -56,7 +56,7 @@ class Canvas:
 
         Returns the contact centres."""
         a, s = rule("Cnt_a"), rule("Cnt_b")
-        n = int((y1 - y0 + s) // (a + s) + 1e-9)
+        n = int((y1 - y0 + s + 1e-6) // (a + s))
         if n < 1:
             raise ValueError(f"no room for a contact between y={y0} and y={y1}")
         span = n * a + (n - 1) * s

@@ -40,7 +40,7 @@ def sites(width_um: float) -> float:
     return round(n * s, 4)
 
 
-def draw_frame(cv: Canvas, width: float, taps: bool) -> Frame:
+def draw_frame(cv: Canvas, width: float, taps: bool, nwell: bool = True) -> Frame:
     """Boundary, rails with pins, NWell across the middle, and (if taps) rail taps."""
     fr = Frame(width)
     r = tech.row()
@@ -49,8 +49,9 @@ def draw_frame(cv: Canvas, width: float, taps: bool) -> Frame:
     for net, ys in fr.rails.items():
         for y in ys:
             cv.pin(net, 0, y - half, width, y + half)
-    nw_bottom, nw_over = tech.kit_nwell_edge()
-    cv.box("NWell", -nw_over, nw_bottom, width + nw_over, fr.height - nw_bottom)
+    if nwell:
+        nw_bottom, nw_over = tech.kit_nwell_edge()
+        cv.box("NWell", -nw_over, nw_bottom, width + nw_over, fr.height - nw_bottom)
     if taps:
         pitch = r.site_w
         for net, ys in fr.rails.items():
