@@ -87,6 +87,8 @@ class Strip:
     l: float = field(default_factory=lambda: rule("Gat_a"))
     x_sd: list[float] = field(default_factory=list)
     x_g: list[tuple[float, float]] = field(default_factory=list)
+    thick: bool = False  # thick-oxide (3.3 V) device: pSD encloses its gates by pSD.i1;
+                         # the caller draws ThickGateOx over the region (TGO.a/c)
 
     def __post_init__(self) -> None:
         a, enc, cg = rule("Cnt_a"), rule("Cnt_c"), rule("Cnt_f")
@@ -109,7 +111,7 @@ class Strip:
     def draw(self, cv: Canvas, pmos: bool) -> None:
         cv.box("Activ", self.x0, self.y0, self.x1, self.y1)
         if pmos:
-            e_act, e_gate = rule("pSD_c"), rule("pSD_i")
+            e_act, e_gate = rule("pSD_c"), rule("pSD_i1" if self.thick else "pSD_i")
             cv.box("pSD", self.x0 - e_act, self.y0 - e_gate, self.x1 + e_act, self.y1 + e_gate)
 
     def contacts(self, cv: Canvas, i: int, y0: float | None = None, y1: float | None = None) -> list[float]:

@@ -1,0 +1,1 @@
+"""Characterisation: delay and leakage measurements on extracted (or schematic) netlists."""
