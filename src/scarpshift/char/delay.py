@@ -33,8 +33,12 @@ class Arc:
 def measure(netlist: Path, subckt: str, pin: str, out: str, corner: Corner, volts: dict[str, float],
             work: Path, in_domain: str = "VDD", out_domain: str = "VDD", statics: dict[str, float] | None = None,
             load_ff: float = 10.0, slew_ps: float = 50.0, inverting: bool = False,
-            pins: list[str] | None = None) -> Arc:
-    """volts: every supply pin -> V. statics: other input pins -> V."""
+            pins: list[str] | None = None, trig: str | None = None) -> Arc:
+    """volts: every supply pin -> V. statics: other input pins -> V.
+
+    trig: the node whose 50 % crossing starts the delay (default: the driven pin), e.g. the
+    cell input behind a driver in a wrapper netlist (its edges follow the driven pin's
+    edges inverted when the driver inverts: say so with ``inverting``)."""
     pins = pins or subckt_pins(netlist, subckt)
     statics = statics or {}
     known = set(volts) | set(statics) | {pin, out}
@@ -52,10 +56,12 @@ def measure(netlist: Path, subckt: str, pin: str, out: str, corner: Corner, volt
     e1, e2 = ("FALL", "RISE") if inverting else ("RISE", "FALL")
     sup = [s for s in volts if s in pins and volts[s] != 0]
     pw = " + ".join(f"(-{volts[s]}*i(V{s}))" for s in sup) or "0"
+    t = f"x1.{trig}" if trig else pin
+    t1, t2 = ("FALL", "RISE") if trig and inverting else ("RISE", "FALL")
     ctrl = [
         f"tran 1p {3 * per:.3e}",
-        f"meas tran d1 TRIG v({pin}) VAL={vin / 2} RISE=1 TARG v({out}) VAL={vout / 2} {e1}=1",
-        f"meas tran d2 TRIG v({pin}) VAL={vin / 2} FALL=1 TARG v({out}) VAL={vout / 2} {e2}=1",
+        f"meas tran d1 TRIG v({t}) VAL={vin / 2} {t1}=1 TARG v({out}) VAL={vout / 2} {e1}=1",
+        f"meas tran d2 TRIG v({t}) VAL={vin / 2} {t2}=1 TARG v({out}) VAL={vout / 2} {e2}=1",
         f"meas tran sr TRIG v({out}) VAL={0.1 * vout} RISE=1 TARG v({out}) VAL={0.9 * vout} RISE=1",
         f"meas tran sf TRIG v({out}) VAL={0.9 * vout} FALL=1 TARG v({out}) VAL={0.1 * vout} FALL=1",
         f"let ptot = {pw}",

@@ -1,0 +1,127 @@
+"""Benchmark of the thick-oxide up-shifters: delay at 10 fF, area, leakage, beside the
+kit's sg13g2_LevelUp (our simulation of the kit's own netlist from libs.ref/sg13g2_io)
+and sky130's lsbuflv2hv_1 (figures quoted from its published Liberty, not simulated).
+
+Every number of ours comes from a run: our cells from their Magic-extracted netlists
+(build/pex, with parasitic caps), the kit cell from its schematic netlist. Each arc is
+measured twice: from an ideal input ramp (50 ps), and behind the kit's sg13g2_inv_2 on
+VDD (the delay is then counted from the cell's input pin, so the driver's own delay is
+not included but its finite strength is: our cells' input also feeds a source).
+
+    python -m scarpshift.char.hvbench      # writes reports/hv_cells.md
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+from pathlib import Path
+
+from .. import cells, tech
+from ..sim.corners import Corner, corner
+from .delay import measure
+
+KIT_IO_SPICE = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+KIT_STD_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_IO_GDS = "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
+SKY130 = ("sky130_fd_sc_hvl__lsbuflv2hv_1", 1.364, 0.506, 86.0)   # quoted: ns rise, ns fall, um^2
+
+
+def corners_bench() -> list[tuple[Corner, float]]:
+    tt = corner("tt")
+    return [(tt, 3.3), (Corner("ss_cold", "mos_ss", 1.08, -40.0), 3.6)]
+
+
+def _subckt(text: str, name: str) -> str:
+    m = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends.*?$", text, re.M | re.S | re.I)
+    if not m:
+        raise RuntimeError(f"no .subckt {name}")
+    return m.group(0)
+
+
+def _wrap(work: Path, cell_net: Path | None, cell: str, pins: str, inst: str) -> Path:
+    """A netlist holding the cell and a wrapper 'drv' (AIN -> inv_2 -> A -> cell)."""
+    inv = _subckt(tech.kit_file(KIT_STD_SPICE).read_text(), "sg13g2_inv_2")
+    body = [inv]
+    if cell_net is not None:
+        body.insert(0, f".include {cell_net.resolve()}")
+    body.append(f".subckt drv AIN X VDD VDDH VSS\nXD A AIN VDD VSS sg13g2_inv_2\n{inst}\n.ends")
+    p = work / f"{cell}_drv.sp"
+    work.mkdir(parents=True, exist_ok=True)
+    p.write_text("\n".join(body) + "\n")
+    return p
+
+
+def _area_kit_levelup() -> float:
+    """The kit cell has no LEF macro and no prBoundary: the bounding box of its GDS cell."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(tech.kit_file(KIT_IO_GDS)))
+    b = ly.cell("sg13g2_LevelUp").dbbox()
+    return b.width() * b.height()
+
+
+def _area_ours(name: str) -> float:
+    import klayout.db as kdb
+    gds = cells.repo_root() / "build" / "gds" / f"{name}.gds"
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    b = kdb.Region(ly.top_cell().begin_shapes_rec(ly.layer(*tech.layer("prBoundary.boundary")))).bbox()
+    return b.width() * b.height() * ly.dbu ** 2
+
+
+def run(work: Path | None = None) -> str:
+    work = work or cells.repo_root() / "build" / "char" / "hv"
+    rows = []
+    ours = [s for s in cells.discover() if s.family == "lsup_hv"]
+    for spec in ours:
+        net = cells.repo_root() / "build" / "pex" / f"{spec.name}.spice"
+        if not net.is_file():
+            raise RuntimeError(f"{net}: no extracted netlist; run `scarp run {spec.name}` first")
+        inst = f"XC VSS VDD A X VDDH {spec.name}"
+        drv = _wrap(work, net, spec.name, "", inst)
+        rows.append((spec.name, _area_ours(spec.name),
+                     [(c, vh, measure(net, spec.name, "A", "X", c, {"VDD": c.vdd, "VDDH": vh, "VSS": 0},
+                                      work / spec.name / c.name, out_domain="VDDH"),
+                       measure(drv, "drv", "AIN", "X", c, {"VDD": c.vdd, "VDDH": vh, "VSS": 0},
+                               work / spec.name / (c.name + "_drv"), out_domain="VDDH", inverting=True,
+                               trig="A"))
+                      for c, vh in corners_bench()]))
+    kit = work / "kit" / "sg13g2_LevelUp.sp"
+    kit.parent.mkdir(parents=True, exist_ok=True)
+    kit.write_text(_subckt(tech.kit_file(KIT_IO_SPICE).read_text(), "sg13g2_LevelUp") + "\n")
+    kdrv = _wrap(work / "kit", kit, "sg13g2_LevelUp", "", "XC VDD VDDH VSS A X sg13g2_LevelUp")
+    rows.append(("sg13g2_LevelUp (kit netlist; area = GDS bbox)", _area_kit_levelup(),
+                 [(c, vh, measure(kit, "sg13g2_LevelUp", "i", "o", c, {"vdd": c.vdd, "iovdd": vh, "vss": 0},
+                                  work / "kit" / c.name, in_domain="vdd", out_domain="iovdd"),
+                   measure(kdrv, "drv", "AIN", "X", c, {"VDD": c.vdd, "VDDH": vh, "VSS": 0},
+                           work / "kit" / (c.name + "_drv"), out_domain="VDDH", inverting=True, trig="A"))
+                  for c, vh in corners_bench()]))
+    rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                         cwd=cells.repo_root()).stdout.strip()
+    md = ["# Thick-oxide level shifters: benchmark", "",
+          f"Generated by `python -m scarpshift.char.hvbench` at git {rev}, {tech.kit_version()}.",
+          "Delays 50 % in to 50 % out, 10 fF load, input slew 50 ps (ideal source) or the kit's",
+          "sg13g2_inv_2 driving the input (delay still counted from the cell's input pin).",
+          "Our cells: Magic-extracted netlist with parasitic caps. Kit LevelUp: its schematic",
+          "netlist (libs.ref/sg13g2_io/spice), no parasitics. Leakage: total supply power, mean of",
+          "input low and high.", "",
+          "| cell | corner (VDD/VDDH/T) | tpd rise (ns) | tpd fall (ns) | behind inv_2 rise/fall (ns) "
+          "| leakage (nW) | area (um^2) |",
+          "|---|---|---:|---:|---:|---:|---:|"]
+    for name, area, res in rows:
+        for c, vh, a, b in res:
+            md.append(f"| {name} | {c.name} ({c.vdd:g}/{vh:g} V/{c.temp:g} C) | {a.tp_rise * 1e9:.3f} | "
+                      f"{a.tp_fall * 1e9:.3f} | {b.tp_rise * 1e9:.3f}/{b.tp_fall * 1e9:.3f} | "
+                      f"{a.leakage * 1e9:.3f} | {area:.1f} |")
+    n, r, f, ar = SKY130
+    md.append(f"| {n} (quoted, its Liberty) | tt | {r:.3f} | {f:.3f} | - | - | {ar:.1f} |")
+    md += ["", "Goal for scarp_lsup_hv_1: <= 0.35 ns both edges at tt, <= 65 um^2."]
+    text = "\n".join(md) + "\n"
+    out = cells.repo_root() / "reports" / "hv_cells.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return text
+
+
+if __name__ == "__main__":
+    print(run())
