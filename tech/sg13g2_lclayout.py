@@ -190,10 +190,9 @@ minimum_notch = {
     l_nwell: _r("NW_b"),
 }
 
-min_area = {
-    l_metal1: int(round(_kit.rule("M1_d") * 1e6)),
-    l_metal2: int(round(_kit.rule("Mn_d") * 1e6)),
-}
+# Minimum area (M1.d) is left to the post-process: lclayout's own fix grows pads all
+# round, into the spacing of the neighbouring track (seen: 0.135 um next to a wire).
+min_area = {}
 
 # --- router costs (not rules): keep to poly and Metal1, Metal2 only when it must
 orientation_change_penalty = 100

@@ -1,5 +1,5 @@
-* scarp_inv_1: single-height thin-oxide inverter, drive 1. Hand-written schematic,
-* the source lclayout generates the layout from.
+* scarp_inv_1: single-height thin-oxide inverter, drive 1.
+* Hand-written schematic: lclayout generates the layout from it.
 .SUBCKT scarp_inv_1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MP0 Y A VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1

@@ -1,4 +1,4 @@
-// scarp_inv_1: inverter. Hand-written model.
+// scarp_inv_1: Y = !A. Hand-written model.
 `timescale 1ns/1ps
 module scarp_inv_1 (input A, output Y);
   assign Y = ~A;

@@ -59,6 +59,18 @@ def _grow_clear(m1: kdb.Region, target: kdb.Box, need: list[kdb.Box]) -> kdb.Box
     return None
 
 
+def _largest_rect(poly) -> kdb.Box:
+    """The largest rectangle of a polygon's decomposition into horizontal or vertical slabs."""
+    r = kdb.Region(poly)
+    rot = kdb.Trans(kdb.Trans.R90)
+    boxes = [t.bbox() for t in r.decompose_trapezoids_to_region().each() if t.is_box()]
+    boxes += [t.bbox().transformed(rot.inverted())
+              for t in r.transformed(rot).decompose_trapezoids_to_region().each() if t.is_box()]
+    if not boxes:
+        return poly.bbox()
+    return max(boxes, key=lambda b: (b.area(), b.height()))
+
+
 def complete(raw_gds: Path, top: str, out_layout: kdb.Layout) -> kdb.Cell:
     """Read lclayout's GDS, complete it, and copy the cell into out_layout."""
     src = kdb.Layout()
@@ -182,8 +194,15 @@ def complete(raw_gds: Path, top: str, out_layout: kdb.Layout) -> kdb.Cell:
         hit = [p for p in kdb.Region(c.shapes(li(metal))).merged().each() if p.inside(pt)]
         if len(hit) != 1:
             raise PostError(f"{raw_gds}: pin {t.string} label at {pt} is on {len(hit)} {metal} shapes; expected one")
-        c.shapes(li(f"{metal}.pin")).insert(hit[0])
-        c.shapes(li(f"{metal}.text")).insert(kdb.Text(t.string, kdb.Trans(pt)))
+        # the pin is one rectangle of the net's metal (Magic makes a port only from a label on
+        # a rectangular pin shape, and LEF ports are rectangles), the largest one, labelled
+        # where it is bare metal (over a contact or diffusion Magic took the diffusion)
+        rect = _largest_rect(hit[0])
+        c.shapes(li(f"{metal}.pin")).insert(rect)
+        bare = kdb.Region(rect) - kdb.Region(c.shapes(li("Cont"))).sized(_n(rule("Cnt_b")) // 2) \
+            - kdb.Region(c.shapes(li("Activ"))) - kdb.Region(c.shapes(li("GatPoly")))
+        spot = _largest_rect(max(bare.each(), key=lambda q: q.area())) if not bare.is_empty() else rect
+        c.shapes(li(f"{metal}.text")).insert(kdb.Text(t.string, kdb.Trans(spot.center())))
         seen.add(t.string)
 
     # copy into the caller's layout

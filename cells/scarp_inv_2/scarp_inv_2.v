@@ -1,0 +1,5 @@
+// scarp_inv_2: Y = !A. Hand-written model.
+`timescale 1ns/1ps
+module scarp_inv_2 (input A, output Y);
+  assign Y = ~A;
+endmodule
