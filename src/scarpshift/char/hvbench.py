@@ -115,7 +115,14 @@ def run(work: Path | None = None) -> str:
                       f"{a.leakage * 1e9:.3f} | {area:.1f} |")
     n, r, f, ar = SKY130
     md.append(f"| {n} (quoted, its Liberty) | tt | {r:.3f} | {f:.3f} | - | - | {ar:.1f} |")
-    md += ["", "Goal for scarp_lsup_hv_1: <= 0.35 ns both edges at tt, <= 65 um^2."]
+    md += ["", "Goal for scarp_lsup_hv_1: <= 0.35 ns both edges at tt, <= 65 um^2.", "",
+           "Notes:",
+           "- scarp_lsup_hv_1 has no 1.2 V inverter: MNB (gate VDD, source A) pulls Q while A is low,",
+           "  so the input pin also feeds a source; the 'behind inv_2' column shows what a real driver",
+           "  sees (its falling edge at ss_cold is the slowest arc).",
+           "- The cell has no VDD NWell; its VDDH well keeps NW.b1 from a neighbour's VDD well",
+           "  (which overhangs our boundary), which sets most of its width.",
+           "- sky130 figures are quoted from its Liberty (its own corner and load), not simulated."]
     text = "\n".join(md) + "\n"
     out = cells.repo_root() / "reports" / "hv_cells.md"
     out.parent.mkdir(parents=True, exist_ok=True)
