@@ -114,8 +114,12 @@ def plan(devices: list[Device], order: list[str], geo: Geometry) -> list[Tile]:
         st = Strip(0, 0, wf, nf, _um(d.params.get("l", "130n")))
         need = st.x1 + 2 * geo.margin
         t.slots = max(4 if kind == "island" else 3, math.ceil(need / geo.P - 1e-9))
-        if kind == "island":  # room for the well tie beside the strip
-            t.slots = max(t.slots, math.ceil((st.x1 + 2 * geo.margin + rule("Act_b") + geo.pad) / geo.P))
+        if kind == "island":  # room for the well tie in the last slot, clear of the strip
+            clear = max(rule("Act_b") + geo.a / 2 + geo.enc, geo.m1s + geo.pad / 2)
+            t.slots = max(t.slots, math.ceil((geo.margin + st.x1 + clear) / geo.P + 0.5 - 1e-9))
+            # the tie sits one slot in from the edge, so the well encloses it by NW.e
+            t.slots += math.ceil((rule("NW_e") + geo.a / 2 + geo.enc) / geo.P - 0.5 - 1e-9) if \
+                (geo.P / 2 - geo.a / 2 - geo.enc) < rule("NW_e") else 0
         tiles.append(t)
     tiles.append(Tile("edge", slots=2))
     # keep well islands the different-potential spacing away from every other well
@@ -249,9 +253,10 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
         via1_pad(xs[2], g_y); landings.append((gn, xs[2], g_y))
         if t.kind == "island":
             # the island's well tie, under slot 3, tied to the pMOS body net
-            xt = slot_x(t, 3)
+            xt = slot_x(t, t.slots - 1 - (1 if (P / 2 - a / 2 - geo.enc) < rule("NW_e") else 0))
             body = d.nodes[3]
-            ty0, ty1 = a0, a1
+            th = max(a1 - a0, math.ceil(rule("Act_d") / (2 * half_tap) / (2 * rule("grid"))) * 2 * rule("grid"))
+            ty0, ty1 = snap(a1 - th), a1
             cv.box("Activ", xt - half_tap, ty0, xt + half_tap, ty1)
             ys = cv.cont_column(xt, ty0 + geo.enc, ty1 - geo.enc)
             yt = snap((ty0 + ty1) / 2)
@@ -266,10 +271,20 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
     vend = rule("Vn_c1")
     track_nets = [n for n in nets if any(l[0] == n for l in landings)]
     y_lo = snap(geo.rail_half + geo.track_pitch)
-    ys = [snap(y_lo + k * geo.track_pitch) for k in range(len(track_nets))]
-    if ys and ys[-1] > dh - geo.rail_half - geo.track_pitch + 1e-9:
-        raise PlaceError(f"{len(track_nets)} nets need more Metal3 tracks than fit in the cell height")
-    track_y = dict(zip(track_nets, ys))
+    n_rows = int((dh - geo.rail_half - geo.track_pitch - y_lo) // geo.track_pitch) + 1
+    # left-edge channel assignment: nets whose spans do not overlap share a track row
+    rows: list[list[tuple[float, float]]] = [[] for _ in range(n_rows)]
+    track_y = {}
+    for net in track_nets:
+        xs_ = [l[1] for l in landings if l[0] == net]
+        span = (min(xs_) - P / 2, max(xs_) + P / 2)
+        for k, row in enumerate(rows):
+            if all(span[1] <= a0 or span[0] >= a1 for a0, a1 in row):
+                row.append(span)
+                track_y[net] = snap(y_lo + k * geo.track_pitch)
+                break
+        else:
+            raise PlaceError(f"{len(track_nets)} nets need more than {n_rows} Metal3 track rows")
     strap = None
     if strap_net and strap_net in track_y:
         # the strap covers its net's track; keep the net's track away from the cell middle rail
@@ -286,8 +301,9 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
             tx1 = tx0 + geo.m2_min_len
         if net in pins_m3:
             cv.pin(net, tx0, ty - m2h, tx1, ty + m2h, metal="Metal3")
-        else:
+        else:  # internal nets are named too, so extracted netlists keep the schematic's names
             cv.box("Metal3", tx0, ty - m2h, tx1, ty + m2h)
+            cv.label("Metal3.text", net, (tx0 + tx1) / 2, ty)
         for _, x, y in pts:
             lo, hi = min(y, ty) - vh - vend, max(y, ty) + vh + vend
             if hi - lo < geo.m2_min_len:

@@ -6,6 +6,7 @@ cell.yaml declares the test::
       inputs: [A, EN]            # the order of the vector bits (first = MSB)
       outputs: [X]
       domains: {A: VDD, EN: VDD, X: VDDH}   # supply of each pin (default VDD)
+      low_domains: {Z: VDD}      # outputs whose low level is a supply other than VSS
       supplies: {VDDH: 3.3}      # fixed supplies; VDD follows the corner; VSS = 0
       load_ff: 10                # on every output
       period_ns: 5               # each vector is held this long
@@ -113,6 +114,7 @@ def check_logic(spec, netlist: Path, work: Path, corners=None) -> list[LogicResu
     t = _cfg(spec)
     inputs, outputs = list(t["inputs"]), list(t["outputs"])
     domains = t.get("domains") or {}
+    low_domains = t.get("low_domains") or {}
     fixed = {k: float(v) for k, v in (t.get("supplies") or {}).items()}
     load = float(t.get("load_ff", 10)) * 1e-15
     per = float(t.get("period_ns", 5)) * 1e-9
@@ -158,8 +160,9 @@ def check_logic(spec, netlist: Path, work: Path, corners=None) -> list[LogicResu
             exp = table[vec]
             for j, o in enumerate(outputs):
                 vo = volts[domains.get(o, "VDD")]
+                vl = volts[low_domains[o]] if o in low_domains else 0.0
                 v = res[f"{o}_{k}"]
-                got = "1" if v > HI * vo else "0" if v < LO * vo else "x"
+                got = "1" if v > vl + HI * (vo - vl) else "0" if v < vl + LO * (vo - vl) else "x"
                 if got != exp[j] or got == "x":
                     bad.append(f"{dict(zip(inputs, vec))} -> {o}={v:.3f} V, model {exp[j]}")
         out.append(LogicResult(c.name, len(order), bad))

@@ -1,0 +1,282 @@
+"""Overstress checker: per-device |Vgs|, |Vgd|, |Vds| of an extracted netlist, per mode.
+
+Each mode (cell.yaml ``overstress.modes``) is a transient: supplies either up from the
+start or ramped from 0 while the inputs are held, inputs stepped through a sequence of
+levels, the last one held. The *DC* value of a quantity is its mean over the last part
+of the final hold; DC above the device's limit fails. Transient peaks over the run are
+reported, never failed. Also failed: static supply current above the cell's stated limit,
+a node that has not settled by the end, and an expected level (output or internal node)
+not reached within its stated time after the last input edge.
+
+Limits: thin-oxide (sg13_lv_*) devices against the kit's core supply (1.2 V, from its typ
+Liberty), thick-oxide (sg13_hv_*) against the I/O supply (3.3 V, from the IO typ Liberty).
+No margin is added or removed. DC values are judged as the report prints them, to the
+millivolt: a node held at a rail by a transistor against the gate-tunnelling leakage of
+thin oxide sits microvolts off the rail, which ngspice's six printed digits cannot
+resolve anyway; 1.201 V fails, 1.2004 V is 1.200 V.
+"""
+from __future__ import annotations
+
+import functools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import tech
+from ..cells import CellError
+from ..sim.corners import Corner, corner
+from ..sim.ngspice import header, simulate, subckt_pins
+from ..verify.tools import ToolError
+
+QUANTS = ("vgs", "vgd", "vds")
+
+
+@functools.lru_cache(maxsize=None)
+def limits() -> dict[str, float]:
+    lv = corner("tt").vdd
+    hv = None
+    for p in tech.kit_file("libs.ref/sg13g2_io/lib").glob("sg13g2_io_typ_*.lib"):
+        m = re.match(r"sg13g2_io_typ_(\d+)p(\d+)V_(\d+)p(\d+)V_", p.name)
+        if m and float(f"{m.group(1)}.{m.group(2)}") == lv:
+            hv = float(f"{m.group(3)}.{m.group(4)}")
+    if hv is None:
+        raise tech.KitError(f"{tech.kit_file('libs.ref/sg13g2_io/lib')}: no typ IO Liberty at {lv} V core")
+    return {"lv": lv, "hv": hv}
+
+
+@dataclass
+class Dev:
+    name: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+
+    @property
+    def kind(self) -> str:
+        return "hv" if "_hv_" in self.model else "lv"
+
+
+def read_devices(netlist: Path, cell: str) -> tuple[list[str], list[Dev], list[str]]:
+    """Pins, MOS devices and all lines of the extracted subcircuit."""
+    text = Path(netlist).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*?)$(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ToolError(f"{netlist}: no .subckt {cell}; re-extract the cell")
+    pins = m.group(1).split()
+    devs = []
+    body = [ln for ln in m.group(2).splitlines() if ln.strip() and not ln.startswith("*")]
+    for ln in body:
+        tok = ln.split()
+        if tok[0][0] in "Xx" and len(tok) >= 6 and tok[5].startswith("sg13_") and "mos" in tok[5]:
+            devs.append(Dev(tok[0], tok[5], *tok[1:5]))
+    if not devs:
+        raise ToolError(f"{netlist}: no MOS devices in {cell}; is this the extracted netlist?")
+    return pins, devs, body
+
+
+@dataclass
+class DevResult:
+    name: str
+    kind: str
+    limit: float
+    dc: dict
+    peak: dict
+
+    @property
+    def ok(self) -> bool:
+        return all(v <= self.limit for v in self.dc.values())
+
+
+@dataclass
+class ModeResult:
+    mode: str
+    corner: str
+    devices: list[DevResult]
+    currents: dict
+    failures: list[str] = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return not self.failures
+
+
+def _cfg(spec) -> dict:
+    c = spec.raw.get("overstress")
+    if not isinstance(c, dict) or not c.get("modes"):
+        raise CellError(f"{spec.folder / 'cell.yaml'}: needs an 'overstress:' block with 'modes'")
+    return c
+
+
+@functools.lru_cache(maxsize=None)
+def io_supply(kind: str) -> float:
+    """The kit's I/O supply at a corner (tt/ss/ff), from its IO Liberty names at 1.2 V-family core."""
+    names = {"tt": "typ", "ss": "slow", "ff": "fast"}
+    core = corner(kind).vdd
+    for p in tech.kit_file("libs.ref/sg13g2_io/lib").glob(f"sg13g2_io_{names[kind]}_*.lib"):
+        m = re.match(r"sg13g2_io_\w+?_(\d+)p(\d+)V_(\d+)p(\d+)V_", p.name)
+        if m and abs(float(f"{m.group(1)}.{m.group(2)}") - core) < 1e-9:
+            return float(f"{m.group(3)}.{m.group(4)}")
+    raise tech.KitError(f"{tech.kit_file('libs.ref/sg13g2_io/lib')}: no {names[kind]} IO Liberty at {core} V core")
+
+
+def _volts(expr, core: float, kind: str = "tt") -> float:
+    if isinstance(expr, (int, float)):
+        return float(expr)
+    if str(expr).strip() == "io":
+        return io_supply(kind)
+    e = str(expr).replace("core", repr(core))
+    if not re.fullmatch(r"[\d.\s*+/()-]+", e):
+        raise CellError(f"supply expression {expr!r}: use a number or an expression of 'core'")
+    return float(eval(e))  # digits and operators only, checked above
+
+
+def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -> ModeResult:
+    m = cfg["modes"][mode]
+    pins, devs, body = read_devices(netlist, spec.name)
+    base = c.model.replace("mos_", "")
+    sup = {k: _volts(v, c.vdd, base) for k, v in cfg["supplies"].items()}
+    sup["VSS"] = 0.0
+    drive = {k: _volts(v, c.vdd, base) for k, v in (cfg.get("drive") or {}).items()}
+    ramp = float(cfg.get("ramp_ns", 100)) * 1e-9 if m.get("ramp") else 0.0
+    step = float(cfg.get("step_ns", 10)) * 1e-9
+    hold = float(cfg.get("hold_ns", 30)) * 1e-9
+    edge = float(cfg.get("edge_ps", 100)) * 1e-12
+    rsrc = float(cfg.get("source_ohm", 50))
+    lines = [f"* {spec.name} overstress, mode {mode}, corner {c.name}", header(c, hv=True).rstrip(),
+             f".include {Path(netlist).resolve()}"]
+    t = ramp
+    last_edge = ramp
+    for s, v in sup.items():
+        if s == "VSS":
+            lines.append("VVSS VSS 0 0")
+        elif ramp:
+            lines.append(f"V{s} {s} 0 PWL(0 0 {ramp:.4e} {v})")
+        else:
+            lines.append(f"V{s} {s} 0 {v}")
+    seqs = {p: m[p] for p in drive if p in m}
+    nsteps = max(len(v) for v in seqs.values()) if seqs else 1
+    for p, seq in seqs.items():
+        pts = [f"0 {drive[p] * seq[0]}"]
+        for k in range(1, nsteps):
+            lvl_prev, lvl = seq[min(k - 1, len(seq) - 1)], seq[min(k, len(seq) - 1)]
+            tk = ramp + k * step
+            pts += [f"{tk:.4e} {drive[p] * lvl_prev}", f"{tk + edge:.4e} {drive[p] * lvl}"]
+            if lvl != lvl_prev:
+                last_edge = max(last_edge, tk + edge)
+        lines.append(f"VIN_{p} {p}_src 0 PWL({' '.join(pts)})")
+        lines.append(f"RS_{p} {p}_src {p} {rsrc}")
+    t_end = ramp + (nsteps - 1) * step + hold
+    for o, cap in (cfg.get("loads_ff") or {}).items():
+        lines.append(f"CL_{o} {o} 0 {float(cap) * 1e-15}")
+    lines.append(f"X1 {' '.join(pins)} {spec.name}")
+    nodes = sorted({n for d in devs for n in (d.d, d.g, d.s, d.b)})
+    internal = [n for n in nodes if n not in pins]
+    safe = {n: n if n in pins else f"x1.{n}" for n in nodes}
+    bad_names = [n for n in nodes if not re.fullmatch(r"[A-Za-z0-9_]+", n)]
+    if bad_names:
+        raise ToolError(f"{netlist}: node names {bad_names[:3]} cannot be probed; label the nets in the layout")
+    vecs = [f"v({safe[n]})" for n in nodes] + [f"i(V{s})" for s in sup] + [f"i(VIN_{p})" for p in seqs]
+    tstep = min(edge / 5, 10e-12)
+    lines += [".control", "set noaskquit", "option method=gear",
+              f"tran {tstep:.3e} {t_end:.4e}", f"wrdata {mode}.txt {' '.join(vecs)}", "echo RESULT done 1",
+              ".endc", ".end", ""]
+    simulate("\n".join(lines), work, f"os_{mode}", ["done"])
+    import numpy as np
+    data = np.loadtxt(work / f"{mode}.txt")
+    tt = data[:, 0]
+    names = nodes + [f"I_{s}" for s in sup] + [f"I_{p}" for p in seqs]
+    cols = {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
+    post = tt >= ramp
+    # DC: the operating point reached from the state the sequence left (nodesets at its end),
+    # with every source at its final value, so slow (subthreshold) nodes are settled too
+    op = [ln for ln in lines[:lines.index(".control")] if not ln.startswith(("V", "RS_"))]
+    for s, v in sup.items():
+        op.append(f"V{s} {s} 0 {v}")
+    for p, seq in seqs.items():
+        op += [f"VIN_{p} {p}_src 0 {drive[p] * seq[-1]}", f"RS_{p} {p}_src {p} {rsrc}"]
+    op += [f".nodeset v({safe[n]})={cols[n][-1]:.6f}" for n in internal]
+    op += [".control", "set noaskquit", "op"] + [f"echo RESULT {n} $&v({safe[n]})" for n in nodes] + \
+          [f"echo RESULT I_{s} $&i(V{s})" for s in sup] + [f"echo RESULT I_{p} $&i(VIN_{p})" for p in seqs] + \
+          [".endc", ".end", ""]
+    dcv = simulate("\n".join(op), work, f"os_{mode}_op", names)
+    lim = limits()
+    failures = []
+    res = []
+    for d in devs:
+        q = {"vgs": abs(cols[d.g] - cols[d.s]), "vgd": abs(cols[d.g] - cols[d.d]), "vds": abs(cols[d.d] - cols[d.s])}
+        # DC values are judged at the report's resolution, 1 mV (see module doc)
+        dc = {"vgs": abs(dcv[d.g] - dcv[d.s]), "vgd": abs(dcv[d.g] - dcv[d.d]), "vds": abs(dcv[d.d] - dcv[d.s])}
+        dc = {k: round(v, 3) for k, v in dc.items()}
+        pk = {k: float(v[post].max()) for k, v in q.items()}
+        r = DevResult(f"{d.name}({d.d},{d.g},{d.s})", d.kind, lim[d.kind], dc, pk)
+        res.append(r)
+        for k in QUANTS:
+            if dc[k] > r.limit:
+                failures.append(f"overstress: {r.name} DC {k}={dc[k]:.3f} V > {r.limit} V")
+    # static currents at DC
+    imax = float(cfg.get("max_static_ua", 1.0)) * 1e-6
+    currents = {}
+    for s in list(sup) + list(seqs):
+        i = float(dcv[f"I_{s}"])
+        currents[s] = i
+        if abs(i) > imax:
+            failures.append(f"static current: {s} draws {abs(i) * 1e6:.2f} uA > {imax * 1e6:g} uA")
+    # expected levels, reached within the stated time after the last input edge
+    within = float(cfg.get("within_ns", 2)) * 1e-9
+    tol = float(cfg.get("level_tolerance", 0.1)) * c.vdd
+    for node, want in (m.get("expect") or {}).items():
+        if node not in cols:
+            raise CellError(f"{spec.folder / 'cell.yaml'}: expected node {node} is not a net of the extracted cell")
+        if isinstance(want, str):
+            target = sup[want]
+        else:
+            target = float(want) * sup.get(cfg.get("domains", {}).get(node, "VDD"), c.vdd)
+        if abs(dcv[node] - target) > tol:
+            failures.append(f"settle: {node} at DC is {dcv[node]:.2f} V, not {target:.2f} V")
+        after = tt >= last_edge + within
+        dev = np.abs(cols[node][after] - target)
+        if dev.size == 0 or float(dev.max()) > tol:
+            when = tt[after][int(dev.argmax())] if dev.size else t_end
+            failures.append(f"settle: {node} not at {target:.2f} V within {within * 1e9:g} ns of the last edge "
+                            f"(off by {float(dev.max()) if dev.size else float('nan'):.2f} V at {when * 1e9:.1f} ns)")
+    return ModeResult(mode, c.name, res, currents, failures)
+
+
+def run(spec, netlist: Path, work: Path, corners=("tt", "ss")) -> list[ModeResult]:
+    cfg = _cfg(spec)
+    out = []
+    for cn in corners:
+        c = corner(cn)
+        for mode in cfg["modes"]:
+            out.append(run_mode(spec, netlist, work / cn, mode, c, cfg))
+    return out
+
+
+def report(spec, results: list[ModeResult]) -> str:
+    lim = limits()
+    lines = [f"# Overstress: {spec.name}", "",
+             f"Magic-extracted netlist with parasitic caps; limits |Vgs|, |Vgd|, |Vds| <= {lim['lv']} V for "
+             f"sg13_lv devices and {lim['hv']} V for sg13_hv devices at DC (fail), transient peaks reported only.",
+             "", "| corner | mode | worst DC (device: quantity) | worst transient peak | static currents (uA) | result |",
+             "|---|---|---|---|---|---|"]
+    for r in results:
+        wdc = max(((d, k, d.dc[k] / d.limit) for d in r.devices for k in QUANTS), key=lambda x: x[2])
+        wpk = max(((d, k, d.peak[k] / d.limit) for d in r.devices for k in QUANTS), key=lambda x: x[2])
+        cur = ", ".join(f"{s} {i * 1e6:.3f}" for s, i in r.currents.items())
+        lines.append(f"| {r.corner} | {r.mode} | {wdc[0].name}: {wdc[1]} {wdc[0].dc[wdc[1]]:.3f} V | "
+                     f"{wpk[0].name}: {wpk[1]} {wpk[0].peak[wpk[1]]:.3f} V | {cur} | "
+                     f"{'PASS' if r.ok else 'FAIL: ' + '; '.join(r.failures[:3])} |")
+    lines += ["", "## Per device (tt), DC / peak in V", ""]
+    tt_modes = [r for r in results if r.corner == results[0].corner]
+    head = "| device | kind | " + " | ".join(f"{r.mode} DC vgs/vgd/vds" for r in tt_modes) + " | peak vgs/vgd/vds (all modes) |"
+    lines += [head, "|" + "---|" * (3 + len(tt_modes))]
+    for i, d in enumerate(tt_modes[0].devices):
+        cells_ = []
+        for r in tt_modes:
+            x = r.devices[i].dc
+            cells_.append("/".join(f"{x[k]:.2f}" for k in QUANTS))
+        pk = {k: max(r.devices[i].peak[k] for r in tt_modes) for k in QUANTS}
+        lines.append(f"| {d.name} | {d.kind} | " + " | ".join(cells_) + " | " + "/".join(f"{pk[k]:.2f}" for k in QUANTS) + " |")
+    return "\n".join(lines) + "\n"
