@@ -279,7 +279,9 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
         xs_ = [l[1] for l in landings if l[0] == net]
         span = (min(xs_) - P / 2, max(xs_) + P / 2)
         for k, row in enumerate(rows):
-            if all(span[1] <= a0 or span[0] >= a1 for a0, a1 in row):
+            # spans of landings in adjacent slots touch: their Metal3 ends would sit
+            # closer than Mn.b, so touching spans need separate rows
+            if all(span[1] < a0 - 1e-9 or span[0] > a1 + 1e-9 for a0, a1 in row):
                 row.append(span)
                 track_y[net] = snap(y_lo + k * geo.track_pitch)
                 break

@@ -1,0 +1,7 @@
+// scarp_isolo_1: isolation cell (1.2 V domain), X clamped low while ISO = 1
+module scarp_isolo_1 (A, ISO, X);
+  input A;
+  input ISO;
+  output X;
+  assign X = A & ~ISO;
+endmodule
