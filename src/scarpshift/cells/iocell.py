@@ -30,7 +30,10 @@ def tiles(layout, spec):
     geo = Geometry()
     cv = Canvas(layout, spec.name)
     try:
-        draw(cv, plan(sch.devices, order, geo), nets, [p for p in sch.pins if p not in SUPPLIES], geo)
+        # the Metal5-strapped supply: VDD2, or VDDH in cells without VDD2 (thick-oxide cells)
+        strap = "VDDH" if "VDDH" in nets and "VDD2" not in nets else "VDD2"
+        draw(cv, plan(sch.devices, order, geo), nets, [p for p in sch.pins if p not in SUPPLIES], geo,
+             strap_net=strap)
     except PlaceError as e:
         raise CellError(f"{spec.folder / 'cell.yaml'}: {e}") from None
     return cv.cell

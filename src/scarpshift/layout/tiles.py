@@ -38,6 +38,10 @@ class Tile:
     terms: list[tuple[str, float, float]] = field(default_factory=list)  # (net, x, y) Via1 landings
 
     @property
+    def thick(self) -> bool:
+        return self.dev is not None and "_hv_" in self.dev.model
+
+    @property
     def nwell(self) -> str | None:
         if self.kind == "island":
             return f"island:{self.dev.nodes[3]}"
@@ -80,14 +84,27 @@ class Geometry:
         self.p_a1 = snap(min(self.row_h - half_tap - rule("pSD_d1") - rule("pSD_i"),
                              self.row_h - self.rail_half - rail_s - self.bar_h - self.off))
         self.p_a0_min = snap(nw_bottom + rule("NW_c"))
+        # thick-oxide (sg13_hv_*) tiles: the hv well rules (NW.c1, NW.d1), pSD.i1 over the
+        # gates, and ThickGateOx over the device, clear of the rail taps by TGO.b and
+        # enclosing the gates by TGO.c (drawn over each run of adjacent hv tiles)
+        self.tgo_enc = max(rule("TGO_a"), rule("TGO_c"))
+        self.margin_hv = snap(max(rule("NW_c1"), rule("NW_d1")) + 0.04)
+        self.n_a0_hv = snap(max(self.n_a0, half_tap + rule("TGO_b") + self.tgo_enc))
+        self.p_a1_hv = snap(min(self.row_h - half_tap - rule("pSD_d1") - rule("pSD_i1"),
+                                self.row_h - half_tap - rule("TGO_b") - self.tgo_enc,
+                                self.row_h - self.rail_half - rail_s - self.bar_h - self.off))
+        self.p_a0_min_hv = snap(nw_bottom + rule("NW_c1"))
         self.m2w, self.m2s = rule("Mn_a"), rule("Mn_b")
         self.track_pitch = snap(max(self.m2w + self.m2s, self.v + 2 * rule("Vn_c") + self.m2s) + 0.01)
         self.m2_min_len = snap(rule("Mn_d") / self.m2w)
 
-    def max_wf(self, kind: str) -> float:
+    def max_wf(self, kind: str, thick: bool = False) -> float:
         if kind == "nmos":
-            return self.n_a1_max - self.n_a0
-        return self.p_a1 - self.p_a0_min
+            return self.n_a1_max - (self.n_a0_hv if thick else self.n_a0)
+        return (self.p_a1_hv - self.p_a0_min_hv) if thick else (self.p_a1 - self.p_a0_min)
+
+    def tile_margin(self, thick: bool) -> float:
+        return self.margin_hv if thick else self.margin
 
 
 def plan(devices: list[Device], order: list[str], geo: Geometry) -> list[Tile]:
@@ -106,17 +123,19 @@ def plan(devices: list[Device], order: list[str], geo: Geometry) -> list[Tile]:
             raise PlaceError(f"{n}: nMOS body must be VSS (the substrate), got {body}")
         nf = int(d.params.get("ng", "1"))
         wf = _um(d.params["w"]) / nf
-        if wf > geo.max_wf(kind) + 1e-9:
-            raise PlaceError(f"{n}: finger width {wf:.3f} um exceeds {geo.max_wf(kind):.3f} um for a {kind} tile; raise ng")
+        thick = "_hv_" in d.model
+        mw = geo.max_wf(kind, thick)
+        if wf > mw + 1e-9:
+            raise PlaceError(f"{n}: finger width {wf:.3f} um exceeds {mw:.3f} um for a {kind} tile; raise ng")
         if wf < geo.a + 2 * geo.enc - 1e-9:
             raise PlaceError(f"{n}: finger width {wf:.3f} um is below one contact")
         t = Tile(kind, d, nf)
         st = Strip(0, 0, wf, nf, _um(d.params.get("l", "130n")))
-        need = st.x1 + 2 * geo.margin
+        need = st.x1 + 2 * geo.tile_margin(thick)
         t.slots = max(4 if kind == "island" else 3, math.ceil(need / geo.P - 1e-9))
         if kind == "island":  # room for the well tie in the last slot, clear of the strip
             clear = max(rule("Act_b") + geo.a / 2 + geo.enc, geo.m1s + geo.pad / 2)
-            t.slots = max(t.slots, math.ceil((geo.margin + st.x1 + clear) / geo.P + 0.5 - 1e-9))
+            t.slots = max(t.slots, math.ceil((geo.tile_margin(thick) + st.x1 + clear) / geo.P + 0.5 - 1e-9))
             # the tie sits one slot in from the edge, so the well encloses it by NW.e
             t.slots += math.ceil((rule("NW_e") + geo.a / 2 + geo.enc) / geo.P - 0.5 - 1e-9) if \
                 (geo.P / 2 - geo.a / 2 - geo.enc) < rule("NW_e") else 0
@@ -154,6 +173,7 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
     dh = 2 * geo.row_h
     used_slots: set[int] = set()
     landings: list[tuple[str, float, float]] = []
+    tgo: list[tuple[float, float, float, float]] = []
 
     def slot_x(t: Tile, i: int) -> float:
         k = int(round(t.x0 / P)) + i
@@ -206,14 +226,16 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
         d = t.dev
         pm = t.kind != "nmos"
         wf = _um(d.params["w"]) / t.nf
-        sx0 = snap(x0 + geo.margin)
+        sx0 = snap(x0 + geo.tile_margin(t.thick))
         if pm:
-            a1 = geo.p_a1
+            a1 = geo.p_a1_hv if t.thick else geo.p_a1
             a0 = snap(a1 - wf)
         else:
-            a0 = geo.n_a0
+            a0 = geo.n_a0_hv if t.thick else geo.n_a0
             a1 = snap(a0 + wf)
-        st = Strip(sx0, a0, wf, t.nf, _um(d.params.get("l", "130n")))
+        st = Strip(sx0, a0, wf, t.nf, _um(d.params.get("l", "130n")), thick=t.thick)
+        if t.thick:
+            tgo.append((x0, x1, a0, a1))
         st.draw(cv, pmos=pm)
         # which side holds what: nMOS sources below, drains and gate above; pMOS mirrored
         up = not pm
@@ -264,8 +286,20 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
                    max(max(ys) + a / 2 + geo.m1end, yt + ph))
             via1_pad(xt, yt); landings.append((body, xt, yt))
             ext = rule("NW_e")
-            cv.box("NWell", x0, min(geo.nw_bottom, g_y - ph - ext), x1,
-                   max(a1 + rule("pSD_i"), ty1) + ext)
+            top = max(a1 + rule("pSD_i"), ty1) + ext
+            if t.thick:
+                top = max(top, a1 + rule("NW_c1"), a1 + rule("pSD_i1") + ext)
+            cv.box("NWell", x0, min(geo.nw_bottom, g_y - ph - ext), x1, top)
+    # ThickGateOx over each run of adjacent hv tiles (whole tiles in x, devices in y)
+    runs_t: list[list[float]] = []
+    for x0, x1, a0, a1 in tgo:
+        if runs_t and abs(runs_t[-1][1] - x0) < 1e-9:
+            r_ = runs_t[-1]
+            r_[1], r_[2], r_[3] = x1, min(r_[2], a0), max(r_[3], a1)
+        else:
+            runs_t.append([x0, x1, a0, a1])
+    for x0, x1, a0, a1 in runs_t:
+        cv.box("ThickGateOx", x0, snap(a0 - geo.tgo_enc), x1, snap(a1 + geo.tgo_enc))
     # tracks: one Metal3 line per net, Metal2 verticals from each landing
     m2h, vh = geo.m2w / 2, geo.v / 2
     vend = rule("Vn_c1")
