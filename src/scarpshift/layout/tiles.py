@@ -107,6 +107,16 @@ class Geometry:
         return self.margin_hv if thick else self.margin
 
 
+def _tie_inset(geo: Geometry, thick: bool) -> int:
+    """Slots between an island's well tie and the tile's right edge, so the well encloses
+    the tie by NW.e (NW.e1 for a tie inside ThickGateOx)."""
+    e = rule("NW_e1") if thick else rule("NW_e")
+    half = geo.a / 2 + geo.enc
+    if geo.P / 2 - half >= e:
+        return 0
+    return math.ceil((e + half) / geo.P - 0.5 - 1e-9)
+
+
 def plan(devices: list[Device], order: list[str], geo: Geometry) -> list[Tile]:
     by_name = {d.name: d for d in devices}
     missing = [n for n in order if n not in by_name]
@@ -137,8 +147,7 @@ def plan(devices: list[Device], order: list[str], geo: Geometry) -> list[Tile]:
             clear = max(rule("Act_b") + geo.a / 2 + geo.enc, geo.m1s + geo.pad / 2)
             t.slots = max(t.slots, math.ceil((geo.tile_margin(thick) + st.x1 + clear) / geo.P + 0.5 - 1e-9))
             # the tie sits one slot in from the edge, so the well encloses it by NW.e
-            t.slots += math.ceil((rule("NW_e") + geo.a / 2 + geo.enc) / geo.P - 0.5 - 1e-9) if \
-                (geo.P / 2 - geo.a / 2 - geo.enc) < rule("NW_e") else 0
+            t.slots += _tie_inset(geo, thick)
         tiles.append(t)
     tiles.append(Tile("edge", slots=2))
     # keep well islands the different-potential spacing away from every other well
@@ -275,7 +284,7 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
         via1_pad(xs[2], g_y); landings.append((gn, xs[2], g_y))
         if t.kind == "island":
             # the island's well tie, under slot 3, tied to the pMOS body net
-            xt = slot_x(t, t.slots - 1 - (1 if (P / 2 - a / 2 - geo.enc) < rule("NW_e") else 0))
+            xt = slot_x(t, t.slots - 1 - _tie_inset(geo, t.thick))
             body = d.nodes[3]
             th = max(a1 - a0, math.ceil(rule("Act_d") / (2 * half_tap) / (2 * rule("grid"))) * 2 * rule("grid"))
             ty0, ty1 = snap(a1 - th), a1

@@ -14,6 +14,11 @@ cell.yaml declares the test::
         - tt
         - ss
         - {name: ss_cold, model: ss, temp: -40, VDD: 1.08, VDDH: 3.6}
+        - {name: vdd_off, model: tt, VDD: 0, hold: {EN: 0}}   # input domain down
+
+A corner's ``hold`` keeps the named inputs at one bit: only the vectors with those bits
+are run (and compared with the model's outputs for them). An input whose domain supply
+is 0 in a corner is driven at 0 V for either bit, as a switched-off domain would be.
 
 The model is run with Icarus Verilog (one line per vector); the netlist with ngspice,
 each vector held for a period, outputs sampled at the end of it: above 80 % of the pin's
@@ -106,7 +111,13 @@ def _corner(entry, spec) -> tuple[Corner, dict]:
         base = corner(entry.get("model", "tt").replace("mos_", ""))
         vdd = float(entry.get("VDD", base.vdd))
         c = Corner(entry["name"], base.model, vdd, float(entry.get("temp", base.temp)))
-        return c, {k: float(v) for k, v in entry.items() if k not in ("name", "model", "temp", "VDD")}
+        hold = entry.get("hold") or {}
+        if not isinstance(hold, dict) or any(v not in (0, 1) for v in hold.values()):
+            raise CellError(f"{spec.folder / 'cell.yaml'}: a logic corner's 'hold' maps inputs to 0 or 1")
+        over = {k: float(v) for k, v in entry.items() if k not in ("name", "model", "temp", "VDD", "hold")}
+        if hold:
+            over["__hold__"] = hold
+        return c, over
     raise CellError(f"{spec.folder / 'cell.yaml'}: a logic corner is a name or a mapping with 'name'")
 
 
@@ -122,12 +133,17 @@ def check_logic(spec, netlist: Path, work: Path, corners=None) -> list[LogicResu
     table = model_table(spec, inputs, outputs, work / "model")
     pins = subckt_pins(netlist, spec.name)
     supplies = [p for p in pins if p not in inputs + outputs]
-    vectors = list(itertools.product((0, 1), repeat=len(inputs)))
-    # walk all vectors, then again in reverse, so every vector is reached from two sides
-    order = vectors + vectors[::-1]
+    all_vectors = list(itertools.product((0, 1), repeat=len(inputs)))
     out = []
     for entry in corners or t.get("corners") or ["tt", "ss"]:
         c, over = _corner(entry, spec)
+        hold = over.pop("__hold__", {})
+        unknown = [i for i in hold if i not in inputs]
+        if unknown:
+            raise CellError(f"{spec.folder / 'cell.yaml'}: corner {c.name} holds unknown input(s) {unknown}")
+        vectors = [v for v in all_vectors if all(v[inputs.index(i)] == b for i, b in hold.items())]
+        # walk all vectors, then again in reverse, so every vector is reached from two sides
+        order = vectors + vectors[::-1]
         volts = {"VSS": 0.0, "VDD": c.vdd, **fixed, **over}
         missing = [s for s in supplies if s not in volts]
         if missing:
