@@ -108,7 +108,8 @@ routing_layers = {
     l_pdiffusion: '',
     l_poly: 'hv',
     l_metal1: 'hv',
-    l_metal2: 'hv',
+    # no Metal2: the pieces leave Metal2 up to the double-height cells that hold them, and
+    # lclayout's Via1 pads (V1.c1 all round) at half the gate pitch broke M1.b by 0.045 um
 }
 pin_layer = l_metal1
 power_layer = [l_metal1]
@@ -194,7 +195,7 @@ minimum_notch = {
 # round, into the spacing of the neighbouring track (seen: 0.135 um next to a wire).
 min_area = {}
 
-# --- router costs (not rules): keep to poly and Metal1, Metal2 only when it must
+# --- router costs (not rules)
 orientation_change_penalty = 100
 weights_horizontal = {l_poly: 3, l_metal1: 1, l_metal2: 4}
 weights_vertical = {l_poly: 3, l_metal1: 1, l_metal2: 4}

@@ -18,8 +18,10 @@ and LVS and for abutment with the kit's rows it leaves out, or draws differently
 6. Metal1 end caps (M1.c1): lclayout's contact pads are as wide as a wire (M1.c = 0);
    where Metal1 does not already extend M1.c1 beyond a contact, it is lengthened along
    the direction that stays clear of other nets.
-7. Metal1 area (M1.d): a too-small Metal1 island (a gate's pin pad) is lengthened the same way.
-8. pins: rail pins span the full width, every pin shape carries its one label.
+7. notches (Gat.b, Act.b, M1.b) inside one polygon are filled: lclayout left two gate
+   contact pads on one gate line 0.04 um apart.
+8. Metal1 area (M1.d): a too-small Metal1 island (a gate's pin pad) is lengthened the same way.
+9. pins: rail pins span the full width, every pin shape carries its one label.
 
 Nothing is waived: the result goes to the kit's DRC and LVS like every other cell.
 """
@@ -57,6 +59,34 @@ def _grow_clear(m1: kdb.Region, target: kdb.Box, need: list[kdb.Box]) -> kdb.Box
         if others.interacting(grown.sized(space - 1)).is_empty():
             return cand
     return None
+
+
+def _poly_nets(ly: kdb.Layout, cell: kdb.Cell):
+    """A probe telling whether two poly edges (one on each side of a gap) are one net,
+    through poly, contacts and Metal1."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+    reg = {n: l2n.make_layer(ly.layer(*tech.layer(n)), n) for n in ("GatPoly", "Cont", "Metal1")}
+    for r in reg.values():
+        l2n.connect(r)
+    l2n.connect(reg["GatPoly"], reg["Cont"])
+    l2n.connect(reg["Cont"], reg["Metal1"])
+    l2n.extract_netlist()
+
+    def inside(a: kdb.Point, b: kdb.Point, other: kdb.Point) -> kdb.Point:
+        # a point just inside the polygon that owns edge a-b (on the side away from the gap)
+        m = kdb.Point((a.x + b.x) // 2, (a.y + b.y) // 2)
+        d = kdb.Vector(0, 0)
+        if a.x == b.x:
+            d = kdb.Vector(-1 if other.x > a.x else 1, 0)
+        else:
+            d = kdb.Vector(0, -1 if other.y > a.y else 1)
+        return m + d
+
+    def same(a1, a2, b1, b2) -> bool:
+        na = l2n.probe_net(reg["GatPoly"], inside(a1, a2, b1))
+        nb = l2n.probe_net(reg["GatPoly"], inside(b1, b2, a1))
+        return na is not None and nb is not None and na.cluster_id == nb.cluster_id
+    return same
 
 
 def _largest_rect(poly) -> kdb.Box:
@@ -134,6 +164,27 @@ def complete(raw_gds: Path, top: str, out_layout: kdb.Layout) -> kdb.Cell:
         while x + a // 2 <= W:
             c.shapes(li("Cont")).insert(kdb.Box(x - a // 2, y - a // 2, x + a // 2, y + a // 2))
             x += pitch
+
+    # 6a. notches: a gap narrower than the layer's space rule inside one polygon (one net),
+    # e.g. two poly contact pads on one gate line, is filled
+    for lname, rname in (("GatPoly", "Gat_b"), ("Activ", "Act_b")):
+        r = kdb.Region(c.shapes(li(lname))).merged()
+        fill = kdb.Region([ep.polygon(0) for ep in r.notch_check(_n(rule(rname))).each()])
+        if not fill.is_empty():
+            c.shapes(li(lname)).insert(fill)
+
+    # 6b. poly spaces below Gat.b between two shapes of one net (a gate contact pad of the
+    # nFET and one of the pFET, joined through Metal1): filled. Between two nets: an error.
+    poly = kdb.Region(c.shapes(li("GatPoly"))).merged()
+    gaps = poly.space_check(_n(rule("Gat_b")))
+    if not gaps.is_empty():
+        probe = _poly_nets(src, c)
+        for ep in gaps.each():
+            n1 = probe(ep.first.p1, ep.first.p2, ep.second.p1, ep.second.p2)
+            if not n1:
+                raise PostError(f"{raw_gds}: two poly nets {ep.distance() * tech.DBU:.3f} um apart at {ep.bbox()} "
+                                f"(Gat.b); change the placement or the tech file")
+            c.shapes(li("GatPoly")).insert(ep.polygon(0))
 
     # 6. Metal1 end caps over contacts
     m1l = li("Metal1")

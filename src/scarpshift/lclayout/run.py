@@ -52,7 +52,7 @@ def lclayout_netlist(cdl: Path, top: str, out: Path) -> Path:
     return out
 
 
-def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta") -> Path:
+def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta", timeout: float = 600) -> Path:
     """lclayout on one cell; returns its raw GDS (``work/<top>.gds``)."""
     py = venv_python()
     if not py.is_file():
@@ -64,8 +64,10 @@ def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta") -> Path:
     log = work / "lclayout.log"
     rc = run([str(py), "-c", _MAIN, "--cell", top, "--netlist", str(net),
               "--tech", str(tech_file()), "--output-dir", str(work / "out"), "--placer", placer],
-             log, cwd=work, timeout=600,
-             env={"SCARPSHIFT_SRC": str(repo_root() / "src"), "PYTHONPATH": ""})
+             log, cwd=work, timeout=timeout,
+             env={"SCARPSHIFT_SRC": str(repo_root() / "src"), "PYTHONPATH": "",
+                  # lclayout walks sets of net names: a fixed hash seed makes its result repeatable
+                  "PYTHONHASHSEED": "0"})
     gds = work / "out" / f"{top}.gds"
     if rc != 0 or not gds.is_file():
         text = log.read_text(errors="replace")
