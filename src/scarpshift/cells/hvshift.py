@@ -201,6 +201,9 @@ def lsup_hv(layout, spec):
     p_x = n2.x_sd[1]
     yp_lo = yq_lo
     d.via(1, p_x, yp_lo)
+    # internal nets named, so extracted netlists keep the schematic's names (P, Q)
+    cv.label("Metal2.text", "P", p_x, yp_lo)
+    cv.label("Metal2.text", "Q", q_x, yq_lo)
     # output nMOS gate (P): contact in zone 1 on the left part of its gate
     gno = snap(no.x_g[0][0] + zpad - 0.03)        # clear of the X Metal2 (Mn.b)
     d.gate_contact(gno, z1, *no.x_g[0])

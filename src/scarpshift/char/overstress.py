@@ -2,8 +2,10 @@
 
 Each mode (cell.yaml ``overstress.modes``) is a transient: supplies either up from the
 start or ramped from 0 while the inputs are held, inputs stepped through a sequence of
-levels, the last one held. The *DC* value of a quantity is its mean over the last part
-of the final hold; DC above the device's limit fails. Transient peaks over the run are
+levels, the last one held. The *DC* value of a quantity is taken from the operating point
+reached from the state the sequence left (every node given its final transient value as a
+nodeset, every source at its final level); DC above the device's limit fails. A mode may override ``supplies`` and
+``drive`` (e.g. ``supplies: {VDD: 0}, drive: {A: 0}`` for a switched-off input domain). Transient peaks over the run are
 reported, never failed. Also failed: static supply current above the cell's stated limit,
 a node that has not settled by the end, and an expected level (output or internal node)
 not reached within its stated time after the last input edge.
@@ -134,11 +136,17 @@ def _volts(expr, core: float, kind: str = "tt") -> float:
 
 def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -> ModeResult:
     m = cfg["modes"][mode]
+    text = Path(netlist).read_text()
+    if "#" in text:  # unlabelled nets (e.g. a net a planted fault cut off): give them probe-able names
+        work.mkdir(parents=True, exist_ok=True)
+        netlist = work / f"{Path(netlist).stem}_probe.spice"
+        netlist.write_text(text.replace("#", "_h"))
     pins, devs, body = read_devices(netlist, spec.name)
     base = c.model.replace("mos_", "")
-    sup = {k: _volts(v, c.vdd, base) for k, v in cfg["supplies"].items()}
+    # a mode may override supplies and drive levels (e.g. a switched-off domain: VDD: 0)
+    sup = {k: _volts(v, c.vdd, base) for k, v in {**cfg["supplies"], **(m.get("supplies") or {})}.items()}
     sup["VSS"] = 0.0
-    drive = {k: _volts(v, c.vdd, base) for k, v in (cfg.get("drive") or {}).items()}
+    drive = {k: _volts(v, c.vdd, base) for k, v in {**(cfg.get("drive") or {}), **(m.get("drive") or {})}.items()}
     ramp = float(cfg.get("ramp_ns", 100)) * 1e-9 if m.get("ramp") else 0.0
     step = float(cfg.get("step_ns", 10)) * 1e-9
     hold = float(cfg.get("hold_ns", 30)) * 1e-9
