@@ -4,10 +4,18 @@ PYTHON ?= python3
 VENV   := .venv
 SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
+LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef abut test clean doctor
+.PHONY: setup all cells gds png lef abut test clean doctor lvreport
 
-setup: $(VENV)/.done doctor
+setup: $(VENV)/.done $(LCLVENV)/.done doctor
+
+# lclayout (single-height lv pieces) in a venv of its own: it needs klayout 0.28
+$(LCLVENV)/.done: tech/requirements-lclayout.txt
+	$(PYTHON) -m venv $(LCLVENV)
+	$(LCLVENV)/bin/python -m pip install -q --upgrade pip
+	$(LCLVENV)/bin/python -m pip install -q -r tech/requirements-lclayout.txt
+	touch $@
 
 $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,23 +28,27 @@ doctor: $(VENV)/.done
 
 all: cells lef abut png
 
-cells: $(VENV)/.done
+cells: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) run
 
-gds: $(VENV)/.done
+gds: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) gds
 
-png: $(VENV)/.done
+png: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) png
 
-lef: $(VENV)/.done
+lef: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) gds
 	$(SCARP) lef
+
+# the lclayout pieces beside the kit's cells: reports/lv_pieces.md (committed)
+lvreport: $(VENV)/.done $(LCLVENV)/.done
+	$(SCARP) lvreport
 
 abut: $(VENV)/.done
 	$(SCARP) abut
 
-test: $(VENV)/.done
+test: $(VENV)/.done $(LCLVENV)/.done
 	$(PYTEST) -v tests
 
 clean:

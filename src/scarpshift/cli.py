@@ -85,6 +85,13 @@ def cmd_abut(a) -> int:
     return 0 if r.clean else 1
 
 
+def cmd_lvreport(a) -> int:
+    from .flow import BUILD
+    from .lclayout.report import build_report
+    print(build_report(Path(a.out), BUILD))
+    return 0
+
+
 def cmd_doctor(a) -> int:
     """Check the kit and every external tool, one line each."""
     import shutil
@@ -98,6 +105,10 @@ def cmd_doctor(a) -> int:
         p = shutil.which(exe)
         print(f"{exe:9s} {p or 'MISSING: not on PATH'}")
         ok &= bool(p)
+    from .lclayout.run import venv_python
+    lcl = venv_python()
+    print(f"lclayout  {lcl if lcl.is_file() else f'MISSING: {lcl} (make setup builds it)'}")
+    ok &= lcl.is_file()
     return 0 if ok else 1
 
 
@@ -121,6 +132,9 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("abut", help="build the abutment array with kit cells and run the kit DRC on it")
     p.add_argument("--case", default=str(cells.repo_root() / "tests" / "cases" / "abutment.yaml"))
     p.set_defaults(fn=cmd_abut)
+    p = sub.add_parser("lvreport", help="the lclayout pieces beside the kit's cells (area, delay)")
+    p.add_argument("--out", default=str(cells.repo_root() / "reports" / "lv_pieces.md"))
+    p.set_defaults(fn=cmd_lvreport)
     sub.add_parser("doctor", help="check the kit and the tools").set_defaults(fn=cmd_doctor)
     a = ap.parse_args(argv)
     try:

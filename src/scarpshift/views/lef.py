@@ -12,6 +12,7 @@ import klayout.db as kdb
 from .. import cells, tech
 
 SITE = "scarp_dh_site"
+KIT_SITE = "CoreSite"  # single-height cells (cell.yaml rows: 1) sit on the kit's own rows
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 POWER = {"VDD": "POWER", "VDD2": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
 
@@ -51,7 +52,7 @@ def macro(spec, gds: Path) -> list[str]:
         obs += [(m, b.bbox()) for b in rest.merged().each()]
     out = [f"MACRO {spec.name}", f"  CLASS {lef_class} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {spec.name} 0 0 ;", f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;",
-           "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
+           "  SYMMETRY X Y ;", f"  SITE {KIT_SITE if spec.raw.get('rows') == 1 else SITE} ;"]
     for name in sorted(pins):
         use = POWER.get(name)
         d = "INOUT" if use else directions.get(name, "OUTPUT")
