@@ -36,3 +36,12 @@ def test_overstress(results, name, tmp_path):
     res = overstress.run(spec, BUILD / "pex" / f"{name}.spice", tmp_path, corners=("tt", "ss"))
     bad = [f"{r.corner}/{r.mode}: {'; '.join(r.failures[:2])}" for r in res if not r.ok]
     assert not bad, bad
+
+
+def test_logic_corner_hold_rejects_a_bad_level():
+    from scarpshift.sim.logic import _corner
+    spec = cells.load("scarp_lsen_hv_1")
+    c, over = _corner({"name": "off", "model": "tt", "VDD": 0, "hold": {"EN": 0}}, spec)
+    assert c.vdd == 0 and over["__hold__"] == {"EN": 0}
+    with pytest.raises(cells.CellError, match="hold"):
+        _corner({"name": "off", "hold": {"EN": 2}}, spec)
