@@ -152,7 +152,14 @@ def run(work: Path | None = None) -> str:
                       f"{a.leakage * 1e9:.3f} | {area:.1f} |")
     n, r, f, ar = SKY130
     md.append(f"| {n} (quoted, its Liberty) | tt | {r:.3f} | {f:.3f} | - | - | {ar:.1f} |")
-    md += ["", "Goal for scarp_lsup_hv_1: <= 0.35 ns both edges at tt, <= 65 um^2.", "",
+    goal = []
+    for name, area, res in rows:
+        if name == "scarp_lsup_hv_1":
+            a = res[0][2]
+            met = max(a.tp_rise, a.tp_fall) <= 0.35e-9 and area <= 65.0
+            goal = [f"Measured: {a.tp_rise * 1e9:.3f}/{a.tp_fall * 1e9:.3f} ns at tt, {area:.1f} um^2: "
+                    f"goal {'met' if met else 'NOT met'}."]
+    md += ["", "Goal for scarp_lsup_hv_1: <= 0.35 ns both edges at tt, <= 65 um^2.", *goal, "",
            "Notes:",
            "- scarp_lsup_hv_1 has no 1.2 V inverter: MNB (gate VDD, source A) pulls Q while A is low,",
            "  so the input pin also feeds a source; the 'behind inv_2' column shows what a real driver",
@@ -166,6 +173,8 @@ def run(work: Path | None = None) -> str:
            "- Isolation cells (1.2 V only) and scarp_lsdn_hv_1 (A at VDDH, X at VDD) are measured at",
            "  the same two corners; VDDH only sets the down-shifter's input swing. Side inputs are held",
            "  where X follows A (ISO = 0, EN = 1), read from each cell's Verilog model.",
+           "- Leakage: mean supply power 3.0-3.8 ns after the start (A low) and after A rises: a cell still",
+           "  settling there (scarp_lsup_hv_4, whose latch node Q feeds its output chain) shows more.",
            "- sky130 figures are quoted from its Liberty (its own corner and load), not simulated."]
     text = "\n".join(md) + "\n"
     out = cells.repo_root() / "reports" / "hv_cells.md"
