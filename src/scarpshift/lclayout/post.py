@@ -11,8 +11,9 @@ and LVS and for abutment with the kit's rows it leaves out, or draws differently
 3. NWell: lclayout's well (a scratch layer) is replaced by the kit rows' own NWell
    (bottom edge and overhang measured from the kit's cells, :func:`tech.kit_nwell_edge`),
    up to cover the VDD rail tap.
-4. pSD: none from lclayout; one box over all pFET active (a scratch layer), enclosing it
-   by pSD.c across and pSD.i along the gates, as our other generators draw it.
+4. pSD: none from lclayout; one band across the cell over the pFET row, from the kit
+   rows' NWell edge to pSD.d1 below the VDD tap, as the kit's cells have it (abutted
+   pieces' bands merge; pSD.b between separate boxes failed in a composed cell).
 5. rail taps: lclayout's well taps are switched off in the tech file; like the kit's cells
    we put an Activ strip with a row of contacts under each rail (pSD under VSS).
 6. Metal1 end caps (M1.c1): lclayout's contact pads are as wide as a wire (M1.c = 0);
@@ -143,8 +144,15 @@ def complete(raw_gds: Path, top: str, out_layout: kdb.Layout) -> kdb.Cell:
     half_tap = _n(rule("Cnt_a") / 2 + rule("Cnt_c"))
     c.shapes(li("NWell")).insert(kdb.Box(-_n(nw_over), _n(nw_bottom), W + _n(nw_over), H + half_tap + _n(nw_over)))
     if not pdiff.is_empty():
+        # one band across the whole width, from the kit rows' NWell edge to pSD.d1 below the
+        # VDD tap (as the kit's cells draw it), so that abutted pieces' bands merge
         b = pdiff.bbox()
-        c.shapes(li("pSD")).insert(b.enlarged(_n(rule("pSD_c")), _n(rule("pSD_i"))))
+        band = kdb.Box(0, _n(nw_bottom), W, H - half_tap - _n(rule("pSD_d1")))
+        need = b.enlarged(_n(rule("pSD_c")), _n(rule("pSD_i")))
+        if need.bottom < band.bottom or need.top > band.top or need.left < 0 or need.right > W:
+            raise PostError(f"{raw_gds}: pFET active {b} does not fit the pSD band {band}; "
+                            f"check transistor_offset_y in tech/sg13g2_lclayout.py")
+        c.shapes(li("pSD")).insert(band)
 
     # 2. width, rails and boundary
     c.shapes(li("prBoundary.boundary")).clear()
