@@ -92,6 +92,63 @@ def cmd_lvreport(a) -> int:
     return 0
 
 
+def _built_netlist(name: str) -> Path:
+    from .flow import paths
+    p = paths(name)["pex"]
+    if not p.is_file():
+        raise ValueError(f"{p}: no extracted netlist; run `scarp run {name}` first")
+    return p
+
+
+def cmd_overstress(a) -> int:
+    from .char import overstress
+    from .flow import BUILD
+    spec = cells.load(a.cell)
+    t = time.time()
+    res = overstress.run(spec, _built_netlist(a.cell), BUILD / "overstress" / a.cell, tuple(a.corners.split(",")))
+    text = overstress.report(spec, res)
+    out = Path(a.out or cells.repo_root() / "reports" / f"overstress_{a.cell}.md")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(text.split("## Per device")[0])
+    bad = [f"{r.corner}/{r.mode}" for r in res if not r.ok]
+    print(f"overstress {a.cell}: {len(res) - len(bad)}/{len(res)} modes pass ({time.time() - t:.0f} s); report {out}")
+    return 1 if bad else 0
+
+
+def cmd_faults(a) -> int:
+    from .char import faults
+    from .flow import BUILD
+    spec = cells.load(a.cell)
+    t = time.time()
+    res = faults.run(spec, BUILD / "faults" / a.cell, tuple(a.corners.split(",")))
+    lines = [f"# Planted faults: {a.cell}", "", "Each fault is drawn into a copy of the layout (never the schematic), "
+             "extracted with Magic and run through the overstress check; it must fail for its stated reason.",
+             "Regenerate: `scarp faults " + a.cell + "`.", "",
+             "| fault | expected reason | caught | first failures |", "|---|---|---|---|"]
+    for r in res:
+        lines.append(f"| {r.name} | {r.expect} | {'yes' if r.caught else 'NO'} | {'; '.join(r.reasons[:3])} |")
+    out = Path(a.out or cells.repo_root() / "reports" / f"faults_{a.cell}.md")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    missed = [r.name for r in res if not r.caught]
+    print(f"faults {a.cell}: {len(res) - len(missed)}/{len(res)} caught ({time.time() - t:.0f} s)")
+    return 1 if missed else 0
+
+
+def cmd_bench(a) -> int:
+    from .char import rxbench
+    from .flow import BUILD, paths
+    spec = cells.load(a.cell)
+    text = rxbench.run(spec, _built_netlist(a.cell), paths(a.cell)["gds"], BUILD / "bench" / a.cell,
+                       tuple(a.corners.split(",")))
+    out = Path(a.out or cells.repo_root() / "reports" / "receiver.md")
+    out.write_text(text)
+    print(text)
+    return 0
+
+
 def cmd_doctor(a) -> int:
     """Check the kit and every external tool, one line each."""
     import shutil
@@ -135,6 +192,14 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("lvreport", help="the lclayout pieces beside the kit's cells (area, delay)")
     p.add_argument("--out", default=str(cells.repo_root() / "reports" / "lv_pieces.md"))
     p.set_defaults(fn=cmd_lvreport)
+    for name, fn, hlp in (("overstress", cmd_overstress, "per-device stress of the extracted cell in its modes"),
+                          ("faults", cmd_faults, "plant the cell's faults in layout copies; all must be caught"),
+                          ("bench", cmd_bench, "receiver benchmark (rate, delay, static current, area)")):
+        p = sub.add_parser(name, help=hlp)
+        p.add_argument("cell")
+        p.add_argument("--corners", default="tt,ss" if name != "faults" else "tt")
+        p.add_argument("--out", default=None)
+        p.set_defaults(fn=fn)
     sub.add_parser("doctor", help="check the kit and the tools").set_defaults(fn=cmd_doctor)
     a = ap.parse_args(argv)
     try:

@@ -8,6 +8,7 @@ from ..verify.netlist import top_subckt
 from . import CellError, family
 
 SUPPLIES = ("VSS", "VDD", "VDD2", "VDDH")
+LAST_META: dict[str, dict] = {}  # where each cell's devices were drawn (for planted faults)
 
 
 @family("tiles")
@@ -32,8 +33,10 @@ def tiles(layout, spec):
     try:
         # the Metal5-strapped supply: VDD2, or VDDH in cells without VDD2 (thick-oxide cells)
         strap = "VDDH" if "VDDH" in nets and "VDD2" not in nets else "VDD2"
+        meta: dict = {}
         draw(cv, plan(sch.devices, order, geo), nets, [p for p in sch.pins if p not in SUPPLIES], geo,
-             strap_net=strap)
+             strap_net=strap, meta=meta)
+        LAST_META[spec.name] = meta
     except PlaceError as e:
         raise CellError(f"{spec.folder / 'cell.yaml'}: {e}") from None
     return cv.cell

@@ -223,14 +223,17 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
         for k in QUANTS:
             if dc[k] > r.limit:
                 failures.append(f"overstress: {r.name} DC {k}={dc[k]:.3f} V > {r.limit} V")
-    # static currents at DC
+    # static currents: at the end of the final hold (inputs held, edges long past) and at DC
     imax = float(cfg.get("max_static_ua", 1.0)) * 1e-6
     currents = {}
+    win = tt >= t_end - hold * 0.2
     for s in list(sup) + list(seqs):
-        i = float(dcv[f"I_{s}"])
-        currents[s] = i
-        if abs(i) > imax:
-            failures.append(f"static current: {s} draws {abs(i) * 1e6:.2f} uA > {imax * 1e6:g} uA")
+        i_dc, i_hold = float(dcv[f"I_{s}"]), float(cols[f"I_{s}"][win].mean())
+        currents[s] = i_dc
+        currents[f"{s}@hold"] = i_hold
+        for what, i in (("at DC", i_dc), (f"{hold * 0.8 * 1e9:g} ns into the hold", i_hold)):
+            if abs(i) > imax:
+                failures.append(f"static current: {s} draws {abs(i) * 1e6:.2f} uA {what} > {imax * 1e6:g} uA")
     # expected levels, reached within the stated time after the last input edge
     within = float(cfg.get("within_ns", 2)) * 1e-9
     tol = float(cfg.get("level_tolerance", 0.1)) * c.vdd

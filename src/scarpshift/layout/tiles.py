@@ -173,8 +173,13 @@ def plan(devices: list[Device], order: list[str], geo: Geometry) -> list[Tile]:
 
 
 def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo: Geometry,
-         strap_net: str | None = "VDD2") -> float:
-    """Draw tiles, wells, taps and routing; returns the cell width."""
+         strap_net: str | None = "VDD2", meta: dict | None = None) -> float:
+    """Draw tiles, wells, taps and routing; returns the cell width.
+
+    If ``meta`` is given it is filled with where each device's terminals were drawn:
+    ``meta[device][terminal] = {"net", "x", "y" (Via1 landing), "track_y", "contacts"}``
+    (used to plant faults in a copy of the layout)."""
+    meta = {} if meta is None else meta
     from .template import draw_frame
     width = snap(sum(t.slots for t in tiles) * geo.P)
     draw_frame(cv, width, taps=False, nwell=False)
@@ -254,8 +259,10 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
         dn, gn, sn = d.nodes[0], d.nodes[1], d.nodes[2]
         xs = [slot_x(t, i) for i in range(3)]
         # stubs and bars
+        m = meta.setdefault(d.name, {t_: {"net": n_, "contacts": []} for t_, n_ in (("S", sn), ("D", dn), ("G", gn))})
         for i, xc in enumerate(st.x_sd):
             ys = st.contacts(cv, i)
+            m["S" if i % 2 == 0 else "D"]["contacts"] += [(xc, y) for y in ys]
             lo, hi = min(ys) - a / 2 - geo.m1end, max(ys) + a / 2 + geo.m1end
             bar = s_bar_y if i % 2 == 0 else d_bar_y
             cv.box("Metal1", xc - a / 2, min(lo, bar[0]), xc + a / 2, max(hi, bar[1]))
@@ -268,8 +275,10 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
             cv.box("Metal1", bx0, bar[0], bx1, bar[1])
         yS, yD = (s_bar_y[0] + s_bar_y[1]) / 2, (d_bar_y[0] + d_bar_y[1]) / 2
         via1_pad(xs[0], yS); landings.append((sn, xs[0], yS))
+        m["S"].update(x=xs[0], y=yS)
         if len(st.x_sd) > 1:
             via1_pad(xs[1], yD); landings.append((dn, xs[1], yD))
+            m["D"].update(x=xs[1], y=yD)
         # gates: fingers to a poly bar, one contact under slot 2
         gend = rule("Gat_c")
         ph = geo.pad / 2
@@ -280,6 +289,7 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
                 cv.box("GatPoly", gx0, g_y - ph, gx1, a1 + gend)
         cv.box("GatPoly", min(st.x_g[0][0], xs[2] - ph), g_y - ph, max(st.x_g[-1][1], xs[2] + ph), g_y + ph)
         cv.cont(xs[2], g_y)
+        m["G"].update(x=xs[2], y=g_y, contacts=[(xs[2], g_y)])
         cv.box("Metal1", xs[2] - ph, g_y - ph, xs[2] + ph, g_y + ph)
         via1_pad(xs[2], g_y); landings.append((gn, xs[2], g_y))
         if t.kind == "island":
@@ -361,4 +371,10 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
             s4 = snap(math.sqrt(rule("Mn_d")) + 0.01) / 2
             cv.box("Metal4", x - max(s4, vh + vend), ty - max(s4, vh + vend), x + max(s4, vh + vend), ty + max(s4, vh + vend))
             cv.box("Via4", x - vh, ty - vh, x + vh, ty + vh)
+    for dev in meta.values():
+        for term in dev.values():
+            if term.get("net") in track_y:
+                term["track_y"] = track_y[term["net"]]
+    meta["_tracks"] = {n: {"y": y, "x0": min(l[1] for l in landings if l[0] == n),
+                           "x1": max(l[1] for l in landings if l[0] == n)} for n, y in track_y.items()}
     return width

@@ -1,0 +1,115 @@
+"""Planted faults: damage a copy of a cell's layout, extract it, run the overstress check,
+and require that it fails for the stated reason.
+
+cell.yaml::
+
+    faults:
+      - name: blocking gates swapped
+        swap_gates: [MN2, MN1]             # each gate's Metal2 drop moved to the other's track
+        expect: overstress
+      - name: MP1 contact removed
+        remove_contacts: {device: MP1, terminal: D}
+        expect: static current
+      - name: coupling capacitor plate cut
+        remove_contacts: {device: MCC1, terminal: G}
+        expect: settle
+
+The schematic is never touched; the damaged GDS is written under build/faults/.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import cells, tech
+from ..cells import CellError
+from ..layout.draw import new_layout
+from ..verify import magic
+from . import overstress
+
+
+@dataclass
+class FaultResult:
+    name: str
+    expect: str
+    caught: bool
+    reasons: list[str]
+
+
+def _dbu(v: float) -> int:
+    return int(round(v / tech.DBU))
+
+
+def _erase_at(cell: kdb.Cell, ly: kdb.Layout, lname: str, x: float, y: float) -> int:
+    li = ly.layer(*tech.layer(lname))
+    pt = kdb.Point(_dbu(x), _dbu(y))
+    hit = [s for s in cell.shapes(li).each() if s.is_box() and s.box.contains(pt)]
+    for s in hit:
+        cell.shapes(li).erase(s)
+    return len(hit)
+
+
+def _box(cell, ly, lname, x0, y0, x1, y1):
+    cell.shapes(ly.layer(*tech.layer(lname))).insert(
+        kdb.Box(_dbu(min(x0, x1)), _dbu(min(y0, y1)), _dbu(max(x0, x1)), _dbu(max(y0, y1))))
+
+
+def damage(spec, fault: dict, out: Path) -> Path:
+    from ..cells.iocell import LAST_META
+    ly = new_layout()
+    cell = spec.generate(ly)
+    meta = LAST_META.get(spec.name)
+    where = spec.folder / "cell.yaml"
+    if meta is None:
+        raise CellError(f"{where}: faults need a cell drawn by the tiles family")
+    try:
+        if "swap_gates" in fault:
+            a, b = fault["swap_gates"]
+            ga, gb = meta[a]["G"], meta[b]["G"]
+            v = tech.rule("V1_a") / 2
+            m2 = tech.rule("Mn_a") / 2
+            for g, other in ((ga, gb), (gb, ga)):
+                if _erase_at(cell, ly, "Via2", g["x"], g["track_y"]) != 1:
+                    raise CellError(f"{where}: no Via2 on {g['net']} track at x={g['x']}")
+                trk = meta["_tracks"][other["net"]]
+                if not trk["x0"] - 1e-9 <= g["x"] <= trk["x1"] + 1e-9:
+                    raise CellError(f"{where}: {other['net']} track does not pass x={g['x']}")
+                _box(cell, ly, "Metal2", g["x"] - m2, g["y"], g["x"] + m2, other["track_y"])
+                _box(cell, ly, "Metal2", g["x"] - m2, other["track_y"] - v - 0.05, g["x"] + m2, other["track_y"] + v + 0.05)
+                _box(cell, ly, "Via2", g["x"] - v, other["track_y"] - v, g["x"] + v, other["track_y"] + v)
+        elif "remove_contacts" in fault:
+            rc = fault["remove_contacts"]
+            pts = meta[rc["device"]][rc["terminal"]]["contacts"]
+            n = sum(_erase_at(cell, ly, "Cont", x, y) for x, y in pts)
+            if n != len(pts) or n == 0:
+                raise CellError(f"{where}: found {n} of {len(pts)} contacts of {rc['device']}.{rc['terminal']}")
+        else:
+            raise CellError(f"{where}: fault {fault.get('name')!r} needs swap_gates or remove_contacts")
+    except KeyError as e:
+        raise CellError(f"{where}: fault {fault.get('name')!r} names {e} which the layout does not have") from None
+    keep = set(cell.called_cells()) | {cell.cell_index()}
+    for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() not in keep]:
+        ly.delete_cell(ci)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out
+
+
+def run(spec, work: Path, corners=("tt",)) -> list[FaultResult]:
+    faults = spec.raw.get("faults")
+    if not faults:
+        raise CellError(f"{spec.folder / 'cell.yaml'}: no 'faults:' list")
+    out = []
+    for k, f in enumerate(faults):
+        d = work / f"fault{k + 1}"
+        gds = damage(spec, f, d / f"{spec.name}.gds")
+        ex = magic.extract(gds, spec.name, d / "magic")
+        res = overstress.run(spec, ex.pex, d / "sim", corners)
+        reasons = [x for r in res for x in r.failures]
+        want = str(f["expect"])
+        caught = any(x.startswith(want) for x in reasons)
+        out.append(FaultResult(f.get("name", f"fault {k + 1}"), want, caught,
+                               [f"{r.corner}/{r.mode}: {x}" for r in res for x in r.failures]))
+    return out

@@ -1,0 +1,25 @@
+"""Level 5: the 3xVDD receiver and its bias converter, on their Magic-extracted netlists:
+overstress in every mode at tt and ss, and the planted layout faults must be caught."""
+import pytest
+
+from scarpshift import cells
+from scarpshift.char import faults, overstress
+from scarpshift.flow import BUILD, paths
+
+CELLS = [c.name for c in cells.discover() if c.raw.get("overstress") and c.family == "tiles"]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_overstress_all_modes_pass(results, name):
+    assert results[name].ok, results[name].error or results[name].lvs
+    res = overstress.run(cells.load(name), paths(name)["pex"], BUILD / "test_overstress" / name, ("tt", "ss"))
+    bad = {f"{r.corner}/{r.mode}": r.failures for r in res if not r.ok}
+    assert not bad, bad
+
+
+@pytest.mark.parametrize("name", [c.name for c in cells.discover() if c.raw.get("faults")])
+def test_planted_faults_are_caught(results, name):
+    res = faults.run(cells.load(name), BUILD / "test_faults" / name, ("tt",))
+    assert len(res) >= 3
+    missed = {r.name: r.reasons for r in res if not r.caught}
+    assert not missed, missed
