@@ -14,9 +14,9 @@
 MN2 PAD G2 N2 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
 MN1 N2 VDD N1 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
 * input inverter, restore, output buffers
-MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
-MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=1.0u l=130.00n ng=2
+MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
+MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=2.0u l=130.00n ng=2
+MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
 MNI2 DIN NB VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 * plate drivers, skewed so that in either direction the falling plate moves first:

@@ -86,7 +86,7 @@ def passes(spec, netlist, work, c, f_hz, cfg, vdd2, shift) -> bool:
     return True
 
 
-def fmax(spec, netlist, work, c, cfg, vdd2, shift, lo=0.05e9, hi=8e9, steps=9) -> float:
+def fmax(spec, netlist, work, c, cfg, vdd2, shift, lo=0.05e9, hi=8e9, steps=8) -> float:
     if not passes(spec, netlist, work, c, lo, cfg, vdd2, shift):
         return 0.0
     if passes(spec, netlist, work, c, hi, cfg, vdd2, shift):
