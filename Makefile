@@ -6,7 +6,7 @@ SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
 LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef abut test clean doctor lvreport
+.PHONY: setup all cells gds png lef abut test clean doctor lvreport reports overstress faults bench
 
 setup: $(VENV)/.done $(LCLVENV)/.done doctor
 
@@ -47,6 +47,19 @@ lvreport: $(VENV)/.done $(LCLVENV)/.done
 
 abut: $(VENV)/.done
 	$(SCARP) abut
+
+# the receiver's proofs and benchmark, written to reports/ (committed); needs `make cells` first
+overstress: $(VENV)/.done
+	$(SCARP) overstress scarp_rxtol3
+	$(SCARP) overstress scarp_lsbias
+
+faults: $(VENV)/.done
+	$(SCARP) faults scarp_rxtol3
+
+bench: $(VENV)/.done
+	$(SCARP) bench scarp_rxtol3
+
+reports: overstress faults bench lvreport
 
 test: $(VENV)/.done $(LCLVENV)/.done
 	$(PYTEST) -v tests
