@@ -48,7 +48,14 @@ Cells are discovered from `cells/*/cell.yaml`; there is no list of names.
                                      every step, one process per cell, table in build/reports/results.md
     scarp abut                       abutment array with kit cells + kit DRC (build/reports/abutment.md)
     scarp lvreport                   lclayout pieces (all steps) beside the kit's cells -> reports/lv_pieces.md
+    scarp overstress CELL [--corners tt,ss]
+                                     per-device |Vgs|,|Vgd|,|Vds| of the extracted cell in its modes
+                                     -> reports/overstress_CELL.md, exit 1 on any DC violation
+    scarp faults CELL                plant the cell's faults in layout copies, extract, check: exit 0
+                                     only if every fault is caught -> reports/faults_CELL.md
+    scarp bench CELL                 receiver benchmark -> reports/receiver.md (not a timed test)
     scarp lef | scarp png | scarp gds | scarp doctor
+    make reports                     regenerates every committed report (overstress, faults, bench, lv pieces)
 
 Outputs: `build/gds/<cell>.gds`, `build/drc/<cell>/`, `build/lvs/<cell>/`,
 `build/pex/<cell>.spice` (Magic, with parasitic caps), `build/sim/<cell>/`,
@@ -97,3 +104,26 @@ distance from any diffusion to a tie. Tapless cells are placed between `scarp_ta
 cells at most twice that (40 um) apart; the results table prints the value read from the
 kit. Our tie cells carry their own rail ties, as the kit's cells do; fill cells have no
 diffusion.
+
+## The 3xVDD-tolerant receiver (`scarp_rxtol3`) and its bias converter (`scarp_lsbias`)
+Thin-oxide `sg13_lv` devices only. From Ker & Chen (section IV): PAD -> MN2 (gate G2) ->
+N2 -> MN1 (gate VDD) -> N1 -> input inverter -> DIN, MP1 restoring N1 to VDD. G2 sits at
+VDD while the pad is low and at VDD2 = 2 VDD while it is high, from the dynamic gate-bias
+circuit: a cross-coupled pMOS pair MPA/MPB from VDD2 (in its own NWell at VDD2, kept the
+kit's different-potential well spacing from the VDD wells), nMOS MNA/MNB finishing the low
+level at VDD, lv nMOS coupling capacitors (12 um x 1 um, always inverted, 1.2 V across)
+driven by skewed plate drivers so the falling plate moves first, strings of four
+diode-connected nMOS that set the initial state, and static voltage-limited pull-downs
+(the `scarp_lsbias` principle: pMOS limiter with its body on its source in a well of its
+own, nMOS cascode at VDD, switch) that fix the DC state whatever the history.
+Both cells are placed and routed from their hand-written schematics by `layout/tiles.py`
+(one tile per device, Metal2 drops to Metal3 tracks, VDD2 on a Metal5 strap).
+
+The overstress checker (`char/overstress.py`) runs each mode as a transient (supplies on
+or ramped, inputs stepped, last level held), then takes DC from the operating point reached
+from that state. It fails on DC |Vgs|, |Vgd| or |Vds| above 1.2 V (lv) / 3.3 V (hv), both
+read from the kit's Liberty names, judged at the report's 1 mV resolution; on static
+current above the cell's stated limit (at DC and at the end of the hold); and on a stated
+level (DIN, N1, G2...) not reached within the stated time after the last edge. Transient
+peaks are reported, never failed. The pad swing at each corner is the kit's I/O supply at
+that corner (3.3 V tt, 3.0 V ss, from the IO Liberty names).
