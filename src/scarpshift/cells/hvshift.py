@@ -9,11 +9,18 @@ from P. VDDH arrives on a Metal5 strap inside the cell.
 
 Floor plan (x): the VDDH well keeps NW.b1 from the neighbours' VDD well (which
 overhangs our boundary by the kit's overhang), hv N+ Activ keeps NW.d1 from it.
-Floor plan (y): hv nMOS strips in the lower row [Q|VDD|A] [VSS|A|P] [VSS|P|X];
-gate contacts (zone 1) under the VDD rail; VDDH well above the rail with the latch
-strip [Q|P|VDDH|Q|P] and above it the output pMOS [X|P|VDDH] on the latch's left two
-columns (same P gate poly), then the VDDH well tie. Metal2 carries P, Q and X across
-the VDD rail.
+Floor plan (y): hv nMOS strips in the lower row, MNB and MNA two fingers each with the
+latch nodes in the middle column, [A|VDD|Q|VDD|A] [VSS|A|P|A|VSS] [VSS|P|X] (A joined
+on Metal2 along the bottom); both gates of a pair joined by a poly bar with one contact
+(zone 1) under the VDD rail; VDDH well above the rail with the latch strip
+[Q|P|VDDH|Q|P] (MPA, the right gate, may be wider than MPB: its Activ grows downwards
+right of the zone-2 P gate pad) and above it the output pMOS [X|P|VDDH] on the latch's
+left two columns (same P gate poly), then the VDDH well tie. Metal2 carries P, Q and X
+across the VDD rail.
+
+Sizing (extracted, tt, 10 fF): the slow edge was X falling, i.e. P rising through MPA
+against P's load; a wide MPA needs a strong MNA (contention, ss 1.08 V / -40 C) and a
+narrow MPB lets MNB pull Q down fast.
 """
 from __future__ import annotations
 
@@ -62,8 +69,9 @@ class _Draw:
 @family("lsup_hv")
 def lsup_hv(layout, spec):
     d_v1 = rule("V1_a") + 2 * snap(max(rule("V1_c1"), (rule("M1_d") ** 0.5 - rule("V1_a")) / 2 + 0.005))
-    wn = snap(_num(spec, "wn", 1.0, 2.3))         # MNA, MNB
-    wp = snap(_num(spec, "wp", 0.3, 0.3))         # latch pMOS (one contact high)
+    wn = snap(_num(spec, "wn", 1.0, 2.3))         # MNA, MNB: per finger (two fingers each)
+    wp = snap(_num(spec, "wp", 0.3, 0.3))         # MPB (one contact high)
+    wpa = snap(_num(spec, "wpa", 0.3, 0.6, 0.3))  # MPA: the latch strip grows downwards on its side
     wno = snap(_num(spec, "wno", 0.5, 1.5))       # output nMOS, per finger
     wpo = snap(_num(spec, "wpo", 0.3, 0.6))       # output pMOS, per finger
     nf = int(_num(spec, "fingers", 1, 4, 1))      # output fingers
@@ -112,13 +120,14 @@ def lsup_hv(layout, spec):
     s1w = Strip(0, 0, 1, 1, l=ln, thick=True).x1  # width of a one-gate hv strip
     s2w = Strip(0, 0, 1, 2, l=ln, thick=True).x1
     gap = rule("Act_b")                           # between nMOS strips
-    n_span = 3 * s1w + 2 * gap
+    n_span = 2 * s2w + s1w + 2 * gap
     well_w = snap(s2w + 2 * rule("NW_c1"))
     width = sites(max(2 * edge_n + n_span, 2 * edge_w + well_w))
     px_x0 = snap((width - s2w) / 2)
     px = Strip(px_x0, px_y0, wp, 2, l=ln, thick=True)
-    n1 = Strip(px_x0, n_y0, wn, 1, l=ln, thick=True)                  # [Q | VDD | A]
-    n2 = Strip(snap(n1.x1 + gap), n_y0, wn, 1, l=ln, thick=True)      # [VSS | A | P]
+    # MNB [A | VDD | Q | VDD | A]; the nMOS row ends at the right edge's NW.d1 limit
+    n1 = Strip(snap(width - edge_n - n_span), n_y0, wn, 2, l=ln, thick=True)
+    n2 = Strip(snap(n1.x1 + gap), n_y0, wn, 2, l=ln, thick=True)      # MNA [VSS | A | P | A | VSS]
     no = Strip(snap(n2.x1 + gap), n_y0, wno, 1, l=ln, thick=True)     # [VSS | P | X]
     if no.x1 > width - edge_n + 1e-9 or n1.x0 < edge_n - 1e-9:
         raise CellError(f"{spec.folder / 'cell.yaml'}: nMOS strips do not fit; internal plan error")
@@ -127,6 +136,11 @@ def lsup_hv(layout, spec):
     if well[0] < edge_w - 1e-9 or well[2] > width - edge_w + 1e-9:
         raise CellError(f"{spec.folder / 'cell.yaml'}: VDDH well too close to the cell edge")
 
+    # MPA (gate Q, right gate of the latch strip) wider than MPB: its Activ grows downwards
+    # right of MPB's P gate pad (zone 2), clear of that pad by Gat.d
+    ext_y0 = snap(px_y0 - (wpa - wp))
+    if ext_y0 < well_y0 + rule("NW_c1") - 1e-9:
+        raise CellError(f"{spec.folder / 'cell.yaml'}: params.wpa={wpa} leaves the VDDH well")
     cv = Canvas(layout, spec.name)
     fr = draw_frame(cv, width, taps=False)
     # VSS rail ties only (there is no VDD NWell in this cell: the VDD rail carries no tap)
@@ -145,7 +159,7 @@ def lsup_hv(layout, spec):
     for s in (px, po):
         s.draw(cv, pmos=True)
     # pSD over both pMOS strips as one box
-    cv.box("pSD", px.x0 - rule("pSD_c"), px.y0 - rule("pSD_i1"), px.x1 + rule("pSD_c"), psd_top)
+    cv.box("pSD", px.x0 - rule("pSD_c"), ext_y0 - rule("pSD_i1"), px.x1 + rule("pSD_c"), psd_top)
     # VDDH well tie (N+, no pSD) across the latch width
     cv.box("Activ", px.x0, tap_y0, px.x1, tap_y1)
     ytap = snap((tap_y0 + tap_y1) / 2)
@@ -169,32 +183,42 @@ def lsup_hv(layout, spec):
         d.m(1, strip.x_sd[i] - a / 2, y0, strip.x_sd[i] + a / 2, y1)
         return ys
 
-    # -- nMOS: n1 [Q | VDD | A], n2 [VSS | A | P], no [VSS | P | X]
+    # -- nMOS: n1 [A | VDD | Q | VDD | A] (MNB), n2 [VSS | A | P | A | VSS] (MNA), no [VSS | P | X]
+    # Q and P sit in the middle columns (one drain column each, half the junction per width).
     zpad = a / 2 + rule("Cnt_d")
     for s in (n1, n2):
-        poly(s.x_g[0], s.y0 - end, z1 + zpad)
+        for g in s.x_g:
+            poly(g, s.y0 - end, z1 + zpad)
     poly(no.x_g[0], no.y0 - end, z1 + zpad)
     z1_m1_lo = z1 - a / 2                         # zone-1 Metal1 has its end caps along x
     low_hi = z1_m1_lo - m1b                       # columns passing under zone 1 stop here
-    y_via_n = snap(min(n_y1 - rule("Cnt_c") - a / 2, low_hi - hv) - 0.0)
-    # Q: n1 column 0, to Metal2
-    col(n1, 0, hi=low_hi - rule("M1_c1"))
-    q_x = n1.x_sd[0]
-    d.via(1, q_x, snap(low_hi - hv - 0.02))
+    # Q: n1 column 1, to Metal2
+    col(n1, 1, hi=low_hi - rule("M1_c1"))
+    qn_x, q_x = n1.x_sd[1], px.x_sd[0]
     yq_lo = snap(low_hi - hv - 0.02)
-    # VDD gate of MNB: contact in zone 1, Metal1 straight up into the VDD rail
+    d.via(1, qn_x, yq_lo)
+    d.m(2, min(qn_x, q_x) - hv, yq_lo - hv, max(qn_x, q_x) + hv, yq_lo + hv)   # over to the latch's Q column
+    # VDD gates of MNB: one poly bar over both gates in zone 1, contact on the left gate,
+    # Metal1 straight up into the VDD rail
     gx = snap(sum(n1.x_g[0]) / 2)
-    d.gate_contact(gx, z1, *n1.x_g[0])
+    d.gate_contact(gx, z1, n1.x_g[0][0], n1.x_g[1][1])
     d.m(1, gx - a / 2, z1 - a / 2 - rule("M1_c1"), gx + a / 2, row.height)
-    # A: n1 column 1 up into zone 1, across to n2's gate contact
-    col(n1, 1, hi=low_hi - rule("M1_c1"), m1_hi=z1 + a / 2)
-    ax = n1.x_sd[1]
+    # A: n1 columns 0 and 2 joined on Metal2 at the bottom; column 2 up into zone 1, across
+    # to the contact on MNA's poly bar (both gates)
+    y_a = snap(n_y0 + rule("Cnt_c") + a / 2)
+    for i in (0, 2):
+        col(n1, i, hi=low_hi - rule("M1_c1"), m1_lo=y_a - hv,
+            m1_hi=z1 + a / 2 if i == 2 else None)
+        d.via(1, n1.x_sd[i], y_a)
+    d.m(2, n1.x_sd[0] - hv, y_a - hv, n1.x_sd[2] + hv, y_a + hv)
+    ax = n1.x_sd[2]
     g2x = snap(sum(n2.x_g[0]) / 2)
-    d.gate_contact(g2x, z1, *n2.x_g[0])
+    d.gate_contact(g2x, z1, n2.x_g[0][0], n2.x_g[1][1])
     d.m(1, ax - a / 2, z1 - a / 2, g2x + a / 2 + rule("M1_c1"), z1 + a / 2)
     cv.pin("A", ax - a / 2, z1 - a / 2, g2x + a / 2 + rule("M1_c1"), z1 + a / 2)
-    # VSS: n2 column 0 and no column 0 down to the rail
+    # VSS: n2 columns 0 and 2 and no column 0 down to the rail
     col(n2, 0, hi=low_hi - rule("M1_c1"), m1_lo=0)
+    col(n2, 2, hi=low_hi - rule("M1_c1"), m1_lo=0)
     col(no, 0, m1_lo=0)
     # P: n2 column 1 to Metal2, up across the rail
     col(n2, 1, hi=low_hi - rule("M1_c1"))
@@ -219,11 +243,14 @@ def lsup_hv(layout, spec):
     # -- pMOS: px [Q | P | VDDH | Q | P], po [X | P | VDDH] under the same P gate
     g0, g1 = px.x_g
     poly(g0, z2 - zpad, po.y1 + end)              # P gate of MPB and MPO, pad below in zone 2
-    poly(g1, px.y0 - end, px.y1 + end)            # Q gate of MPA
+    poly(g1, ext_y0 - end, px.y1 + end)           # Q gate of MPA
     # P gate contact (zone 2), right part of the gate
     c0 = snap(g0[1] - zpad + 0.03)                # clear of the Q Metal2 (Mn.b)
     d.gate_contact(c0, z2, *g0)
     d.via(1, c0, z2, pad_lo=pad_big1)
+    if ext_y0 < px.y0:
+        ext_x0 = snap(max(c0 + a / 2 + rule("Cnt_d"), g0[1]) + rule("Gat_d"))
+        cv.box("Activ", ext_x0, ext_y0, px.x1, px.y0)
     # Q gate contact (zone 3), above the latch, right of the output pMOS
     c1 = snap(max(g1[0] + zpad, po.x1 + rule("Gat_d") + zpad))
     cv.box("GatPoly", g1[0], px.y1, g1[1], z3 - zpad)
@@ -235,7 +262,9 @@ def lsup_hv(layout, spec):
     col(px, 1, m1_hi=ytap)
     col(po, 1, m1_hi=ytap)
     # P: px column 2 down to the zone-2 Metal2
-    col(px, 2, m1_lo=z2 - hv)
+    ys2 = cv.cont_column(px.x_sd[2], ext_y0 + rule("Cnt_c"), px.y1 - rule("Cnt_c"))   # down into MPA's extension
+    d.m(1, px.x_sd[2] - a / 2, min(min(ys2) - a / 2 - rule("M1_c1"), z2 - hv),
+        px.x_sd[2] + a / 2, max(ys2) + a / 2 + rule("M1_c1"))
     d.via(1, px.x_sd[2], z2)
     d.m(2, c0 - hv, z2 - hv, p_x + hv, z2 + hv)
     d.m(2, p_x - hv, yp_lo - hv, p_x + hv, z2 + hv)
