@@ -25,16 +25,18 @@ def lcl(layout, spec):
         raise CellError(f"{spec.folder / 'cell.yaml'}: params.placer must be one of {', '.join(PLACERS)}, got {placer!r}")
     if spec.raw.get("rows") != 1:
         raise CellError(f"{spec.folder / 'cell.yaml'}: lclayout pieces are single-height; set 'rows: 1'")
-    # lclayout is not repeatable run to run (it orders objects by identity), and some runs
-    # fail or stall: each attempt has a time limit, and the first that completes is used.
-    # Whatever is used still goes through the kit's DRC and LVS.
+    # lclayout orders objects by identity; run with address randomisation off it repeats for
+    # a given environment, and each attempt runs in a differently sized (fixed) environment,
+    # so attempts differ from one another. Some placements fail or stall: each attempt has a
+    # time limit, and the first that completes is used. Whatever is used still goes through
+    # the kit's DRC and LVS.
     attempts = int(spec.params.get("attempts", 4))
     limit = float(spec.params.get("attempt_seconds", 90))
     errors = []
     for k in range(attempts):
         work = repo_root() / "build" / "lclayout" / spec.name / f"try{k}"
         try:
-            raw = run_lclayout(spec.cdl, spec.name, work, placer, timeout=limit)
+            raw = run_lclayout(spec.cdl, spec.name, work, placer, timeout=limit, attempt=k)
             scratch = kdb.Layout()
             scratch.dbu = tech.DBU
             done = complete(raw, spec.name, scratch)

@@ -8,6 +8,7 @@ first letter); its output is a raw GDS that :mod:`.post` completes.
 from __future__ import annotations
 
 import os
+import platform
 import re
 import shutil
 from pathlib import Path
@@ -52,7 +53,8 @@ def lclayout_netlist(cdl: Path, top: str, out: Path) -> Path:
     return out
 
 
-def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta", timeout: float = 600) -> Path:
+def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta", timeout: float = 600,
+                 attempt: int = 0) -> Path:
     """lclayout on one cell; returns its raw GDS (``work/<top>.gds``)."""
     py = venv_python()
     if not py.is_file():
@@ -62,12 +64,18 @@ def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta", timeout:
     (work / "out").mkdir(parents=True)
     net = lclayout_netlist(cdl, top, work / f"{top}_lclayout.sp")
     log = work / "lclayout.log"
-    rc = run([str(py), "-c", _MAIN, "--cell", top, "--netlist", str(net),
+    # lclayout also orders objects by identity (memory address): with address-space
+    # randomisation off (setarch -R) the addresses, and so its result, repeat from run to run
+    prefix = ["setarch", platform.machine(), "-R"] if shutil.which("setarch") else []
+    rc = run(prefix + [str(py), "-c", _MAIN, "--cell", top, "--netlist", str(net),
               "--tech", str(tech_file()), "--output-dir", str(work / "out"), "--placer", placer],
              log, cwd=work, timeout=timeout,
              env={"SCARPSHIFT_SRC": str(repo_root() / "src"), "PYTHONPATH": "",
                   # lclayout walks sets of net names: a fixed hash seed makes its result repeatable
-                  "PYTHONHASHSEED": "0"})
+                  "PYTHONHASHSEED": "0",
+                  # a different (but fixed) environment size per attempt moves the addresses,
+                  # so a retry is a different, still repeatable, placement
+                  "SCARP_LCLAYOUT_ATTEMPT": "x" * (256 * attempt)})
     gds = work / "out" / f"{top}.gds"
     if rc != 0 or not gds.is_file():
         text = log.read_text(errors="replace")
