@@ -111,7 +111,9 @@ def cmd_overstress(a) -> int:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     print(text.split("## Per device")[0])
+    pngs = overstress.plot_modes(BUILD / "overstress" / a.cell, BUILD / "reports" / "png", a.cell)
     bad = [f"{r.corner}/{r.mode}" for r in res if not r.ok]
+    print(f"waveforms: {len(pngs)} PNG(s) in {BUILD / 'reports' / 'png'}")
     print(f"overstress {a.cell}: {len(res) - len(bad)}/{len(res)} modes pass ({time.time() - t:.0f} s); report {out}")
     return 1 if bad else 0
 

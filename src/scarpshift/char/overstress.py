@@ -291,3 +291,36 @@ def report(spec, results: list[ModeResult]) -> str:
         pk = {k: max(r.devices[i].peak[k] for r in tt_modes) for k in QUANTS}
         lines.append(f"| {d.name} | {d.kind} | " + " | ".join(cells_) + " | " + "/".join(f"{pk[k]:.2f}" for k in QUANTS) + " |")
     return "\n".join(lines) + "\n"
+
+
+def plot_modes(work: Path, out_dir: Path, cell: str) -> list[Path]:
+    """One PNG of node voltages per simulated mode (from the wrdata files under ``work``)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    outs = []
+    for deck in sorted(Path(work).glob("*/os_*.sp")):
+        if deck.stem.endswith("_op"):
+            continue
+        m = re.search(r"^wrdata (\S+) (.*)$", deck.read_text(), re.M)
+        data_file = deck.parent / m.group(1) if m else None
+        if not data_file or not data_file.is_file():
+            continue
+        names = m.group(2).split()
+        d = np.loadtxt(data_file)
+        fig, ax = plt.subplots(figsize=(11, 5))
+        for i, n in enumerate(names):
+            if n.startswith("v("):
+                ax.plot(d[:, 0] * 1e9, d[:, 2 * i + 1], label=n[2:-1].replace("x1.", ""), lw=1)
+        ax.set_xlabel("time (ns)")
+        ax.set_ylabel("V")
+        ax.set_title(f"{cell}: {deck.parent.name} / {deck.stem[3:]}")
+        ax.grid(alpha=0.3)
+        ax.legend(ncol=6, fontsize=7, loc="upper left")
+        out = Path(out_dir) / f"overstress_{cell}_{deck.parent.name}_{deck.stem[3:]}.png"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        fig.savefig(out, dpi=80)
+        plt.close(fig)
+        outs.append(out)
+    return outs
