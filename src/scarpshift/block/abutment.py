@@ -9,6 +9,7 @@ import yaml
 
 from .. import cells, tech
 from ..layout.draw import new_layout
+from ..layout.gds import save_top
 
 ORIENT = {"R0": kdb.Trans.R0, "MX": kdb.Trans.M0, "MY": kdb.Trans.M90, "R180": kdb.Trans.R180}
 
@@ -94,12 +95,4 @@ def build(case: Path, out: Path, top_name: str = "scarp_abut") -> Path:
         while xx < width:
             _place(top, fill, bf, orient, xx, y - (row_h if orient == "MX" else 0))
             xx += bf.width()
-    # keep only what the top cell uses
-    keep = set(top.called_cells()) | {top.cell_index()}
-    for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() not in keep]:
-        ly.delete_cell(ci)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = out.with_name(out.stem + ".tmp.gds")
-    ly.write(str(tmp))
-    tmp.replace(out)
-    return out
+    return save_top(ly, top, out)

@@ -26,6 +26,7 @@ import klayout.db as kdb
 from .. import cells, tech
 from ..cells import CellError
 from ..layout.draw import new_layout
+from ..layout.gds import save_top
 from ..verify import magic
 from . import overstress
 
@@ -89,12 +90,7 @@ def damage(spec, fault: dict, out: Path) -> Path:
             raise CellError(f"{where}: fault {fault.get('name')!r} needs swap_gates or remove_contacts")
     except KeyError as e:
         raise CellError(f"{where}: fault {fault.get('name')!r} names {e} which the layout does not have") from None
-    keep = set(cell.called_cells()) | {cell.cell_index()}
-    for ci in [c.cell_index() for c in ly.each_cell() if c.cell_index() not in keep]:
-        ly.delete_cell(ci)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    ly.write(str(out))
-    return out
+    return save_top(ly, cell, out)
 
 
 def run(spec, work: Path, corners=("tt",)) -> list[FaultResult]:
