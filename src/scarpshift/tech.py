@@ -152,3 +152,30 @@ def kit_version() -> str:
     notes = kit_file("libs.ref/sg13g2_stdcell/doc/ReleaseNotes.txt").read_text(errors="replace")
     m = re.search(r"Revision\s*:\s*(\S+)", notes)
     return f"ihp-sg13g2 sg13g2_stdcell {m.group(1) if m else 'unknown revision'}"
+
+
+# -- the library's one Metal5 strap plan ------------------------------------------------
+STRAP_NETS = ("VDD2", "VDDH")  # supplies above VDD: never on the rails, only on these straps
+STRAP_W = 1.0                  # strap width, um (wide metal: spacing Mn.e applies)
+
+
+@functools.lru_cache(maxsize=None)
+def strap_plan() -> dict[str, list[tuple[float, float]]]:
+    """Metal5 strap bands (y0, y1) of every double-height cell, per strap net.
+
+    Each net has one band in the lower row and its mirror image in the upper row, so the
+    plan is the same for a cell placed R0 or MX: a block's straight Metal5 stripes meet
+    every cell whichever way its row is flipped. Every band keeps the wide-metal spacing
+    (Mn.e) from the Metal5 pad of a via stack on a rail (as wide as the rail), and from the
+    other band. A cell that uses a strap net draws both of its bands across its full width
+    and joins them inside the cell; a cell that does not keeps both bands free of Metal5.
+    """
+    r = row()
+    w = STRAP_W
+    s = rule("Mn_e") if w > rule("Mn_e_w") else rule("Mn_b")
+    lo = snap(r.rail_w / 2 + s)                 # lowest edge above the VSS rail's pad
+    hi = snap(r.height - r.rail_w / 2 - s)      # highest edge below the VDD rail's pad
+    if 2 * w + s > hi - lo + 1e-9:
+        raise KitError(f"{kit_file(STD_LEF)}: row too low for two {w} um Metal5 straps")
+    lower = {"VDD2": (lo, snap(lo + w)), "VDDH": (snap(hi - w), hi)}
+    return {net: [(y0, y1), (snap(r.dh - y1), snap(r.dh - y0))] for net, (y0, y1) in lower.items()}
