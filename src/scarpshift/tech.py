@@ -140,6 +140,25 @@ def kit_nwell_edge() -> tuple[float, float]:
     return bottom * DBU, over * DBU
 
 
+@functools.lru_cache(maxsize=None)
+def kit_psd_band() -> tuple[float, float, float]:
+    """(bottom, top, x-overhang) of the pSD band along the kit rows' pMOS, the most common
+    over all cells: our rows draw the same band so abutted cells merge their pSD (pSD.b)."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(kit_file(STD_GDS)))
+    ps = ly.find_layer(*layer("pSD"))
+    seen: Counter = Counter()
+    for c in ly.each_cell():
+        if c.name.startswith("sg13g2_") and not c.shapes(ps).is_empty():
+            for poly in kdb.Region(c.begin_shapes_rec(ps)).merged().each():
+                b = poly.bbox()
+                if b.left <= 0 and b.bottom > 0:
+                    seen[(b.bottom, b.top, -b.left)] += 1
+    (bottom, top, over), _ = seen.most_common(1)[0]
+    return bottom * DBU, top * DBU, over * DBU
+
+
 def snap(v: float) -> float:
     """Round to the manufacturing grid."""
     g = rule("grid")

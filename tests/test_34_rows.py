@@ -1,0 +1,78 @@
+"""Level 3: the two-row placer (layout/rows.py), the framed PNG and the area report."""
+from pathlib import Path
+
+import pytest
+
+from scarpshift.layout import rows
+from scarpshift.layout.draw import Canvas, new_layout
+from scarpshift.verify.netlist import Device
+from scarpshift.views.png import picture_size
+
+
+def _dev(name, d, g, s, b, model, w="500n", ng="1", l="130n"):
+    return Device(name, [d, g, s, b], model, {"w": w, "l": l, "ng": ng})
+
+
+NAND = [  # series nMOS stack and parallel pMOS: one chain each side, no break
+    _dev("MN1", "Y", "A", "M", "VSS", "sg13_lv_nmos"),
+    _dev("MN2", "M", "B", "VSS", "VSS", "sg13_lv_nmos"),
+    _dev("MP1", "Y", "A", "VDD", "VDD", "sg13_lv_pmos", w="750n"),
+    _dev("MP2", "Y", "B", "VDD", "VDD", "sg13_lv_pmos", w="750n"),
+]
+
+
+def test_series_and_parallel_devices_share_diffusion():
+    pairs = rows.pairs_of(rows.devices_of(NAND))
+    rp, _ = rows.best_row(pairs)
+    assert rp.gates == 2 and None not in rp.ng and None not in rp.pg
+    assert rp.nd[1] == "M" and set(rp.nd) == {"Y", "M", "VSS"}
+    assert rp.pd[1] == "Y" and rp.pd[0] == rp.pd[2] == "VDD"
+
+
+def test_nand_is_drawn_in_one_row_of_two_gates():
+    cv = Canvas(new_layout(), "t")
+    meta = rows.place_and_route(cv, NAND, ["A", "B", "Y"])
+    assert [len(r[1]) for r in meta["rows_plan"]] in ([2, 0], [0, 2])
+
+
+def test_pmos_in_a_well_of_its_own_is_refused():
+    bad = NAND + [_dev("MPX", "Y", "A", "VDD2", "VDD2", "sg13_lv_pmos")]
+    with pytest.raises(rows.PlaceError, match="MPX: body VDD2"):
+        rows.devices_of(bad)
+
+
+def test_too_wide_finger_is_refused():
+    bad = [_dev("MN1", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", w="3u"),
+           _dev("MP1", "Y", "A", "VDD", "VDD", "sg13_lv_pmos")]
+    with pytest.raises(rows.PlaceError, match="MN1: finger width"):
+        rows.place_and_route(Canvas(new_layout(), "t"), bad, ["A", "Y"])
+
+
+def test_picture_is_framed_on_the_cell():
+    w, h = picture_size(126.0, 7.56, 1200)
+    assert w == 1200 and abs(h - max(120, round(1200 * 7.56 / 126))) <= 1
+    w, h = picture_size(2.88, 7.56, 600)
+    assert h == 600 and w == round(600 * 2.88 / 7.56)
+    with pytest.raises(ValueError):
+        picture_size(0, 7.56, 600)
+
+
+def test_area_report_refuses_a_cell_without_boundary(tmp_path):
+    import klayout.db as kdb
+    from scarpshift import cells
+    from scarpshift.views.area import measure
+    ly = kdb.Layout()
+    c = ly.create_cell("t")
+    c.shapes(ly.layer(1, 0)).insert(kdb.Box(0, 0, 100, 100))
+    p = tmp_path / "t.gds"
+    ly.write(str(p))
+    with pytest.raises(cells.CellError, match="no prBoundary"):
+        measure(p, "t")
+
+
+def test_supply_on_the_far_rail_is_refused():
+    # nMOS source on VDD would otherwise be drawn to the VSS rail: refuse it
+    bad = [_dev("MN1", "Y", "A", "VDD", "VSS", "sg13_lv_nmos"),
+           _dev("MP1", "Y", "A", "VDD", "VDD", "sg13_lv_pmos")]
+    with pytest.raises(rows.PlaceError, match="VDD on a nMOS diffusion"):
+        rows.place_and_route(Canvas(new_layout(), "t"), bad, ["A", "Y"])

@@ -105,6 +105,28 @@ cells at most twice that (40 um) apart; the results table prints the value read 
 kit. Our tie cells carry their own rail ties, as the kit's cells do; fill cells have no
 diffusion.
 
+## Dense cells: the two-row placer (`family: rows`, `layout/rows.py`)
+Schematic-driven like the tile placer (the hand-written CDL is the only source of devices),
+but each row of the double-height template is laid out as a standard-cell row: nMOS on one
+Activ line beside its VSS rail, pMOS in the middle NWell beside the shared VDD rail, an nMOS
+and a pMOS with the same gate net on one poly line with one contact between them (a pair).
+Devices keep the fingers their schematic gives (`ng`); consecutive pairs share a diffusion
+column where the touching nets agree (series and parallel chains), else the row breaks for
+one column. The pairs are split between the two rows (thin- and thick-oxide devices never
+share a row; an hv row raises its NWell edge for NW.d1 and carries ThickGateOx) to give the
+narrowest cell, then the fewest nets between rows; every ordering of a row is tried.
+Supplies go straight to their rail on Metal1; every other net is routed by a maze router on
+a Metal2 grid (a node fills its grid cell, so same-net neighbours merge and different nets
+two cells apart keep Mn.b), Via1 onto diffusion columns and gate contacts; Metal3 is used
+only where Metal2 cannot pass, i.e. to cross a row's line of gate contacts. No Metal4/5: the
+library's strap bands stay free. Every row draws the kit rows' pSD band full width
+(`tech.kit_psd_band()`), so abutted cells merge their pSD (`tests/cases/abutment_rows.yaml`).
+Not drawn yet (such cells stay on `tiles.py`): pMOS in a well of their own (VDD2, VDDH, or a
+body on a signal), gates tied to a supply, a supply on the far rail's diffusion.
+`python -m scarpshift.views.area` (`make area`) writes `reports/area.md`: every built cell's
+width, area, transistor Activ area and the ratio "device / cell", with the goal a cell's
+`cell.yaml` states (`area_goal_um2`) judged met or not met.
+
 ## The 3xVDD-tolerant receiver (`scarp_rxtol3`) and its bias converter (`scarp_lsbias`)
 Thin-oxide `sg13_lv` devices only. From Ker & Chen (section IV): PAD -> MN2 (gate G2) ->
 N2 -> MN1 (gate VDD) -> N1 -> input inverter -> DIN, MP1 restoring N1 to VDD. G2 sits at
