@@ -61,7 +61,7 @@ def cmd_png(a) -> int:
     from .flow import BUILD, paths
     from .views.png import layout_png
     for n in _names(a.cells):
-        print(layout_png(paths(n)["gds"], n, BUILD / "reports" / "png" / f"{n}.png", 500, 900))
+        print(layout_png(paths(n)["gds"], n, BUILD / "reports" / "png" / f"{n}.png"))
     return 0
 
 
@@ -75,7 +75,7 @@ def cmd_abut(a) -> int:
     gds = build(Path(a.case), BUILD / "gds" / f"{top}.gds", top)
     print(f"abutment array: {gds} ({time.time() - t:.1f} s); kit DRC...", flush=True)
     r = run_drc(gds, top, BUILD / "drc" / top)
-    png = layout_png(gds, top, BUILD / "reports" / "png" / f"{top}.png", 1600, 600)
+    png = layout_png(gds, top, BUILD / "reports" / "png" / f"{top}.png", 1600)
     rep = BUILD / "reports" / "abutment.md"
     rules = ", ".join(f"{k}: {v}" for k, v in sorted(r.by_rule.items())) or "none"
     rep.write_text(f"# Abutment array\n\nplan: {a.case}\n\n| array | DRC errors | rules | time (s) |\n"
