@@ -50,7 +50,7 @@ def test_too_wide_finger_is_refused():
 
 def test_picture_is_framed_on_the_cell():
     w, h = picture_size(126.0, 7.56, 1200)
-    assert w == 1200 and abs(h - max(120, round(1200 * 7.56 / 126))) <= 1
+    assert w == 1200 and h == max(60, round(1200 * 7.56 / 126))
     w, h = picture_size(2.88, 7.56, 600)
     assert h == 600 and w == round(600 * 2.88 / 7.56)
     with pytest.raises(ValueError):

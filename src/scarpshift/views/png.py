@@ -20,7 +20,7 @@ def frame(ly, top) -> tuple[float, float, float, float]:
     return b.left * d, b.bottom * d, b.right * d, b.top * d
 
 
-def picture_size(w_um: float, h_um: float, size: int, min_side: int = 120) -> tuple[int, int]:
+def picture_size(w_um: float, h_um: float, size: int, min_side: int = 60) -> tuple[int, int]:
     """Pixels (width, height) with the frame's aspect ratio; the longer side is ``size``."""
     if w_um <= 0 or h_um <= 0:
         raise ValueError(f"empty frame {w_um} x {h_um} um")
@@ -41,7 +41,7 @@ def layout_png(gds: Path, top: str, out: Path, size: int = 1200, margin: float =
     view.select_cell_path([ly.cell(top).cell_index()], 0)
     view.max_hier()
     x0, y0, x1, y1 = frame(ly, top)
-    m = margin * max(x1 - x0, y1 - y0)
+    m = margin * min(x1 - x0, y1 - y0)
     w, h = picture_size(x1 - x0 + 2 * m, y1 - y0 + 2 * m, size)
     view.zoom_box(kdb.DBox(x0 - m, y0 - m, x1 + m, y1 + m))
     out.parent.mkdir(parents=True, exist_ok=True)
