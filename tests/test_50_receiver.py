@@ -6,7 +6,8 @@ from scarpshift import cells
 from scarpshift.char import faults, overstress
 from scarpshift.flow import BUILD, paths
 
-CELLS = [c.name for c in cells.discover() if c.raw.get("overstress") and c.family == "tiles"]
+# the schematic-driven cells (tile placer and two-row placer) that state overstress modes
+CELLS = [c.name for c in cells.discover() if c.raw.get("overstress") and c.family in ("tiles", "rows")]
 
 
 @pytest.mark.parametrize("name", CELLS)
