@@ -6,7 +6,7 @@ SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
 LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef abut test clean doctor lvreport reports overstress faults bench
+.PHONY: setup all cells gds png lef abut test clean doctor lvreport reports overstress faults bench area
 
 setup: $(VENV)/.done $(LCLVENV)/.done doctor
 
@@ -52,6 +52,9 @@ abut: $(VENV)/.done
 overstress: $(VENV)/.done
 	$(SCARP) overstress scarp_rxtol3
 	$(SCARP) overstress scarp_lsbias
+	$(SCARP) overstress scarp_isohi_1
+	$(SCARP) overstress scarp_isolo_1
+	$(SCARP) overstress scarp_lsdn_hv_1
 
 faults: $(VENV)/.done
 	$(SCARP) faults scarp_rxtol3
@@ -59,7 +62,11 @@ faults: $(VENV)/.done
 bench: $(VENV)/.done
 	$(SCARP) bench scarp_rxtol3
 
-reports: overstress faults bench lvreport
+# every built cell's area and device / cell ratio: reports/area.md (committed); needs `make gds`
+area: $(VENV)/.done
+	$(VENV)/bin/python -m scarpshift.views.area
+
+reports: overstress faults bench lvreport area
 
 test: $(VENV)/.done $(LCLVENV)/.done
 	$(PYTEST) -v tests
