@@ -41,11 +41,19 @@ def test_pmos_in_a_well_of_its_own_is_refused():
         rows.devices_of(bad)
 
 
-def test_too_wide_finger_is_refused():
-    bad = [_dev("MN1", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", w="3u"),
-           _dev("MP1", "Y", "A", "VDD", "VDD", "sg13_lv_pmos")]
-    with pytest.raises(rows.PlaceError, match="MN1: finger width"):
-        rows.place_and_route(Canvas(new_layout(), "t"), bad, ["A", "Y"])
+def test_wide_device_is_folded_into_fingers_of_the_same_total_width():
+    wide = [_dev("MN1", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", w="3u"),
+            _dev("MP1", "Y", "A", "VDD", "VDD", "sg13_lv_pmos")]
+    meta = rows.place_and_route(Canvas(new_layout(), "t"), wide, ["A", "Y"])
+    plan = next(r for r in meta["rows_plan"] if "MN1" in r[1])
+    n = plan[1].count("MN1")
+    assert n > 1 and abs(meta["folded"]["MN1"][1] * n - 3.0) < 1e-6
+
+
+def test_fold_refuses_a_row_too_narrow_for_one_contact():
+    d = rows.devices_of([_dev("MN1", "Y", "A", "VSS", "VSS", "sg13_lv_nmos", w="3u")])[0]
+    with pytest.raises(rows.PlaceError, match="MN1: 3.000 um cannot be folded"):
+        rows.fold(d, 0.2)
 
 
 def test_picture_is_framed_on_the_cell():

@@ -39,6 +39,14 @@ class PlaceError(ValueError):
     pass
 
 
+class FoldError(PlaceError):
+    """A finger wider than its row allows: fold the device into more fingers."""
+
+    def __init__(self, dev: "Dev", maxw: float):
+        super().__init__(f"{dev.name}: finger width {dev.wf:.3f} um exceeds the row's {maxw:.3f} um")
+        self.dev, self.maxw = dev, maxw
+
+
 class RouteError(PlaceError):
     """This placement does not route (another row split may)."""
 
@@ -467,6 +475,31 @@ def place_and_route(cv: Canvas, devs: list[Device], pins: list[str]) -> dict:
     for d in ds:
         if d.wf < rule("Cnt_a") + 2 * rule("Cnt_c") - 1e-9:
             raise PlaceError(f"{d.name}: finger width {d.wf:.3f} um is below one contact")
+    for _ in range(4 * len(ds)):
+        try:
+            return _place(cv, ds, pins, lmax, any_hv)
+        except FoldError as e:
+            fold(e.dev, e.maxw)
+    raise PlaceError("folding did not converge")
+
+
+def fold(d: Dev, maxw: float) -> None:
+    """More fingers for ``d`` (same total width), each at most ``maxw`` and on the grid;
+    the drawn fingers are parallel devices of the schematic's one (LVS sums their W)."""
+    total = round(d.wf * d.nf, 4)
+    g = rule("grid")
+    for n in range(d.nf + 1, d.nf + 64):
+        wf = total / n
+        if wf < rule("Cnt_a") + 2 * rule("Cnt_c") - 1e-9:
+            break
+        if wf <= maxw + 1e-9 and abs(wf / g - round(wf / g)) < 1e-6:
+            d.nf, d.wf = n, snap(wf)
+            return
+    raise PlaceError(f"{d.name}: {total:.3f} um cannot be folded into fingers of at most {maxw:.3f} um "
+                     "on the grid; change its width or ng")
+
+
+def _place(cv: Canvas, ds: list[Dev], pins: list[str], lmax: float, any_hv: bool) -> dict:
     pairs = pairs_of(ds)
     errors = []
     for rows in split_rows(pairs):
@@ -490,7 +523,7 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
         for d in rdev:
             mw = (g_.p_a1 - g_.p_a0_min) if d.pmos else (g_.n_a1_max - g_.n_a0)
             if d.wf > mw + 1e-9:
-                raise PlaceError(f"{d.name}: finger width {d.wf:.3f} um exceeds the row's {mw:.3f} um; raise ng")
+                raise FoldError(d, mw)
         geos.append(g_)
     geo = geos[0]
     ncols = 2 * max(r.gates for r in rows) + 1
@@ -755,6 +788,7 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                           ["-" if n is None else n for n in rp.pd],
                           ["-" if d is None else d.name for d in rp.pg]) for rp in rows]
     meta["device_area"] = sum(d.wf * d.nf * d.l for d in ds)
+    meta["folded"] = {d.name: (d.nf, d.wf) for d in ds}
     return meta
 
 

@@ -110,7 +110,10 @@ Schematic-driven like the tile placer (the hand-written CDL is the only source o
 but each row of the double-height template is laid out as a standard-cell row: nMOS on one
 Activ line beside its VSS rail, pMOS in the middle NWell beside the shared VDD rail, an nMOS
 and a pMOS with the same gate net on one poly line with one contact between them (a pair).
-Devices keep the fingers their schematic gives (`ng`); consecutive pairs share a diffusion
+A device keeps the fingers its schematic gives (`ng`) unless a finger is wider than its row
+allows: then it is folded into more fingers of the same total width (parallel devices of
+the schematic's one; no cell needs this yet, so LVS of a folded device is not yet proven on
+a real cell). Consecutive pairs share a diffusion
 column where the touching nets agree (series and parallel chains), else the row breaks for
 one column. The pairs are split between the two rows (thin- and thick-oxide devices never
 share a row; an hv row raises its NWell edge for NW.d1 and carries ThickGateOx) to give the
