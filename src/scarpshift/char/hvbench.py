@@ -31,6 +31,22 @@ SKY130 = ("sky130_fd_sc_hvl__lsbuflv2hv_1", 1.364, 0.506, 86.0)   # quoted: ns r
 BENCH = re.compile(r"scarp_(ls(up|dn|en)_hv|iso(lo|hi))_\d+$")
 
 
+def _family_notes() -> list[str]:
+    """Which placer drew which benchmarked cell (read from each cell.yaml)."""
+    fam: dict[str, list[str]] = {}
+    for s in bench_cells():
+        fam.setdefault(s.family, []).append(s.name)
+    out = []
+    if fam.get("rows"):
+        out += [f"- {', '.join(fam['rows'])}: placed and routed in both rows by the two-row placer",
+                "  (layout/rows.py: pairs on one poly line, chains on shared diffusion, Metal2 grid routing)."]
+    if fam.get("tiles"):
+        out += [f"- {', '.join(fam['tiles'])}: still laid out by the tile placer (one device per tile,",
+                "  Metal3 tracks): larger, and slower at 10 fF since the latch nodes carry the track",
+                "  capacitance and the latch pMOS are 0.3 um wide (the contention limit at ss, 1.08 V, -40 C)."]
+    return out
+
+
 def bench_cells():
     return [s for s in cells.discover() if BENCH.match(s.name)]
 
@@ -166,10 +182,7 @@ def run(work: Path | None = None) -> str:
            "  sees (its falling edge at ss_cold is the slowest arc).",
            "- The cell has no VDD NWell; its VDDH well keeps NW.b1 from a neighbour's VDD well",
            "  (which overhangs our boundary), which sets most of its width.",
-           "- scarp_lsup_hv_2/_4, scarp_lsen_hv_1, scarp_lsdn_hv_1 and the isolation cells are laid out",
-           "  by the schematic-driven tile placer (one device per tile, Metal3 tracks): larger than",
-           "  the hand-placed _1 and slower at 10 fF, since the latch nodes carry the track capacitance",
-           "  and the latch pMOS are 0.3 um wide (the contention limit at ss, 1.08 V, -40 C).",
+           *_family_notes(),
            "- Isolation cells (1.2 V only) and scarp_lsdn_hv_1 (A at VDDH, X at VDD) are measured at",
            "  the same two corners; VDDH only sets the down-shifter's input swing. Side inputs are held",
            "  where X follows A (ISO = 0, EN = 1), read from each cell's Verilog model.",

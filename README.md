@@ -117,7 +117,9 @@ a real cell). Consecutive pairs share a diffusion
 column where the touching nets agree (series and parallel chains), else the row breaks for
 one column. The pairs are split between the two rows (thin- and thick-oxide devices never
 share a row; an hv row raises its NWell edge for NW.d1 and carries ThickGateOx) to give the
-narrowest cell, then the fewest nets between rows; every ordering of a row is tried.
+narrowest cell, then the fewest nets between rows; every ordering of a row (up to 20000)
+is tried, with the orientations that chain; the router tries other net orders, then the
+next row splits, before it gives up.
 Supplies go straight to their rail on Metal1; every other net is routed by a maze router on
 a Metal2 grid (a node fills its grid cell, so same-net neighbours merge and different nets
 two cells apart keep Mn.b), Via1 onto diffusion columns and gate contacts; Metal3 is used
