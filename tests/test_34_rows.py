@@ -84,3 +84,12 @@ def test_supply_on_the_far_rail_is_refused():
            _dev("MP1", "Y", "A", "VDD", "VDD", "sg13_lv_pmos")]
     with pytest.raises(rows.PlaceError, match="VDD on a nMOS diffusion"):
         rows.place_and_route(Canvas(new_layout(), "t"), bad, ["A", "Y"])
+
+
+def test_row_cells_abut_kit_cells_and_each_other_drc_clean(tmp_path):
+    from scarpshift.block.abutment import build
+    from scarpshift.verify import drc
+    root = Path(__file__).resolve().parents[1]
+    gds = build(root / "tests" / "cases" / "abutment_rows.yaml", tmp_path / "scarp_abut_rows.gds", "scarp_abut_rows")
+    r = drc.run_drc(gds, "scarp_abut_rows", tmp_path / "drc")
+    assert r.errors == 0, f"abutment DRC: {r.by_rule}"
