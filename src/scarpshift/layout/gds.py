@@ -16,7 +16,11 @@ def save_top(ly: kdb.Layout, top: kdb.Cell, out: Path) -> Path:
         ly.delete_cell(ci)
     out.parent.mkdir(parents=True, exist_ok=True)
     tmp = out.with_name(out.stem + ".tmp.gds")
-    ly.write(str(tmp))
+    opt = kdb.SaveLayoutOptions()
+    opt.format = "GDS2"
+    # no wall-clock time in the GDS header: two builds of the same source are byte-identical
+    opt.gds2_write_timestamps = False
+    ly.write(str(tmp), opt)
     tmp.replace(out)
     return out
 
