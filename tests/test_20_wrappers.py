@@ -134,3 +134,14 @@ def test_missing_tool_is_one_clear_error(monkeypatch, tmp_path, tiehi):
         magic.extract(gds, spec.name, tmp_path / "w")
     with pytest.raises(ToolError, match="ngspice: not found"):
         simulate("* x\n.end\n", tmp_path, "x", [])
+
+
+def test_lvs_names_the_pins_of_swapped_labels(tiehi, tmp_path):
+    """The kit's lvsdb pairs the circuit as 'match' when two labels are swapped (it pairs
+    nets by topology); its log says the netlists do not match (strict ports). The wrapper
+    reports an LVS mismatch naming the pins, not a tool error."""
+    from scarpshift.verify.damage import damage_swap
+    spec, gds = tiehi
+    bad = damage_swap(gds, spec.name, ("VDD", "L_HI"), tmp_path / "swap" / f"{spec.name}.gds")
+    r = lvs.run_lvs(bad, spec.cdl, spec.name, tmp_path / "lvs")
+    assert not r.match and "pin" in r.detail and "L_HI" in r.detail and "VDD" in r.detail, r.detail

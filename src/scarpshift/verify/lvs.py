@@ -27,6 +27,23 @@ class LvsResult:
     detail: str = ""
 
 
+def pin_faults(xref, cp) -> list[str]:
+    """Schematic pins of a circuit pair without a layout pin of the same name: the kit deck's
+    strict port check fails on these while the circuit itself can still pair as 'match'
+    (swapped input labels pair A with ISO; a pin whose only contact is gone pairs with
+    nothing)."""
+    out = []
+    for pp in xref.each_pin_pair(cp):
+        a, b = pp.first(), pp.second()
+        if b is None:      # a layout-only pin (a labelled inner net): not a schematic port
+            continue
+        if a is None:
+            out.append(f"schematic pin {b.name()} has no layout pin")
+        elif a.name().upper() != b.name().upper():
+            out.append(f"layout pin {a.name()} pairs with schematic pin {b.name()}")
+    return out
+
+
 def read_lvsdb(path: Path) -> tuple[bool, str]:
     import klayout.db as kdb
     lvs = kdb.LayoutVsSchematic()
@@ -38,12 +55,17 @@ def read_lvsdb(path: Path) -> tuple[bool, str]:
     if xref is None:
         return False, "no cross-reference in the lvsdb"
     bad, n = [], 0
+    top = next(iter(lvs.netlist().each_circuit_top_down()), None)
     for cp in xref.each_circuit_pair():
         n += 1
         st = cp.status()
         if st not in (kdb.NetlistCrossReference.Match, kdb.NetlistCrossReference.MatchWithWarning):
             a, b = cp.first(), cp.second()
             bad.append(f"{a.name if a else '-'}/{b.name if b else '-'}:{st}")
+        elif top is not None and cp.first() is not None and cp.first().name == top.name and cp.second():
+            pf = pin_faults(xref, cp)
+            if pf:
+                bad.append(f"{cp.first().name}: pins mismatch ({'; '.join(pf)})")
     if n == 0:
         return False, "no circuit compared"
     return not bad, "; ".join(bad) or f"{n} circuit(s) match"
