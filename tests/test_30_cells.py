@@ -41,16 +41,16 @@ def test_tie_levels_after_extraction(results, name):
 
 
 @pytest.mark.parametrize("name", NAMES)
-def test_cell_height_is_what_its_yaml_declares(name, tmp_path):
+def test_cell_height_is_what_its_yaml_declares(results, name):
     """Double height (the default) for every cell, except the lclayout pieces, which say
     'rows: 1' and are exactly one kit row."""
     import klayout.db as kdb
     from scarpshift import tech
-    from scarpshift.layout.gds import write_gds
+    from scarpshift.flow import paths
     spec = cells.load(name)
     rows = spec.raw.get("rows", 2)
     assert rows == 2 or (rows == 1 and spec.family == "lcl"), f"{name}: rows {rows!r} for family {spec.family}"
-    gds = write_gds(spec, tmp_path / f"{name}.gds")
+    gds = paths(name)["gds"]   # the built GDS, current by its stamp (results fixture)
     ly = kdb.Layout(); ly.read(str(gds))
     b = kdb.Region(ly.cell(name).begin_shapes_rec(ly.layer(*tech.layer("prBoundary.boundary")))).bbox()
     assert b.height() * tech.DBU == pytest.approx(rows * tech.row().height)

@@ -42,10 +42,13 @@ def cmd_run(a) -> int:
 
 
 def cmd_gds(a) -> int:
-    from .flow import paths
+    from .flow import paths, reusable
     from .layout.gds import write_gds
     for n in _names(a.cells):
         t = time.time()
+        if not a.force and reusable(n) is not None:
+            print(f"{paths(n)['gds']} (current: built by `scarp run` from these sources)")
+            continue
         print(f"{write_gds(cells.load(n), paths(n)['gds'])} ({time.time() - t:.1f} s)")
     return 0
 
@@ -179,8 +182,9 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("cells", nargs="*", help="cell names (default: every cell)")
     p.add_argument("--steps", default=",".join(STEPS), help=f"comma list of {', '.join(STEPS)}")
     p.set_defaults(fn=cmd_run)
-    p = sub.add_parser("gds", help="write GDS only")
+    p = sub.add_parser("gds", help="write GDS only (kept if `scarp run` built it from the same sources)")
     p.add_argument("cells", nargs="*")
+    p.add_argument("--force", action="store_true", help="rebuild even if current")
     p.set_defaults(fn=cmd_gds)
     p = sub.add_parser("png", help="a PNG of each cell's layout")
     p.add_argument("cells", nargs="*")

@@ -38,6 +38,9 @@ class CellResult:
     error: str = ""
     seconds: float = 0.0
     steps: dict = field(default_factory=dict)
+    stamp: str = ""               # source stamp the result was made from (scarpshift.stamp)
+    gds_sha: str = ""
+    pex_sha: str = ""
 
     @property
     def ok(self) -> bool:
@@ -54,8 +57,10 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
     from .layout.gds import write_gds
     from .verify import drc, lvs, magic, netgen
     from .verify.tools import ToolError
+    from .stamp import cell_stamp
     r = CellResult(name)
     start = time.time()
+    stamp = cell_stamp(name)   # taken before building: a source edited meanwhile never matches
     try:
         spec = cells.load(name)
         p = paths(name)
@@ -105,7 +110,56 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
     except Exception as e:  # a bug: keep the trace, fail the cell
         r.error = f"{type(e).__name__}: {e} | {traceback.format_exc().splitlines()[-3].strip()}"
     r.seconds = time.time() - start
+    if tuple(steps) == ALL_STEPS and not r.error:
+        from .stamp import file_hash
+        p = paths(name)
+        r.stamp, r.gds_sha, r.pex_sha = stamp, file_hash(p["gds"]), file_hash(p["pex"])
+        record(r)
     return r
+
+
+ALL_STEPS = ("gds", "drc", "lvs", "pex", "sim")
+STAMPS = BUILD / "stamps"
+
+
+def record(r: CellResult) -> None:
+    """Write the cell's full-flow result beside its stamp (atomic), for reuse by reuse_or_run."""
+    STAMPS.mkdir(parents=True, exist_ok=True)
+    tmp = STAMPS / f"{r.cell}.json.tmp"
+    tmp.write_text(json.dumps(asdict(r), indent=1))
+    tmp.replace(STAMPS / f"{r.cell}.json")
+
+
+def reusable(name: str) -> CellResult | None:
+    """The recorded full-flow result of a cell if its sources are unchanged since and its
+    GDS and extracted netlist are the very files it recorded; otherwise None."""
+    from .stamp import cell_stamp, file_hash
+    f = STAMPS / f"{name}.json"
+    if not f.is_file():
+        return None
+    try:
+        d = json.loads(f.read_text())
+        r = CellResult(**d)
+    except (ValueError, TypeError):
+        return None
+    p = paths(name)
+    if (not r.stamp or r.stamp != cell_stamp(name) or r.gds_sha != file_hash(p["gds"])
+            or r.pex_sha != file_hash(p["pex"])):
+        return None
+    return r
+
+
+def reuse_or_run(names: list[str], report: Path | None = None) -> list[CellResult]:
+    """Results of every cell: reused where the stamp proves them current, run otherwise."""
+    kept = {n: r for n in names if (r := reusable(n)) is not None}
+    todo = [n for n in names if n not in kept]
+    print(f"scarp: {len(kept)} cell(s) reused from build/ (stamp current), {len(todo)} to run", flush=True)
+    results = list(kept.values())
+    if todo:
+        results += run_all(todo, report=BUILD / "reports" / "results_rerun")
+    results.sort(key=lambda r: r.cell)
+    write_report(results, report or BUILD / "reports" / "results")
+    return results
 
 
 def workers() -> int:
@@ -155,6 +209,20 @@ def write_report(results: list[CellResult], stem: Path) -> None:
     for r in results:
         if r.sim not in ("n/a", ""):
             md += [f"- {r.cell}: {r.sim}"]
+    md += ["", "## Time per step (summed over cells)", "", step_table(results)]
     stem.with_suffix(".md").write_text("\n".join(md) + "\n")
     stem.with_suffix(".json").write_text(json.dumps([{**asdict(r), "ok": r.ok} for r in results], indent=1))
-    print("\n" + table(results) + f"\n\nreport: {stem.with_suffix('.md')}", flush=True)
+    print("\n" + table(results) + "\n\n" + step_table(results) + f"\n\nreport: {stem.with_suffix('.md')}", flush=True)
+
+
+def step_table(results: list[CellResult]) -> str:
+    """Seconds per step summed over the cells (CPU-side wall time of each cell's process)."""
+    tot: dict[str, float] = {}
+    for r in results:
+        for k, v in r.steps.items():
+            tot[k] = tot.get(k, 0.0) + v
+    rows = ["| step | cells | total (s) | slowest cell (s) |", "|---|---:|---:|---|"]
+    for k, v in tot.items():
+        slow = max((r for r in results if k in r.steps), key=lambda r: r.steps[k])
+        rows.append(f"| {k} | {sum(k in r.steps for r in results)} | {v:.1f} | {slow.cell} {slow.steps[k]:.1f} |")
+    return "\n".join(rows)
