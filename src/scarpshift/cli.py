@@ -154,6 +154,18 @@ def cmd_bench(a) -> int:
     return 0
 
 
+def cmd_kitxor(a) -> int:
+    from .flow import BUILD, paths
+    from .verify import kitxor
+    res = [kitxor.compare(paths(n)["gds"], n) for n in _names(a.cells)]
+    out = kitxor.report(res, BUILD / "reports" / "kitxor.md")
+    print(out.read_text())
+    eq = [r.cell for r in res if r.equal]
+    if eq:
+        print(f"scarp: cells equal to a kit cell: {', '.join(eq)}", file=sys.stderr)
+    return 1 if eq else 0
+
+
 def cmd_doctor(a) -> int:
     """Check the kit and every external tool, one line each."""
     import shutil
@@ -206,6 +218,9 @@ def main(argv: list[str] | None = None) -> int:
         p.add_argument("--corners", default="tt,ss" if name != "faults" else "tt")
         p.add_argument("--out", default=None)
         p.set_defaults(fn=fn)
+    p = sub.add_parser("kitxor", help="XOR each built cell against the kit's cells of its size (none may be equal)")
+    p.add_argument("cells", nargs="*")
+    p.set_defaults(fn=cmd_kitxor)
     sub.add_parser("doctor", help="check the kit and the tools").set_defaults(fn=cmd_doctor)
     a = ap.parse_args(argv)
     try:
