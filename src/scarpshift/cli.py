@@ -27,16 +27,33 @@ def cmd_list(a) -> int:
     return 0
 
 
+def _preflight(names: list[str]) -> None:
+    """Before any process starts: the kit is there and every cell's yaml and schematic read;
+    each problem is one line naming the file and the fix (raised, exit 2)."""
+    from .verify.netlist import top_subckt
+    tech.pdk_root()
+    tech.kit_version()
+    for n in names:
+        spec = cells.load(n)
+        if not spec.cdl.is_file():
+            raise cells.CellError(f"{spec.cdl}: no schematic; write the cell's CDL there")
+        top_subckt(spec.cdl, n)
+
+
 def cmd_run(a) -> int:
     from . import flow
     steps = tuple(s for s in a.steps.split(",") if s)
     bad = [s for s in steps if s not in STEPS]
     if bad:
         raise ValueError(f"unknown step(s) {', '.join(bad)}; steps are {', '.join(STEPS)}")
-    results = flow.run_all(_names(a.cells), steps)
-    failed = [r.cell for r in results if not r.ok]
+    names = _names(a.cells)
+    _preflight(names)
+    results = flow.run_all(names, steps)
+    failed = [r for r in results if not r.ok]
     if failed:
-        print(f"scarp: FAILED: {', '.join(failed)}", file=sys.stderr)
+        first = next((r for r in failed if r.error), None)
+        why = f" (first error: {first.cell}: {first.error})" if first else "; see build/reports/results.md"
+        print(f"scarp: FAILED: {', '.join(r.cell for r in failed)}{why}", file=sys.stderr)
         return 1
     return 0
 
@@ -44,7 +61,9 @@ def cmd_run(a) -> int:
 def cmd_gds(a) -> int:
     from .flow import paths, reusable
     from .layout.gds import write_gds
-    for n in _names(a.cells):
+    names = _names(a.cells)
+    _preflight(names)
+    for n in names:
         t = time.time()
         if not a.force and reusable(n) is not None:
             print(f"{paths(n)['gds']} (current: built by `scarp run` from these sources)")

@@ -65,6 +65,9 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
         spec = cells.load(name)
         p = paths(name)
         if "gds" in steps:
+            # a new build starts from nothing: no earlier GDS, netlist or record can pass for it
+            for f in (p["gds"], p["pex"], STAMPS / f"{name}.json"):
+                f.unlink(missing_ok=True)
             t = time.time(); write_gds(spec, p["gds"]); r.steps["gds"] = time.time() - t; _say(name, "gds", t)
         if "drc" in steps:
             t = time.time()
@@ -82,7 +85,10 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
         if "pex" in steps:
             t = time.time()
             ex = magic.extract(p["gds"], name, p["magic"])
-            p["pex"].write_text(ex.pex.read_text())
+            p["pex"].parent.mkdir(parents=True, exist_ok=True)
+            tmp = p["pex"].with_suffix(".tmp")
+            tmp.write_text(ex.pex.read_text())
+            tmp.replace(p["pex"])
             if magic.count_devices(ex.lvs) == 0:
                 r.netgen = "n/a (no devices)"
             else:
@@ -109,6 +115,10 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
         r.error = str(e).splitlines()[0]
     except Exception as e:  # a bug: keep the trace, fail the cell
         r.error = f"{type(e).__name__}: {e} | {traceback.format_exc().splitlines()[-3].strip()}"
+    if r.error:   # a broken run leaves no GDS or netlist that a later step could take for good
+        for k in ("gds", "pex"):
+            paths(name)[k].unlink(missing_ok=True)
+        (STAMPS / f"{name}.json").unlink(missing_ok=True)
     r.seconds = time.time() - start
     if tuple(steps) == ALL_STEPS and not r.error:
         from .stamp import file_hash

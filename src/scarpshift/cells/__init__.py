@@ -79,7 +79,10 @@ def load(name: str, root: Path | None = None) -> CellSpec:
     try:
         raw = yaml.safe_load(y.read_text()) or {}
     except yaml.YAMLError as e:
-        raise CellError(f"{y}: not valid YAML ({e}); fix the file") from None
+        mark = getattr(e, "problem_mark", None)
+        where = f"{y}:{mark.line + 1}" if mark is not None else str(y)
+        what = getattr(e, "problem", None) or str(e).splitlines()[0]
+        raise CellError(f"{where}: not valid YAML ({what}); fix the file") from None
     if not isinstance(raw, dict) or "family" not in raw:
         raise CellError(f"{y}: needs a 'family:' key naming its generator")
     if raw.get("name", name) != name:

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import tech
-from .tools import ToolError, kit_python, run
+from .tools import ToolError, kit_python, require_gds_top, run
 
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 
@@ -43,8 +43,7 @@ def count_lyrdb(path: Path) -> Counter:
 
 def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     gds = Path(gds)
-    if not gds.is_file():
-        raise ToolError(f"{gds}: no such GDS; build it first (make gds)")
+    require_gds_top(gds, top)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)

@@ -14,7 +14,7 @@ from pathlib import Path
 from .. import tech
 from . import netcheck
 from .netlist import top_subckt
-from .tools import ToolError, kit_python, run
+from .tools import ToolError, kit_python, require_gds_top, run
 
 RUN_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
 
@@ -73,8 +73,7 @@ def read_lvsdb(path: Path) -> tuple[bool, str]:
 
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, must_join: tuple[str, ...] = ()) -> LvsResult:
     gds, cdl = Path(gds), Path(cdl)
-    if not gds.is_file():
-        raise ToolError(f"{gds}: no such GDS; build it first (make gds)")
+    require_gds_top(gds, top)
     sch = top_subckt(cdl, top)  # raises a clear NetlistError on a malformed schematic
     if run_dir.exists():
         shutil.rmtree(run_dir)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import tech
-from .tools import ToolError, require, run
+from .tools import ToolError, require, run, require_gds_top
 
 MAGICRC = "libs.tech/magic/ihp-sg13g2.magicrc"
 
@@ -35,8 +35,7 @@ def extract(gds: Path, top: str, work: Path) -> Extraction:
     """Extract in a scratch folder (Magic writes .ext files beside itself)."""
     magic = require("magic", "install Magic (it is on PATH on the project's machines)")
     gds = Path(gds)
-    if not gds.is_file():
-        raise ToolError(f"{gds}: no such GDS; build it first (make gds)")
+    require_gds_top(gds, top)
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)

@@ -18,6 +18,22 @@ def require(exe: str, hint: str) -> str:
     return p
 
 
+def require_gds_top(gds: Path, top: str) -> None:
+    """A GDS that exists and holds the top cell, or one clear line naming file, cell and fix."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise ToolError(f"{gds}: no such GDS; build it first (make gds)")
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except Exception as e:
+        raise ToolError(f"{gds}: not a readable GDS ({str(e).splitlines()[0]}); rebuild it (make gds)") from None
+    if ly.cell(top) is None:
+        names = ", ".join(sorted(c.name for c in ly.top_cells())[:5]) or "none"
+        raise ToolError(f"{gds}: no cell {top!r} (top cells: {names}); rebuild it (scarp run {top})")
+
+
 def kit_python() -> str:
     """The Python that runs the kit's run_drc.py / run_lvs.py: ours (they need only klayout),
     unless SCARP_KIT_PYTHON names another."""
@@ -30,6 +46,9 @@ def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float = 180
         env: dict | None = None) -> int:
     """Run cmd, output to log; returns the exit code (callers judge results from files)."""
     log.parent.mkdir(parents=True, exist_ok=True)
+    # SCARP_TOOL_TIMEOUT caps every tool run (seconds); used by CI and by the timeout test
+    if os.environ.get("SCARP_TOOL_TIMEOUT"):
+        timeout = min(timeout, float(os.environ["SCARP_TOOL_TIMEOUT"]))
     with open(log, "w") as f:
         try:
             p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, timeout=timeout,
@@ -38,4 +57,6 @@ def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float = 180
             raise ToolError(f"{cmd[0]}: timed out after {timeout:.0f} s; see {log}") from None
         except OSError as e:
             raise ToolError(f"{cmd[0]}: could not start ({e}); check the installation") from None
+    if p.returncode < 0:   # killed by a signal: a crash, whatever files it left
+        raise ToolError(f"{cmd[0]}: crashed (signal {-p.returncode}); see {log}")
     return p.returncode
