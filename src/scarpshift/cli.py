@@ -173,6 +173,20 @@ def cmd_bench(a) -> int:
     return 0
 
 
+def cmd_damage(a) -> int:
+    from .flow import BUILD
+    from .verify import damage
+    t = time.time()
+    res = damage.run_all(_names(a.cells), BUILD / "gds", BUILD / "damage", BUILD / "reports" / "damage.md")
+    missed = [f"{o.cell}/{o.cls}" for o in res if o.status == "MISSED"]
+    print((BUILD / "reports" / "damage.md").read_text().split("## Every damage")[0])
+    print(f"damage: {sum(o.status == 'caught' for o in res)} caught, {len(missed)} missed "
+          f"({time.time() - t:.0f} s); report {BUILD / 'reports' / 'damage.md'}")
+    if missed:
+        print(f"scarp: damage not caught: {', '.join(missed)}", file=sys.stderr)
+    return 1 if missed else 0
+
+
 def cmd_kitxor(a) -> int:
     from .flow import BUILD, paths
     from .verify import kitxor
@@ -237,6 +251,9 @@ def main(argv: list[str] | None = None) -> int:
         p.add_argument("--corners", default="tt,ss" if name != "faults" else "tt")
         p.add_argument("--out", default=None)
         p.set_defaults(fn=fn)
+    p = sub.add_parser("damage", help="damage copies of the built cells; every damage must be caught")
+    p.add_argument("cells", nargs="*")
+    p.set_defaults(fn=cmd_damage)
     p = sub.add_parser("kitxor", help="XOR each built cell against the kit's cells of its size (none may be equal)")
     p.add_argument("cells", nargs="*")
     p.set_defaults(fn=cmd_kitxor)

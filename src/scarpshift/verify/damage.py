@@ -1,0 +1,436 @@
+"""Damage classes: break a copy of each freshly built cell and require that a check catches it.
+
+A check is worth only the faults it catches. Each class below is made automatically from
+the cell's built GDS (``build/gds/<cell>.gds``, never the generator's source) and judged by
+the check that must catch it:
+
+- ``spacing``: on Metal1, GatPoly and Activ, the narrowest existing gap between two shapes
+  is cut to one database grid step below the rule value read from the kit's tech json
+  (M1.b, Gat.b, Act.b): the kit DRC must report that rule with a marker on the cut.
+- ``contacts``: every contact of one source/drain piece (Activ minus GatPoly) removed, so
+  that node is left floating: kit LVS must say mismatch.
+- ``swap``: the labels of two inputs swapped, in a cell whose schematic is not symmetric
+  in those inputs (decided on the schematic alone, with KLayout's netlist comparer):
+  kit LVS must say mismatch.
+- ``inner_cut``: a node split in two: the poly line of one gate cut between the gate and
+  its poly contact: kit LVS must say mismatch.
+- ``lef_pin`` and ``lib_delay``: the LEF-vs-GDS check and the Liberty arc re-simulation
+  (issues of the views helpers). While their checks do not exist they are *pending*:
+  never counted as caught.
+
+A damage that a class cannot apply to (no GatPoly in a fill cell, one input only, a
+symmetric pair...) is *n/a* with its reason. Results: ``build/reports/damage.md``.
+"""
+from __future__ import annotations
+
+import itertools
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import cells, tech
+from ..layout.gds import save_top
+
+CLASSES = ("spacing", "contacts", "swap", "inner_cut", "lef_pin", "lib_delay")
+SPACING_RULES = {"Metal1": "M1.b", "GatPoly": "Gat.b", "Activ": "Act.b"}
+
+
+@dataclass
+class Outcome:
+    cell: str
+    cls: str
+    status: str          # caught / MISSED / n/a / pending
+    detail: str = ""
+    seconds: float = 0.0
+
+
+def _load(gds: Path, top: str) -> tuple[kdb.Layout, kdb.Cell]:
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(top)
+    if c is None:
+        raise ValueError(f"{gds}: no top cell {top!r}; rebuild it (scarp run {top})")
+    c.flatten(True)
+    return ly, c
+
+
+def _li(ly: kdb.Layout, name: str) -> int:
+    return ly.layer(*tech.layer(name))
+
+
+def _region(ly, c, name) -> kdb.Region:
+    return kdb.Region(c.begin_shapes_rec(_li(ly, name))).merged()
+
+
+# ---- class 1: spacing cut below its rule ---------------------------------------------------
+
+def _cut_gap(reg: kdb.Region, rule_um: float) -> kdb.Box | None:
+    """The box that, added, brings the narrowest facing gap of reg to rule - 1 grid step."""
+    rule_db = int(round(rule_um / tech.DBU))
+    # look as far as the shapes' extent, so that even two rails alone have a gap to cut
+    reach = max(int(round(2.0 / tech.DBU)), reg.bbox().height(), reg.bbox().width())
+    pairs = reg.space_check(rule_db + reach, False, kdb.Region.Projection)
+    best = None
+    for ep in pairs.each():
+        e1, e2 = ep.first, ep.second
+        if not (e1.is_parallel(e2) and (e1.dx() == 0 or e1.dy() == 0)):
+            continue
+        d = ep.distance()
+        if d < rule_db:   # already too close: the cell would not be clean
+            continue
+        if best is None or d < best[0]:
+            best = (d, e1, e2)
+    if best is None:
+        return None
+    d, e1, e2 = best
+    grow = d - (rule_db - 1)
+    if e1.dx() == 0:   # vertical edges facing in x
+        y0 = max(min(e1.y1, e1.y2), min(e2.y1, e2.y2))
+        y1 = min(max(e1.y1, e1.y2), max(e2.y1, e2.y2))
+        x = e1.x1
+        sgn = 1 if e2.x1 > x else -1
+        return kdb.Box(min(x, x + sgn * grow), y0, max(x, x + sgn * grow), y1)
+    x0 = max(min(e1.x1, e1.x2), min(e2.x1, e2.x2))
+    x1 = min(max(e1.x1, e1.x2), max(e2.x1, e2.x2))
+    y = e1.y1
+    sgn = 1 if e2.y1 > y else -1
+    return kdb.Box(x0, min(y, y + sgn * grow), x1, max(y, y + sgn * grow))
+
+
+def damage_spacing(gds: Path, top: str, out: Path) -> tuple[Path | None, dict, str]:
+    """Returns (damaged gds, {rule: cut box}, n/a reason)."""
+    ly, c = _load(gds, top)
+    cuts, skipped = {}, []
+    for lname, rname in SPACING_RULES.items():
+        reg = _region(ly, c, lname)
+        if reg.is_empty():
+            skipped.append(f"no {lname}")
+            continue
+        box = _cut_gap(reg, tech.rule(rname))
+        if box is None:
+            skipped.append(f"no facing {lname} gap")
+            continue
+        c.shapes(_li(ly, lname)).insert(box)
+        cuts[rname] = box
+    if not cuts:
+        return None, {}, "; ".join(skipped)
+    return save_top(ly, c, out), cuts, "; ".join(skipped)
+
+
+def judge_spacing(cell: str, gds: Path, work: Path) -> list[Outcome]:
+    import klayout.rdb as rdb
+    from .drc import run_drc
+    t = time.time()
+    dmg, cuts, skipped = damage_spacing(gds, cell, work / "spacing" / f"{cell}.gds")
+    if dmg is None:
+        return [Outcome(cell, "spacing", "n/a", skipped)]
+    r = run_drc(dmg, cell, work / "spacing" / "drc")
+    db = rdb.ReportDatabase("")
+    db.load(str(r.report))
+    near: dict[str, int] = {}
+    for it in db.each_item():
+        cat = db.category_by_id(it.category_id()).name()
+        for v in it.each_value():
+            g = v.geometry if hasattr(v, "geometry") else None
+            if v.is_edge_pair():
+                bb = v.edge_pair().bbox()
+            elif v.is_polygon():
+                bb = v.polygon().bbox()
+            elif v.is_box():
+                bb = v.box().bbox()
+            elif v.is_edge():
+                bb = v.edge().bbox()
+            else:
+                continue
+            bb = kdb.Box(int(round(bb.left / tech.DBU)), int(round(bb.bottom / tech.DBU)),
+                         int(round(bb.right / tech.DBU)), int(round(bb.top / tech.DBU)))
+            for rn, box in cuts.items():
+                if cat == rn and bb.enlarged(1, 1).overlaps(box.enlarged(1, 1)):
+                    near[rn] = near.get(rn, 0) + 1
+    out = []
+    for rn, box in cuts.items():
+        rule_um = tech.rule(rn)
+        caught = near.get(rn, 0) > 0
+        out.append(Outcome(cell, "spacing", "caught" if caught else "MISSED",
+                           f"{rn} ({rule_um:g} um) cut to {rule_um - tech.DBU:g} um: "
+                           f"{near.get(rn, 0)} {rn} marker(s) on the cut, DRC total {r.errors}",
+                           time.time() - t))
+    if skipped:
+        out.append(Outcome(cell, "spacing", "n/a", skipped))
+    return out
+
+
+# ---- class 2: the only contacts of a node removed --------------------------------------------
+
+def _sd_pieces(ly, c) -> list[kdb.Polygon]:
+    sd = (_region(ly, c, "Activ") - _region(ly, c, "GatPoly")).merged()
+    gate_adj = _region(ly, c, "GatPoly") & _region(ly, c, "Activ")
+    # pieces beside a gate: transistor sources and drains (not taps)
+    pieces = [p for p in sd.each() if not kdb.Region(p).sized(1).interacting(gate_adj).is_empty()]
+    return sorted(pieces, key=lambda p: (p.bbox().left, p.bbox().bottom))
+
+
+def damage_contacts(gds: Path, top: str, out: Path) -> tuple[Path | None, str]:
+    ly, c = _load(gds, top)
+    li = _li(ly, "Cont")
+    for p in _sd_pieces(ly, c):
+        pr = kdb.Region(p)
+        hit = [s for s in c.shapes(li).each() if (kdb.Region(s.polygon) - pr).is_empty()]
+        if not hit:
+            continue
+        bb = p.bbox()
+        for s in hit:
+            c.shapes(li).erase(s)
+        return save_top(ly, c, out), (f"{len(hit)} contact(s) of the source/drain piece at "
+                                      f"({bb.left * tech.DBU:g}, {bb.bottom * tech.DBU:g}) removed")
+    return None, "no transistor source/drain with contacts"
+
+
+# ---- class 3: inputs swapped, or an inner node cut -------------------------------------------
+
+def _inputs(spec) -> list[str]:
+    d = spec.raw.get("pin_direction") or {}
+    ins = [p for p, v in d.items() if str(v).upper() == "INPUT"]
+    return ins or list((spec.raw.get("logic") or {}).get("inputs") or [])
+
+
+def _schematic_netlist(cdl: Path, top: str, swap: tuple[str, str] | None = None) -> kdb.Netlist:
+    from .netlist import top_subckt
+    sc = top_subckt(cdl, top)
+    ren = {}
+    if swap:
+        ren = {swap[0]: swap[1], swap[1]: swap[0]}
+    nl = kdb.Netlist()
+    circ = kdb.Circuit()
+    circ.name = top.upper()
+    nl.add(circ)
+    nets: dict[str, kdb.Net] = {}
+
+    def net(n):
+        if n not in nets:
+            nets[n] = circ.create_net(n)
+        return nets[n]
+    for p in sc.pins:
+        pin = circ.create_pin(p)
+        circ.connect_pin(pin, net(p))
+    classes = {}
+    for d in sc.devices:
+        if d.model not in classes:
+            dc = kdb.DeviceClassMOS4Transistor()
+            dc.name = d.model
+            nl.add(dc)
+            classes[d.model] = dc
+        dev = circ.create_device(classes[d.model], d.name)
+        for term, n in zip(("D", "G", "S", "B"), d.nodes):
+            dev.connect_terminal(term, net(ren.get(n, n)))   # swapped: devices move to the other pin
+        for k in ("w", "l"):
+            if k in d.params:
+                v = d.params[k].lower().rstrip("m").replace("u", "e-6").replace("n", "e-9")
+                try:
+                    dev.set_parameter(k.upper(), float(v) * 1e6)
+                except ValueError:
+                    pass
+    return nl
+
+
+def asymmetric_pair(spec) -> tuple[str, str] | None:
+    """Two inputs that the schematic does not treat alike: swapping their names gives a
+    netlist KLayout's comparer does not match to the original."""
+    from .netlist import top_subckt
+    ins = _inputs(spec)
+    for a, b in itertools.combinations(ins, 2):
+        ref = _schematic_netlist(spec.cdl, spec.name)
+        # swap which net each pin name is attached to
+        sw = _schematic_netlist(spec.cdl, spec.name, (a, b))
+        cmp = kdb.NetlistComparer()
+        ca, cb = ref.circuit_by_name(spec.name.upper()), sw.circuit_by_name(spec.name.upper())
+        for p in top_subckt(spec.cdl, spec.name).pins:   # pins keep their names, as LVS labels do
+            cmp.same_nets(ca.net_by_name(p), cb.net_by_name(p))
+        if not cmp.compare(ref, sw):
+            return a, b
+    return None
+
+
+def damage_swap(gds: Path, top: str, pair: tuple[str, str], out: Path) -> Path:
+    ly, c = _load(gds, top)
+    a, b = pair
+    n = {a: 0, b: 0}
+    for li in ly.layer_indexes():
+        for s in list(c.shapes(li).each()):
+            if s.is_text() and s.text_string in n:
+                n[s.text_string] += 1
+                s.text_string = b if s.text_string == a else a
+    if not all(n.values()):
+        raise ValueError(f"{gds}: no label for {[k for k, v in n.items() if not v]}; "
+                         "pins must be labelled")
+    return save_top(ly, c, out)
+
+
+def damage_inner_cut(gds: Path, top: str, out: Path) -> tuple[Path | None, str]:
+    """Split a node in two: a gate's poly line cut between the gate and its poly contact
+    (the gate is then driven by nothing)."""
+    ly, c = _load(gds, top)
+    poly, act, cont = _region(ly, c, "GatPoly"), _region(ly, c, "Activ"), _region(ly, c, "Cont")
+    pcont = cont.not_interacting(act)          # contacts on poly, off diffusion
+    cands = []
+    for p in poly.each():
+        pr = kdb.Region(p)
+        gates = sorted((g.bbox() for g in (pr & act).each()), key=lambda b: (b.left, b.bottom))
+        cs = sorted((x.bbox() for x in pcont.interacting(pr).each()), key=lambda b: (b.left, b.bottom))
+        if not gates or not cs:
+            continue
+        g, k = gates[0], min(cs, key=lambda b: b.center().distance(gates[0].center()))
+        bb = p.bbox()
+        if k.bottom >= g.top:
+            gap = k.bottom - g.top
+            cut = kdb.Box(bb.left - 1, g.top + gap // 4, bb.right + 1, k.bottom - gap // 4)
+        elif k.top <= g.bottom:
+            gap = g.bottom - k.top
+            cut = kdb.Box(bb.left - 1, k.top + gap // 4, bb.right + 1, g.bottom - gap // 4)
+        elif k.left >= g.right:
+            gap = k.left - g.right
+            cut = kdb.Box(g.right + gap // 4, bb.bottom - 1, k.left - gap // 4, bb.top + 1)
+        elif k.right <= g.left:
+            gap = g.left - k.right
+            cut = kdb.Box(k.right + gap // 4, bb.bottom - 1, g.left - gap // 4, bb.top + 1)
+        else:
+            continue
+        if gap < 4:
+            continue
+        rest = (pr - kdb.Region(cut)).merged()
+        gpiece = rest.interacting(kdb.Region(g))
+        if not gpiece.interacting(kdb.Region(k)).is_empty():
+            continue            # poly goes round the cut: not split
+        cands.append((g.left, g.bottom, cut))
+    if not cands:
+        return None, "no gate with a poly contact to cut from"
+    cands.sort()
+    x, y, cut = cands[0]
+    li = _li(ly, "GatPoly")
+    new = (kdb.Region(c.begin_shapes_rec(li)) - kdb.Region(cut)).merged()
+    c.shapes(li).clear()
+    c.shapes(li).insert(new)
+    return save_top(ly, c, out), (f"poly of the gate at ({x * tech.DBU:g}, {y * tech.DBU:g}) cut "
+                                  f"from its contact")
+
+
+def _lvs_mismatch(cell, spec, gds, run_dir) -> tuple[bool, str]:
+    from .lvs import run_lvs
+    r = run_lvs(gds, spec.cdl, cell, run_dir, tuple(spec.raw.get("must_join") or ()))
+    return (not r.match), r.detail or ("match" if r.match else "mismatch")
+
+
+def _has_devices(spec) -> bool:
+    from .netlist import top_subckt
+    return bool(top_subckt(spec.cdl, spec.name).devices)
+
+
+def _pending(cell: str, cls: str) -> Outcome:
+    who = {"lef_pin": "the LEF-vs-GDS check (helper views-lef)",
+           "lib_delay": "the Liberty arc re-simulation (helper views-lib)"}[cls]
+    return Outcome(cell, cls, "pending", f"{who} has not landed; not counted as caught")
+
+
+def run_cell(cell: str, gds_dir: Path, work: Path) -> list[Outcome]:
+    spec = cells.load(cell)
+    gds = gds_dir / f"{cell}.gds"
+    if not gds.is_file():
+        raise ValueError(f"{gds}: not built; run `scarp run {cell}` (make all) first")
+    out = judge_spacing(cell, gds, work / cell)
+    dev = _has_devices(spec)
+    # class 2
+    t = time.time()
+    if not dev:
+        out.append(Outcome(cell, "contacts", "n/a", "no transistor (net-check cell)"))
+    else:
+        dmg, what = damage_contacts(gds, cell, work / cell / "contacts" / f"{cell}.gds")
+        if dmg is None:
+            out.append(Outcome(cell, "contacts", "n/a", what))
+        else:
+            bad, det = _lvs_mismatch(cell, spec, dmg, work / cell / "contacts" / "lvs")
+            out.append(Outcome(cell, "contacts", "caught" if bad else "MISSED", f"{what}: LVS {det}",
+                               time.time() - t))
+    # class 3a
+    t = time.time()
+    ins = _inputs(spec)
+    pair = asymmetric_pair(spec) if dev and len(ins) >= 2 else None
+    if pair is None:
+        why = ("no transistor" if not dev else f"{len(ins)} input(s)" if len(ins) < 2
+               else f"inputs {', '.join(ins)} symmetric in the schematic")
+        out.append(Outcome(cell, "swap", "n/a", why))
+    else:
+        dmg = damage_swap(gds, cell, pair, work / cell / "swap" / f"{cell}.gds")
+        bad, det = _lvs_mismatch(cell, spec, dmg, work / cell / "swap" / "lvs")
+        out.append(Outcome(cell, "swap", "caught" if bad else "MISSED",
+                           f"labels {pair[0]} and {pair[1]} swapped: LVS {det}", time.time() - t))
+    # class 3b
+    t = time.time()
+    if not dev:
+        out.append(Outcome(cell, "inner_cut", "n/a", "no transistor (net-check cell)"))
+    else:
+        dmg, what = damage_inner_cut(gds, cell, work / cell / "inner_cut" / f"{cell}.gds")
+        if dmg is None:
+            out.append(Outcome(cell, "inner_cut", "n/a", what))
+        else:
+            bad, det = _lvs_mismatch(cell, spec, dmg, work / cell / "inner_cut" / "lvs")
+            out.append(Outcome(cell, "inner_cut", "caught" if bad else "MISSED", f"{what}: LVS {det}",
+                               time.time() - t))
+    out += [_pending(cell, "lef_pin"), _pending(cell, "lib_delay")]
+    return out
+
+
+def _safe(cell, gds_dir, work):
+    try:
+        return run_cell(cell, gds_dir, work)
+    except Exception as e:  # a damage that cannot be judged is a failure, never a pass
+        return [Outcome(cell, "error", "MISSED", f"{type(e).__name__}: {str(e).splitlines()[0]}")]
+
+
+def run_all(names: list[str], gds_dir: Path, work: Path, report: Path) -> list[Outcome]:
+    from concurrent.futures import ProcessPoolExecutor
+    from ..flow import workers
+    res: list[Outcome] = []
+    with ProcessPoolExecutor(max_workers=min(workers(), len(names)) or 1) as ex:
+        for r in ex.map(_safe, names, itertools.repeat(gds_dir), itertools.repeat(work)):
+            res += r
+            print(f"  damage {r[0].cell}: " + ", ".join(f"{o.cls} {o.status}" for o in r), flush=True)
+    write_report(res, report)
+    return res
+
+
+def write_report(res: list[Outcome], path: Path) -> Path:
+    cls = [c for c in CLASSES if any(o.cls == c for o in res)] + \
+          sorted({o.cls for o in res} - set(CLASSES))
+    cellnames = sorted({o.cell for o in res})
+    lines = ["# Damage: what CI proves it catches", "",
+             "Each damage is made from the freshly built cell's GDS (build/gds) and must be caught "
+             "by its check (see `scarpshift.verify.damage`). Counts are caught/applied; n/a is a "
+             "damage the class cannot apply to (reason listed), never counted as caught; pending is "
+             "a check not yet written (never counted as caught).", "",
+             "| class | caught | missed | n/a | pending |", "|---|---:|---:|---:|---:|"]
+    for c in cls:
+        os_ = [o for o in res if o.cls == c]
+        k = {s: sum(o.status == s for o in os_) for s in ("caught", "MISSED", "n/a", "pending")}
+        lines.append(f"| {c} | {k['caught']} | {k['MISSED']} | {k['n/a']} | {k['pending']} |")
+    lines += ["", "| cell | " + " | ".join(cls) + " |", "|---|" + "---|" * len(cls)]
+    for n in cellnames:
+        row = []
+        for c in cls:
+            os_ = [o for o in res if o.cell == n and o.cls == c]
+            app = [o for o in os_ if o.status in ("caught", "MISSED")]
+            if app:
+                row.append(f"{sum(o.status == 'caught' for o in app)}/{len(app)}")
+            elif os_:
+                row.append(os_[0].status)
+            else:
+                row.append("")
+        lines.append(f"| {n} | " + " | ".join(row) + " |")
+    lines += ["", "## Every damage", "", "| cell | class | result | what | time (s) |",
+              "|---|---|---|---|---:|"]
+    for o in sorted(res, key=lambda o: (o.cell, o.cls)):
+        lines.append(f"| {o.cell} | {o.cls} | {o.status} | {o.detail.replace('|', '/')} | {o.seconds:.1f} |")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
