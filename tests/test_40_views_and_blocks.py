@@ -24,28 +24,37 @@ def _macros(text: str) -> dict[str, str]:
     return out
 
 
-def _shape_free(macro: str) -> str:
-    """CLASS, SIZE, SITE and pin names/directions, without geometry."""
-    keep = [l for l in macro.splitlines() if l.strip().startswith(("MACRO", "CLASS", "SIZE", "SITE", "PIN", "DIRECTION", "USE"))]
-    return "\n".join(keep)
-
-
-# lclayout places differently on each run (it orders objects by identity), so its pieces'
-# geometry is compared only as far as it is stable: class, size, site, pins
-NONDETERMINISTIC = {"lcl"}
-
-
 def test_committed_lef_is_what_the_generators_give(results):
+    """Every macro, geometry included, byte for byte (lclayout pieces too: their GDS is
+    repeatable, see test_gds_is_repeatable)."""
     from scarpshift.flow import BUILD
     specs = cells.discover()
     fresh = _macros(write_lef(specs, BUILD / "gds", BUILD / "test_lef" / "scarp_dh.lef").read_text())
     committed = _macros((ROOT / "lib" / "scarp_dh.lef").read_text())
     assert set(fresh) == set(committed), "lib/scarp_dh.lef lists other cells: run `make lef`"
     for s in specs:
-        if s.family in NONDETERMINISTIC:
-            assert _shape_free(fresh[s.name]) == _shape_free(committed[s.name]), f"{s.name}: run `make lef`"
-        else:
-            assert fresh[s.name] == committed[s.name], f"{s.name} in lib/scarp_dh.lef is stale: run `make lef`"
+        assert fresh[s.name] == committed[s.name], f"{s.name} in lib/scarp_dh.lef is stale: run `make lef`"
+
+
+def _rebuild(name: str, out: str) -> str:
+    import hashlib
+    from scarpshift.layout.gds import write_gds
+    p = write_gds(cells.load(name), Path(out) / f"{name}.gds")
+    return hashlib.sha256(p.read_bytes()).hexdigest()
+
+
+def test_gds_is_repeatable(results, tmp_path):
+    """A second build of every cell (lclayout pieces included) gives the very bytes of the
+    first (build/gds, current by its stamp): no time stamps, no run-to-run placement."""
+    import hashlib
+    from concurrent.futures import ProcessPoolExecutor
+    from scarpshift.flow import BUILD, workers
+    names = [s.name for s in cells.discover()]
+    with ProcessPoolExecutor(max_workers=min(workers(), len(names))) as ex:
+        again = dict(zip(names, ex.map(_rebuild, names, [str(tmp_path)] * len(names))))
+    differ = [n for n in names
+              if hashlib.sha256((BUILD / "gds" / f"{n}.gds").read_bytes()).hexdigest() != again[n]]
+    assert not differ, f"GDS differs between two builds: {differ}"
 
 
 def test_abutment_array_with_kit_cells_is_drc_clean(tmp_path):
