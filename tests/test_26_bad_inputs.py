@@ -119,3 +119,11 @@ def test_a_tool_that_hangs_times_out(tmp_path, monkeypatch):
     with pytest.raises(ToolError, match="timed out after 1 s"):
         drc.run_drc(gds, "scarp_tiehi", tmp_path / "drc")
     assert not list((tmp_path / "drc").glob("*.lyrdb"))
+
+
+def test_a_cpu_limit_stops_a_spinning_tool(tmp_path):
+    """lclayout attempts are limited in CPU seconds (not wall clock), so the same attempt
+    wins on a busy and an idle machine; a tool over its limit is one clear error."""
+    from scarpshift.verify.tools import run
+    with pytest.raises(ToolError, match="CPU limit of 1 s"):
+        run(["sh", "-c", "while :; do :; done"], tmp_path / "spin.log", timeout=60, cpu_limit=1)

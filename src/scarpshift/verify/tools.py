@@ -43,20 +43,31 @@ def kit_python() -> str:
 
 
 def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float = 1800,
-        env: dict | None = None) -> int:
-    """Run cmd, output to log; returns the exit code (callers judge results from files)."""
+        env: dict | None = None, cpu_limit: float | None = None) -> int:
+    """Run cmd, output to log; returns the exit code (callers judge results from files).
+    cpu_limit (seconds of CPU, not of wall clock) stops a run the same way on a busy or an
+    idle machine, so a result chosen by it does not depend on the load."""
     log.parent.mkdir(parents=True, exist_ok=True)
     # SCARP_TOOL_TIMEOUT caps every tool run (seconds); used by CI and by the timeout test
     if os.environ.get("SCARP_TOOL_TIMEOUT"):
         timeout = min(timeout, float(os.environ["SCARP_TOOL_TIMEOUT"]))
     with open(log, "w") as f:
         try:
+            pre = None
+            if cpu_limit:
+                import resource
+                lim = int(cpu_limit)
+                pre = lambda: resource.setrlimit(resource.RLIMIT_CPU, (lim, lim + 5))  # noqa: E731
             p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, timeout=timeout,
-                               env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL)
+                               env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL,
+                               preexec_fn=pre)
         except subprocess.TimeoutExpired:
             raise ToolError(f"{cmd[0]}: timed out after {timeout:.0f} s; see {log}") from None
         except OSError as e:
             raise ToolError(f"{cmd[0]}: could not start ({e}); check the installation") from None
+    import signal
+    if cpu_limit and p.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+        raise ToolError(f"{cmd[0]}: stopped at its CPU limit of {cpu_limit:.0f} s; see {log}")
     if p.returncode < 0:   # killed by a signal: a crash, whatever files it left
         raise ToolError(f"{cmd[0]}: crashed (signal {-p.returncode}); see {log}")
     return p.returncode
