@@ -54,6 +54,8 @@ Cells are discovered from `cells/*/cell.yaml`; there is no list of names.
     scarp faults CELL                plant the cell's faults in layout copies, extract, check: exit 0
                                      only if every fault is caught -> reports/faults_CELL.md
     scarp bench CELL                 receiver benchmark -> reports/receiver.md (not a timed test)
+    scarp damage [CELL...]           damage copies of the built cells; each must be caught -> build/reports/damage.md
+    scarp kitxor [CELL...]           XOR against the kit's cells of the same size -> build/reports/kitxor.md
     scarp lef | scarp png | scarp gds | scarp doctor
     make reports                     regenerates every committed report (overstress, faults, bench, lv pieces)
 
@@ -97,6 +99,38 @@ they arrive on Metal5 straps inside the cells that need them.
   (1.2 V, 25 C) and ss (1.08 V, 125 C), unloaded and loaded, against the levels stated in
   their `cell.yaml`.
 - Every wrapper has a test that feeds it a known-bad input and asserts it reports it.
+- LVS also pairs the top circuit's pins: a schematic pin without a layout pin of the same
+  name (swapped input labels, a pin whose only contact is gone) is an LVS mismatch naming
+  the pins, as the kit deck's strict port check says in its log.
+
+## What CI proves it catches (`make test`, tests/test_60_damage.py)
+Every built cell is damaged in copies (`scarpshift.verify.damage`), and each damage must be
+caught; `build/reports/damage.md` gives the kill count per class and per cell:
+- spacing: the narrowest Metal1, GatPoly and Activ gap cut to one grid step below M1.b /
+  Gat.b / Act.b (read from the kit's tech json): the kit DRC must put that rule's marker on
+  the cut;
+- contacts: every contact of one source/drain removed: kit LVS mismatch;
+- swap: two inputs swapped (labels), for input pairs the schematic does not treat alike
+  (decided on the schematic with KLayout's netlist comparer): kit LVS mismatch;
+- inner_cut: one gate's poly cut from its poly contact (a node split in two): kit LVS mismatch;
+- lef_pin, lib_delay: LEF pin moved off its shape, Liberty delay halved: pending until the
+  LEF-vs-GDS check and the arc re-simulation land; never counted as caught.
+A class that cannot apply to a cell (no transistor, one input, symmetric inputs) is listed
+as n/a with its reason. `scarp kitxor` (and test_45) XORs Activ, GatPoly and Metal1 of each
+cell (and of each row of a double-height cell) with every same-size cell of the kit's
+sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
+
+## Repeatable builds and the CI budget
+- GDS is written without time stamps, and lclayout runs with address randomisation off, a
+  fixed hash seed and per-attempt CPU-second limits (not wall clock), so two builds give
+  byte-identical GDS for every cell (test_gds_is_repeatable) and the committed LEF equals the
+  rebuilt one byte for byte (CI fails if `make all` changes lib/).
+- `scarp run` records each cell's full-flow result with a source stamp (`build/stamps/`:
+  hash of src/, tech/, the cell folder, pyproject, kit and klayout versions, plus the hashes
+  of the GDS and extracted netlist it made). The tests reuse a result only when that stamp
+  is current and the files are the recorded ones; anything else is run again. A run that
+  breaks removes its GDS, netlist and record, so nothing stale passes for good.
+- `.ci/run` prints a time per stage; `build/reports/results.md` a time per step.
 
 ## Tap spacing
 The kit's latch-up rules LU.a / LU.b (20 um in `sg13g2_tech_default.json`) bound the
