@@ -145,3 +145,26 @@ def test_lvs_names_the_pins_of_swapped_labels(tiehi, tmp_path):
     bad = damage_swap(gds, spec.name, ("VDD", "L_HI"), tmp_path / "swap" / f"{spec.name}.gds")
     r = lvs.run_lvs(bad, spec.cdl, spec.name, tmp_path / "lvs")
     assert not r.match and "pin" in r.detail and "L_HI" in r.detail and "VDD" in r.detail, r.detail
+
+
+def test_lvs_names_a_pin_whose_only_contacts_are_gone(tiehi, tmp_path):
+    """L_HI's Metal1 keeps its label but loses its contacts: the kit's lvsdb still pairs
+    the circuit; the wrapper reports a mismatch naming the pin."""
+    from scarpshift.layout.gds import save_top
+    spec, gds = tiehi
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(spec.name)
+    c.flatten(True)
+    m1 = kdb.Region(c.begin_shapes_rec(ly.layer(*tech.layer("Metal1")))).merged()
+    at = [s.text.trans.disp for li in ly.layer_indexes() for s in c.shapes(li).each()
+          if s.is_text() and s.text_string == "L_HI"]
+    pin = kdb.Region([p for p in m1.each() if p.inside(kdb.Point(at[0].x, at[0].y))])
+    cl = ly.layer(*tech.layer("Cont"))
+    gone = [s for s in c.shapes(cl).each() if not pin.interacting(kdb.Region(s.polygon)).is_empty()]
+    assert gone
+    for s in gone:
+        c.shapes(cl).erase(s)
+    bad = save_top(ly, c, tmp_path / "cut" / f"{spec.name}.gds")
+    r = lvs.run_lvs(bad, spec.cdl, spec.name, tmp_path / "lvs")
+    assert not r.match and "schematic pin L_HI has no layout pin" in r.detail, r.detail
