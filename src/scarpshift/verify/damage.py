@@ -14,9 +14,11 @@ the check that must catch it:
   kit LVS must say mismatch.
 - ``inner_cut``: a node split in two: the poly line of one gate cut between the gate and
   its poly contact: kit LVS must say mismatch.
-- ``lef_pin`` and ``lib_delay``: the LEF-vs-GDS check and the Liberty arc re-simulation
-  (issues of the views helpers). While their checks do not exist they are *pending*:
-  never counted as caught.
+- ``lef_pin``: a pin RECT of the cell's MACRO in lib/scarp_dh.lef moved one cell width
+  off its shape: the LEF-vs-GDS check (``scarpshift.views.lefcheck.check_macro``, from the
+  views-lef work) must name the pin. *Pending* while that module is not in the package.
+- ``lib_delay``: a Liberty delay halved, caught by the arc re-simulation (views-lib work):
+  *pending* until it lands. Pending is never counted as caught.
 
 A damage that a class cannot apply to (no GatPoly in a fill cell, one input only, a
 symmetric pair...) is *n/a* with its reason. Results: ``build/reports/damage.md``.
@@ -327,6 +329,36 @@ def _has_devices(spec) -> bool:
     return bool(top_subckt(spec.cdl, spec.name).devices)
 
 
+def judge_lef_pin(cell: str, gds: Path, lef: Path) -> Outcome | None:
+    """A LEF pin moved off its shape (its first RECT moved one cell width to the right, off
+    the cell) must be reported by the LEF-vs-GDS check (scarpshift.views.lefcheck, helper
+    views-lef). None while that check is not in the package."""
+    try:
+        from ..views import lefcheck
+    except ImportError:
+        return None
+    t = time.time()
+    macros = lefcheck.read_lef(lef)
+    if cell not in macros:
+        return Outcome(cell, "lef_pin", "MISSED", f"{lef}: no MACRO {cell}; run make lef")
+    m = macros[cell]
+    before = lefcheck.check_macro(m, gds)
+    if before:
+        return Outcome(cell, "lef_pin", "MISSED", f"undamaged LEF already fails: {before[0]}")
+    pins = sorted(p for p, r in m.pins.items() if r)
+    if not pins or m.size is None:
+        return Outcome(cell, "lef_pin", "n/a", "no pin rectangle in the LEF")
+    pin = pins[0]
+    layer, (x0, y0, x1, y1) = m.pins[pin][0]
+    w = m.size[0]
+    m.pins[pin][0] = (layer, (x0 + w, y0, x1 + w, y1))
+    bad = lefcheck.check_macro(m, gds)
+    named = [b for b in bad if f"/{pin}" in b]
+    return Outcome(cell, "lef_pin", "caught" if named else "MISSED",
+                   f"pin {pin} {layer} RECT moved by {w:g} um: " + (named[0] if named else "no problem reported"),
+                   time.time() - t)
+
+
 def _pending(cell: str, cls: str) -> Outcome:
     who = {"lef_pin": "the LEF-vs-GDS check (helper views-lef)",
            "lib_delay": "the Liberty arc re-simulation (helper views-lib)"}[cls]
@@ -377,7 +409,9 @@ def run_cell(cell: str, gds_dir: Path, work: Path) -> list[Outcome]:
             bad, det = _lvs_mismatch(cell, spec, dmg, work / cell / "inner_cut" / "lvs")
             out.append(Outcome(cell, "inner_cut", "caught" if bad else "MISSED", f"{what}: LVS {det}",
                                time.time() - t))
-    out += [_pending(cell, "lef_pin"), _pending(cell, "lib_delay")]
+    lef = cells.repo_root() / "lib" / "scarp_dh.lef"
+    out.append(judge_lef_pin(cell, gds, lef) or _pending(cell, "lef_pin"))
+    out.append(_pending(cell, "lib_delay"))
     return out
 
 
