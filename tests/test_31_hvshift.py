@@ -21,4 +21,4 @@ def test_lsup_hv_has_no_vdd_well_and_a_metal5_vddh_pin():
     nw = kdb.Region(c.begin_shapes_rec(ly.layer(*tech.layer("NWell"))))
     assert nw.count() == 1                      # only the VDDH well
     texts = [s.text.string for s in c.shapes(ly.layer(*tech.layer("Metal5.text"))).each() if s.is_text()]
-    assert texts == ["VDDH"]
+    assert texts == ["VDDH", "VDDH"]           # both bands of the strap plan
