@@ -6,7 +6,7 @@ SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
 LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef abut test clean doctor lvreport reports overstress faults bench
+.PHONY: setup all cells gds png lef abut block test clean doctor lvreport reports overstress faults bench
 
 setup: $(VENV)/.done $(LCLVENV)/.done doctor
 
@@ -47,6 +47,11 @@ lvreport: $(VENV)/.done $(LCLVENV)/.done
 
 abut: $(VENV)/.done
 	$(SCARP) abut
+
+# the block: our cells placed and routed with the kit's by ORFS ($$FLOW_HOME), then STA,
+# kit DRC and LVS of the merged GDS -> reports/block.md, build/reports/block.png
+block: $(VENV)/.done
+	$(SCARP) block
 
 # the receiver's proofs and benchmark, written to reports/ (committed); needs `make cells` first
 overstress: $(VENV)/.done

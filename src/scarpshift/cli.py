@@ -85,6 +85,20 @@ def cmd_abut(a) -> int:
     return 0 if r.clean else 1
 
 
+def cmd_block(a) -> int:
+    from .block import pnr
+    t = time.time()
+    try:
+        r = pnr.run_block(Path(a.lib_dir) if a.lib_dir else None, a.skip_orfs,
+                          Path(a.out) if a.out else None)
+    except pnr.BlockError as e:
+        print(f"scarp: error: {str(e).splitlines()[0]}", file=sys.stderr)
+        return 2
+    print(pnr.summary_table(r))
+    print(f"report: {a.out or pnr.ROOT / 'reports' / 'block.md'} ({time.time() - t:.0f} s)")
+    return 0 if pnr.ok(r) else 1
+
+
 def cmd_lvreport(a) -> int:
     from .flow import BUILD
     from .lclayout.report import build_report
@@ -191,6 +205,11 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("abut", help="build the abutment array with kit cells and run the kit DRC on it")
     p.add_argument("--case", default=str(cells.repo_root() / "tests" / "cases" / "abutment.yaml"))
     p.set_defaults(fn=cmd_abut)
+    p = sub.add_parser("block", help="place and route the block with ORFS, then STA, kit DRC and LVS")
+    p.add_argument("--lib-dir", default=None, help="folder with scarp_{tt,ss,ff}.lib (default lib/)")
+    p.add_argument("--skip-orfs", action="store_true", help="judge the existing ORFS result again")
+    p.add_argument("--out", default=None, help="report (default reports/block.md)")
+    p.set_defaults(fn=cmd_block)
     p = sub.add_parser("lvreport", help="the lclayout pieces beside the kit's cells (area, delay)")
     p.add_argument("--out", default=str(cells.repo_root() / "reports" / "lv_pieces.md"))
     p.set_defaults(fn=cmd_lvreport)

@@ -1,0 +1,45 @@
+"""Level 6: the block. Our cells placed and routed among the kit's by OpenROAD-flow-scripts
+(`scarp block`, make block); the merged GDS through the kit's DRC and LVS, OpenSTA at tt/ss."""
+import os
+import pytest
+
+from scarpshift import tech
+from scarpshift.block import pnr
+
+
+def test_missing_liberty_is_one_clear_error(tmp_path):
+    with pytest.raises(pnr.BlockError, match=r"scarp_tt\.lib: no Liberty for corner tt"):
+        pnr.lib_files(tmp_path)
+
+
+def test_missing_gds_is_one_clear_error(tmp_path, monkeypatch):
+    monkeypatch.setattr(pnr, "ROOT", tmp_path)
+    (tmp_path / "lib").mkdir()
+    (tmp_path / "lib" / "scarp_dh.lef").write_text(
+        "".join(f"MACRO {c}\n" for c in pnr.row_cells()))
+    monkeypatch.setenv("FLOW_HOME", os.environ.get("FLOW_HOME", "/nonexistent"))
+    with pytest.raises(pnr.BlockError, match=r"(\.gds: missing; run `make gds`|FLOW_HOME)"):
+        pnr.check_inputs(tmp_path)
+
+
+def test_straps_tcl_is_the_strap_plan(tmp_path):
+    text = pnr.write_straps_tcl(tmp_path / "s.tcl").read_text()
+    for net, bands in tech.strap_plan().items():
+        for y0, y1 in bands:
+            assert f"{net} {y0:g} {y1:g}" in text
+    assert f"scarp_dh_pitch {tech.row().dh:g}" in text
+
+
+def test_block_routed_drc_lvs_sta(results):
+    """The whole block flow (minutes): every row cell placed, DRC 0, LVS match, slack read."""
+    if not os.environ.get("FLOW_HOME"):
+        pytest.fail("FLOW_HOME is not set: the block needs OpenROAD-flow-scripts")
+    r = pnr.run_block()
+    print(pnr.summary_table(r))
+    assert r.missing == [], f"row cells not in the block: {r.missing}"
+    assert r.area["dont_touch_ours"] == r.area["ours"]
+    for corner in ("tt", "ss"):
+        assert r.sta[corner]["wns"] is not None, f"no slack at {corner}: {r.sta[corner]['log']}"
+        assert r.sta[corner]["worst_through"], f"no path through our cells at {corner}"
+    assert r.drc["errors"] == 0, f"kit DRC: {r.drc['by_rule']} ({r.drc['report']})"
+    assert r.lvs["match"], f"kit LVS: {r.lvs['detail']} ({r.lvs['db']})"
