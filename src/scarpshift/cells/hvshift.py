@@ -5,7 +5,7 @@ VDDH, pulled down on the P side by MNA (gate A) and on the Q side by MNB, whose 
 VDD and whose source is A itself: with A low, MNB pulls Q low; with A high it is off.
 This needs no 1.2 V inverter, hence no VDD NWell in the cell; the only NWell is the
 VDDH well, isolated from the kit rows' VDD wells. An hv inverter (MNO/MPO) drives X
-from P. VDDH arrives on a Metal5 strap inside the cell.
+from P. VDDH arrives on both Metal5 bands of the library's strap plan.
 
 Floor plan (x): the VDDH well keeps NW.b1 from the neighbours' VDD well (which
 overhangs our boundary by the kit's overhang), hv N+ Activ keeps NW.d1 from it.
@@ -26,6 +26,7 @@ from __future__ import annotations
 
 from .. import tech
 from ..layout.draw import Canvas, Strip
+from ..layout.straps import draw_strap
 from ..layout.template import Frame, draw_frame, sites
 from ..tech import rule, snap
 from . import CellError, family
@@ -281,13 +282,12 @@ def lsup_hv(layout, spec):
     d.via(1, po.x_sd[0], yxo)
     d.m(2, po.x_sd[0] - hv, yxo - hv, x_x + hv, yxo + hv)
     d.m(2, x_x - hv, yx_lo - hv, x_x + hv, yxo + hv)
-    # VDDH: via stack on the tie up to the Metal5 strap
+    # VDDH: via stack on the tie up to Metal3, then both bands of the library's strap plan
     vx = snap((px.x_sd[1] + px.x_sd[2]) / 2)
     big = snap(max(d.v + 2 * d.en, (rule("Mn_d")) ** 0.5 + grid))
-    for n in (1, 2, 3, 4):
+    for n in (1, 2):
         d.via(n, vx, ytap, pad_lo=None if n == 1 else big, pad_hi=big)
-    sw = max(big, rule("Mn_a"))
-    cv.pin("VDDH", px.x0, ytap - sw / 2, px.x1, ytap + sw / 2, metal="Metal5")
+    draw_strap(cv, "VDDH", width, vx, ytap)
     return cv.cell
 
 

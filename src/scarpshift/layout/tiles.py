@@ -8,7 +8,8 @@ for pMOS whose body is another supply (VDD2), in a well island of their own, kep
 kit's different-potential NWell spacing away from every other well. Edge tiles carry the
 template well so kit cells abut. Routing: every terminal drops a Metal2 vertical at its
 own 0.48 um slot to the Metal3 track of its net; supplies reach the Metal1 rails through
-stacks in the edge tile, VDD2 reaches its Metal5 strap through a Via3/Via4 stack.
+stacks in the edge tile, VDD2 (or VDDH) reaches both Metal5 bands of the library's strap
+plan (layout/straps.py) through a Via3 and a Metal4 riser.
 Every dimension is derived from rules read by :mod:`scarpshift.tech`.
 """
 from __future__ import annotations
@@ -20,6 +21,7 @@ from .. import tech
 from ..tech import rule, snap
 from ..verify.netlist import Device
 from .draw import Canvas, Strip
+from .straps import draw_strap
 
 RAIL_SUPPLIES = ("VSS", "VDD")
 
@@ -340,13 +342,6 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
                 break
         else:
             raise PlaceError(f"{len(track_nets)} nets need more than {n_rows} Metal3 track rows")
-    strap = None
-    if strap_net and strap_net in track_y:
-        # the strap covers its net's track; keep the net's track away from the cell middle rail
-        ty = track_y[strap_net]
-        w5 = max(rule("Mn_a") * 5, 1.0)
-        strap = (ty - w5 / 2, ty + w5 / 2)
-        cv.pin(strap_net, 0, strap[0], width, strap[1], metal="Metal5")
     for net in track_nets:
         ty = track_y[net]
         pts = [l for l in landings if l[0] == net]
@@ -365,12 +360,8 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
                 hi = lo + geo.m2_min_len
             cv.box("Metal2", x - m2h, lo, x + m2h, hi)
             cv.box("Via2", x - vh, ty - vh, x + vh, ty + vh)
-        if strap and net == strap_net:
-            x = pts[0][1]
-            cv.box("Via3", x - vh, ty - vh, x + vh, ty + vh)
-            s4 = snap(math.sqrt(rule("Mn_d")) + 0.01) / 2
-            cv.box("Metal4", x - max(s4, vh + vend), ty - max(s4, vh + vend), x + max(s4, vh + vend), ty + max(s4, vh + vend))
-            cv.box("Via4", x - vh, ty - vh, x + vh, ty + vh)
+        if strap_net and net == strap_net:  # both bands of the library's strap plan, joined
+            draw_strap(cv, net, width, pts[0][1], ty)
     for dev in meta.values():
         for term in dev.values():
             if term.get("net") in track_y:
