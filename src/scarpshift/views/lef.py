@@ -49,7 +49,9 @@ def macro(spec, gds: Path) -> list[str]:
                                       f"each pin shape needs exactly one")
             pins.setdefault(names.pop(), []).append((m, poly.bbox()))
         rest = kdb.Region(cell.begin_shapes_rec(ly.layer(*tech.layer(m)))) - pin_reg
-        obs += [(m, b.bbox()) for b in rest.merged().each()]
+        # exact shapes as rectangles (horizontal slabs of each merged polygon): a polygon's
+        # bounding box would cover pins beside it and leave the router no access to them
+        obs += [(m, t.bbox()) for p in rest.merged().each() for t in p.decompose_trapezoids(0)]
     out = [f"MACRO {spec.name}", f"  CLASS {lef_class} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {spec.name} 0 0 ;", f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;",
            "  SYMMETRY X Y ;", f"  SITE {KIT_SITE if spec.raw.get('rows') == 1 else SITE} ;"]
