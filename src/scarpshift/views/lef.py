@@ -25,6 +25,31 @@ def _rect(b: kdb.Box) -> str:
     return f"RECT {_um(b.left)} {_um(b.bottom)} {_um(b.right)} {_um(b.top)} ;"
 
 
+def _connectivity(ly: kdb.Layout, cell: kdb.Cell):
+    """Nets of the cell's metal stack (Metal1..Metal5 through Via1..Via4)."""
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
+    metal = {m: l2n.make_layer(ly.layer(*tech.layer(m)), m) for m in METALS}
+    for m in METALS:
+        l2n.connect(metal[m])
+    for i in range(1, len(METALS)):
+        via = l2n.make_layer(ly.layer(*tech.layer(f"Via{i}")), f"Via{i}")
+        l2n.connect(via)
+        l2n.connect(metal[METALS[i - 1]], via)
+        l2n.connect(via, metal[METALS[i]])
+    l2n.extract_netlist()
+    return l2n, metal
+
+
+def _net_at(l2n, layer, poly: kdb.Polygon):
+    """Cluster id of the net under a point inside poly (None if none)."""
+    for t in poly.decompose_trapezoids(0):
+        c = t.bbox().center()
+        net = l2n.probe_net(layer, kdb.Point(c.x, c.y))
+        if net is not None:
+            return net.cluster_id
+    return None
+
+
 def macro(spec, gds: Path) -> list[str]:
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -38,6 +63,8 @@ def macro(spec, gds: Path) -> list[str]:
     directions = spec.raw.get("pin_direction") or {}
     pins: dict[str, list[tuple[str, kdb.Box]]] = {}
     obs: list[tuple[str, kdb.Box]] = []
+    l2n, metal = _connectivity(ly, cell)
+    pin_nets: dict = {}
     for m in METALS:
         pin_reg = kdb.Region(cell.begin_shapes_rec(ly.layer(*tech.layer(f"{m}.pin")))).merged()
         texts = [(it.shape().text.string, it.shape().text.transformed(it.trans()))
@@ -47,11 +74,24 @@ def macro(spec, gds: Path) -> list[str]:
             if len(names) != 1:
                 raise cells.CellError(f"{gds}: a {m}.pin shape at {poly.bbox()} has labels {sorted(names)}; "
                                       f"each pin shape needs exactly one")
-            pins.setdefault(names.pop(), []).append((m, poly.bbox()))
+            name = names.pop()
+            pin_nets[(m, name)] = _net_at(l2n, metal[m], poly)
+            pins.setdefault(name, []).append((m, poly.bbox()))
+    net_pin = {net: name for (m, name), net in pin_nets.items() if net is not None}
+    for m in METALS:
+        pin_reg = kdb.Region(cell.begin_shapes_rec(ly.layer(*tech.layer(f"{m}.pin")))).merged()
         rest = kdb.Region(cell.begin_shapes_rec(ly.layer(*tech.layer(m)))) - pin_reg
         # exact shapes as rectangles (horizontal slabs of each merged polygon): a polygon's
-        # bounding box would cover pins beside it and leave the router no access to them
-        obs += [(m, t.bbox()) for p in rest.merged().each() for t in p.decompose_trapezoids(0)]
+        # bounding box would cover pins beside it and leave the router no access to them.
+        # Metal of a pin's net (on any layer, through the vias) is part of that pin, never an
+        # OBS that would hem the pin in or cover its via landing.
+        for p in rest.merged().each():
+            rects = [(m, t.bbox()) for t in p.decompose_trapezoids(0)]
+            owner = net_pin.get(_net_at(l2n, metal[m], p))
+            if owner:
+                pins[owner].extend(rects)
+            else:
+                obs += rects
     out = [f"MACRO {spec.name}", f"  CLASS {lef_class} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {spec.name} 0 0 ;", f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;",
            "  SYMMETRY X Y ;", f"  SITE {KIT_SITE if spec.raw.get('rows') == 1 else SITE} ;"]
