@@ -32,4 +32,10 @@ export PDN_TCL     = $(SCARP_ROOT)/block/pdn.tcl
 
 export DIE_AREA    = 0 0 180 106
 export CORE_AREA   = 15.36 15.12 164.64 90.72
-export PLACE_DENSITY = 0.55
+# rxtol3 (126 um) spans most of a row: a low target density never converges
+export PLACE_DENSITY = 0.9
+# 50 instances, one of them (scarp_rxtol3) 126 um wide: global placement's bin overflow
+# cannot fall far below that cell's share, so stop it early; detailed placement legalises.
+export GLOBAL_PLACEMENT_ARGS = -overflow 0.3
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0

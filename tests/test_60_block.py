@@ -1,6 +1,7 @@
 """Level 6: the block. Our cells placed and routed among the kit's by OpenROAD-flow-scripts
 (`scarp block`, make block); the merged GDS through the kit's DRC and LVS, OpenSTA at tt/ss."""
 import os
+from pathlib import Path
 import pytest
 
 from scarpshift import tech
@@ -43,3 +44,45 @@ def test_block_routed_drc_lvs_sta(results):
         assert r.sta[corner]["worst_through"], f"no path through our cells at {corner}"
     assert r.drc["errors"] == 0, f"kit DRC: {r.drc['by_rule']} ({r.drc['report']})"
     assert r.lvs["match"], f"kit LVS: {r.lvs['detail']} ({r.lvs['db']})"
+
+
+def _covered_pins(lef: str) -> list[str]:
+    """Pins whose every shape lies inside an OBS rectangle of the same layer (no router access)."""
+    import re
+    bad = []
+    for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1", lef, re.S | re.M):
+        body = m.group(2)
+        obs = {}
+        o = re.search(r"^  OBS\n(.*?)^  END", body, re.S | re.M)
+        layer = None
+        for ln in (o.group(1).splitlines() if o else []):
+            ln = ln.split()
+            if ln[:1] == ["LAYER"]:
+                layer = ln[1]
+            elif ln[:1] == ["RECT"]:
+                obs.setdefault(layer, []).append(tuple(map(float, ln[1:5])))
+        for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1", body, re.S | re.M):
+            shapes, layer = [], None
+            for ln in p.group(2).splitlines():
+                ln = ln.split()
+                if ln[:1] == ["LAYER"]:
+                    layer = ln[1]
+                elif ln[:1] == ["RECT"]:
+                    shapes.append((layer, tuple(map(float, ln[1:5]))))
+            def inside(layer, r):
+                return any(a[0] <= r[0] and a[1] <= r[1] and a[2] >= r[2] and a[3] >= r[3]
+                           for a in obs.get(layer, []))
+            if shapes and all(inside(ly, r) for ly, r in shapes):
+                bad.append(f"{m.group(1)}/{p.group(1)}")
+    return bad
+
+
+def test_lef_no_pin_buried_under_obs():
+    root = Path(__file__).resolve().parents[1]
+    assert _covered_pins((root / "lib" / "scarp_dh.lef").read_text()) == []
+
+
+def test_buried_pin_is_caught():
+    bad = ("MACRO x\n  PIN A\n    PORT\n      LAYER Metal1 ;\n        RECT 0.6 1.2 0.8 1.8 ;\n"
+           "    END\n  END A\n  OBS\n    LAYER Metal1 ;\n      RECT 0.2 0.6 1.5 2.9 ;\n  END\nEND x\n")
+    assert _covered_pins(bad) == ["x/A"]
