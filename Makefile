@@ -6,7 +6,7 @@ SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
 LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef abut test clean doctor lvreport reports overstress faults bench
+.PHONY: setup all cells gds png lef verilog cdl views abut test clean doctor lvreport reports overstress faults bench
 
 setup: $(VENV)/.done $(LCLVENV)/.done doctor
 
@@ -26,7 +26,7 @@ $(VENV)/.done: pyproject.toml
 doctor: $(VENV)/.done
 	$(SCARP) doctor
 
-all: cells lef abut png
+all: cells views abut png
 
 cells: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) run
@@ -37,9 +37,20 @@ gds: $(VENV)/.done $(LCLVENV)/.done
 png: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) png
 
+# the library views under lib/ (committed; the tests compare them with regenerated ones).
+# Other view writers add their own target to this list.
+views: lef verilog cdl
+
+# the LEF is read from the GDS (`scarp gds`) and checked against it (exit 1 on a mismatch)
 lef: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) gds
 	$(SCARP) lef
+
+verilog: $(VENV)/.done
+	$(SCARP) verilog
+
+cdl: $(VENV)/.done
+	$(SCARP) cdl
 
 # the lclayout pieces beside the kit's cells: reports/lv_pieces.md (committed)
 lvreport: $(VENV)/.done $(LCLVENV)/.done

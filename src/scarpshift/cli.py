@@ -53,7 +53,24 @@ def cmd_gds(a) -> int:
 def cmd_lef(a) -> int:
     from .flow import BUILD
     from .views.lef import write_lef
-    print(write_lef(cells.discover(), BUILD / "gds", Path(a.out)))
+    from .views.lefcheck import check
+    out = write_lef(cells.discover(), BUILD / "gds", Path(a.out))
+    bad = check(out, BUILD / "gds")
+    for b in bad:
+        print(f"scarp lef: {b}", file=sys.stderr)
+    print(f"{out}: {len(bad)} LEF-vs-GDS problem(s)")
+    return 1 if bad else 0
+
+
+def cmd_verilog(a) -> int:
+    from .views.verilog import write_verilog
+    print(write_verilog(cells.discover(), Path(a.out)))
+    return 0
+
+
+def cmd_cdl(a) -> int:
+    from .views.cdl import write_cdl
+    print(write_cdl(cells.discover(), Path(a.out)))
     return 0
 
 
@@ -188,6 +205,12 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("lef", help="write the library LEF")
     p.add_argument("--out", default=str(cells.repo_root() / "lib" / "scarp_dh.lef"))
     p.set_defaults(fn=cmd_lef)
+    p = sub.add_parser("verilog", help="write the library's Verilog models (lib/scarp.v)")
+    p.add_argument("--out", default=str(cells.repo_root() / "lib" / "scarp.v"))
+    p.set_defaults(fn=cmd_verilog)
+    p = sub.add_parser("cdl", help="write the library's schematics (lib/scarp.cdl)")
+    p.add_argument("--out", default=str(cells.repo_root() / "lib" / "scarp.cdl"))
+    p.set_defaults(fn=cmd_cdl)
     p = sub.add_parser("abut", help="build the abutment array with kit cells and run the kit DRC on it")
     p.add_argument("--case", default=str(cells.repo_root() / "tests" / "cases" / "abutment.yaml"))
     p.set_defaults(fn=cmd_abut)

@@ -25,7 +25,7 @@ src/scarpshift/
   cells/             one generator per cell family (fill, tap, tie), registered by decorator
   verify/            kit DRC, kit LVS (+ net check for device-less cells), Magic, netgen, CDL reader
   sim/               corners (from the kit's Liberty names), ngspice runner, tie DC test
-  views/             LEF writer, layout PNGs
+  views/             library views: LEF (+ LEF-vs-GDS check), Verilog, CDL, headers; layout PNGs
   block/             the abutment array with kit cells
   flow.py            all steps per cell, cells side by side (nproc), results table
   cli.py             the `scarp` command
@@ -35,7 +35,8 @@ tech/                our lclayout technology file for SG13G2 (values from scarps
 reports/lv_pieces.md the lclayout pieces beside the kit's cells (make lvreport), committed
 cells/<cell>/        cell.yaml (family, parameters, stated tests), <cell>.cdl hand-written
                      schematic, <cell>.v Verilog model where the cell has logic
-lib/scarp_dh.lef     generated (make lef), committed, checked by the tests
+lib/scarp_dh.lef     generated (make views / make lef), committed, checked by the tests
+lib/scarp.v, scarp.cdl  generated (make views), committed, checked by the tests
 tests/               pytest, by level: 10 tech, 20 wrappers (known-bad inputs), 30 cells, 40 views/array
 tests/cases/         inputs we write (abutment plan)
 build/               everything generated (ignored by git)
@@ -54,7 +55,8 @@ Cells are discovered from `cells/*/cell.yaml`; there is no list of names.
     scarp faults CELL                plant the cell's faults in layout copies, extract, check: exit 0
                                      only if every fault is caught -> reports/faults_CELL.md
     scarp bench CELL                 receiver benchmark -> reports/receiver.md (not a timed test)
-    scarp lef | scarp png | scarp gds | scarp doctor
+    scarp lef | scarp verilog | scarp cdl | scarp png | scarp gds | scarp doctor
+    make views                       every library view under lib/ (LEF, Verilog, CDL, ...)
     make reports                     regenerates every committed report (overstress, faults, bench, lv pieces)
 
 Outputs: `build/gds/<cell>.gds`, `build/drc/<cell>/`, `build/lvs/<cell>/`,
@@ -81,7 +83,28 @@ site `scarp_dh_site` (0.48 x 7.56, declared in `lib/scarp_dh.lef`). VSS on both 
 rails, VDD on the shared middle rail; rails are Metal1 with the kit's width and position,
 NWell spans the middle from the kit rows' own well edge, so kit cells abut above, below
 and beside ours (proven by the abutment array). 2.4 V and 3.3 V never use the rails:
-they arrive on Metal5 straps inside the cells that need them.
+they arrive on Metal5 straps inside the cells that need them, on the library's one strap
+plan (`tech.strap_plan()`): each net has a 1.0 um band in the lower row and its mirror in
+the upper row; a cell using the net draws both bands full width as pin shapes and joins
+them with a Metal4 riser (`layout/straps.py`); a cell without it leaves its bands free of
+Metal5, and no cell draws any other Metal5 (`tests/test_34_strap_plan.py`).
+
+## Library views (`make views`)
+- `lib/scarp_dh.lef`: our SITE and one MACRO per cell, CLASS from `lef_class` in cell.yaml,
+  pins on the cell's `<metal>.pin` shapes read from the GDS (one PORT per pin; pins in
+  `must_join` get a PORT per shape and MUSTJOINALLPORTS), USE POWER/GROUND on supplies,
+  every other metal as OBS. `scarp lef` then checks it against the GDS
+  (`views/lefcheck.py`: each pin RECT lies on drawn metal of the net carrying that label,
+  found through KLayout connectivity; SIZE is the prBoundary at the origin).
+- `lib/scarp.v`: each cell's model with its schematic's supply pins as `inout` ports behind
+  `ifdef USE_POWER_PINS` (cells without logic: supply pins only). `lib/scarp.cdl`: the cells'
+  hand-written schematics, one after another.
+- Every view's header names its generator, the kit version and the *source revision*: a
+  content hash (`sha256:` of the paths and bytes of exactly the files that view is made
+  from, listed in the header; `views/header.py`). A commit id was not used: it changes on
+  every commit, so a regenerate-and-diff test would fail on every commit, and differs
+  between a worktree and its merge. The hash changes exactly when a source of that view
+  changes; the tests then ask for `make views`.
 
 ## How the checks are judged
 - DRC: the kit's `run_drc.py --no_density`; violations are counted from the `*_full.lyrdb`,
@@ -117,7 +140,7 @@ diode-connected nMOS that set the initial state, and static voltage-limited pull
 (the `scarp_lsbias` principle: pMOS limiter with its body on its source in a well of its
 own, nMOS cascode at VDD, switch) that fix the DC state whatever the history.
 Both cells are placed and routed from their hand-written schematics by `layout/tiles.py`
-(one tile per device, Metal2 drops to Metal3 tracks, VDD2 on a Metal5 strap).
+(one tile per device, Metal2 drops to Metal3 tracks, VDD2 on the strap plan's Metal5 bands).
 
 The overstress checker (`char/overstress.py`) runs each mode as a transient (supplies on
 or ramped, inputs stepped, last level held), then takes DC from the operating point reached
