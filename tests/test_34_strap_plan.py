@@ -43,3 +43,65 @@ def test_strap_check_catches_a_band_off_the_plan_and_an_unjoined_band(tmp_path):
     assert check_straps(gds, "scarp_lsbias", []) != []
 
 
+
+
+ROOT = Path(__file__).resolve().parents[1]
+CASE = ROOT / "tests" / "cases" / "abutment_straps.yaml"
+
+
+def _strap_array_problems(gds: Path, top: str) -> list[str]:
+    """Where two neighbouring cells of the array's middle row both use a strap net, its two
+    bands must run across their common edge on Metal5."""
+    import klayout.db as kdb
+    ly = kdb.Layout(); ly.read(str(gds))
+    t = ly.cell(top)
+    m5 = kdb.Region(t.begin_shapes_rec(ly.layer(*tech.layer("Metal5")))).merged()
+    dh = round(tech.row().dh / tech.DBU)
+    placed = []
+    for inst in t.each_inst():
+        c = inst.cell
+        if not c.name.startswith("scarp_"):
+            continue
+        b = kdb.Region(c.begin_shapes_rec(ly.layer(*tech.layer("prBoundary.boundary")))).bbox().transformed(inst.trans)
+        if b.bottom == 0 and b.top == dh:
+            placed.append((b.left, b.right, set(_strap_nets(cells.load(c.name)))))
+    placed.sort()
+    bad = []
+    for (l0, r0, n0), (l1, r1, n1) in zip(placed, placed[1:]):
+        for net in n0 & n1:
+            for y0, y1 in tech.strap_plan()[net]:
+                win = kdb.Region(kdb.Box(r0 - 10, round(y0 / tech.DBU), l1 + 10, round(y1 / tech.DBU)))
+                if not (win - m5).is_empty():
+                    bad.append(f"{net} band {y0}-{y1} broken at x={r0 * tech.DBU:.2f}")
+    return bad
+
+
+def test_strap_cells_abut_in_every_allowed_orientation_drc_clean(tmp_path):
+    """The strap cells beside each other, upright, mirrored about X and (where the LEF
+    allows it) about Y, between kit rows: kit DRC clean and every shared band continuous."""
+    import yaml
+    from scarpshift.block.abutment import build
+    from scarpshift.verify import drc
+    from scarpshift.views.lef import FAMILY_SYMMETRY
+    for item in yaml.safe_load(CASE.read_text())["middle"]:
+        name, o = (item, "R0") if isinstance(item, str) else item
+        if o in ("MY", "R180"):
+            assert "Y" in FAMILY_SYMMETRY.get(cells.load(name).family, "X Y"), f"{CASE}: {name} {o} not allowed by its LEF"
+    gds = build(CASE, tmp_path / "scarp_abut_straps.gds", "scarp_abut_straps")
+    assert _strap_array_problems(gds, "scarp_abut_straps") == []
+    r = drc.run_drc(gds, "scarp_abut_straps", tmp_path / "drc")
+    assert r.errors == 0, r.by_rule
+
+
+def test_strap_array_check_catches_a_broken_band(tmp_path):
+    import klayout.db as kdb
+    from scarpshift.block.abutment import build
+    gds = build(CASE, tmp_path / "a.gds", "scarp_abut_straps")
+    ly = kdb.Layout(); ly.read(str(gds))
+    c = ly.cell("scarp_lsbias")
+    m5 = c.shapes(ly.layer(*tech.layer("Metal5")))
+    for s in list(m5.each()):   # cut every band 0.5 um short of the right edge
+        b = s.box
+        s.box = kdb.Box(b.left, b.bottom, b.right - round(0.5 / tech.DBU), b.top)
+    ly.write(str(tmp_path / "b.gds"))
+    assert any("VDD2 band" in p for p in _strap_array_problems(tmp_path / "b.gds", "scarp_abut_straps"))

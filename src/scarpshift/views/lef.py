@@ -21,6 +21,11 @@ SITE = "scarp_dh_site"
 KIT_SITE = "CoreSite"  # single-height cells (cell.yaml rows: 1) sit on the kit's own rows
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 POWER = {"VDD": "POWER", "VDD2": "POWER", "VDDH": "POWER", "VSS": "GROUND"}
+# LEF SYMMETRY per family (default X Y). The tiles cells' (layout/tiles.py) leftmost Metal3
+# tracks end 0.095 um from the left edge: two left edges facing each other (a cell flipped
+# about Y beside an upright one) are closer than M3.b, as the strap abutment array showed
+# (tests/cases/abutment_straps.yaml). They may be flipped about X (rows) but not about Y.
+FAMILY_SYMMETRY = {"tiles": "X"}
 # what the LEF is generated from (its header's content hash)
 SOURCES = ["cells/*/cell.yaml", "cells/*/*.cdl", "src/scarpshift/tech.py", "src/scarpshift/cells/*.py",
            "src/scarpshift/layout/*.py", "src/scarpshift/lclayout/*.py", "src/scarpshift/views/lef.py",
@@ -63,7 +68,7 @@ def macro(spec, gds: Path) -> list[str]:
         obs += [(m, b.bbox()) for b in rest.merged().each()]
     out = [f"MACRO {spec.name}", f"  CLASS {lef_class} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {spec.name} 0 0 ;", f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;",
-           "  SYMMETRY X Y ;", f"  SITE {KIT_SITE if spec.raw.get('rows') == 1 else SITE} ;"]
+           f"  SYMMETRY {FAMILY_SYMMETRY.get(spec.family, 'X Y')} ;", f"  SITE {KIT_SITE if spec.raw.get('rows') == 1 else SITE} ;"]
     for name in sorted(pins):
         use = POWER.get(name)
         d = "INOUT" if use else directions.get(name, "OUTPUT")
