@@ -64,6 +64,10 @@ def tie(layout, spec):
     draw_frame(cv, width, taps=True)
     nst.draw(cv, pmos=False)
     pst.draw(cv, pmos=True)
+    # the pFET's pSD spans the whole cell width, as in the kit's cells (theirs even overhang
+    # the boundary): an edge inset by pSD.b (tie-high's right side) met an overhanging
+    # neighbour's pSD closer than pSD.b in the placed block
+    cv.box("pSD", 0, pst.y0 - rule("pSD_i"), width, pst.y1 + rule("pSD_i"))
 
     zone = {nst: lz, pst: uz}                 # gate-contact zone next to each strip
     rail_y = {nst: 0.0, pst: row.height}
