@@ -26,6 +26,7 @@ export ADDITIONAL_SITES    = scarp_dh_site
 # never let synthesis or the resizer use our cells; the instances are dont-touch (block/dont_touch.tcl)
 export DONT_USE_CELLS += scarp_*
 export PRE_FLOORPLAN_TCL = $(SCARP_ROOT)/block/dont_touch.tcl
+export POST_FLOORPLAN_TCL = $(SCARP_ROOT)/block/io_pins.tcl
 
 # power: VSS/VDD as the platform, plus VDD2 (2.4 V) and VDDH (3.3 V) on Metal5 stripes
 export PDN_TCL     = $(SCARP_ROOT)/block/pdn.tcl

@@ -44,6 +44,10 @@ def test_block_routed_drc_lvs_sta(results):
         assert r.sta[corner]["worst_through"], f"no path through our cells at {corner}"
     assert r.drc["errors"] == 0, f"kit DRC: {r.drc['by_rule']} ({r.drc['report']})"
     assert r.lvs["match"], f"kit LVS: {r.lvs['detail']} ({r.lvs['db']})"
+    # known-bad: the same GDS against a schematic with u_up1's A and X swapped must mismatch
+    gds = pnr.orfs_dirs()["results"] / "6_final.gds"
+    bad = pnr.corrupt_cdl(pnr.BUILD / f"{pnr.TOP}_lvs.cdl", "u_up1", pnr.BUILD / "known_bad.cdl")
+    assert not pnr.lvs(gds, bad, pnr.BUILD / "lvs_known_bad")["match"]
 
 
 def _covered_pins(lef: str) -> list[str]:
