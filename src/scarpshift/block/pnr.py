@@ -219,7 +219,8 @@ def _fill_area(data: dict, dbu: int) -> float:
                if name.startswith("scarp_") and typ == "CORE_SPACER") / dbu ** 2
 
 
-def sta(d: dict[str, Path], flow: Path, corner: str, libs: dict[str, Path]) -> dict:
+def sta(d: dict[str, Path], flow: Path, corner: str, libs: dict[str, Path],
+        through_cells: str = "scarp_*") -> dict:
     """OpenSTA (in OpenROAD) on the routed block: kit Liberty + ours at one corner, parasitics
     from the final SPEF when ORFS wrote one."""
     var = CORNERS[corner][0]
@@ -227,7 +228,7 @@ def sta(d: dict[str, Path], flow: Path, corner: str, libs: dict[str, Path]) -> d
            "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib"}[corner]
     kit_lib = flow / "platforms" / "ihp-sg13g2" / "lib" / kit
     spef = d["results"] / "6_final.spef"
-    through = "[get_cells -filter {ref_name =~ scarp_*}]"
+    through = f"[get_cells -filter {{ref_name =~ {through_cells}}}]"
     script = f"""
 read_db {d['results'] / '6_final.odb'}
 read_liberty {kit_lib}
