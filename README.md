@@ -48,6 +48,8 @@ Cells are discovered from `cells/*/cell.yaml`; there is no list of names.
     scarp run [CELL...] [--steps gds,drc,lvs,pex,sim]
                                      every step, one process per cell, table in build/reports/results.md
     scarp abut                       abutment array with kit cells + kit DRC (build/reports/abutment.md)
+    scarp block [--lib-dir D]        the block (make block): ORFS place and route, STA tt/ss, kit DRC,
+                                     deep LVS -> reports/block.md, build/reports/block.png
     scarp lvreport                   lclayout pieces (all steps) beside the kit's cells -> reports/lv_pieces.md
     scarp overstress CELL [--corners tt,ss]
                                      per-device |Vgs|,|Vgd|,|Vds| of the extracted cell in its modes
@@ -105,6 +107,24 @@ Metal5, and no cell draws any other Metal5 (`tests/test_34_strap_plan.py`).
   every commit, so a regenerate-and-diff test would fail on every commit, and differs
   between a worktree and its merge. The hash changes exactly when a source of that view
   changes; the tests then ask for `make views`.
+
+## The block (`make block`, `block/`)
+Every row cell of the library, placed and routed among the kit's cells by
+OpenROAD-flow-scripts ($FLOW_HOME, platform ihp-sg13g2 used untouched; results in
+build/block/orfs). `block/scarp_block.v` instantiates our cells by name (receiver PAD and
+3.3 V inputs/outputs as block pins, shifters, isolation and enable cells from kit flops,
+ties, the single-height pieces in a chain, tap and fill cells); synthesis adds the kit's
+flops and gates. `block/config.mk` passes our LEF (with `scarp_dh_site`), GDS and Liberty
+per corner (`ADDITIONAL_*`), keeps our cells out of synthesis and the resizer
+(`DONT_USE_CELLS`, and `block/dont_touch.tcl` marks every instance of ours and its signal
+nets dont-touch). `block/pdn.tcl`: VDD/VSS as Metal1 follow-pins stacked to a
+TopMetal1/TopMetal2 ring outside the rows (a TopVia1 pad on a rail has no room between the
+strap bands), VDD2/VDDH as horizontal Metal5 stripes on `tech.strap_plan()` in every
+double-height row pair, fed by TopMetal1 stripes (no vertical Metal5: it would short the
+cells' straps). `scarp block` then reads timing with OpenSTA at tt and ss (kit Liberty +
+ours, final SPEF), writes the netlist with power nets (`write_cdl -include_fillers`, kit
+CDL + lib/scarp.cdl) and runs the kit DRC (--no_density) and LVS (--run_mode=deep) on the
+merged final GDS; a planted schematic fault must make LVS fail.
 
 ## How the checks are judged
 - DRC: the kit's `run_drc.py --no_density`; violations are counted from the `*_full.lyrdb`,
