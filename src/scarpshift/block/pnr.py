@@ -140,7 +140,7 @@ def orfs_dirs() -> dict[str, Path]:
 
 def run_orfs(flow: Path, libs: dict[str, Path], times: dict) -> None:
     make = ["make", "-f", str(flow / "Makefile"), f"DESIGN_CONFIG={BLOCK_SRC / 'config.mk'}",
-            f"WORK_HOME={BUILD / 'orfs'}", f"NUM_CORES={os.cpu_count() or 1}"]
+            f"WORK_HOME={BUILD / 'orfs'}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
     env = orfs_env(libs)
     for stage in STAGES:
         t0 = time.time()
@@ -403,7 +403,7 @@ def write_report(r: BlockResult, out: Path) -> Path:
         md.append(f"- Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` "
                   f"with our CDL): **{'match' if r.lvs['match'] else 'MISMATCH'}** ({r.lvs['detail']})")
     md += ["", "## Run time (this machine, `nproc` = "
-           f"{os.cpu_count()})", "", "| step | s |", "|---|---:|"]
+           f"{len(os.sched_getaffinity(0))})", "", "| step | s |", "|---|---:|"]
     md += [f"| {k} | {v:.0f} |" for k, v in r.times.items()]
     md += [f"| total | {sum(r.times.values()):.0f} |", ""]
     out.parent.mkdir(parents=True, exist_ok=True)
