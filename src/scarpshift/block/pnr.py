@@ -71,6 +71,8 @@ def lib_files(lib_dir: Path | None = None) -> dict[str, Path]:
     out = {}
     for corner, (_, name) in CORNERS.items():
         p = d / name
+        if corner == "ff" and not p.is_file():
+            continue  # not used by the block's checks (STA at tt and ss)
         if not p.is_file():
             raise BlockError(f"{p}: no Liberty for corner {corner}; build the library views first "
                              f"(lib/scarp_{{tt,ss,ff}}.lib) or pass --lib-dir")
@@ -128,7 +130,7 @@ def orfs_env(libs: dict[str, Path]) -> dict:
         "TMPDIR": "/tmp",
         "SCARP_STRAPS_TCL": str(BUILD / "straps.tcl"),
         "SCARP_LIB_TT": str(libs["tt"]), "SCARP_LIB_SS": str(libs["ss"]),
-        "SCARP_LIB_FF": str(libs["ff"]),
+        "SCARP_LIB_FF": str(libs.get("ff", "")),
     }
 
 
