@@ -108,6 +108,11 @@ def macro(spec, gds: Path) -> list[str]:
                 pins[owner].extend(rects)
             else:
                 obs += rects
+    # the cells' own via cuts are obstructions too: a router via dropped on a pin's metal
+    # partly over an existing cut of the cell made V1.a/M2.c1 errors in the block
+    for i in range(1, len(METALS)):
+        cuts = kdb.Region(cell.begin_shapes_rec(ly.layer(*tech.layer(f"Via{i}")))).merged()
+        obs += [(f"Via{i}", p.bbox()) for p in cuts.each()]
     out = [f"MACRO {spec.name}", f"  CLASS {lef_class} ;", "  ORIGIN 0 0 ;",
            f"  FOREIGN {spec.name} 0 0 ;", f"  SIZE {_um(bnd.width())} BY {_um(bnd.height())} ;",
            f"  SYMMETRY {FAMILY_SYMMETRY.get(spec.family, 'X Y')} ;", f"  SITE {KIT_SITE if spec.raw.get('rows') == 1 else SITE} ;"]
@@ -131,7 +136,7 @@ def macro(spec, gds: Path) -> list[str]:
         out.append(f"  END {name}")
     if obs:
         out.append("  OBS")
-        for m in METALS:
+        for m in METALS + [f"Via{i}" for i in range(1, len(METALS))]:
             boxes = [b for mm, b in obs if mm == m]
             if boxes:
                 out.append(f"    LAYER {m} ;")
