@@ -6,7 +6,7 @@ SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
 LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef verilog cdl views abut test clean doctor lvreport reports overstress faults bench area
+.PHONY: setup all cells gds png lef verilog cdl views abut block test clean doctor lvreport reports overstress faults bench area
 
 setup: $(VENV)/.done $(LCLVENV)/.done doctor
 
@@ -58,6 +58,11 @@ lvreport: $(VENV)/.done $(LCLVENV)/.done
 
 abut: $(VENV)/.done
 	$(SCARP) abut
+
+# the block: our cells placed and routed with the kit's by ORFS ($$FLOW_HOME), then STA,
+# kit DRC and LVS of the merged GDS -> reports/block.md, build/reports/block.png
+block: $(VENV)/.done
+	$(SCARP) block
 
 # the receiver's proofs and benchmark, written to reports/ (committed); needs `make cells` first
 overstress: $(VENV)/.done
