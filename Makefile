@@ -6,7 +6,7 @@ SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
 LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef abut test clean doctor lvreport reports overstress faults bench area
+.PHONY: setup all cells gds png lef abut test clean doctor lvreport reports overstress faults bench area libchar liberty
 
 setup: $(VENV)/.done $(LCLVENV)/.done doctor
 
@@ -26,7 +26,7 @@ $(VENV)/.done: pyproject.toml
 doctor: $(VENV)/.done
 	$(SCARP) doctor
 
-all: cells lef abut png
+all: cells lef abut png libchar
 
 cells: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) run
@@ -44,6 +44,14 @@ lef: $(VENV)/.done $(LCLVENV)/.done
 # the lclayout pieces beside the kit's cells: reports/lv_pieces.md (committed)
 lvreport: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) lvreport
+
+# Liberty at every corner of the table: characterise the extracted cells (needs `make cells`)
+# into build/lib (the tests compare it with lib/); `make liberty` rewrites the committed lib/
+libchar: $(VENV)/.done
+	$(SCARP) liberty
+
+liberty: $(VENV)/.done
+	$(SCARP) liberty --write-only --out lib
 
 abut: $(VENV)/.done
 	$(SCARP) abut

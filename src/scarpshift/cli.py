@@ -199,6 +199,26 @@ def cmd_kitxor(a) -> int:
     return 1 if eq else 0
 
 
+def cmd_liberty(a) -> int:
+    """Characterise every cell (ngspice on the extracted netlists) and write the Liberty files."""
+    from .char.lib import simulate, write
+    from .char.lib.corners import lib_corners
+    names = _names(a.cells)
+    corners = [c for c in a.corners.split(",") if c] if a.corners else list(lib_corners())
+    t = time.time()
+    if not a.write_only:
+        simulate.characterise(names, corners)
+    out = Path(a.out)
+    paths = write.write_libraries(names, corners, out)
+    sec = time.time() - t
+    print("| corner | cells | Liberty |\n|---|---:|---|")
+    for c, p in zip(corners, paths):
+        print(f"| {c} | {len(names)} | {p} |")
+    print(f"scarp liberty: {len(names)} cell(s) x {len(corners)} corner(s) in {sec:.0f} s "
+          f"({simulate.workers()} process(es))")
+    return 0
+
+
 def cmd_doctor(a) -> int:
     """Check the kit and every external tool, one line each."""
     import shutil
@@ -237,6 +257,13 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("lef", help="write the library LEF")
     p.add_argument("--out", default=str(cells.repo_root() / "lib" / "scarp_dh.lef"))
     p.set_defaults(fn=cmd_lef)
+    p = sub.add_parser("liberty", help="characterise the cells and write lib/scarp_<corner>.lib")
+    p.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    p.add_argument("--corners", default="", help="comma list (default: every corner of the table)")
+    p.add_argument("--out", default=str(cells.repo_root() / "build" / "lib"),
+                   help="folder for the Liberty files (make liberty writes lib/)")
+    p.add_argument("--write-only", action="store_true", help="write from build/char results, no simulation")
+    p.set_defaults(fn=cmd_liberty)
     p = sub.add_parser("abut", help="build the abutment array with kit cells and run the kit DRC on it")
     p.add_argument("--case", default=str(cells.repo_root() / "tests" / "cases" / "abutment.yaml"))
     p.set_defaults(fn=cmd_abut)

@@ -1,0 +1,143 @@
+"""Run the characterisation: one ngspice process per (cell, corner, arc) holding every table
+point of that arc, plus one operating-point run per (cell, corner) for leakage; jobs side by
+side on every core this process may use (taskset is honoured). Results per (cell, corner) in
+build/char/<corner>/<cell>.json."""
+from __future__ import annotations
+
+import functools
+import json
+import time
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+from ... import cells, tech
+from ...sim.ngspice import simulate
+from .corners import lib_corner, lib_corners
+from .measure import arc_tables, leakage
+from .model import LibCell, lib_cell
+from .stimuli import arc_deck, leak_deck, points
+
+KIT_STD_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
+
+
+def build_dir() -> Path:
+    return cells.repo_root() / "build"
+
+
+@functools.lru_cache(maxsize=None)
+def kit_grid() -> tuple[list[float], list[float]]:
+    """(input transitions ns, loads pF): the index_1/index_2 of the kit's delay template."""
+    from liberty.parser import parse_liberty
+    path = tech.kit_file(KIT_STD_LIB)
+    lib = parse_liberty(path.read_text())
+    for g in lib.get_groups("lu_table_template"):
+        if g.args and str(g.args[0]).strip('"') == KIT_TEMPLATE:
+            i1 = [float(x) for x in str(g["index_1"][0]).strip('"').split(",")]
+            i2 = [float(x) for x in str(g["index_2"][0]).strip('"').split(",")]
+            return i1, i2
+    raise tech.KitError(f"{path}: no lu_table_template {KIT_TEMPLATE}")
+
+
+def pex(name: str) -> Path:
+    p = build_dir() / "pex" / f"{name}.spice"
+    if not p.is_file():
+        raise cells.CellError(f"{p}: no extracted netlist; run `scarp run {name}` (or make cells) first")
+    return p
+
+
+def model(name: str) -> LibCell:
+    return lib_cell(cells.load(name), build_dir() / "char" / "model" / name)
+
+
+def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]:
+    t = time.time()
+    cell = model(name)
+    c = lib_corner(corner)
+    net = pex(name)
+    work = build_dir() / "char" / corner / name
+    if what == "leak":
+        deck, names, vectors = leak_deck(cell, c, net)
+        res = simulate(deck, work, "leak", names, timeout=1800)
+        return name, corner, what, {"leakage": leakage(cell, c, vectors, res)}, time.time() - t
+    ai, row = (int(x) for x in what.split(":"))
+    arc = cell.arcs[ai]
+    slews, loads = kit_grid()
+    pts = [p for p in points(cell, [s * 1e-9 for s in slews], [x * 1e-12 for x in loads])
+           if p.k // len(loads) == row]
+    deck, names = arc_deck(cell, arc, c, net, pts)
+    res = simulate(deck, work, f"arc_{arc.key}_{row}", names, timeout=3600)
+    return name, corner, what, arc_tables(cell, arc, c, pts, res), time.time() - t
+
+
+def jobs_for(name: str) -> list[str]:
+    cell = model(name)
+    if not cell.has_devices:
+        return []
+    rows = len(kit_grid()[0])
+    return ["leak"] + [f"{i}:{r}" for i in range(len(cell.arcs)) for r in range(rows)]
+
+
+def workers() -> int:
+    import os
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def characterise(names: list[str], corners: list[str] | None = None, log=print) -> dict:
+    """Characterise names at corners; returns {corner: {cell: data}} and writes the JSONs."""
+    corners = corners or list(lib_corners())
+    todo = []
+    for n in names:
+        pex(n) if model(n).has_devices else None
+        todo += [(n, c, w) for c in corners for w in jobs_for(n)]
+    # corners in table order (the first is ready first); in each, the biggest netlists first
+    order = {c: i for i, c in enumerate(corners)}
+    todo.sort(key=lambda j: (order[j[1]], -pex(j[0]).stat().st_size * model(j[0]).period, j[2]))
+    out = {c: {n: {"arcs": {}, "leakage": []} for n in names} for c in corners}
+    rows: dict = {}
+    n = min(workers(), len(todo)) or 1
+    log(f"scarp liberty: {len(names)} cell(s), {len(corners)} corner(s), {len(todo)} ngspice run(s), "
+        f"{n} process(es)")
+    t0 = time.time()
+    with ProcessPoolExecutor(max_workers=n) as ex:
+        futs = [ex.submit(_job, *j) for j in todo]
+        for k, f in enumerate(as_completed(futs), 1):
+            name, corner, what, data, sec = f.result()
+            if what == "leak":
+                out[corner][name]["leakage"] = data["leakage"]
+            else:
+                ai, row = what.split(":")
+                rows.setdefault((corner, name, ai), {})[int(row)] = data
+            log(f"  [{k}/{len(todo)}] {name} {corner} {'leakage' if what == 'leak' else 'arc:row ' + what} "
+                f"{sec:.1f} s (elapsed {time.time() - t0:.0f} s)")
+    for (corner, name, ai), parts in rows.items():
+        merged = None
+        for r in sorted(parts):
+            merged = _concat(merged, parts[r])
+        out[corner][name]["arcs"][ai] = merged
+    for c in corners:
+        d = build_dir() / "char" / c
+        d.mkdir(parents=True, exist_ok=True)
+        for name in names:
+            (d / f"{name}.json").write_text(json.dumps(out[c][name], indent=1, sort_keys=True))
+    return out
+
+
+def _concat(a: dict | None, b: dict) -> dict:
+    """Tables of consecutive slew rows joined (lists append; dicts of lists per key)."""
+    if a is None:
+        return json.loads(json.dumps(b))
+    for k, v in b.items():
+        if isinstance(v, dict):
+            for r, x in v.items():
+                a[k][r] += x
+        else:
+            a[k] += v
+    return a
+
+
+def load_results(name: str, corner: str) -> dict:
+    p = build_dir() / "char" / corner / f"{name}.json"
+    if not p.is_file():
+        raise cells.CellError(f"{p}: not characterised; run `scarp liberty` first")
+    return json.loads(p.read_text())

@@ -1,0 +1,248 @@
+"""Liberty text from the characterisation results (build/char/<corner>/<cell>.json).
+
+Units and thresholds as the kit's standard-cell Liberty (ns, pF, pJ, pW, V; delays 50 %,
+transitions 20-80 %); the tables on the kit's 7x7 delay indices."""
+from __future__ import annotations
+
+import hashlib
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ... import cells, tech
+from .corners import RAILS, GROUNDS, LibCorner, lib_corner, rail_range
+from .model import LibCell
+from .simulate import build_dir, kit_grid, load_results, model
+
+GENERATOR = "scarpshift.char.lib (scarp liberty)"
+DELAY_T = "delay_template_7x7"
+POWER_T = "power_template_7x7"
+
+
+def _f(v: float) -> str:
+    s = f"{v:.5g}"
+    return "0" if s in ("-0", "0") else s
+
+
+def _list(vals) -> str:
+    return ", ".join(_f(v) for v in vals)
+
+
+def _table(name: str, tmpl: str, vals: list[float], n2: int, ind: str) -> list[str]:
+    s1, s2 = kit_grid()
+    rows = [vals[i * n2:(i + 1) * n2] for i in range(len(vals) // n2)]
+    out = [f"{ind}{name} ({tmpl}) {{", f'{ind}  index_1 ("{_list(s1)}");', f'{ind}  index_2 ("{_list(s2)}");',
+           f"{ind}  values ( \\"]
+    for k, r in enumerate(rows):
+        out.append(f'{ind}    "{_list(r)}"' + (", \\" if k < len(rows) - 1 else " \\"))
+    return out + [f"{ind}  );", f"{ind}}}"]
+
+
+def area(name: str) -> float:
+    """um^2 of the prBoundary in build/gds/<name>.gds."""
+    gds = build_dir() / "gds" / f"{name}.gds"
+    if not gds.is_file():
+        raise cells.CellError(f"{gds}: no layout; run `scarp gds {name}` first")
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(name)
+    if top is None:
+        raise cells.CellError(f"{gds}: no cell {name}")
+    b = kdb.Region(top.begin_shapes_rec(ly.layer(*tech.layer("prBoundary.boundary")))).bbox()
+    if b.empty():
+        raise cells.CellError(f"{gds}: no prBoundary in {name}; fix the generator")
+    return round(b.width() * ly.dbu * b.height() * ly.dbu, 6)
+
+
+def source_revision(names: list[str]) -> str:
+    """A content hash of what the Liberty is made from: every cell folder, the extracted
+    netlists characterised, and the characteriser's code. Stable across commits that do not
+    touch them (a git revision would change the file on every commit)."""
+    h = hashlib.sha256()
+    files = []
+    for n in names:
+        files += sorted((cells.cells_dir() / n).glob("*"))
+        p = build_dir() / "pex" / f"{n}.spice"
+        if p.is_file():
+            files.append(p)
+    files += sorted(Path(__file__).parent.glob("*.py"))
+    root = cells.repo_root()
+    for f in files:
+        rel = f.relative_to(root) if f.is_relative_to(root) else f.name
+        h.update(str(rel).encode() + b"\0" + f.read_bytes() + b"\0")
+    return "sha256:" + h.hexdigest()[:16]
+
+
+def _when(cell: LibCell, vec: tuple) -> str:
+    return "&".join(p if b else f"!{p}" for p, b in zip(cell.inputs, vec))
+
+
+def _pd_function(cell: LibCell, out: str) -> str:
+    rails = [cell.domain[out]]
+    low = cell.low_domain.get(out, "VSS")
+    if low not in GROUNDS:
+        rails.append(low)
+    return " + ".join([f"!{r}" for r in rails] + [g for g in cell.grounds])
+
+
+def _voltage_groups(cell_list: list[LibCell], c: LibCorner) -> tuple[list[str], dict, dict]:
+    """input_voltage / output_voltage groups, one per (low, high) level pair in use."""
+    ins, outs, text = {}, {}, []
+    for cell in cell_list:
+        for p in cell.inputs:
+            d = cell.domain[p]
+            ins.setdefault(d, f"{d}_in")
+        for p in cell.outputs:
+            key = (cell.low_domain.get(p, "VSS"), cell.domain[p])
+            outs.setdefault(key, f"{key[1]}_out" if key[0] in GROUNDS else f"{key[0]}_{key[1]}_out")
+    for d, n in sorted(ins.items()):
+        v = c.volts(d)
+        text += [f"  input_voltage ({n}) {{", f"    vil : 0;", f"    vih : {_f(v)};", "    vimin : 0;",
+                 f"    vimax : {_f(v)};", "  }"]
+    for (lo, hi), n in sorted(outs.items()):
+        a, b = c.volts(lo), c.volts(hi)
+        text += [f"  output_voltage ({n}) {{", f"    vol : {_f(a)};", f"    voh : {_f(b)};",
+                 f"    vomin : {_f(a)};", f"    vomax : {_f(b)};", "  }"]
+    return text, ins, outs
+
+
+def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) -> list[str]:
+    s1, s2 = kit_grid()
+    n2 = len(s2)
+    mid = (len(s1) // 2) * n2 + n2 // 2
+    L = [f"  cell ({cell.name}) {{", f"    area : {_f(area(cell.name))};"]
+    if cell.kind in ("fill", "tap"):
+        L.append("    dont_use : true;")
+        L.append("    dont_touch : true;")
+    leak = data.get("leakage") or []
+    if cell.has_devices:
+        if not leak:
+            raise cells.CellError(f"{build_dir() / 'char' / c.name / (cell.name + '.json')}: no leakage; "
+                                  f"re-run `scarp liberty`")
+        L.append(f"    cell_leakage_power : {_f(sum(x['power_pw'] for x in leak) / len(leak))};")
+    if cell.kind == "level_shifter":
+        ind = {cell.domain[p] for p in cell.inputs if p != cell.enable}
+        outd = {cell.domain[p] for p in cell.outputs}
+        tt = lib_corner("tt")
+        vin = max(tt.volts(d) for d in ind)
+        vout = max(tt.volts(d) for d in outd)
+        lo_in = min(rail_range(d)[0] for d in ind)
+        hi_in = max(rail_range(d)[1] for d in ind)
+        lo_out = min(rail_range(d)[0] for d in outd)
+        hi_out = max(rail_range(d)[1] for d in outd)
+        L += ["    is_level_shifter : true;", f"    level_shifter_type : {'LH' if vout > vin else 'HL'};",
+              f"    input_voltage_range ({_f(lo_in)}, {_f(hi_in)});",
+              f"    output_voltage_range ({_f(lo_out)}, {_f(hi_out)});"]
+    if cell.kind == "isolation":
+        L.append("    is_isolation_cell : true;")
+    for r in cell.supplies:
+        L += [f"    pg_pin ({r}) {{", f"      pg_type : {'primary_ground' if r in GROUNDS else 'primary_power'};",
+              f"      voltage_name : {r};"]
+        if cell.kind == "level_shifter" and r == "VDD":
+            L.append("      std_cell_main_rail : true;")
+        L.append("    }")
+    if cell.inputs:
+        for x in leak:
+            L += ["    leakage_power () {", f"      value : {_f(x['power_pw'])};",
+                  f'      when : "{_when(cell, tuple(x["vector"]))}";', "    }"]
+    arcs = {int(k): v for k, v in (data.get("arcs") or {}).items()}
+    for p in cell.inputs:
+        d = cell.domain[p]
+        qs = [(arcs[i]["qin_rise"][mid], arcs[i]["qin_fall"][mid]) for i, a in enumerate(cell.arcs)
+              if a.pin == p and i in arcs]
+        if not qs:
+            raise cells.CellError(f"{cell.spec.folder / 'cell.yaml'}: input {p} has no timing arc to measure "
+                                  f"its capacitance; check the Verilog model")
+        v = c.volts(d)
+        cr = sum(q[0] for q in qs) / len(qs) / v
+        cf = sum(q[1] for q in qs) / len(qs) / v
+        L += [f"    pin ({p}) {{", "      direction : input;", f"      related_power_pin : {cell.related_power(p)};",
+              f"      related_ground_pin : {cell.grounds[0]};", f"      capacitance : {_f((cr + cf) / 2)};",
+              f"      rise_capacitance : {_f(cr)};", f"      fall_capacitance : {_f(cf)};",
+              f"      input_voltage : {ins[d]};"]
+        if d not in cell.supplies:
+            L.append(f"      input_signal_level : {d};")
+        if cell.kind == "level_shifter":
+            L.append(f"      level_shifter_{'enable' if p == cell.enable else 'data'}_pin : true;")
+        if cell.kind == "isolation":
+            L.append(f"      isolation_cell_{'enable' if p == cell.enable else 'data'}_pin : true;")
+        L.append("    }")
+    for o in cell.outputs:
+        key = (cell.low_domain.get(o, "VSS"), cell.domain[o])
+        L += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{cell.functions[o]}";',
+              f"      related_power_pin : {cell.domain[o]};", f"      related_ground_pin : {cell.grounds[0]};",
+              f'      power_down_function : "{_pd_function(cell, o)}";', f"      output_voltage : {outs[key]};"]
+        if cell.kind == "tie":
+            L.append("    }")
+            continue
+        L += [f"      max_capacitance : {_f(max(s2))};", f"      max_transition : {_f(max(s1))};"]
+        for i, a in enumerate(cell.arcs):
+            if a.out != o:
+                continue
+            if i not in arcs:
+                raise cells.CellError(f"{build_dir() / 'char' / c.name / (cell.name + '.json')}: arc "
+                                      f"{a.pin}->{o} missing; re-run `scarp liberty`")
+            t = arcs[i]
+            L += ["      timing () {", f'        related_pin : "{a.pin}";', f"        timing_sense : {a.sense};",
+                  "        timing_type : combinational;"]
+            for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                L += _table(q, DELAY_T, t[q], n2, "        ")
+            L.append("      }")
+            for r in cell.powers:
+                L += ["      internal_power () {", f'        related_pin : "{a.pin}";',
+                      f"        related_pg_pin : {r};"]
+                L += _table("rise_power", POWER_T, t["rise_power"][r], n2, "        ")
+                L += _table("fall_power", POWER_T, t["fall_power"][r], n2, "        ")
+                L.append("      }")
+        L.append("    }")
+    return L + ["  }"]
+
+
+def library_text(names: list[str], corner: str) -> str:
+    c = lib_corner(corner)
+    cl = [model(n) for n in names]
+    s1, s2 = kit_grid()
+    vg, ins, outs = _voltage_groups(cl, c)
+    rails_used = sorted({r for x in cl for r in x.supplies} | {d for x in cl for d in x.domain.values()})
+    L = [f"/* scarp-shift library, corner {corner}: {c.kit_lib} supplies and temperature, model {c.model}.",
+         f"   Generated by {GENERATOR} from the Magic-extracted netlists (parasitic caps) with ngspice;",
+         "   do not edit. Regenerate: make liberty. */",
+         f"library (scarp_{corner}) {{",
+         f'  comment : "generator {GENERATOR}; sources {source_revision(names)}; kit {tech.kit_version()}";',
+         f'  revision : "{source_revision(names)}";',
+         "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);", '  current_unit : "1uA";',
+         '  leakage_power_unit : "1pW";', '  pulling_resistance_unit : "1kohm";', '  time_unit : "1ns";',
+         '  voltage_unit : "1V";', "  default_cell_leakage_power : 0;", "  default_fanout_load : 1;",
+         "  default_inout_pin_cap : 0;", "  default_input_pin_cap : 0;", "  default_output_pin_cap : 0;",
+         f"  default_max_capacitance : {_f(max(s2))};", f"  default_max_transition : {_f(max(s1))};",
+         "  input_threshold_pct_fall : 50;", "  input_threshold_pct_rise : 50;",
+         "  output_threshold_pct_fall : 50;", "  output_threshold_pct_rise : 50;",
+         "  slew_derate_from_library : 1;", "  slew_lower_threshold_pct_fall : 20;",
+         "  slew_lower_threshold_pct_rise : 20;", "  slew_upper_threshold_pct_fall : 80;",
+         "  slew_upper_threshold_pct_rise : 80;", "  nom_process : 1;", f"  nom_temperature : {_f(c.temp)};",
+         f"  nom_voltage : {_f(c.core)};", f"  operating_conditions ({corner}) {{", "    process : 1;",
+         f"    temperature : {_f(c.temp)};", f"    voltage : {_f(c.core)};", "  }",
+         f"  default_operating_conditions : {corner};"]
+    for r in rails_used:
+        L.append(f"  voltage_map ({r}, {_f(c.volts(r))});")
+    L += vg
+    L += [f"  lu_table_template ({DELAY_T}) {{", "    variable_1 : input_net_transition;",
+          "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{_list(s1)}");',
+          f'    index_2 ("{_list(s2)}");', "  }",
+          f"  power_lut_template ({POWER_T}) {{", "    variable_1 : input_transition_time;",
+          "    variable_2 : total_output_net_capacitance;", f'    index_1 ("{_list(s1)}");',
+          f'    index_2 ("{_list(s2)}");', "  }"]
+    for cell in cl:
+        data = load_results(cell.name, corner) if cell.has_devices else {}
+        L += cell_text(cell, c, data, ins, outs)
+    return "\n".join(L + ["}", ""])
+
+
+def write_libraries(names: list[str], corners: list[str], out_dir: Path) -> list[Path]:
+    out_dir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for c in corners:
+        p = out_dir / f"scarp_{c}.lib"
+        p.write_text(library_text(names, c))
+        paths.append(p)
+    return paths

@@ -1,0 +1,173 @@
+"""Liberty views (issue 9): the corner table, the cell model derived from the sources, the
+committed Liberty against the regenerated one, a read-back audit, arcs re-simulated against
+the tables (with a halved delay that must be caught), OpenSTA reading and timing them.
+
+`make all` characterises the library once (scarp liberty -> build/lib, build/char); these
+tests only compare, audit and re-simulate one point per cell."""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from scarpshift import cells
+from scarpshift.char.lib import check, corners, model
+from scarpshift.char.lib.corners import lib_corners
+
+ROOT = cells.repo_root()
+LIB = ROOT / "lib"
+BUILT = ROOT / "build" / "lib"
+CORNERS = list(lib_corners())
+
+
+def _need_build():
+    missing = [c for c in CORNERS if not (BUILT / f"scarp_{c}.lib").is_file()]
+    if missing:
+        pytest.fail(f"{BUILT}: no regenerated Liberty for {', '.join(missing)}; run `make all` (scarp liberty) first")
+
+
+# -- corner table -----------------------------------------------------------------------
+def test_corners_from_kit_io_names():
+    c = lib_corners()
+    assert (c["tt"].core, c["tt"].io, c["tt"].temp) == (1.2, 3.3, 25.0)
+    assert (c["ss"].core, c["ss"].io, c["ss"].temp) == (1.08, 3.0, 125.0)
+    assert (c["ff"].core, c["ff"].io, c["ff"].temp) == (1.32, 3.6, -40.0)
+    assert [c["ss"].volts(r) for r in ("VDD", "VDD2", "VDDH")] == [1.08, 2.16, 3.0]
+
+
+def test_a_fourth_corner_is_one_line(monkeypatch):
+    monkeypatch.setitem(corners.CORNERS, "tt15", ("sg13g2_io_typ_1p5V_3p3V_25C", "mos_tt"))
+    corners.lib_corners.cache_clear()
+    try:
+        assert corners.lib_corner("tt15").volts("VDD2") == 3.0
+    finally:
+        corners.lib_corners.cache_clear()
+
+
+def test_bad_corner_name_is_refused(monkeypatch):
+    monkeypatch.setitem(corners.CORNERS, "xx", ("sg13g2_io_typ_9p9V", "mos_tt"))
+    corners.lib_corners.cache_clear()
+    try:
+        with pytest.raises(corners.CornerError, match="not a kit sg13g2_io Liberty name"):
+            corners.lib_corners()
+    finally:
+        corners.lib_corners.cache_clear()
+
+
+# -- the cell model ---------------------------------------------------------------------
+def test_sop_functions():
+    assert model._sop(["A", "B"], [(0, 0), (0, 1), (1, 0)]) == "!A | !B"
+    assert model._sop(["A", "B"], [(1, 1)]) == "A&B"
+    assert model._sop(["A"], []) == "0"
+    assert model._sop(["A", "B", "C"], [(1, 0, 0), (1, 0, 1), (1, 1, 0), (1, 1, 1)]) == "A"
+
+
+def test_models_of_every_cell(tmp_path):
+    kinds = {}
+    for spec in cells.discover():
+        c = model.lib_cell(spec, tmp_path / spec.name)
+        kinds[c.name] = c.kind
+        if c.has_devices and c.kind != "tie":
+            assert c.arcs, f"{c.name}: no timing arc derived"
+            assert set(c.outputs) == set(c.functions)
+    assert kinds["scarp_fill_1"] == "fill" and kinds["scarp_tapdh"] == "tap"
+    assert kinds["scarp_tiehi"] == "tie" and kinds["scarp_isolo_1"] == "isolation"
+    assert kinds["scarp_lsup_hv_1"] == "level_shifter" and kinds["scarp_inv_1"] == "combinational"
+
+
+def test_model_rejects_undirected_pin(tmp_path):
+    src = ROOT / "cells" / "scarp_inv_1"
+    dst = tmp_path / "cells" / "scarp_inv_1"
+    shutil.copytree(src, dst)
+    y = dst / "cell.yaml"
+    y.write_text(y.read_text().replace("pin_direction: {A: INPUT, Y: OUTPUT}", "pin_direction: {A: INPUT}")
+                 .replace("  outputs: [Y]\n", "  outputs: []\n"))
+    with pytest.raises(cells.CellError, match="no direction for pin"):
+        model.lib_cell(cells.load("scarp_inv_1", tmp_path / "cells"), tmp_path / "w")
+
+
+# -- committed equals regenerated -------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_liberty_equals_regenerated(corner):
+    _need_build()
+    built = (BUILT / f"scarp_{corner}.lib").read_text()
+    committed = LIB / f"scarp_{corner}.lib"
+    assert committed.is_file(), f"{committed}: not committed; run `make liberty`"
+    if committed.read_text() != built:
+        import difflib
+        d = list(difflib.unified_diff(committed.read_text().splitlines(), built.splitlines(),
+                                      str(committed), str(BUILT / f"scarp_{corner}.lib"), n=0, lineterm=""))
+        pytest.fail(f"{committed} differs from the regenerated Liberty ({len(d)} diff lines; "
+                    f"run `make liberty`):\n" + "\n".join(d[:20]))
+
+
+def test_writer_is_repeatable(tmp_path):
+    """Writing again from the same characterisation gives the same text (no dates, no order)."""
+    _need_build()
+    from scarpshift.char.lib.write import write_libraries
+    names = [c.name for c in cells.discover()]
+    out = write_libraries(names, ["tt"], tmp_path)[0]
+    assert out.read_text() == (BUILT / "scarp_tt.lib").read_text()
+
+
+# -- read back --------------------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_audit_committed(corner):
+    p = LIB / f"scarp_{corner}.lib"
+    assert check.audit(p) == []
+
+
+def test_audit_catches_missing_related_power_pin(tmp_path):
+    text = (LIB / "scarp_tt.lib").read_text()
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text.replace("      related_power_pin : VDD;\n", "", 1))
+    faults = check.audit(bad)
+    assert any("related_power_pin" in f for f in faults)
+
+
+def test_header_names_generator_sources_kit():
+    text = (LIB / "scarp_tt.lib").read_text()
+    assert "generator scarpshift.char.lib" in text and "sources sha256:" in text and "kit ihp-sg13g2" in text
+
+
+# -- arcs re-simulated ------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def arc_checks():
+    _need_build()
+    return check.check_arcs(LIB / "scarp_tt.lib")
+
+
+def test_one_arc_per_cell_resimulated_within_10_percent(arc_checks):
+    with_arcs = {c.name for c in cells.discover()
+                 if model.lib_cell(c, ROOT / "build" / "char" / "model" / c.name).arcs}
+    assert {a.cell for a in arc_checks} == with_arcs
+    bad = [f"{a.cell} {a.arc}: {a.note}" for a in arc_checks if not a.ok]
+    assert not bad, "\n".join(bad)
+
+
+def test_halved_delay_is_caught(tmp_path):
+    _need_build()
+    text = (LIB / "scarp_tt.lib").read_text()
+    bad = tmp_path / "scarp_tt.lib"
+    bad.write_text(check.scale_delays(text, "scarp_inv_1", 0.5))
+    res = check.check_arcs(bad, names=["scarp_inv_1"])
+    assert len(res) == 1 and not res[0].ok, res[0].note
+
+
+# -- OpenSTA ----------------------------------------------------------------------------
+def test_opensta_reads_links_and_times_every_cell(tmp_path):
+    from scarpshift.char.lib.sta import run_sta
+    names = {c.name for c in cells.discover()}
+    r = run_sta([LIB / f"scarp_{c}.lib" for c in CORNERS], LIB / "scarp_dh.lef", tmp_path, names)
+    assert r.paths, "no signal cell in the LEF"
+    assert r.ok, "\n".join(r.problems[:20])
+
+
+def test_opensta_check_catches_a_pin_the_lef_does_not_have(tmp_path):
+    from scarpshift.char.lib.sta import run_sta
+    lef = tmp_path / "bad.lef"
+    lef.write_text((LIB / "scarp_dh.lef").read_text().replace("PIN A\n", "PIN AX\n", 1)
+                   .replace("END A\n", "END AX\n", 1))
+    r = run_sta([LIB / "scarp_tt.lib"], lef, tmp_path / "sta", {c.name for c in cells.discover()})
+    assert not r.ok
