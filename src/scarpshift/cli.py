@@ -219,6 +219,12 @@ def cmd_liberty(a) -> int:
     return 0
 
 
+def cmd_libreport(a) -> int:
+    from .char.lib.report import build_report
+    print(build_report(Path(a.out)))
+    return 0
+
+
 def cmd_doctor(a) -> int:
     """Check the kit and every external tool, one line each."""
     import shutil
@@ -264,6 +270,9 @@ def main(argv: list[str] | None = None) -> int:
                    help="folder for the Liberty files (make liberty writes lib/)")
     p.add_argument("--write-only", action="store_true", help="write from build/char results, no simulation")
     p.set_defaults(fn=cmd_liberty)
+    p = sub.add_parser("libreport", help="reports/library.md: our cells at tt beside the kit's")
+    p.add_argument("--out", default=str(cells.repo_root() / "reports" / "library.md"))
+    p.set_defaults(fn=cmd_libreport)
     p = sub.add_parser("abut", help="build the abutment array with kit cells and run the kit DRC on it")
     p.add_argument("--case", default=str(cells.repo_root() / "tests" / "cases" / "abutment.yaml"))
     p.set_defaults(fn=cmd_abut)

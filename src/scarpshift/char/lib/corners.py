@@ -74,11 +74,14 @@ def _parse(name: str) -> tuple[float, float, float]:
 def lib_corners() -> dict[str, LibCorner]:
     out = {}
     for name, (kit, model) in CORNERS.items():
-        f = tech.kit_file(f"{IO_LIB_DIR}/{kit}.lib")
-        if not f.is_file():
-            raise CornerError(f"{f}: the corner table names a kit Liberty that is not in the kit; "
-                              f"fix CORNERS in scarpshift/char/lib/corners.py")
         core, io, t = _parse(kit)
+        try:
+            f = tech.kit_file(f"{IO_LIB_DIR}/{kit}.lib")
+        except tech.KitError:
+            f = None
+        if f is None or not f.is_file():
+            raise CornerError(f"{IO_LIB_DIR}/{kit}.lib: the corner table names a kit Liberty that is not in the kit; "
+                              f"fix CORNERS in scarpshift/char/lib/corners.py")
         out[name] = LibCorner(name, kit, model, core, io, t)
     return out
 

@@ -19,6 +19,9 @@ from .stimuli import arc_deck, leak_deck, points
 
 KIT_STD_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
+#: which of the kit's 7 indices we characterise, for transitions and loads alike: its ends,
+#: its middle and one between on each side (5 x 5; all 7: range(7), twice the ngspice time)
+GRID = (0, 1, 3, 5, 6)
 
 
 def build_dir() -> Path:
@@ -27,7 +30,7 @@ def build_dir() -> Path:
 
 @functools.lru_cache(maxsize=None)
 def kit_grid() -> tuple[list[float], list[float]]:
-    """(input transitions ns, loads pF): the index_1/index_2 of the kit's delay template."""
+    """(input transitions ns, loads pF): GRID of the index_1/index_2 of the kit's delay template."""
     from liberty.parser import parse_liberty
     path = tech.kit_file(KIT_STD_LIB)
     lib = parse_liberty(path.read_text())
@@ -35,7 +38,7 @@ def kit_grid() -> tuple[list[float], list[float]]:
         if g.args and str(g.args[0]).strip('"') == KIT_TEMPLATE:
             i1 = [float(x) for x in str(g["index_1"][0]).strip('"').split(",")]
             i2 = [float(x) for x in str(g["index_2"][0]).strip('"').split(",")]
-            return i1, i2
+            return [i1[k] for k in GRID], [i2[k] for k in GRID]
     raise tech.KitError(f"{path}: no lu_table_template {KIT_TEMPLATE}")
 
 
@@ -50,6 +53,20 @@ def model(name: str) -> LibCell:
     return lib_cell(cells.load(name), build_dir() / "char" / "model" / name)
 
 
+def _run(deck: str, work: Path, stem: str, names: list[str], timeout: float) -> dict[str, float]:
+    """ngspice, unless the same deck (it names the netlist's hash) already ran to completion."""
+    import re
+    sp, log = work / f"{stem}.sp", work / f"{stem}.log"
+    if sp.is_file() and log.is_file() and sp.read_text() == deck:
+        found = dict(re.findall(r"^RESULT\s+(\S+)\s+(\S+)", log.read_text(errors="replace"), re.M))
+        try:
+            res = {k: float(found[k]) for k in names}
+            return res
+        except (KeyError, ValueError):
+            pass
+    return simulate(deck, work, stem, names, timeout=timeout)
+
+
 def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]:
     t = time.time()
     cell = model(name)
@@ -58,7 +75,7 @@ def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]
     work = build_dir() / "char" / corner / name
     if what == "leak":
         deck, names, vectors = leak_deck(cell, c, net)
-        res = simulate(deck, work, "leak", names, timeout=1800)
+        res = _run(_stamp(deck, net), work, "leak", names, 1800)
         return name, corner, what, {"leakage": leakage(cell, c, vectors, res)}, time.time() - t
     ai, row = (int(x) for x in what.split(":"))
     arc = cell.arcs[ai]
@@ -66,8 +83,13 @@ def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]
     pts = [p for p in points(cell, [s * 1e-9 for s in slews], [x * 1e-12 for x in loads])
            if p.k // len(loads) == row]
     deck, names = arc_deck(cell, arc, c, net, pts)
-    res = simulate(deck, work, f"arc_{arc.key}_{row}", names, timeout=3600)
+    res = _run(_stamp(deck, net), work, f"arc_{arc.key}_{row}", names, 3600)
     return name, corner, what, arc_tables(cell, arc, c, pts, res), time.time() - t
+
+
+def _stamp(deck: str, net: Path) -> str:
+    import hashlib
+    return f"* netlist sha256 {hashlib.sha256(net.read_bytes()).hexdigest()[:16]}\n" + deck
 
 
 def jobs_for(name: str) -> list[str]:
@@ -95,10 +117,17 @@ def characterise(names: list[str], corners: list[str] | None = None, log=print) 
     todo.sort(key=lambda j: (order[j[1]], -pex(j[0]).stat().st_size * model(j[0]).period, j[2]))
     out = {c: {n: {"arcs": {}, "leakage": []} for n in names} for c in corners}
     rows: dict = {}
+    left = {}
+    for j in todo:
+        left[(j[1], j[0])] = left.get((j[1], j[0]), 0) + 1
     n = min(workers(), len(todo)) or 1
     log(f"scarp liberty: {len(names)} cell(s), {len(corners)} corner(s), {len(todo)} ngspice run(s), "
         f"{n} process(es)")
     t0 = time.time()
+    import os
+    import resource
+    load = os.getloadavg()[0]
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ProcessPoolExecutor(max_workers=n) as ex:
         futs = [ex.submit(_job, *j) for j in todo]
         for k, f in enumerate(as_completed(futs), 1):
@@ -110,17 +139,40 @@ def characterise(names: list[str], corners: list[str] | None = None, log=print) 
                 rows.setdefault((corner, name, ai), {})[int(row)] = data
             log(f"  [{k}/{len(todo)}] {name} {corner} {'leakage' if what == 'leak' else 'arc:row ' + what} "
                 f"{sec:.1f} s (elapsed {time.time() - t0:.0f} s)")
-    for (corner, name, ai), parts in rows.items():
-        merged = None
-        for r in sorted(parts):
-            merged = _concat(merged, parts[r])
-        out[corner][name]["arcs"][ai] = merged
+            left[(corner, name)] -= 1
+            if not left[(corner, name)]:
+                _flush(out, rows, corner, name)
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    _record_run({"cells": len(names), "corners": corners, "jobs": len(todo), "workers": n,
+                 "cpus": ",".join(str(x) for x in sorted(os.sched_getaffinity(0))),
+                 "seconds": round(time.time() - t0, 1), "load": load,
+                 "cpu_seconds": round(cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime, 1),
+                 "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(t0))})
     for c in corners:
-        d = build_dir() / "char" / c
-        d.mkdir(parents=True, exist_ok=True)
         for name in names:
-            (d / f"{name}.json").write_text(json.dumps(out[c][name], indent=1, sort_keys=True))
+            _flush(out, rows, c, name)
     return out
+
+
+def _flush(out: dict, rows: dict, corner: str, name: str) -> None:
+    """Join the rows of every arc of (corner, name) and write its JSON."""
+    for (c, n, ai), parts in rows.items():
+        if (c, n) == (corner, name):
+            merged = None
+            for r in sorted(parts):
+                merged = _concat(merged, parts[r])
+            out[corner][name]["arcs"][ai] = merged
+    d = build_dir() / "char" / corner
+    d.mkdir(parents=True, exist_ok=True)
+    (d / f"{name}.json").write_text(json.dumps(out[corner][name], indent=1, sort_keys=True))
+
+
+def _record_run(r: dict) -> None:
+    """Keep the last runs' timings (build/char/run.json) for reports/library.md."""
+    p = build_dir() / "char" / "run.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    runs = json.loads(p.read_text()).get("runs", []) if p.is_file() else []
+    p.write_text(json.dumps({"runs": (runs + [r])[-5:]}, indent=1))
 
 
 def _concat(a: dict | None, b: dict) -> dict:

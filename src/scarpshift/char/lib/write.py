@@ -1,7 +1,7 @@
 """Liberty text from the characterisation results (build/char/<corner>/<cell>.json).
 
 Units and thresholds as the kit's standard-cell Liberty (ns, pF, pJ, pW, V; delays 50 %,
-transitions 20-80 %); the tables on the kit's 7x7 delay indices."""
+transitions 20-80 %); the tables on 5 of the kit's 7 delay indices (simulate.GRID)."""
 from __future__ import annotations
 
 import hashlib
@@ -15,8 +15,8 @@ from .model import LibCell
 from .simulate import build_dir, kit_grid, load_results, model
 
 GENERATOR = "scarpshift.char.lib (scarp liberty)"
-DELAY_T = "delay_template_7x7"
-POWER_T = "power_template_7x7"
+DELAY_T = "delay_template_5x5"
+POWER_T = "power_template_5x5"
 
 
 def _f(v: float) -> str:

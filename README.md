@@ -56,12 +56,30 @@ Cells are discovered from `cells/*/cell.yaml`; there is no list of names.
     scarp bench CELL                 receiver benchmark -> reports/receiver.md (not a timed test)
     scarp damage [CELL...]           damage copies of the built cells; each must be caught -> build/reports/damage.md
     scarp kitxor [CELL...]           XOR against the kit's cells of the same size -> build/reports/kitxor.md
+    scarp liberty [CELL...] [--corners tt,ss] [--out DIR] [--write-only]
+                                     characterise (ngspice, extracted netlists) -> build/lib/scarp_<corner>.lib
+    scarp libreport                  reports/library.md: every cell at tt beside the kit's closest cell
     scarp lef | scarp png | scarp gds | scarp doctor
     make reports                     regenerates every committed report (overstress, faults, bench, lv pieces)
 
 Outputs: `build/gds/<cell>.gds`, `build/drc/<cell>/`, `build/lvs/<cell>/`,
 `build/pex/<cell>.spice` (Magic, with parasitic caps), `build/sim/<cell>/`,
 `build/reports/` (results table, abutment report, PNGs of every layout).
+
+## Liberty (`lib/scarp_tt.lib`, `scarp_ss.lib`, `scarp_ff.lib`)
+Corners: one line each in `char/lib/corners.py` `CORNERS`, naming the kit's `sg13g2_io`
+Liberty whose core / I/O supplies and temperature they take (tt 1.2/3.3 V 25 C, ss
+1.08/3.0 V 125 C, ff 1.32/3.6 V -40 C); VDD2 = 2 VDD, VDDH = the I/O supply. `make all`
+characterises every cell into `build/lib` (`make libchar`); `make liberty` copies that into
+the committed `lib/`; the tests fail when they differ. What a cell is for Liberty comes from
+its sources: pins from the CDL, directions and domains from cell.yaml, functions and arcs
+from the Verilog model's truth table, the kind (fill, tap, tie, level shifter, isolation)
+from `lef_class`, the domains and an optional `liberty:` block (see `char/lib/model.py`).
+The characteriser (`char/lib/`: stimuli, simulate, measure, write, check) runs all points
+of an arc's slew row in one ngspice process (the control block alters the ramp and the
+load), rows and cells side by side on every core; tables on 5 of the kit's 7 indices.
+`check.check_arcs` re-simulates one arc per cell between table indices against the
+interpolated table (10 %); OpenSTA reads the files and times a path through every cell.
 
 ## Single-height lv pieces (lclayout)
 Inverters (drive 1, 2, 4, 8), a buffer, nand2, nor2 and the tri-state pre-driver pair
