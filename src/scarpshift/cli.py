@@ -209,6 +209,12 @@ def cmd_liberty(a) -> int:
     if not a.write_only:
         simulate.characterise(names, corners)
     out = Path(a.out)
+    if a.partial:
+        from .char.lib.simulate import build_dir, model
+        have = [n for n in names if not model(n).has_devices
+                or all((build_dir() / "char" / c / f"{n}.json").is_file() for c in corners)]
+        print(f"scarp liberty --partial: leaving out {', '.join(sorted(set(names) - set(have))) or 'nothing'}")
+        names = have
     paths = write.write_libraries(names, corners, out)
     sec = time.time() - t
     print("| corner | cells | Liberty |\n|---|---:|---|")
@@ -269,6 +275,8 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--out", default=str(cells.repo_root() / "build" / "lib"),
                    help="folder for the Liberty files (make liberty writes lib/)")
     p.add_argument("--write-only", action="store_true", help="write from build/char results, no simulation")
+    p.add_argument("--partial", action="store_true",
+                   help="with --write-only: leave out cells not characterised yet (an early, incomplete file)")
     p.set_defaults(fn=cmd_liberty)
     p = sub.add_parser("libreport", help="reports/library.md: our cells at tt beside the kit's")
     p.add_argument("--out", default=str(cells.repo_root() / "reports" / "library.md"))

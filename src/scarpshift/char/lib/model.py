@@ -18,6 +18,7 @@ cell.yaml may say (all optional)::
       isolation: {enable: ISO}        # isolation_cell_enable_pin; data pins: the other inputs
       level_shifter: {enable: EN}     # level_shifter_enable_pin
       period_ns: 5                    # how long each edge is given to settle (default logic.period_ns)
+      load_scale: 0.2                 # the kit's load indices times this (a weak cell: max_capacitance)
 """
 from __future__ import annotations
 
@@ -61,6 +62,7 @@ class LibCell:
     table: dict = field(default_factory=dict)   # (in bits) -> (out chars)
     enable: str | None = None             # isolation / level-shifter enable pin
     period: float = 5e-9
+    load_scale: float = 1.0
 
     @property
     def powers(self) -> list[str]:
@@ -228,7 +230,14 @@ def lib_cell(spec: CellSpec, work: Path) -> LibCell:
             raise CellError(f"{where}: output {p} in domain {d}, which is not a pin of {spec.cdl}")
     kind = _kind(spec, lib, inputs, outputs, domain)
     period = float(lib.get("period_ns", logic.get("period_ns", 5))) * 1e-9
-    cell = LibCell(spec.name, spec, kind, pins, inputs, outputs, supplies, domain, low, period=period)
+    try:
+        load_scale = float(lib.get("load_scale", 1.0))
+    except (TypeError, ValueError):
+        load_scale = -1
+    if not 0 < load_scale <= 1:
+        raise CellError(f"{where}: liberty.load_scale must be a number in (0, 1]")
+    cell = LibCell(spec.name, spec, kind, pins, inputs, outputs, supplies, domain, low, period=period,
+                   load_scale=load_scale)
     if not cell.has_devices:
         if signals:
             raise CellError(f"{where}: a {kind} cell has no signal pins, found {', '.join(signals)}")

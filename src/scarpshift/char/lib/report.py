@@ -11,7 +11,7 @@ from pathlib import Path
 from ... import cells, tech
 from .check import _cells, _s, interp, read
 from .corners import lib_corner
-from .simulate import build_dir, kit_grid, load_results, model
+from .simulate import build_dir, cell_loads, kit_grid, load_results, model
 from .write import area
 
 KIT_LIBS = {"libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib": tech.STD_LEF,
@@ -91,7 +91,9 @@ def build_report(out: Path, corner: str = "tt") -> str:
                 lo = c.volts(cell.low_domain.get(ar.out, "VSS"))
                 hi = c.volts(cell.domain[ar.out])
                 e_int = sum((t["rise_power"][r][k] + t["fall_power"][r][k]) / 2 for r in cell.powers)
-                e_load = load * 1e-12 * (hi - lo) * hi / 2 * 1e12
+                e_load = cell_loads(cell)[j] * 1e-12 * (hi - lo) * hi / 2 * 1e12
+                if cell.load_scale != 1:
+                    arc += f" (load {cell_loads(cell)[j]} pF)"
                 energy = f"{(e_int + e_load) * 1000:.1f}"
         kn = kit_closest(spec)
         kd = kit_cell(kn, slew, load) if kn else None

@@ -24,6 +24,10 @@ KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
 GRID = (0, 1, 3, 5, 6)
 
 
+class CharError(RuntimeError):
+    pass
+
+
 def build_dir() -> Path:
     return cells.repo_root() / "build"
 
@@ -42,6 +46,11 @@ def kit_grid() -> tuple[list[float], list[float]]:
     raise tech.KitError(f"{path}: no lu_table_template {KIT_TEMPLATE}")
 
 
+def cell_loads(cell) -> list[float]:
+    """The cell's load indices (pF): the kit's, times liberty.load_scale for a weak cell."""
+    return [float(f"{x * cell.load_scale:.6g}") for x in kit_grid()[1]]
+
+
 def pex(name: str) -> Path:
     p = build_dir() / "pex" / f"{name}.spice"
     if not p.is_file():
@@ -56,6 +65,7 @@ def model(name: str) -> LibCell:
 def _run(deck: str, work: Path, stem: str, names: list[str], timeout: float) -> dict[str, float]:
     """ngspice, unless the same deck (it names the netlist's hash) already ran to completion."""
     import re
+    work = work / stem       # one folder per job: jobs of one cell never share .spiceinit
     sp, log = work / f"{stem}.sp", work / f"{stem}.log"
     if sp.is_file() and log.is_file() and sp.read_text() == deck:
         found = dict(re.findall(r"^RESULT\s+(\S+)\s+(\S+)", log.read_text(errors="replace"), re.M))
@@ -80,7 +90,7 @@ def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]
     ai, row = (int(x) for x in what.split(":"))
     arc = cell.arcs[ai]
     slews, loads = kit_grid()
-    pts = [p for p in points(cell, [s * 1e-9 for s in slews], [x * 1e-12 for x in loads])
+    pts = [p for p in points(cell, [s * 1e-9 for s in slews], [x * 1e-12 for x in cell_loads(cell)])
            if p.k // len(loads) == row]
     deck, names = arc_deck(cell, arc, c, net, pts)
     res = _run(_stamp(deck, net), work, f"arc_{arc.key}_{row}", names, 3600)
@@ -105,8 +115,9 @@ def workers() -> int:
     return max(1, len(os.sched_getaffinity(0)))
 
 
-def characterise(names: list[str], corners: list[str] | None = None, log=print) -> dict:
+def characterise(names: list[str], corners: list[str] | None = None, log=None) -> dict:
     """Characterise names at corners; returns {corner: {cell: data}} and writes the JSONs."""
+    log = log or (lambda m: print(m, flush=True))
     corners = corners or list(lib_corners())
     todo = []
     for n in names:
@@ -129,9 +140,17 @@ def characterise(names: list[str], corners: list[str] | None = None, log=print) 
     load = os.getloadavg()[0]
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ProcessPoolExecutor(max_workers=n) as ex:
-        futs = [ex.submit(_job, *j) for j in todo]
+        futs = {ex.submit(_job, *j): j for j in todo}
+        failed = []
         for k, f in enumerate(as_completed(futs), 1):
-            name, corner, what, data, sec = f.result()
+            try:
+                name, corner, what, data, sec = f.result()
+            except Exception as e:  # noqa: BLE001 - every failure is reported, the others go on
+                j = futs[f]
+                failed.append(f"{j[0]} {j[1]} {j[2]}: {str(e).splitlines()[0] if str(e) else type(e).__name__}")
+                log(f"  [{k}/{len(todo)}] {j[0]} {j[1]} {j[2]} FAILED: {failed[-1]}")
+                left[(j[1], j[0])] = -1
+                continue
             if what == "leak":
                 out[corner][name]["leakage"] = data["leakage"]
             else:
@@ -140,7 +159,7 @@ def characterise(names: list[str], corners: list[str] | None = None, log=print) 
             log(f"  [{k}/{len(todo)}] {name} {corner} {'leakage' if what == 'leak' else 'arc:row ' + what} "
                 f"{sec:.1f} s (elapsed {time.time() - t0:.0f} s)")
             left[(corner, name)] -= 1
-            if not left[(corner, name)]:
+            if left[(corner, name)] == 0:
                 _flush(out, rows, corner, name)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     _record_run({"cells": len(names), "corners": corners, "jobs": len(todo), "workers": n,
@@ -148,9 +167,9 @@ def characterise(names: list[str], corners: list[str] | None = None, log=print) 
                  "seconds": round(time.time() - t0, 1), "load": load,
                  "cpu_seconds": round(cpu1.ru_utime + cpu1.ru_stime - cpu0.ru_utime - cpu0.ru_stime, 1),
                  "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(t0))})
-    for c in corners:
-        for name in names:
-            _flush(out, rows, c, name)
+    if failed:
+        raise CharError(f"{len(failed)} characterisation run(s) failed (the others are in build/char): "
+                        + "; ".join(failed[:5]))
     return out
 
 

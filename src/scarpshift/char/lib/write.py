@@ -12,7 +12,7 @@ import klayout.db as kdb
 from ... import cells, tech
 from .corners import RAILS, GROUNDS, LibCorner, lib_corner, rail_range
 from .model import LibCell
-from .simulate import build_dir, kit_grid, load_results, model
+from .simulate import build_dir, cell_loads, kit_grid, load_results, model
 
 GENERATOR = "scarpshift.char.lib (scarp liberty)"
 DELAY_T = "delay_template_5x5"
@@ -28,8 +28,11 @@ def _list(vals) -> str:
     return ", ".join(_f(v) for v in vals)
 
 
-def _table(name: str, tmpl: str, vals: list[float], n2: int, ind: str) -> list[str]:
-    s1, s2 = kit_grid()
+def _table(name: str, tmpl: str, vals: list[float], n2: int, ind: str, s2: list[float]) -> list[str]:
+    s1 = kit_grid()[0]
+    if len(vals) != len(s1) * n2:
+        raise cells.CellError(f"build/char: a {name} table of {len(vals)} values for {len(s1)}x{n2} indices; "
+                              f"stale results, re-run `scarp liberty`")
     rows = [vals[i * n2:(i + 1) * n2] for i in range(len(vals) // n2)]
     out = [f"{ind}{name} ({tmpl}) {{", f'{ind}  index_1 ("{_list(s1)}");', f'{ind}  index_2 ("{_list(s2)}");',
            f"{ind}  values ( \\"]
@@ -175,7 +178,8 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
         if cell.kind == "tie":
             L.append("    }")
             continue
-        L += [f"      max_capacitance : {_f(max(s2))};", f"      max_transition : {_f(max(s1))};"]
+        loads = cell_loads(cell)
+        L += [f"      max_capacitance : {_f(max(loads))};", f"      max_transition : {_f(max(s1))};"]
         for i, a in enumerate(cell.arcs):
             if a.out != o:
                 continue
@@ -186,13 +190,13 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
             L += ["      timing () {", f'        related_pin : "{a.pin}";', f"        timing_sense : {a.sense};",
                   "        timing_type : combinational;"]
             for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                L += _table(q, DELAY_T, t[q], n2, "        ")
+                L += _table(q, DELAY_T, t[q], n2, "        ", loads)
             L.append("      }")
             for r in cell.powers:
                 L += ["      internal_power () {", f'        related_pin : "{a.pin}";',
                       f"        related_pg_pin : {r};"]
-                L += _table("rise_power", POWER_T, t["rise_power"][r], n2, "        ")
-                L += _table("fall_power", POWER_T, t["fall_power"][r], n2, "        ")
+                L += _table("rise_power", POWER_T, t["rise_power"][r], n2, "        ", loads)
+                L += _table("fall_power", POWER_T, t["fall_power"][r], n2, "        ", loads)
                 L.append("      }")
         L.append("    }")
     return L + ["  }"]
