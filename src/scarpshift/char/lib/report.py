@@ -79,6 +79,9 @@ def build_report(out: Path, corner: str = "tt") -> str:
         cell = model(spec.name)
         a = area(spec.name)
         arc = delay = energy = leak = "-"
+        if cell.has_devices and not (build_dir() / "char" / corner / f"{spec.name}.json").is_file():
+            rows.append(f"| {spec.name} | {cell.kind} | {a:.1f} | not characterised yet | | | | | | | | |")
+            continue
         if cell.has_devices:
             data = load_results(spec.name, corner)
             lk = data["leakage"]

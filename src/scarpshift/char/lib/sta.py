@@ -48,7 +48,7 @@ def netlist(macros: dict[str, dict[str, str]], top: str = "scarp_sta_top") -> tu
             net = f"{name}_{p}"
             ports.append(("input" if d == "INPUT" else "output", net))
             conns.append(f".{p}({net})")
-            if d == "OUTPUT":
+            if d == "OUTPUT" and any(x == "INPUT" for x in pins.values()):   # tie cells: no path
                 outs.setdefault(name, []).append(p)
         body.append(f"  {name} u_{name} ({', '.join(conns)});")
     decl = [f"  {d} {n};" for d, n in ports]

@@ -1,17 +1,20 @@
 # views-lib (issue 9, Liberty part) — status
 
-- 06:25 UTC: characteriser committed on branch `views-lib` (src/scarpshift/char/lib/,
-  `scarp liberty`, `make libchar` -> build/lib, `make liberty` -> lib/). The full run at
-  three corners is under way on a machine at load average ~100 (ngspice gets ~10 % of a
-  core per process): tt is characterised first and lib/scarp_tt.lib will be committed
-  on this branch as soon as tt is done; ss and ff follow. This file says when.
-- Liberty names: library `scarp_<corner>`, files `lib/scarp_tt.lib`, `lib/scarp_ss.lib`,
-  `lib/scarp_ff.lib`; cell and pin names as in lib/scarp_dh.lef; supplies VDD, VDD2, VDDH,
-  VSS as pg_pins with voltage_map; fill/tap cells `dont_use`; tie cells function "1"/"0".
-- Header: `comment : "generator ...; sources sha256:<16 hex>; kit <kit version>"` and
-  `revision : "sha256:..."`. The hash covers cells/<cell>/* of every cell, the extracted
-  netlists characterised and the characteriser's code, so it does not change on unrelated
-  commits.
+- 07:10 UTC: lib/scarp_tt.lib committed as an EARLY, INCOMPLETE file (`scarp liberty
+  --write-only --partial`): 12 of 24 cells (those whose tt characterisation had finished:
+  fills, tap, rxtol3, lsen_hv_1, lsup_hv_2, lsup_hv_4, inv_8, isolo_1, predrv_1 ...; see
+  `grep "cell (" lib/scarp_tt.lib`). OpenSTA reads it with no warning on its cells and
+  times a path through each. ss and ff are NOT characterised yet. The full tt run was
+  still going (machine load average ~130); `scarp liberty` resumes from the finished
+  ngspice runs (build/char deck cache).
+- scarp_lsup_hv_1 tt: one slew row fails ("t1 out of interval": the output does not finish
+  its transition inside the 5 ns window at the largest loads); needs liberty.period_ns or
+  liberty.load_scale in its cell.yaml.
+- Names: library `scarp_<corner>`, files lib/scarp_{tt,ss,ff}.lib; cell/pin names as in
+  lib/scarp_dh.lef; pg_pins VDD, VDD2, VDDH, VSS with voltage_map.
+- Header: `comment : "generator ...; sources sha256:<16 hex>; kit <kit version>"`,
+  `revision : "sha256:..."` (hash of cells/<cell>/*, the extracted netlists, the
+  characteriser's code: stable across unrelated commits).
 - For ci (damage class 5): `scarpshift.char.lib.check.check_arcs(lib_path, names=None,
-  corner="tt", tolerance=0.10) -> [ArcCheck]` (`.ok`, `.note`); a halved delay:
-  `check.scale_delays(text, cell, 0.5)`; tests/test_45_liberty.py::test_halved_delay_is_caught.
+  corner="tt", tolerance=0.10) -> [ArcCheck]` (`.ok`, `.note`); halve a delay with
+  `check.scale_delays(text, cell, 0.5)`.
