@@ -6,7 +6,7 @@ SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
 LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef verilog cdl views abut block test clean doctor lvreport reports overstress faults bench area
+.PHONY: setup all cells gds png lef verilog cdl views abut block test clean doctor lvreport reports overstress faults bench area libchar liberty
 
 setup: $(VENV)/.done $(LCLVENV)/.done doctor
 
@@ -26,6 +26,8 @@ $(VENV)/.done: pyproject.toml
 doctor: $(VENV)/.done
 	$(SCARP) doctor
 
+# libchar (the Liberty characterisation) is not in `all` yet: the whole library does not
+# characterise within CI's budget (reports/library.md, issue 9); run `make libchar` by hand
 all: cells views abut png
 
 cells: $(VENV)/.done $(LCLVENV)/.done
@@ -55,6 +57,14 @@ cdl: $(VENV)/.done
 # the lclayout pieces beside the kit's cells: reports/lv_pieces.md (committed)
 lvreport: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) lvreport
+
+# Liberty at every corner of the table: characterise the extracted cells (needs `make cells`)
+# into build/lib (the tests compare it with lib/); `make liberty` rewrites the committed lib/
+libchar: $(VENV)/.done
+	$(SCARP) liberty
+
+liberty: $(VENV)/.done
+	$(SCARP) liberty --write-only --out lib
 
 abut: $(VENV)/.done
 	$(SCARP) abut

@@ -230,6 +230,38 @@ def cmd_kitxor(a) -> int:
     return 1 if eq else 0
 
 
+def cmd_liberty(a) -> int:
+    """Characterise every cell (ngspice on the extracted netlists) and write the Liberty files."""
+    from .char.lib import simulate, write
+    from .char.lib.corners import lib_corners
+    names = _names(a.cells)
+    corners = [c for c in a.corners.split(",") if c] if a.corners else list(lib_corners())
+    t = time.time()
+    if not a.write_only:
+        simulate.characterise(names, corners)
+    out = Path(a.out)
+    if a.partial:
+        from .char.lib.simulate import build_dir, model
+        have = [n for n in names if not model(n).has_devices
+                or all((build_dir() / "char" / c / f"{n}.json").is_file() for c in corners)]
+        print(f"scarp liberty --partial: leaving out {', '.join(sorted(set(names) - set(have))) or 'nothing'}")
+        names = have
+    paths = write.write_libraries(names, corners, out)
+    sec = time.time() - t
+    print("| corner | cells | Liberty |\n|---|---:|---|")
+    for c, p in zip(corners, paths):
+        print(f"| {c} | {len(names)} | {p} |")
+    print(f"scarp liberty: {len(names)} cell(s) x {len(corners)} corner(s) in {sec:.0f} s "
+          f"({simulate.workers()} process(es))")
+    return 0
+
+
+def cmd_libreport(a) -> int:
+    from .char.lib.report import build_report
+    print(build_report(Path(a.out)))
+    return 0
+
+
 def cmd_doctor(a) -> int:
     """Check the kit and every external tool, one line each."""
     import shutil
@@ -274,6 +306,18 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("cdl", help="write the library's schematics (lib/scarp.cdl)")
     p.add_argument("--out", default=str(cells.repo_root() / "lib" / "scarp.cdl"))
     p.set_defaults(fn=cmd_cdl)
+    p = sub.add_parser("liberty", help="characterise the cells and write lib/scarp_<corner>.lib")
+    p.add_argument("cells", nargs="*", help="cell names (default: every cell)")
+    p.add_argument("--corners", default="", help="comma list (default: every corner of the table)")
+    p.add_argument("--out", default=str(cells.repo_root() / "build" / "lib"),
+                   help="folder for the Liberty files (make liberty writes lib/)")
+    p.add_argument("--write-only", action="store_true", help="write from build/char results, no simulation")
+    p.add_argument("--partial", action="store_true",
+                   help="with --write-only: leave out cells not characterised yet (an early, incomplete file)")
+    p.set_defaults(fn=cmd_liberty)
+    p = sub.add_parser("libreport", help="reports/library.md: our cells at tt beside the kit's")
+    p.add_argument("--out", default=str(cells.repo_root() / "reports" / "library.md"))
+    p.set_defaults(fn=cmd_libreport)
     p = sub.add_parser("abut", help="build the abutment array with kit cells and run the kit DRC on it")
     p.add_argument("--case", default=str(cells.repo_root() / "tests" / "cases" / "abutment.yaml"))
     p.set_defaults(fn=cmd_abut)
