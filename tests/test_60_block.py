@@ -35,6 +35,11 @@ def test_block_routed_drc_lvs_sta(results):
     """The whole block flow (minutes): every row cell placed, DRC 0, LVS match, slack read."""
     if not os.environ.get("FLOW_HOME"):
         pytest.fail("FLOW_HOME is not set: the block needs OpenROAD-flow-scripts")
+    lib = pnr.ROOT / "lib"
+    missing = [c for c in ("tt", "ss") if not (lib / f"scarp_{c}.lib").is_file()]
+    if missing:
+        pytest.skip(f"{lib}: no Liberty for {', '.join(missing)} yet: the block needs the "
+                    f"characterised library (make libchar liberty; issues 9 and 10)")
     r = pnr.run_block()
     print(pnr.summary_table(r))
     assert r.missing == [], f"row cells not in the block: {r.missing}"

@@ -74,9 +74,13 @@ Outputs: `build/gds/<cell>.gds`, `build/drc/<cell>/`, `build/lvs/<cell>/`,
 ## Liberty (`lib/scarp_tt.lib`, `scarp_ss.lib`, `scarp_ff.lib`)
 Corners: one line each in `char/lib/corners.py` `CORNERS`, naming the kit's `sg13g2_io`
 Liberty whose core / I/O supplies and temperature they take (tt 1.2/3.3 V 25 C, ss
-1.08/3.0 V 125 C, ff 1.32/3.6 V -40 C); VDD2 = 2 VDD, VDDH = the I/O supply. `make all`
-characterises every cell into `build/lib` (`make libchar`); `make liberty` copies that into
-the committed `lib/`; the tests fail when they differ. What a cell is for Liberty comes from
+1.08/3.0 V 125 C, ff 1.32/3.6 V -40 C); VDD2 = 2 VDD, VDDH = the I/O supply.
+**Status: not characterised yet.** No `lib/scarp_*.lib` is committed: a first run on a loaded
+machine finished 12 cells at tt only, and the whole library does not yet fit CI's budget
+(`scarp_rxtol3` and `scarp_lsbias` cost 10-50 s of CPU per table point). `make libchar`
+(not in `make all` until it fits) characterises every cell into `build/lib`; `make liberty`
+copies that into the committed `lib/`; the tests then fail when they differ. Until then the
+tests that read the committed Liberty, and the routed block, skip with that reason. What a cell is for Liberty comes from
 its sources: pins from the CDL, directions and domains from cell.yaml, functions and arcs
 from the Verilog model's truth table, the kind (fill, tap, tie, level shifter, isolation)
 from `lef_class`, the domains and an optional `liberty:` block (see `char/lib/model.py`).
@@ -175,8 +179,10 @@ caught; `build/reports/damage.md` gives the kill count per class and per cell:
 - swap: two inputs swapped (labels), for input pairs the schematic does not treat alike
   (decided on the schematic with KLayout's netlist comparer): kit LVS mismatch;
 - inner_cut: one gate's poly cut from its poly contact (a node split in two): kit LVS mismatch;
-- lef_pin, lib_delay: LEF pin moved off its shape, Liberty delay halved: pending until the
-  LEF-vs-GDS check and the arc re-simulation land; never counted as caught.
+- lef_pin: a LEF pin rectangle moved one cell width off its shape: the LEF-vs-GDS check
+  (`views/lefcheck.py`) must name it;
+- lib_delay: a Liberty delay halved: pending until the library is characterised (the arc
+  re-simulation exists, `char/lib/check.py`); never counted as caught.
 A class that cannot apply to a cell (no transistor, one input, symmetric inputs) is listed
 as n/a with its reason. `scarp kitxor` (and test_45) XORs Activ, GatPoly and Metal1 of each
 cell (and of each row of a double-height cell) with every same-size cell of the kit's
