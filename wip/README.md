@@ -1,0 +1,11 @@
+# Work that has not landed (not built, not tested, not claimed)
+
+Patches (`git am wip/<name>.patch` on a branch from main, then rebase) of work done on
+2026-12-16 that did not pass its checks in time to land. Nothing here is imported, built or
+run by `make`; each is described in that day's closing note and on its issue.
+
+| patch | issue | state when saved |
+|---|---|---|
+| rx.patch | 14 | `scarp_rxtol3` redesign (active restore MPR/MPRC/MPK, pad-coupled G2 via MCP, MPF): kit DRC 0, LVS + netgen match, logic tt/ss pass; overstress modes, planted faults and `scarp bench` not re-run to the end; after extraction the pad-high half still fails the 20 % stress rule at 125 MHz (tt and ss). Adds stress-time columns, the protected-rate bench and rule tests on synthetic waveforms. |
+| ls3.patch | 8 | `scarp_lsup3_lv` (38 lv devices, tiles layout, both strap bands): DRC 0, LVS match, logic tt/ss pass; 6 of 8 overstress modes FAIL (settle within 2 ns; static current in x_high_ramped); extracted rise 1.6 ns (goal 0.6). Adds schematic device names in overstress reports (char/devnames.py). |
+| trx.patch | 8 | `scarp_trxtol3` (67 devices, old receive path): DRC 0, LVS + netgen match; overstress, tri-state, faults, margin sweep and the transmit bench timed out on a loaded machine. Adds finger merge (verify/merge.py), tri-state check, margin sweep, transmit bench. The redesigned receive path of rx.patch conflicts with transmit-high (MPR/MPF must be off while transmitting). |
