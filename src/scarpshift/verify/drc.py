@@ -14,6 +14,7 @@ from .. import tech
 from .tools import ToolError, kit_python, require_gds_top, run
 
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
+DRC_ATTEMPT_S = 900  # a cell or a small array: 15-200 s here, even on 2 loaded cores
 
 
 @dataclass
@@ -50,7 +51,19 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     script = tech.kit_file(RUN_DRC)
     cmd = [kit_python(), str(script), f"--path={gds.resolve()}", f"--topcell={top}", "--no_density",
            "--mp=1", f"--run_dir={run_dir.resolve()}"]
-    run(cmd, run_dir / "run.log")
+    # KLayout's deep-mode DRC was seen to hang (one thread spinning, no log line for 16 min)
+    # on a layout it checks in 1-2 min on another run: a run that times out is started once
+    # more from scratch; its verdict is still read from a complete report, never assumed.
+    try:
+        run(cmd, run_dir / "run.log", timeout=DRC_ATTEMPT_S)
+    except ToolError as e:
+        if "timed out" not in str(e):
+            raise
+        print(f"  [{top}] kit DRC timed out after {DRC_ATTEMPT_S} s ({e}); running it once more", flush=True)
+        for p in run_dir.iterdir():
+            if p.is_file():
+                p.unlink()
+        run(cmd, run_dir / "run.log", timeout=DRC_ATTEMPT_S)
     dbs = sorted(run_dir.glob("*_full.lyrdb"))
     if not dbs:
         raise ToolError(f"{run_dir / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")

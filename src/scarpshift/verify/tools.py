@@ -58,11 +58,21 @@ def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float = 180
                 import resource
                 lim = int(cpu_limit)
                 pre = lambda: resource.setrlimit(resource.RLIMIT_CPU, (lim, lim + 5))  # noqa: E731
-            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd, timeout=timeout,
-                               env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL,
-                               preexec_fn=pre)
-        except subprocess.TimeoutExpired:
-            raise ToolError(f"{cmd[0]}: timed out after {timeout:.0f} s; see {log}") from None
+            # own process group, so a time-out stops the tool's children too (run_drc.py
+            # starts klayout through a shell; a hung klayout would otherwise keep spinning)
+            p = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd,
+                                 env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL,
+                                 preexec_fn=pre, start_new_session=True)
+            try:
+                p.wait(timeout=timeout)
+            except subprocess.TimeoutExpired:
+                import signal as _sig
+                try:
+                    os.killpg(p.pid, _sig.SIGKILL)
+                except ProcessLookupError:
+                    pass
+                p.wait()
+                raise ToolError(f"{cmd[0]}: timed out after {timeout:.0f} s; see {log}") from None
         except OSError as e:
             raise ToolError(f"{cmd[0]}: could not start ({e}); check the installation") from None
     import signal
