@@ -199,6 +199,12 @@ sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
   is current and the files are the recorded ones; anything else is run again. A run that
   breaks removes its GDS, netlist and record, so nothing stale passes for good.
 - `.ci/run` prints a time per stage; `build/reports/results.md` a time per step.
+- Measured (clean clone, `.ci/run`): on 2 cores (`taskset -c 6,7`, while other runs shared
+  the machine) 1861 s: setup 61, make all 872, make test 928 (330 passed, 14 skipped: the
+  Liberty tests and the routed block, until the library is characterised). The 8-core
+  figure is in the closing note of the session that measures it on a quiet machine.
+- A kit DRC run that hangs (seen once: KLayout's deep mode spinning on one thread for 16 min
+  on a layout it checks in a minute elsewhere) times out after 900 s and is run once more.
 
 ## Tap spacing
 The kit's latch-up rules LU.a / LU.b (20 um in `sg13g2_tech_default.json`) bound the
