@@ -168,3 +168,34 @@ def test_lvs_names_a_pin_whose_only_contacts_are_gone(tiehi, tmp_path):
     bad = save_top(ly, c, tmp_path / "cut" / f"{spec.name}.gds")
     r = lvs.run_lvs(bad, spec.cdl, spec.name, tmp_path / "lvs")
     assert not r.match and "schematic pin L_HI has no layout pin" in r.detail, r.detail
+
+
+def test_drc_runs_again_after_a_crash_and_reads_only_a_complete_report(tmp_path, monkeypatch):
+    """A KLayout table that crashes leaves no report: the run is repeated, and the verdict
+    comes from the report of the run that finished; three crashes are an error."""
+    import klayout.rdb as rdb
+    from scarpshift.verify import tools
+    gds = _m1_pair(tmp_path, tech.rule("M1_b"))
+    calls = []
+
+    def crash_then_report(cmd, log, **kw):
+        calls.append(cmd)
+        log.write_text("")
+        if len(calls) == 1:
+            raise tools.ToolError(f"{cmd[0]}: crashed (signal 11); see {log}")
+        run_dir = Path(next(a for a in cmd if a.startswith("--run_dir=")).split("=", 1)[1])
+        db = rdb.ReportDatabase("t")
+        cat = db.create_category("M1.b")
+        db.create_item(db.create_cell("m1_pair").rdb_id(), cat.rdb_id())
+        db.save(str(run_dir / "x_full.lyrdb"))
+        return 0
+    monkeypatch.setattr(drc, "run", crash_then_report)
+    r = drc.run_drc(gds, "m1_pair", tmp_path / "retry")
+    assert len(calls) == 2 and r.errors == 1 and r.by_rule == {"M1.b": 1}
+
+    def always_crash(cmd, log, **kw):
+        log.write_text("")
+        raise tools.ToolError(f"{cmd[0]}: crashed (signal 11); see {log}")
+    monkeypatch.setattr(drc, "run", always_crash)
+    with pytest.raises(tools.ToolError, match="failed 3 times"):
+        drc.run_drc(gds, "m1_pair", tmp_path / "crash")

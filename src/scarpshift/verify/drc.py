@@ -14,6 +14,7 @@ from .. import tech
 from .tools import ToolError, kit_python, require_gds_top, run
 
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
+DRC_ATTEMPTS = 3     # see run_drc: KLayout was seen to hang or crash on a good layout
 DRC_ATTEMPT_S = 900  # a cell or a small array: 15-200 s here, even on 2 loaded cores
 
 
@@ -52,19 +53,29 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     cmd = [kit_python(), str(script), f"--path={gds.resolve()}", f"--topcell={top}", "--no_density",
            "--mp=1", f"--run_dir={run_dir.resolve()}"]
     # KLayout's deep-mode DRC was seen to hang (one thread spinning, no log line for 16 min)
-    # on a layout it checks in 1-2 min on another run: a run that times out is started once
-    # more from scratch; its verdict is still read from a complete report, never assumed.
-    try:
-        run(cmd, run_dir / "run.log", timeout=DRC_ATTEMPT_S)
-    except ToolError as e:
-        if "timed out" not in str(e):
-            raise
-        print(f"  [{top}] kit DRC timed out after {DRC_ATTEMPT_S} s ({e}); running it once more", flush=True)
+    # and to crash (exit 11 in the sg13g2_maximal table) on a strap abutment array that it
+    # checks cleanly in 1-2 min on other runs of the same GDS. A run that times out or
+    # leaves no report is started again from scratch, at most DRC_ATTEMPTS times in all;
+    # the verdict is only ever read from a complete report, never assumed.
+    dbs: list[Path] = []
+    for attempt in range(1, DRC_ATTEMPTS + 1):
+        why = ""
+        try:
+            run(cmd, run_dir / "run.log", timeout=DRC_ATTEMPT_S)
+        except ToolError as e:
+            if "timed out" not in str(e) and "crashed" not in str(e):
+                raise
+            why = str(e)
+        dbs = sorted(run_dir.glob("*_full.lyrdb"))
+        if dbs and not why:
+            break
+        why = why or "run_drc.py left no *_full.lyrdb (a KLayout table crashed)"
+        if attempt == DRC_ATTEMPTS:
+            raise ToolError(f"{run_dir / 'run.log'}: kit DRC of {top} failed {attempt} times, last: {why}")
+        print(f"  [{top}] kit DRC attempt {attempt} gave no report ({why}); running it again", flush=True)
         for p in run_dir.iterdir():
             if p.is_file():
                 p.unlink()
-        run(cmd, run_dir / "run.log", timeout=DRC_ATTEMPT_S)
-    dbs = sorted(run_dir.glob("*_full.lyrdb"))
     if not dbs:
         raise ToolError(f"{run_dir / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")
     c = count_lyrdb(dbs[0])
