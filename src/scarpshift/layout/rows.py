@@ -51,12 +51,7 @@ class RouteError(PlaceError):
     """This placement does not route (another row split may)."""
 
 
-def _um(v: str) -> float:
-    v = v.strip().lower()
-    mult = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
-    if v[-1] in mult:
-        return float(v[:-1]) * mult[v[-1]]
-    return float(v) * 1e6
+from .tiles import _um  # one SPICE-size parser for both placers
 
 
 def _up(v: float, g: float | None = None) -> float:
