@@ -14,6 +14,10 @@ from ..verify.tools import ToolError, require, run
 from .corners import Corner
 
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
+#: ngspice's OpenMP threads spin while they wait. Two ngspice processes sharing two cores
+#: (taskset -c 0,1, parallel jobs) then took 76 s for a 0.7 s deck: each process's threads
+#: burnt the cores the other needed. Passive waiting gives 1.3 s for the pair.
+OMP_ENV = {"OMP_WAIT_POLICY": "PASSIVE"}
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
 _ERROR = re.compile(r"^\s*(Error|ERROR)\b.*$|^.*(fatal error|Simulation interrupted|singular matrix|"
                     r"Timestep too small|could not find|unknown subckt).*$", re.M | re.I)
@@ -35,7 +39,7 @@ def simulate(deck: str, work: Path, name: str, expect: list[str], timeout: float
     path.write_text(deck)
     log = work / f"{name}.log"
     run([exe, "-b", path.name], log, cwd=work, timeout=timeout,
-        env={"PDK": "ihp-sg13g2", "PDK_ROOT": str(tech.pdk_root().parent)})
+        env={"PDK": "ihp-sg13g2", "PDK_ROOT": str(tech.pdk_root().parent), **OMP_ENV})
     text = log.read_text(errors="replace")
     err = _ERROR.search(text)
     if err:
