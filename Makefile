@@ -26,9 +26,8 @@ $(VENV)/.done: pyproject.toml
 doctor: $(VENV)/.done
 	$(SCARP) doctor
 
-# libchar (the Liberty characterisation) is not in `all` yet: the whole library does not
-# characterise within CI's budget (reports/library.md, issue 9); run `make libchar` by hand
-all: cells views abut png
+# libchar: the Liberty characterisation of every cell at every corner (about 4 min on 2 cores)
+all: cells views libchar abut png
 
 cells: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) run

@@ -22,12 +22,10 @@ CORNERS = list(lib_corners())
 
 
 def _need_library():
-    """The characterised library is not complete yet (issue 9 open): tests that read it are
-    skipped, with the reason, until `make libchar liberty` has written every corner."""
+    """Every corner's Liberty is committed: a missing one fails."""
     missing = [c for c in CORNERS if not (LIB / f"scarp_{c}.lib").is_file()]
     if missing:
-        pytest.skip(f"{LIB}: no committed Liberty for {', '.join(missing)} yet "
-                    f"(run `make libchar liberty`; issue 9)")
+        pytest.fail(f"{LIB}: no committed Liberty for {', '.join(missing)}; run `make libchar liberty` and commit it")
 
 
 def _need_build():

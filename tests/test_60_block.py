@@ -38,8 +38,8 @@ def test_block_routed_drc_lvs_sta(results):
     lib = pnr.ROOT / "lib"
     missing = [c for c in ("tt", "ss") if not (lib / f"scarp_{c}.lib").is_file()]
     if missing:
-        pytest.skip(f"{lib}: no Liberty for {', '.join(missing)} yet: the block needs the "
-                    f"characterised library (make libchar liberty; issues 9 and 10)")
+        pytest.fail(f"{lib}: no Liberty for {', '.join(missing)}: the block needs the "
+                    f"characterised library (make libchar liberty)")
     r = pnr.run_block()
     print(pnr.summary_table(r))
     assert r.missing == [], f"row cells not in the block: {r.missing}"

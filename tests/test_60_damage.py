@@ -36,7 +36,7 @@ def test_not_applicable_has_a_reason_and_pending_is_never_caught(outcomes):
             assert f"| {cls} | 0 | 0 | 0 | {len(rows)} |" in md
 
 
-@pytest.mark.parametrize("cls", ["spacing", "contacts", "swap", "inner_cut"])
+@pytest.mark.parametrize("cls", ["spacing", "contacts", "swap", "inner_cut", "lef_pin", "lib_delay"])
 def test_each_layout_class_applies_somewhere(outcomes, cls):
     assert any(o.cls == cls and o.status == "caught" for o in outcomes), f"class {cls} caught nothing"
 

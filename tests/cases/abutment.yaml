@@ -19,4 +19,10 @@ middle:
   - [scarp_tiehi, R180]
   - scarp_fill_8
   - scarp_tapdh
+  # a one-site fill between kit cells whose pSD overhangs their edge (the block's pSD.b, stop 8)
+  - kit_pair: [sg13g2_decap_8, sg13g2_decap_8]
+  - scarp_fill_1
+  - kit_pair: [sg13g2_decap_4, sg13g2_decap_4]
+  - scarp_tapdh
+  - kit_pair: [sg13g2_decap_4, sg13g2_decap_4]
 above: [sg13g2_nor2_1, sg13g2_dfrbp_1, sg13g2_inv_1, sg13g2_tielo, sg13g2_xor2_1, sg13g2_buf_4, sg13g2_nand3_1]

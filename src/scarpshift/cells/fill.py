@@ -16,9 +16,9 @@ def _sites(spec) -> float:
 
 @family("fill")
 def fill(layout, spec):
-    """Rails and NWell only, no diffusion: tapless, placed between tap cells."""
+    """Rails, NWell and the rows' pSD band only, no diffusion: tapless, placed between tap cells."""
     cv = Canvas(layout, spec.name)
-    draw_frame(cv, _sites(spec), taps=False)
+    draw_frame(cv, _sites(spec), taps=False, psd_band=True)
     return cv.cell
 
 
@@ -26,5 +26,5 @@ def fill(layout, spec):
 def tap(layout, spec):
     """Substrate ties under both VSS rails and an NWell tie under the VDD rail."""
     cv = Canvas(layout, spec.name)
-    draw_frame(cv, _sites(spec), taps=True)
+    draw_frame(cv, _sites(spec), taps=True, psd_band=True)
     return cv.cell

@@ -40,8 +40,11 @@ def sites(width_um: float) -> float:
     return round(n * s, 4)
 
 
-def draw_frame(cv: Canvas, width: float, taps: bool, nwell: bool = True) -> Frame:
-    """Boundary, rails with pins, NWell across the middle, and (if taps) rail taps."""
+def draw_frame(cv: Canvas, width: float, taps: bool, nwell: bool = True, psd_band: bool = False) -> Frame:
+    """Boundary, rails with pins, NWell across the middle, (if taps) rail taps and (if
+    psd_band) the kit rows' pSD band in both rows, full width and beyond by the kit's
+    overhang: a narrow cell between two kit cells then bridges their pSD, where an empty
+    gap of 0.48 um left their overhanging pSD closer than pSD.b (seen in the block)."""
     fr = Frame(width)
     r = tech.row()
     half = r.rail_w / 2
@@ -52,6 +55,10 @@ def draw_frame(cv: Canvas, width: float, taps: bool, nwell: bool = True) -> Fram
     if nwell:
         nw_bottom, nw_over = tech.kit_nwell_edge()
         cv.box("NWell", -nw_over, nw_bottom, width + nw_over, fr.height - nw_bottom)
+    if psd_band:
+        b0, b1, over = tech.kit_psd_band()
+        cv.box("pSD", -over, b0, width + over, b1)
+        cv.box("pSD", -over, fr.height - b1, width + over, fr.height - b0)
     if taps:
         pitch = r.site_w
         for net, ys in fr.rails.items():

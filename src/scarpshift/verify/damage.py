@@ -17,8 +17,10 @@ the check that must catch it:
 - ``lef_pin``: a pin RECT of the cell's MACRO in lib/scarp_dh.lef moved one cell width
   off its shape: the LEF-vs-GDS check (``scarpshift.views.lefcheck.check_macro``, from the
   views-lef work) must name the pin. *Pending* while that module is not in the package.
-- ``lib_delay``: a Liberty delay halved, caught by the arc re-simulation (views-lib work):
-  *pending* until it lands. Pending is never counted as caught.
+- ``lib_delay``: every cell_rise / cell_fall value of the cell in lib/scarp_tt.lib halved:
+  the arc re-simulation (``char.lib.check.check_arcs``, one arc at an off-index point) must
+  fail it, and must pass the undamaged file (else the damage proves nothing).
+  Pending is never counted as caught.
 
 A damage that a class cannot apply to (no GatPoly in a fill cell, one input only, a
 symmetric pair...) is *n/a* with its reason. Results: ``build/reports/damage.md``.
@@ -359,6 +361,27 @@ def judge_lef_pin(cell: str, gds: Path, lef: Path) -> Outcome | None:
                    time.time() - t)
 
 
+def judge_lib_delay(cell: str, lib: Path, work: Path) -> Outcome:
+    """Class 5: the cell's delays halved in a copy of the Liberty; the arc re-simulation must fail it."""
+    from ..char.lib import check
+    t = time.time()
+    text = lib.read_text()
+    if f"cell ({cell})" not in text:
+        return Outcome(cell, "lib_delay", "MISSED", f"{lib}: no cell {cell}; run make libchar liberty")
+    if "cell_rise" not in text[text.index(f"cell ({cell})"):].split("\n  cell (")[0]:
+        return Outcome(cell, "lib_delay", "n/a", "no timing arc in the Liberty (tie, tap or fill)")
+    good = check.check_arcs(lib, [cell], workers=1)
+    if not all(c.ok for c in good):
+        return Outcome(cell, "lib_delay", "MISSED", f"undamaged Liberty already fails: {good[0].note}")
+    work.mkdir(parents=True, exist_ok=True)
+    bad = work / lib.name
+    bad.write_text(check.scale_delays(text, cell, 0.5))
+    res = check.check_arcs(bad, [cell], workers=1)
+    caught = not all(c.ok for c in res)
+    return Outcome(cell, "lib_delay", "caught" if caught else "MISSED",
+                   f"delays halved, arc {res[0].arc}: {res[0].note}", time.time() - t)
+
+
 def _pending(cell: str, cls: str) -> Outcome:
     who = {"lef_pin": "the LEF-vs-GDS check (helper views-lef)",
            "lib_delay": "the Liberty arc re-simulation (helper views-lib)"}[cls]
@@ -411,7 +434,7 @@ def run_cell(cell: str, gds_dir: Path, work: Path) -> list[Outcome]:
                                time.time() - t))
     lef = cells.repo_root() / "lib" / "scarp_dh.lef"
     out.append(judge_lef_pin(cell, gds, lef) or _pending(cell, "lef_pin"))
-    out.append(_pending(cell, "lib_delay"))
+    out.append(judge_lib_delay(cell, cells.repo_root() / "lib" / "scarp_tt.lib", work / cell / "lib_delay"))
     return out
 
 

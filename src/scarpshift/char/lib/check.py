@@ -122,15 +122,13 @@ def off_index(ix: list[float]) -> float:
 
 
 def _resim(name: str, arc_index: int, corner: str, slew: float, load: float) -> dict:
-    from ...sim.ngspice import simulate
     from .corners import lib_corner
-    from .simulate import build_dir, model, pex
-    from .stimuli import Point, arc_deck
+    from .simulate import build_dir, model, pex, simulate_arc
+    from .stimuli import points
     cell = model(name)
     arc = cell.arcs[arc_index]
-    p = Point(0, slew * 1e-9, load * 1e-12, cell.period + slew * 1e-9 / 0.6)
-    deck, names = arc_deck(cell, arc, lib_corner(corner), pex(name), [p])
-    res = simulate(deck, build_dir() / "char" / "check" / corner / name, f"check_{arc.key}", names)
+    _, res = simulate_arc(cell, arc, lib_corner(corner), pex(name), build_dir() / "char" / "check" / corner / name,
+                          f"check_{arc.key}", lambda st: points(cell, [slew * 1e-9], [load * 1e-12], st))
     pos = arc.sense == "positive_unate"
     return {"cell_rise": res["d1_0" if pos else "d2_0"] * 1e9, "cell_fall": res["d2_0" if pos else "d1_0"] * 1e9}
 
@@ -161,9 +159,13 @@ def check_arcs(path: Path, names: list[str] | None = None, corner: str = "tt",
         missing = set(names) - {t[0] for t in todo}
         if missing:
             raise ValueError(f"{path}: no timing for {', '.join(sorted(missing))}")
-    with ProcessPoolExecutor(max_workers=workers or nproc()) as ex:
-        sims = list(ex.map(_resim, [t[0] for t in todo], [t[1] for t in todo], [corner] * len(todo),
-                           [t[3] for t in todo], [t[4] for t in todo]))
+    args = ([t[0] for t in todo], [t[1] for t in todo], [corner] * len(todo), [t[3] for t in todo],
+            [t[4] for t in todo])
+    if workers == 1:          # in this process (a caller that is itself one of many workers)
+        sims = list(map(_resim, *args))
+    else:
+        with ProcessPoolExecutor(max_workers=workers or nproc()) as ex:
+            sims = list(ex.map(_resim, *args))
     return [ArcCheck(t[0], t[2], t[3], t[4], t[5], s, tolerance) for t, s in zip(todo, sims)]
 
 

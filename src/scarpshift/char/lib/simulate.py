@@ -12,6 +12,7 @@ from pathlib import Path
 
 from ... import cells, tech
 from ...sim.ngspice import simulate
+from ...verify.tools import ToolError
 from .corners import lib_corner, lib_corners
 from .measure import arc_tables, leakage
 from .model import LibCell, lib_cell
@@ -22,6 +23,8 @@ KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
 #: which of the kit's 7 indices we characterise, for transitions and loads alike: its ends,
 #: its middle and one between on each side (5 x 5; all 7: range(7), twice the ngspice time)
 GRID = (0, 1, 3, 5, 6)
+#: settle time of an edge, in multiples of the cell's period_ns, tried in turn
+STRETCHES = (1, 2, 4, 8)
 
 
 class CharError(RuntimeError):
@@ -90,11 +93,30 @@ def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]
     ai, row = (int(x) for x in what.split(":"))
     arc = cell.arcs[ai]
     slews, loads = kit_grid()
-    pts = [p for p in points(cell, [s * 1e-9 for s in slews], [x * 1e-12 for x in cell_loads(cell)])
-           if p.k // len(loads) == row]
-    deck, names = arc_deck(cell, arc, c, net, pts)
-    res = _run(_stamp(deck, net), work, f"arc_{arc.key}_{row}", names, 3600)
+    pts, res = simulate_arc(cell, arc, c, net, work, f"arc_{arc.key}_{row}",
+                            lambda st: [p for p in points(cell, [s * 1e-9 for s in slews],
+                                                          [x * 1e-12 for x in cell_loads(cell)], st)
+                                        if p.k // len(loads) == row])
     return name, corner, what, arc_tables(cell, arc, c, pts, res), time.time() - t
+
+
+def simulate_arc(cell: LibCell, arc, c, net: Path, work: Path, stem: str, make_points,
+                 timeout: float = 3600) -> tuple[list, dict]:
+    """Run the points ``make_points(stretch)`` of one arc in one ngspice process.
+
+    An output that has not crossed its 80 % within the edge's time (a weak cell at its
+    largest load, a slow corner) is no measurement: the points run again with each edge
+    given twice the time, up to STRETCHES[-1] times the cell's period; what is measured
+    never changes. Returns (points, results)."""
+    for stretch in STRETCHES:
+        pts = make_points(stretch)
+        deck, names = arc_deck(cell, arc, c, net, pts)
+        try:
+            return pts, _run(_stamp(deck, net), work, stem, names, timeout)
+        except ToolError as e:
+            if "out of interval" not in str(e) or stretch == STRETCHES[-1]:
+                raise
+    raise AssertionError("unreachable")
 
 
 def _stamp(deck: str, net: Path) -> str:

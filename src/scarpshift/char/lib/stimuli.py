@@ -32,11 +32,13 @@ class Point:
         return self.slew / (UPPER - LOWER)
 
 
-def points(cell: LibCell, slews: list[float], loads: list[float]) -> list[Point]:
+def points(cell: LibCell, slews: list[float], loads: list[float], stretch: int = 1) -> list[Point]:
+    """Every (transition, load) point; each edge is given ``stretch`` times the cell's settle
+    time (the characteriser doubles it for a row whose output did not settle)."""
     out = []
     for i, s in enumerate(slews):
         for j, c in enumerate(loads):
-            out.append(Point(len(out), s, c, cell.period + s / (UPPER - LOWER)))
+            out.append(Point(len(out), s, c, cell.period * stretch + s / (UPPER - LOWER)))
     return out
 
 
@@ -90,7 +92,7 @@ def arc_deck(cell: LibCell, arc: Arc, c: LibCorner, netlist: Path, pts: list[Poi
         k = p.k
         t1, t2 = T0, T0 + p.period
         tend = T0 + 2 * p.period
-        step = max(TSTEP, cell.period / STEPS_PER_PERIOD)
+        step = max(TSTEP, (p.period - p.ramp) / STEPS_PER_PERIOD)
         ctrl += [f"alter @VIN[pulse] = [ 0 {vin:.6g} {T0:.4e} {p.ramp:.4e} {p.ramp:.4e} "
                  f"{p.period - p.ramp:.4e} {2 * p.period:.4e} ]",
                  f"alter CL = {p.load:.6e}", f"tran {step:.3e} {tend:.5e} 0 {step:.3e}"]
