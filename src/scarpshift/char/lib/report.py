@@ -72,8 +72,8 @@ def build_report(out: Path, corner: str = "tt") -> str:
     slew, load = s1[i], s2[j]
     k = i * len(s2) + j
     c = lib_corner(corner)
-    rows = ["| cell | kind | area (um^2) | arc | delay rise / fall (ns) | energy (fJ) | leakage (nW) |"
-            " kit cell | kit area | kit delay rise / fall | kit energy (fJ) | kit leakage (nW) |",
+    rows = ["| cell | kind | area (um^2) | arc | delay rise / fall (ns) | energy internal / with load (fJ) | leakage (nW) |"
+            " kit cell | kit area | kit delay rise / fall | kit energy internal / with load (fJ) | kit leakage (nW) |",
             "|---|---|---:|---|---:|---:|---:|---|---:|---:|---:|---:|"]
     for spec in cells.discover():
         cell = model(spec.name)
@@ -97,13 +97,15 @@ def build_report(out: Path, corner: str = "tt") -> str:
                 e_load = cell_loads(cell)[j] * 1e-12 * (hi - lo) * hi / 2 * 1e12
                 if cell.load_scale != 1:
                     arc += f" (load {cell_loads(cell)[j]} pF)"
-                energy = f"{(e_int + e_load) * 1000:.1f}"
+                energy = f"{e_int * 1000:.1f} / {(e_int + e_load) * 1000:.1f}"
         kn = kit_closest(spec)
         kd = kit_cell(kn, slew, load) if kn else None
         if kd:
+            vdd = c.volts("VDD")      # the kit's standard cells swing 0..VDD
+            ke = kd.get("energy_fj")
+            ke_txt = "-" if ke is None else f"{ke:.1f} / {ke + load * vdd * vdd / 2 * 1000:.1f}"
             kit = [f"{kn} ({kd['lib']}, {kd.get('arc', '-')})", _fmt(kd["area"], "{:.1f}"),
-                   f"{_fmt(kd.get('rise'))} / {_fmt(kd.get('fall'))}", _fmt(kd.get("energy_fj"), "{:.1f}"),
-                   _fmt(kd["leak_nw"])]
+                   f"{_fmt(kd.get('rise'))} / {_fmt(kd.get('fall'))}", ke_txt, _fmt(kd["leak_nw"])]
         else:
             kit = [kn + " (no Liberty in the kit)" if kn else "-", "-", "-", "-", "-"]
         rows.append("| " + " | ".join([spec.name, cell.kind, f"{a:.1f}", arc, delay, energy, leak] + kit) + " |")
@@ -123,7 +125,8 @@ def build_report(out: Path, corner: str = "tt") -> str:
         f"({', '.join(Path(x).name for x in KIT_LIBS)}) and LEF.", "",
         f"Delay and energy at the table's middle point: input transition {slew} ns, load {load} pF, "
         "first arc of the cell (delays 50 %-50 %). Energy: per output transition, mean of rise and "
-        "fall, internal energy of every rail plus the load's C*V*dV/2. Leakage: mean over the "
+        "fall: the internal energy of every rail (the Liberty's internal_power, as the kit's), then "
+        "the same plus the load's C*V*dV/2 (V the output's high rail, dV its swing). Leakage: mean over the "
         "input states. Area: our prBoundary; the kit's: its LEF SIZE.", "",
         *rows, "",
         "## Time to characterise the library", "",
