@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from scarpshift.views.lefcheck import macro_texts
 from scarpshift import cells
 from scarpshift.block.abutment import build
 from scarpshift.verify import drc
@@ -11,17 +12,6 @@ from scarpshift.views.lef import write_lef
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def _macros(text: str) -> dict[str, str]:
-    out, cur, buf = {}, None, []
-    for line in text.splitlines():
-        if line.startswith("MACRO "):
-            cur, buf = line.split()[1], [line]
-        elif cur:
-            buf.append(line)
-            if line.strip() == f"END {cur}":
-                out[cur] = "\n".join(buf)
-                cur = None
-    return out
 
 
 def test_committed_lef_is_what_the_generators_give(results):
@@ -29,8 +19,8 @@ def test_committed_lef_is_what_the_generators_give(results):
     repeatable, see test_gds_is_repeatable)."""
     from scarpshift.flow import BUILD
     specs = cells.discover()
-    fresh = _macros(write_lef(specs, BUILD / "gds", BUILD / "test_lef" / "scarp_dh.lef").read_text())
-    committed = _macros((ROOT / "lib" / "scarp_dh.lef").read_text())
+    fresh = macro_texts(write_lef(specs, BUILD / "gds", BUILD / "test_lef" / "scarp_dh.lef").read_text())
+    committed = macro_texts((ROOT / "lib" / "scarp_dh.lef").read_text())
     assert set(fresh) == set(committed), "lib/scarp_dh.lef lists other cells: run `make lef`"
     for s in specs:
         assert fresh[s.name] == committed[s.name], f"{s.name} in lib/scarp_dh.lef is stale: run `make lef`"

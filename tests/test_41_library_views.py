@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from scarpshift.views.lefcheck import macro_texts
 from scarpshift import cells, tech
 from scarpshift.verify.netlist import top_subckt
 from scarpshift.views import lefcheck
@@ -29,17 +30,6 @@ def fresh_lef(results, tmp_path_factory):
 
 # ---- LEF -----------------------------------------------------------------------------
 
-def _macros(text: str) -> dict[str, str]:
-    out, cur, buf = {}, None, []
-    for line in text.splitlines():
-        if line.startswith("MACRO "):
-            cur, buf = line.split()[1], [line]
-        elif cur:
-            buf.append(line)
-            if line.strip() == f"END {cur}":
-                out[cur] = "\n".join(buf)
-                cur = None
-    return out
 
 
 def _outside_macros(text: str) -> str:
@@ -60,7 +50,7 @@ def test_committed_lef_header_site_and_classes(fresh_lef):
         "lib/scarp_dh.lef header or SITE is stale: run `make views`"
     head = committed.splitlines()[:3]
     assert "scarpshift.views.lef" in head[0] and re.search(r"sha256:[0-9a-f]{12}", head[1]) and tech.kit_version() in head[2]
-    macros = _macros(committed)
+    macros = macro_texts(committed)
     for s in SPECS:
         m = macros[s.name]
         assert f"CLASS {s.raw['lef_class']} ;" in m
@@ -83,7 +73,7 @@ def test_lef_pins_lie_on_their_gds_shapes(fresh_lef, name):
 def test_lef_vs_gds_check_catches_a_moved_pin_a_swapped_pin_and_a_wrong_size(fresh_lef):
     from scarpshift.flow import BUILD
     text = fresh_lef.read_text()
-    m = _macros(text)["scarp_lsbias"]
+    m = macro_texts(text)["scarp_lsbias"]
     # move every rectangle of pin A one site to the right
     pa = m[m.index("  PIN A\n"):m.index("  END A\n")]
     def shift(mo):

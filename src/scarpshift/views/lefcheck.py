@@ -31,6 +31,20 @@ class Macro:
     pins: dict[str, list[tuple[str, tuple[float, float, float, float]]]] = field(default_factory=dict)
 
 
+def macro_texts(text: str) -> dict[str, str]:
+    """The text of every MACRO ... END <name> block of a LEF, by name."""
+    out, cur, buf = {}, None, []
+    for line in text.splitlines():
+        if line.startswith("MACRO "):
+            cur, buf = line.split()[1], [line]
+        elif cur:
+            buf.append(line)
+            if line.strip() == f"END {cur}":
+                out[cur] = "\n".join(buf)
+                cur = None
+    return out
+
+
 def read_lef(path: Path) -> dict[str, Macro]:
     """The MACROs of a LEF file: SIZE, ORIGIN and every pin's (layer, rect)."""
     path = Path(path)
