@@ -22,7 +22,7 @@ from pathlib import Path
 
 from .. import cells, tech
 from ..verify.drc import count_lyrdb
-from ..verify.lvs import read_lvsdb
+from ..verify.lvs import kit_lvs
 from ..verify.tools import ToolError, kit_python, require, run
 
 ROOT = cells.repo_root()
@@ -37,7 +37,6 @@ CORNERS = {  # corner -> (ORFS variable holding the kit Liberty, our Liberty)
 }
 KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
-RUN_LVS = "libs.tech/klayout/tech/lvs/run_lvs.py"
 
 
 class BlockError(RuntimeError):
@@ -332,19 +331,11 @@ def lvs(gds: Path, cdl: Path, rd: Path | None = None) -> dict:
     if rd.exists():
         shutil.rmtree(rd)
     rd.mkdir(parents=True)
-    cmd = [kit_python(), str(tech.kit_file(RUN_LVS)), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={TOP}", "--run_mode=deep", f"--run_dir={rd}"]
-    run(cmd, rd / "run.log", timeout=3600)
-    dbs = sorted(rd.glob("*.lvsdb"))
-    if not dbs:
-        raise BlockError(f"{rd / 'run.log'}: run_lvs.py left no .lvsdb; read the log")
-    ok, detail = read_lvsdb(dbs[0])
-    log = (rd / "run.log").read_text(errors="replace")
-    said = "Netlists match" in log and "don't match" not in log
-    if ok != said:
-        raise BlockError(f"{rd / 'run.log'}: lvsdb says {'match' if ok else 'mismatch'} but the "
-                         f"log says otherwise; inspect both")
-    return {"match": ok, "detail": detail, "db": dbs[0]}
+    try:
+        ok, detail, db = kit_lvs(gds, cdl, TOP, rd, ("--run_mode=deep",), timeout=3600)
+    except ToolError as e:
+        raise BlockError(str(e)) from None
+    return {"match": ok, "detail": detail, "db": db}
 
 
 def corrupt_cdl(cdl: Path, inst: str, out: Path) -> Path:

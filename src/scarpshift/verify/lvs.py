@@ -71,6 +71,26 @@ def read_lvsdb(path: Path) -> tuple[bool, str]:
     return not bad, "; ".join(bad) or f"{n} circuit(s) match"
 
 
+def kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, args: tuple[str, ...] = (),
+            timeout: float | None = None) -> tuple[bool, str, Path]:
+    """The kit's run_lvs.py on gds against cdl in run_dir (which must exist and be empty);
+    returns (match, detail, lvsdb). The lvsdb's verdict (pin pairs included) must agree with
+    the log's, or the run is an error to inspect, never a verdict."""
+    cmd = [kit_python(), str(tech.kit_file(RUN_LVS)), f"--layout={Path(gds).resolve()}",
+           f"--netlist={Path(cdl).resolve()}", f"--topcell={top}", *args, f"--run_dir={Path(run_dir).resolve()}"]
+    run(cmd, run_dir / "run.log", **({"timeout": timeout} if timeout else {}))
+    dbs = sorted(run_dir.glob("*.lvsdb"))
+    if not dbs:
+        raise ToolError(f"{run_dir / 'run.log'}: run_lvs.py left no .lvsdb; read the log")
+    ok, detail = read_lvsdb(dbs[0])
+    log = (run_dir / "run.log").read_text(errors="replace")
+    said_match = "Netlists match" in log and "don't match" not in log
+    if ok != said_match:
+        raise ToolError(f"{run_dir / 'run.log'}: lvsdb says {'match' if ok else 'mismatch'} "
+                        f"but the log says otherwise; inspect both")
+    return ok, detail, dbs[0]
+
+
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, must_join: tuple[str, ...] = ()) -> LvsResult:
     gds, cdl = Path(gds), Path(cdl)
     require_gds_top(gds, top)
@@ -82,16 +102,5 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, must_join: tuple[str,
         ok, detail = netcheck.check(gds, top, sch.pins, must_join)
         (run_dir / "netcheck.txt").write_text(f"{'MATCH' if ok else 'MISMATCH'}: {detail}\n")
         return LvsResult(top, ok, "netcheck", detail)
-    cmd = [kit_python(), str(tech.kit_file(RUN_LVS)), f"--layout={gds.resolve()}",
-           f"--netlist={cdl.resolve()}", f"--topcell={top}", f"--run_dir={run_dir.resolve()}"]
-    run(cmd, run_dir / "run.log")
-    dbs = sorted(run_dir.glob("*.lvsdb"))
-    if not dbs:
-        raise ToolError(f"{run_dir / 'run.log'}: run_lvs.py left no .lvsdb; read the log")
-    ok, detail = read_lvsdb(dbs[0])
-    log = (run_dir / "run.log").read_text(errors="replace")
-    said_match = "Netlists match" in log and "don't match" not in log
-    if ok != said_match:
-        raise ToolError(f"{run_dir / 'run.log'}: lvsdb says {'match' if ok else 'mismatch'} "
-                        f"but the log says otherwise; inspect both")
+    ok, detail, _ = kit_lvs(gds, cdl, top, run_dir)
     return LvsResult(top, ok, "kit LVS", detail)

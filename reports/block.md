@@ -57,7 +57,7 @@ Row cells of the library missing from the block: none.
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
 | tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.120 | 0.298 | u_pre/PU_N 2.120 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.695 | 0.471 | u_pre/PU_N 0.695 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.694 | 0.471 | u_pre/PU_N 0.694 |
 
 Worst path through our cells at tt:
 
@@ -102,13 +102,13 @@ Path Type: max
                      0.000    0.000   clock clk (rise edge)
                      0.195    0.195   clock network delay (propagated)
             0.038    0.000    0.195 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.037    0.240    0.412    0.607 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.240    0.001    0.608 ^ u_pre/OE (scarp_predrv_1)
+   0.037    0.240    0.413    0.608 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.240    0.001    0.609 ^ u_pre/OE (scarp_predrv_1)
    0.076    0.710    0.647    1.256 v u_pre/PU_N (scarp_predrv_1)
-            0.710    0.005    1.261 v u_up2/A (scarp_lsup_hv_2)
-   0.016    0.331    2.043    3.304 v u_up2/X (scarp_lsup_hv_2)
-            0.331    0.001    3.305 v hv_x2 (out)
-                              3.305   data arrival time
+            0.710    0.005    1.262 v u_up2/A (scarp_lsup_hv_2)
+   0.016    0.331    2.043    3.305 v u_up2/X (scarp_lsup_hv_2)
+            0.331    0.001    3.306 v hv_x2 (out)
+                              3.306   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -116,9 +116,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.305   data arrival time
+                             -3.306   data arrival time
 ---------------------------------------------------------------------------
-                              0.695   slack (MET)
+                              0.694   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
@@ -126,19 +126,19 @@ Path Type: max
 - Kit DRC (`run_drc.py --no_density`): **0 errors**
 - Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (30 circuit(s) match)
 
-## Run time (this machine, `nproc` = 8)
+## Run time (this machine, `nproc` = 6)
 
 | step | s |
 |---|---:|
-| ORFS synth | 4 |
-| ORFS floorplan | 8 |
-| ORFS place | 8 |
-| ORFS cts | 5 |
-| ORFS route | 19 |
-| ORFS finish | 11 |
-| census + STA | 1 |
+| ORFS synth | 8 |
+| ORFS floorplan | 27 |
+| ORFS place | 207 |
+| ORFS cts | 7 |
+| ORFS route | 148 |
+| ORFS finish | 50 |
+| census + STA | 2 |
 | write_cdl | 0 |
-| kit DRC | 65 |
-| kit LVS | 8 |
-| total | 129 |
+| kit DRC | 234 |
+| kit LVS | 44 |
+| total | 728 |
 
