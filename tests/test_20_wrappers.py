@@ -199,3 +199,14 @@ def test_drc_runs_again_after_a_crash_and_reads_only_a_complete_report(tmp_path,
     monkeypatch.setattr(drc, "run", always_crash)
     with pytest.raises(tools.ToolError, match="failed 3 times"):
         drc.run_drc(gds, "m1_pair", tmp_path / "crash")
+
+
+def test_extracted_caps_come_out_in_one_order():
+    """Magic's capacitor order changes between runs: the canonical text must not."""
+    from scarpshift.verify.magic import canonical_caps
+    a = ".subckt x A Y VDD\nX0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\nC0 Y A 0.19f\nC1 Y VDD 0.12f\n.ends\n"
+    b = ".subckt x A Y VDD\nX0 Y A VDD VDD sg13_lv_pmos w=1u l=0.13u\nC0 VDD Y 0.12f\nC1 A Y 0.19f\n.ends\n"
+    assert canonical_caps(a) == canonical_caps(b)
+    assert "C0 A Y 0.19f\nC1 VDD Y 0.12f" in canonical_caps(a)
+    # a changed value is still a different netlist
+    assert canonical_caps(a) != canonical_caps(a.replace("0.19f", "0.2f"))

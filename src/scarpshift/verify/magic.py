@@ -1,6 +1,7 @@
 """Magic extraction with the kit's tech: an LVS netlist and one with parasitic caps."""
 from __future__ import annotations
 
+import re
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
@@ -46,7 +47,35 @@ def extract(gds: Path, top: str, work: Path) -> Extraction:
     for p in (out.lvs, out.pex):
         if not p.is_file() or f"{top}" not in p.read_text(errors="replace"):
             raise ToolError(f"{work / 'magic.log'}: Magic wrote no netlist {p.name}; read the log")
+    out.pex.write_text(canonical_caps(out.pex.read_text()))
     return out
+
+
+_CAP = re.compile(r"^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def canonical_caps(text: str) -> str:
+    """The netlist with each run of parasitic capacitor lines in one fixed order.
+
+    Magic writes the same capacitors in an order that changes from run to run (seen: two
+    clean builds of one GDS). ngspice then sums them in another order, and the Liberty's
+    last digits moved. Each capacitor's two nodes are put in name order, the run is sorted
+    by (node, node, value) and renumbered C0, C1, ...: the same extraction, one text."""
+    out, run_ = [], []
+
+    def flush():
+        caps = sorted((tuple(sorted(m[:2])), m[2]) for m in run_)
+        out.extend(f"C{k} {a} {b} {v}" for k, ((a, b), v) in enumerate(caps))
+        run_.clear()
+    for line in text.splitlines():
+        m = _CAP.match(line)
+        if m:
+            run_.append(m.groups())
+            continue
+        flush()
+        out.append(line)
+    flush()
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
 def count_devices(spice: Path) -> int:

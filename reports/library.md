@@ -33,7 +33,9 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 
 ## Time to characterise the library
 
+- 24 cells x 3 corners (tt, ss, ff), 447 ngspice runs, 2 process(es) on CPUs 0,1: **5.0 min** wall, 7.0 min of ngspice CPU; machine load average 17.1 at the start (2026-12-16 09:00 UTC).
 - 24 cells x 3 corners (tt, ss, ff), 447 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.9 min** wall, 7.2 min of ngspice CPU; machine load average 1.6 at the start (2026-12-16 08:39 UTC).
 - 24 cells x 3 corners (tt, ss, ff), 447 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.9 min** wall, 7.0 min of ngspice CPU; machine load average 1.1 at the start (2026-12-16 08:52 UTC).
+- 24 cells x 3 corners (tt, ss, ff), 447 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **2.3 min** wall, 6.6 min of ngspice CPU; machine load average 31.7 at the start (2026-12-16 09:49 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.
