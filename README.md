@@ -75,12 +75,17 @@ Outputs: `build/gds/<cell>.gds`, `build/drc/<cell>/`, `build/lvs/<cell>/`,
 Corners: one line each in `char/lib/corners.py` `CORNERS`, naming the kit's `sg13g2_io`
 Liberty whose core / I/O supplies and temperature they take (tt 1.2/3.3 V 25 C, ss
 1.08/3.0 V 125 C, ff 1.32/3.6 V -40 C); VDD2 = 2 VDD, VDDH = the I/O supply.
-**Status: not characterised yet.** No `lib/scarp_*.lib` is committed: a first run on a loaded
-machine finished 12 cells at tt only, and the whole library does not yet fit CI's budget
-(`scarp_rxtol3` and `scarp_lsbias` cost 10-50 s of CPU per table point). `make libchar`
-(not in `make all` until it fits) characterises every cell into `build/lib`; `make liberty`
-copies that into the committed `lib/`; the tests then fail when they differ. Until then the
-tests that read the committed Liberty, and the routed block, skip with that reason. What a cell is for Liberty comes from
+`make all` characterises every cell at every corner (`scarp liberty` -> `build/lib`);
+`make liberty` copies that into the committed `lib/`, and the tests fail when the two differ.
+Measured: 5.0 min on 2 cores (`taskset -c 0,1`, 447 ngspice runs), 0.9 min on 8
+(`reports/library.md`). Two facts made that possible: ngspice's OpenMP threads spin while
+waiting, so `sim/ngspice.py` sets `OMP_WAIT_POLICY=PASSIVE` (two ngspice processes sharing
+two cores took 76 s for a 0.7 s deck without it); and Magic writes the same parasitic
+capacitors in a different order from run to run, so `verify/magic.canonical_caps` sorts
+them (otherwise the Liberty's last digits moved between clean builds). An edge whose output
+has not crossed 80 % within the cell's `period_ns` (a weak cell at its largest load, the
+ss corner) is simulated again with twice the time, up to 8 times; the measurement never
+changes. What a cell is for Liberty comes from
 its sources: pins from the CDL, directions and domains from cell.yaml, functions and arcs
 from the Verilog model's truth table, the kind (fill, tap, tie, level shifter, isolation)
 from `lef_class`, the domains and an optional `liberty:` block (see `char/lib/model.py`).
@@ -150,6 +155,13 @@ cells' straps). `scarp block` then reads timing with OpenSTA at tt and ss (kit L
 ours, final SPEF), writes the netlist with power nets (`write_cdl -include_fillers`, kit
 CDL + lib/scarp.cdl) and runs the kit DRC (--no_density) and LVS (--run_mode=deep) on the
 merged final GDS; a planted schematic fault must make LVS fail.
+Last run (`reports/block.md`): 24/24 row cells, utilisation 26 %, kit DRC 0, LVS match,
+worst setup slack +2.12 ns tt / +0.69 ns ss at 5 ns (through `scarp_predrv_1` ->
+`scarp_lsup_hv_2`), about 2.5 min. The SDC gives `scarp_lsbias`'s bias outputs 8 cycles
+(its 40 ns settle: it sets the blockers' gates on a mode change, not per bit). The block
+found a fault the cells alone could not: a one-site fill between two kit cells left their
+overhanging pSD 0.25 um apart (pSD.b); fill and tap cells now draw the kit rows' pSD band
+(`tech.kit_psd_band()`), and the abutment array has that case.
 
 ## How the checks are judged
 - DRC: the kit's `run_drc.py --no_density`; violations are counted from the `*_full.lyrdb`,
@@ -181,8 +193,8 @@ caught; `build/reports/damage.md` gives the kill count per class and per cell:
 - inner_cut: one gate's poly cut from its poly contact (a node split in two): kit LVS mismatch;
 - lef_pin: a LEF pin rectangle moved one cell width off its shape: the LEF-vs-GDS check
   (`views/lefcheck.py`) must name it;
-- lib_delay: a Liberty delay halved: pending until the library is characterised (the arc
-  re-simulation exists, `char/lib/check.py`); never counted as caught.
+- lib_delay: every cell_rise / cell_fall of the cell in `lib/scarp_tt.lib` halved: the arc
+  re-simulation (`char/lib/check.py`) must fail it, after passing the undamaged file.
 A class that cannot apply to a cell (no transistor, one input, symmetric inputs) is listed
 as n/a with its reason. `scarp kitxor` (and test_45) XORs Activ, GatPoly and Metal1 of each
 cell (and of each row of a double-height cell) with every same-size cell of the kit's
