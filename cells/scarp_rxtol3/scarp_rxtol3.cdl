@@ -24,21 +24,21 @@
 MN2 PAD G2 N2 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
 MN1 N2 VDD N1 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
 * active restore of node 2 to VDD2 (pad high); N2X clamped to VDD (pad low)
-MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=4.0u l=130.00n ng=4
-MPRC N2 VDD N2X VDD2 sg13_lv_pmos m=1 w=4.0u l=130.00n ng=4
-MPK VDD N2 N2X VDD2 sg13_lv_pmos m=1 w=6.0u l=130.00n ng=6
+MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=2.4u l=0.13u ng=3
+MPRC N2 VDD N2X VDD2 sg13_lv_pmos m=1 w=4.0u l=0.13u ng=5
+MPK VDD N2 N2X VDD2 sg13_lv_pmos m=1 w=6.0u l=0.13u ng=8
 * pad-driven gate bias: edge coupling onto G2, fast pull of G2 to VDD when node 2 falls
-MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=8.0u l=1.0u ng=8
-MPF VDD N2 G2 VDD2 sg13_lv_pmos m=1 w=8.0u l=130.00n ng=8
+MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=4.0u l=1.0u ng=4
+MPF VDD N2 G2 VDD2 sg13_lv_pmos m=1 w=8.0u l=0.13u ng=10
 * input inverter, restore, output buffer
-MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=3.0u l=130.00n ng=3
+MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=3.0u l=0.13u ng=4
 MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=3.0u l=130.00n ng=3
-MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=1.0u l=130.00n ng=1
+MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=1.0u l=0.13u ng=2
 MNI2 DIN NB VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 * gate-bias latch between VDD and VDD2
-MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.0u l=130.00n ng=1
-MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=2.0u l=130.00n ng=2
+MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.0u l=0.13u ng=2
+MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=2.4u l=0.13u ng=3
 MNA G2 G2B VDD VSS sg13_lv_nmos m=1 w=500.00n l=500.00n ng=1
 MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
 * static pull-downs

@@ -334,7 +334,7 @@ def main(argv: list[str] | None = None) -> int:
                           ("bench", cmd_bench, "receiver benchmark (rate, delay, static current, area)")):
         p = sub.add_parser(name, help=hlp)
         p.add_argument("cell")
-        p.add_argument("--corners", default="tt,ss" if name != "faults" else "tt")
+        p.add_argument("--corners", default={"faults": "tt", "bench": "tt,ss,ff"}.get(name, "tt,ss"))
         p.add_argument("--out", default=None)
         p.set_defaults(fn=fn)
     p = sub.add_parser("damage", help="damage copies of the built cells; every damage must be caught")

@@ -10,6 +10,12 @@ reported, never failed. Also failed: static supply current above the cell's stat
 a node that has not settled by the end, and an expected level (output or internal node)
 not reached within its stated time after the last input edge.
 
+Stress time: for every device, quantity and input edge (and the end of a supply ramp),
+the time the quantity spends above the limit between that edge and the next (or the end
+of the run), judged at the same 1 mV resolution as the DC values (above means above
+limit + 0.5 mV). The worst edge is reported, in ns and as a share of the period at the
+cell's benchmark rate for the corner (``overstress.bench_rate_ghz``); reported, not failed.
+
 Limits: thin-oxide (sg13_lv_*) devices against the kit's core supply (1.2 V, from its typ
 Liberty), thick-oxide (sg13_hv_*) against the I/O supply (3.3 V, from the IO typ Liberty).
 No margin is added or removed. DC values are judged as the report prints them, to the
@@ -85,6 +91,7 @@ class DevResult:
     limit: float
     dc: dict
     peak: dict
+    stress: dict = field(default_factory=dict)   # quantity -> worst time above the limit after one edge, s
 
     @property
     def ok(self) -> bool:
@@ -98,10 +105,25 @@ class ModeResult:
     devices: list[DevResult]
     currents: dict
     failures: list[str] = field(default_factory=list)
+    period: float = 0.0   # the benchmark period the stress shares refer to, s (0: none stated)
 
     @property
     def ok(self) -> bool:
         return not self.failures
+
+
+def stress_times(t, v, limit: float, edges: list[float], t_end: float) -> float:
+    """Worst time (s) that ``v`` spends above ``limit`` (at 1 mV resolution) between one edge
+    and the next, over the given edge times."""
+    import numpy as np
+    over = v > limit + 0.0005
+    dt = np.diff(t)
+    worst = 0.0
+    bounds = sorted(edges) + [t_end]
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        sel = (t[:-1] >= a) & (t[:-1] < b)
+        worst = max(worst, float(np.sum(dt[sel & over[:-1]])))
+    return worst
 
 
 def _cfg(spec) -> dict:
@@ -156,6 +178,7 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
              f".include {Path(netlist).resolve()}"]
     t = ramp
     last_edge = ramp
+    edges = [ramp]
     for s, v in sup.items():
         if s == "VSS":
             lines.append("VVSS VSS 0 0")
@@ -173,6 +196,7 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
             pts += [f"{tk:.4e} {drive[p] * lvl_prev}", f"{tk + edge:.4e} {drive[p] * lvl}"]
             if lvl != lvl_prev:
                 last_edge = max(last_edge, tk + edge)
+                edges.append(tk)
         lines.append(f"VIN_{p} {p}_src 0 PWL({' '.join(pts)})")
         lines.append(f"RS_{p} {p}_src {p} {rsrc}")
     t_end = ramp + (nsteps - 1) * step + hold
@@ -218,7 +242,8 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
         dc = {"vgs": abs(dcv[d.g] - dcv[d.s]), "vgd": abs(dcv[d.g] - dcv[d.d]), "vds": abs(dcv[d.d] - dcv[d.s])}
         dc = {k: round(v, 3) for k, v in dc.items()}
         pk = {k: float(v[post].max()) for k, v in q.items()}
-        r = DevResult(f"{d.name}({d.d},{d.g},{d.s})", d.kind, lim[d.kind], dc, pk)
+        st = {k: stress_times(tt, v, lim[d.kind], sorted(set(edges)), t_end) for k, v in q.items()}
+        r = DevResult(f"{d.name}({d.d},{d.g},{d.s})", d.kind, lim[d.kind], dc, pk, st)
         res.append(r)
         for k in QUANTS:
             if dc[k] > r.limit:
@@ -252,7 +277,8 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
             when = tt[after][int(dev.argmax())] if dev.size else t_end
             failures.append(f"settle: {node} not at {target:.2f} V within {within * 1e9:g} ns of the last edge "
                             f"(off by {float(dev.max()) if dev.size else float('nan'):.2f} V at {when * 1e9:.1f} ns)")
-    return ModeResult(mode, c.name, res, currents, failures)
+    rate = (cfg.get("bench_rate_ghz") or {}).get(c.name)
+    return ModeResult(mode, c.name, res, currents, failures, 1e-9 / float(rate) if rate else 0.0)
 
 
 def run(spec, netlist: Path, work: Path, corners=("tt", "ss")) -> list[ModeResult]:
@@ -290,7 +316,31 @@ def report(spec, results: list[ModeResult]) -> str:
             cells_.append("/".join(f"{x[k]:.2f}" for k in QUANTS))
         pk = {k: max(r.devices[i].peak[k] for r in tt_modes) for k in QUANTS}
         lines.append(f"| {d.name} | {d.kind} | " + " | ".join(cells_) + " | " + "/".join(f"{pk[k]:.2f}" for k in QUANTS) + " |")
+    lines += stress_table(results)
     return "\n".join(lines) + "\n"
+
+
+def stress_table(results: list[ModeResult]) -> list[str]:
+    """Per corner: each device's worst time above the limit after one edge, per mode."""
+    out = ["", "## Stress time after each edge", "",
+           "Time each |Vgs| / |Vgd| / |Vds| stays above the device's limit after one input edge (worst edge of "
+           "the mode), in ns, and the worst of the three as a share of the period at the benchmark rate. "
+           "Reported, not failed (the DC values above are the pass/fail).", ""]
+    for cn in dict.fromkeys(r.corner for r in results):
+        rs = [r for r in results if r.corner == cn]
+        per = rs[0].period
+        out += [f"### {cn}" + (f" (benchmark period {per * 1e9:g} ns)" if per else " (no benchmark rate stated)"), "",
+                "| device | " + " | ".join(f"{r.mode} vgs/vgd/vds ns (share)" for r in rs) + " |",
+                "|---|" + "---|" * len(rs)]
+        for i, d in enumerate(rs[0].devices):
+            cells_ = []
+            for r in rs:
+                st = r.devices[i].stress
+                share = f" ({100 * max(st.values()) / per:.0f} %)" if per else ""
+                cells_.append("/".join(f"{st[k] * 1e9:.3f}" for k in QUANTS) + share)
+            out.append(f"| {d.name} | " + " | ".join(cells_) + " |")
+        out.append("")
+    return out
 
 
 def plot_modes(work: Path, out_dir: Path, cell: str) -> list[Path]:

@@ -1,16 +1,28 @@
-"""Receiver benchmark (not a timed test): highest square-wave rate, PAD->DIN delay, static
-current and area of a receiver cell on its Magic-extracted netlist, beside the kit's
-sg13g2_IOPadIn as its Liberty and LEF describe it.
+"""Receiver benchmark (not a timed test): the highest square-wave rate a user may rely on,
+PAD->DIN delay, static current and area of a receiver cell on its Magic-extracted netlist,
+beside the kit's sg13g2_IOPadIn as its Liberty and LEF describe it.
 
-Rate criterion: the pad is driven by a square wave (0 to the stated swing through the
-stated source resistance, edges a tenth of the period, at most the stated edge); the rate
-passes when, after the first periods, DIN reaches 90 % of VDD in every high half-period
-and 10 % in every low half-period, each half-window shifted by the PAD->DIN delay
-measured at a slow rate. The highest passing rate is found by bisection.
+The pad is driven by a square wave (0 to the stated swing through the stated source
+resistance, edges a tenth of the period, at most the stated edge), optionally with a
+capacitor at the pad. After the first periods, every half period must meet all three
+conditions (``half_period_ok``):
+
+- DIN completes its 10-90 % swing: reaches 90 % of VDD in every high half and 10 % in every
+  low half. Two readings: each half window shifted by the PAD->DIN delay measured at a slow
+  rate ("fixed latency"), and unshifted ("same half period").
+- G2 (the pad-side blocker's gate) ends the half period within 10 % of its target
+  (VDD2 while the pad is high, VDD while it is low).
+- Protection: no device of the blocking stack (every device with a terminal on one of the
+  cell's ``bench.stack_nets``) has |Vgs|, |Vgd| or |Vds| above its limit for more than 20 %
+  of the half period (above: beyond the limit + 0.5 mV, the overstress check's resolution).
+
+The highest passing rate is found by bisection, per reading; simulations are shared.
 """
 from __future__ import annotations
 
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,37 +35,61 @@ from . import overstress
 
 IO_LIB = "libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib"
 IO_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
+N_PERIODS = 7        # simulated periods; the first three are start-up, not judged
+FIRST_JUDGED = 3
+G2_TOL = 0.10        # of the target
+STRESS_SHARE = 0.20  # of the half period
+RESOLUTION = 0.0005  # V: above the limit means beyond it at 1 mV resolution
 
 
 @dataclass
 class RxBench:
     corner: str
-    fmax_ghz: float
+    cpad_pf: float
+    fmax_latency_ghz: float
+    fmax_same_ghz: float
     t_rise_ns: float
     t_fall_ns: float
+    why_latency: str     # the first condition that failed just above the rate found
+    why_same: str
 
 
-def _deck(spec, netlist: Path, c, period: float, n: int, swing: float, rs: float, load_ff: float,
-          edge_max: float, vdd2: float) -> str:
+def _deck(spec, netlist: Path, c, period: float, n: int, cfg: dict, vdd2: float, cpad_pf: float,
+          probes: list[str]) -> str:
     pins = subckt_pins(netlist, spec.name)
-    edge = min(edge_max, period / 10)
-    return "\n".join([
-        f"* {spec.name} square wave {1 / period / 1e9:.3f} GHz, corner {c.name}", header(c).rstrip(),
-        f".include {Path(netlist).resolve()}",
-        f"VVDD VDD 0 {c.vdd}", f"VVDD2 VDD2 0 {vdd2}", "VVSS VSS 0 0",
-        f"VP PADS 0 PULSE(0 {swing} {period / 2:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
-        f"RS PADS PAD {rs}", f"X1 {' '.join(pins)} {spec.name}", f"CL DIN 0 {load_ff * 1e-15}",
-        ".control", "set noaskquit", "option method=gear",
-        f"tran {min(edge / 10, 2e-12):.3e} {(n + 0.5) * period:.4e}",
-        "wrdata sq.txt v(PAD) v(DIN)", "echo RESULT done 1", ".endc", ".end", ""])
+    edge = min(cfg["edge_ps"] * 1e-12, period / 10)
+    lines = [f"* {spec.name} square wave {1 / period / 1e9:.3f} GHz, corner {c.name}, pad {cpad_pf:g} pF",
+             header(c).rstrip(), f".include {Path(netlist).resolve()}",
+             f"VVDD VDD 0 {c.vdd}", f"VVDD2 VDD2 0 {vdd2}", "VVSS VSS 0 0",
+             f"VP PADS 0 PULSE(0 {cfg['swing']} {period / 2:.4e} {edge:.4e} {edge:.4e} {period / 2 - edge:.4e} {period:.4e})",
+             f"RS PADS PAD {cfg['source_ohm']}", f"X1 {' '.join(pins)} {spec.name}",
+             f"CL DIN 0 {cfg['load_ff'] * 1e-15}"]
+    if cpad_pf:
+        lines.append(f"CPAD PAD 0 {cpad_pf * 1e-12}")
+    lines += [".control", "set noaskquit", "option method=gear",
+              f"tran {min(edge / 10, 2e-12):.3e} {(n + 0.5) * period:.4e}",
+              f"wrdata sq.txt {' '.join(probes)}", "echo RESULT done 1", ".endc", ".end", ""]
+    return "\n".join(lines)
 
 
-def _run(spec, netlist, work, c, period, n, cfg, vdd2):
+def _stack(spec, netlist: Path):
+    pins, devs, _ = overstress.read_devices(netlist, spec.name)
+    nets = set((spec.raw.get("bench") or {}).get("stack_nets") or [])
+    if not nets:
+        raise ValueError(f"{spec.folder / 'cell.yaml'}: bench.stack_nets must name the blocking stack's nets")
+    stack = [d for d in devs if nets & {d.d, d.g, d.s}]
+    nodes = sorted({n for d in stack for n in (d.d, d.g, d.s)} | {"PAD", "DIN", "G2"})
+    return pins, stack, nodes
+
+
+def _run(spec, netlist, work: Path, c, period, cfg, vdd2, cpad_pf):
+    pins, stack, nodes = _stack(spec, netlist)
+    safe = {n: n if n in pins else f"x1.{n}" for n in nodes}
     work.mkdir(parents=True, exist_ok=True)
-    simulate(_deck(spec, netlist, c, period, n, cfg["swing"], cfg["source_ohm"], cfg["load_ff"],
-                   cfg["edge_ps"] * 1e-12, vdd2), work, "sq", ["done"])
+    simulate(_deck(spec, netlist, c, period, N_PERIODS, cfg, vdd2, cpad_pf, [f"v({safe[n]})" for n in nodes]),
+             work, "sq", ["done"])
     d = np.loadtxt(work / "sq.txt")
-    return d[:, 0], d[:, 1], d[:, 3]
+    return d[:, 0], {n: d[:, 2 * i + 1] for i, n in enumerate(nodes)}, stack
 
 
 def _crossings(t, v, level, rising):
@@ -62,42 +98,87 @@ def _crossings(t, v, level, rising):
     return t[idx + 1]
 
 
-def delays(spec, netlist, work, c, cfg, vdd2):
+def half_period_ok(t, v: dict, stack, k: int, high: bool, period: float, vdd: float, vdd2: float,
+                   shift: float, limit: float) -> str:
+    """'' if half period ``k`` (high or low half) meets all three conditions, else the first
+    condition it misses. The pad rises at (k + 1/2) T."""
+    t0 = (k + 0.5) * period + (0 if high else period / 2)
+    half = period / 2
+    wd = (t >= t0 + shift) & (t < t0 + shift + half)
+    din = v["DIN"][wd]
+    if din.size == 0 or (high and din.max() < 0.9 * vdd) or (not high and din.min() > 0.1 * vdd):
+        return "DIN swing"
+    w = (t >= t0) & (t < t0 + half)
+    g2 = v["G2"][w]
+    target = vdd2 if high else vdd
+    if g2.size == 0 or abs(g2[-1] - target) > G2_TOL * target:
+        return "G2 target"
+    tw = t[w]
+    dt = np.diff(tw)
+    for d in stack:
+        for q, (a, b) in (("vgs", (d.g, d.s)), ("vgd", (d.g, d.d)), ("vds", (d.d, d.s))):
+            over = np.abs(v[a][w] - v[b][w]) > limit + RESOLUTION
+            if float(np.sum(dt[over[:-1]])) > STRESS_SHARE * half:
+                return f"stress {d.name} {q}"
+    return ""
+
+
+def delays(spec, netlist, work, c, cfg, vdd2, cpad_pf):
     period = 20e-9
-    t, vp, vd = _run(spec, netlist, work / "slow", c, period, 4, cfg, vdd2)
+    t, v, _ = _run(spec, netlist, work / "slow", c, period, cfg, vdd2, cpad_pf)
     half_p, half_d = cfg["swing"] / 2, c.vdd / 2
-    pr, pf = _crossings(t, vp, half_p, True), _crossings(t, vp, half_p, False)
-    dr, df = _crossings(t, vd, half_d, True), _crossings(t, vd, half_d, False)
+    pr, pf = _crossings(t, v["PAD"], half_p, True), _crossings(t, v["PAD"], half_p, False)
+    dr, df = _crossings(t, v["DIN"], half_d, True), _crossings(t, v["DIN"], half_d, False)
     tr = np.mean([min(x for x in dr if x > p) - p for p in pr[1:]])
     tf = np.mean([min(x for x in df if x > p) - p for p in pf[1:]])
     return float(tr), float(tf)
 
 
-def passes(spec, netlist, work, c, f_hz, cfg, vdd2, shift) -> bool:
-    period = 1 / f_hz
-    n = 8
-    t, vp, vd = _run(spec, netlist, work / f"f{f_hz / 1e9:.3f}", c, period, n, cfg, vdd2)
-    for k in range(3, n):
-        t0 = (k + 0.5) * period + shift  # pad rises at (k + 1/2) T: high half
-        hi = vd[(t >= t0) & (t < t0 + period / 2)]
-        lo = vd[(t >= t0 + period / 2) & (t < t0 + period)]
-        if hi.size == 0 or lo.size == 0 or hi.max() < 0.9 * c.vdd or lo.min() > 0.1 * c.vdd:
-            return False
-    return True
+def _verdicts(spec, netlist, work, c, f_hz, cfg, vdd2, cpad_pf, shift, cache):
+    """(latency reading, same-half reading): '' when passing, else the first failed condition."""
+    key = round(f_hz / 1e6, 3)
+    if key not in cache:
+        period = 1 / f_hz
+        t, v, stack = _run(spec, netlist, work / f"f{f_hz / 1e9:.4f}", c, period, cfg, vdd2, cpad_pf)
+        lim = overstress.limits()
+        res = []
+        for sh in (shift, 0.0):
+            why = ""
+            for k in range(FIRST_JUDGED, N_PERIODS):
+                for high in (True, False):
+                    why = why or half_period_ok(t, v, stack, k, high, period, c.vdd, vdd2, sh, lim["lv"])
+            res.append(why)
+        cache[key] = tuple(res)
+    return cache[key]
 
 
-def fmax(spec, netlist, work, c, cfg, vdd2, shift, lo=0.05e9, hi=8e9, steps=8) -> float:
-    if not passes(spec, netlist, work, c, lo, cfg, vdd2, shift):
-        return 0.0
-    if passes(spec, netlist, work, c, hi, cfg, vdd2, shift):
-        return hi
+def fmax(ok, lo=0.1e9, hi=6e9, steps=7) -> tuple[float, str]:
+    """Bisection (geometric) for the highest rate where ``ok(f)`` returns ''."""
+    why_lo = ok(lo)
+    if why_lo:
+        return 0.0, why_lo
+    why = ok(hi)
+    if not why:
+        return hi, ""
     for _ in range(steps):
         mid = (lo * hi) ** 0.5
-        if passes(spec, netlist, work, c, mid, cfg, vdd2, shift):
-            lo = mid
+        w = ok(mid)
+        if w:
+            hi, why = mid, w
         else:
-            hi = mid
-    return lo
+            lo = mid
+    return lo, why
+
+
+def bench_corner(spec, netlist, work, cn, cfg, cpad_pf) -> RxBench:
+    c = corner(cn)
+    vdd2 = overstress._volts(spec.raw["overstress"]["supplies"]["VDD2"], c.vdd, cn)
+    w = work / f"{cn}_{cpad_pf:g}pF"
+    tr, tf = delays(spec, netlist, w, c, cfg, vdd2, cpad_pf)
+    cache: dict = {}
+    f_lat, why_lat = fmax(lambda f: _verdicts(spec, netlist, w, c, f, cfg, vdd2, cpad_pf, max(tr, tf), cache)[0])
+    f_same, why_same = fmax(lambda f: _verdicts(spec, netlist, w, c, f, cfg, vdd2, cpad_pf, max(tr, tf), cache)[1])
+    return RxBench(cn, cpad_pf, f_lat / 1e9, f_same / 1e9, tr * 1e9, tf * 1e9, why_lat, why_same)
 
 
 def kit_iopadin() -> dict:
@@ -127,40 +208,66 @@ def cell_area(gds: Path, name: str) -> tuple[float, float]:
     return b.width() * tech.DBU, b.height() * tech.DBU
 
 
-def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss")) -> str:
-    cfg = {"swing": 3.3, "source_ohm": 50.0, "load_ff": 10.0, "edge_ps": 100.0, **(spec.raw.get("bench") or {})}
-    rows = []
-    for cn in corners:
-        c = corner(cn)
-        vdd2 = overstress._volts(spec.raw["overstress"]["supplies"]["VDD2"], c.vdd, cn)
-        tr, tf = delays(spec, netlist, work / cn, c, cfg, vdd2)
-        f = fmax(spec, netlist, work / cn, c, cfg, vdd2, shift=max(tr, tf))
-        rows.append(RxBench(cn, f / 1e9, tr * 1e9, tf * 1e9))
+def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss", "ff")) -> str:
+    import time
+    t_start = time.time()
+    bcfg = dict(spec.raw.get("bench") or {})
+    cfg = {"swing": 3.3, "source_ohm": 50.0, "load_ff": 10.0, "edge_ps": 100.0, "pad_pf": [0.0, 1.0],
+           **{k: v for k, v in bcfg.items() if k != "stack_nets"}}
+    goals = cfg.pop("goal_ghz", {"tt": 1.0, "ss": 0.5})
+    jobs = [(cn, float(cp)) for cn in corners for cp in cfg.pop("pad_pf")]
+    _stack(spec, netlist)  # bad configuration fails before any simulation
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), (os.cpu_count() or 2) // 2))) as ex:
+        rows = list(ex.map(lambda j: bench_corner(spec, netlist, work, j[0], cfg, j[1]), jobs))
+    for r in rows:
+        print(f"bench {spec.name} {r.corner} pad {r.cpad_pf:g} pF: {r.fmax_latency_ghz:.2f} / {r.fmax_same_ghz:.2f} GHz")
     os_res = overstress.run(spec, netlist, work / "overstress", corners=("tt",))
     w, h = cell_area(gds, spec.name)
     kit = kit_iopadin()
+    _, stack, _ = _stack(spec, netlist)
     lines = [f"# Receiver benchmark: {spec.name}", "",
-             "Regenerate: `make bench` (runs `scarp bench scarp_rxtol3`). Magic-extracted netlist with "
-             f"parasitic caps; pad driven 0-{cfg['swing']:g} V through {cfg['source_ohm']:g} ohm, edges T/10 "
-             f"(at most {cfg['edge_ps']:g} ps); DIN loaded with {cfg['load_ff']:g} fF; VDD2 = 2 VDD.", "",
-             "| corner | max square-wave rate (DIN 10-90 % in each half period) | PAD->DIN rise (ns) | PAD->DIN fall (ns) |",
-             "|---|---:|---:|---:|"]
+             f"Regenerate: `make bench` (runs `scarp bench {spec.name}`; {time.time() - t_start:.0f} s on "
+             f"{os.cpu_count()} cores). Magic-extracted netlist with parasitic caps; pad driven 0-{cfg['swing']:g} V "
+             f"through {cfg['source_ohm']:g} ohm at every corner, edges T/10 (at most {cfg['edge_ps']:g} ps); DIN "
+             f"loaded with {cfg['load_ff']:g} fF; VDD2 = 2 VDD (the corner's core supply).", "",
+             "The rate a user may rely on: the highest square-wave rate at which, in every judged half period "
+             f"(periods {FIRST_JUDGED + 1}-{N_PERIODS}), all three hold: DIN completes its 10-90 % swing; G2 ends the "
+             f"half period within {G2_TOL * 100:g} % of its target (VDD2 pad high, VDD pad low); and no device of "
+             f"the blocking stack is above {overstress.limits()['lv']} V (|Vgs|, |Vgd|, |Vds|, 1 mV resolution) for "
+             f"more than {STRESS_SHARE * 100:g} % of the half period. DIN read two ways: windows shifted by the "
+             "PAD->DIN delay (fixed latency) and unshifted (same half period). The blocking stack: every device "
+             f"with a terminal on {', '.join(sorted(set(bcfg.get('stack_nets'))))} "
+             f"({len(stack)} extracted devices). 'limited by': the condition that failed just above the rate found.",
+             "", "| corner | pad cap | rate, fixed latency | rate, same half period | limited by (latency / same) "
+             "| PAD->DIN rise (ns) | PAD->DIN fall (ns) |", "|---|---:|---:|---:|---|---:|---:|"]
     for r in rows:
-        lines.append(f"| {r.corner} | {r.fmax_ghz:.2f} GHz | {r.t_rise_ns:.3f} | {r.t_fall_ns:.3f} |")
+        lines.append(f"| {r.corner} | {r.cpad_pf:g} pF | {r.fmax_latency_ghz:.2f} GHz | {r.fmax_same_ghz:.2f} GHz | "
+                     f"{r.why_latency or '-'} / {r.why_same or '-'} | {r.t_rise_ns:.3f} | {r.t_fall_ns:.3f} |")
     lines += ["", "Static supply current at DC, tt (from the overstress modes):", "",
               "| mode | VDD (uA) | VDD2 (uA) | PAD (uA) |", "|---|---:|---:|---:|"]
     for r in os_res:
         lines.append(f"| {r.mode} | {abs(r.currents['VDD']) * 1e6:.3f} | {abs(r.currents['VDD2']) * 1e6:.3f} | "
                      f"{abs(r.currents['PAD']) * 1e6:.4f} |")
-    goal = 1.0
-    tt_f = rows[0].fmax_ghz
+    tt = next((r for r in rows if r.corner == "tt" and r.cpad_pf == 0), rows[0])
     lines += ["", "## Beside the kit and the paper", "",
               "| | rate | delay rise / fall (ns) | static (core) | area |", "|---|---|---|---|---|",
-              f"| {spec.name} (ours, extracted, tt) | {tt_f:.2f} GHz | {rows[0].t_rise_ns:.3f} / {rows[0].t_fall_ns:.3f} | "
-              f"{max(abs(r.currents['VDD']) for r in os_res) * 1.2e6:.3f} uW worst mode | {w:.2f} x {h:.2f} = {w * h:.1f} um^2 (cell only, no pad) |",
+              f"| {spec.name} (ours, extracted, tt) | {tt.fmax_latency_ghz:.2f} GHz (protected) | {tt.t_rise_ns:.3f} / "
+              f"{tt.t_fall_ns:.3f} | {max(abs(r.currents['VDD']) for r in os_res) * 1.2e6:.3f} uW worst mode | "
+              f"{w:.2f} x {h:.2f} = {w * h:.1f} um^2 (cell only, no pad) |",
               f"| sg13g2_IOPadIn (kit typ Liberty, slew {kit['slew_ns']} ns, load {kit['load_pf']} pF; LEF) | - | "
               f"{kit['rise_ns']:.3f} / {kit['fall_ns']:.3f} | {kit['leak_pw']:g} pW (Liberty leakage, vdd) | "
               f"{kit['w']:g} x {kit['h']:g} = {kit['w'] * kit['h']:g} um^2 (with pad and ESD) |",
               "| Ker & Chen 0.13 um, 1/3 V (paper, context only) | 133 MHz | - | - | ~70 x 150 um (active) |", "",
-              f"Goal: at least {goal:g} GHz at tt: {'met' if tt_f >= goal else 'NOT met'} ({tt_f:.2f} GHz).", ""]
-    return "\n".join(lines)
+              "## Goals", ""]
+    for cn, g in goals.items():
+        got = [r for r in rows if r.corner == cn and r.cpad_pf == 0]
+        if got:
+            r = got[0]
+            met = min(r.fmax_latency_ghz, r.fmax_same_ghz) >= g
+            lines.append(f"- {cn}: at least {g:g} GHz with every condition met (both readings, no pad cap): "
+                         f"{'met' if met else 'NOT met'} ({r.fmax_latency_ghz:.2f} / {r.fmax_same_ghz:.2f} GHz).")
+    if any(r.corner == "ff" for r in rows):
+        lines.append(f"- ff: the core supply is {corner('ff').vdd} V, above the {overstress.limits()['lv']} V thin-oxide "
+                     "limit, so devices held across VDD are above it at DC and the protection condition is judged "
+                     "against a limit the corner's own supply exceeds.")
+    return "\n".join(lines) + "\n"
