@@ -97,8 +97,8 @@ def run(spec, work: Path, corners=("tt",)) -> list[FaultResult]:
     faults = spec.raw.get("faults")
     if not faults:
         raise CellError(f"{spec.folder / 'cell.yaml'}: no 'faults:' list")
-    out = []
-    for k, f in enumerate(faults):
+
+    def one(k, f):
         d = work / f"fault{k + 1}"
         gds = damage(spec, f, d / f"{spec.name}.gds")
         ex = magic.extract(gds, spec.name, d / "magic")
@@ -106,6 +106,9 @@ def run(spec, work: Path, corners=("tt",)) -> list[FaultResult]:
         reasons = [x for r in res for x in r.failures]
         want = str(f["expect"])
         caught = any(x.startswith(want) for x in reasons)
-        out.append(FaultResult(f.get("name", f"fault {k + 1}"), want, caught,
-                               [f"{r.corner}/{r.mode}: {x}" for r in res for x in r.failures]))
-    return out
+        return FaultResult(f.get("name", f"fault {k + 1}"), want, caught,
+                           [f"{r.corner}/{r.mode}: {x}" for r in res for x in r.failures])
+
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=len(faults)) as ex_:   # faults side by side
+        return list(ex_.map(lambda kf: one(*kf), enumerate(faults)))

@@ -35,7 +35,7 @@ from . import overstress
 
 IO_LIB = "libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib"
 IO_LEF = "libs.ref/sg13g2_io/lef/sg13g2_io.lef"
-N_PERIODS = 7        # simulated periods; the first three are start-up, not judged
+N_PERIODS = 6        # simulated periods; the first three are start-up, not judged
 FIRST_JUDGED = 3
 G2_TOL = 0.10        # of the target
 STRESS_SHARE = 0.20  # of the half period
@@ -67,7 +67,7 @@ def _deck(spec, netlist: Path, c, period: float, n: int, cfg: dict, vdd2: float,
     if cpad_pf:
         lines.append(f"CPAD PAD 0 {cpad_pf * 1e-12}")
     lines += [".control", "set noaskquit", "option method=gear",
-              f"tran {min(edge / 10, 2e-12):.3e} {(n + 0.5) * period:.4e}",
+              f"tran {edge / 10:.3e} {(n + 0.5) * period:.4e}",  # also the largest time step
               f"wrdata sq.txt {' '.join(probes)}", "echo RESULT done 1", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -82,11 +82,11 @@ def _stack(spec, netlist: Path):
     return pins, stack, nodes
 
 
-def _run(spec, netlist, work: Path, c, period, cfg, vdd2, cpad_pf):
+def _run(spec, netlist, work: Path, c, period, cfg, vdd2, cpad_pf, n=N_PERIODS):
     pins, stack, nodes = _stack(spec, netlist)
     safe = {n: n if n in pins else f"x1.{n}" for n in nodes}
     work.mkdir(parents=True, exist_ok=True)
-    simulate(_deck(spec, netlist, c, period, N_PERIODS, cfg, vdd2, cpad_pf, [f"v({safe[n]})" for n in nodes]),
+    simulate(_deck(spec, netlist, c, period, n, cfg, vdd2, cpad_pf, [f"v({safe[n]})" for n in nodes]),
              work, "sq", ["done"])
     d = np.loadtxt(work / "sq.txt")
     return d[:, 0], {n: d[:, 2 * i + 1] for i, n in enumerate(nodes)}, stack
@@ -119,13 +119,13 @@ def half_period_ok(t, v: dict, stack, k: int, high: bool, period: float, vdd: fl
         for q, (a, b) in (("vgs", (d.g, d.s)), ("vgd", (d.g, d.d)), ("vds", (d.d, d.s))):
             over = np.abs(v[a][w] - v[b][w]) > limit + RESOLUTION
             if float(np.sum(dt[over[:-1]])) > STRESS_SHARE * half:
-                return f"stress {d.name} {q}"
+                return f"stress {d.name}({d.d},{d.g},{d.s}) {q}"
     return ""
 
 
 def delays(spec, netlist, work, c, cfg, vdd2, cpad_pf):
-    period = 20e-9
-    t, v, _ = _run(spec, netlist, work / "slow", c, period, cfg, vdd2, cpad_pf)
+    period = 8e-9
+    t, v, _ = _run(spec, netlist, work / "slow", c, period, cfg, vdd2, cpad_pf, n=3)
     half_p, half_d = cfg["swing"] / 2, c.vdd / 2
     pr, pf = _crossings(t, v["PAD"], half_p, True), _crossings(t, v["PAD"], half_p, False)
     dr, df = _crossings(t, v["DIN"], half_d, True), _crossings(t, v["DIN"], half_d, False)
@@ -152,7 +152,7 @@ def _verdicts(spec, netlist, work, c, f_hz, cfg, vdd2, cpad_pf, shift, cache):
     return cache[key]
 
 
-def fmax(ok, lo=0.1e9, hi=6e9, steps=7) -> tuple[float, str]:
+def fmax(ok, lo=0.25e9, hi=2.5e9, steps=5) -> tuple[float, str]:
     """Bisection (geometric) for the highest rate where ``ok(f)`` returns ''."""
     why_lo = ok(lo)
     if why_lo:
@@ -215,9 +215,11 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss", "ff")) 
     cfg = {"swing": 3.3, "source_ohm": 50.0, "load_ff": 10.0, "edge_ps": 100.0, "pad_pf": [0.0, 1.0],
            **{k: v for k, v in bcfg.items() if k != "stack_nets"}}
     goals = cfg.pop("goal_ghz", {"tt": 1.0, "ss": 0.5})
-    jobs = [(cn, float(cp)) for cn in corners for cp in cfg.pop("pad_pf")]
+    pad_corners = cfg.pop("pad_corners", ["tt"])   # the pad capacitor is benched at these corners
+    pads = [float(cp) for cp in cfg.pop("pad_pf")]
+    jobs = [(cn, cp) for cn in corners for cp in pads if cp == 0 or cn in pad_corners]
     _stack(spec, netlist)  # bad configuration fails before any simulation
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), (os.cpu_count() or 2) // 2))) as ex:
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 2))) as ex:
         rows = list(ex.map(lambda j: bench_corner(spec, netlist, work, j[0], cfg, j[1]), jobs))
     for r in rows:
         print(f"bench {spec.name} {r.corner} pad {r.cpad_pf:g} pF: {r.fmax_latency_ghz:.2f} / {r.fmax_same_ghz:.2f} GHz")

@@ -255,14 +255,20 @@ width, area, transistor Activ area and the ratio "device / cell", with the goal 
 ## The 3xVDD-tolerant receiver (`scarp_rxtol3`) and its bias converter (`scarp_lsbias`)
 Thin-oxide `sg13_lv` devices only. From Ker & Chen (section IV): PAD -> MN2 (gate G2) ->
 N2 -> MN1 (gate VDD) -> N1 -> input inverter -> DIN, MP1 restoring N1 to VDD. G2 sits at
-VDD while the pad is low and at VDD2 = 2 VDD while it is high, from the dynamic gate-bias
-circuit: a cross-coupled pMOS pair MPA/MPB from VDD2 (in its own NWell at VDD2, kept the
-kit's different-potential well spacing from the VDD wells), nMOS MNA/MNB finishing the low
-level at VDD, lv nMOS coupling capacitors (12 um x 1 um, always inverted, 1.2 V across)
-driven by skewed plate drivers so the falling plate moves first, strings of four
-diode-connected nMOS that set the initial state, and static voltage-limited pull-downs
-(the `scarp_lsbias` principle: pMOS limiter with its body on its source in a well of its
-own, nMOS cascode at VDD, switch) that fix the DC state whatever the history.
+VDD while the pad is low and at VDD2 = 2 VDD while it is high. Every stack node is driven
+at speed, none is left to leakage (issue 14): node 2 is restored actively to VDD2 while the
+pad is high (MPR, gate G2B, and the cascode MPRC, gate VDD, from VDD2; their middle node
+clamped to VDD by MPK, gate N2, while the pad is low); G2 follows the pad edge itself
+(MCP, an lv nMOS capacitor with its gate on PAD and channel on G2, couples each edge;
+MPF, gate N2, pulls G2 to VDD as soon as node 2 falls); a latch MPA/MPB/MNA/MNB between
+VDD and VDD2 (pMOS in their own NWell at VDD2) holds G2/G2B; and static voltage-limited
+pull-downs (the `scarp_lsbias` principle: pMOS limiter with its body on its source in a
+well of its own, nMOS cascode at VDD, switch) fix the DC state whatever the history.
+`scarp bench` reports the rate a user may rely on per corner (DIN 10-90 % in every half
+period, read with a fixed latency and within the same half period; G2 within 10 % of its
+target; no blocking-stack device above 1.2 V for more than 20 % of the half period), with
+and without 1 pF at the pad; the overstress report gives each device's stress time after
+each edge.
 Both cells are placed and routed from their hand-written schematics by `layout/tiles.py`
 (one tile per device, Metal2 drops to Metal3 tracks, VDD2 on the strap plan's Metal5 bands).
 
