@@ -31,10 +31,23 @@ def header(c: Corner, hv: bool = False) -> str:
     return s + f".temp {c.temp:g}\n"
 
 
-def simulate(deck: str, work: Path, name: str, expect: list[str], timeout: float = 900) -> dict[str, float]:
+def _spiceinit(work: Path) -> None:
+    """The kit's .spiceinit beside the deck, written atomically: decks of one folder may run
+    side by side, and ngspice must never read a half-copied file."""
+    import os
+    import threading
+    src, dst = tech.kit_file(SPICEINIT), work / ".spiceinit"
+    if dst.is_file() and dst.read_bytes() == src.read_bytes():
+        return
+    tmp = work / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    shutil.copy(src, tmp)
+    os.replace(tmp, dst)
+
+
+def simulate(deck: str, work: Path, name: str, expect: list[str], timeout: float = 3600) -> dict[str, float]:
     exe = require("ngspice", "install ngspice (with the kit's OSDI models) on PATH")
     work.mkdir(parents=True, exist_ok=True)
-    shutil.copy(tech.kit_file(SPICEINIT), work / ".spiceinit")
+    _spiceinit(work)
     path = work / f"{name}.sp"
     path.write_text(deck)
     log = work / f"{name}.log"
