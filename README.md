@@ -258,12 +258,19 @@ N2 -> MN1 (gate VDD) -> N1 -> input inverter -> DIN, MP1 restoring N1 to VDD. G2
 VDD while the pad is low and at VDD2 = 2 VDD while it is high. Every stack node is driven
 at speed, none is left to leakage (issue 14): node 2 is restored actively to VDD2 while the
 pad is high (MPR, gate G2B, and the cascode MPRC, gate VDD, from VDD2; their middle node
-clamped to VDD by MPK, gate N2, while the pad is low); G2 follows the pad edge itself
-(MCP, an lv nMOS capacitor with its gate on PAD and channel on G2, couples each edge;
-MPF, gate N2, pulls G2 to VDD as soon as node 2 falls); a latch MPA/MPB/MNA/MNB between
-VDD and VDD2 (pMOS in their own NWell at VDD2) holds G2/G2B; and static voltage-limited
-pull-downs (the `scarp_lsbias` principle: pMOS limiter with its body on its source in a
-well of its own, nMOS cascode at VDD, switch) fix the DC state whatever the history.
+clamped to VDD by MPK, gate N2, while the pad is low); G2 follows the pad over its whole
+swing (two lv nMOS capacitors: MCP, gate on PAD and channel on G2, couples the upper part
+of each edge, MCQ, gate on G2 and channel on PAD, the lower part; MPF, gate N2, pulls G2
+to VDD as soon as node 2 falls); node 1 follows node 2's edge through a third MOS
+capacitor (MCM); a latch MPA/MPB/MNB between VDD and VDD2 completes and holds G2/G2B;
+static voltage-limited pull-downs (the `scarp_lsbias` principle: pMOS limiter with its body
+on its source in a well of its own, nMOS cascode at VDD, switch) fix the DC state; and a
+three-diode string from the pad (MD1-MD3, inner nodes returned to G2 by MR1/MR2 while the
+pad is low) lifts G2 when the supplies come up under a high pad, where the latch alone
+could rest in the wrong state at ss (seen: 219 uA from VDD2 and MN2 at 2.1 V).
+For the transceiver: MPRC's gate, MPK's source and MPF's drain are the only restore
+terminals on VDD; tied to MN1's gate (VDD2 while transmitting high) instead, they switch
+the restore and the G2 pull-down off while the buffer drives the pad high.
 `scarp bench` reports the rate a user may rely on per corner (DIN 10-90 % in every half
 period, read with a fixed latency and within the same half period; G2 within 10 % of its
 target; no blocking-stack device above 1.2 V for more than 20 % of the half period), with
