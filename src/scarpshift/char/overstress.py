@@ -161,7 +161,9 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
     text = Path(netlist).read_text()
     if "#" in text:  # unlabelled nets (e.g. a net a planted fault cut off): give them probe-able names
         work.mkdir(parents=True, exist_ok=True)
-        netlist = work / f"{Path(netlist).stem}_probe.spice"
+        # one file per mode: the modes of a corner run side by side in the same folder, and a
+        # shared file was read half-written by one mode while another rewrote it
+        netlist = work / f"{Path(netlist).stem}_{mode}_probe.spice"
         netlist.write_text(text.replace("#", "_h"))
     pins, devs, body = read_devices(netlist, spec.name)
     base = c.model.replace("mos_", "")
