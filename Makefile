@@ -94,7 +94,7 @@ area: $(VENV)/.done
 reports: overstress faults bench lvreport area
 
 test: $(VENV)/.done $(LCLVENV)/.done
-	$(PYTEST) -v tests
+	$(PYTEST) -v --durations=15 tests
 
 clean:
 	rm -rf build

@@ -73,19 +73,28 @@ def _region(ly, c, name) -> kdb.Region:
 def _cut_gap(reg: kdb.Region, rule_um: float) -> kdb.Box | None:
     """The box that, added, brings the narrowest facing gap of reg to rule - 1 grid step."""
     rule_db = int(round(rule_um / tech.DBU))
-    # look as far as the shapes' extent, so that even two rails alone have a gap to cut
-    reach = max(int(round(2.0 / tech.DBU)), reg.bbox().height(), reg.bbox().width())
-    pairs = reg.space_check(rule_db + reach, False, kdb.Region.Projection)
+    # The narrowest gap at or above the rule: look a little beyond the rule first and widen
+    # the window only when nothing faces within it (every gap narrower than the window is
+    # reported, so the first window with a candidate holds the narrowest one). The last
+    # window is the shapes' extent, so that even two rails alone have a gap to cut. (One
+    # window of the whole extent took 160 s on scarp_rxtol3.)
+    full = max(int(round(2.0 / tech.DBU)), reg.bbox().height(), reg.bbox().width())
     best = None
-    for ep in pairs.each():
-        e1, e2 = ep.first, ep.second
-        if not (e1.is_parallel(e2) and (e1.dx() == 0 or e1.dy() == 0)):
-            continue
-        d = ep.distance()
-        if d < rule_db:   # already too close: the cell would not be clean
-            continue
-        if best is None or d < best[0]:
-            best = (d, e1, e2)
+    reach = int(round(0.5 / tech.DBU))
+    while best is None:
+        reach = min(reach, full)
+        for ep in reg.space_check(rule_db + reach, False, kdb.Region.Projection).each():
+            e1, e2 = ep.first, ep.second
+            if not (e1.is_parallel(e2) and (e1.dx() == 0 or e1.dy() == 0)):
+                continue
+            d = ep.distance()
+            if d < rule_db:   # already too close: the cell would not be clean
+                continue
+            if best is None or d < best[0]:
+                best = (d, e1, e2)
+        if reach >= full:
+            break
+        reach *= 4
     if best is None:
         return None
     d, e1, e2 = best
@@ -123,21 +132,15 @@ def damage_spacing(gds: Path, top: str, out: Path) -> tuple[Path | None, dict, s
     return save_top(ly, c, out), cuts, "; ".join(skipped)
 
 
-def judge_spacing(cell: str, gds: Path, work: Path) -> list[Outcome]:
+def _markers(report: Path) -> list[tuple[str, kdb.Box]]:
+    """(rule, bounding box in database units) of every marker of a DRC report."""
     import klayout.rdb as rdb
-    from .drc import run_drc
-    t = time.time()
-    dmg, cuts, skipped = damage_spacing(gds, cell, work / "spacing" / f"{cell}.gds")
-    if dmg is None:
-        return [Outcome(cell, "spacing", "n/a", skipped)]
-    r = run_drc(dmg, cell, work / "spacing" / "drc")
     db = rdb.ReportDatabase("")
-    db.load(str(r.report))
-    near: dict[str, int] = {}
+    db.load(str(report))
+    out = []
     for it in db.each_item():
         cat = db.category_by_id(it.category_id()).name()
         for v in it.each_value():
-            g = v.geometry if hasattr(v, "geometry") else None
             if v.is_edge_pair():
                 bb = v.edge_pair().bbox()
             elif v.is_polygon():
@@ -148,21 +151,79 @@ def judge_spacing(cell: str, gds: Path, work: Path) -> list[Outcome]:
                 bb = v.edge().bbox()
             else:
                 continue
-            bb = kdb.Box(int(round(bb.left / tech.DBU)), int(round(bb.bottom / tech.DBU)),
-                         int(round(bb.right / tech.DBU)), int(round(bb.top / tech.DBU)))
-            for rn, box in cuts.items():
-                if cat == rn and bb.enlarged(1, 1).overlaps(box.enlarged(1, 1)):
-                    near[rn] = near.get(rn, 0) + 1
+            out.append((cat, kdb.Box(int(round(bb.left / tech.DBU)), int(round(bb.bottom / tech.DBU)),
+                                     int(round(bb.right / tech.DBU)), int(round(bb.top / tech.DBU)))))
+    return out
+
+
+def _spacing_outcomes(cell: str, cuts: dict, markers: list, errors: int, skipped: str,
+                      seconds: float) -> list[Outcome]:
     out = []
     for rn, box in cuts.items():
         rule_um = tech.rule(rn)
-        caught = near.get(rn, 0) > 0
-        out.append(Outcome(cell, "spacing", "caught" if caught else "MISSED",
+        near = sum(1 for cat, bb in markers if cat == rn and bb.enlarged(1, 1).overlaps(box.enlarged(1, 1)))
+        out.append(Outcome(cell, "spacing", "caught" if near else "MISSED",
                            f"{rn} ({rule_um:g} um) cut to {rule_um - tech.DBU:g} um: "
-                           f"{near.get(rn, 0)} {rn} marker(s) on the cut, DRC total {r.errors}",
-                           time.time() - t))
+                           f"{near} {rn} marker(s) on the cut, DRC total {errors}", seconds))
     if skipped:
         out.append(Outcome(cell, "spacing", "n/a", skipped))
+    return out
+
+
+def judge_spacing(cell: str, gds: Path, work: Path) -> list[Outcome]:
+    from .drc import run_drc
+    t = time.time()
+    dmg, cuts, skipped = damage_spacing(gds, cell, work / "spacing" / f"{cell}.gds")
+    if dmg is None:
+        return [Outcome(cell, "spacing", "n/a", skipped)]
+    r = run_drc(dmg, cell, work / "spacing" / "drc")
+    return _spacing_outcomes(cell, cuts, _markers(r.report), r.errors, skipped, time.time() - t)
+
+
+#: the spacing damages of every cell side by side in one layout, this far apart (um): one
+#: kit DRC run instead of one per cell (the deck's start-up dominated: 24 runs of ~20 s)
+ARRAY_GAP = 20.0
+ARRAY_TOP = "scarp_damage_spacing"
+
+
+def judge_spacing_all(names: list[str], gds_dir: Path, work: Path) -> dict[str, list[Outcome]]:
+    """Class 1 for every cell in one kit DRC run: each damaged cell placed apart in one
+    flat layout; a cut counts as caught only by a marker of its rule on that very cut.
+    Markers elsewhere than on a cut are counted in the DRC total (an undamaged cell is clean
+    alone; ARRAY_GAP keeps neighbours out of every spacing rule's reach)."""
+    from .drc import run_drc
+    t = time.time()
+    ly = kdb.Layout()
+    ly.dbu = tech.DBU
+    top = ly.create_cell(ARRAY_TOP)
+    x = 0
+    placed: dict[str, tuple[dict, str, int]] = {}
+    out: dict[str, list[Outcome]] = {}
+    for n in names:
+        gds = gds_dir / f"{n}.gds"
+        if not gds.is_file():
+            raise ValueError(f"{gds}: not built; run `scarp run {n}` (make all) first")
+        dmg, cuts, skipped = damage_spacing(gds, n, work / n / "spacing" / f"{n}.gds")
+        if dmg is None:
+            out[n] = [Outcome(n, "spacing", "n/a", skipped)]
+            continue
+        src = kdb.Layout()
+        src.read(str(dmg))
+        c = ly.create_cell(n)
+        c.copy_tree(src.cell(n))
+        bb = c.bbox()
+        dx = x - bb.left
+        top.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(dx, 0)))
+        placed[n] = ({r: b.moved(dx, 0) for r, b in cuts.items()}, skipped, dx)
+        x += bb.width() + int(round(ARRAY_GAP / tech.DBU))
+    if placed:
+        top.flatten(True)
+        arr = save_top(ly, top, work / "spacing_array" / f"{ARRAY_TOP}.gds")
+        r = run_drc(arr, ARRAY_TOP, work / "spacing_array" / "drc")
+        marks = _markers(r.report)
+        sec = (time.time() - t) / len(placed)
+        for n, (cuts, skipped, _) in placed.items():
+            out[n] = _spacing_outcomes(n, cuts, marks, r.errors, skipped, sec)
     return out
 
 
@@ -388,12 +449,14 @@ def _pending(cell: str, cls: str) -> Outcome:
     return Outcome(cell, cls, "pending", f"{who} has not landed; not counted as caught")
 
 
-def run_cell(cell: str, gds_dir: Path, work: Path) -> list[Outcome]:
+def run_cell(cell: str, gds_dir: Path, work: Path, spacing: bool = True) -> list[Outcome]:
+    """Every class on one cell (class 1 too unless ``spacing`` is False: run_all judges
+    class 1 of all cells in one DRC run)."""
     spec = cells.load(cell)
     gds = gds_dir / f"{cell}.gds"
     if not gds.is_file():
         raise ValueError(f"{gds}: not built; run `scarp run {cell}` (make all) first")
-    out = judge_spacing(cell, gds, work / cell)
+    out = judge_spacing(cell, gds, work / cell) if spacing else []
     dev = _has_devices(spec)
     # class 2
     t = time.time()
@@ -440,19 +503,31 @@ def run_cell(cell: str, gds_dir: Path, work: Path) -> list[Outcome]:
 
 def _safe(cell, gds_dir, work):
     try:
-        return run_cell(cell, gds_dir, work)
+        return run_cell(cell, gds_dir, work, spacing=False)
     except Exception as e:  # a damage that cannot be judged is a failure, never a pass
         return [Outcome(cell, "error", "MISSED", f"{type(e).__name__}: {str(e).splitlines()[0]}")]
 
 
+def _safe_spacing(names, gds_dir, work) -> list[Outcome]:
+    try:
+        return [o for n in names for o in judge_spacing_all(names, gds_dir, work).get(n, [])]
+    except Exception as e:  # noqa: BLE001 - never a pass
+        return [Outcome(n, "spacing", "MISSED", f"{type(e).__name__}: {str(e).splitlines()[0]}") for n in names]
+
+
 def run_all(names: list[str], gds_dir: Path, work: Path, report: Path) -> list[Outcome]:
+    """Class 1 of every cell in one DRC run, beside the per-cell classes in the pool."""
     from concurrent.futures import ProcessPoolExecutor
     from ..flow import workers
     res: list[Outcome] = []
-    with ProcessPoolExecutor(max_workers=min(workers(), len(names)) or 1) as ex:
+    with ProcessPoolExecutor(max_workers=min(workers(), len(names) + 1) or 1) as ex:
+        sp = ex.submit(_safe_spacing, names, gds_dir, work)
         for r in ex.map(_safe, names, itertools.repeat(gds_dir), itertools.repeat(work)):
             res += r
             print(f"  damage {r[0].cell}: " + ", ".join(f"{o.cls} {o.status}" for o in r), flush=True)
+        res += sp.result()
+        print(f"  damage spacing (one DRC run, {len(names)} cells): "
+              f"{sum(o.status == 'caught' for o in res if o.cls == 'spacing')} caught", flush=True)
     write_report(res, report)
     return res
 
