@@ -8,15 +8,28 @@ and a pMOS with the same gate net on one poly line with one contact between them
 share a diffusion column where the touching nets agree (series and parallel chains),
 otherwise the row breaks for one column. Row 0 is upright, row 1 its mirror image.
 
-Which row: a device's well and supply decide it (today: thin-oxide devices on VSS / the
-VDD well, which both rows carry, so the pairs are split between the rows to balance
-their widths and keep nets inside one row). Any other device (thick oxide, a pMOS in a
-well of its own) is refused with :class:`PlaceError`; such cells stay on ``tiles.py``.
+Which row: a device's well and supply decide it (thin- and thick-oxide devices never
+share a row; the pairs are split between the rows to balance their widths and keep nets
+inside one row).
+
+Wells: every pMOS of a cell sits in one NWell. Bodies on VDD: the template's middle well
+with its VDD rail tie. Bodies all on one other net (VDDH, VDD2): a *well island* across
+the middle instead, NW.b1 (different potential) from the neighbours' VDD wells beyond the
+cell edges, with no VDD rail tie and one N+ well tie column on that net; pMOS then keep
+the island's x margin, nMOS only the cell's. Mixed pMOS bodies are refused with
+:class:`PlaceError` (such cells stay on ``tiles.py``).
+
+Gates tied to a rail (VDD gate of an nMOS-only column, VSS gate of a pMOS-only column):
+a Metal1 stripe from the gate contact straight to the rail, through the empty side of
+its column (refused when the gate pitch leaves no Metal1 space beside the diffusion
+columns).
 
 Routing: supplies go straight up/down a diffusion column on Metal1 to their rail;
 every other net is routed on a grid of Metal2 (Via1 onto diffusion columns and gate
 contacts) by a maze router, with Metal3 only where Metal2 cannot pass (net groups that
-must cross). The library's Metal5 strap bands are never touched (no Metal4/5 here).
+must cross). A strap net (``tech.strap_plan()``: VDDH, VDD2) is routed like a signal and
+reaches both of its Metal5 bands through a Via2/Metal3 pad, a Via3 and the Metal4 riser
+of ``layout/straps.py``; no other Metal4/Metal5 is drawn.
 Every dimension is derived from rules read by :mod:`scarpshift.tech`.
 """
 from __future__ import annotations
@@ -30,6 +43,7 @@ from .. import tech
 from ..tech import rule, snap
 from ..verify.netlist import Device
 from .draw import Canvas
+from .straps import draw_strap
 from .template import draw_frame, sites
 
 SUPPLIES = ("VSS", "VDD")
@@ -63,11 +77,14 @@ def _up(v: float, g: float | None = None) -> float:
 class Geo:
     """Rule-derived constants, in the lower row's frame (VSS rail at y = 0)."""
 
-    def __init__(self, lmax: float, hv: bool = False, wn: float = 0.0, any_hv: bool = False):
+    def __init__(self, lmax: float, hv: bool = False, wn: float = 0.0, any_hv: bool = False,
+                 island: bool = False):
         """``hv``: this row holds thick-oxide devices (ThickGateOx over the row, the hv
         well rules); ``wn``: its widest nMOS finger (an hv row raises its NWell edge to
-        keep NW.d1 from it); ``any_hv``: some row of the cell is thick-oxide (x margins)."""
+        keep NW.d1 from it); ``any_hv``: some row of the cell is thick-oxide (x margins);
+        ``island``: the pMOS sit in a well island of another net (no VDD rail tie)."""
         self.hv = hv
+        self.island = island
         r = tech.row()
         self.row_h, self.dh, self.site = r.height, r.dh, r.site_w
         self.rh = r.rail_w / 2
@@ -102,12 +119,18 @@ class Geo:
                              self.row_h - self.rh - rule("M1_e") - rule("M1_c1") + self.enc,
                              self.row_h - self.tap_half - rule("Gat_d") - rule("Gat_c")))
         self.nwb = nw_bottom                             # this row's NWell edge
+        if island:
+            # no VDD rail tie: pMOS Activ up to its contacts' Metal1 limit below the rail
+            # (and Act.b from the mirrored row's); their pSD may cross the middle
+            self.p_a1 = snap(min(self.row_h - self.rh - rule("M1_e") - rule("M1_c1") + self.enc,
+                                 self.row_h - rule("Act_b") / 2))
         if hv:
             # ThickGateOx over the row, clear of the rail ties (lv Activ) by TGO.b
             self.tgo_enc = max(rule("TGO_a"), rule("TGO_c"))
             self.n_a0 = snap(max(self.n_a0, self.tap_half + rule("TGO_b") + self.tgo_enc))
-            self.p_a1 = snap(min(self.p_a1, self.row_h - self.tap_half - rule("pSD_d1") - rule("pSD_i1"),
-                                 self.row_h - self.tap_half - rule("TGO_b") - self.tgo_enc))
+            if not island:
+                self.p_a1 = snap(min(self.p_a1, self.row_h - self.tap_half - rule("pSD_d1") - rule("pSD_i1"),
+                                     self.row_h - self.tap_half - rule("TGO_b") - self.tgo_enc))
             self.nwb = snap(max(nw_bottom, self.n_a0 + wn + rule("NW_d1")))
             self.n_a1_max = snap(self.nwb - rule("NW_d1"))
             self.p_a0_min = snap(self.nwb + rule("NW_c1"))
@@ -136,6 +159,13 @@ class Geo:
                        rule("TGO_e") / 2 + max(rule("TGO_a"), rule("TGO_c")))
         self.x0 = _up(edge + self.half_act)  # first column
         self.margin_x = self.x0
+        # a well island's pMOS / tie columns: the island keeps NW.b1 from the neighbours'
+        # VDD well (overhanging our edge) and encloses Activ and its tie
+        self.xp = self.x0
+        if island:
+            self.island_edge = snap(self.nw_over + rule("NW_b1"))
+            enc_w = max(rule("NW_c1"), rule("NW_e1")) if any_hv else max(rule("NW_c"), rule("NW_e"))
+            self.xp = max(self.x0, _up(self.island_edge + enc_w + self.half_act))
 
 
 @dataclass
@@ -169,27 +199,39 @@ class Pair:
 @dataclass
 class RowPlan:
     """Columns of one row: ``nd[k]``/``pd[k]`` diffusion nets at even column 2k,
-    ``ng[k]``/``pg[k]`` gate (device) at odd column 2k+1 (None: nothing)."""
+    ``ng[k]``/``pg[k]`` gate (device) at odd column 2k+1 (None: nothing); ``tie``: the
+    index k of a well island's N+ tie column on the pMOS side (net ``pd[k]``), or None."""
     nd: list = field(default_factory=list)
     pd: list = field(default_factory=list)
     ng: list = field(default_factory=list)
     pg: list = field(default_factory=list)
+    tie: int | None = None
 
     @property
     def gates(self) -> int:
         return len(self.ng)
 
 
+def well_of(devs: list[Device]) -> str:
+    """The net of the one NWell holding every pMOS: VDD (the template's middle well) when
+    any pMOS body is on VDD, else the one body net they share (a well island)."""
+    bodies = {d.nodes[3] for d in devs if "pmos" in d.model}
+    if not bodies or "VDD" in bodies:
+        return "VDD"
+    if len(bodies) > 1:
+        raise PlaceError(f"pMOS bodies on {sorted(bodies)}: the row placer draws one NWell per cell")
+    return bodies.pop()
+
+
 def devices_of(devs: list[Device]) -> list[Dev]:
     out = []
+    well = well_of(devs)
     for d in devs:
         pm = "pmos" in d.model
         body = d.nodes[3]
-        if body != ("VDD" if pm else "VSS"):
+        if body != (well if pm else "VSS"):
             raise PlaceError(f"{d.name}: body {body} needs a well of its own; the row placer "
-                             "draws devices on VSS / the VDD well only")
-        if d.nodes[1] in SUPPLIES:
-            raise PlaceError(f"{d.name}: gate tied to {d.nodes[1]} is not drawn by the row placer")
+                             f"draws nMOS on VSS and every pMOS in one well (here {well})")
         nf = int(d.params.get("ng", "1"))
         out.append(Dev(d.name, pm, d.nodes[0], d.nodes[1], d.nodes[2], nf,
                        snap(_um(d.params["w"]) / nf), snap(_um(d.params.get("l", "130n"))), "_hv_" in d.model))
@@ -242,7 +284,37 @@ def build_row(order: list[Pair], flips: list[tuple[bool, bool]]) -> RowPlan:
     return rp
 
 
-def _row_cost(rp: RowPlan) -> tuple:
+def _side_span(gl: list) -> tuple[int, int] | None:
+    """(first, last) diffusion column of a side's devices, or None."""
+    ks = [k for k, d in enumerate(gl) if d is not None]
+    return (2 * ks[0], 2 * ks[-1] + 2) if ks else None
+
+
+def _extents(rps: list[RowPlan], tie_guess: bool) -> tuple:
+    ns = [x for x in (_side_span(rp.ng) for rp in rps) if x]
+    ps = [x for x in (_side_span(rp.pg) for rp in rps) if x]
+    for rp in rps:
+        if rp.tie is not None:
+            ps.append((2 * rp.tie, 2 * rp.tie))
+    n = (min(a for a, _ in ns), max(b for _, b in ns)) if ns else None
+    p = (min(a for a, _ in ps), max(b for _, b in ps)) if ps else None
+    if p and tie_guess and not any(rp.tie is not None for rp in rps):
+        p = (p[0], p[1] + 2)  # the island's tie column, one gate slot beyond
+    return n, p
+
+
+def island_width(rps: list[RowPlan], xm: tuple, tie_guess: bool = False) -> tuple[float, float]:
+    """(x of column 0, cell width before rounding to sites) for a well-island cell:
+    nMOS columns keep the cell margin ``xm[0]``, pMOS and tie columns the island's ``xm[1]``."""
+    x0n, xp, h = xm
+    n, p = _extents(rps, tie_guess)
+    lo = [m - span[0] * h for span, m in ((n, x0n), (p, xp)) if span]
+    X = max(lo) if lo else x0n
+    W = max(X + span[1] * h + m for span, m in ((n, x0n), (p, xp)) if span) if lo else 2 * x0n
+    return X, W
+
+
+def _row_cost(rp: RowPlan, xm: tuple | None = None) -> tuple:
     span = 0
     nets: dict[str, list[int]] = {}
     for k, (a, b) in enumerate(zip(rp.nd, rp.pd)):
@@ -254,10 +326,12 @@ def _row_cost(rp: RowPlan) -> tuple:
             if dv:
                 nets.setdefault(dv.g, []).append(2 * k + 1)
     span = sum(max(v) - min(v) for v in nets.values())
+    if xm is not None:
+        return (round(island_width([rp], xm, True)[1], 4), span)
     return (rp.gates, span)
 
 
-def best_row(pairs: list[Pair], limit: int = 20000) -> tuple[RowPlan, tuple]:
+def best_row(pairs: list[Pair], limit: int = 20000, xm: tuple | None = None) -> tuple[RowPlan, tuple]:
     best = None
     count = 0
     for perm in itertools.permutations(pairs):
@@ -275,7 +349,7 @@ def best_row(pairs: list[Pair], limit: int = 20000) -> tuple[RowPlan, tuple]:
                 if pr.p:
                     last_p = _seq(pr.p, fp)[-1]
             rp = build_row(list(perm), flips)
-            c = _row_cost(rp)
+            c = _row_cost(rp, xm)
             if best is None or c < best[1]:
                 best = (rp, c)
         count += 1
@@ -284,9 +358,28 @@ def best_row(pairs: list[Pair], limit: int = 20000) -> tuple[RowPlan, tuple]:
     return best
 
 
-def split_rows(pairs: list[Pair], keep: int = 6) -> list[tuple[RowPlan, RowPlan]]:
+def _slackened(rp: RowPlan, slack: int) -> RowPlan:
+    """``rp`` with ``slack`` more empty gate slots at each break inside the row (routing room)."""
+    if not slack:
+        return rp
+    used = [k for k in range(rp.gates) if rp.ng[k] is not None or rp.pg[k] is not None]
+    out = RowPlan([rp.nd[0]], [rp.pd[0]], [], [])
+    for k in range(rp.gates):
+        out.ng.append(rp.ng[k]); out.pg.append(rp.pg[k])
+        out.nd.append(rp.nd[k + 1]); out.pd.append(rp.pd[k + 1])
+        if rp.ng[k] is None and rp.pg[k] is None and used and used[0] < k < used[-1]:
+            for _ in range(slack):
+                out.ng.insert(-1, None); out.pg.insert(-1, None)
+                out.nd.insert(-1, None); out.pd.insert(-1, None)
+    return out
+
+
+def split_rows(pairs: list[Pair], keep: int = 6, xm: tuple | None = None,
+               well: str = "VDD", slack: int = 0) -> list[tuple[RowPlan, RowPlan]]:
     """Pairs between the two rows, best first: narrowest cell, then fewest nets in both
-    rows (the first ``keep`` candidates, for the router to try in turn)."""
+    rows (the first ``keep`` candidates, for the router to try in turn). ``xm``: the
+    margins of a well-island cell (nMOS, pMOS, half pitch), whose width is measured
+    with :func:`island_width` instead of counting gates."""
     cands = []
     n = len(pairs)
     memo: dict = {}
@@ -294,7 +387,7 @@ def split_rows(pairs: list[Pair], keep: int = 6) -> list[tuple[RowPlan, RowPlan]
     def row_of(sub):
         key = tuple(sorted(id(p) for p in sub))
         if key not in memo:
-            memo[key] = best_row(list(sub)) if sub else (RowPlan([None], [None], [], []), (0, 0))
+            memo[key] = best_row(list(sub), xm=xm) if sub else (RowPlan([None], [None], [], []), (0, 0))
         return memo[key]
 
     for mask in range(1 << (n - 1)):
@@ -309,7 +402,11 @@ def split_rows(pairs: list[Pair], keep: int = 6) -> list[tuple[RowPlan, RowPlan]
             s |= {dv.g for dv in rp.ng + rp.pg if dv}
             return s
         shared = len(nets(r0) & nets(r1))
-        cost = (max(c0[0], c1[0]), shared, c0[1] + c1[1], c0[0] + c1[0])
+        if xm is not None:
+            w, (r0, r1) = arrange_island([_slackened(r0, slack), _slackened(r1, slack)], well, xm)
+            cost = (w, shared, c0[1] + c1[1], c0[0] + c1[0])
+        else:
+            cost = (max(c0[0], c1[0]), shared, c0[1] + c1[1], c0[0] + c1[0])
         cands.append((cost, mask, r0, r1))
     if not cands:
         raise PlaceError("devices of more than two kinds (oxide): they do not fit two rows")
@@ -465,6 +562,7 @@ class Router:
 # --------------------------------------------------------------------------- drawing
 def place_and_route(cv: Canvas, devs: list[Device], pins: list[str]) -> dict:
     ds = devices_of(devs)
+    well = well_of(devs)
     lmax = max(d.l for d in ds)
     any_hv = any(d.hv for d in ds)
     for d in ds:
@@ -472,10 +570,23 @@ def place_and_route(cv: Canvas, devs: list[Device], pins: list[str]) -> dict:
             raise PlaceError(f"{d.name}: finger width {d.wf:.3f} um is below one contact")
     for _ in range(4 * len(ds)):
         try:
-            return _place(cv, ds, pins, lmax, any_hv)
+            return _place(cv, ds, pins, lmax, any_hv, well)
         except FoldError as e:
             fold(e.dev, e.maxw)
     raise PlaceError("folding did not converge")
+
+
+def _fingers(d: Dev, maxw: float) -> int | None:
+    """The fewest fingers of at most ``maxw`` (on the grid, one contact wide) for ``d``."""
+    total = round(d.wf * d.nf, 4)
+    g = rule("grid")
+    for n in range(d.nf, d.nf + 64):
+        wf = total / n
+        if wf < rule("Cnt_a") + 2 * rule("Cnt_c") - 1e-9:
+            return None
+        if wf <= maxw + 1e-9 and abs(wf / g - round(wf / g)) < 1e-6:
+            return n
+    return None
 
 
 def fold(d: Dev, maxw: float) -> None:
@@ -494,12 +605,20 @@ def fold(d: Dev, maxw: float) -> None:
                      "on the grid; change its width or ng")
 
 
-def _place(cv: Canvas, ds: list[Dev], pins: list[str], lmax: float, any_hv: bool) -> dict:
+def _place(cv: Canvas, ds: list[Dev], pins: list[str], lmax: float, any_hv: bool, well: str = "VDD") -> dict:
     pairs = pairs_of(ds)
     errors = []
-    for rows in split_rows(pairs):
+    xm = None
+    if well != "VDD":
+        if any_hv and not all(d.hv for d in ds):
+            raise PlaceError(f"a {well} well island with thin- and thick-oxide devices is not drawn by the row placer")
+        g_ = Geo(lmax, hv=any_hv, any_hv=any_hv, island=True)
+        xm = (g_.x0, g_.xp, g_.h)
+    tries = [split_rows(pairs, xm=xm, well=well)] if xm is None else \
+        (split_rows(pairs, keep=4, xm=xm, well=well, slack=s) for s in (0, 1, 2))
+    for rows in itertools.chain.from_iterable(tries):
         try:
-            return _attempt(cv, ds, rows, pins, lmax, any_hv)
+            return _attempt(cv, ds, rows, pins, lmax, any_hv, well)
         except RouteError as e:
             errors.append(str(e))
             ly, name = cv.ly, cv.cell.name
@@ -508,28 +627,150 @@ def _place(cv: Canvas, ds: list[Dev], pins: list[str], lmax: float, any_hv: bool
     raise PlaceError(f"no row split routes: {'; '.join(errors)}")
 
 
-def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_hv: bool) -> dict:
+def _with_tie(rp: RowPlan, well: str, right: bool) -> RowPlan | None:
+    """A copy of ``rp`` with the island's N+ tie column one empty gate slot beyond its
+    pMOS (right or left), or None when the row has no pMOS."""
+    ks = [k for k, d in enumerate(rp.pg) if d is not None]
+    if not ks:
+        return None
+    out = RowPlan(list(rp.nd), list(rp.pd), list(rp.ng), list(rp.pg))
+    if right:
+        t = ks[-1] + 2
+        while len(out.nd) < t + 1:
+            out.nd.append(None); out.pd.append(None)
+        while len(out.ng) < len(out.nd) - 1:
+            out.ng.append(None); out.pg.append(None)
+    else:
+        t = ks[0] - 1
+        if t < 0:
+            out.nd.insert(0, None); out.pd.insert(0, None)
+            out.ng.insert(0, None); out.pg.insert(0, None)
+            t = 0
+    out.pd[t] = well
+    out.tie = t
+    return out
+
+
+def _shifted(rp: RowPlan, n: int) -> RowPlan:
+    """``rp`` moved right by ``n`` gate slots (empty slots in front)."""
+    return RowPlan([None] * n + rp.nd, [None] * n + rp.pd, [None] * n + rp.ng, [None] * n + rp.pg,
+                   None if rp.tie is None else rp.tie + n)
+
+
+def _reversed(rp: RowPlan) -> RowPlan:
+    return RowPlan(rp.nd[::-1], rp.pd[::-1], rp.ng[::-1], rp.pg[::-1],
+                   None if rp.tie is None else len(rp.nd) - 1 - rp.tie)
+
+
+def _trim(rows: list[RowPlan]) -> list[RowPlan]:
+    """Drop gate slots empty in every row at the front (both rows start together)."""
+    n = 0
+    while all(n < rp.gates and rp.ng[n] is None and rp.pg[n] is None and rp.nd[n] is None
+              and rp.pd[n] is None for rp in rows):
+        n += 1
+    return [RowPlan(rp.nd[n:], rp.pd[n:], rp.ng[n:], rp.pg[n:], None if rp.tie is None else rp.tie - n)
+            for rp in rows]
+
+
+def arrange_island(rows, well: str, xm: tuple) -> tuple[float, list[RowPlan]]:
+    """A well-island cell's two rows with the island's one tie column, the upper row
+    possibly reversed, and one row slid along the other, where the cell is narrowest
+    (pMOS keep the island's margin, nMOS the cell's): (width before sites, rows)."""
+    best = None
+    slide = max(r.gates for r in rows) + 2
+    for i in range(len(rows)):
+        for right in (True, False):
+            t = _with_tie(rows[i], well, right)
+            if t is None:
+                continue
+            base = list(rows)
+            base[i] = t
+            for rev in (False, True):
+                r0, r1 = base[0], _reversed(base[1]) if rev else base[1]
+                for off in range(-slide, slide + 1):
+                    rr = [_shifted(r0, max(0, -off)), _shifted(r1, max(0, off))]
+                    rr = _trim(rr)
+                    g = max(r.gates for r in rr)
+                    # equal lengths: pad the shorter row with empty slots
+                    rr = [RowPlan(r.nd + [None] * (g - r.gates), r.pd + [None] * (g - r.gates),
+                                  r.ng + [None] * (g - r.gates), r.pg + [None] * (g - r.gates), r.tie)
+                          for r in rr]
+                    w = island_width(rr, xm)[1]
+                    key = (round(w, 4), g, i, not right, rev, abs(off))
+                    if best is None or key < best[0]:
+                        best = (key, rr)
+    if best is None:
+        raise PlaceError(f"a {well} well island without pMOS")
+    return best[0][0], best[1]
+
+
+def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_hv: bool,
+             well: str = "VDD") -> dict:
+    island = well != "VDD"
+    if island and not any(rp.tie is not None for rp in rows):
+        g_ = Geo(lmax, hv=any_hv, any_hv=any_hv, island=True)
+        rows = arrange_island(rows, well, (g_.x0, g_.xp, g_.h))[1]
     geos = []
     for rp in rows:
         rdev = [d for d in rp.ng + rp.pg if d]
         hv = any(d.hv for d in rdev)
         wn = max([d.wf for d in rdev if not d.pmos] or [0.0])
-        g_ = Geo(lmax, hv=hv, wn=wn, any_hv=any_hv)
+        g_ = Geo(lmax, hv=hv or (island and any_hv), wn=wn, any_hv=any_hv, island=island)
+        cmin = rule("Cnt_a") + 2 * rule("Cnt_c")
         for d in rdev:
             mw = (g_.p_a1 - g_.p_a0_min) if d.pmos else (g_.n_a1_max - g_.n_a0)
             if d.wf > mw + 1e-9:
+                if d.pmos and hv and wn > cmin and (mw < cmin or _fingers(d, mw) is None
+                                                     or _fingers(d, mw) > 2 * d.nf):
+                    # an hv row's NWell edge follows its widest nMOS: fold that one instead
+                    dn = max((x for x in rdev if not x.pmos), key=lambda x: x.wf)
+                    raise FoldError(dn, snap(wn - max(d.wf - mw, cmin - mw, rule("grid"))))
                 raise FoldError(d, mw)
+        tie_h = _up(max(cmin, rule("Act_d") / (2 * g_.half_act)))
+        if island and rp.tie is not None and g_.p_a1 - g_.p_a0_min < tie_h - 1e-9:
+            dn = max((x for x in rdev if not x.pmos), key=lambda x: x.wf)
+            raise FoldError(dn, snap(wn - (tie_h - (g_.p_a1 - g_.p_a0_min))))
         geos.append(g_)
     geo = geos[0]
     ncols = 2 * max(r.gates for r in rows) + 1
-    width = sites(2 * geo.x0 + (ncols - 1) * geo.h)
-    # centre the columns in the cell, on the grid
-    x0 = snap(geo.x0 + ((width - 2 * geo.x0 - (ncols - 1) * geo.h) / 2) // (2 * rule("grid")) * 2 * rule("grid"))
+    if island:
+        X, W = island_width(rows, (geo.x0, geo.xp, geo.h))
+        width = sites(W)
+        x0 = snap(X + ((width - W) / 2) // (2 * rule("grid")) * 2 * rule("grid"))
+    else:
+        width = sites(2 * geo.x0 + (ncols - 1) * geo.h)
+        # centre the columns in the cell, on the grid
+        x0 = snap(geo.x0 + ((width - 2 * geo.x0 - (ncols - 1) * geo.h) / 2) // (2 * rule("grid")) * 2 * rule("grid"))
     xs = [snap(x0 + k * geo.h) for k in range(ncols)]
-    draw_frame(cv, width, taps=True, nwell=False)
     dh = geo.dh
-    # the NWell across the middle: each row's edge (an hv row raises it for NW.d1)
-    cv.box("NWell", -geo.nw_over, geos[0].nwb, width + geo.nw_over, dh - geos[1].nwb)
+    if island:
+        # rail ties on the VSS rails only: the middle holds the island, not a VDD well
+        fr = draw_frame(cv, width, taps=False, nwell=False)
+        for y in fr.rails["VSS"]:
+            bx = fr.tap_box(y)
+            cv.box("Activ", *bx)
+            e = rule("pSD_c1")
+            cv.box("pSD", bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
+            cv.cont_row(0, width, y, geo.site)
+        ie = geo.island_edge
+        cv.box("NWell", ie, geos[0].nwb, width - ie, dh - geos[1].nwb)
+        if any_hv:
+            # one ThickGateOx over both rows' devices and the tie (TGO.a/c)
+            cols = []
+            for rp in rows:
+                for gl in (rp.ng, rp.pg):
+                    sp = _side_span(gl)
+                    if sp:
+                        cols += list(sp)
+                if rp.tie is not None:
+                    cols.append(2 * rp.tie)
+            e_ = geo.half_act + geos[0].tgo_enc
+            cv.box("ThickGateOx", xs[min(cols)] - e_, geos[0].n_a0 - geos[0].tgo_enc,
+                   xs[max(cols)] + e_, dh - geos[1].n_a0 + geos[1].tgo_enc)
+    else:
+        draw_frame(cv, width, taps=True, nwell=False)
+        # the NWell across the middle: each row's edge (an hv row raises it for NW.d1)
+        cv.box("NWell", -geo.nw_over, geos[0].nwb, width + geo.nw_over, dh - geos[1].nwb)
     def Y(y, up):
         return snap(dh - y) if up else y
 
@@ -554,8 +795,10 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                 if net and any(0 <= j < len(gl) and gl[j] is not None for j in (k - 1, k)):
                     count[net] = count.get(net, 0) + 1
             for dv in gl:
-                if dv:
+                if dv and dv.g not in SUPPLIES:
                     count[dv.g] = count.get(dv.g, 0) + 1
+        if rp.tie is not None:
+            count[well] = count.get(well, 0) + 1
     terms: list[Term] = []
     meta: dict = {"rows": [], "width": width}
     for ri, rp in enumerate(rows):
@@ -563,11 +806,14 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
         geo = geos[ri]
         rgrid = grid(geo)
         # the kit rows' pSD band, full width, so abutted cells merge their pSD (pSD.b)
+        # (an island cell keeps its pSD to its pMOS, far from its edges: the neighbours'
+        # pSD then has nothing of ours within pSD.b)
         pb0, pb1, pov = tech.kit_psd_band()
-        if pb0 < geo.n_a1_max + rule("pSD_d") - 1e-9 or pb0 < geo.n_a1_max + rule("pSD_j") - 1e-9:
-            raise PlaceError("the kit's pSD band comes too close to this row's nMOS")
-        box("pSD", -pov, pb0, width + pov, pb1, up)
-        if geo.hv and rp.gates:
+        if not island:
+            if pb0 < geo.n_a1_max + rule("pSD_d") - 1e-9 or pb0 < geo.n_a1_max + rule("pSD_j") - 1e-9:
+                raise PlaceError("the kit's pSD band comes too close to this row's nMOS")
+            box("pSD", -pov, pb0, width + pov, pb1, up)
+        if geo.hv and rp.gates and not island:
             # ThickGateOx over the row's devices (TGO.a/c around every gate and Activ)
             used = [k for k in range(rp.gates) if rp.ng[k] or rp.pg[k]]
             box("ThickGateOx", xs[2 * used[0]] - geo.half_act - geo.tgo_enc, geo.n_a0 - geo.tgo_enc,
@@ -586,6 +832,18 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                     k1 += 1
                 strips.append((k, k1))
                 k = k1
+            if pm and island:
+                # no pSD band in an island cell: strips closer than pSD.b get a bridge
+                e_g = rule("pSD_i1" if geo.hv else "pSD_i")
+                for (a0, a1), (b0, b1) in zip(strips, strips[1:]):
+                    xl = snap(xs[2 * a1] + geo.half_act + rule("pSD_c"))
+                    xr = snap(xs[2 * b0] - geo.half_act - rule("pSD_c"))
+                    if xr - xl < rule("pSD_b") - 1e-9:
+                        wlo = min(max(d.wf for d in gl[a0:a1]), max(d.wf for d in gl[b0:b1]))
+                        top = geo.p_a1 + e_g
+                        if top > geo.row_h - rule("pSD_b") / 2 - 1e-9:
+                            top = geo.row_h
+                        box("pSD", xl, snap(geo.p_a1 - wlo - e_g), xr, top, up)
             for k0, k1 in strips:
                 devs_ = gl[k0:k1]
                 wmax = max(d.wf for d in devs_)
@@ -616,8 +874,11 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                     box("Activ", xs[2 * j] - geo.half_act, g0, xs[2 * j] + geo.half_act, g1, up)
                 if pm:
                     e_g = rule("pSD_i1" if geo.hv else "pSD_i")
-                    box("pSD", xa0 - rule("pSD_c"), ya0 - e_g, xa1 + rule("pSD_c"), ya1 + e_g, up)
-                    if ya0 - e_g < pb0 - 1e-9 or ya1 + e_g > pb1 + 1e-9:
+                    top = ya1 + e_g
+                    if island and top > geo.row_h - rule("pSD_b") / 2 - 1e-9:
+                        top = geo.row_h   # meets the mirrored row's pSD at the middle
+                    box("pSD", xa0 - rule("pSD_c"), ya0 - e_g, xa1 + rule("pSD_c"), top, up)
+                    if not island and (ya0 - e_g < pb0 - 1e-9 or ya1 + e_g > pb1 + 1e-9):
                         raise PlaceError(f"{devs_[0].name}: its pSD leaves the kit rows' pSD band")
                 meta["rows"].append({"row": ri, "side": side, "cols": (2 * k0, 2 * k1),
                                      "devices": [d.name for d in devs_]})
@@ -639,17 +900,49 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
             box("Metal1", x - geo.gpad_w / 2, geo.y_g - geo.gpad_h / 2, x + geo.gpad_w / 2,
                 geo.y_g + geo.gpad_h / 2, up)
             net = (dn or dp).g
+            if net in SUPPLIES:
+                # a gate tied to a rail: Metal1 from its contact through the empty side of
+                # the column to the rail (VDD at the middle, VSS at the outer edge)
+                blocked = dp if net == "VDD" else dn
+                if blocked is not None:
+                    raise PlaceError(f"{blocked.name}: gate tied to {net} with a device between it and "
+                                     "the rail; not drawn by the row placer")
+                if geo.h - geo.a < geo.m1s - 1e-9 or geo.h - geo.a / 2 - geo.dpad_w / 2 < geo.m1s - 1e-9:
+                    raise PlaceError(f"{(dn or dp).name}: gate tied to {net}: the gate pitch leaves no "
+                                     "Metal1 space for a stripe to the rail")
+                if net == "VDD":
+                    box("Metal1", x - geo.a / 2, geo.y_g, x + geo.a / 2, geo.row_h, up)
+                else:
+                    box("Metal1", x - geo.a / 2, 0.0, x + geo.a / 2, geo.y_g, up)
+                continue
             terms.append(Term(net, [(2 * k + 1, row_index[Y(geo.y_g, up)])], "gate", ri, 2 * k + 1))
-        # diffusion columns: contacts, Metal1 to the rail or a landing range
+        # diffusion columns: contacts, Metal1 to the rail or a landing range.
+        # In a well-island cell, an nMOS and a pMOS column of one signal net (an inverter's
+        # output) are joined by one Metal1 stripe past the gate contacts when the gate pitch
+        # leaves M1.b beside their pads: one terminal instead of two (the cells drawn before
+        # well islands keep their proven layout)
+        joined = set()
+        if island and geo.h - geo.gpad_w / 2 - geo.a / 2 >= geo.m1s - 1e-9:
+            for k in range(min(len(rp.nd), len(rp.pd))):
+                net = rp.nd[k]
+                if net and net == rp.pd[k] and net not in SUPPLIES and k != rp.tie and all(
+                        any(0 <= j < len(gl) and gl[j] is not None for j in (k - 1, k)) for gl in (rp.ng, rp.pg)):
+                    joined.add(k)
+        first_of: dict = {}
         for side, diffs, gl in (("n", rp.nd, rp.ng), ("p", rp.pd, rp.pg)):
             pm = side == "p"
             for k, net in enumerate(diffs):
                 if net is None:
                     continue
                 nb = [gl[j] for j in (k - 1, k) if 0 <= j < len(gl) and gl[j] is not None]
-                if not nb or (count[net] < 2 and net not in pins and net not in SUPPLIES):
+                if pm and k == rp.tie:
+                    # the island's N+ well tie (no pSD): one contact high at the pMOS edge
+                    wmin = _up(max(geo.a + 2 * geo.enc, rule("Act_d") / (2 * geo.half_act)))
+                    box("Activ", xs[2 * k] - geo.half_act, geo.p_a1 - wmin, xs[2 * k] + geo.half_act, geo.p_a1, up)
+                elif not nb or (count[net] < 2 and net not in pins and net not in SUPPLIES):
                     continue
-                wmin = min(d.wf for d in nb)
+                else:
+                    wmin = min(d.wf for d in nb)
                 if pm:
                     c0, c1 = snap(geo.p_a1 - wmin + geo.enc), snap(geo.p_a1 - geo.enc)
                     c0 = max(c0, snap(geo.p_m1_lo + rule("M1_c1")))
@@ -682,8 +975,17 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                 if not cand:
                     raise PlaceError(f"no Via1 landing for {net} at column {2 * k}")
                 cand.sort(key=lambda y: abs(y - (m_lo + m_hi) / 2))
+                if k in joined and pm:
+                    t0 = first_of[k]
+                    t0.nodes += [(2 * k, row_index[Y(y, up)]) for y in cand]
+                    _, lo0, _, _, zlo0, _ = t0.stripe
+                    t0.stripe = (x, lo0, m_hi, up, zlo0, zhi)
+                    box("Metal1", x - geo.a / 2, lo0, x + geo.a / 2, m_hi, up)
+                    continue
                 terms.append(Term(net, [(2 * k, row_index[Y(y, up)]) for y in cand], "diff", ri, 2 * k))
                 terms[-1].stripe = (x, m_lo, m_hi, up, zlo, zhi)
+                if k in joined:
+                    first_of[k] = terms[-1]
     # route: nets with most terminals first; retry other orders if one fails
     nets = {}
     for t in terms:
@@ -697,13 +999,24 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
     fails: dict = {}
     for perm in itertools.chain([order], itertools.permutations(order)):
         tried += 1
-        if tried > 400:
+        if tried > (40 if island else 400):
             break
         rt = Router(ncols, ys, geo.h)
         reserved = {}
         for t in terms:
             if t.kind == "gate":
                 reserved[t.nodes[0]] = t.net
+        if island:
+            # pin access: keep one landing of each diffusion terminal (with its halo) for
+            # its own net, so another net's route cannot take all of them
+            for t in terms:
+                if t.kind != "diff":
+                    continue
+                for c, r in t.nodes:
+                    if all(reserved.get((c + dc, r + dr), t.net) == t.net
+                           for dc in (-1, 0, 1) for dr in (-1, 0, 1)):
+                        reserved[(c, r)] = t.net
+                        break
         res = {}
         for n in perm:
             ts = nets[n]
@@ -777,7 +1090,37 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
             cv.pin(net, *bx, metal="Metal2")
         else:
             cv.label("Metal2.text", net, (bx[0] + bx[2]) / 2, (bx[1] + bx[3]) / 2)
+    # strap nets: a Via2 on the net's Metal2, a Metal3 pad three columns long, a Via3 and
+    # the Metal4 riser up through both Metal5 bands of the strap plan
+    plan = tech.strap_plan()
+    all_landings = {tuple(l_) for _, (_, _, lands) in result.items() for l_ in lands}
+    meta["straps"] = {}
+    for net in [n for n in result if n in plan]:
+        tree = result[net][0]
+        mid = (len(xs) - 1) / 2
+        spots = sorted((n_ for n_ in tree if n_[2] == 0), key=lambda n_: (abs(n_[0] - mid), n_[1]))
+        for c, r, _ in spots:
+            if (c, r) in all_landings or any((c + dc, r) in reserved for dc in (-1, 0, 1)):
+                continue
+            if not all(rt.free(net, c + dc, r, 1) for dc in (-1, 0, 1)) or any(
+                    (c + dc, r + dr, 1) in rt.owner for dc in range(-2, 3) for dr in (-1, 0, 1)):
+                continue   # the pad stays clear of every Metal3, its own net's too (no corner touch)
+            x, y = xs[c], ys[r]
+            cv.box("Via2", x - vh, y - vh, x + vh, y + vh)
+            cv.box("Metal2", x - ex, y - m2h, x + ex, y + m2h)
+            cv.box("Metal3", xs[c - 1] - hx, y - hy, xs[c + 1] + hx, y + hy)
+            for dc in (-1, 0, 1):
+                rt.owner[(c + dc, r, 1)] = net
+            draw_strap(cv, net, width, x, y)
+            meta["straps"][net] = (x, y)
+            break
+        else:
+            raise RouteError(f"{net}: no free Metal3 spot on its route for the strap riser")
+    for net in set(plan) & {d.s for d in ds} | set(plan) & {d.d for d in ds}:
+        if net not in meta["straps"]:
+            raise PlaceError(f"{net}: a strap net without a route in the cell")
     # M2 area: a lone landing pad is below Mn.d; lengthen along x (inside its halo)
+    meta["well"] = well
     meta["rows_plan"] = [(["-" if n is None else n for n in rp.nd],
                           ["-" if d is None else d.name for d in rp.ng],
                           ["-" if n is None else n for n in rp.pd],
