@@ -80,6 +80,9 @@ overstress: $(VENV)/.done
 	$(SCARP) overstress scarp_isohi_1
 	$(SCARP) overstress scarp_isolo_1
 	$(SCARP) overstress scarp_lsdn_hv_1
+	$(SCARP) overstress scarp_lsup_hv_2
+	$(SCARP) overstress scarp_lsup_hv_4
+	$(SCARP) overstress scarp_lsen_hv_1
 
 faults: $(VENV)/.done
 	$(SCARP) faults scarp_rxtol3
