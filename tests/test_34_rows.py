@@ -93,3 +93,53 @@ def test_row_cells_abut_kit_cells_and_each_other_drc_clean(tmp_path):
     gds = build(root / "tests" / "cases" / "abutment_rows.yaml", tmp_path / "scarp_abut_rows.gds", "scarp_abut_rows")
     r = drc.run_drc(gds, "scarp_abut_rows", tmp_path / "drc")
     assert r.errors == 0, f"abutment DRC: {r.by_rule}"
+
+
+HV = dict(l="450n")
+ISLAND = [  # MNB-like VDD-gated nMOS and an hv inverter, every pMOS on VDDH
+    _dev("MNB", "Q", "VDD", "A", "VSS", "sg13_hv_nmos", w="1u", **HV),
+    _dev("MPB", "Q", "X", "VDDH", "VDDH", "sg13_hv_pmos", w="300n", **HV),
+    _dev("MNO", "X", "Q", "VSS", "VSS", "sg13_hv_nmos", w="600n", **HV),
+    _dev("MPO", "X", "Q", "VDDH", "VDDH", "sg13_hv_pmos", w="600n", **HV),
+]
+
+
+def test_pmos_on_two_nets_other_than_vdd_are_refused():
+    bad = ISLAND + [_dev("MPX", "X", "A", "VDD2", "VDD2", "sg13_hv_pmos", **HV)]
+    with pytest.raises(rows.PlaceError, match="one NWell per cell"):
+        rows.devices_of(bad)
+
+
+def test_gate_tied_to_vdd_above_a_pmos_is_refused():
+    bad = [_dev("MN1", "Y", "VDD", "A", "VSS", "sg13_hv_nmos", **HV),
+           _dev("MP1", "Y", "VDD", "VDD", "VDD", "sg13_hv_pmos", **HV),
+           _dev("MN2", "A", "Y", "VSS", "VSS", "sg13_hv_nmos", **HV),
+           _dev("MP2", "A", "Y", "VDD", "VDD", "sg13_hv_pmos", **HV)]
+    with pytest.raises(rows.PlaceError, match="MP1: gate tied to VDD with a device"):
+        rows.place_and_route(Canvas(new_layout(), "t"), bad, ["A", "Y"])
+
+
+def test_well_island_cell_keeps_nw_b1_and_joins_its_strap(tmp_path):
+    import klayout.db as kdb
+    from scarpshift import tech
+    from scarpshift.layout.straps import check_straps
+    from scarpshift.tech import rule
+    cv = Canvas(new_layout(), "t")
+    meta = rows.place_and_route(cv, ISLAND, ["A", "X"])
+    assert meta["well"] == "VDDH" and "VDDH" in meta["straps"]
+    ly, c = cv.ly, cv.cell
+    nw = kdb.Region(c.begin_shapes_rec(ly.layer(*tech.layer("NWell")))).merged()
+    assert nw.count() == 1
+    edge = (tech.kit_nwell_edge()[1] + rule("NW_b1")) / tech.DBU
+    b = nw.bbox()
+    assert b.left >= edge - 1 and b.right <= meta["width"] / tech.DBU - edge + 1
+    # no VDD rail tie: no Activ under the middle rail
+    r = tech.row()
+    mid = kdb.Box(0, round((r.height - r.rail_w / 2) / tech.DBU), round(meta["width"] / tech.DBU),
+                  round((r.height + r.rail_w / 2) / tech.DBU))
+    act = kdb.Region(c.begin_shapes_rec(ly.layer(*tech.layer("Activ"))))
+    assert (act & kdb.Region(mid)).is_empty()
+    p = tmp_path / "t.gds"
+    ly.write(str(p))
+    assert check_straps(p, "t", ["VDDH"]) == []
+    assert check_straps(p, "t", []) != []   # the same check fails on a cell it does not describe
