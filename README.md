@@ -246,8 +246,23 @@ two cells apart keep Mn.b), Via1 onto diffusion columns and gate contacts; Metal
 only where Metal2 cannot pass, i.e. to cross a row's line of gate contacts. No Metal4/5: the
 library's strap bands stay free. Every row draws the kit rows' pSD band full width
 (`tech.kit_psd_band()`), so abutted cells merge their pSD (`tests/cases/abutment_rows.yaml`).
-Not drawn yet (such cells stay on `tiles.py`): pMOS in a well of their own (VDD2, VDDH, or a
-body on a signal), gates tied to a supply, a supply on the far rail's diffusion.
+Well islands: when every pMOS body is on one net other than VDD (the thick-oxide shifters'
+VDDH), the cell has no VDD well and no VDD rail tie; an NWell island across the middle
+keeps NW.b1 from the neighbours' VDD wells (which overhang our edges), pMOS and the
+island's one N+ tie column keep that margin while nMOS keep the cell's, the upper row may
+be reversed and slid along the lower one to the narrowest cell, pSD stays on the pMOS
+(no kit band; strips closer than pSD.b are bridged), one ThickGateOx covers both rows,
+and an inverter's nMOS and pMOS output columns are joined by one Metal1 stripe past the
+gate contacts. The island's net is routed like a signal and reaches both Metal5 bands of
+the strap plan through a Via2/Metal3 pad, a Via3 and the Metal4 riser (`layout/straps.py`).
+A gate tied to a rail (MNB's gate on VDD) is a Metal1 stripe from its contact to the rail
+through the empty side of its column. Diffusion terminals keep one landing of their own
+(pin access) so another net cannot take them all. `scarp_lsup_hv_2`, `_4` and
+`scarp_lsen_hv_1` are drawn this way (79.8 / 101.6 / 79.8 um^2, from 196.0 / 290.3 /
+232.2 on `tiles.py`); wide devices are folded, so folded LVS is now proven on real cells.
+Not drawn yet (such cells stay on `tiles.py`): pMOS in more than one well (`scarp_lsbias`:
+VDD, VDD2, and its limiters' bodies on Z and ZB), a gate tied to a rail with a device
+between it and the rail, a supply on the far rail's diffusion.
 `python -m scarpshift.views.area` (`make area`) writes `reports/area.md`: every built cell's
 width, area, transistor Activ area and the ratio "device / cell", with the goal a cell's
 `cell.yaml` states (`area_goal_um2`) judged met or not met.
