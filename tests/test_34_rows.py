@@ -139,6 +139,11 @@ def test_well_island_cell_keeps_nw_b1_and_joins_its_strap(tmp_path):
                   round((r.height + r.rail_w / 2) / tech.DBU))
     act = kdb.Region(c.begin_shapes_rec(ly.layer(*tech.layer("Activ"))))
     assert (act & kdb.Region(mid)).is_empty()
+    # ThickGateOx half of TGO.e from the top and bottom edges: hv cells stacked in
+    # mirrored rows keep TGO.e between them (the block once found 0.84 um)
+    tgo = kdb.Region(c.begin_shapes_rec(ly.layer(*tech.layer("ThickGateOx")))).bbox()
+    half = rule("TGO_e") / 2 / tech.DBU
+    assert tgo.bottom >= half - 1 and tgo.top <= r.dh / tech.DBU - half + 1
     p = tmp_path / "t.gds"
     ly.write(str(p))
     assert check_straps(p, "t", ["VDDH"]) == []

@@ -127,7 +127,10 @@ class Geo:
         if hv:
             # ThickGateOx over the row, clear of the rail ties (lv Activ) by TGO.b
             self.tgo_enc = max(rule("TGO_a"), rule("TGO_c"))
-            self.n_a0 = snap(max(self.n_a0, self.tap_half + rule("TGO_b") + self.tgo_enc))
+            # (and half of TGO.e from the outer edge, so a mirrored hv row abutting there
+            # keeps TGO.e: seen in the block, 0.84 um between two cells' ThickGateOx)
+            self.n_a0 = snap(max(self.n_a0, self.tap_half + rule("TGO_b") + self.tgo_enc,
+                                 _up(rule("TGO_e") / 2) + self.tgo_enc))
             if not island:
                 self.p_a1 = snap(min(self.p_a1, self.row_h - self.tap_half - rule("pSD_d1") - rule("pSD_i1"),
                                      self.row_h - self.tap_half - rule("TGO_b") - self.tgo_enc))

@@ -4,9 +4,9 @@ Magic-extracted netlist with parasitic caps; limits |Vgs|, |Vgd|, |Vds| <= 1.2 V
 
 | corner | mode | worst DC (device: quantity) | worst transient peak | static currents (uA) | result |
 |---|---|---|---|---|---|
-| tt | a_high | X0(VDD,A,AN): vgs 3.300 V | X2(X,AN,VSS): vgs 1.536 V | VDD -0.000, VDD@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold -0.000 | PASS |
-| tt | a_low | X1(VDD,AN,X): vgs 1.200 V | X1(VDD,AN,X): vgd 1.636 V | VDD -0.000, VDD@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold -0.000 | PASS |
-| ss | a_high | X0(VDD,A,AN): vgs 3.000 V | X2(X,AN,VSS): vgs 1.408 V | VDD -0.000, VDD@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold -0.000 | PASS |
+| tt | a_high | X0(VDD,A,AN): vgs 3.300 V | X2(X,AN,VSS): vgs 1.535 V | VDD -0.000, VDD@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold -0.000 | PASS |
+| tt | a_low | X1(VDD,AN,X): vgs 1.200 V | X1(VDD,AN,X): vgd 1.635 V | VDD -0.000, VDD@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold -0.000 | PASS |
+| ss | a_high | X0(VDD,A,AN): vgs 3.000 V | X2(X,AN,VSS): vgs 1.408 V | VDD -0.000, VDD@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
 | ss | a_low | X1(VDD,AN,X): vgs 1.080 V | X1(VDD,AN,X): vgd 1.538 V | VDD -0.001, VDD@hold -0.001, VSS 0.001, VSS@hold 0.001, A 0.000, A@hold -0.000 | PASS |
 
 ## Per device (tt), DC / peak in V
@@ -19,6 +19,6 @@ Magic-extracted netlist with parasitic caps; limits |Vgs|, |Vgd|, |Vds| <= 1.2 V
 | X3(AN,A,VDD) | hv | 2.10/3.30/1.20 | 1.20/1.20/0.00 | 2.10/3.30/1.64 |
 | X4(AN,A,VDD) | hv | 2.10/3.30/1.20 | 1.20/1.20/0.00 | 2.10/3.30/1.64 |
 | X5(X,AN,VDD) | lv | 1.20/1.20/0.00 | 0.00/1.20/1.20 | 1.64/1.62/1.25 |
-| X6(AN,A,VSS) | hv | 3.30/3.30/0.00 | 0.00/1.20/1.20 | 3.30/3.30/1.54 |
-| X7(VDD,A,AN) | hv | 3.30/2.10/1.20 | 1.20/1.20/0.00 | 3.30/2.10/1.64 |
+| X6(VDD,A,AN) | hv | 3.30/2.10/1.20 | 1.20/1.20/0.00 | 3.30/2.10/1.64 |
+| X7(AN,A,VSS) | hv | 3.30/3.30/0.00 | 0.00/1.20/1.20 | 3.30/3.30/1.54 |
 | X8(AN,A,VDD) | hv | 2.10/3.30/1.20 | 1.20/1.20/0.00 | 2.10/3.30/1.64 |
