@@ -5,8 +5,8 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 ## Size
 
 - Die 19080 um^2, core 149.28 x 75.60 um = 11286 um^2
-- Cell area: ours (logic) 1792.6 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 716.7 um^2, kit fill/decap 8707.3 um^2
-- Utilisation (every cell but fill and decap, over the core): 22.4 %
+- Cell area: ours (logic) 1767.2 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 716.7 um^2, kit fill/decap 8732.7 um^2
+- Utilisation (every cell but fill and decap, over the core): 22.1 %
 - Our instances 25, of which dont-touch 25 
 
 ## Cells per type
@@ -40,11 +40,11 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | sg13g2_and2_1 | 2 | kit |
 | sg13g2_buf_1 | 10 | kit |
 | sg13g2_buf_8 | 3 | kit |
-| sg13g2_decap_4 | 22 | kit |
-| sg13g2_decap_8 | 664 | kit |
+| sg13g2_decap_4 | 24 | kit |
+| sg13g2_decap_8 | 663 | kit |
 | sg13g2_dfrbpq_1 | 9 | kit |
-| sg13g2_fill_1 | 17 | kit |
-| sg13g2_fill_2 | 23 | kit |
+| sg13g2_fill_1 | 20 | kit |
+| sg13g2_fill_2 | 28 | kit |
 | sg13g2_inv_1 | 2 | kit |
 | sg13g2_nand2_1 | 1 | kit |
 | sg13g2_or2_1 | 1 | kit |
@@ -56,8 +56,8 @@ Row cells of the library missing from the block: none.
 
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.180 | 0.297 | u_pre/PU_N 2.180 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.756 | 0.470 | u_pre/PU_N 0.756 |
+| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.174 | 0.306 | u_pre/PU_N 2.174 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.748 | 0.486 | u_pre/PU_N 0.748 |
 
 Worst path through our cells at tt:
 
@@ -69,15 +69,15 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
-                     0.122    0.122   clock network delay (propagated)
-            0.023    0.000    0.122 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.039    0.164    0.266    0.388 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.164    0.002    0.390 ^ u_pre/OE (scarp_predrv_1)
-   0.074    0.419    0.387    0.777 v u_pre/PU_N (scarp_predrv_1)
-            0.419    0.002    0.779 v u_up2/A (scarp_lsup_hv_2)
-   0.015    0.163    1.040    1.819 v u_up2/X (scarp_lsup_hv_2)
-            0.163    0.001    1.820 v hv_x2 (out)
-                              1.820   data arrival time
+                     0.125    0.125   clock network delay (propagated)
+            0.024    0.000    0.125 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.038    0.161    0.263    0.388 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.161    0.004    0.392 ^ u_pre/OE (scarp_predrv_1)
+   0.074    0.421    0.384    0.776 v u_pre/PU_N (scarp_predrv_1)
+            0.421    0.005    0.781 v u_up2/A (scarp_lsup_hv_2)
+   0.015    0.165    1.045    1.825 v u_up2/X (scarp_lsup_hv_2)
+            0.165    0.001    1.826 v hv_x2 (out)
+                              1.826   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -85,9 +85,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -1.820   data arrival time
+                             -1.826   data arrival time
 ---------------------------------------------------------------------------
-                              2.180   slack (MET)
+                              2.174   slack (MET)
 ```
 
 Worst path through our cells at ss:
@@ -100,15 +100,15 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
-                     0.190    0.190   clock network delay (propagated)
-            0.035    0.000    0.190 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.039    0.251    0.418    0.609 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.251    0.002    0.611 ^ u_pre/OE (scarp_predrv_1)
-   0.078    0.724    0.665    1.276 v u_pre/PU_N (scarp_predrv_1)
-            0.724    0.002    1.278 v u_up2/A (scarp_lsup_hv_2)
-   0.015    0.254    1.965    3.243 v u_up2/X (scarp_lsup_hv_2)
-            0.254    0.001    3.244 v hv_x2 (out)
-                              3.244   data arrival time
+                     0.195    0.195   clock network delay (propagated)
+            0.036    0.000    0.195 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.038    0.246    0.415    0.609 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.246    0.004    0.613 ^ u_pre/OE (scarp_predrv_1)
+   0.078    0.726    0.662    1.274 v u_pre/PU_N (scarp_predrv_1)
+            0.726    0.005    1.279 v u_up2/A (scarp_lsup_hv_2)
+   0.015    0.257    1.972    3.251 v u_up2/X (scarp_lsup_hv_2)
+            0.257    0.001    3.252 v hv_x2 (out)
+                              3.252   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -116,9 +116,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.244   data arrival time
+                             -3.252   data arrival time
 ---------------------------------------------------------------------------
-                              0.756   slack (MET)
+                              0.748   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
@@ -130,15 +130,15 @@ Path Type: max
 
 | step | s |
 |---|---:|
-| ORFS synth | 17 |
-| ORFS floorplan | 19 |
-| ORFS place | 68 |
-| ORFS cts | 15 |
-| ORFS route | 121 |
-| ORFS finish | 33 |
-| census + STA | 1 |
+| ORFS synth | 12 |
+| ORFS floorplan | 17 |
+| ORFS place | 85 |
+| ORFS cts | 9 |
+| ORFS route | 43 |
+| ORFS finish | 21 |
+| census + STA | 2 |
 | write_cdl | 0 |
-| kit DRC | 154 |
-| kit LVS | 16 |
-| total | 445 |
+| kit DRC | 172 |
+| kit LVS | 13 |
+| total | 375 |
 
