@@ -3,19 +3,22 @@
 *
 * Two cascaded, voltage-limited, cross-coupled shifters (the protected level shifter of the
 * MB-JASS 2009 slides; our scarp_lsbias principle) make the gate levels of a stacked output:
-*   G3 (VDD/VDD2) follows A:  stage 1, latch MPA/MPB from VDD2, low level finished at VDD
-*                             by MNA/MNB; pulled down through a limiter MPL* (gate VDD, body
-*                             on its source in a well of its own) and MNC* (gate VDD, source
-*                             on the buffered input AD / AB: on only while that input is low).
-*   H (VDD2/VDDH) is !A:      stage 2, the same circuit one domain up: latch MPH1/MPH2 from
-*                             VDDH, MNH1/MNH2 finish the low level at VDD2, limiters MPL3/MPL4
-*                             (gate VDD2), MNC3/MNC4 (gate VDD2, source G3B / G3, whose low
-*                             level is VDD).
+*   stage 1 (VDD/VDD2): latch MPA/MPB from VDD2 (well at VDD2), low level finished at VDD by
+*     MNA/MNB; each side pulled down through a limiter MPL* (gate VDD, body on its source in
+*     a well of its own, stops near VDD+|Vtp|) and MNC* (gate VDD, source on the buffered
+*     input AD / AB, so on only while that input is low). MOS capacitors MCA/MCB (gate over
+*     the input node, always 1.2 V across) couple the input edges in. S1 follows A.
+*   buffers between VDD and VDD2: G3 = S1, G3B = !S1 (MNG*/MPG*).
+*   stage 2 (VDD2/VDDH): the same one domain up: latch MPH1/MPH2 from VDDH, MNH1/MNH2 finish
+*     at VDD2, limiters MPL3/MPL4 (gate VDD2), MNC3/MNC4 (gate VDD2, sources on G3B / G3,
+*     whose low level is VDD); MCC/MCD couple the G3B / G3 edges into H / HB. H = !A.
 * Output X (0..VDDH): pull-down MN1 (gate AB) - MN2 (gate VDD) - MN3 (gate G3); pull-up
 * MP1 (gate H) - MP2 (gate VDD2) - MP3 (gate G3). Every inner node of both stacks is held in
 * either state, so each device sees at most VDD at DC:
 *   X high: N1 = VDD (MPK1), N2 = G3 = VDD2 (MPK2), P1 = P2 = VDDH.
 *   X low:  N1 = N2 = 0, P1 = VDD2 (MNK1, gate H = VDDH), P2 = G3 = VDD (MNK2, gate VDD2).
+* nMOS bodies are the substrate (VSS); gate-to-body is not limited by this design (as in
+* scarp_rxtol3): the gate oxide of an inverted or depleted device sees gate-to-channel.
 .SUBCKT scarp_lsup3_lv A X VDD VDD2 VDDH VSS
 *.PININFO A:I X:O VDD:B VDD2:B VDDH:B VSS:B
 * input buffers (VDD)
@@ -26,8 +29,8 @@ MPI2 AD AB VDD VDD sg13_lv_pmos m=1 w=4.8u l=130n ng=6
 * stage 1: GND/VDD -> VDD/VDD2 (S1 = A, S1B = !A); MCA/MCB couple the input edges in
 MPA S1 S1B VDD2 VDD2 sg13_lv_pmos m=1 w=500n l=130n ng=1
 MPB S1B S1 VDD2 VDD2 sg13_lv_pmos m=1 w=500n l=130n ng=1
-MNA S1 S1B VDD VSS sg13_lv_nmos m=1 w=300n l=500n ng=1
-MNB S1B S1 VDD VSS sg13_lv_nmos m=1 w=300n l=500n ng=1
+MNA S1 S1B VDD VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
+MNB S1B S1 VDD VSS sg13_lv_nmos m=1 w=500n l=130n ng=1
 MPL1 S1 VDD Y1 S1 sg13_lv_pmos m=1 w=2.4u l=130n ng=3
 MNC1 Y1 VDD AD VSS sg13_lv_nmos m=1 w=2.0u l=130n ng=2
 MPL2 S1B VDD Y2 S1B sg13_lv_pmos m=1 w=2.4u l=130n ng=3
