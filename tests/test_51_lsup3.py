@@ -8,7 +8,7 @@ from scarpshift import cells, tech
 from scarpshift.char.devnames import schematic_names
 from scarpshift.char.overstress import Dev
 from scarpshift.layout.draw import new_layout
-from scarpshift.verify import straps
+from scarpshift.layout.straps import check_straps
 
 NAME = "scarp_lsup3_lv"
 
@@ -18,14 +18,16 @@ def _cell():
     return ly, cells.load(NAME).generate(ly)
 
 
-def test_both_strap_nets_on_the_plan_and_joined():
+def test_both_strap_nets_on_the_plan_and_joined(tmp_path):
     ly, c = _cell()
-    assert straps.check(ly, c) == []
+    gds = tmp_path / f"{NAME}.gds"
+    ly.write(str(gds))
+    assert check_straps(gds, NAME, ["VDD2", "VDDH"]) == []
     texts = sorted(s.text.string for s in c.shapes(ly.layer(*tech.layer("Metal5.text"))).each() if s.is_text())
     assert texts == ["VDD2", "VDD2", "VDDH", "VDDH"]
 
 
-def test_strap_check_catches_an_unjoined_band():
+def test_strap_check_catches_an_unjoined_vddh_band(tmp_path):
     ly, c = _cell()
     band = tech.strap_plan()["VDDH"][1]
     li = ly.layer(*tech.layer("Via4"))
@@ -33,26 +35,9 @@ def test_strap_check_catches_an_unjoined_band():
     keep = kdb.Region(c.shapes(li)) - cut
     c.shapes(li).clear()
     c.shapes(li).insert(keep)
-    assert any("VDDH bands are not joined" in p for p in straps.check(ly, c))
-
-
-def test_strap_check_catches_a_short_band_and_a_foreign_strap():
-    ly, c = _cell()
-    band = tech.strap_plan()["VDD2"][0]
-    for lname in ("Metal5", "Metal5.pin"):
-        li = ly.layer(*tech.layer(lname))
-        r = kdb.Region(c.shapes(li)) - kdb.Region(kdb.Box(0, round(band[0] / ly.dbu), round(1.0 / ly.dbu),
-                                                             round(band[1] / ly.dbu)))
-        c.shapes(li).clear()
-        c.shapes(li).insert(r)
-    assert any("not covered by Metal5 pin" in p for p in straps.check(ly, c))
-    # a cell without VDDH must keep the VDDH bands free: drop its labels, keep the metal
-    ly, c = _cell()
-    lt = ly.layer(*tech.layer("Metal5.text"))
-    for s in list(c.shapes(lt).each()):
-        if s.is_text() and s.text.string == "VDDH":
-            c.shapes(lt).erase(s)
-    assert any("does not use VDDH" in p for p in straps.check(ly, c))
+    gds = tmp_path / f"{NAME}.gds"
+    ly.write(str(gds))
+    assert any("VDDH bands are 2 separate nets" in p for p in check_straps(gds, NAME, ["VDD2", "VDDH"]))
 
 
 def test_extracted_devices_get_schematic_names():

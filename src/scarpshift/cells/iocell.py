@@ -5,6 +5,7 @@ from __future__ import annotations
 from ..layout.draw import Canvas
 from ..layout.tiles import Geometry, PlaceError, draw, plan
 from ..verify.netlist import top_subckt
+from .. import tech
 from . import CellError, family
 
 SUPPLIES = ("VSS", "VDD", "VDD2", "VDDH")
@@ -31,8 +32,8 @@ def tiles(layout, spec):
     geo = Geometry()
     cv = Canvas(layout, spec.name)
     try:
-        # the Metal5-strapped supply: VDD2, or VDDH in cells without VDD2 (thick-oxide cells)
-        strap = "VDDH" if "VDDH" in nets and "VDD2" not in nets else "VDD2"
+        # every strap supply the cell uses (VDD2, VDDH) goes on both bands of the Metal5 plan
+        strap = [n for n in tech.STRAP_NETS if n in nets]
         meta: dict = {}
         draw(cv, plan(sch.devices, order, geo), nets, [p for p in sch.pins if p not in SUPPLIES], geo,
              strap_net=strap, meta=meta)

@@ -175,13 +175,17 @@ def plan(devices: list[Device], order: list[str], geo: Geometry) -> list[Tile]:
 
 
 def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo: Geometry,
-         strap_net: str | None = "VDD2", meta: dict | None = None) -> float:
+         strap_net: str | list[str] | None = "VDD2", meta: dict | None = None) -> float:
     """Draw tiles, wells, taps and routing; returns the cell width.
+
+    ``strap_net`` names the supply (or the list of supplies) drawn on the library's Metal5
+    strap plan (both bands of each, joined inside the cell).
 
     If ``meta`` is given it is filled with where each device's terminals were drawn:
     ``meta[device][terminal] = {"net", "x", "y" (Via1 landing), "track_y", "contacts"}``
     (used to plant faults in a copy of the layout)."""
     meta = {} if meta is None else meta
+    strap_nets = [strap_net] if isinstance(strap_net, str) else list(strap_net or [])
     from .template import draw_frame
     width = snap(sum(t.slots for t in tiles) * geo.P)
     draw_frame(cv, width, taps=False, nwell=False)
@@ -360,7 +364,7 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
                 hi = lo + geo.m2_min_len
             cv.box("Metal2", x - m2h, lo, x + m2h, hi)
             cv.box("Via2", x - vh, ty - vh, x + vh, ty + vh)
-        if strap_net and net == strap_net:  # both bands of the library's strap plan, joined
+        if net in strap_nets:  # both bands of the library's strap plan, joined
             draw_strap(cv, net, width, pts[0][1], ty)
     for dev in meta.values():
         for term in dev.values():
