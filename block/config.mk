@@ -31,8 +31,9 @@ export POST_FLOORPLAN_TCL = $(SCARP_ROOT)/block/io_pins.tcl
 # power: VSS/VDD as the platform, plus VDD2 (2.4 V) and VDDH (3.3 V) on Metal5 stripes
 export PDN_TCL     = $(SCARP_ROOT)/block/pdn.tcl
 
-export DIE_AREA    = 0 0 180 106
-export CORE_AREA   = 15.36 15.12 164.64 90.72
+# scarp_lsup3_lv is 199.92 um wide: the core is 230.4 um (480 sites) wide to hold it in a row
+export DIE_AREA    = 0 0 261.12 106
+export CORE_AREA   = 15.36 15.12 245.76 90.72
 # rxtol3 (126 um) spans most of a row: a low target density never converges
 export PLACE_DENSITY = 0.9
 # 50 instances, one of them (scarp_rxtol3) 126 um wide: global placement's bin overflow

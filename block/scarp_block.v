@@ -14,6 +14,7 @@ module scarp_block (
     output wire       hv_x2,
     output wire       hv_x4,
     output wire       hv_xen,
+    output wire       hv_x3,    // 3.3 V output of the thin-oxide up-shifter scarp_lsup3_lv
     output wire       bias_z,   // VDD / VDD2 levels from scarp_lsbias
     output wire       bias_zb,
     output wire [1:0] q         // 1.2 V results
@@ -62,6 +63,7 @@ module scarp_block (
     (* keep *) scarp_lsup_hv_1 u_up1 (.A(t[3] ^ t[0]), .X(hv_x1));
     (* keep *) scarp_lsup_hv_2 u_up2 (.A(pu_n), .X(hv_x2));
     (* keep *) scarp_lsup_hv_4 u_up4 (.A(pd),   .X(hv_x4));
+    (* keep *) scarp_lsup3_lv  u_up3 (.A(t[1] ^ t[0]), .X(hv_x3));
     (* keep *) scarp_lsen_hv_1 u_en  (.A(t[1] & t[2]), .EN(hv_en), .X(hv_xen));
     (* keep *) scarp_lsbias    u_bia (.A(t[2]), .Z(bias_z), .ZB(bias_zb));
 
