@@ -4,10 +4,10 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 
 ## Size
 
-- Die 19080 um^2, core 149.28 x 75.60 um = 11286 um^2
-- Cell area: ours (logic) 2249.9 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 716.7 um^2, kit fill/decap 8250.1 um^2
-- Utilisation (every cell but fill and decap, over the core): 26.4 %
-- Our instances 25, of which dont-touch 25 
+- Die 27679 um^2, core 230.40 x 75.60 um = 17418 um^2
+- Cell area: ours (logic) 3759.4 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 731.2 um^2, kit fill/decap 12858.6 um^2
+- Utilisation (every cell but fill and decap, over the core): 25.9 %
+- Our instances 26, of which dont-touch 26 
 
 ## Cells per type
 
@@ -27,6 +27,7 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | scarp_lsbias | 1 | ours |
 | scarp_lsdn_hv_1 | 1 | ours |
 | scarp_lsen_hv_1 | 1 | ours |
+| scarp_lsup3_lv | 1 | ours |
 | scarp_lsup_hv_1 | 1 | ours |
 | scarp_lsup_hv_2 | 1 | ours |
 | scarp_lsup_hv_4 | 1 | ours |
@@ -40,15 +41,15 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | sg13g2_and2_1 | 2 | kit |
 | sg13g2_buf_1 | 10 | kit |
 | sg13g2_buf_8 | 3 | kit |
-| sg13g2_decap_4 | 20 | kit |
-| sg13g2_decap_8 | 626 | kit |
+| sg13g2_decap_4 | 19 | kit |
+| sg13g2_decap_8 | 995 | kit |
 | sg13g2_dfrbpq_1 | 9 | kit |
-| sg13g2_fill_1 | 33 | kit |
-| sg13g2_fill_2 | 26 | kit |
+| sg13g2_fill_1 | 16 | kit |
+| sg13g2_fill_2 | 15 | kit |
 | sg13g2_inv_1 | 2 | kit |
 | sg13g2_nand2_1 | 1 | kit |
 | sg13g2_or2_1 | 1 | kit |
-| sg13g2_xor2_1 | 6 | kit |
+| sg13g2_xor2_1 | 7 | kit |
 
 Row cells of the library missing from the block: none.
 
@@ -56,8 +57,8 @@ Row cells of the library missing from the block: none.
 
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.120 | 0.298 | u_pre/PU_N 2.120 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.694 | 0.471 | u_pre/PU_N 0.694 |
+| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.129 | 0.345 | u_pre/PU_N 2.129 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.711 | 0.550 | u_pre/PU_N 0.711 |
 
 Worst path through our cells at tt:
 
@@ -70,14 +71,14 @@ Path Type: max
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
                      0.125    0.125   clock network delay (propagated)
-            0.025    0.000    0.125 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.037    0.157    0.262    0.387 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.157    0.001    0.388 ^ u_pre/OE (scarp_predrv_1)
-   0.074    0.418    0.380    0.768 v u_pre/PU_N (scarp_predrv_1)
-            0.418    0.005    0.774 v u_up2/A (scarp_lsup_hv_2)
-   0.016    0.210    1.105    1.879 v u_up2/X (scarp_lsup_hv_2)
-            0.210    0.001    1.880 v hv_x2 (out)
-                              1.880   data arrival time
+            0.023    0.000    0.125 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.039    0.162    0.265    0.390 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.162    0.002    0.392 ^ u_pre/OE (scarp_predrv_1)
+   0.073    0.415    0.380    0.772 v u_pre/PU_N (scarp_predrv_1)
+            0.415    0.005    0.777 v u_up2/A (scarp_lsup_hv_2)
+   0.013    0.204    1.093    1.870 v u_up2/X (scarp_lsup_hv_2)
+            0.204    0.001    1.871 v hv_x2 (out)
+                              1.871   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -85,9 +86,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -1.880   data arrival time
+                             -1.871   data arrival time
 ---------------------------------------------------------------------------
-                              2.120   slack (MET)
+                              2.129   slack (MET)
 ```
 
 Worst path through our cells at ss:
@@ -100,15 +101,15 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
-                     0.195    0.195   clock network delay (propagated)
-            0.038    0.000    0.195 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.037    0.240    0.413    0.608 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.240    0.001    0.609 ^ u_pre/OE (scarp_predrv_1)
-   0.076    0.710    0.647    1.256 v u_pre/PU_N (scarp_predrv_1)
-            0.710    0.005    1.262 v u_up2/A (scarp_lsup_hv_2)
-   0.016    0.331    2.043    3.305 v u_up2/X (scarp_lsup_hv_2)
-            0.331    0.001    3.306 v hv_x2 (out)
-                              3.306   data arrival time
+                     0.194    0.194   clock network delay (propagated)
+            0.035    0.000    0.194 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.038    0.249    0.417    0.611 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.249    0.002    0.613 ^ u_pre/OE (scarp_predrv_1)
+   0.075    0.705    0.647    1.260 v u_pre/PU_N (scarp_predrv_1)
+            0.705    0.005    1.265 v u_up2/A (scarp_lsup_hv_2)
+   0.013    0.322    2.023    3.289 v u_up2/X (scarp_lsup_hv_2)
+            0.322    0.001    3.289 v hv_x2 (out)
+                              3.289   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -116,29 +117,29 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.306   data arrival time
+                             -3.289   data arrival time
 ---------------------------------------------------------------------------
-                              0.694   slack (MET)
+                              0.711   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
 
 - Kit DRC (`run_drc.py --no_density`): **0 errors**
-- Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (30 circuit(s) match)
+- Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (31 circuit(s) match)
 
-## Run time (this machine, `nproc` = 6)
+## Run time (this machine, `nproc` = 8)
 
 | step | s |
 |---|---:|
-| ORFS synth | 8 |
-| ORFS floorplan | 27 |
-| ORFS place | 207 |
-| ORFS cts | 7 |
-| ORFS route | 148 |
+| ORFS synth | 27 |
+| ORFS floorplan | 40 |
+| ORFS place | 288 |
+| ORFS cts | 16 |
+| ORFS route | 176 |
 | ORFS finish | 50 |
-| census + STA | 2 |
-| write_cdl | 0 |
-| kit DRC | 234 |
-| kit LVS | 44 |
-| total | 728 |
+| census + STA | 4 |
+| write_cdl | 1 |
+| kit DRC | 359 |
+| kit LVS | 70 |
+| total | 1032 |
 
