@@ -5,8 +5,8 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 ## Size
 
 - Die 27679 um^2, core 230.40 x 75.60 um = 17418 um^2
-- Cell area: ours (logic) 3759.4 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 731.2 um^2, kit fill/decap 12858.6 um^2
-- Utilisation (every cell but fill and decap, over the core): 25.9 %
+- Cell area: ours (logic) 3734.0 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 731.2 um^2, kit fill/decap 12884.0 um^2
+- Utilisation (every cell but fill and decap, over the core): 25.7 %
 - Our instances 26, of which dont-touch 26 
 
 ## Cells per type
@@ -41,11 +41,11 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | sg13g2_and2_1 | 2 | kit |
 | sg13g2_buf_1 | 10 | kit |
 | sg13g2_buf_8 | 3 | kit |
-| sg13g2_decap_4 | 19 | kit |
-| sg13g2_decap_8 | 995 | kit |
+| sg13g2_decap_4 | 26 | kit |
+| sg13g2_decap_8 | 993 | kit |
 | sg13g2_dfrbpq_1 | 9 | kit |
-| sg13g2_fill_1 | 16 | kit |
-| sg13g2_fill_2 | 15 | kit |
+| sg13g2_fill_1 | 14 | kit |
+| sg13g2_fill_2 | 16 | kit |
 | sg13g2_inv_1 | 2 | kit |
 | sg13g2_nand2_1 | 1 | kit |
 | sg13g2_or2_1 | 1 | kit |
@@ -57,8 +57,8 @@ Row cells of the library missing from the block: none.
 
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.129 | 0.345 | u_pre/PU_N 2.129 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.711 | 0.550 | u_pre/PU_N 0.711 |
+| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.149 | 0.334 | u_pre/PU_N 2.149 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.743 | 0.531 | u_pre/PU_N 0.743 |
 
 Worst path through our cells at tt:
 
@@ -72,13 +72,13 @@ Path Type: max
                      0.000    0.000   clock clk (rise edge)
                      0.125    0.125   clock network delay (propagated)
             0.023    0.000    0.125 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.039    0.162    0.265    0.390 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.162    0.002    0.392 ^ u_pre/OE (scarp_predrv_1)
-   0.073    0.415    0.380    0.772 v u_pre/PU_N (scarp_predrv_1)
-            0.415    0.005    0.777 v u_up2/A (scarp_lsup_hv_2)
-   0.013    0.204    1.093    1.870 v u_up2/X (scarp_lsup_hv_2)
-            0.204    0.001    1.871 v hv_x2 (out)
-                              1.871   data arrival time
+   0.037    0.153    0.259    0.384 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.153    0.002    0.386 ^ u_pre/OE (scarp_predrv_1)
+   0.072    0.409    0.376    0.762 v u_pre/PU_N (scarp_predrv_1)
+            0.409    0.002    0.764 v u_up2/A (scarp_lsup_hv_2)
+   0.013    0.202    1.087    1.850 v u_up2/X (scarp_lsup_hv_2)
+            0.202    0.001    1.851 v hv_x2 (out)
+                              1.851   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -86,9 +86,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -1.871   data arrival time
+                             -1.851   data arrival time
 ---------------------------------------------------------------------------
-                              2.129   slack (MET)
+                              2.149   slack (MET)
 ```
 
 Worst path through our cells at ss:
@@ -101,15 +101,15 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
-                     0.194    0.194   clock network delay (propagated)
-            0.035    0.000    0.194 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.038    0.249    0.417    0.611 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.249    0.002    0.613 ^ u_pre/OE (scarp_predrv_1)
-   0.075    0.705    0.647    1.260 v u_pre/PU_N (scarp_predrv_1)
-            0.705    0.005    1.265 v u_up2/A (scarp_lsup_hv_2)
-   0.013    0.322    2.023    3.289 v u_up2/X (scarp_lsup_hv_2)
-            0.322    0.001    3.289 v hv_x2 (out)
-                              3.289   data arrival time
+                     0.195    0.195   clock network delay (propagated)
+            0.036    0.000    0.195 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.036    0.235    0.407    0.602 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.235    0.002    0.604 ^ u_pre/OE (scarp_predrv_1)
+   0.074    0.696    0.638    1.242 v u_pre/PU_N (scarp_predrv_1)
+            0.696    0.002    1.244 v u_up2/A (scarp_lsup_hv_2)
+   0.013    0.319    2.013    3.257 v u_up2/X (scarp_lsup_hv_2)
+            0.319    0.001    3.257 v hv_x2 (out)
+                              3.257   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -117,9 +117,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.289   data arrival time
+                             -3.257   data arrival time
 ---------------------------------------------------------------------------
-                              0.711   slack (MET)
+                              0.743   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
@@ -131,15 +131,15 @@ Path Type: max
 
 | step | s |
 |---|---:|
-| ORFS synth | 27 |
-| ORFS floorplan | 40 |
-| ORFS place | 288 |
-| ORFS cts | 16 |
-| ORFS route | 176 |
-| ORFS finish | 50 |
-| census + STA | 4 |
+| ORFS synth | 12 |
+| ORFS floorplan | 21 |
+| ORFS place | 123 |
+| ORFS cts | 8 |
+| ORFS route | 42 |
+| ORFS finish | 17 |
+| census + STA | 3 |
 | write_cdl | 1 |
-| kit DRC | 359 |
-| kit LVS | 70 |
-| total | 1032 |
+| kit DRC | 109 |
+| kit LVS | 13 |
+| total | 349 |
 
