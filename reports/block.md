@@ -4,10 +4,10 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 
 ## Size
 
-- Die 19080 um^2, core 149.28 x 75.60 um = 11286 um^2
-- Cell area: ours (logic) 1767.2 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 716.7 um^2, kit fill/decap 8732.7 um^2
-- Utilisation (every cell but fill and decap, over the core): 22.1 %
-- Our instances 25, of which dont-touch 25 
+- Die 27679 um^2, core 230.40 x 75.60 um = 17418 um^2
+- Cell area: ours (logic) 3734.0 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 731.2 um^2, kit fill/decap 12884.0 um^2
+- Utilisation (every cell but fill and decap, over the core): 25.7 %
+- Our instances 26, of which dont-touch 26 
 
 ## Cells per type
 
@@ -27,6 +27,7 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | scarp_lsbias | 1 | ours |
 | scarp_lsdn_hv_1 | 1 | ours |
 | scarp_lsen_hv_1 | 1 | ours |
+| scarp_lsup3_lv | 1 | ours |
 | scarp_lsup_hv_1 | 1 | ours |
 | scarp_lsup_hv_2 | 1 | ours |
 | scarp_lsup_hv_4 | 1 | ours |
@@ -40,15 +41,15 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | sg13g2_and2_1 | 2 | kit |
 | sg13g2_buf_1 | 10 | kit |
 | sg13g2_buf_8 | 3 | kit |
-| sg13g2_decap_4 | 24 | kit |
-| sg13g2_decap_8 | 663 | kit |
+| sg13g2_decap_4 | 26 | kit |
+| sg13g2_decap_8 | 993 | kit |
 | sg13g2_dfrbpq_1 | 9 | kit |
-| sg13g2_fill_1 | 20 | kit |
-| sg13g2_fill_2 | 28 | kit |
+| sg13g2_fill_1 | 14 | kit |
+| sg13g2_fill_2 | 16 | kit |
 | sg13g2_inv_1 | 2 | kit |
 | sg13g2_nand2_1 | 1 | kit |
 | sg13g2_or2_1 | 1 | kit |
-| sg13g2_xor2_1 | 6 | kit |
+| sg13g2_xor2_1 | 7 | kit |
 
 Row cells of the library missing from the block: none.
 
@@ -56,8 +57,8 @@ Row cells of the library missing from the block: none.
 
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.174 | 0.306 | u_pre/PU_N 2.174 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.748 | 0.486 | u_pre/PU_N 0.748 |
+| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.149 | 0.334 | u_pre/PU_N 2.149 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.743 | 0.531 | u_pre/PU_N 0.743 |
 
 Worst path through our cells at tt:
 
@@ -70,14 +71,14 @@ Path Type: max
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
                      0.125    0.125   clock network delay (propagated)
-            0.024    0.000    0.125 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.038    0.161    0.263    0.388 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.161    0.004    0.392 ^ u_pre/OE (scarp_predrv_1)
-   0.074    0.421    0.384    0.776 v u_pre/PU_N (scarp_predrv_1)
-            0.421    0.005    0.781 v u_up2/A (scarp_lsup_hv_2)
-   0.015    0.165    1.045    1.825 v u_up2/X (scarp_lsup_hv_2)
-            0.165    0.001    1.826 v hv_x2 (out)
-                              1.826   data arrival time
+            0.023    0.000    0.125 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.037    0.153    0.259    0.384 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.153    0.002    0.386 ^ u_pre/OE (scarp_predrv_1)
+   0.072    0.409    0.376    0.762 v u_pre/PU_N (scarp_predrv_1)
+            0.409    0.002    0.764 v u_up2/A (scarp_lsup_hv_2)
+   0.013    0.202    1.087    1.850 v u_up2/X (scarp_lsup_hv_2)
+            0.202    0.001    1.851 v hv_x2 (out)
+                              1.851   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -85,9 +86,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -1.826   data arrival time
+                             -1.851   data arrival time
 ---------------------------------------------------------------------------
-                              2.174   slack (MET)
+                              2.149   slack (MET)
 ```
 
 Worst path through our cells at ss:
@@ -102,13 +103,13 @@ Path Type: max
                      0.000    0.000   clock clk (rise edge)
                      0.195    0.195   clock network delay (propagated)
             0.036    0.000    0.195 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.038    0.246    0.415    0.609 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.246    0.004    0.613 ^ u_pre/OE (scarp_predrv_1)
-   0.078    0.726    0.662    1.274 v u_pre/PU_N (scarp_predrv_1)
-            0.726    0.005    1.279 v u_up2/A (scarp_lsup_hv_2)
-   0.015    0.257    1.972    3.251 v u_up2/X (scarp_lsup_hv_2)
-            0.257    0.001    3.252 v hv_x2 (out)
-                              3.252   data arrival time
+   0.036    0.235    0.407    0.602 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.235    0.002    0.604 ^ u_pre/OE (scarp_predrv_1)
+   0.074    0.696    0.638    1.242 v u_pre/PU_N (scarp_predrv_1)
+            0.696    0.002    1.244 v u_up2/A (scarp_lsup_hv_2)
+   0.013    0.319    2.013    3.257 v u_up2/X (scarp_lsup_hv_2)
+            0.319    0.001    3.257 v hv_x2 (out)
+                              3.257   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -116,29 +117,29 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.252   data arrival time
+                             -3.257   data arrival time
 ---------------------------------------------------------------------------
-                              0.748   slack (MET)
+                              0.743   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
 
 - Kit DRC (`run_drc.py --no_density`): **0 errors**
-- Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (30 circuit(s) match)
+- Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (31 circuit(s) match)
 
 ## Run time (this machine, `nproc` = 8)
 
 | step | s |
 |---|---:|
 | ORFS synth | 12 |
-| ORFS floorplan | 17 |
-| ORFS place | 85 |
-| ORFS cts | 9 |
-| ORFS route | 43 |
-| ORFS finish | 21 |
-| census + STA | 2 |
-| write_cdl | 0 |
-| kit DRC | 172 |
+| ORFS floorplan | 21 |
+| ORFS place | 123 |
+| ORFS cts | 8 |
+| ORFS route | 42 |
+| ORFS finish | 17 |
+| census + STA | 3 |
+| write_cdl | 1 |
+| kit DRC | 109 |
 | kit LVS | 13 |
-| total | 375 |
+| total | 349 |
 
