@@ -33,9 +33,11 @@ def tiles(layout, spec):
     try:
         # the Metal5-strapped supply: VDD2, or VDDH in cells without VDD2 (thick-oxide cells)
         strap = "VDDH" if "VDDH" in nets and "VDD2" not in nets else "VDD2"
+        # params.straps: plan -> every strap supply on the library's Metal5 plan (tech.strap_plan)
+        on_plan = spec.params.get("straps") == "plan"
         meta: dict = {}
         draw(cv, plan(sch.devices, order, geo), nets, [p for p in sch.pins if p not in SUPPLIES], geo,
-             strap_net=strap, meta=meta)
+             strap_net=strap, meta=meta, strap_plan=on_plan)
         LAST_META[spec.name] = meta
     except PlaceError as e:
         raise CellError(f"{spec.folder / 'cell.yaml'}: {e}") from None

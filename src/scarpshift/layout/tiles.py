@@ -175,8 +175,12 @@ def plan(devices: list[Device], order: list[str], geo: Geometry) -> list[Tile]:
 
 
 def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo: Geometry,
-         strap_net: str | None = "VDD2", meta: dict | None = None) -> float:
+         strap_net: str | None = "VDD2", meta: dict | None = None, strap_plan: bool = False) -> float:
     """Draw tiles, wells, taps and routing; returns the cell width.
+
+    With ``strap_plan`` the strap supplies (VDD2, VDDH) go on the library's Metal5 plan
+    (:func:`scarpshift.tech.strap_plan`, both bands of each net used, full cell width) and
+    ``strap_net`` is ignored; see :func:`.straps.draw_strap`.
 
     If ``meta`` is given it is filled with where each device's terminals were drawn:
     ``meta[device][terminal] = {"net", "x", "y" (Via1 landing), "track_y", "contacts"}``
@@ -342,6 +346,10 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
                 break
         else:
             raise PlaceError(f"{len(track_nets)} nets need more than {n_rows} Metal3 track rows")
+    # the strap nets this cell draws on the plan: every plan net it uses (strap_plan), else
+    # strap_net alone
+    strap_nets = ([n for n in tech.strap_plan() if n in track_y] if strap_plan
+                  else [strap_net] if strap_net else [])
     for net in track_nets:
         ty = track_y[net]
         pts = [l for l in landings if l[0] == net]
@@ -360,7 +368,7 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
                 hi = lo + geo.m2_min_len
             cv.box("Metal2", x - m2h, lo, x + m2h, hi)
             cv.box("Via2", x - vh, ty - vh, x + vh, ty + vh)
-        if strap_net and net == strap_net:  # both bands of the library's strap plan, joined
+        if net in strap_nets:  # both bands of the library's strap plan, joined
             draw_strap(cv, net, width, pts[0][1], ty)
     for dev in meta.values():
         for term in dev.values():
@@ -369,3 +377,4 @@ def draw(cv: Canvas, tiles: list[Tile], nets: list[str], pins_m3: list[str], geo
     meta["_tracks"] = {n: {"y": y, "x0": min(l[1] for l in landings if l[0] == n),
                            "x1": max(l[1] for l in landings if l[0] == n)} for n, y in track_y.items()}
     return width
+
