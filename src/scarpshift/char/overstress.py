@@ -238,6 +238,8 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
     lim = limits()
     failures = []
     res = []
+    from .devnames import schematic_names
+    sch = schematic_names(spec.cdl, spec.name, devs)
     for d in devs:
         q = {"vgs": abs(cols[d.g] - cols[d.s]), "vgd": abs(cols[d.g] - cols[d.d]), "vds": abs(cols[d.d] - cols[d.s])}
         # DC values are judged at the report's resolution, 1 mV (see module doc)
@@ -245,7 +247,7 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
         dc = {k: round(v, 3) for k, v in dc.items()}
         pk = {k: float(v[post].max()) for k, v in q.items()}
         st = {k: stress_times(tt, v, lim[d.kind], sorted(set(edges)), t_end) for k, v in q.items()}
-        r = DevResult(f"{d.name}({d.d},{d.g},{d.s})", d.kind, lim[d.kind], dc, pk, st)
+        r = DevResult(f"{sch[d.name] + '=' if sch[d.name] else ''}{d.name}({d.d},{d.g},{d.s})", d.kind, lim[d.kind], dc, pk, st)
         res.append(r)
         for k in QUANTS:
             if dc[k] > r.limit:
