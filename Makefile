@@ -80,12 +80,14 @@ overstress: $(VENV)/.done
 	$(SCARP) overstress scarp_isohi_1
 	$(SCARP) overstress scarp_isolo_1
 	$(SCARP) overstress scarp_lsdn_hv_1
+	$(SCARP) overstress scarp_lsup3_lv
 
 faults: $(VENV)/.done
 	$(SCARP) faults scarp_rxtol3
 
 bench: $(VENV)/.done
 	$(SCARP) bench scarp_rxtol3
+	$(VENV)/bin/python -m scarpshift.char.lsbench
 
 # every built cell's area and device / cell ratio: reports/area.md (committed); needs `make gds`
 area: $(VENV)/.done
