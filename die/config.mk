@@ -5,14 +5,34 @@ SCARP_ROOT   := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/..)
 export PLATFORM        = ihp-sg13g2
 export DESIGN_NAME     = scarp_die
 export DESIGN_NICKNAME = scarp_die
+SCARP_BUILD  ?= $(SCARP_ROOT)/build
+SCARP_LIB_TT ?= $(SCARP_ROOT)/lib/scarp_tt.lib
+SCARP_LIB_SS ?= $(SCARP_ROOT)/lib/scarp_ss.lib
+SCARP_LIB_FF ?= $(SCARP_ROOT)/lib/scarp_ff.lib
+export FLOW_VARIANT ?= base
 export VERILOG_FILES   = $(SCARP_ROOT)/die/scarp_die.v $(SCARP_ROOT)/die/io_blackbox.v
 export SDC_FILE        = $(SCARP_ROOT)/die/scarp_die.sdc
 export FOOTPRINT_TCL   = $(PLATFORM_DIR)/pad.tcl
 export HAS_IO_RING     = 1
 export DIE_AREA  ?= 0 0 1040 1040
-export CORE_AREA ?= 340 340 700 700
+export CORE_AREA ?= 360 360 680 680
 export IO_NORTH_PINS = sg13g2_IOPad_clk sg13g2_IOPad_rst sg13g2_IOPad_enlv sg13g2_IOPad_enhv sg13g2_IOPad_sin
 export IO_EAST_PINS  = sg13g2_IOPad_divlv sg13g2_IOPad_divhv sg13g2_IOPad_sout sg13g2_IOPad_rxall sg13g2_IOPad_rxany
 export IO_SOUTH_PINS = sg13g2_IOPad_vdd sg13g2_IOPad_vss sg13g2_IOPad_iovdd sg13g2_IOPad_iovss sg13g2_IOPad_stress
 export IO_WEST_PINS  = sg13g2_IOPad_vdd2 sg13g2_IOPad_vddh
+
+# our cells (as the block: block/config.mk): LEF with SITE scarp_dh_site, GDS, Liberty per corner
+export ADDITIONAL_LEFS      = $(SCARP_ROOT)/lib/scarp_dh.lef
+export ADDITIONAL_GDS       = $(sort $(wildcard $(SCARP_BUILD)/gds/scarp_*.gds))
+export ADDITIONAL_TYP_LIBS  = $(SCARP_LIB_TT)
+export ADDITIONAL_SLOW_LIBS = $(SCARP_LIB_SS)
+export ADDITIONAL_FAST_LIBS = $(SCARP_LIB_FF)
+export ADDITIONAL_SITES     = scarp_dh_site
+export DONT_USE_CELLS += scarp_*
+export PRE_FLOORPLAN_TCL = $(SCARP_ROOT)/block/dont_touch.tcl
+# power: VDD/VSS ring to the pads, VDD2/VDDH rings to their analog pads, strap-plan stripes
+export PDN_TCL = $(SCARP_ROOT)/die/pdn.tcl
+export POST_PDN_TCL = $(SCARP_ROOT)/die/pad_power.tcl
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
 export PLACE_DENSITY = 0.3

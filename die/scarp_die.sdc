@@ -1,1 +1,1 @@
-create_clock -name clk -period 10 [get_pins u_p_clk/p2c]
+create_clock -name clk -period 10 [get_pins sg13g2_IOPad_clk/p2c]

@@ -11,7 +11,7 @@
 module scarp_die (
     inout pad_clk, inout pad_rst, inout pad_enlv, inout pad_enhv, inout pad_sin,
     inout pad_divlv, inout pad_divhv, inout pad_sout, inout pad_rxall, inout pad_rxany,
-    inout pad_stress, inout pad_vdd2, inout pad_vddh);
+    inout pad_stress);
     localparam NPAIR = 3;   // pairs per ring (the nand of the enable is the inversion)
     localparam NDIV  = 8;   // divider: ring / 2^NDIV on the pad
     localparam NSR   = 8;   // shift-register links
@@ -32,9 +32,10 @@ module scarp_die (
     // the stressed pad: 0..3.3 V straight onto the receivers' PAD pins (through the
     // pad's secondary protection, padres)
     (* keep *) sg13g2_IOPadAnalog sg13g2_IOPad_stress (.pad(pad_stress), .padres(stress));
-    // VDD2 (2.4 V) and VDDH (3.3 V) of our cells: analog pads joined to their core grids
-    (* keep *) sg13g2_IOPadAnalog sg13g2_IOPad_vdd2  (.pad(pad_vdd2));
-    (* keep *) sg13g2_IOPadAnalog sg13g2_IOPad_vddh  (.pad(pad_vddh));
+    // VDD2 (2.4 V) and VDDH (3.3 V) of our cells: analog pads whose pad pin is the supply
+    // net itself (connected by die/pdn.tcl's global connections, ringed with -connect_to_pads)
+    (* keep *) sg13g2_IOPadAnalog sg13g2_IOPad_vdd2  ();
+    (* keep *) sg13g2_IOPadAnalog sg13g2_IOPad_vddh  ();
     (* keep *) sg13g2_IOPadVdd    sg13g2_IOPad_vdd   ();
     (* keep *) sg13g2_IOPadVss    sg13g2_IOPad_vss   ();
     (* keep *) sg13g2_IOPadIOVdd  sg13g2_IOPad_iovdd ();

@@ -39,6 +39,13 @@ KIT_CDL = "libs.ref/sg13g2_stdcell/cdl/sg13g2_stdcell.cdl"
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
 
 
+def set_design(src: Path, top: str, build: Path) -> None:
+    """Run this flow on another design folder (the die: die/, scarp_die, build/die) rather
+    than the block; every function below reads these three names at call time."""
+    global BLOCK_SRC, TOP, BUILD
+    BLOCK_SRC, TOP, BUILD = Path(src), top, Path(build)
+
+
 class BlockError(RuntimeError):
     """A missing input or a failed step of the block flow (one line, names the fix)."""
 
@@ -294,20 +301,22 @@ def _path_lines(text: str) -> list[str]:
     return [x for x in out if x.strip()]
 
 
-def write_cdl(d: dict[str, Path], ours: Path) -> Path:
-    """The block's netlist with power nets and every physical cell, for the kit LVS."""
+def write_cdl(d: dict[str, Path], ours: Path, extra: tuple[Path, ...] = ()) -> Path:
+    """The block's netlist with power nets and every physical cell, for the kit LVS
+    (``extra``: more CDL of masters, e.g. the kit's sg13g2_io for the die)."""
     cdl = BUILD / f"{TOP}.cdl"
     kit = tech.kit_file(KIT_CDL)
+    masters = " ".join(str(p) for p in (kit, ours, *extra))
     script = f"""
 read_db {d['results'] / '6_final.odb'}
-write_cdl -masters {{{kit} {ours}}} -include_fillers {cdl}
+write_cdl -masters {{{masters}}} -include_fillers {cdl}
 """
     openroad(script, BUILD / "write_cdl.log")
     if not cdl.is_file():
         raise BlockError(f"{BUILD / 'write_cdl.log'}: write_cdl left no {cdl}")
     # the kit stdcell CDL and ours are added as subcircuit definitions (LVS needs them)
     full = BUILD / f"{TOP}_lvs.cdl"
-    full.write_text(kit.read_text() + "\n" + ours.read_text() + "\n" + cdl.read_text())
+    full.write_text("\n".join(p.read_text() for p in (kit, ours, *extra)) + "\n" + cdl.read_text())
     return full
 
 

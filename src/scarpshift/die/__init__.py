@@ -1,0 +1,1 @@
+"""The scarp-shift test die (make die)."""

@@ -1,0 +1,117 @@
+"""The test die: the kit's sg13g2_io pad ring around a core of our cells and the kit's,
+placed and routed by OpenROAD-flow-scripts (die/), the kit's seal ring merged in, then the
+kit's DRC and LVS on the merged GDS. Reuses the block flow (block/pnr.py) on die/."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import time
+from pathlib import Path
+
+import klayout.db as kdb
+
+from .. import cells, tech
+from ..block import pnr
+from ..verify.drc import count_lyrdb
+from ..verify.tools import kit_python, run
+
+ROOT = cells.repo_root()
+SRC = ROOT / "die"
+BUILD = ROOT / "build" / "die"
+TOP = "scarp_die"
+IO_CDL = "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl"
+SEALRING = "libs.tech/klayout/tech/scripts/sealring.py"
+
+
+def _say(msg: str) -> None:
+    print(f"[die] {msg}", flush=True)
+
+
+def die_size() -> tuple[float, float]:
+    """The die's width and height in um, from DIE_AREA in die/config.mk."""
+    for ln in (SRC / "config.mk").read_text().splitlines():
+        if ln.startswith("export DIE_AREA"):
+            x0, y0, x1, y1 = map(float, ln.split("=", 1)[1].split())
+            return x1 - x0, y1 - y0
+    raise pnr.BlockError(f"{SRC / 'config.mk'}: no `export DIE_AREA`; add it")
+
+
+def sealring(out: Path) -> Path:
+    """The kit's seal ring (its KLayout generator) for the die's size."""
+    w, h = die_size()
+    env = dict(os.environ, KLAYOUT_PATH=str(tech.kit_file("libs.tech/klayout")))
+    cmd = ["klayout", "-n", "sg13g2", "-zz", "-r", str(tech.kit_file(SEALRING)),
+           "-rd", f"width={w:g}", "-rd", f"height={h:g}", "-rd", f"output={out}"]
+    log = out.with_suffix(".log")
+    with open(log, "w") as f:
+        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, timeout=600).returncode
+    if rc != 0 or not out.is_file():
+        raise pnr.BlockError(f"{log}: the kit's sealring.py failed (rc {rc})")
+    return out
+
+
+def merge_sealring(die_gds: Path, ring_gds: Path, out: Path) -> Path:
+    """The seal ring's top cell placed at the origin inside the die's top cell."""
+    ly = kdb.Layout()
+    ly.read(str(die_gds))
+    top = ly.cell(TOP)
+    rl = kdb.Layout()
+    rl.read(str(ring_gds))
+    rtop = rl.top_cell()
+    new = ly.create_cell("scarp_die_sealring")
+    new.copy_tree(rtop)
+    top.insert(kdb.CellInstArray(new.cell_index(), kdb.Trans()))
+    ly.write(str(out))
+    return out
+
+
+def drc(gds: Path, density: bool, rd: Path) -> dict:
+    if rd.exists():
+        shutil.rmtree(rd)
+    rd.mkdir(parents=True)
+    cmd = [kit_python(), str(tech.kit_file(pnr.RUN_DRC)), f"--path={gds}", f"--topcell={TOP}",
+           "--mp=1", f"--run_dir={rd}"] + ([] if density else ["--no_density"])
+    run(cmd, rd / "run.log", timeout=7200)
+    dbs = sorted(rd.glob("*_full.lyrdb"))
+    if not dbs:
+        raise pnr.BlockError(f"{rd / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")
+    c = count_lyrdb(dbs[0])
+    return {"errors": sum(c.values()), "by_rule": dict(c), "report": dbs[0]}
+
+
+def run_die(lib_dir: Path | None = None, skip_orfs: bool = False) -> dict:
+    pnr.set_design(SRC, TOP, BUILD)
+    r: dict = {"times": {}}
+    libs, flow = pnr.check_inputs(lib_dir)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    pnr.write_straps_tcl(BUILD / "straps.tcl")
+    d = pnr.orfs_dirs()
+    if not skip_orfs:
+        if (BUILD / "orfs").exists():
+            shutil.rmtree(BUILD / "orfs")
+        pnr.run_orfs(flow, libs, r["times"])
+    gds = d["results"] / "6_final.gds"
+    if not gds.is_file():
+        raise pnr.BlockError(f"{gds}: no final GDS; run `scarp die` without --skip-orfs")
+    t0 = time.time()
+    ring = sealring(BUILD / "sealring.gds")
+    merged = merge_sealring(gds, ring, BUILD / f"{TOP}.gds")
+    r["times"]["seal ring + merge"] = time.time() - t0
+    _say(f"merged die GDS {merged}")
+    t0 = time.time()
+    r["drc"] = drc(merged, False, BUILD / "drc")
+    r["times"]["kit DRC --no_density"] = time.time() - t0
+    _say(f"kit DRC --no_density: {r['drc']['errors']} errors {r['drc']['by_rule']}")
+    t0 = time.time()
+    cdl = pnr.write_cdl(d, pnr.cell_cdl(BUILD / "scarp_cells.cdl"), (tech.kit_file(IO_CDL),))
+    r["times"]["write_cdl"] = time.time() - t0
+    t0 = time.time()
+    r["lvs"] = pnr.lvs(merged, cdl)
+    r["times"]["kit LVS deep"] = time.time() - t0
+    _say(f"kit LVS: {'match' if r['lvs']['match'] else 'MISMATCH'} {r['lvs']['detail']}")
+    t0 = time.time()
+    r["drc_density"] = drc(merged, True, BUILD / "drc_density")
+    r["times"]["kit DRC with density"] = time.time() - t0
+    _say(f"kit DRC with density: {r['drc_density']['errors']} errors {r['drc_density']['by_rule']}")
+    return r
