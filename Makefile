@@ -6,7 +6,7 @@ SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
 LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef verilog cdl views abut block test clean doctor lvreport reports overstress faults bench area libchar liberty
+.PHONY: setup all cells gds png lef verilog cdl views abut block die test clean doctor lvreport reports overstress faults bench area libchar liberty
 
 setup: $(VENV)/.done $(LCLVENV)/.done doctor
 
@@ -72,6 +72,12 @@ abut: $(VENV)/.done
 # kit DRC and LVS of the merged GDS -> reports/block.md, build/reports/block.png
 block: $(VENV)/.done
 	$(SCARP) block
+
+# the test die: the kit's pad ring and seal ring around an ORFS core with our cells (die/),
+# kit DRC (with and without density) and deep LVS, ring and receiver measurements on
+# extracted netlists -> reports/die.md, build/reports/die.png
+die: $(VENV)/.done
+	$(SCARP) die
 
 # the receiver's proofs and benchmark, written to reports/ (committed); needs `make cells` first
 overstress: $(VENV)/.done

@@ -138,6 +138,21 @@ def cmd_block(a) -> int:
     return 0 if pnr.ok(r) else 1
 
 
+def cmd_die(a) -> int:
+    from .block import pnr
+    from .die import flow
+    t = time.time()
+    try:
+        r = flow.run_die(Path(a.lib_dir) if a.lib_dir else None, a.skip_orfs,
+                         measure=not a.no_measure)
+    except pnr.BlockError as e:
+        print(f"scarp: error: {str(e).splitlines()[0]}", file=sys.stderr)
+        return 2
+    print(flow.summary_table(r))
+    print(f"report: {flow.ROOT / 'reports' / 'die.md'} ({time.time() - t:.0f} s)")
+    return 0 if flow.ok(r) else 1
+
+
 def cmd_lvreport(a) -> int:
     from .flow import BUILD
     from .lclayout.report import build_report
@@ -326,6 +341,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--skip-orfs", action="store_true", help="judge the existing ORFS result again")
     p.add_argument("--out", default=None, help="report (default reports/block.md)")
     p.set_defaults(fn=cmd_block)
+    p = sub.add_parser("die", help="the test die: pad ring, ORFS core, seal ring; kit DRC/LVS; ring and receiver measurements")
+    p.add_argument("--lib-dir", default=None, help="folder with scarp_{tt,ss,ff}.lib (default lib/)")
+    p.add_argument("--skip-orfs", action="store_true", help="judge the existing ORFS result again")
+    p.add_argument("--no-measure", action="store_true", help="skip the ngspice measurements")
+    p.set_defaults(fn=cmd_die)
     p = sub.add_parser("lvreport", help="the lclayout pieces beside the kit's cells (area, delay)")
     p.add_argument("--out", default=str(cells.repo_root() / "reports" / "lv_pieces.md"))
     p.set_defaults(fn=cmd_lvreport)

@@ -1,0 +1,219 @@
+"""Measurements of the test die's circuits on extracted netlists (ngspice, kit models).
+
+Our cells: Magic-extracted netlists with parasitic caps (verify.magic). Kit cells: the kit's
+own netlists (sg13g2_stdcell .spice, sg13g2_io .spi). The routed die's wiring is not in these
+decks (cell parasitics only); each ring node carries the loads it has in die/scarp_die.v.
+
+Rings (die/scarp_die.v, NPAIR pairs behind a sg13g2_nand2_1 enable, the first divider flop's
+CLK on the nand output): ring period, per-pair delay (mean 50 % delay from the ring's first
+1.2 V node to its last, over rising and falling edges, divided by NPAIR), tt/ss/ff.
+Receiver array: NRX scarp_rxtol3 on the padres net of a sg13g2_IOPadAnalog (clamps,
+diodes, secondary protection), each DIN loading one and4 and one or4 input as in the die;
+a square wave 0..VIO through 50 ohm on the pad; the highest rate at which every DIN
+reaches 90 % of VDD in each high half-period and 10 % in each low one (windows shifted by
+the slow-rate PAD->DIN delay), by bisection, tt and ss.
+Supplies per corner: VDD from the kit's Liberty corner, VDD2 = 2 VDD, VDDH and the pad
+swing = the kit's I/O supply at the corner (overstress._volts "io").
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import os
+from pathlib import Path
+
+import numpy as np
+
+from .. import cells, tech
+from ..char import overstress
+from ..char.rxbench import _crossings
+from ..sim.corners import corner
+from ..sim.ngspice import header, simulate, subckt_pins
+from ..verify import magic
+
+ROOT = cells.repo_root()
+OURS = ("scarp_lsup3_lv", "scarp_rxtol3", "scarp_lsup_hv_1", "scarp_lsdn_hv_1")
+KIT_STD = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_IO = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
+NPAIR, NRX = 3, 8
+RES = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}   # cornerRES.lib sections
+
+
+def extract_all(work: Path) -> dict[str, Path]:
+    out = {}
+    for c in OURS:
+        out[c] = magic.extract(ROOT / "build" / "gds" / f"{c}.gds", c, work / "pex" / c).pex
+    return out
+
+
+def _x(name: str, cell: str, netlist: Path, conn: dict[str, str]) -> str:
+    pins = subckt_pins(netlist, cell)
+    missing = [p for p in pins if p not in conn]
+    if missing:
+        raise ValueError(f"{netlist}: pins {missing} of {cell} not connected in the die deck")
+    return f"X{name} {' '.join(conn[p] for p in pins)} {cell}"
+
+
+def supplies(cn: str) -> dict[str, float]:
+    c = corner(cn)
+    return {"VDD": c.vdd, "VDD2": overstress._volts("2*core", c.vdd, cn),
+            "VDDH": overstress._volts("io", c.vdd, cn)}
+
+
+def _head(cn: str, nets: dict[str, Path]) -> list[str]:
+    c = corner(cn)
+    s = supplies(cn)
+    lines = [f"* scarp die, corner {cn}", header(c, hv=True).rstrip(),
+             f".include {tech.kit_file(KIT_STD)}", f".include {tech.kit_file(KIT_IO)}"]
+    lines += [f".include {p.resolve()}" for p in nets.values()]
+    lines += [f"VVDD VDD 0 {s['VDD']}", f"VVDD2 VDD2 0 {s['VDD2']}", f"VVDDH VDDH 0 {s['VDDH']}",
+              "VVSS VSS 0 0"]
+    return lines
+
+
+def ring_deck(kind: str, cn: str, nets: dict[str, Path], t_stop: float) -> str:
+    sup = {"VDD": "VDD", "VDD2": "VDD2", "VDDH": "VDDH", "VSS": "VSS"}
+    lines = _head(cn, nets)
+    c = corner(cn)
+    lines.append(f"VEN EN 0 PULSE(0 {c.vdd} 0.5n 50p 50p 1 2)")
+    lines.append("Xen n0 EN n3 VDD VSS sg13g2_nand2_1")     # Y A B VDD VSS
+    lines.append("Xdiv q qb n0 qb VDD VDD VSS sg13g2_dfrbp_1")  # Q Q_N CLK D RESET_B
+    for i in range(NPAIR):
+        a, h, b = f"n{i}", f"h{i}", f"n{i + 1}"
+        if kind == "lv":
+            lines.append(_x(f"up{i}", "scarp_lsup3_lv", nets["scarp_lsup3_lv"], {**sup, "A": a, "X": h}))
+            lines.append(_x(f"dn{i}", "scarp_rxtol3", nets["scarp_rxtol3"], {**sup, "PAD": h, "DIN": b}))
+        else:
+            lines.append(_x(f"up{i}", "scarp_lsup_hv_1", nets["scarp_lsup_hv_1"], {**sup, "A": a, "X": h}))
+            lines.append(_x(f"dn{i}", "scarp_lsdn_hv_1", nets["scarp_lsdn_hv_1"], {**sup, "A": h, "X": b}))
+    lines += [".control", "set noaskquit", "option method=gear",
+              f"tran 5p {t_stop:.3e}", f"wrdata ring.txt v(n0) v(n{NPAIR})", "echo RESULT done 1",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ring(kind: str, cn: str, nets: dict[str, Path], work: Path) -> dict:
+    t_stop = {"lv": 12e-9, "hv": 12e-9}[kind]
+    w = work / f"ring_{kind}_{cn}"
+    simulate(ring_deck(kind, cn, nets, t_stop), w, "ring", ["done"], timeout=3600)
+    d = np.loadtxt(w / "ring.txt")
+    t, v0, vn = d[:, 0], d[:, 1], d[:, 3]
+    half = corner(cn).vdd / 2
+    r0 = _crossings(t, v0, half, True)
+    r0 = r0[r0 > t_stop / 3]                     # after start-up
+    if len(r0) < 3:
+        raise RuntimeError(f"{w}: ring {kind} at {cn} does not oscillate ({len(r0)} late edges)")
+    period = float(np.mean(np.diff(r0)))
+    dly = []
+    for rising in (True, False):
+        a, b = _crossings(t, v0, half, rising), _crossings(t, vn, half, rising)
+        for x in a[a > t_stop / 3]:
+            nxt = b[b > x]
+            if len(nxt):
+                dly.append(nxt[0] - x)
+    return {"period_ns": period * 1e9, "freq_mhz": 1e3 / (period * 1e9),
+            "pair_ps": float(np.mean(dly)) / NPAIR * 1e12, "edges": len(r0)}
+
+
+def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int) -> str:
+    s = supplies(cn)
+    edge = min(100e-12, period / 10)
+    lines = _head(cn, {"scarp_rxtol3": nets["scarp_rxtol3"]})
+    # the pad's resistors (rppd) and diodes need the kit's resistor and diode corners
+    lines.insert(2, f".lib cornerRES.lib {RES[cn]}\n.lib cornerDIO.lib dio_{cn}")
+    lines.append(f"VP PADS 0 PULSE(0 {s['VDDH']} {period / 2:.4e} {edge:.4e} {edge:.4e} "
+                 f"{period / 2 - edge:.4e} {period:.4e})")
+    lines.append("RS PADS BOND 50")
+    lines.append("Xpad VSS VDD VSS VDDH BOND STRESS sg13g2_IOPadAnalog")  # vss vdd iovss iovdd pad padres
+    sup = {"VDD": "VDD", "VDD2": "VDD2", "VDDH": "VDDH", "VSS": "VSS"}
+    for i in range(NRX):
+        lines.append(_x(f"rx{i}", "scarp_rxtol3", nets["scarp_rxtol3"], {**sup, "PAD": "STRESS", "DIN": f"d{i}"}))
+    for g in range(NRX // 4):
+        ins = " ".join(f"d{4 * g + k}" for k in range(4))
+        lines.append(f"Xa{g} a{g} {ins} VDD VSS sg13g2_and4_1")
+        lines.append(f"Xo{g} o{g} {ins} VDD VSS sg13g2_or4_1")
+    lines += [".control", "set noaskquit", "option method=gear",
+              f"tran {min(edge / 10, 2e-12):.3e} {(n + 0.5) * period:.4e}",
+              "wrdata sq.txt v(BOND) " + " ".join(f"v(d{i})" for i in range(NRX)), "echo RESULT done 1",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _rx_run(cn, nets, work, period, n):
+    simulate(rx_deck(cn, nets, period, n), work, "sq", ["done"], timeout=3600)
+    d = np.loadtxt(work / "sq.txt")
+    return d[:, 0], d[:, 1], [d[:, 3 + 2 * i] for i in range(NRX)]
+
+
+def rx_delays(cn, nets, work):
+    period = 5e-9
+    t, vp, ds = _rx_run(cn, nets, work / "slow", period, 3)
+    hp, hd = supplies(cn)["VDDH"] / 2, corner(cn).vdd / 2
+    out = []
+    for vd in ds:
+        pr, pf = _crossings(t, vp, hp, True), _crossings(t, vp, hp, False)
+        dr, df = _crossings(t, vd, hd, True), _crossings(t, vd, hd, False)
+        tr = np.mean([min(x for x in dr if x > p) - p for p in pr[1:]])
+        tf = np.mean([min(x for x in df if x > p) - p for p in pf[1:]])
+        out.append((float(tr), float(tf)))
+    return out
+
+
+def rx_pass(cn, nets, work, f_hz, shifts) -> list[bool]:
+    period, n = 1 / f_hz, 6
+    t, _, ds = _rx_run(cn, nets, work / f"f{f_hz / 1e9:.3f}", period, n)
+    vdd = corner(cn).vdd
+    res = []
+    for vd, sh in zip(ds, shifts):
+        ok = True
+        for k in range(2, n):
+            t0 = (k + 0.5) * period + sh
+            hi = vd[(t >= t0) & (t < t0 + period / 2)]
+            lo = vd[(t >= t0 + period / 2) & (t < t0 + period)]
+            if hi.size == 0 or lo.size == 0 or hi.max() < 0.9 * vdd or lo.min() > 0.1 * vdd:
+                ok = False
+                break
+        res.append(ok)
+    return res
+
+
+def rx_fmax(cn, nets, work, lo=0.2e9, hi=3.2e9, steps=4) -> dict:
+    """Per-receiver highest passing rate: one bisection per receiver would cost NRX times
+    the runs; all NRX share each run, and each keeps its own bracket."""
+    w = work / f"rx_{cn}"
+    dl = rx_delays(cn, nets, w)
+    shifts = [max(a, b) for a, b in dl]
+    if not all(rx_pass(cn, nets, w, lo, shifts)):
+        raise RuntimeError(f"{w}: some receiver fails even at {lo / 1e9:.2f} GHz")
+    los, his = [lo] * NRX, [hi] * NRX
+    for _ in range(steps):
+        mids = [(a * b) ** 0.5 for a, b in zip(los, his)]
+        # one run per distinct bracket (the receivers usually share it)
+        for f in sorted(set(round(m, -3) for m in mids)):
+            ok = rx_pass(cn, nets, w, f, shifts)
+            for i in range(NRX):
+                if round(mids[i], -3) == f:
+                    if ok[i]:
+                        los[i] = mids[i]
+                    else:
+                        his[i] = mids[i]
+    return {"fmax_ghz": [x / 1e9 for x in los], "delay_ns": [(a * 1e9, b * 1e9) for a, b in dl],
+            "bracket_ghz": [(a / 1e9, b / 1e9) for a, b in zip(los, his)]}
+
+
+def run_rx(work: Path) -> dict:
+    nets = extract_all(work)
+    with cf.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+        jobs = {("rx", cn): ex.submit(rx_fmax, cn, nets, work) for cn in ("tt", "ss")}
+        return {k: f.result() for k, f in jobs.items()}
+
+
+def run_all(work: Path) -> dict:
+    nets = extract_all(work)
+    jobs = {}
+    with cf.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+        for kind in ("lv", "hv"):
+            for cn in ("tt", "ss", "ff"):
+                jobs[(kind, cn)] = ex.submit(ring, kind, cn, nets, work)
+        for cn in ("tt", "ss"):
+            jobs[("rx", cn)] = ex.submit(rx_fmax, cn, nets, work)
+        return {k: f.result() for k, f in jobs.items()}
