@@ -66,6 +66,23 @@ def merge_sealring(die_gds: Path, ring_gds: Path, out: Path) -> Path:
     return out
 
 
+def read_drc(rd: Path) -> dict:
+    dbs = sorted(rd.glob("*_full.lyrdb"))
+    if not dbs:
+        raise pnr.BlockError(f"{rd / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")
+    c = count_lyrdb(dbs[0])
+    return {"errors": sum(c.values()), "by_rule": dict(c), "report": dbs[0]}
+
+
+def read_lvs(rd: Path) -> dict:
+    from ..verify.lvs import read_lvsdb
+    dbs = sorted(rd.glob("*.lvsdb"))
+    if not dbs:
+        raise pnr.BlockError(f"{rd / 'run.log'}: run_lvs.py left no .lvsdb; read the log")
+    ok, detail = read_lvsdb(dbs[0])
+    return {"match": ok, "detail": detail, "db": dbs[0]}
+
+
 def drc(gds: Path, density: bool, rd: Path) -> dict:
     if rd.exists():
         shutil.rmtree(rd)
@@ -78,6 +95,19 @@ def drc(gds: Path, density: bool, rd: Path) -> dict:
         raise pnr.BlockError(f"{rd / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")
     c = count_lyrdb(dbs[0])
     return {"errors": sum(c.values()), "by_rule": dict(c), "report": dbs[0]}
+
+
+def report_existing(times: dict, meas: dict | None) -> dict:
+    """The report from the results a finished run left in build/die (no tool re-run):
+    DRC and LVS databases, the routed database, the measurements passed in."""
+    pnr.set_design(SRC, TOP, BUILD)
+    d = pnr.orfs_dirs()
+    r = {"times": times, "drc": read_drc(BUILD / "drc"), "drc_density": read_drc(BUILD / "drc_density"),
+         "lvs": read_lvs(BUILD / "lvs"), "die_um": die_size(), "meas": meas}
+    r["census"], r["area"] = pnr.census(d)
+    png(BUILD / f"{TOP}.gds", ROOT / "build" / "reports" / "die.png")
+    write_report(r, ROOT / "reports" / "die.md")
+    return r
 
 
 def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool = True) -> dict:

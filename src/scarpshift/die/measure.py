@@ -86,7 +86,9 @@ def ring_deck(kind: str, cn: str, nets: dict[str, Path], t_stop: float) -> str:
             lines.append(_x(f"up{i}", "scarp_lsup_hv_1", nets["scarp_lsup_hv_1"], {**sup, "A": a, "X": h}))
             lines.append(_x(f"dn{i}", "scarp_lsdn_hv_1", nets["scarp_lsdn_hv_1"], {**sup, "A": h, "X": b}))
     lines += [".control", "set noaskquit", "option method=gear",
-              f"tran 5p {t_stop:.3e}", f"wrdata ring.txt v(n0) v(n{NPAIR})", "echo RESULT done 1",
+              # uic: start from all nodes at 0 V with the supplies on (the thin-oxide ring's
+              # operating point did not converge in 8 min of gmin stepping at tt and ss)
+              f"tran 5p {t_stop:.3e} uic", f"wrdata ring.txt v(n0) v(n{NPAIR})", "echo RESULT done 1",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -145,8 +147,8 @@ def _rx_run(cn, nets, work, period, n):
 
 
 def rx_delays(cn, nets, work):
-    period = 5e-9
-    t, vp, ds = _rx_run(cn, nets, work / "slow", period, 3)
+    period = 4e-9
+    t, vp, ds = _rx_run(cn, nets, work / "slow", period, 2)
     hp, hd = supplies(cn)["VDDH"] / 2, corner(cn).vdd / 2
     out = []
     for vd in ds:
@@ -159,7 +161,7 @@ def rx_delays(cn, nets, work):
 
 
 def rx_pass(cn, nets, work, f_hz, shifts) -> list[bool]:
-    period, n = 1 / f_hz, 6
+    period, n = 1 / f_hz, 4
     t, _, ds = _rx_run(cn, nets, work / f"f{f_hz / 1e9:.3f}", period, n)
     vdd = corner(cn).vdd
     res = []
@@ -176,7 +178,7 @@ def rx_pass(cn, nets, work, f_hz, shifts) -> list[bool]:
     return res
 
 
-def rx_fmax(cn, nets, work, lo=0.2e9, hi=3.2e9, steps=4) -> dict:
+def rx_fmax(cn, nets, work, lo=0.5e9, hi=2.5e9, steps=3) -> dict:
     """Per-receiver highest passing rate: one bisection per receiver would cost NRX times
     the runs; all NRX share each run, and each keeps its own bracket."""
     w = work / f"rx_{cn}"
@@ -204,6 +206,13 @@ def run_rx(work: Path) -> dict:
     nets = extract_all(work)
     with cf.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
         jobs = {("rx", cn): ex.submit(rx_fmax, cn, nets, work) for cn in ("tt", "ss")}
+        return {k: f.result() for k, f in jobs.items()}
+
+
+def run_rings(work: Path, which=(("lv", "tt"), ("lv", "ss"), ("lv", "ff"), ("hv", "tt"), ("hv", "ss"), ("hv", "ff"))) -> dict:
+    nets = extract_all(work)
+    with cf.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+        jobs = {k: ex.submit(ring, k[0], k[1], nets, work) for k in which}
         return {k: f.result() for k, f in jobs.items()}
 
 

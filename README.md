@@ -50,6 +50,9 @@ Cells are discovered from `cells/*/cell.yaml`; there is no list of names.
     scarp abut                       abutment array with kit cells + kit DRC (build/reports/abutment.md)
     scarp block [--lib-dir D]        the block (make block): ORFS place and route, STA tt/ss, kit DRC,
                                      deep LVS -> reports/block.md, build/reports/block.png
+    scarp die [--lib-dir D]          the test die (make die): pad ring, ORFS core, kit seal ring, kit DRC
+                                     (with/without density), deep LVS, ring and receiver measurements
+                                     -> reports/die.md, build/reports/die.png
     scarp lvreport                   lclayout pieces (all steps) beside the kit's cells -> reports/lv_pieces.md
     scarp overstress CELL [--corners tt,ss]
                                      per-device |Vgs|,|Vgd|,|Vds| of the extracted cell in its modes
@@ -137,6 +140,19 @@ Metal5, and no cell draws any other Metal5 (`tests/test_34_strap_plan.py`).
   every commit, so a regenerate-and-diff test would fail on every commit, and differs
   between a worktree and its merge. The hash changes exactly when a source of that view
   changes; the tests then ask for `make views`.
+
+## The test die (`make die`, `die/`)
+
+`die/config.mk` runs the ihp-sg13g2 platform of ORFS untouched with its `pad.tcl`
+(FOOTPRINT_TCL; pad instances named `sg13g2_IOPad_*`) and the block flow
+(`scarpshift.block.pnr`, pointed at `die/` by `pnr.set_design`). Power: `die/pdn.tcl`
+(rings VDD2, VDDH, VSS, VDD from the inside out; VDD2/VDDH joined by pdngen to the
+core-side `pad` pins of their `IOPadAnalog` pads; the block's Metal5 strap-plan stripes)
+and `die/pad_power.tcl` (POST_PDN: VDD/VSS ring joined to the pad ring's VDD/VSS bands
+by straps and TopVia2 arrays, as the pads have no VDD/VSS pin at their core edge). The
+kit's seal ring (`sealring.py`) is merged into the top cell; DRC/LVS run on the merged GDS.
+Measurements: `scarpshift.die.measure` (Magic-extracted cells with parasitic caps, kit
+netlists for kit cells and the pad; no routed wiring in the decks).
 
 ## The block (`make block`, `block/`)
 Every row cell of the library, placed and routed among the kit's cells by
