@@ -37,6 +37,21 @@ def die_size() -> tuple[float, float]:
     raise pnr.BlockError(f"{SRC / 'config.mk'}: no `export DIE_AREA`; add it")
 
 
+def io_cdl(out: Path) -> Path:
+    """The kit's sg13g2_io CDL for the kit's LVS: its resistors name their model
+    `$[res_rppd]`, which the kit's LVS netlist reader (custom_reader.lvs, RES_DEV in
+    globals.lvs: rsil, rppd, rhigh) does not know ("Can't find a value for a R ... device"),
+    so the copy in build/ names it `$[rppd]`; nothing else changes."""
+    src = tech.kit_file(IO_CDL).read_text()
+    n = src.count("$[res_rppd]")
+    if n == 0:
+        raise pnr.BlockError(f"{tech.kit_file(IO_CDL)}: no $[res_rppd] resistor; drop the io_cdl rewrite")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"* {IO_CDL} with $[res_rppd] -> $[rppd] ({n} resistors) for the kit LVS reader\n"
+                   + src.replace("$[res_rppd]", "$[rppd]"))
+    return out
+
+
 def sealring(out: Path) -> Path:
     """The kit's seal ring (its KLayout generator) for the die's size."""
     w, h = die_size()
@@ -134,7 +149,7 @@ def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool 
     r["times"]["kit DRC --no_density"] = time.time() - t0
     _say(f"kit DRC --no_density: {r['drc']['errors']} errors {r['drc']['by_rule']}")
     t0 = time.time()
-    cdl = pnr.write_cdl(d, pnr.cell_cdl(BUILD / "scarp_cells.cdl"), (tech.kit_file(IO_CDL),))
+    cdl = pnr.write_cdl(d, pnr.cell_cdl(BUILD / "scarp_cells.cdl"), (io_cdl(BUILD / "sg13g2_io_lvs.cdl"), SRC / "bondpad.cdl"))
     r["times"]["write_cdl"] = time.time() - t0
     t0 = time.time()
     r["lvs"] = pnr.lvs(merged, cdl)

@@ -97,13 +97,17 @@ def ring(kind: str, cn: str, nets: dict[str, Path], work: Path) -> dict:
     t_stop = {"lv": 12e-9, "hv": 12e-9}[kind]
     w = work / f"ring_{kind}_{cn}"
     simulate(ring_deck(kind, cn, nets, t_stop), w, "ring", ["done"], timeout=3600)
+    return parse_ring(w, cn, t_stop)
+
+
+def parse_ring(w: Path, cn: str, t_stop: float) -> dict:
     d = np.loadtxt(w / "ring.txt")
     t, v0, vn = d[:, 0], d[:, 1], d[:, 3]
     half = corner(cn).vdd / 2
     r0 = _crossings(t, v0, half, True)
     r0 = r0[r0 > t_stop / 3]                     # after start-up
     if len(r0) < 3:
-        raise RuntimeError(f"{w}: ring {kind} at {cn} does not oscillate ({len(r0)} late edges)")
+        raise RuntimeError(f"{w}: ring at {cn} does not oscillate ({len(r0)} late edges)")
     period = float(np.mean(np.diff(r0)))
     dly = []
     for rising in (True, False):
@@ -134,7 +138,9 @@ def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int) -> str:
         lines.append(f"Xa{g} a{g} {ins} VDD VSS sg13g2_and4_1")
         lines.append(f"Xo{g} o{g} {ins} VDD VSS sg13g2_or4_1")
     lines += [".control", "set noaskquit", "option method=gear",
-              f"tran {min(edge / 10, 2e-12):.3e} {(n + 0.5) * period:.4e}",
+              # uic as the rings: the operating point of the pad with eight receivers stalled in
+              # gmin stepping; the first periods are not judged (start-up)
+              f"tran {min(edge / 10, 2e-12):.3e} {(n + 0.5) * period:.4e} uic",
               "wrdata sq.txt v(BOND) " + " ".join(f"v(d{i})" for i in range(NRX)), "echo RESULT done 1",
               ".endc", ".end", ""]
     return "\n".join(lines)
