@@ -100,24 +100,29 @@ def ring(kind: str, cn: str, nets: dict[str, Path], work: Path) -> dict:
     return parse_ring(w, cn, t_stop)
 
 
-def parse_ring(w: Path, cn: str, t_stop: float) -> dict:
+def parse_ring(w: Path, cn: str, t_stop: float, t_en: float = 0.55e-9) -> dict:
+    """Period and per-pair delay from the ring's first node (n0, the nand output) and its
+    last 1.2 V node. Edges count from the enable's first edge on n0 (EN rises at 0.5 ns);
+    period = mean of rise-to-rise and fall-to-fall intervals of n0 (at least one full
+    cycle needed); per-pair delay = mean n0 -> last-node delay (same direction) / NPAIR."""
     d = np.loadtxt(w / "ring.txt")
     t, v0, vn = d[:, 0], d[:, 1], d[:, 3]
     half = corner(cn).vdd / 2
-    r0 = _crossings(t, v0, half, True)
-    r0 = r0[r0 > t_stop / 3]                     # after start-up
-    if len(r0) < 3:
-        raise RuntimeError(f"{w}: ring at {cn} does not oscillate ({len(r0)} late edges)")
-    period = float(np.mean(np.diff(r0)))
-    dly = []
+    per, dly = [], []
     for rising in (True, False):
-        a, b = _crossings(t, v0, half, rising), _crossings(t, vn, half, rising)
-        for x in a[a > t_stop / 3]:
+        a = _crossings(t, v0, half, rising)
+        a = a[a > t_en]
+        per += list(np.diff(a))
+        b = _crossings(t, vn, half, rising)
+        for x in a:
             nxt = b[b > x]
             if len(nxt):
                 dly.append(nxt[0] - x)
+    if not per or not dly:
+        raise RuntimeError(f"{w}: ring at {cn} completed no full cycle in {t_stop * 1e9:.0f} ns")
+    period = float(np.mean(per))
     return {"period_ns": period * 1e9, "freq_mhz": 1e3 / (period * 1e9),
-            "pair_ps": float(np.mean(dly)) / NPAIR * 1e12, "edges": len(r0)}
+            "pair_ps": float(np.mean(dly)) / NPAIR * 1e12, "cycles": len(per)}
 
 
 def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int) -> str:
@@ -138,9 +143,7 @@ def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int) -> str:
         lines.append(f"Xa{g} a{g} {ins} VDD VSS sg13g2_and4_1")
         lines.append(f"Xo{g} o{g} {ins} VDD VSS sg13g2_or4_1")
     lines += [".control", "set noaskquit", "option method=gear",
-              # uic as the rings: the operating point of the pad with eight receivers stalled in
-              # gmin stepping; the first periods are not judged (start-up)
-              f"tran {min(edge / 10, 2e-12):.3e} {(n + 0.5) * period:.4e} uic",
+              f"tran {min(edge / 10, 2e-12):.3e} {(n + 0.5) * period:.4e}",
               "wrdata sq.txt v(BOND) " + " ".join(f"v(d{i})" for i in range(NRX)), "echo RESULT done 1",
               ".endc", ".end", ""]
     return "\n".join(lines)
