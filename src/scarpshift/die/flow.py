@@ -47,7 +47,7 @@ def io_cdl(out: Path) -> Path:
     if n == 0:
         raise pnr.BlockError(f"{tech.kit_file(IO_CDL)}: no $[res_rppd] resistor; drop the io_cdl rewrite")
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(f"* {IO_CDL} with $[res_rppd] -> $[rppd] ({n} resistors) for the kit LVS reader\n"
+    out.write_text(f"* {IO_CDL}: resistor model res_rppd named rppd ({n} resistors) for the kit LVS reader\n"
                    + src.replace("$[res_rppd]", "$[rppd]"))
     return out
 
