@@ -112,13 +112,18 @@ def drc(gds: Path, density: bool, rd: Path) -> dict:
     return {"errors": sum(c.values()), "by_rule": dict(c), "report": dbs[0]}
 
 
-def report_existing(times: dict, meas: dict | None) -> dict:
+def report_existing(times: dict, meas: dict | None, notes: list[str] | None = None) -> dict:
     """The report from the results a finished run left in build/die (no tool re-run):
     DRC and LVS databases, the routed database, the measurements passed in."""
     pnr.set_design(SRC, TOP, BUILD)
     d = pnr.orfs_dirs()
-    r = {"times": times, "drc": read_drc(BUILD / "drc"), "drc_density": read_drc(BUILD / "drc_density"),
-         "lvs": read_lvs(BUILD / "lvs"), "die_um": die_size(), "meas": meas}
+    def _try(fn, rd):
+        try:
+            return fn(rd)
+        except pnr.BlockError:
+            return None     # that run has not finished: the report says so
+    r = {"times": times, "drc": _try(read_drc, BUILD / "drc"), "drc_density": _try(read_drc, BUILD / "drc_density"),
+         "lvs": _try(read_lvs, BUILD / "lvs"), "die_um": die_size(), "meas": meas, "notes": notes or []}
     r["census"], r["area"] = pnr.census(d)
     png(BUILD / f"{TOP}.gds", ROOT / "build" / "reports" / "die.png")
     write_report(r, ROOT / "reports" / "die.md")
@@ -211,12 +216,13 @@ def write_report(r: dict, out: Path) -> Path:
           f"our instances {a['ours']} (dont-touch {a['dont_touch_ours']})", ""]
     md += ["## Cells", "", "| cell | count |", "|---|---:|"]
     md += [f"| {k} | {v} |" for k, v in sorted(r["census"].items()) if not k.startswith(("sg13g2_Filler", "sg13g2_fill", "sg13g2_decap"))]
+    nf = "**not finished** when this report was written"
     md += ["", "## Physical verification of the merged GDS (die + seal ring)", "",
-           f"- Kit DRC `--no_density`: **{r['drc']['errors']} errors** ({_rules(r['drc'])})",
-           f"- Kit DRC with density: **{r['drc_density']['errors']} errors** ({_rules(r['drc_density'])})",
+           f"- Kit DRC `--no_density`: " + (f"**{r['drc']['errors']} errors** ({_rules(r['drc'])})" if r.get("drc") else nf),
+           f"- Kit DRC with density: " + (f"**{r['drc_density']['errors']} errors** ({_rules(r['drc_density'])})" if r.get("drc_density") else nf),
            f"- Kit LVS (`--run_mode=deep`, netlist from `write_cdl -include_fillers` with the kit "
-           f"stdcell CDL, the kit sg13g2_io CDL and ours): **{'match' if r['lvs']['match'] else 'MISMATCH'}** "
-           f"({r['lvs']['detail']})", ""]
+           f"stdcell CDL, the kit sg13g2_io CDL and ours): " + (f"**{'match' if r['lvs']['match'] else 'MISMATCH'}** "
+           f"(per circuit: {r['lvs']['detail']})" if r.get("lvs") else nf), ""]
     if r.get("meas"):
         from .measure import NPAIR, supplies
         m = r["meas"]
@@ -226,20 +232,27 @@ def write_report(r: dict, out: Path) -> Path:
                "| corner | VDD / VDD2 / VDDH (V) | thin-oxide ring (MHz) | per pair (ps) | hv ring (MHz) | per pair (ps) | "
                "frequency ratio thin/hv |", "|---|---|---:|---:|---:|---:|---:|"]
         for cn in ("tt", "ss", "ff"):
+            if ("lv", cn) not in m or ("hv", cn) not in m:
+                md.append(f"| {cn} | not measured | | | | | |")
+                continue
             lv, hv = m[("lv", cn)], m[("hv", cn)]
             s = supplies(cn)
             md.append(f"| {cn} | {s['VDD']:g} / {s['VDD2']:g} / {s['VDDH']:g} | {lv['freq_mhz']:.0f} | "
-                      f"{lv['pair_ps']:.0f} | {hv['freq_mhz']:.0f} | {hv['pair_ps']:.0f} | "
+                      f"{lv['pair_ps']:.0f} ({lv['cycles']} cycles) | {hv['freq_mhz']:.0f} | {hv['pair_ps']:.0f} ({hv['cycles']} cycles) | "
                       f"{lv['freq_mhz'] / hv['freq_mhz']:.2f} |")
         md += ["", "## Receivers on the stressed pad (IOPadAnalog with its clamps, diodes and "
                "secondary protection in the path, 50 ohm source)", "",
                "| corner | receiver | max square-wave rate (GHz) | PAD->DIN rise / fall (ns) |",
                "|---|---:|---:|---|"]
         for cn in ("tt", "ss"):
+            if ("rx", cn) not in m:
+                md.append(f"| {cn} | all | **not measured** (see below) | |")
+                continue
             x = m[("rx", cn)]
             for i, f in enumerate(x["fmax_ghz"]):
                 dr, df = x["delay_ns"][i]
                 md.append(f"| {cn} | {i} | {f:.2f} (next step {x['bracket_ghz'][i][1]:.2f} fails) | {dr:.3f} / {df:.3f} |")
+    md += [f"", *r.get("notes", [])]
     md += ["", "## Run time (this machine, `nproc` = " f"{len(os.sched_getaffinity(0))})", "",
            "| step | s |", "|---|---:|"]
     md += [f"| {k} | {v:.0f} |" for k, v in r["times"].items()]

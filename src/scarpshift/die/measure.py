@@ -134,6 +134,8 @@ def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int) -> str:
     lines.append(f"VP PADS 0 PULSE(0 {s['VDDH']} {period / 2:.4e} {edge:.4e} {edge:.4e} "
                  f"{period / 2 - edge:.4e} {period:.4e})")
     lines.append("RS PADS BOND 50")
+    # the kit's io netlist names the substrate sub! inside its subcircuits: one global node, at VSS
+    lines.append(".global sub!\nVSUB sub! 0 0")
     lines.append("Xpad VSS VDD VSS VDDH BOND STRESS sg13g2_IOPadAnalog")  # vss vdd iovss iovdd pad padres
     sup = {"VDD": "VDD", "VDD2": "VDD2", "VDDH": "VDDH", "VSS": "VSS"}
     for i in range(NRX):
