@@ -35,8 +35,8 @@ The kit's sg13g2_io pad ring (platform pad.tcl) and seal ring (the kit's sealrin
 
 ## Physical verification of the merged GDS (die + seal ring)
 
-- Kit DRC `--no_density`: **292 errors** (Cnt.b 82, Pad.fR_M2 119, Pad.fR_M3 17, Pad.fR_M4 17, Pad.fR_M5 17, Pad.fR_TM1 17, Pad.fR_TM2 23; partial: only the finished table(s) main counted)
-- Kit DRC with density: **299 errors** (AFil.g 1, Cnt.b 82, GFil.g 1, M1.j 1, M2.j 1, M2Fil.h 3, Pad.fR_M2 119, Pad.fR_M3 17, Pad.fR_M4 17, Pad.fR_M5 17, Pad.fR_TM1 17, Pad.fR_TM2 23; partial: only the finished table(s) density, main counted)
+- Kit DRC `--no_density`: **872 errors** (Cnt.b 82, Pad.d1R 4, Pad.fR_M2 119, Pad.fR_M3 17, Pad.fR_M4 17, Pad.fR_M5 17, Pad.fR_TM1 17, Pad.fR_TM2 23, Pad.kR 576)
+- Kit DRC with density: **879 errors** (AFil.g 1, Cnt.b 82, GFil.g 1, M1.j 1, M2.j 1, M2Fil.h 3, Pad.d1R 4, Pad.fR_M2 119, Pad.fR_M3 17, Pad.fR_M4 17, Pad.fR_M5 17, Pad.fR_TM1 17, Pad.fR_TM2 23, Pad.kR 576)
 - Kit LVS (`--run_mode=deep`, netlist from `write_cdl -include_fillers` with the kit stdcell CDL, the kit sg13g2_io CDL and ours): **MISMATCH** (per circuit: scarp_die/SCARP_DIE:Skipped; sg13g2_Clamp_N20N0D/SG13G2_CLAMP_N20N0D:NoMatch; sg13g2_Clamp_N2N2D/SG13G2_CLAMP_N2N2D:NoMatch; sg13g2_Clamp_N43N43D4R/SG13G2_CLAMP_N43N43D4R:NoMatch; sg13g2_Clamp_P20N0D/SG13G2_CLAMP_P20N0D:NoMatch; sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_Filler10000/-:Mismatch; sg13g2_Filler2000/-:Mismatch; sg13g2_Filler4000/-:Mismatch; sg13g2_GateLevelUpInv/SG13G2_GATELEVELUPINV:Skipped; sg13g2_IOPadAnalog/SG13G2_IOPADANALOG:Skipped; sg13g2_IOPadIOVdd/SG13G2_IOPADIOVDD:Skipped; sg13g2_IOPadIOVss/SG13G2_IOPADIOVSS:Skipped; sg13g2_IOPadIn/SG13G2_IOPADIN:Skipped; sg13g2_IOPadOut4mA/SG13G2_IOPADOUT4MA:Skipped; sg13g2_IOPadVdd/SG13G2_IOPADVDD:Skipped; sg13g2_IOPadVss/SG13G2_IOPADVSS:Skipped; sg13g2_LevelDown/SG13G2_LEVELDOWN:Skipped; sg13g2_LevelUpInv/SG13G2_LEVELUPINV:NoMatch; sg13g2_RCClampInverter/SG13G2_RCCLAMPINVERTER:NoMatch; sg13g2_SecondaryProtection/SG13G2_SECONDARYPROTECTION:NoMatch)
 
 ## Rings (extracted cells, kit netlists; no routed wiring in the deck)
@@ -79,12 +79,15 @@ The kit's sg13g2_io pad ring (platform pad.tcl) and seal ring (the kit's sealrin
   load to finish (below).
 - Ring figures come from 12 ns transient runs (cell parasitics only, no routed wiring):
   the slow rings complete only one or two cycles in that window (cycle count in the table).
-- DRC: every error of the `--no_density` main table lies outside the core, in kit cells or the
+- DRC: every error of the `--no_density` main table (checked item by item) lies outside the core, in kit cells or the
   platform's bond-pad placement: Cnt.b (82) where the kit's sg13g2_IOPadIOVdd and
   sg13g2_IOPadIOVss abut on the south row (contacts 0.175 um apart across the shared edge; a
   lone IOPadIOVdd from the kit's GDS has 0 errors in the same deck), and the recommended
   pad-exit rules Pad.fR_M2..TM2 (210) on the 4 um strips that join each 70 um bond pad placed
-  by the platform's pad.tcl (`place_bondpad -offset {5.0 -70}`) to its pad cell. Not fixed in
+  by the platform's pad.tcl (`place_bondpad -offset {5.0 -70}`) to its pad cell. The
+  sg13g2_maximal table adds Pad.kR 576 (TopVia2 under the pad opening, inside the platform's
+  bond-pad cell bondpad_CDNS_*) and Pad.d1R 4 (pad opening to Activ, recommended 11.2 um, in
+  bondpad_70x70). None of the 872 lies in the core region (320..720 um). Not fixed in
   this run: keeping IOPadIOVdd and IOPadIOVss apart needs a filler between them, i.e. a pad
   order change (e.g. one of them onto the west side, which has room) and a re-run.
 - Density (the kit deck with density): AFil.g, GFil.g, M1.j, M2.j, M2Fil.h (x3): no fill
@@ -115,12 +118,12 @@ Start of each ring run: hv ff: op, hv ss: op, hv tt: op, lv ff: uic, lv ss: uic,
 | ORFS route | 195 |
 | ORFS finish | 58 |
 | seal ring (kit sealring.py) + merge | 14 |
-| kit DRC --no_density (table main; the run's sg13g2_maximal table ran on after) | 763 |
 | write_cdl | 0 |
 | kit LVS deep | 230 |
-| kit DRC with density (table main; density and maximal tables after) | 570 |
 | ngspice hv ring tt / ss / ff (each, run side by side) | 777 |
 | ngspice lv ring tt / ss (each, side by side) | 671 |
 | ngspice lv ring ff (uic re-run) | 367 |
-| total | 4002 |
+| kit DRC --no_density (all tables) | 1553 |
+| kit DRC with density (all tables) | 1300 |
+| total | 5522 |
 
