@@ -18,8 +18,10 @@ export DIE_AREA  ?= 0 0 1040 1040
 export CORE_AREA ?= 360 360 680 680
 export IO_NORTH_PINS = sg13g2_IOPad_clk sg13g2_IOPad_rst sg13g2_IOPad_enlv sg13g2_IOPad_enhv sg13g2_IOPad_sin
 export IO_EAST_PINS  = sg13g2_IOPad_divlv sg13g2_IOPad_divhv sg13g2_IOPad_sout sg13g2_IOPad_rxall sg13g2_IOPad_rxany
-export IO_SOUTH_PINS = sg13g2_IOPad_vdd sg13g2_IOPad_vss sg13g2_IOPad_iovdd sg13g2_IOPad_iovss sg13g2_IOPad_stress
-export IO_WEST_PINS  = sg13g2_IOPad_vdd2 sg13g2_IOPad_vddh
+# IOPadIOVdd keeps a filler on both sides: abutted to IOPadIOVss (as in an earlier order) their
+# edge contacts are 0.175 um apart (kit DRC Cnt.b, 82 errors); both kit cells are used untouched
+export IO_SOUTH_PINS = sg13g2_IOPad_vdd sg13g2_IOPad_vss sg13g2_IOPad_iovss sg13g2_IOPad_stress
+export IO_WEST_PINS  = sg13g2_IOPad_vdd2 sg13g2_IOPad_iovdd sg13g2_IOPad_vddh
 
 # our cells (as the block: block/config.mk): LEF with SITE scarp_dh_site, GDS, Liberty per corner
 export ADDITIONAL_LEFS      = $(SCARP_ROOT)/lib/scarp_dh.lef
@@ -31,6 +33,11 @@ export ADDITIONAL_SITES     = scarp_dh_site
 export DONT_USE_CELLS += scarp_*
 export PRE_FLOORPLAN_TCL = $(SCARP_ROOT)/block/dont_touch.tcl
 # power: VDD/VSS ring to the pads, VDD2/VDDH rings to their analog pads, strap-plan stripes
+# our bond pad (scarpshift.die.bondpad, written to build/die by `scarp die`) instead of the
+# platform's bondpad_70x70: see that module for the kit DRC rules it keeps
+export IO_BONDPAD_NAME = scarp_bondpad
+export ADDITIONAL_LEFS += $(SCARP_BUILD)/die/scarp_bondpad.lef
+export ADDITIONAL_GDS  += $(SCARP_BUILD)/die/scarp_bondpad.gds
 export PDN_TCL = $(SCARP_ROOT)/die/pdn.tcl
 export POST_PDN_TCL = $(SCARP_ROOT)/die/pad_power.tcl
 export GPL_TIMING_DRIVEN = 0

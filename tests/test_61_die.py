@@ -50,3 +50,81 @@ def test_parse_ring_flat_fails(tmp_path):
     _ring_file(tmp_path, 2e-9, 0.6e-9, flat=True)
     with pytest.raises(RuntimeError, match="no full cycle"):
         measure.parse_ring(tmp_path, "tt", 12e-9)
+
+
+# ---------------------------------------------------------------- bond pad
+from scarpshift import tech  # noqa: E402
+from scarpshift.die import bondpad, dering  # noqa: E402
+
+
+def test_bondpad_geometry_from_kit_rules():
+    g = bondpad.geometry()
+    x0, y0, x1, y1 = g["dfpad"]
+    assert bondpad.SIZE - y1 == pytest.approx(tech.rule("Pad_fR"))       # metal exit inside the cell
+    px0, py0, px1, py1 = g["Passiv"]
+    assert px0 - x0 == pytest.approx(tech.rule("Pas_c")) and y1 - py1 == pytest.approx(tech.rule("Pas_c"))
+    assert bondpad.check_io_clearance() >= tech.rule("Pad_d1R")
+
+
+def test_bondpad_too_close_to_io_activ_fails():
+    # an io cell whose Activ came to its pad edge: the opening would break Pad.d1R
+    with pytest.raises(bondpad.PadError, match="Pad.d1R"):
+        bondpad.check_io_clearance(depth=0.0)
+
+
+def test_bondpad_files(tmp_path):
+    gds, lef = bondpad.build(tmp_path)
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(bondpad.NAME)
+    assert c.dbbox().width() == pytest.approx(bondpad.SIZE)
+    for name in ("TopVia2", "TopMetal1", "Metal2"):       # TopMetal2 only: no via under the opening (Pad.kR)
+        assert c.bbox_per_layer(ly.layer(*tech.layer(name))).empty()
+    assert not c.bbox_per_layer(ly.layer(*tech.layer("TopMetal2"))).empty()
+    assert f"MACRO {bondpad.NAME}" in lef.read_text() and "LAYER TopMetal2" in lef.read_text()
+
+
+# ---------------------------------------------------------------- ring deck from the die
+CASES = Path(__file__).parent / "cases"
+
+
+def _stub_netlists(tmp_path):
+    out = {}
+    for cell, pins in (("scarp_lsup3_lv", "VSS VDD A X VDD2 VDDH"), ("scarp_rxtol3", "VSS VDD PAD DIN VDD2")):
+        p = tmp_path / f"{cell}.spice"
+        p.write_text(f".subckt {cell} {pins}\n.ends\n")
+        out[cell] = p
+    return out
+
+
+def _small_deck(tmp_path, npair=1):
+    return dering.build_deck("lv", "tt", CASES / "die_ring_small.spef", CASES / "die_ring_small.v",
+                             _stub_netlists(tmp_path), tech.kit_file(measure.KIT_STD), ["* head"],
+                             npair, 1e-9)
+
+
+def test_ring_deck_from_die(tmp_path):
+    deck, info = _small_deck(tmp_path)
+    assert info["instances"] == ["u_lv_en", "ring[0].u_lv_up", "ring[0].u_lv_dn", "div[0].u_dl"]
+    assert "sg13g2_IOPadIn" not in deck                     # the enable pad is replaced by the pulse
+    assert info["tied_high"] == []                          # rst is not routed in the case: left as is
+    lines = deck.splitlines()
+    cc = [ln for ln in lines if ln.startswith("C") and "VSS" not in ln]
+    assert len(cc) == 1 and "n__1_1" in cc[0] and "n__2_1" in cc[0]   # in-deck coupling once
+    assert any(ln.startswith("C") and "n__1_1 VSS 5e-16" in ln for ln in lines)  # to `other`: ground
+    assert any(ln.startswith("Re") and ln.split()[1] == "n__10_A" for ln in lines)
+    assert "wrdata ring.txt v(n__10_Y) v(n__10_B)" in deck
+    assert info["wire_cap_ff"]["dl[0]"] == pytest.approx(4.0)
+
+
+def test_ring_deck_missing_instance_fails(tmp_path):
+    with pytest.raises(dering.DeckError, match="no instance ring"):
+        _small_deck(tmp_path, npair=2)
+
+
+def test_read_spef_rejects_other_files(tmp_path):
+    p = tmp_path / "x.spef"
+    p.write_text("not a spef\n")
+    with pytest.raises(dering.DeckError, match="NAME_MAP"):
+        dering.read_spef(p)

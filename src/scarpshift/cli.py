@@ -144,7 +144,7 @@ def cmd_die(a) -> int:
     t = time.time()
     try:
         r = flow.run_die(Path(a.lib_dir) if a.lib_dir else None, a.skip_orfs,
-                         measure=not a.no_measure)
+                         measure=not a.no_measure, rx=not a.no_rx)
     except pnr.BlockError as e:
         print(f"scarp: error: {str(e).splitlines()[0]}", file=sys.stderr)
         return 2
@@ -345,6 +345,7 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--lib-dir", default=None, help="folder with scarp_{tt,ss,ff}.lib (default lib/)")
     p.add_argument("--skip-orfs", action="store_true", help="judge the existing ORFS result again")
     p.add_argument("--no-measure", action="store_true", help="skip the ngspice measurements")
+    p.add_argument("--no-rx", action="store_true", help="measure the rings only (no receiver array)")
     p.set_defaults(fn=cmd_die)
     p = sub.add_parser("lvreport", help="the lclayout pieces beside the kit's cells (area, delay)")
     p.add_argument("--out", default=str(cells.repo_root() / "reports" / "lv_pieces.md"))

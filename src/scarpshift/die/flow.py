@@ -139,12 +139,15 @@ def report_existing(times: dict, meas: dict | None, notes: list[str] | None = No
     return r
 
 
-def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool = True) -> dict:
+def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool = True,
+            rx: bool = True) -> dict:
     pnr.set_design(SRC, TOP, BUILD)
     r: dict = {"times": {}}
     libs, flow = pnr.check_inputs(lib_dir)
     BUILD.mkdir(parents=True, exist_ok=True)
     pnr.write_straps_tcl(BUILD / "straps.tcl")
+    from . import bondpad
+    bondpad.build(BUILD)      # die/config.mk: IO_BONDPAD_NAME scarp_bondpad from build/die
     d = pnr.orfs_dirs()
     if not skip_orfs:
         if (BUILD / "orfs").exists():
@@ -180,7 +183,7 @@ def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool 
         from . import measure as ms
         t0 = time.time()
         _say("measurements (ngspice on extracted netlists) ...")
-        r["meas"] = ms.run_all(BUILD / "meas")
+        r["meas"] = ms.run_all(BUILD / "meas", d["results"], rx=rx)
         r["times"]["measurements"] = time.time() - t0
     write_report(r, ROOT / "reports" / "die.md")
     return r

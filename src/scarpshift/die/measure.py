@@ -100,6 +100,21 @@ def ring(kind: str, cn: str, nets: dict[str, Path], work: Path) -> dict:
     return parse_ring(w, cn, t_stop)
 
 
+def die_ring(kind: str, cn: str, nets: dict[str, Path], work: Path, results: Path,
+             t_stop: float = 12e-9) -> dict:
+    """The ring as routed on the die (die/dering.py: the final netlist and its OpenRCX
+    wiring, our cells' Magic netlists, the kit's standard cells)."""
+    from . import dering
+    w = work / f"diering_{kind}_{cn}"
+    deck, info = dering.build_deck(kind, cn, results / "6_final.spef", results / "6_final.v", nets,
+                                   tech.kit_file(KIT_STD), _head(cn, nets), NPAIR, t_stop)
+    simulate(deck, w, "ring", ["done"], timeout=3600)
+    r = parse_ring(w, cn, t_stop)
+    r["deck"] = {k: info[k] for k in ("instances", "tied_high", "resistors", "capacitors")}
+    r["wire_cap_ff"] = info["wire_cap_ff"]
+    return r
+
+
 def parse_ring(w: Path, cn: str, t_stop: float, t_en: float = 0.55e-9) -> dict:
     """Period and per-pair delay from the ring's first node (n0, the nand output) and its
     last 1.2 V node. Edges count from the enable's first edge on n0 (EN rises at 0.5 ns);
@@ -227,13 +242,16 @@ def run_rings(work: Path, which=(("lv", "tt"), ("lv", "ss"), ("lv", "ff"), ("hv"
         return {k: f.result() for k, f in jobs.items()}
 
 
-def run_all(work: Path) -> dict:
+def run_all(work: Path, results: Path, rx: bool = True) -> dict:
+    """Rings as routed on the die (tt/ss/ff) and, with rx, the receiver array (tt/ss)."""
     nets = extract_all(work)
     jobs = {}
     with cf.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
         for kind in ("lv", "hv"):
             for cn in ("tt", "ss", "ff"):
-                jobs[(kind, cn)] = ex.submit(ring, kind, cn, nets, work)
+                jobs[(kind, cn)] = ex.submit(die_ring, kind, cn, nets, work, results)
+        if not rx:
+            return {k: f.result() for k, f in jobs.items()}
         for cn in ("tt", "ss"):
             jobs[("rx", cn)] = ex.submit(rx_fmax, cn, nets, work)
         return {k: f.result() for k, f in jobs.items()}
