@@ -63,6 +63,42 @@ proc scarp_ring_rows {net} {
   return [lsort -integer -index 0 $rows]
 }
 
+# a strap box is free when no special wire of another net lies on its layer within
+# [um 2] of it (the VDD2/VDDH TopMetal1 stripes run out to the outer ring and cross the
+# pads' strap lanes: a VSS strap drawn over them shorted VDD2 and VDDH to VSS)
+proc scarp_free {layer net x0 y0 x1 y1} {
+  variable block
+  set m [um 2]
+  foreach other [$block getNets] {
+    if {$other eq $net || ![$other isSpecial]} { continue }
+    foreach sw [$other getSWires] {
+      foreach w [$sw getWires] {
+        if {[$w isVia]} {
+          set vb {}; $w getViaBoxes vb
+        } else {
+          set vb [list $w]
+        }
+        foreach b $vb {
+          if {[$b getTechLayer] ne $layer} { continue }
+          if {[$b xMin] < $x1 + $m && $x0 - $m < [$b xMax] && [$b yMin] < $y1 + $m && $y0 - $m < [$b yMax]} {
+            return 0
+          }
+        }
+      }
+    }
+  }
+  return 1
+}
+# the first lane (offset from the pad's left edge, 20 um wide) free on layer for net
+proc scarp_lane {layer net px offs ya yb} {
+  foreach off $offs {
+    set x0 [expr {$px + [um $off]}]
+    set x1 [expr {$x0 + [um 20]}]
+    if {[scarp_free $layer $net $x0 [expr {min($ya, $yb)}] $x1 [expr {max($ya, $yb)}]]} { return $x0 }
+  }
+  return {}
+}
+
 set vdd [$block findNet VDD]
 set vss [$block findNet VSS]
 set rows(VDD) [scarp_ring_rows $vdd]
@@ -75,6 +111,8 @@ set sw_vss [odb::dbSWire_create $vss ROUTED]
 set core [$block getCoreArea]
 set cy [expr {([$core yMin] + [$core yMax]) / 2}]
 set n 0
+set nvss 0
+set nvdd 0
 foreach inst [$block getInsts] {
   set m [$inst getMaster]
   if {[$m getType] ne "PAD" && ![string match "PAD*" [$m getType]]} { continue }
@@ -89,21 +127,30 @@ foreach inst [$block getInsts] {
   set r_vdd [lindex $rows(VDD) $side]
   set r_vss [lindex $rows(VSS) $side]
   if {$px + [um 80] > [lindex $r_vdd 3] || $px < [lindex $r_vdd 2]} { continue } ;# beyond the ring
-  # VSS: TopMetal1 from the VSS ring segment into the inner band (2..20 um past the edge)
-  set x0 [expr {$px + [um 50]}]; set x1 [expr {$px + [um 70]}]
+  # VSS: TopMetal1 from the VSS ring segment into the inner band (2..20 um past the edge),
+  # in a lane free of other nets' TopMetal1
   set ya [expr {$north ? [lindex $r_vss 0] : [lindex $r_vss 1]}]
   set yb [expr {$edge + $dir * [um 18]}]
-  odb::dbSBox_create $sw_vss $tm1 $x0 [expr {min($ya, $yb)}] $x1 [expr {max($ya, $yb)}] STRIPE
-  scarp_via_array $sw_vss $x0 [lindex $r_vss 0] $x1 [lindex $r_vss 1]
+  set x0 [scarp_lane $tm1 $vss $px {50 40 30 60 20 10 0} $ya $yb]
+  if {$x0 ne {}} {
+    set x1 [expr {$x0 + [um 20]}]
+    odb::dbSBox_create $sw_vss $tm1 $x0 [expr {min($ya, $yb)}] $x1 [expr {max($ya, $yb)}] STRIPE
+    scarp_via_array $sw_vss $x0 [lindex $r_vss 0] $x1 [lindex $r_vss 1]
+    incr nvss
+  }
   # VDD: TopMetal2 from the (outermost) VDD ring segment to the outer band (22..40 um)
-  set x0 [expr {$px + [um 10]}]; set x1 [expr {$px + [um 30]}]
   set ya [expr {$north ? [lindex $r_vdd 0] : [lindex $r_vdd 1]}]
   set yb [expr {$edge + $dir * [um 40]}]
-  odb::dbSBox_create $sw_vdd $tm2 $x0 [expr {min($ya, $yb)}] $x1 [expr {max($ya, $yb)}] STRIPE
-  set b0 [expr {$edge + $dir * [um 22]}]
-  scarp_via_array $sw_vdd $x0 [expr {min($b0, $yb)}] $x1 [expr {max($b0, $yb)}]
+  set x0 [scarp_lane $tm2 $vdd $px {10 20 0 30 40 50 60} $ya $yb]
+  if {$x0 ne {}} {
+    set x1 [expr {$x0 + [um 20]}]
+    odb::dbSBox_create $sw_vdd $tm2 $x0 [expr {min($ya, $yb)}] $x1 [expr {max($ya, $yb)}] STRIPE
+    set b0 [expr {$edge + $dir * [um 22]}]
+    scarp_via_array $sw_vdd $x0 [expr {min($b0, $yb)}] $x1 [expr {max($b0, $yb)}]
+    incr nvdd
+  }
   incr n
 }
-if {$n == 0} { error "scarp: no north/south pad within the core ring; VDD/VSS not joined to the pads" }
-puts "scarp: VDD/VSS core ring joined to the pad ring over $n pads"
+if {$nvss == 0 || $nvdd == 0} { error "scarp: no free lane over the $n north/south pads within the core ring; VDD/VSS not joined to the pads (VSS $nvss, VDD $nvdd)" }
+puts "scarp: VDD/VSS core ring joined to the pad ring: VSS over $nvss, VDD over $nvdd of $n pads"
 }

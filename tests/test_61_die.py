@@ -128,3 +128,25 @@ def test_read_spef_rejects_other_files(tmp_path):
     p.write_text("not a spef\n")
     with pytest.raises(dering.DeckError, match="NAME_MAP"):
         dering.read_spef(p)
+
+
+def test_core_cdl_drops_the_pad_ring(tmp_path):
+    src = tmp_path / "die.cdl"
+    src.write_text(".SUBCKT sg13g2_IOPadIn vss vdd iovss iovdd pad p2c\n.ENDS\n"
+                   ".SUBCKT scarp_die pad_clk IOVDD\n+ IOVSS VDD VSS\n"
+                   "Xsg13g2_IOPad_clk VSS VDD IOVSS IOVDD pad_clk clk sg13g2_IOPadIn\n"
+                   "XIO_FILL_1 IOVDD IOVSS VDD VSS sg13g2_Filler200\n"
+                   "Xbp pad_clk scarp_bondpad\n"
+                   "Xu clk n1 VDD VSS sg13g2_inv_1\n.ENDS\n")
+    out = flow.core_cdl(src, tmp_path / "core.cdl").read_text()
+    assert ".SUBCKT scarp_die VDD VSS" in out
+    assert "sg13g2_Filler200" not in out and "scarp_bondpad" not in out and "Xsg13g2_IOPad_clk" not in out
+    assert "Xu clk n1 VDD VSS sg13g2_inv_1" in out
+    assert ".SUBCKT sg13g2_IOPadIn" in out          # definitions stay
+
+
+def test_core_cdl_without_top_fails(tmp_path):
+    src = tmp_path / "x.cdl"
+    src.write_text(".SUBCKT other a\n.ENDS\n")
+    with pytest.raises(pnr.BlockError, match="no .SUBCKT scarp_die"):
+        flow.core_cdl(src, tmp_path / "o.cdl")

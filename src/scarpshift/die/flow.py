@@ -4,6 +4,7 @@ kit's DRC and LVS on the merged GDS. Reuses the block flow (block/pnr.py) on die
 from __future__ import annotations
 
 import os
+import re
 import shutil
 import subprocess
 import time
@@ -121,6 +122,78 @@ def drc(gds: Path, density: bool, rd: Path) -> dict:
     return {"errors": sum(c.values()), "by_rule": dict(c), "report": dbs[0]}
 
 
+IO_MASTER = re.compile(r"^(sg13g2_IOPad\w*|sg13g2_Filler\d+|sg13g2_Corner|scarp_bondpad|scarp_die_sealring)$")
+
+
+def core_cdl(src: Path, out: Path) -> Path:
+    """The die's schematic without the pad ring: every instance of a kit io cell, corner,
+    io filler or bond pad dropped from the top subcircuit, and with them the top's pad and
+    IOVDD/IOVSS pins. (Continuation lines are joined.)"""
+    joined: list[str] = []
+    for ln in src.read_text().splitlines():
+        if ln.startswith("+") and joined:
+            joined[-1] += " " + ln[1:]
+        else:
+            joined.append(ln)
+    lines, intop, found = [], False, False
+    for ln in joined:
+        f = ln.split()
+        if f and f[0].upper() == ".SUBCKT" and f[1] == TOP:
+            intop = found = True
+            ln = " ".join([f[0], TOP] + [p for p in f[2:] if not p.startswith("pad_") and p not in ("IOVDD", "IOVSS")])
+        elif f and f[0].upper() == ".ENDS":
+            intop = False
+        elif intop and f and f[0].upper().startswith("X") and IO_MASTER.match(f[-1]):
+            continue
+        lines.append(ln)
+    if not found:
+        raise pnr.BlockError(f"{src}: no .SUBCKT {TOP}; write the die's CDL first")
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
+def core_gds(src: Path, out: Path) -> Path:
+    """The merged die without its pad ring, corners, io fillers, bond pads and seal ring."""
+    ly = kdb.Layout()
+    ly.read(str(src))
+    top = ly.cell(TOP)
+    for inst in list(top.each_inst()):
+        if IO_MASTER.match(inst.cell.name):
+            inst.delete()
+    ly.cleanup()
+    ly.write(str(out))
+    return out
+
+
+def core_lvs(merged: Path, cdl: Path, rd: Path) -> dict:
+    """Kit LVS (deep) of the die without its pad ring: everything but the kit's io cells,
+    whose own layouts do not match the kit's netlist (see the report), so that the full
+    die's LVS skips its top level. Catches shorts and opens of the core and its power
+    grid up to the pad ring's edge."""
+    rd.mkdir(parents=True, exist_ok=True)
+    g = core_gds(merged, rd.parent / f"{TOP}_core.gds")
+    c = core_cdl(cdl, rd.parent / f"{TOP}_core.cdl")
+    r = pnr.lvs(g, c, rd)
+    nets = _lvs_mismatched_nets(r["db"])
+    r["nets"] = nets
+    return r
+
+
+def _lvs_mismatched_nets(db: Path) -> list[str]:
+    l = kdb.LayoutVsSchematic()
+    l.read(str(db))
+    x = l.xref()
+    out = []
+    for cp in x.each_circuit_pair():
+        if cp.first() is None or cp.first().name != TOP:
+            continue
+        for np_ in x.each_net_pair(cp):
+            if str(np_.status()) != "Match":
+                a, b = np_.first(), np_.second()
+                out.append(f"{a.expanded_name() if a else '-'} / {b.expanded_name() if b else '-'}")
+    return out
+
+
 def report_existing(times: dict, meas: dict | None, notes: list[str] | None = None) -> dict:
     """The report from the results a finished run left in build/die (no tool re-run):
     DRC and LVS databases, the routed database, the measurements passed in."""
@@ -132,7 +205,7 @@ def report_existing(times: dict, meas: dict | None, notes: list[str] | None = No
         except pnr.BlockError:
             return None     # that run has not finished: the report says so
     r = {"times": times, "drc": _try(read_drc, BUILD / "drc"), "drc_density": _try(read_drc, BUILD / "drc_density"),
-         "lvs": _try(read_lvs, BUILD / "lvs"), "die_um": die_size(), "meas": meas, "notes": notes or []}
+         "lvs": _try(read_lvs, BUILD / "lvs"), "core_lvs": _try(read_lvs, BUILD / "lvs_core"), "die_um": die_size(), "meas": meas, "notes": notes or []}
     r["census"], r["area"] = pnr.census(d)
     png(BUILD / f"{TOP}.gds", ROOT / "build" / "reports" / "die.png")
     write_report(r, ROOT / "reports" / "die.md")
@@ -172,6 +245,10 @@ def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool 
     r["lvs"] = pnr.lvs(merged, cdl)
     r["times"]["kit LVS deep"] = time.time() - t0
     _say(f"kit LVS: {'match' if r['lvs']['match'] else 'MISMATCH'} {r['lvs']['detail']}")
+    t0 = time.time()
+    r["core_lvs"] = core_lvs(merged, cdl, BUILD / "lvs_core")
+    r["times"]["kit LVS deep, die without pad ring"] = time.time() - t0
+    _say(f"kit LVS without the pad ring: {'match' if r['core_lvs']['match'] else 'MISMATCH'}")
     t0 = time.time()
     r["drc_density"] = drc(merged, True, BUILD / "drc_density")
     r["times"]["kit DRC with density"] = time.time() - t0
@@ -225,9 +302,9 @@ def write_report(r: dict, out: Path) -> Path:
           "the runs in build/die (how they were run: see the notes below); every number was "
           "measured by those runs.", "",
           "## Size", "",
-          f"- Die {w:g} x {h:g} um = {w * h / 1e6:.3f} mm^2 (17 pads: 5 on three sides, 2 on the "
-          "west; with the platform's 180 um pads, 70 um bond pads and 70 um seal-ring offset, five "
-          "80 um pads per side set the die edge: 2 x (70 + 70 + 180) + 5 x 80 = 1040 um)",
+          f"- Die {w:g} x {h:g} um = {w * h / 1e6:.3f} mm^2 (17 pads: 5 north, 5 east, 4 south, "
+          "3 west; with the platform's 180 um pads, 70 um bond pads and 70 um seal-ring offset, five "
+          "80 um pads on a side set the die edge: 2 x (70 + 70 + 180) + 5 x 80 = 1040 um)",
           f"- Core {a['core_w']:.1f} x {a['core_h']:.1f} um; "
           f"our instances {a['ours']} (dont-touch {a['dont_touch_ours']})", ""]
     md += ["## Cells", "", "| cell | count |", "|---|---:|"]
@@ -238,11 +315,22 @@ def write_report(r: dict, out: Path) -> Path:
            f"- Kit DRC with density: " + (f"**{r['drc_density']['errors']} errors** ({_rules(r['drc_density'])})" if r.get("drc_density") else nf),
            f"- Kit LVS (`--run_mode=deep`, netlist from `write_cdl -include_fillers` with the kit "
            f"stdcell CDL, the kit sg13g2_io CDL and ours): " + (f"**{'match' if r['lvs']['match'] else 'MISMATCH'}** "
-           f"(per circuit: {r['lvs']['detail']})" if r.get("lvs") else nf), ""]
+           f"(per circuit: {r['lvs']['detail']})" if r.get("lvs") else nf),
+           "- Kit LVS (deep) of the die without its pad ring (kit io cells, corners, io fillers, "
+           "bond pads and seal ring taken out of the layout, their instances and the pad pins out "
+           "of the netlist; `flow.core_lvs`): " + (f"**{'match' if r['core_lvs']['match'] else 'MISMATCH'}** "
+           f"(per circuit: {r['core_lvs']['detail']})" if r.get("core_lvs") else nf), ""]
     if r.get("meas"):
         from .measure import NPAIR, supplies
         m = r["meas"]
-        md += ["## Rings (extracted cells, kit netlists; no routed wiring in the deck)", "",
+        md += ["## Rings as routed on the die", "",
+               "Deck per ring (scarpshift.die.dering): the die's final netlist (6_final.v) and the "
+               "routed wiring of every net the ring touches from the die's SPEF (OpenRCX, the "
+               "platform's rcx_patterns.rules: every R and C node by node; coupling to nets outside "
+               "the deck taken to ground), our cells from their Magic-extracted netlists with "
+               "parasitic caps, the kit's standard cells from the kit's netlist; the divider's first "
+               "flop as the load it is; ideal supplies (the PDN's resistance is not in the deck); "
+               "the enable pad replaced by a pulse source, the reset held released.", "",
                f"{NPAIR} pairs per ring behind a sg13g2_nand2_1 enable; per-pair delay = mean 50 % "
                "delay from the ring's first 1.2 V node to its last / pairs.", "",
                "| corner | VDD / VDD2 / VDDH (V) | thin-oxide ring (MHz) | per pair (ps) | hv ring (MHz) | per pair (ps) | "
@@ -256,6 +344,12 @@ def write_report(r: dict, out: Path) -> Path:
             md.append(f"| {cn} | {s['VDD']:g} / {s['VDD2']:g} / {s['VDDH']:g} | {lv['freq_mhz']:.0f} | "
                       f"{lv['pair_ps']:.0f} ({lv['cycles']} cycles) | {hv['freq_mhz']:.0f} | {hv['pair_ps']:.0f} ({hv['cycles']} cycles) | "
                       f"{lv['freq_mhz'] / hv['freq_mhz']:.2f} |")
+        for kind, label in (("lv", "thin-oxide"), ("hv", "hv")):
+            wc = m.get((kind, "tt"), {}).get("wire_cap_ff")
+            if wc:
+                md.append("")
+                md.append(f"Routed wire capacitance of the {label} ring's nets (SPEF, fF): "
+                          + ", ".join(f"{k} {v:.1f}" for k, v in wc.items()))
         md += ["", "## Receivers on the stressed pad (IOPadAnalog with its clamps, diodes and "
                "secondary protection in the path, 50 ohm source)", "",
                "| corner | receiver | max square-wave rate (GHz) | PAD->DIN rise / fall (ns) |",

@@ -101,7 +101,7 @@ def ring(kind: str, cn: str, nets: dict[str, Path], work: Path) -> dict:
 
 
 def die_ring(kind: str, cn: str, nets: dict[str, Path], work: Path, results: Path,
-             t_stop: float = 12e-9) -> dict:
+             t_stop: float = 25e-9) -> dict:
     """The ring as routed on the die (die/dering.py: the final netlist and its OpenRCX
     wiring, our cells' Magic netlists, the kit's standard cells)."""
     from . import dering
