@@ -268,7 +268,7 @@ def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool 
 
 def png(gds: Path, out: Path) -> Path:
     from ..views.png import layout_png
-    return layout_png(gds, TOP, out, 1000, 1000)
+    return layout_png(gds, TOP, out, 1400)
 
 
 def ok(r: dict) -> bool:
