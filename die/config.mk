@@ -40,6 +40,10 @@ export ADDITIONAL_LEFS += $(SCARP_BUILD)/die/scarp_bondpad.lef
 export ADDITIONAL_GDS  += $(SCARP_BUILD)/die/scarp_bondpad.gds
 export PDN_TCL = $(SCARP_ROOT)/die/pdn.tcl
 export POST_PDN_TCL = $(SCARP_ROOT)/die/pad_power.tcl
+# fill after routing with the kit's rail-only fillers: the platform's list adds decap_4/8, whose
+# Metal1 stubs off the rails were placed after detailed routing beside a routed Via1 (kit DRC
+# M1.b, 0.145 um) that the router could not have seen
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export PLACE_DENSITY = 0.3

@@ -142,7 +142,9 @@ foreach inst [$block getInsts] {
   set ya [expr {$north ? [lindex $r_vdd 0] : [lindex $r_vdd 1]}]
   set yb [expr {$edge + $dir * [um 40]}]
   set x0 [scarp_lane $tm2 $vdd $px {10 20 0 30 40 50 60} $ya $yb]
-  if {$x0 ne {}} {
+  # not over the VDD pad itself: its own TopMetal2 and TopVia2 join its pad to that band
+  # (a strap there sat 0.83 um from its TopMetal2, its vias beside the pad's: TM2.b, TV2.a/b)
+  if {$x0 ne {} && [$m getName] ne "sg13g2_IOPadVdd"} {
     set x1 [expr {$x0 + [um 20]}]
     odb::dbSBox_create $sw_vdd $tm2 $x0 [expr {min($ya, $yb)}] $x1 [expr {max($ya, $yb)}] STRIPE
     set b0 [expr {$edge + $dir * [um 22]}]
