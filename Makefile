@@ -76,8 +76,9 @@ block: $(VENV)/.done
 # the test die: the kit's pad ring and seal ring around an ORFS core with our cells (die/),
 # kit DRC (with and without density) and deep LVS, ring and receiver measurements on
 # extracted netlists -> reports/die.md, build/reports/die.png
+# (Liberty from build/lib, written by `make all`'s libchar for every cell of this tree)
 die: $(VENV)/.done
-	$(SCARP) die
+	$(SCARP) die --lib-dir build/lib
 
 # the receiver's proofs and benchmark, written to reports/ (committed); needs `make cells` first
 overstress: $(VENV)/.done

@@ -255,3 +255,26 @@ def run_all(work: Path, results: Path, rx: bool = True) -> dict:
         for cn in ("tt", "ss"):
             jobs[("rx", cn)] = ex.submit(rx_fmax, cn, nets, work)
         return {k: f.result() for k, f in jobs.items()}
+
+
+def rings_png(work: Path, out: Path) -> Path:
+    """The routed rings' first node at every corner (from the die_ring runs in work)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axs = plt.subplots(2, 1, figsize=(10, 6), sharex=True)
+    for ax, kind, label in ((axs[0], "lv", "thin-oxide ring"), (axs[1], "hv", "hv ring")):
+        for cn in ("tt", "ss", "ff"):
+            f = work / f"diering_{kind}_{cn}" / "ring.txt"
+            if f.is_file():
+                d = np.loadtxt(f)
+                ax.plot(d[:, 0] * 1e9, d[:, 1], label=cn, lw=0.8)
+        ax.set_ylabel(f"{label}\nfirst node (V)")
+        ax.legend(loc="upper right")
+    axs[1].set_xlabel("time (ns)")
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=100)
+    plt.close(fig)
+    return out
+

@@ -145,14 +145,20 @@ Metal5, and no cell draws any other Metal5 (`tests/test_34_strap_plan.py`).
 
 `die/config.mk` runs the ihp-sg13g2 platform of ORFS untouched with its `pad.tcl`
 (FOOTPRINT_TCL; pad instances named `sg13g2_IOPad_*`) and the block flow
-(`scarpshift.block.pnr`, pointed at `die/` by `pnr.set_design`). Power: `die/pdn.tcl`
-(rings VDD2, VDDH, VSS, VDD from the inside out; VDD2/VDDH joined by pdngen to the
-core-side `pad` pins of their `IOPadAnalog` pads; the block's Metal5 strap-plan stripes)
-and `die/pad_power.tcl` (POST_PDN: VDD/VSS ring joined to the pad ring's VDD/VSS bands
-by straps and TopVia2 arrays, as the pads have no VDD/VSS pin at their core edge). The
-kit's seal ring (`sealring.py`) is merged into the top cell; DRC/LVS run on the merged GDS.
-Measurements: `scarpshift.die.measure` (Magic-extracted cells with parasitic caps, kit
-netlists for kit cells and the pad; no routed wiring in the decks).
+(`scarpshift.block.pnr`, pointed at `die/` by `pnr.set_design`), with our own bond pad
+(`scarpshift.die.bondpad`, written to build/die: TopMetal2 only, its opening placed by the
+kit's Pad.fR, Pas.c and Pad.d1R values; the platform's bondpad_70x70 gave Pad.kR/fR/d1R) and
+rail-only fillers after routing. Pad order: IOPadIOVdd never abuts IOPadIOVss (Cnt.b across
+their shared edge). Power: `die/pdn.tcl` (rings VDD2, VDDH, VSS, VDD from the inside out;
+VDD2/VDDH joined by pdngen to the core-side `pad` pins of their `IOPadAnalog` pads; the
+block's Metal5 strap-plan stripes) and `die/pad_power.tcl` (POST_PDN: VDD/VSS ring joined to
+the pad ring's VDD/VSS bands by straps in lanes free of other nets, and TopVia2 arrays). The
+kit's seal ring (`sealring.py`) is merged into the top cell; DRC/LVS run on the merged GDS,
+and a second kit LVS on the die without its pad ring (`flow.core_lvs`), because the kit's io
+cells do not match the kit's own io netlist and the full die's LVS then skips its top level.
+Rings: `scarpshift.die.dering` builds each ring's deck from the routed die (6_final.v, the
+OpenRCX SPEF, Magic-extracted cells with parasitic caps, kit netlists for kit cells).
+Receiver array: `scarpshift.die.measure` (kit pad netlist in the path; see reports/die.md).
 
 ## The block (`make block`, `block/`)
 Every row cell of the library, placed and routed among the kit's cells by
