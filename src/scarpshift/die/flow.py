@@ -68,6 +68,25 @@ def sealring(out: Path) -> Path:
     return out
 
 
+FILLER = "libs.tech/klayout/tech/scripts/filler.py"
+
+
+def fill(gds: Path, out: Path) -> Path:
+    """The kit's filler generator (Activ/GatPoly, Metal1-5 and TopMetal fill) over the merged
+    die, for the kit's density rules."""
+    env = dict(os.environ, KLAYOUT_PATH=str(tech.kit_file("libs.tech/klayout")),
+               PDK_ROOT=str(tech.pdk_root().parent), PDK=tech.pdk_root().name)
+    cmd = ["klayout", "-n", "sg13g2", "-zz", "-r", str(tech.kit_file(FILLER)),
+           "-rd", f"output_file={out}", str(gds)]
+    out.parent.mkdir(parents=True, exist_ok=True)
+    log = out.with_suffix(".log")
+    with open(log, "w") as f:
+        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, timeout=3600).returncode
+    if rc != 0 or not out.is_file():
+        raise pnr.BlockError(f"{log}: the kit's filler.py failed (rc {rc})")
+    return out
+
+
 def merge_sealring(die_gds: Path, ring_gds: Path, out: Path) -> Path:
     """The seal ring's top cell placed at the origin inside the die's top cell."""
     ly = kdb.Layout()
@@ -204,7 +223,7 @@ def report_existing(times: dict, meas: dict | None, notes: list[str] | None = No
             return fn(rd)
         except pnr.BlockError:
             return None     # that run has not finished: the report says so
-    r = {"times": times, "drc": _try(read_drc, BUILD / "drc"), "drc_density": _try(read_drc, BUILD / "drc_density"),
+    r = {"times": times, "drc": _try(read_drc, BUILD / "drc"), "drc_density": _try(read_drc, BUILD / "drc_filled"),
          "lvs": _try(read_lvs, BUILD / "lvs"), "core_lvs": _try(read_lvs, BUILD / "lvs_core"), "die_um": die_size(), "meas": meas, "notes": notes or []}
     r["census"], r["area"] = pnr.census(d)
     png(BUILD / f"{TOP}.gds", ROOT / "build" / "reports" / "die.png")
@@ -250,7 +269,10 @@ def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool 
     r["times"]["kit LVS deep, die without pad ring"] = time.time() - t0
     _say(f"kit LVS without the pad ring: {'match' if r['core_lvs']['match'] else 'MISMATCH'}")
     t0 = time.time()
-    r["drc_density"] = drc(merged, True, BUILD / "drc_density")
+    filled = fill(merged, BUILD / "fill" / f"{TOP}_filled.gds")
+    r["times"]["kit filler.py"] = time.time() - t0
+    t0 = time.time()
+    r["drc_density"] = drc(filled, True, BUILD / "drc_filled")
     r["times"]["kit DRC with density"] = time.time() - t0
     _say(f"kit DRC with density: {r['drc_density']['errors']} errors {r['drc_density']['by_rule']}")
     r["census"], r["area"] = pnr.census(d)
@@ -312,7 +334,8 @@ def write_report(r: dict, out: Path) -> Path:
     nf = "**not finished** when this report was written"
     md += ["", "## Physical verification of the merged GDS (die + seal ring)", "",
            f"- Kit DRC `--no_density`: " + (f"**{r['drc']['errors']} errors** ({_rules(r['drc'])})" if r.get("drc") else nf),
-           f"- Kit DRC with density: " + (f"**{r['drc_density']['errors']} errors** ({_rules(r['drc_density'])})" if r.get("drc_density") else nf),
+           f"- Kit DRC with density, on the die after the kit's filler generator (filler.py: Activ/GatPoly, "
+           "Metal1-5, TopMetal fill): " + (f"**{r['drc_density']['errors']} errors** ({_rules(r['drc_density'])})" if r.get("drc_density") else nf),
            f"- Kit LVS (`--run_mode=deep`, netlist from `write_cdl -include_fillers` with the kit "
            f"stdcell CDL, the kit sg13g2_io CDL and ours): " + (f"**{'match' if r['lvs']['match'] else 'MISMATCH'}** "
            f"(per circuit: {r['lvs']['detail']})" if r.get("lvs") else nf),
