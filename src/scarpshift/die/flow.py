@@ -284,6 +284,7 @@ def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool 
         _say("measurements (ngspice on extracted netlists) ...")
         r["meas"] = ms.run_all(BUILD / "meas", d["results"], rx=rx)
         r["times"]["measurements"] = time.time() - t0
+        ms.rings_png(BUILD / "meas", ROOT / "build" / "reports" / "die_rings.png")
     write_report(r, ROOT / "reports" / "die.md")
     return r
 
@@ -354,6 +355,7 @@ def write_report(r: dict, out: Path) -> Path:
                "parasitic caps, the kit's standard cells from the kit's netlist; the divider's first "
                "flop as the load it is; ideal supplies (the PDN's resistance is not in the deck); "
                "the enable pad replaced by a pulse source, the reset held released.", "",
+               "Waveforms: build/reports/die_rings.png; the die: build/reports/die.png.", "",
                f"{NPAIR} pairs per ring behind a sg13g2_nand2_1 enable; per-pair delay = mean 50 % "
                "delay from the ring's first 1.2 V node to its last / pairs.", "",
                "| corner | VDD / VDD2 / VDDH (V) | thin-oxide ring (MHz) | per pair (ps) | hv ring (MHz) | per pair (ps) | "

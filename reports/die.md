@@ -4,14 +4,14 @@ The kit's sg13g2_io pad ring (platform pad.tcl) and seal ring (the kit's sealrin
 
 ## Size
 
-- Die 1040 x 1040 um = 1.082 mm^2 (17 pads: 5 on three sides, 2 on the west; with the platform's 180 um pads, 70 um bond pads and 70 um seal-ring offset, five 80 um pads per side set the die edge: 2 x (70 + 70 + 180) + 5 x 80 = 1040 um)
-- Core 319.7 x 313.7 um; our instances 36 (dont-touch 36)
+- Die 1040 x 1040 um = 1.082 mm^2 (17 pads: 5 north, 5 east, 4 south, 3 west; with the platform's 180 um pads, 70 um bond pads and 70 um seal-ring offset, five 80 um pads on a side set the die edge: 2 x (70 + 70 + 180) + 5 x 80 = 1040 um)
+- Core 319.7 x 313.7 um; our instances 53 (dont-touch 36)
 
 ## Cells
 
 | cell | count |
 |---|---:|
-| bondpad_70x70 | 17 |
+| scarp_bondpad | 17 |
 | scarp_lsdn_hv_1 | 3 |
 | scarp_lsup3_lv | 11 |
 | scarp_lsup_hv_1 | 3 |
@@ -35,19 +35,26 @@ The kit's sg13g2_io pad ring (platform pad.tcl) and seal ring (the kit's sealrin
 
 ## Physical verification of the merged GDS (die + seal ring)
 
-- Kit DRC `--no_density`: **872 errors** (Cnt.b 82, Pad.d1R 4, Pad.fR_M2 119, Pad.fR_M3 17, Pad.fR_M4 17, Pad.fR_M5 17, Pad.fR_TM1 17, Pad.fR_TM2 23, Pad.kR 576)
-- Kit DRC with density: **879 errors** (AFil.g 1, Cnt.b 82, GFil.g 1, M1.j 1, M2.j 1, M2Fil.h 3, Pad.d1R 4, Pad.fR_M2 119, Pad.fR_M3 17, Pad.fR_M4 17, Pad.fR_M5 17, Pad.fR_TM1 17, Pad.fR_TM2 23, Pad.kR 576)
-- Kit LVS (`--run_mode=deep`, netlist from `write_cdl -include_fillers` with the kit stdcell CDL, the kit sg13g2_io CDL and ours): **MISMATCH** (per circuit: scarp_die/SCARP_DIE:Skipped; sg13g2_Clamp_N20N0D/SG13G2_CLAMP_N20N0D:NoMatch; sg13g2_Clamp_N2N2D/SG13G2_CLAMP_N2N2D:NoMatch; sg13g2_Clamp_N43N43D4R/SG13G2_CLAMP_N43N43D4R:NoMatch; sg13g2_Clamp_P20N0D/SG13G2_CLAMP_P20N0D:NoMatch; sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_Filler10000/-:Mismatch; sg13g2_Filler2000/-:Mismatch; sg13g2_Filler4000/-:Mismatch; sg13g2_GateLevelUpInv/SG13G2_GATELEVELUPINV:Skipped; sg13g2_IOPadAnalog/SG13G2_IOPADANALOG:Skipped; sg13g2_IOPadIOVdd/SG13G2_IOPADIOVDD:Skipped; sg13g2_IOPadIOVss/SG13G2_IOPADIOVSS:Skipped; sg13g2_IOPadIn/SG13G2_IOPADIN:Skipped; sg13g2_IOPadOut4mA/SG13G2_IOPADOUT4MA:Skipped; sg13g2_IOPadVdd/SG13G2_IOPADVDD:Skipped; sg13g2_IOPadVss/SG13G2_IOPADVSS:Skipped; sg13g2_LevelDown/SG13G2_LEVELDOWN:Skipped; sg13g2_LevelUpInv/SG13G2_LEVELUPINV:NoMatch; sg13g2_RCClampInverter/SG13G2_RCCLAMPINVERTER:NoMatch; sg13g2_SecondaryProtection/SG13G2_SECONDARYPROTECTION:NoMatch)
+- Kit DRC `--no_density`: **1 errors** (TGO.e 1)
+- Kit DRC with density, on the die after the kit's filler generator (filler.py: Activ/GatPoly, Metal1-5, TopMetal fill): **1 errors** (GFil.g 1; partial: only the finished table(s) density, main counted)
+- Kit LVS (`--run_mode=deep`, netlist from `write_cdl -include_fillers` with the kit stdcell CDL, the kit sg13g2_io CDL and ours): **MISMATCH** (per circuit: scarp_die/SCARP_DIE:Skipped; sg13g2_Clamp_N20N0D/SG13G2_CLAMP_N20N0D:NoMatch; sg13g2_Clamp_N2N2D/SG13G2_CLAMP_N2N2D:NoMatch; sg13g2_Clamp_N43N43D4R/SG13G2_CLAMP_N43N43D4R:NoMatch; sg13g2_Clamp_P20N0D/SG13G2_CLAMP_P20N0D:NoMatch; sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_Filler1000/-:Mismatch; sg13g2_Filler200/-:Mismatch; sg13g2_Filler2000/-:Mismatch; sg13g2_Filler4000/-:Mismatch; sg13g2_GateLevelUpInv/SG13G2_GATELEVELUPINV:Skipped; sg13g2_IOPadAnalog/SG13G2_IOPADANALOG:Skipped; sg13g2_IOPadIOVdd/SG13G2_IOPADIOVDD:Skipped; sg13g2_IOPadIOVss/SG13G2_IOPADIOVSS:Skipped; sg13g2_IOPadIn/SG13G2_IOPADIN:Skipped; sg13g2_IOPadOut4mA/SG13G2_IOPADOUT4MA:Skipped; sg13g2_IOPadVdd/SG13G2_IOPADVDD:Skipped; sg13g2_IOPadVss/SG13G2_IOPADVSS:Skipped; sg13g2_LevelDown/SG13G2_LEVELDOWN:Skipped; sg13g2_LevelUpInv/SG13G2_LEVELUPINV:NoMatch; sg13g2_RCClampInverter/SG13G2_RCCLAMPINVERTER:NoMatch; sg13g2_SecondaryProtection/SG13G2_SECONDARYPROTECTION:NoMatch)
+- Kit LVS (deep) of the die without its pad ring (kit io cells, corners, io fillers, bond pads and seal ring taken out of the layout, their instances and the pad pins out of the netlist; `flow.core_lvs`): **match** (per circuit: 13 circuit(s) match)
 
-## Rings (extracted cells, kit netlists; no routed wiring in the deck)
+## Rings as routed on the die
+
+Deck per ring (scarpshift.die.dering): the die's final netlist (6_final.v) and the routed wiring of every net the ring touches from the die's SPEF (OpenRCX, the platform's rcx_patterns.rules: every R and C node by node; coupling to nets outside the deck taken to ground), our cells from their Magic-extracted netlists with parasitic caps, the kit's standard cells from the kit's netlist; the divider's first flop as the load it is; ideal supplies (the PDN's resistance is not in the deck); the enable pad replaced by a pulse source, the reset held released.
 
 3 pairs per ring behind a sg13g2_nand2_1 enable; per-pair delay = mean 50 % delay from the ring's first 1.2 V node to its last / pairs.
 
 | corner | VDD / VDD2 / VDDH (V) | thin-oxide ring (MHz) | per pair (ps) | hv ring (MHz) | per pair (ps) | frequency ratio thin/hv |
 |---|---|---:|---:|---:|---:|---:|
-| tt | 1.2 / 2.4 / 3.3 | 152 | 1031 (2 cycles) | 203 | 786 (3 cycles) | 0.75 |
-| ss | 1.08 / 2.16 / 3 | 91 | 1778 (1 cycles) | 111 | 1447 (1 cycles) | 0.82 |
-| ff | 1.32 / 2.64 / 3.6 | 243 | 663 (4 cycles) | 334 | 494 (6 cycles) | 0.73 |
+| tt | 1.2 / 2.4 / 3.3 | 138 | 1152 (5 cycles) | 219 | 718 (9 cycles) | 0.63 |
+| ss | 1.08 / 2.16 / 3 | 82 | 1921 (3 cycles) | 119 | 1401 (4 cycles) | 0.69 |
+| ff | 1.32 / 2.64 / 3.6 | 221 | 717 (9 cycles) | 360 | 442 (16 cycles) | 0.62 |
+
+Routed wire capacitance of the thin-oxide ring's nets (SPEF, fF): dl[0] 18.0, enlv 8.8, lv[1] 3.2, lv[2] 1.6, lv[3] 3.7, lvh[0] 6.1, lvh[1] 4.3, lvh[2] 11.3
+
+Routed wire capacitance of the hv ring's nets (SPEF, fF): dh[0] 6.0, enhv 7.4, hv[1] 1.0, hv[2] 0.5, hv[3] 0.4, hvh[0] 2.1, hvh[1] 0.9, hvh[2] 1.4
 
 ## Receivers on the stressed pad (IOPadAnalog with its clamps, diodes and secondary protection in the path, 50 ohm source)
 
@@ -56,74 +63,106 @@ The kit's sg13g2_io pad ring (platform pad.tcl) and seal ring (the kit's sealrin
 | tt | all | **not measured** (see below) | |
 | ss | all | **not measured** (see below) | |
 
-## What this run is, and what it is not
+## How this run was made, and what it is not
 
-- Ran in pieces on a machine at load average 100-150 (8 cores shared by all helpers): ORFS
-  and the seal-ring merge by `scarpshift.die.flow.run_die`; then the kit DRC (no density), the
-  kit DRC with density, write_cdl + kit LVS and the ngspice runs as separate processes side by
-  side; this report by `flow.report_existing` from their result files. `scarp die` (make die)
-  chains the same functions in one process; it has not been run end to end in one go.
-- Our Liberty (branch views-lib) was not committed yet: ORFS ran with a pin-only stand-in
-  Liberty written from our LEF into build/ (no timing; not committed). No STA figure here.
-- LVS: **the merged die does not match**. Every circuit that fails is inside the kit's
-  sg13g2_io cells (clamps, DC diodes, secondary protection, LevelUpInv, RC clamp inverter, and
-  the IO fillers whose layout holds devices that write_cdl's netlist does not), so the top cell
-  is skipped. The kit's own cells fail the same way alone: the kit's run_lvs.py on
-  libs.ref/sg13g2_io/gds/sg13g2_io.gds against the kit's sg13g2_io CDL gives "Netlists don't
-  match" for sg13g2_DCNDiode (no resistor in it) and for sg13g2_IOPadAnalog. Our cells and the
-  kit's standard cells are not in the failing list. The kit's io CDL also needed its resistor
-  model `res_rppd` named `rppd` for the kit's LVS reader to read it at all (copy in build/).
-- Receiver array: the deck (8 x scarp_rxtol3 on the padres net of the kit's IOPadAnalog
-  netlist, 50 ohm source, kit resistor/diode corners, and4/or4 loads) first failed on the kit
-  netlist's substrate node (sub!, fixed by one global node at VSS), then ran too slowly at this
-  load to finish (below).
-- Ring figures come from 12 ns transient runs (cell parasitics only, no routed wiring):
-  the slow rings complete only one or two cycles in that window (cycle count in the table).
-- DRC: every error of the `--no_density` main table (checked item by item) lies outside the core, in kit cells or the
-  platform's bond-pad placement: Cnt.b (82) where the kit's sg13g2_IOPadIOVdd and
-  sg13g2_IOPadIOVss abut on the south row (contacts 0.175 um apart across the shared edge; a
-  lone IOPadIOVdd from the kit's GDS has 0 errors in the same deck), and the recommended
-  pad-exit rules Pad.fR_M2..TM2 (210) on the 4 um strips that join each 70 um bond pad placed
-  by the platform's pad.tcl (`place_bondpad -offset {5.0 -70}`) to its pad cell. The
-  sg13g2_maximal table adds Pad.kR 576 (TopVia2 under the pad opening, inside the platform's
-  bond-pad cell bondpad_CDNS_*) and Pad.d1R 4 (pad opening to Activ, recommended 11.2 um, in
-  bondpad_70x70). None of the 872 lies in the core region (320..720 um). Not fixed in
-  this run: keeping IOPadIOVdd and IOPadIOVss apart needs a filler between them, i.e. a pad
-  order change (e.g. one of them onto the west side, which has room) and a re-run.
-- Density (the kit deck with density): AFil.g, GFil.g, M1.j, M2.j, M2Fil.h (x3): no fill
-  was inserted (neither ORFS's nor the kit's filler generator was run).
-- Receiver array rate: **not measured**. With the kit pad netlist in the path the slow-rate
-  run (for the PAD->DIN delays) reached 2.1 ns of 10 ns in about 8 minutes and then stalled at
-  the pad's first rising edge (time step collapse at this load); killed at 07:09 UTC.
-- lv ring at ff ran both ways: from the operating point 242 MHz, from uic 243 MHz (same
-  per-pair delay, 663 ps): the uic start does not bias the figure.
-- Run-time table: several steps ran side by side, so its total is a sum of step times, not
-  the wall time (about 35 minutes from ORFS start to the last ring result).
-- make test: not extended with the die. At this load the die's ORFS run took 10.2 min and one
-  kit DRC table alone 9.5-12.7 min on 8 cores; with LVS, density and the ngspice runs it does
-  not fit the 60-minute CI budget on 2 cores next to the block, views and damage runs.
-  tests/test_61_die.py (the die's own code: config, io CDL rewrite, ring parser with a known
-  and a flat wave) takes about 2 s.
+- One ORFS run (`scarpshift.die.flow` functions: ORFS, seal ring merge) with the Liberty
+  `make all` writes (build/lib: `scarp liberty` over every cell of this tree, scarp_lsup3_lv
+  included), then the kit DRC (`--no_density`), the kit DRC with density, the two kit LVS runs
+  and the six ring decks as separate processes side by side on 8 cores (so the run-time table
+  holds each step's own wall time; they overlapped). `scarp die` chains the same functions in
+  one process.
+- scarp_lsup3_lv is the branch's copy of the ls3 helper's cell (issue 8), not its final
+  version; the die takes any cell with the pins A, X, VDD, VSS, VDD2, VDDH. Its own logic check
+  fails at ss in `scarp run` (1 of 4 vectors); at ss the ring still oscillates (table).
 
-Start of each ring run: hv ff: op, hv ss: op, hv tt: op, lv ff: uic, lv ss: uic, lv tt: uic (op: from the DC operating point with EN low; uic: from all nodes at 0 V, used where the operating point did not converge within 8 minutes).
+## What changed to make the kit DRC clean (main and maximal tables, no rule waived)
+
+- Cnt.b (82 before): the kit's sg13g2_IOPadIOVdd has contacts 0.085 um from its right edge,
+  IOPadIOVss 0.09 um from its left edge, 0.175 um apart when abutted (rule 0.18). Pad order:
+  IOPadIOVdd now sits on the west side between fillers (kit cells untouched).
+- Pad.fR_M2..TM2 (210), Pad.kR (576), Pad.d1R (4) before: all from the platform's
+  bondpad_70x70 (full Metal2..TopMetal2 stack with TopVia2 under the opening; its pad region
+  reaching the io cell, whose pad pin is only 3 um deep; opening 8.1 um from the io cell's
+  Activ). Replaced by our own bond pad (`scarpshift.die.bondpad`, same footprint and
+  placement): TopMetal2 only, dfpad ending Pad_fR = 7 um before the io cell, opening inset
+  Pas_c = 2.1 um, 15.1 um from the io cells' nearest Activ (>= Pad_d1R 11.2). A test array
+  (IOPadIn, IOPadIOVdd, a rotated IOPadOut4mA, each with this pad) gave 0 errors in the full
+  kit deck before the die run.
+- M1.b (1, found on the way): ORFS inserts fillers after detailed routing; the platform's
+  fill list has decap_4/decap_8, whose Metal1 stubs off the VSS rail landed 0.145 um from a
+  routed Via1. The die fills with the kit's rail-only fillers (sg13g2_fill_1/2/4/8).
+- TM2.b / TV2.a / TV2.b (1 / 130 / 232, found on the way): a VDD strap of die/pad_power.tcl
+  drawn over the VDD pad itself, beside that pad's own TopMetal2 and TopVia2. The VDD pad gets
+  no strap (its own metal joins it to the band); the VDD ring is joined over the other pads.
+
+## What stays failing (reported, not waived)
+
+- **TGO.e: 1** (sg13g2_maximal table; Min. ThickGateOx space 0.86 um, "merge if less"):
+  two scarp_lsup_hv_1 of the thin/hv ring area placed in adjacent rows, mirrored across
+  their shared rail at y = 650.16 um and overlapping in x (x 627.2-630.4 um): each cell's
+  ThickGateOx ends 0.42 um inside its row edge (the rail tie's half width + TGO.b), so two
+  such cells stacked across a rail leave 0.84 um. A library defect, not the die's: the cell
+  generators (layout/rows.py, tiles.py, the lsup_hv family) keep TGO.e/2 from the cell's
+  side edges but not from its top and bottom edges, and the abutment check does not stack
+  hv cells across a rail. Proposed fix (not made here: shared generators, all hv cells and
+  their views change): ThickGateOx at least TGO_e/2 from the row edge in y as in x (or drawn
+  to the row edge so that stacked cells merge), and an abutment case of two hv cells
+  stacked mirrored.
+
+## LVS
+
+- A short, found by the core LVS and fixed: VDD2, VDDH and VSS were one net in the die
+  (the VSS straps of die/pad_power.tcl crossed the VDD2/VDDH TopMetal1 stripes, which run
+  out to the outer ring). The full-die LVS had not shown it: with the kit's io cells not
+  matching, it skips the top level. The straps now take lanes free of other nets' metal;
+  the core LVS of the die before the fix (same flow) said NoMatch with the layout net
+  "VDD2,VDDH,VSS", after it: match.
+- Full die: **not matched** and not fixable on our side. Every circuit that fails is the
+  kit's (sg13g2_io): the diode leaves DCNDiode/DCPDiode (layout: the guard pin missing and
+  the cathode / anode split in two nets; the kit CDL: one net and a guard pin), the clamps,
+  SecondaryProtection, LevelUpInv, RCClampInverter, the io fillers (layout: 4 ptap1 in
+  Filler1000, the CDL: 2, substrate as a local net against the CDL's global sub!). The same
+  cells fail alone from the kit's GDS against the kit's CDL, in deep and in flat mode
+  (flat IOPadVdd: the CDL's rppd of the RC clamp is not extracted, 3 ptap1 layout-only).
+  Public reports of the same: IHP-Open-PDK issues #1130 (diode leaves), #714 (IOPadVss
+  guard), #729 (io netlists and sub!). The kit's CDL copy in build/ only renames the
+  resistor model res_rppd to rppd so that the kit's LVS reader reads it at all.
+
+## Receiver array on the stressed pad: not measured
+
+- The deck (8 x scarp_rxtol3 on padres of the kit's IOPadAnalog netlist, 50 ohm source,
+  kit resistor/diode corners) stalls in ngspice at the pad's first rising edge (time step
+  ~1e-14 s at 2.04-2.10 ns, pad at about 1.0 V), also with method=trap, rshunt=1e12 or
+  abstol 1e-10 / chgtol 1e-13 / reltol 2e-3. Narrowed down with 3 ns runs of the same deck
+  (tt): without the pad, with the rppd alone, with the clamps and DC diodes, with dpantenna
+  alone: each runs (52-74 s); with the kit's SecondaryProtection (even with one receiver) or
+  with its `dantenna l=3.1u w=0.64u` alone on the receivers' PAD node: stalls. Not solved in
+  this run; no figure is given.
+
+## Density
+
+- Without fill (the kit deck with density on the merged die): 10 errors: AFil.g, GFil.g,
+  M1.j, M2.j, M3.j, M4.j (1 each), M2Fil.h (3) and the TGO.e above.
+- After the kit's filler.py (Activ/GatPoly, Metal1-5, TopMetal; 275 s): the density table
+  leaves **GFil.g: 1**, global GatPoly density 14.84 % against 15.00 % minimum (1763 um^2
+  short on the 1.082 mm^2 die); the main table 0.
 
 ## Run time (this machine, `nproc` = 8)
 
 | step | s |
 |---|---:|
-| ORFS synth | 7 |
-| ORFS floorplan | 11 |
-| ORFS place | 322 |
-| ORFS cts | 17 |
-| ORFS route | 195 |
-| ORFS finish | 58 |
-| seal ring (kit sealring.py) + merge | 14 |
-| write_cdl | 0 |
-| kit LVS deep | 230 |
-| ngspice hv ring tt / ss / ff (each, run side by side) | 777 |
-| ngspice lv ring tt / ss (each, side by side) | 671 |
-| ngspice lv ring ff (uic re-run) | 367 |
-| kit DRC --no_density (all tables) | 1553 |
-| kit DRC with density (all tables) | 1300 |
-| total | 5522 |
+| ORFS synth | 17 |
+| ORFS floorplan | 28 |
+| ORFS place | 150 |
+| ORFS cts | 6 |
+| ORFS route | 117 |
+| ORFS finish | 15 |
+| seal ring (kit sealring.py) + merge | 2 |
+| kit DRC --no_density (main 641 s + maximal 934 s; side by side with the next three) | 1585 |
+| kit DRC with density on the unfilled die (side by side) | 1599 |
+| kit LVS deep, full die (side by side) | 249 |
+| kit LVS deep, die without pad ring (side by side) | 64 |
+| ngspice: 6 routed ring decks side by side (side by side with the DRC runs) | 225 |
+| kit filler.py | 275 |
+| total | 4331 |
 
