@@ -44,6 +44,8 @@ The kit's sg13g2_io pad ring (platform pad.tcl) and seal ring (the kit's sealrin
 
 Deck per ring (scarpshift.die.dering): the die's final netlist (6_final.v) and the routed wiring of every net the ring touches from the die's SPEF (OpenRCX, the platform's rcx_patterns.rules: every R and C node by node; coupling to nets outside the deck taken to ground), our cells from their Magic-extracted netlists with parasitic caps, the kit's standard cells from the kit's netlist; the divider's first flop as the load it is; ideal supplies (the PDN's resistance is not in the deck); the enable pad replaced by a pulse source, the reset held released.
 
+Waveforms: build/reports/die_rings.png; the die: build/reports/die.png.
+
 3 pairs per ring behind a sg13g2_nand2_1 enable; per-pair delay = mean 50 % delay from the ring's first 1.2 V node to its last / pairs.
 
 | corner | VDD / VDD2 / VDDH (V) | thin-oxide ring (MHz) | per pair (ps) | hv ring (MHz) | per pair (ps) | frequency ratio thin/hv |
@@ -65,6 +67,11 @@ Routed wire capacitance of the hv ring's nets (SPEF, fF): dh[0] 6.0, enhv 7.4, h
 
 ## How this run was made, and what it is not
 
+- **Which receiver**: this die was built and measured before main took the redesigned
+  scarp_rxtol3 (main eeb5e0e, 122.88 x 7.56 um); it holds the receiver main had at d5172f9.
+  The branch is now rebased onto the new receiver; the die has not been rebuilt with it
+  (see the section after the rings if a rebuilt ring figure is given).
+
 - One ORFS run (`scarpshift.die.flow` functions: ORFS, seal ring merge) with the Liberty
   `make all` writes (build/lib: `scarp liberty` over every cell of this tree, scarp_lsup3_lv
   included), then the kit DRC (`--no_density`), the kit DRC with density, the two kit LVS runs
@@ -75,7 +82,7 @@ Routed wire capacitance of the hv ring's nets (SPEF, fF): dh[0] 6.0, enhv 7.4, h
   version; the die takes any cell with the pins A, X, VDD, VSS, VDD2, VDDH. Its own logic check
   fails at ss in `scarp run` (1 of 4 vectors); at ss the ring still oscillates (table).
 
-## What changed to make the kit DRC clean (main and maximal tables, no rule waived)
+## What changed in the kit DRC (no rule waived): main table 0, maximal table 1 (below)
 
 - Cnt.b (82 before): the kit's sg13g2_IOPadIOVdd has contacts 0.085 um from its right edge,
   IOPadIOVss 0.09 um from its left edge, 0.175 um apart when abutted (rule 0.18). Pad order:
@@ -98,7 +105,7 @@ Routed wire capacitance of the hv ring's nets (SPEF, fF): dh[0] 6.0, enhv 7.4, h
 ## What stays failing (reported, not waived)
 
 - **TGO.e: 1** (sg13g2_maximal table; Min. ThickGateOx space 0.86 um, "merge if less"):
-  two scarp_lsup_hv_1 of the thin/hv ring area placed in adjacent rows, mirrored across
+  two scarp_lsup_hv_1 placed in adjacent rows, mirrored across
   their shared rail at y = 650.16 um and overlapping in x (x 627.2-630.4 um): each cell's
   ThickGateOx ends 0.42 um inside its row edge (the rail tie's half width + TGO.b), so two
   such cells stacked across a rail leave 0.84 um. A library defect, not the die's: the cell
@@ -128,6 +135,10 @@ Routed wire capacitance of the hv ring's nets (SPEF, fF): dh[0] 6.0, enhv 7.4, h
   guard), #729 (io netlists and sub!). The kit's CDL copy in build/ only renames the
   resistor model res_rppd to rppd so that the kit's LVS reader reads it at all.
 
+- LVS of the filled die (core LVS on the kit filler's output): not finished; killed after
+  25 minutes in device extraction. The LVS figures above are for the die before fill (fill
+  shapes are unconnected).
+
 ## Receiver array on the stressed pad: not measured
 
 - The deck (8 x scarp_rxtol3 on padres of the kit's IOPadAnalog netlist, 50 ohm source,
@@ -145,7 +156,21 @@ Routed wire capacitance of the hv ring's nets (SPEF, fF): dh[0] 6.0, enhv 7.4, h
   M1.j, M2.j, M3.j, M4.j (1 each), M2Fil.h (3) and the TGO.e above.
 - After the kit's filler.py (Activ/GatPoly, Metal1-5, TopMetal; 275 s): the density table
   leaves **GFil.g: 1**, global GatPoly density 14.84 % against 15.00 % minimum (1763 um^2
-  short on the 1.082 mm^2 die); the main table 0.
+  short on the 1.082 mm^2 die); the main table 0. The rail-only fillers that replaced the
+  platform's decaps (for M1.b above) carry no GatPoly, the decaps did (5388 decap_8 in the
+  run before); how much of the gap that is was not measured. Proposed next step: the decaps
+  placed before detailed routing (ORFS PRE_DETAIL_ROUTE_TCL hook: filler_placement, then
+  global_connect), so the router sees their Metal1, and fill with density again.
+
+## make test
+
+- Not extended with the die. Measured here on 8 cores: ORFS 332 s, kit DRC --no_density
+  1585 s, kit DRC with density 1599 s (+ filler.py 275 s), kit LVS 210 s + 52 s (core),
+  rings 225 s (six decks side by side): about 50 minutes of 8-core time without the
+  receiver array; the DRC alone does not fit the 60-minute, 2-core CI budget next to the
+  rest. tests/test_61_die.py (bond pad rules with a known-bad clearance, the ring deck
+  builder on a hand-written SPEF/netlist, the core-LVS netlist cut, ring parser, config)
+  takes about 5 s and needs no tool run.
 
 ## Run time (this machine, `nproc` = 8)
 
@@ -160,9 +185,9 @@ Routed wire capacitance of the hv ring's nets (SPEF, fF): dh[0] 6.0, enhv 7.4, h
 | seal ring (kit sealring.py) + merge | 2 |
 | kit DRC --no_density (main 641 s + maximal 934 s; side by side with the next three) | 1585 |
 | kit DRC with density on the unfilled die (side by side) | 1599 |
-| kit LVS deep, full die (side by side) | 249 |
-| kit LVS deep, die without pad ring (side by side) | 64 |
+| kit LVS deep, full die (side by side) | 210 |
+| kit LVS deep, die without pad ring (side by side) | 52 |
 | ngspice: 6 routed ring decks side by side (side by side with the DRC runs) | 225 |
 | kit filler.py | 275 |
-| total | 4331 |
+| total | 4280 |
 
