@@ -65,6 +65,28 @@ Routed wire capacitance of the hv ring's nets (SPEF, fF): dh[0] 6.0, enhv 7.4, h
 | tt | all | **not measured** (see below) | |
 | ss | all | **not measured** (see below) | |
 
+## Rebuilt after the rebase onto main's redesigned receiver (build B, 11:00-11:20 UTC)
+
+Same flow and die (cells rebuilt with `scarp run`: 24 ok, scarp_lsup3_lv fails its ss logic
+vector as before; views and Liberty regenerated; ORFS again; the figures above are build A).
+
+- Kit LVS of the die without its pad ring: **match** (13 circuits); full die: the kit io
+  cells as above (top skipped).
+- Routed rings (same deck builder, uic start, 25 ns):
+
+| corner | thin-oxide ring | hv ring (MHz) | hv per pair (ps) |
+|---|---|---:|---:|
+| tt | **no full cycle in 25 ns** | 222 | 712 (9 cycles) |
+| ss | **no full cycle in 25 ns** | 121 | 1392 (4 cycles) |
+| ff | **no full cycle in 25 ns** | 364 | 438 (16 cycles) |
+
+- The thin-oxide ring with the new scarp_rxtol3 does not run in this deck: at tt, after the
+  enable, the first scarp_lsup3_lv output X falls to 0.08 V and then creeps up to 0.33-0.35 V
+  while the receiver's DIN stays at 1.20 V for the whole 8 ns looked at (PAD 0.35 V). Either
+  the new receiver does not settle from the deck's all-zero start (uic), or the branch's
+  scarp_lsup3_lv cannot hold PAD low against the new receiver's PAD-pin current. Not
+  separated in this run; the ls3 helper's final up-shifter is the one to measure with.
+
 ## How this run was made, and what it is not
 
 - **Which receiver**: this die was built and measured before main took the redesigned
