@@ -35,8 +35,8 @@ The kit's sg13g2_io pad ring (platform pad.tcl) and seal ring (the kit's sealrin
 
 ## Physical verification of the merged GDS (die + seal ring)
 
-- Kit DRC `--no_density`: **1 errors** (TGO.e 1)
-- Kit DRC with density, on the die after the kit's filler generator (filler.py: Activ/GatPoly, Metal1-5, TopMetal fill): **1 errors** (GFil.g 1; partial: only the finished table(s) density, main counted)
+- Kit DRC `--no_density`: **1 error** (TGO.e 1; main table 0, sg13g2_maximal table 1)
+- Kit DRC with density, on the die after the kit's filler generator (filler.py: Activ/GatPoly, Metal1-5, TopMetal fill): **2 errors** (GFil.g 1, TGO.e 1; all tables finished, 2985 s)
 - Kit LVS (`--run_mode=deep`, netlist from `write_cdl -include_fillers` with the kit stdcell CDL, the kit sg13g2_io CDL and ours): **MISMATCH** (per circuit: scarp_die/SCARP_DIE:Skipped; sg13g2_Clamp_N20N0D/SG13G2_CLAMP_N20N0D:NoMatch; sg13g2_Clamp_N2N2D/SG13G2_CLAMP_N2N2D:NoMatch; sg13g2_Clamp_N43N43D4R/SG13G2_CLAMP_N43N43D4R:NoMatch; sg13g2_Clamp_P20N0D/SG13G2_CLAMP_P20N0D:NoMatch; sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_Filler1000/-:Mismatch; sg13g2_Filler200/-:Mismatch; sg13g2_Filler2000/-:Mismatch; sg13g2_Filler4000/-:Mismatch; sg13g2_GateLevelUpInv/SG13G2_GATELEVELUPINV:Skipped; sg13g2_IOPadAnalog/SG13G2_IOPADANALOG:Skipped; sg13g2_IOPadIOVdd/SG13G2_IOPADIOVDD:Skipped; sg13g2_IOPadIOVss/SG13G2_IOPADIOVSS:Skipped; sg13g2_IOPadIn/SG13G2_IOPADIN:Skipped; sg13g2_IOPadOut4mA/SG13G2_IOPADOUT4MA:Skipped; sg13g2_IOPadVdd/SG13G2_IOPADVDD:Skipped; sg13g2_IOPadVss/SG13G2_IOPADVSS:Skipped; sg13g2_LevelDown/SG13G2_LEVELDOWN:Skipped; sg13g2_LevelUpInv/SG13G2_LEVELUPINV:NoMatch; sg13g2_RCClampInverter/SG13G2_RCCLAMPINVERTER:NoMatch; sg13g2_SecondaryProtection/SG13G2_SECONDARYPROTECTION:NoMatch)
 - Kit LVS (deep) of the die without its pad ring (kit io cells, corners, io fillers, bond pads and seal ring taken out of the layout, their instances and the pad pins out of the netlist; `flow.core_lvs`): **match** (per circuit: 13 circuit(s) match)
 
@@ -211,5 +211,6 @@ vector as before; views and Liberty regenerated; ORFS again; the figures above a
 | kit LVS deep, die without pad ring (side by side) | 52 |
 | ngspice: 6 routed ring decks side by side (side by side with the DRC runs) | 225 |
 | kit filler.py | 275 |
+| kit DRC with density on the filled die (side by side with the ones above for 13 min) | 2985 |
 | total | 4280 |
 
