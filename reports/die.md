@@ -212,5 +212,5 @@ vector as before; views and Liberty regenerated; ORFS again; the figures above a
 | ngspice: 6 routed ring decks side by side (side by side with the DRC runs) | 225 |
 | kit filler.py | 275 |
 | kit DRC with density on the filled die (side by side with the ones above for 13 min) | 2985 |
-| total | 4280 |
+| total (steps overlapped; not wall time) | 7266 |
 
