@@ -72,6 +72,8 @@ vector as before; views and Liberty regenerated; ORFS again; the figures above a
 
 - Kit LVS of the die without its pad ring: **match** (13 circuits); full die: the kit io
   cells as above (top skipped).
+- Kit DRC `--no_density`, main table: **0** (412 s); its sg13g2_maximal table had not finished
+  when this report was written (stopped at 11:27 UTC).
 - Routed rings (same deck builder, uic start, 25 ns):
 
 | corner | thin-oxide ring | hv ring (MHz) | hv per pair (ps) |
