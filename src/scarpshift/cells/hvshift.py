@@ -24,6 +24,8 @@ narrow MPB lets MNB pull Q down fast.
 """
 from __future__ import annotations
 
+import math
+
 from .. import tech
 from ..layout.draw import Canvas, Strip
 from ..layout.straps import draw_strap
@@ -87,7 +89,9 @@ def lsup_hv(layout, spec):
     pad1 = a / 2 + rule("M1_c1")
 
     # ---- vertical plan
-    tgo_y0 = snap(half_tap + rule("TGO_b"))                        # clear of the VSS rail tap
+    # clear of the VSS rail tap, and half of TGO.e inside the cell's edge: two cells mirrored
+    # about a shared rail keep TGO.e between their ThickGateOx (seen in the test die: 0.84 um)
+    tgo_y0 = snap(max(half_tap + rule("TGO_b"), math.ceil(rule("TGO_e") / 2 / rule("grid") - 1e-9) * rule("grid")))
     n_y0 = snap(max(tgo_y0 + rule("TGO_c"), half_tap + rule("pSD_c1") + rule("pSD_j1")))
     n_y1 = snap(n_y0 + wn)
     z1 = snap(n_y1 + cnt_e)                                         # zone 1 contact centre
@@ -112,7 +116,7 @@ def lsup_hv(layout, spec):
     if well_y1 + rule("NW_f") > top_tap + 1e-9:
         raise CellError(f"{spec.folder / 'cell.yaml'}: params.wpo={wpo} leaves no room for the VDDH well tie")
     tgo_y1 = snap(max(tap_y1 + rule("TGO_a"), po_y1 + rule("TGO_c")))
-    if tgo_y1 + rule("TGO_b") > top_tap + 1e-9:
+    if tgo_y1 + rule("TGO_b") > top_tap + 1e-9 or tgo_y1 > row.dh - rule("TGO_e") / 2 + 1e-9:
         raise CellError(f"{spec.folder / 'cell.yaml'}: ThickGateOx reaches the top rail tap; lower wpo")
 
     # ---- horizontal plan
