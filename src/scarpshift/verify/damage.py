@@ -510,7 +510,8 @@ def _safe(cell, gds_dir, work):
 
 def _safe_spacing(names, gds_dir, work) -> list[Outcome]:
     try:
-        return [o for n in names for o in judge_spacing_all(names, gds_dir, work).get(n, [])]
+        by_cell = judge_spacing_all(names, gds_dir, work)
+        return [o for n in names for o in by_cell.get(n, [])]
     except Exception as e:  # noqa: BLE001 - never a pass
         return [Outcome(n, "spacing", "MISSED", f"{type(e).__name__}: {str(e).splitlines()[0]}") for n in names]
 

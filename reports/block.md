@@ -5,8 +5,8 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 ## Size
 
 - Die 27679 um^2, core 230.40 x 75.60 um = 17418 um^2
-- Cell area: ours (logic) 3734.0 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 731.2 um^2, kit fill/decap 12884.0 um^2
-- Utilisation (every cell but fill and decap, over the core): 25.7 %
+- Cell area: ours (logic) 3276.8 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 731.2 um^2, kit fill/decap 13341.3 um^2
+- Utilisation (every cell but fill and decap, over the core): 23.1 %
 - Our instances 26, of which dont-touch 26 
 
 ## Cells per type
@@ -41,11 +41,11 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | sg13g2_and2_1 | 2 | kit |
 | sg13g2_buf_1 | 10 | kit |
 | sg13g2_buf_8 | 3 | kit |
-| sg13g2_decap_4 | 26 | kit |
-| sg13g2_decap_8 | 993 | kit |
+| sg13g2_decap_4 | 20 | kit |
+| sg13g2_decap_8 | 1032 | kit |
 | sg13g2_dfrbpq_1 | 9 | kit |
-| sg13g2_fill_1 | 14 | kit |
-| sg13g2_fill_2 | 16 | kit |
+| sg13g2_fill_1 | 13 | kit |
+| sg13g2_fill_2 | 18 | kit |
 | sg13g2_inv_1 | 2 | kit |
 | sg13g2_nand2_1 | 1 | kit |
 | sg13g2_or2_1 | 1 | kit |
@@ -57,8 +57,8 @@ Row cells of the library missing from the block: none.
 
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.149 | 0.334 | u_pre/PU_N 2.149 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.743 | 0.531 | u_pre/PU_N 0.743 |
+| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.084 | 0.349 | u_pre/PU_N 2.084 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.601 | 0.556 | u_pre/PU_N 0.601 |
 
 Worst path through our cells at tt:
 
@@ -71,14 +71,14 @@ Path Type: max
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
                      0.125    0.125   clock network delay (propagated)
-            0.023    0.000    0.125 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.037    0.153    0.259    0.384 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.153    0.002    0.386 ^ u_pre/OE (scarp_predrv_1)
-   0.072    0.409    0.376    0.762 v u_pre/PU_N (scarp_predrv_1)
-            0.409    0.002    0.764 v u_up2/A (scarp_lsup_hv_2)
-   0.013    0.202    1.087    1.850 v u_up2/X (scarp_lsup_hv_2)
-            0.202    0.001    1.851 v hv_x2 (out)
-                              1.851   data arrival time
+            0.025    0.000    0.125 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.048    0.198    0.291    0.416 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.198    0.003    0.419 ^ u_pre/OE (scarp_predrv_1)
+   0.079    0.450    0.418    0.837 v u_pre/PU_N (scarp_predrv_1)
+            0.450    0.006    0.843 v u_up2/A (scarp_lsup_hv_2)
+   0.017    0.169    1.071    1.914 v u_up2/X (scarp_lsup_hv_2)
+            0.169    0.001    1.916 v hv_x2 (out)
+                              1.916   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -86,9 +86,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -1.851   data arrival time
+                             -1.916   data arrival time
 ---------------------------------------------------------------------------
-                              2.149   slack (MET)
+                              2.084   slack (MET)
 ```
 
 Worst path through our cells at ss:
@@ -102,14 +102,14 @@ Path Type: max
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
                      0.195    0.195   clock network delay (propagated)
-            0.036    0.000    0.195 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.036    0.235    0.407    0.602 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.235    0.002    0.604 ^ u_pre/OE (scarp_predrv_1)
-   0.074    0.696    0.638    1.242 v u_pre/PU_N (scarp_predrv_1)
-            0.696    0.002    1.244 v u_up2/A (scarp_lsup_hv_2)
-   0.013    0.319    2.013    3.257 v u_up2/X (scarp_lsup_hv_2)
-            0.319    0.001    3.257 v hv_x2 (out)
-                              3.257   data arrival time
+            0.039    0.000    0.195 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.047    0.304    0.458    0.653 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.304    0.003    0.656 ^ u_pre/OE (scarp_predrv_1)
+   0.083    0.774    0.719    1.375 v u_pre/PU_N (scarp_predrv_1)
+            0.774    0.006    1.381 v u_up2/A (scarp_lsup_hv_2)
+   0.017    0.264    2.016    3.397 v u_up2/X (scarp_lsup_hv_2)
+            0.264    0.001    3.399 v hv_x2 (out)
+                              3.399   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -117,9 +117,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.257   data arrival time
+                             -3.399   data arrival time
 ---------------------------------------------------------------------------
-                              0.743   slack (MET)
+                              0.601   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
@@ -127,19 +127,19 @@ Path Type: max
 - Kit DRC (`run_drc.py --no_density`): **0 errors**
 - Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (31 circuit(s) match)
 
-## Run time (this machine, `nproc` = 8)
+## Run time (this machine, `nproc` = 6)
 
 | step | s |
 |---|---:|
-| ORFS synth | 12 |
-| ORFS floorplan | 21 |
-| ORFS place | 123 |
-| ORFS cts | 8 |
-| ORFS route | 42 |
-| ORFS finish | 17 |
-| census + STA | 3 |
-| write_cdl | 1 |
-| kit DRC | 109 |
-| kit LVS | 13 |
-| total | 349 |
+| ORFS synth | 6 |
+| ORFS floorplan | 10 |
+| ORFS place | 27 |
+| ORFS cts | 7 |
+| ORFS route | 43 |
+| ORFS finish | 18 |
+| census + STA | 1 |
+| write_cdl | 0 |
+| kit DRC | 112 |
+| kit LVS | 23 |
+| total | 246 |
 
