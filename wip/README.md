@@ -1,11 +1,8 @@
 # Work that has not landed (not built, not tested, not claimed)
 
-Patches (`git am wip/<name>.patch` on a branch from main, then rebase) of work done on
-2026-12-16 that did not pass its checks in time to land. Nothing here is imported, built or
-run by `make`; each is described in that day's closing note and on its issue.
+Patches (`git am wip/<name>.patch` on a branch from main, then rebase) of work that did not
+pass its checks in time to land. Nothing here is imported, built or run by `make`.
 
-| patch | issue | state when saved |
+| patch | issue | state when saved (2026-12-16, stop 8) |
 |---|---|---|
-| ls3.patch | 8 | `scarp_lsup3_lv` (38 lv devices, tiles layout, both strap bands): DRC 0, LVS match, logic tt/ss pass; 6 of 8 overstress modes FAIL (settle within 2 ns; static current in x_high_ramped); extracted rise 1.6 ns (goal 0.6). Adds schematic device names in overstress reports (char/devnames.py). |
-| trx.patch | 8 | `scarp_trxtol3` (67 devices, old receive path): DRC 0, LVS + netgen match; overstress, tri-state, faults, margin sweep and the transmit bench timed out on a loaded machine. Adds finger merge (verify/merge.py), tri-state check, margin sweep, transmit bench. The redesigned receive path of rx.patch conflicts with transmit-high (MPR/MPF must be off while transmitting). |
-| die.diff | 13 | `git diff` of the die branch against main (includes ls3.patch, which it merged; the generated lib/ views left out). `make die`: ORFS pad ring (17 kit pads, 1040 x 1040 um), own PDN with VDD2/VDDH rings to their IOPadAnalog pads, kit seal ring merged. Kit DRC --no_density: 872 errors, none in the core (Cnt.b where IOPadIOVdd abuts IOPadIOVss; Pad.* recommended rules on the platform's bond pads); kit LVS mismatch inside the kit's own sg13g2_io cells. Rings (extracted cells, no routed wiring): tt 152 MHz thin-oxide / 203 MHz hv. Built with a pin-only stand-in Liberty. |
+| trx.patch | 8 | `scarp_trxtol3` (60 devices) on the redesigned receive path (MPRC gate, MPK source, MPF drain on G1): kit DRC 0, LVS + netgen match; overstress 14/14 modes pass tt/ss; faults 3/3; drive 6.08 / 5.80 mA tt (3.51 / 3.84 ss); transmit into 5 pF 469 MHz tt. FAILS: the tri-state logic check (OE low, pad pulled low through 10 kOhm: held at 1.78 V, 178 uA from VDD2 through MPR/MPRC -> node 2 -> MN2; the receiver alone does the same: 1.64 V at 10 kOhm, measured on main's extraction); the receive bench at tt (MPF Vds 1.203 V for 86 % of the half period at 0.25 GHz). `char/lib` has no INOUT / three_state pin yet, so the Liberty and the block were not started. Merging it as is breaks `make cells`. |
