@@ -233,10 +233,11 @@ sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
   is current and the files are the recorded ones; anything else is run again. A run that
   breaks removes its GDS, netlist and record, so nothing stale passes for good.
 - `.ci/run` prints a time per stage; `build/reports/results.md` a time per step.
-- Measured (clean clone, `.ci/run`): on 2 cores (`taskset -c 6,7`, while other runs shared
-  the machine) 1861 s: setup 61, make all 872, make test 928 (330 passed, 14 skipped: the
-  Liberty tests and the routed block, until the library is characterised). The 8-core
-  figure is in the closing note of the session that measures it on a quiet machine.
+- Measured (clean clone of main at 542b1ec, `.ci/run`, `taskset -c 0,1`, quiet machine):
+  **2315 s (38.6 min) on 2 cores**: setup 99, make all 946 (25 cells, the Liberty at three
+  corners included), make test 1269 (360 passed, none skipped). Slowest tests: the routed
+  block 252 s, rxtol3 planted faults 207 s, the damage classes 171 s, lsup3_lv overstress
+  117 s. The 8-core figure of an earlier main (fewer cells, no Liberty): 1038 s.
 - A kit DRC run that hangs (seen once: KLayout's deep mode spinning on one thread for 16 min
   on a layout it checks in a minute elsewhere) times out after 900 s and is run once more.
 
