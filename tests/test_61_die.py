@@ -98,8 +98,86 @@ def _stub_netlists(tmp_path):
     return out
 
 
+#: a hand-written SPEF of one ring pair (test input; SPEF files are kept out of git as
+#: extraction output, so this one is written to tmp_path by the test)
+SMALL_SPEF = r"""*SPEF "ieee 1481-1999"
+*DESIGN "scarp_die"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER []
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*NAME_MAP
+*1 dl\[0\]
+*2 lv\[1\]
+*3 lvh\[0\]
+*4 enlv
+*5 other
+*10 u_lv_en
+*11 ring\[0\]\.u_lv_up
+*12 ring\[0\]\.u_lv_dn
+*13 div\[0\]\.u_dl
+*14 sg13g2_IOPad_enlv
+
+*D_NET *1 0.004
+*CONN
+*I *10:Y O *D sg13g2_nand2_1
+*I *11:A I *D scarp_lsup3_lv
+*I *13:CLK I *D sg13g2_dfrbp_1
+*CAP
+1 *1:1 0.002
+2 *11:A 0.001
+3 *1:1 *5:1 0.0005
+4 *1:1 *2:1 0.0005
+*RES
+1 *10:Y *1:1 10
+2 *1:1 *11:A 5
+3 *1:1 *13:CLK 7
+*END
+
+*D_NET *2 0.0015
+*CONN
+*I *12:DIN O *D scarp_rxtol3
+*I *10:B I *D sg13g2_nand2_1
+*CAP
+1 *2:1 0.001
+2 *2:1 *1:1 0.0005
+*RES
+1 *12:DIN *2:1 3
+2 *2:1 *10:B 4
+*END
+
+*D_NET *3 0.001
+*CONN
+*I *11:X O *D scarp_lsup3_lv
+*I *12:PAD I *D scarp_rxtol3
+*CAP
+1 *3:1 0.001
+*RES
+1 *11:X *3:1 2
+2 *3:1 *12:PAD 2
+*END
+
+*D_NET *4 0.003
+*CONN
+*I *14:p2c O *D sg13g2_IOPadIn
+*I *10:A I *D sg13g2_nand2_1
+*CAP
+1 *4:1 0.003
+*RES
+1 *14:p2c *4:1 20
+2 *4:1 *10:A 20
+*END
+"""
+
+
 def _small_deck(tmp_path, npair=1):
-    return dering.build_deck("lv", "tt", CASES / "die_ring_small.spef", CASES / "die_ring_small.v",
+    spef = tmp_path / "die_ring_small.spef"
+    spef.write_text(SMALL_SPEF)
+    return dering.build_deck("lv", "tt", spef, CASES / "die_ring_small.v",
                              _stub_netlists(tmp_path), tech.kit_file(measure.KIT_STD), ["* head"],
                              npair, 1e-9)
 
