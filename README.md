@@ -237,7 +237,11 @@ sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
   **2315 s (38.6 min) on 2 cores**: setup 99, make all 946 (25 cells, the Liberty at three
   corners included), make test 1269 (360 passed, none skipped). Slowest tests: the routed
   block 252 s, rxtol3 planted faults 207 s, the damage classes 171 s, lsup3_lv overstress
-  117 s. The 8-core figure of an earlier main (fewer cells, no Liberty): 1038 s.
+  117 s.
+- Same main (5ba1e10), clean clone, `.ci/run` on all 8 cores: **1356 s (22.6 min)**: setup 72,
+  make all 261, make test 1023 (360 passed). Not a quiet machine: four helper sessions were
+  building and simulating beside it for its last 17 min, so this is an upper bound (the routed
+  block took 395 s here against 252 s on 2 quiet cores).
 - A kit DRC run that hangs (seen once: KLayout's deep mode spinning on one thread for 16 min
   on a layout it checks in a minute elsewhere) times out after 900 s and is run once more.
 
