@@ -55,15 +55,20 @@ def _interp(table: str, slew_ns: float, load_pf: float, where: str) -> float:
     if len(vals) != len(i1) * len(i2):
         raise LibertyError(f"{where}: table of {len(vals)} values for {len(i1)}x{len(i2)} indices")
 
+    return bilinear(i1, i2, lambda r, c: vals[r * len(i2) + c], slew_ns, load_pf)
+
+
+def bilinear(i1: list[float], i2: list[float], v, x1: float, x2: float) -> float:
+    """Bilinear interpolation in an NLDM table (index_1, index_2, value v(row, column)),
+    extrapolating linearly beyond the last index as Liberty readers do."""
     def seg(ix, x):
         for k in range(len(ix) - 1):
             if x <= ix[k + 1] or k == len(ix) - 2:
                 return k, (x - ix[k]) / (ix[k + 1] - ix[k])
-    a, fa = seg(i1, slew_ns)
-    b, fb = seg(i2, load_pf)
-    v = lambda r, c: vals[r * len(i2) + c]  # noqa: E731
-    return ((1 - fa) * (1 - fb) * v(a, b) + fa * (1 - fb) * v(a + 1, b)
-            + (1 - fa) * fb * v(a, b + 1) + fa * fb * v(a + 1, b + 1))
+    a, fa = seg(i1, x1)
+    b, fb = seg(i2, x2)
+    return float((1 - fa) * (1 - fb) * v(a, b) + fa * (1 - fb) * v(a + 1, b)
+                 + (1 - fa) * fb * v(a, b + 1) + fa * fb * v(a + 1, b + 1))
 
 
 def kit_arc(cell: str, pin: str, out: str, slew_ns: float, load_pf: float,

@@ -427,9 +427,11 @@ def judge_lib_delay(cell: str, lib: Path, work: Path) -> Outcome:
     from ..char.lib import check
     t = time.time()
     text = lib.read_text()
-    if f"cell ({cell})" not in text:
+    try:
+        start, end = check.cell_span(text, cell)
+    except ValueError:
         return Outcome(cell, "lib_delay", "MISSED", f"{lib}: no cell {cell}; run make libchar liberty")
-    if "cell_rise" not in text[text.index(f"cell ({cell})"):].split("\n  cell (")[0]:
+    if "cell_rise" not in text[start:end]:
         return Outcome(cell, "lib_delay", "n/a", "no timing arc in the Liberty (tie, tap or fill)")
     good = check.check_arcs(lib, [cell], workers=1)
     if not all(c.ok for c in good):
@@ -449,6 +451,19 @@ def _pending(cell: str, cls: str) -> Outcome:
     return Outcome(cell, cls, "pending", f"{who} has not landed; not counted as caught")
 
 
+def _judge_by_lvs(cell: str, spec, gds: Path, work: Path, klass: str, damage, dev: bool) -> Outcome:
+    """One layout damage (``damage(gds, cell, out_gds) -> (gds or None, what)``) judged by
+    the kit LVS: caught when LVS no longer matches the hand-written schematic."""
+    t = time.time()
+    if not dev:
+        return Outcome(cell, klass, "n/a", "no transistor (net-check cell)")
+    dmg, what = damage(gds, cell, work / cell / klass / f"{cell}.gds")
+    if dmg is None:
+        return Outcome(cell, klass, "n/a", what)
+    bad, det = _lvs_mismatch(cell, spec, dmg, work / cell / klass / "lvs")
+    return Outcome(cell, klass, "caught" if bad else "MISSED", f"{what}: LVS {det}", time.time() - t)
+
+
 def run_cell(cell: str, gds_dir: Path, work: Path, spacing: bool = True) -> list[Outcome]:
     """Every class on one cell (class 1 too unless ``spacing`` is False: run_all judges
     class 1 of all cells in one DRC run)."""
@@ -459,17 +474,7 @@ def run_cell(cell: str, gds_dir: Path, work: Path, spacing: bool = True) -> list
     out = judge_spacing(cell, gds, work / cell) if spacing else []
     dev = _has_devices(spec)
     # class 2
-    t = time.time()
-    if not dev:
-        out.append(Outcome(cell, "contacts", "n/a", "no transistor (net-check cell)"))
-    else:
-        dmg, what = damage_contacts(gds, cell, work / cell / "contacts" / f"{cell}.gds")
-        if dmg is None:
-            out.append(Outcome(cell, "contacts", "n/a", what))
-        else:
-            bad, det = _lvs_mismatch(cell, spec, dmg, work / cell / "contacts" / "lvs")
-            out.append(Outcome(cell, "contacts", "caught" if bad else "MISSED", f"{what}: LVS {det}",
-                               time.time() - t))
+    out.append(_judge_by_lvs(cell, spec, gds, work, "contacts", damage_contacts, dev))
     # class 3a
     t = time.time()
     ins = _inputs(spec)
@@ -484,17 +489,7 @@ def run_cell(cell: str, gds_dir: Path, work: Path, spacing: bool = True) -> list
         out.append(Outcome(cell, "swap", "caught" if bad else "MISSED",
                            f"labels {pair[0]} and {pair[1]} swapped: LVS {det}", time.time() - t))
     # class 3b
-    t = time.time()
-    if not dev:
-        out.append(Outcome(cell, "inner_cut", "n/a", "no transistor (net-check cell)"))
-    else:
-        dmg, what = damage_inner_cut(gds, cell, work / cell / "inner_cut" / f"{cell}.gds")
-        if dmg is None:
-            out.append(Outcome(cell, "inner_cut", "n/a", what))
-        else:
-            bad, det = _lvs_mismatch(cell, spec, dmg, work / cell / "inner_cut" / "lvs")
-            out.append(Outcome(cell, "inner_cut", "caught" if bad else "MISSED", f"{what}: LVS {det}",
-                               time.time() - t))
+    out.append(_judge_by_lvs(cell, spec, gds, work, "inner_cut", damage_inner_cut, dev))
     lef = cells.repo_root() / "lib" / "scarp_dh.lef"
     out.append(judge_lef_pin(cell, gds, lef) or _pending(cell, "lef_pin"))
     out.append(judge_lib_delay(cell, cells.repo_root() / "lib" / "scarp_tt.lib", work / cell / "lib_delay"))

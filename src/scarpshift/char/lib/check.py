@@ -81,15 +81,8 @@ def interp(group, slew: float, load: float) -> float:
     i1 = list(group.get_array("index_1")[0])
     i2 = list(group.get_array("index_2")[0])
     v = group.get_array("values")
-
-    def seg(ix, x):
-        for k in range(len(ix) - 1):
-            if x <= ix[k + 1] or k == len(ix) - 2:
-                return k, (x - ix[k]) / (ix[k + 1] - ix[k])
-    a, fa = seg(i1, slew)
-    b, fb = seg(i2, load)
-    return float((1 - fa) * (1 - fb) * v[a][b] + fa * (1 - fb) * v[a + 1][b]
-                 + (1 - fa) * fb * v[a][b + 1] + fa * fb * v[a + 1][b + 1])
+    from ..liberty import bilinear
+    return bilinear(i1, i2, lambda r, c: v[r][c], slew, load)
 
 
 @dataclass
@@ -169,13 +162,19 @@ def check_arcs(path: Path, names: list[str] | None = None, corner: str = "tt",
     return [ArcCheck(t[0], t[2], t[3], t[4], t[5], s, tolerance) for t, s in zip(todo, sims)]
 
 
+def cell_span(text: str, cell: str) -> tuple[int, int]:
+    """Where one cell's group sits in a Liberty text written by our writer (start, end);
+    ValueError if the cell is not there."""
+    start = text.index(f"cell ({cell})")
+    nxt = text.find("\n  cell (", start + 1)
+    return start, (nxt if nxt > 0 else len(text))
+
+
 def scale_delays(text: str, cell: str, factor: float) -> str:
     """The Liberty text with every cell_rise/cell_fall value of one cell scaled (for the
     known-bad test: a halved delay must be caught by :func:`check_arcs`)."""
     import re
-    start = text.index(f"cell ({cell})")
-    nxt = text.find("\n  cell (", start + 1)
-    end = nxt if nxt > 0 else len(text)
+    start, end = cell_span(text, cell)
     body = text[start:end]
 
     def fix(m):
