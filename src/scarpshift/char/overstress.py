@@ -5,7 +5,9 @@ start or ramped from 0 while the inputs are held, inputs stepped through a seque
 levels, the last one held. The *DC* value of a quantity is taken from the operating point
 reached from the state the sequence left (every node given its final transient value as a
 nodeset, every source at its final level); DC above the device's limit fails. A mode may override ``supplies`` and
-``drive`` (e.g. ``supplies: {VDD: 0}, drive: {A: 0}`` for a switched-off input domain). Transient peaks over the run are
+``drive`` (e.g. ``supplies: {VDD: 0}, drive: {A: 0}`` for a switched-off input domain), and may step
+a supply like an input (``VDD: [1, 1, 0]``: the domain switched off after the other edges, in
+that order); the DC point then has it at its last level. Transient peaks over the run are
 reported, never failed. Also failed: static supply current above the cell's stated limit,
 a node that has not settled by the end, and an expected level (output or internal node)
 not reached within its stated time after the last input edge.
@@ -181,25 +183,41 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
     t = ramp
     last_edge = ramp
     edges = [ramp]
+    # a supply may step like an input (e.g. ``VDD: [1, 1, 0]``: a domain switched off
+    # mid-mode, in a stated order with the other edges), in units of its level
+    sup_seqs = {s: m[s] for s in sup if s != "VSS" and s in m}
+    for s, seq in sup_seqs.items():
+        if not isinstance(seq, list) or not seq or any(x not in (0, 1) for x in seq):
+            raise CellError(f"{spec.folder / 'cell.yaml'}: overstress mode {mode}: {s} must be a list of 0/1 steps")
+        if ramp:
+            raise CellError(f"{spec.folder / 'cell.yaml'}: overstress mode {mode}: a stepped supply ({s}) "
+                            f"cannot be ramped as well")
+    seqs = {p: m[p] for p in drive if p in m}
+    nsteps = max([len(v) for v in seqs.values()] + [len(v) for v in sup_seqs.values()] + [1])
+
+    def pwl(level: float, seq: list) -> str:
+        nonlocal last_edge
+        pts = [f"0 {level * seq[0]}"]
+        for k in range(1, nsteps):
+            lvl_prev, lvl = seq[min(k - 1, len(seq) - 1)], seq[min(k, len(seq) - 1)]
+            tk = ramp + k * step
+            pts += [f"{tk:.4e} {level * lvl_prev}", f"{tk + edge:.4e} {level * lvl}"]
+            if lvl != lvl_prev:
+                last_edge = max(last_edge, tk + edge)
+                edges.append(tk)
+        return f"PWL({' '.join(pts)})"
+
     for s, v in sup.items():
         if s == "VSS":
             lines.append("VVSS VSS 0 0")
+        elif s in sup_seqs:
+            lines.append(f"V{s} {s} 0 {pwl(v, sup_seqs[s])}")
         elif ramp:
             lines.append(f"V{s} {s} 0 PWL(0 0 {ramp:.4e} {v})")
         else:
             lines.append(f"V{s} {s} 0 {v}")
-    seqs = {p: m[p] for p in drive if p in m}
-    nsteps = max(len(v) for v in seqs.values()) if seqs else 1
     for p, seq in seqs.items():
-        pts = [f"0 {drive[p] * seq[0]}"]
-        for k in range(1, nsteps):
-            lvl_prev, lvl = seq[min(k - 1, len(seq) - 1)], seq[min(k, len(seq) - 1)]
-            tk = ramp + k * step
-            pts += [f"{tk:.4e} {drive[p] * lvl_prev}", f"{tk + edge:.4e} {drive[p] * lvl}"]
-            if lvl != lvl_prev:
-                last_edge = max(last_edge, tk + edge)
-                edges.append(tk)
-        lines.append(f"VIN_{p} {p}_src 0 PWL({' '.join(pts)})")
+        lines.append(f"VIN_{p} {p}_src 0 {pwl(drive[p], seq)}")
         lines.append(f"RS_{p} {p}_src {p} {rsrc}")
     t_end = ramp + (nsteps - 1) * step + hold
     for o, cap in (cfg.get("loads_ff") or {}).items():
@@ -227,7 +245,7 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
     # with every source at its final value, so slow (subthreshold) nodes are settled too
     op = [ln for ln in lines[:lines.index(".control")] if not ln.startswith(("V", "RS_"))]
     for s, v in sup.items():
-        op.append(f"V{s} {s} 0 {v}")
+        op.append(f"V{s} {s} 0 {v * sup_seqs[s][-1] if s in sup_seqs else v}")
     for p, seq in seqs.items():
         op += [f"VIN_{p} {p}_src 0 {drive[p] * seq[-1]}", f"RS_{p} {p}_src {p} {rsrc}"]
     op += [f".nodeset v({safe[n]})={cols[n][-1]:.6f}" for n in internal]
@@ -266,13 +284,14 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
     # expected levels, reached within the stated time after the last input edge
     within = float(cfg.get("within_ns", 2)) * 1e-9
     tol = float(cfg.get("level_tolerance", 0.1)) * c.vdd
+    sup_end = {s: v * sup_seqs[s][-1] if s in sup_seqs else v for s, v in sup.items()}
     for node, want in (m.get("expect") or {}).items():
         if node not in cols:
             raise CellError(f"{spec.folder / 'cell.yaml'}: expected node {node} is not a net of the extracted cell")
         if isinstance(want, str):
-            target = sup[want]
+            target = sup_end[want]
         else:
-            target = float(want) * sup.get(cfg.get("domains", {}).get(node, "VDD"), c.vdd)
+            target = float(want) * sup_end.get(cfg.get("domains", {}).get(node, "VDD"), c.vdd)
         if abs(dcv[node] - target) > tol:
             failures.append(f"settle: {node} at DC is {dcv[node]:.2f} V, not {target:.2f} V")
         after = tt >= last_edge + within

@@ -16,6 +16,11 @@ cell.yaml declares the test::
         - {name: ss_cold, model: ss, temp: -40, VDD: 1.08, VDDH: 3.6}
         - {name: vdd_off, model: tt, VDD: 0, hold: {EN: 0}}   # input domain down
 
+A corner's ``then`` walks every vector through further phases, a period each, before the
+outputs are sampled, e.g. ``then: [{EN: 0}, {EN: 0, VDD: 0}]`` (enable lowered, then the input
+domain switched off); the model is then asked at the last phase's levels, an input of a
+switched-off domain counting as 0.
+
 A corner's ``hold`` keeps the named inputs at one bit: only the vectors with those bits
 are run (and compared with the model's outputs for them). An input whose domain supply
 is 0 in a corner is driven at 0 V for either bit, as a switched-off domain would be.
@@ -114,9 +119,16 @@ def _corner(entry, spec) -> tuple[Corner, dict]:
         hold = entry.get("hold") or {}
         if not isinstance(hold, dict) or any(v not in (0, 1) for v in hold.values()):
             raise CellError(f"{spec.folder / 'cell.yaml'}: a logic corner's 'hold' maps inputs to 0 or 1")
-        over = {k: float(v) for k, v in entry.items() if k not in ("name", "model", "temp", "VDD", "hold")}
+        then = entry.get("then") or []
+        if not isinstance(then, list) or not all(isinstance(p, dict) and p for p in then) or \
+                any(not isinstance(v, (int, float)) or isinstance(v, bool) for p in then for v in p.values()):
+            raise CellError(f"{spec.folder / 'cell.yaml'}: a logic corner's 'then' is a list of phases, each a "
+                            f"mapping of inputs (0/1) and supplies (V), e.g. [{{EN: 0}}, {{EN: 0, VDD: 0}}]")
+        over = {k: float(v) for k, v in entry.items() if k not in ("name", "model", "temp", "VDD", "hold", "then")}
         if hold:
             over["__hold__"] = hold
+        if then:
+            over["__then__"] = then
         return c, over
     raise CellError(f"{spec.folder / 'cell.yaml'}: a logic corner is a name or a mapping with 'name'")
 
@@ -138,6 +150,7 @@ def check_logic(spec, netlist: Path, work: Path, corners=None) -> list[LogicResu
     for entry in corners or t.get("corners") or ["tt", "ss"]:
         c, over = _corner(entry, spec)
         hold = over.pop("__hold__", {})
+        then = over.pop("__then__", [])
         unknown = [i for i in hold if i not in inputs]
         if unknown:
             raise CellError(f"{spec.folder / 'cell.yaml'}: corner {c.name} holds unknown input(s) {unknown}")
@@ -149,19 +162,45 @@ def check_logic(spec, netlist: Path, work: Path, corners=None) -> list[LogicResu
         if missing:
             raise CellError(f"{spec.folder / 'cell.yaml'}: no voltage for supply pin(s) {', '.join(missing)}; "
                             f"add them to logic.supplies")
-        src = [f"V{s} {s} 0 {volts[s]}" for s in supplies]
+        bad_then = [n for p in then for n in p if n not in inputs and n not in supplies]
+        if bad_then or any(p[n] not in (0, 1) for p in then for n in p if n in inputs):
+            raise CellError(f"{spec.folder / 'cell.yaml'}: corner {c.name}: 'then' names {bad_then or 'an input'} "
+                            f"wrongly; use input pins (0/1) and supply pins (V)")
+        # each vector is applied, then walked through the corner's 'then' phases (a period each,
+        # e.g. an enable lowered, then a domain switched off), the outputs sampled at the end of
+        # the last one; the next vector starts with every supply back at its level
+        nph = 1 + len(then)
+
+        def phase(vec, j):
+            """(supply volts, input bits) of phase j of a vector."""
+            vs = dict(volts)
+            bits = dict(zip(inputs, vec))
+            for p in then[:j]:
+                vs.update({n: float(v) for n, v in p.items() if n in supplies})
+                bits.update({n: int(v) for n, v in p.items() if n in inputs})
+            return vs, bits
+
+        slots = [phase(vec, j) for vec in order for j in range(nph)]
+        src = []
+        for s in supplies:
+            if any(p.get(s) is not None for p in then):
+                pts = []
+                for k, (vs, _) in enumerate(slots):
+                    pts += [f"{k * per + (edge if k else 0):.4e} {vs[s]}", f"{(k + 1) * per:.4e} {vs[s]}"]
+                src.append(f"V{s} {s} 0 PWL(" + " ".join(pts) + ")")
+            else:
+                src.append(f"V{s} {s} 0 {volts[s]}")
         for i in inputs:
-            v = volts[domains.get(i, "VDD")]
             pts = []
-            for k, vec in enumerate(order):
-                lvl = v * vec[inputs.index(i)]
+            for k, (vs, bits) in enumerate(slots):
+                lvl = vs[domains.get(i, "VDD")] * bits[i]
                 pts.append(f"{k * per + (edge if k else 0):.4e} {lvl}")
                 pts.append(f"{(k + 1) * per:.4e} {lvl}")
             src.append(f"VIN_{i} {i} 0 PWL(" + " ".join(pts) + ")")
         loads = [f"CL_{o} {o} 0 {load}" for o in outputs]
-        lines_ctrl = [f"tran {edge / 5:.3e} {len(order) * per:.4e}"]
+        lines_ctrl = [f"tran {edge / 5:.3e} {len(slots) * per:.4e}"]
         for k in range(len(order)):
-            tk = (k + 1) * per - edge
+            tk = (k + 1) * nph * per - edge
             for o in outputs:
                 lines_ctrl.append(f"meas tran m_{o}_{k} find v({o}) at={tk:.4e}")
                 lines_ctrl.append(f"echo RESULT {o}_{k} $&m_{o}_{k}")
@@ -173,10 +212,13 @@ def check_logic(spec, netlist: Path, work: Path, corners=None) -> list[LogicResu
         res = simulate(deck, work / c.name, f"{spec.name}_logic", want)
         bad = []
         for k, vec in enumerate(order):
+            vs, bits = phase(vec, nph - 1)
+            if then:   # the model sees what the pins see at the end: an input of a dead domain is 0
+                vec = tuple(0 if vs[domains.get(i, "VDD")] == 0 else bits[i] for i in inputs)
             exp = table[vec]
             for j, o in enumerate(outputs):
-                vo = volts[domains.get(o, "VDD")]
-                vl = volts[low_domains[o]] if o in low_domains else 0.0
+                vo = vs[domains.get(o, "VDD")]
+                vl = vs[low_domains[o]] if o in low_domains else 0.0
                 v = res[f"{o}_{k}"]
                 got = "1" if v > vl + HI * (vo - vl) else "0" if v < vl + LO * (vo - vl) else "x"
                 if got != exp[j] or got == "x":
