@@ -8,6 +8,9 @@ measured twice: from an ideal input ramp (50 ps), and behind the kit's sg13g2_in
 VDD (the delay is then counted from the cell's input pin, so the driver's own delay is
 not included but its finite strength is: our cells' input also feeds a source).
 
+The drive series (scarp_lsup_hv_<n>) is also measured at n x 10 fF against
+scarp_lsup_hv_1 at 10 fF, with a pass/fail per edge and corner (``run_series``).
+
     python -m scarpshift.char.hvbench      # writes reports/hv_cells.md
 """
 from __future__ import annotations
@@ -40,6 +43,11 @@ def _family_notes() -> list[str]:
     if fam.get("rows"):
         out += [f"- {', '.join(fam['rows'])}: placed and routed in both rows by the two-row placer",
                 "  (layout/rows.py: pairs on one poly line, chains on shared diffusion, Metal2 grid routing)."]
+    if fam.get("lsup_hvx"):
+        out += [f"- {', '.join(fam['lsup_hvx'])}: scarp_lsup_hv_1's circuit sized for 2x / 4x its load, drawn",
+                "  by hand-placement rules (cells/hvdrive.py): hv nMOS on one line in the lower row, latch and",
+                "  output pMOS strips in a VDDH well island above (the row placer folded the hv nMOS into",
+                "  0.73 um fingers and its routing more than doubled the latch nodes' capacitance)."]
     if fam.get("tiles"):
         out += [f"- {', '.join(fam['tiles'])}: still laid out by the tile placer (one device per tile,",
                 "  Metal3 tracks): larger, and slower at 10 fF since the latch nodes carry the track",
@@ -67,6 +75,68 @@ def _side_inputs(spec, work: Path) -> dict[str, int]:
         if table[vec(0)] == ("0",) and table[vec(1)] == ("1",):
             return held
     raise RuntimeError(f"{spec.name}: no side-input setting makes X follow A")
+
+
+# the drive series: scarp_lsup_hv_<drive>, each measured at its drive times the base load
+SERIES = re.compile(r"scarp_lsup_hv_(\d+)$")
+SERIES_LOAD_FF = 10.0   # the load of drive 1; drive n is measured at n times it
+
+
+def series_cells() -> list[tuple[int, str]]:
+    """(drive, name) of the series, drive 1 first."""
+    out = sorted((int(SERIES.match(s.name).group(1)), s.name) for s in cells.discover() if SERIES.match(s.name))
+    if not out or out[0][0] != 1:
+        raise RuntimeError("the drive series has no scarp_lsup_hv_1 (its reference)")
+    return out
+
+
+def series_verdicts(ref: dict[str, "object"], arcs: dict[tuple[str, str], "object"]) -> list[tuple]:
+    """The series rule: each member at its load is no slower than drive 1 at the base load,
+    both edges, at every bench corner. ``ref``: corner -> Arc of drive 1; ``arcs``:
+    (cell, corner) -> Arc. Returns (cell, corner, edge, tpd, ref tpd, ok) rows."""
+    rows = []
+    for (name, cn), a in arcs.items():
+        r = ref[cn]
+        for edge, v, rv in (("rise", a.tp_rise, r.tp_rise), ("fall", a.tp_fall, r.tp_fall)):
+            rows.append((name, cn, edge, v, rv, v <= rv))
+    return rows
+
+
+def run_series(work: Path | None = None) -> tuple[dict, dict, list[tuple], dict]:
+    """Only the runs the rule needs: drive 1 at the base load, drive n at n times it, at both
+    bench corners, on the extracted netlists in build/pex."""
+    work = work or cells.repo_root() / "build" / "char" / "hv_series"
+    ref, arcs, loads = {}, {}, {}
+    for n, name in series_cells():
+        net = cells.repo_root() / "build" / "pex" / f"{name}.spice"
+        if not net.is_file():
+            raise RuntimeError(f"{net}: no extracted netlist; run `scarp run {name}` first")
+        pins = subckt_pins(net, name)
+        loads[name] = n * SERIES_LOAD_FF
+        for c, vh in corners_bench():
+            a = measure(net, name, "A", "X", c, {"VDD": c.vdd, "VDDH": vh, "VSS": 0},
+                        work / name / c.name, in_domain="VDD", out_domain="VDDH", pins=pins,
+                        load_ff=loads[name])
+            if n == 1:
+                ref[c.name] = a
+            else:
+                arcs[(name, c.name)] = a
+    return ref, arcs, series_verdicts(ref, arcs), loads
+
+
+def series_table(ref, arcs, verdicts, loads) -> list[str]:
+    out = ["## Drive series", "",
+           f"Rule: each scarp_lsup_hv_<n> at n x {SERIES_LOAD_FF:g} fF is no slower than scarp_lsup_hv_1 at "
+           f"{SERIES_LOAD_FF:g} fF, both edges, at both corners (ideal 50 ps input, extracted netlists).", "",
+           "| cell | load (fF) | corner | edge | tpd (ns) | scarp_lsup_hv_1 at 10 fF (ns) | result |",
+           "|---|---:|---|---|---:|---:|---|"]
+    for name, cn, edge, v, rv, ok in verdicts:
+        out.append(f"| {name} | {loads[name]:g} | {cn} | {edge} | {v * 1e9:.3f} | {rv * 1e9:.3f} | "
+                   f"{'pass' if ok else 'FAIL'} |")
+    bad = [v for v in verdicts if not v[5]]
+    out += ["", f"Series rule: {'met' if not bad else 'NOT met'} ({len(verdicts) - len(bad)}/{len(verdicts)} "
+            f"arcs pass).", ""]
+    return out
 
 
 def corners_bench() -> list[tuple[Corner, float]]:
@@ -176,6 +246,7 @@ def run(work: Path | None = None) -> str:
             goal = [f"Measured: {a.tp_rise * 1e9:.3f}/{a.tp_fall * 1e9:.3f} ns at tt, {area:.1f} um^2: "
                     f"goal {'met' if met else 'NOT met'}."]
     md += ["", "Goal for scarp_lsup_hv_1: <= 0.35 ns both edges at tt, <= 65 um^2.", *goal, "",
+           *series_table(*run_series(work / "series")),
            "Notes:",
            "- scarp_lsup_hv_1 has no 1.2 V inverter: MNB (gate VDD, source A) pulls Q while A is low,",
            "  so the input pin also feeds a source; the 'behind inv_2' column shows what a real driver",
@@ -187,7 +258,7 @@ def run(work: Path | None = None) -> str:
            "  the same two corners; VDDH only sets the down-shifter's input swing. Side inputs are held",
            "  where X follows A (ISO = 0, EN = 1), read from each cell's Verilog model.",
            "- Leakage: mean supply power 3.0-3.8 ns after the start (A low) and after A rises: a cell still",
-           "  settling there (scarp_lsup_hv_4, whose latch node Q feeds its output chain) shows more.",
+           "  settling there shows more.",
            "- sky130 figures are quoted from its Liberty (its own corner and load), not simulated."]
     text = "\n".join(md) + "\n"
     out = cells.repo_root() / "reports" / "hv_cells.md"
