@@ -56,3 +56,28 @@ def test_static_current_limit_is_enforced(tmp_path):
     s = cells.load("scarp_tstress", s.folder.parent)
     (r,) = overstress.run(s, net, tmp_path / "w3", corners=("tt",))
     assert any(f.startswith("static current") for f in r.failures), r.failures
+
+
+def _with_mode(tmp_path, mode):
+    s, net = _case(tmp_path, 2.4)
+    y = s.folder / "cell.yaml"
+    c = yaml.safe_load(y.read_text())
+    c["overstress"]["modes"] = {"m": mode}
+    y.write_text(yaml.safe_dump(c))
+    return cells.load("scarp_tstress", s.folder.parent), net
+
+
+def test_a_stepped_supply_steps(tmp_path):
+    # A low: Y follows VDD, which comes up only at the second step
+    s, net = _with_mode(tmp_path, {"A": [0, 0], "VDD": [0, 1], "expect": {"Y": 1}})
+    (r,) = overstress.run(s, net, tmp_path / "w", corners=("tt",))
+    assert not [f for f in r.failures if f.startswith("settle")], r.failures   # (X2 is overstressed by design)
+    s, net = _with_mode(tmp_path / "b", {"A": [0, 0], "VDD": [0, 1], "expect": {"Y": 0}})
+    (r,) = overstress.run(s, net, tmp_path / "w2", corners=("tt",))
+    assert any(f.startswith("settle: Y") for f in r.failures), r.failures
+
+
+def test_a_stepped_supply_must_be_steps(tmp_path):
+    s, net = _with_mode(tmp_path, {"A": [0, 0], "VDD": [1, 2]})
+    with pytest.raises(cells.CellError, match="VDD must be a list of 0/1 steps"):
+        overstress.run(s, net, tmp_path / "w", corners=("tt",))

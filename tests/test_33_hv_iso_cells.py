@@ -45,3 +45,29 @@ def test_logic_corner_hold_rejects_a_bad_level():
     assert c.vdd == 0 and over["__hold__"] == {"EN": 0}
     with pytest.raises(cells.CellError, match="hold"):
         _corner({"name": "off", "hold": {"EN": 2}}, spec)
+
+
+def test_enable_shifter_states_both_switch_off_orders():
+    spec = cells.load("scarp_lsen_hv_1")
+    modes = spec.raw["overstress"]["modes"]
+    assert modes["en_then_vdd"]["VDD"] == [1, 1, 0] and modes["en_then_vdd"]["EN"] == [1, 0, 0]
+    assert modes["vdd_then_en"]["VDD"] == [1, 0, 0] and modes["vdd_then_en"]["EN"] == [1, 1, 0]
+    thens = [c["then"] for c in spec.raw["logic"]["corners"] if isinstance(c, dict) and c.get("then")]
+    assert [{"EN": 0}, {"EN": 0, "VDD": 0}] in thens and [{"VDD": 0}, {"VDD": 0, "EN": 0}] in thens
+
+
+def test_logic_then_phases_catch_an_unclamped_output(results, tmp_path):
+    # VDD off with EN still high: the latch keeps X high (see cell.yaml), and the phase walk sees it
+    from scarpshift.sim.logic import check_logic
+    assert results["scarp_lsen_hv_1"].error == ""
+    spec = cells.load("scarp_lsen_hv_1")
+    (r,) = check_logic(spec, BUILD / "pex" / "scarp_lsen_hv_1.spice", tmp_path,
+                       corners=[{"name": "tt_vdd_only", "model": "tt", "then": [{"VDD": 0}]}])
+    assert not r.ok and all("'EN': 1" in m for m in r.mismatches), r.mismatches
+
+
+def test_logic_then_rejects_a_bad_phase():
+    from scarpshift.sim.logic import _corner
+    spec = cells.load("scarp_lsen_hv_1")
+    with pytest.raises(cells.CellError, match="then"):
+        _corner({"name": "x", "then": [{"EN": "low"}]}, spec)
