@@ -8,6 +8,6 @@ MNB Q VDD A VSS sg13_hv_nmos m=1 w=8.76u l=450.00n ng=4
 MNA P A VSS VSS sg13_hv_nmos m=1 w=8.76u l=450.00n ng=4
 MPA P Q VDDH VDDH sg13_hv_pmos m=1 w=1.2u l=450.00n ng=2
 MPB Q P VDDH VDDH sg13_hv_pmos m=1 w=600.0n l=450.00n ng=1
-MPO X P VDDH VDDH sg13_hv_pmos m=1 w=1.8u l=450.00n ng=2
+MPO X P VDDH VDDH sg13_hv_pmos m=1 w=1.6u l=450.00n ng=2
 MNO X P VSS VSS sg13_hv_nmos m=1 w=2.19u l=450.00n ng=1
 .ENDS

@@ -4,29 +4,29 @@ Magic-extracted netlist with parasitic caps; limits |Vgs|, |Vgd|, |Vds| <= 1.2 V
 
 | corner | mode | worst DC (device: quantity) | worst transient peak | static currents (uA) | result |
 |---|---|---|---|---|---|
-| tt | a_high | MPA=X0(VDDH,Q,P): vgs 3.300 V | MNA=X2(P,A,VSS): vds 3.403 V | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
-| tt | a_low | MPA=X0(VDDH,Q,P): vgs 3.300 V | MPA=X0(VDDH,Q,P): vds 3.652 V | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
-| ss | a_high | MPA=X0(VDDH,Q,P): vgs 3.000 V | MNA=X2(P,A,VSS): vds 3.115 V | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A -0.000, A@hold -0.000 | PASS |
-| ss | a_low | MPA=X0(VDDH,Q,P): vgs 3.000 V | MPA=X0(VDDH,Q,P): vds 3.333 V | VDD 0.000, VDD@hold 0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
+| tt | a_high | MPA=X0(VDDH,Q,P): vgs 3.300 V | MNA=X2(P,A,VSS): vds 3.404 V | VDD -0.000, VDD@hold 0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
+| tt | a_low | MPA=X0(VDDH,Q,P): vgs 3.300 V | MPA=X0(VDDH,Q,P): vds 3.658 V | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
+| ss | a_high | MPA=X0(VDDH,Q,P): vgs 3.000 V | MNA=X2(P,A,VSS): vds 3.116 V | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A -0.000, A@hold -0.000 | PASS |
+| ss | a_low | MPA=X0(VDDH,Q,P): vgs 3.000 V | MPA=X0(VDDH,Q,P): vds 3.339 V | VDD 0.000, VDD@hold 0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
 
 ## Per device (tt), DC / peak in V
 
 | device | kind | a_high DC vgs/vgd/vds | a_low DC vgs/vgd/vds | peak vgs/vgd/vds (all modes) |
 |---|---|---|---|---|
-| MPA=X0(VDDH,Q,P) | hv | 3.30/0.00/3.30 | 3.30/3.30/0.00 | 3.43/3.30/3.65 |
+| MPA=X0(VDDH,Q,P) | hv | 3.30/0.00/3.30 | 3.30/3.30/0.00 | 3.43/3.30/3.66 |
 | MNB=X1(A,VDD,Q) | hv | 2.10/0.00/2.10 | 1.20/1.20/0.00 | 2.10/1.20/2.89 |
 | MNA=X2(P,A,VSS) | hv | 1.20/1.20/0.00 | 0.00/3.30/3.30 | 1.20/3.30/3.40 |
-| MPO=X3(X,P,VDDH) | hv | 3.30/3.30/0.00 | 0.00/3.30/3.30 | 3.65/3.63/3.36 |
+| MPO=X3(X,P,VDDH) | hv | 3.30/3.30/0.00 | 0.00/3.30/3.30 | 3.66/3.64/3.36 |
 | MNB=X4(Q,VDD,A) | hv | 0.00/2.10/2.10 | 1.20/1.20/0.00 | 1.20/2.10/2.89 |
 | MNA=X5(P,A,VSS) | hv | 1.20/1.20/0.00 | 0.00/3.30/3.30 | 1.20/3.30/3.40 |
-| MPB=X6(Q,P,VDDH) | hv | 3.30/3.30/0.00 | 0.00/3.30/3.30 | 3.65/3.43/3.30 |
+| MPB=X6(Q,P,VDDH) | hv | 3.30/3.30/0.00 | 0.00/3.30/3.30 | 3.66/3.43/3.30 |
 | MNA=X7(VSS,A,P) | hv | 1.20/1.20/0.00 | 3.30/0.00/3.30 | 3.30/1.20/3.40 |
 | MNA=X8(VSS,A,P) | hv | 1.20/1.20/0.00 | 3.30/0.00/3.30 | 3.30/1.20/3.40 |
 | MNB=X9(Q,VDD,A) | hv | 0.00/2.10/2.10 | 1.20/1.20/0.00 | 1.20/2.10/2.89 |
 | MNB=X10(A,VDD,Q) | hv | 2.10/0.00/2.10 | 1.20/1.20/0.00 | 2.10/1.20/2.89 |
-| MPA=X11(P,Q,VDDH) | hv | 0.00/3.30/3.30 | 3.30/3.30/0.00 | 3.30/3.43/3.65 |
-| MNO=X12(X,P,VSS) | hv | 0.00/3.30/3.30 | 3.30/3.30/0.00 | 3.40/3.63/3.38 |
-| MPO=X13(VDDH,P,X) | hv | 3.30/3.30/0.00 | 3.30/0.00/3.30 | 3.63/3.65/3.36 |
+| MPA=X11(P,Q,VDDH) | hv | 0.00/3.30/3.30 | 3.30/3.30/0.00 | 3.30/3.43/3.66 |
+| MNO=X12(X,P,VSS) | hv | 0.00/3.30/3.30 | 3.30/3.30/0.00 | 3.40/3.64/3.38 |
+| MPO=X13(VDDH,P,X) | hv | 3.30/3.30/0.00 | 3.30/0.00/3.30 | 3.64/3.66/3.36 |
 
 ## Stress time after each edge
 
@@ -55,18 +55,18 @@ Time each |Vgs| / |Vgd| / |Vds| stays above the device's limit after one input e
 
 | device | a_high vgs/vgd/vds ns (share) | a_low vgs/vgd/vds ns (share) |
 |---|---|---|
-| MPA=X0(VDDH,Q,P) | 0.000/0.000/0.000 | 0.000/0.000/0.090 |
+| MPA=X0(VDDH,Q,P) | 0.000/0.000/0.000 | 0.000/0.000/0.098 |
 | MNB=X1(A,VDD,Q) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
 | MNA=X2(P,A,VSS) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPO=X3(X,P,VDDH) | 0.000/0.000/0.000 | 0.090/0.060/0.000 |
+| MPO=X3(X,P,VDDH) | 0.000/0.000/0.000 | 0.098/0.060/0.000 |
 | MNB=X4(Q,VDD,A) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
 | MNA=X5(P,A,VSS) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPB=X6(Q,P,VDDH) | 0.000/0.000/0.000 | 0.090/0.000/0.000 |
+| MPB=X6(Q,P,VDDH) | 0.000/0.000/0.000 | 0.098/0.000/0.000 |
 | MNA=X7(VSS,A,P) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
 | MNA=X8(VSS,A,P) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
 | MNB=X9(Q,VDD,A) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
 | MNB=X10(A,VDD,Q) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPA=X11(P,Q,VDDH) | 0.000/0.000/0.000 | 0.000/0.000/0.090 |
+| MPA=X11(P,Q,VDDH) | 0.000/0.000/0.000 | 0.000/0.000/0.098 |
 | MNO=X12(X,P,VSS) | 0.000/0.000/0.000 | 0.000/0.060/0.000 |
-| MPO=X13(VDDH,P,X) | 0.000/0.000/0.000 | 0.060/0.090/0.000 |
+| MPO=X13(VDDH,P,X) | 0.000/0.000/0.000 | 0.060/0.098/0.000 |
 
