@@ -209,6 +209,7 @@ class RowPlan:
     ng: list = field(default_factory=list)
     pg: list = field(default_factory=list)
     tie: int | None = None
+    ties: dict = field(default_factory=dict)   # several wells: column -> well net
 
     @property
     def gates(self) -> int:
@@ -425,6 +426,7 @@ class Term:
     kind: str                      # "diff" or "gate"
     row: int
     col: int
+    stripes: dict = field(default_factory=dict)   # per landing, where one terminal has several columns
 
 
 class Router:
@@ -564,6 +566,9 @@ class Router:
 
 # --------------------------------------------------------------------------- drawing
 def place_and_route(cv: Canvas, devs: list[Device], pins: list[str]) -> dict:
+    if len({d.nodes[3] for d in devs if "pmos" in d.model}) > 1:
+        from .wells import place_wells   # pMOS in several wells
+        return place_wells(cv, devs, pins)
     ds = devices_of(devs)
     well = well_of(devs)
     lmax = max(d.l for d in ds)
@@ -708,7 +713,9 @@ def arrange_island(rows, well: str, xm: tuple) -> tuple[float, list[RowPlan]]:
 
 
 def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_hv: bool,
-             well: str = "VDD") -> dict:
+             well: str = "VDD", multi=None) -> dict:
+    """``multi``: (legal placement, device -> well net) of a cell with several wells
+    (:mod:`scarpshift.layout.wells`): columns at its x positions, islands and ties."""
     island = well != "VDD"
     if island and not any(rp.tie is not None for rp in rows):
         g_ = Geo(lmax, hv=any_hv, any_hv=any_hv, island=True)
@@ -736,7 +743,10 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
         geos.append(g_)
     geo = geos[0]
     ncols = 2 * max(r.gates for r in rows) + 1
-    if island:
+    if multi is not None:
+        width = sites(multi[0].width)
+        x0 = 0.0
+    elif island:
         X, W = island_width(rows, (geo.x0, geo.xp, geo.h))
         width = sites(W)
         x0 = snap(X + ((width - W) / 2) // (2 * rule("grid")) * 2 * rule("grid"))
@@ -745,8 +755,20 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
         # centre the columns in the cell, on the grid
         x0 = snap(geo.x0 + ((width - 2 * geo.x0 - (ncols - 1) * geo.h) / 2) // (2 * rule("grid")) * 2 * rule("grid"))
     xs = [snap(x0 + k * geo.h) for k in range(ncols)]
+    if multi is not None:
+        xs = list(multi[0].xs)
+        assert len(xs) == ncols
     dh = geo.dh
-    if island:
+    if multi is not None:
+        # VSS rail ties as the template's; NWells and the VDD rail tie after the rows
+        fr = draw_frame(cv, width, taps=False, nwell=False)
+        for y in fr.rails["VSS"]:
+            bx = fr.tap_box(y)
+            cv.box("Activ", *bx)
+            e = rule("pSD_c1")
+            cv.box("pSD", bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
+            cv.cont_row(0, width, y, geo.site)
+    elif island:
         # rail ties on the VSS rails only: the middle holds the island, not a VDD well
         fr = draw_frame(cv, width, taps=False, nwell=False)
         for y in fr.rails["VSS"]:
@@ -802,6 +824,14 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                     count[dv.g] = count.get(dv.g, 0) + 1
         if rp.tie is not None:
             count[well] = count.get(well, 0) + 1
+        for net in rp.ties.values():
+            count[net] = count.get(net, 0) + 1
+    # VDD on an nMOS diffusion (several wells): routed on Metal2 to a pMOS VDD column's
+    # Metal1 stripe, which reaches the rail
+    vdd_routed = multi is not None and any(n == "VDD" for rp in rows for k, n in enumerate(rp.nd)
+                                           if any(0 <= j < rp.gates and rp.ng[j] for j in (k - 1, k)))
+    vdd_term = None
+    rail_poly_x = []
     terms: list[Term] = []
     meta: dict = {"rows": [], "width": width}
     for ri, rp in enumerate(rows):
@@ -897,12 +927,23 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
             hl = lg / 2
             yb = geo.n_a0 - rule("Gat_c") if dn else geo.y_g - geo.ppad / 2
             yt = geo.p_a1 + rule("Gat_c") if dp else geo.y_g + geo.ppad / 2
+            net = (dn or dp).g
+            if net == "VDD" and dp is not None and multi is not None:
+                # a pMOS gate on VDD: its poly goes on up to a contact under the VDD rail
+                # (no middle contact); the VDD rail tie leaves it room (legalize keeps the
+                # other row's pMOS of other gates out of this slot)
+                yb = geo.n_a0 - rule("Gat_c") if dn else snap(geo.p_a1 - dp.wf - rule("Gat_c"))
+                box("GatPoly", x - hl, yb, x + hl, geo.row_h, up)
+                box("GatPoly", x - geo.ppad / 2, geo.row_h - geo.ppad / 2, x + geo.ppad / 2,
+                    geo.row_h + geo.ppad / 2, up)
+                cv.cont(x, geo.row_h)
+                rail_poly_x.append(x)
+                continue
             box("GatPoly", x - hl, yb, x + hl, yt, up)
             box("GatPoly", x - geo.ppad / 2, geo.y_g - geo.ppad / 2, x + geo.ppad / 2, geo.y_g + geo.ppad / 2, up)
             cv.cont(x, Y(geo.y_g, up))
             box("Metal1", x - geo.gpad_w / 2, geo.y_g - geo.gpad_h / 2, x + geo.gpad_w / 2,
                 geo.y_g + geo.gpad_h / 2, up)
-            net = (dn or dp).g
             if net in SUPPLIES:
                 # a gate tied to a rail: Metal1 from its contact through the empty side of
                 # the column to the rail (VDD at the middle, VSS at the outer edge)
@@ -938,7 +979,7 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                 if net is None:
                     continue
                 nb = [gl[j] for j in (k - 1, k) if 0 <= j < len(gl) and gl[j] is not None]
-                if pm and k == rp.tie:
+                if pm and (k == rp.tie or k in rp.ties):
                     # the island's N+ well tie (no pSD): one contact high at the pMOS edge
                     wmin = _up(max(geo.a + 2 * geo.enc, rule("Act_d") / (2 * geo.half_act)))
                     box("Activ", xs[2 * k] - geo.half_act, geo.p_a1 - wmin, xs[2 * k] + geo.half_act, geo.p_a1, up)
@@ -957,19 +998,21 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                     if net not in SUPPLIES:
                         c0 = max(c0, snap(geo.n_m1_lo + rule("M1_c1")))
                 rail = "VDD" if pm else "VSS"
-                if net in SUPPLIES and net != rail:
+                routed = vdd_routed and net == "VDD"
+                if net in SUPPLIES and net != rail and not routed:
                     raise PlaceError(f"{net} on a {'pMOS' if pm else 'nMOS'} diffusion: only {rail} "
                                      "reaches that rail; not drawn by the row placer")
                 x = xs[2 * k]
                 lcy = [Y(y, up) for y in cv_cont_column(cv, x, c0, c1, up, dh)]  # lower frame
                 m_lo, m_hi = min(lcy) - geo.a / 2 - rule("M1_c1"), max(lcy) + geo.a / 2 + rule("M1_c1")
-                if net in SUPPLIES:
+                if net in SUPPLIES and not (routed and not pm):
                     if pm:
                         m_hi = geo.row_h
                     else:
                         m_lo = 0.0
                     box("Metal1", x - geo.a / 2, m_lo, x + geo.a / 2, m_hi, up)
-                    continue
+                    if not routed:
+                        continue
                 zlo, zhi = (geo.p_m1_lo, geo.p_m1_hi) if pm else (geo.n_m1_lo, geo.n_m1_hi)
                 cand = []
                 for y in rgrid:
@@ -985,7 +1028,17 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                     t0.stripe = (x, lo0, m_hi, up, zlo0, zhi)
                     box("Metal1", x - geo.a / 2, lo0, x + geo.a / 2, m_hi, up)
                     continue
-                terms.append(Term(net, [(2 * k, row_index[Y(y, up)]) for y in cand], "diff", ri, 2 * k))
+                nodes_ = [(2 * k, row_index[Y(y, up)]) for y in cand]
+                if routed and pm:
+                    # every pMOS VDD column is one terminal (joined through the rail)
+                    if vdd_term is None:
+                        vdd_term = Term(net, [], "diff", ri, 2 * k)
+                        terms.append(vdd_term)
+                    vdd_term.nodes += nodes_
+                    for n_ in nodes_:
+                        vdd_term.stripes[n_] = (x, m_lo, m_hi, up, zlo, zhi)
+                    continue
+                terms.append(Term(net, nodes_, "diff", ri, 2 * k))
                 terms[-1].stripe = (x, m_lo, m_hi, up, zlo, zhi)
                 if k in joined:
                     first_of[k] = terms[-1]
@@ -1000,16 +1053,26 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
     result = None
     tried = 0
     fails: dict = {}
-    for perm in itertools.chain([order], itertools.permutations(order)):
+    def promoted():
+        # several wells: the net that failed goes first next time
+        cur = list(order)
+        while True:
+            yield list(cur)
+            if last_fail[0] in cur:
+                cur.remove(last_fail[0])
+                cur.insert(0, last_fail[0])
+    last_fail = [None]
+    perms = promoted() if multi is not None else itertools.chain([order], itertools.permutations(order))
+    for perm in perms:
         tried += 1
-        if tried > (40 if island else 400):
+        if tried > (40 if island or multi is not None else 400):
             break
         rt = Router(ncols, ys, geo.h)
         reserved = {}
         for t in terms:
             if t.kind == "gate":
                 reserved[t.nodes[0]] = t.net
-        if island:
+        if island or multi is not None:
             # pin access: keep one landing of each diffusion terminal (with its halo) for
             # its own net, so another net's route cannot take all of them
             for t in terms:
@@ -1026,6 +1089,7 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
             got = rt.route(n, ts, reserved)
             if got is None:
                 fails[n] = fails.get(n, 0) + 1
+                last_fail[0] = n
                 break
             res[n] = got
         else:
@@ -1066,7 +1130,7 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
             cv.box("Metal2", x - ex, y - m2h, x + ex, y + m2h)
             t = next(t for t in nets[net] if (c, r) in t.nodes)
             if t.kind == "diff":
-                xx, m_lo, m_hi, up, zlo, zhi = t.stripe
+                xx, m_lo, m_hi, up, zlo, zhi = t.stripes.get((c, r), getattr(t, "stripe", None))
                 ly_ = Y(y, up)
                 a0 = min(m_lo, ly_ - geo.dpad_h / 2)
                 a1 = max(m_hi, ly_ + geo.dpad_h / 2)
@@ -1122,6 +1186,11 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
     for net in set(plan) & {d.s for d in ds} | set(plan) & {d.d for d in ds}:
         if net not in meta["straps"]:
             raise PlaceError(f"{net}: a strap net without a route in the cell")
+    if multi is not None:
+        from .wells import draw_wells
+        draw_wells(cv, multi[0], rows, xs, width, geos[0], rail_poly_x)
+    if vdd_routed and vdd_term is None:
+        raise PlaceError("VDD on an nMOS diffusion and no pMOS VDD column to reach the rail")
     # M2 area: a lone landing pad is below Mn.d; lengthen along x (inside its halo)
     meta["well"] = well
     meta["rows_plan"] = [(["-" if n is None else n for n in rp.nd],

@@ -1,0 +1,432 @@
+"""Several NWells in one cell for the two-row placer (:mod:`scarpshift.layout.rows`).
+
+A pMOS sits in the NWell of its body net. The template's middle well (VDD, with its rail
+tie) stays where the template puts it, so kit cells abut; every other body net gets a
+*well island*: an x range of the middle band, in both rows, holding that net's pMOS and
+one N+ tie column on the net (routed like any terminal of the net). Islands keep NW.b1
+from each other, from the VDD well (which is cut back around them) and from the
+neighbours' VDD wells beyond the cell edges; the VDD rail tie runs only inside the VDD
+well. Every value comes from :mod:`scarpshift.tech`.
+
+Placement: a cell holds many pairs (an nMOS and a pMOS on one gate line), so the rows'
+orders are found by simulated annealing (seeded: the same schematic gives the same
+layout) over both rows at once: swap or move a pair or a tie, flip a device. The cost is
+the legal cell width, then the nets' spans. Legal widths come from :func:`legalize`:
+columns take the pitch of their longest gate, and the empty gate slots (no device in any
+row) stretch until pMOS of different wells keep their well spacing; a placement where no
+empty slot can take the stretch, an island split in two, or a pMOS whose gate goes up to
+the VDD rail beside another row's pMOS of another gate, is charged a penalty.
+"""
+from __future__ import annotations
+
+import math
+import random
+
+from ..tech import rule, snap
+from .rows import Dev, Geo, Pair, PlaceError, RowPlan, SUPPLIES, _up
+
+
+def well_map(ds: list[Dev], bodies: dict[str, str]) -> dict[str, str]:
+    """Device name -> the net of its NWell (pMOS only)."""
+    return {d.name: bodies[d.name] for d in ds if d.pmos}
+
+
+def pairs_by_gate(ds: list[Dev]) -> list[Pair]:
+    """An nMOS and a pMOS share a gate line when their gate net and length agree."""
+    by: dict = {}
+    for d in ds:
+        by.setdefault((d.g, d.hv, d.l), [[], []])[d.pmos].append(d)
+    out = []
+    for (g, _, _), (ns, ps) in by.items():
+        ns = sorted(ns, key=lambda d: -d.nf)
+        ps = sorted(ps, key=lambda d: -d.nf)
+        for i in range(max(len(ns), len(ps))):
+            out.append(Pair(g, ns[i] if i < len(ns) else None, ps[i] if i < len(ps) else None))
+    return out
+
+
+def _seq(d: Dev, flip: bool) -> list[str]:
+    s = [d.s if i % 2 == 0 else d.d for i in range(d.nf + 1)]
+    return s[::-1] if flip else s
+
+
+def build(items: list, wells: dict[str, str]) -> RowPlan:
+    """One row from its items: ``("P", pair, flip_n, flip_p)`` or ``("T", net)`` (a well
+    island's tie column, alone on the pMOS side between empty gate slots). Consecutive
+    devices share a diffusion column where the nets (and, for pMOS, the wells) agree."""
+    rp = RowPlan()
+    rp.ties = {}
+    nd: list = [None]
+    pd: list = [None]
+    lastw = [None]     # well of the pMOS owning pd[-1]
+
+    def empty_slot():
+        rp.ng.append(None); rp.pg.append(None)
+        nd.append(None); pd.append(None)
+        lastw[0] = None
+
+    for it in items:
+        if it[0] == "E":
+            empty_slot()
+            continue
+        if it[0] == "T":
+            if pd[-1] is not None or (rp.pg and rp.pg[-1] is not None):
+                empty_slot()
+            pd[-1] = it[1]
+            rp.ties[len(pd) - 1] = it[1]
+            empty_slot()
+            continue
+        _, pair, fn, fp = it
+        sn = _seq(pair.n, fn) if pair.n else None
+        sp = _seq(pair.p, fp) if pair.p else None
+        brk = False
+        if sn is not None and nd[-1] is not None and nd[-1] != sn[0]:
+            brk = True
+        if sp is not None and pd[-1] is not None and (pd[-1] != sp[0] or lastw[0] != wells[pair.p.name]):
+            brk = True
+        if brk and rp.gates:
+            empty_slot()
+        for k in range(pair.cols):
+            for diffs, gl, seq, dv in ((nd, rp.ng, sn, pair.n), (pd, rp.pg, sp, pair.p)):
+                if seq is not None and k < len(seq) - 1:
+                    if k == 0:
+                        diffs[-1] = seq[0]
+                    gl.append(dv)
+                    diffs.append(seq[k + 1])
+                else:
+                    gl.append(None)
+                    diffs.append(None)
+            lastw[0] = wells[pair.p.name] if sp is not None and k < len(sp) - 1 else None
+    rp.nd, rp.pd = nd, pd
+    return rp
+
+
+def padded(rps: list[RowPlan]) -> list[RowPlan]:
+    g = max(r.gates for r in rps)
+    out = []
+    for r in rps:
+        n = g - r.gates
+        q = RowPlan(r.nd + [None] * n, r.pd + [None] * n, r.ng + [None] * n, r.pg + [None] * n)
+        q.ties = dict(getattr(r, "ties", {}))
+        out.append(q)
+    return out
+
+
+class Legal:
+    """Column x positions of a placement (see :func:`legalize`)."""
+
+    def __init__(self, xs, width, penalty, islands, rail_poly):
+        self.xs, self.width, self.penalty = xs, width, penalty
+        self.islands = islands        # net -> (x0, x1) NWell box in x
+        self.rail_poly = rail_poly    # (row, slot) of pMOS gates taken up to the VDD rail
+
+
+def legalize(rps: list[RowPlan], wells: dict[str, str], geo: Geo, lmin: float) -> Legal:
+    rps = padded(rps)
+    G = rps[0].gates
+    g2 = 2 * rule("grid")
+    a, cf = rule("Cnt_a"), rule("Cnt_f")
+    ha = geo.half_act
+    # pitch per slot: its longest gate
+    hs = []
+    empty = []
+    for j in range(G):
+        devs = [gl[j] for rp in rps for gl in (rp.ng, rp.pg) if gl[j] is not None]
+        L = max([d.l for d in devs] or [lmin])
+        hs.append(_up((a + 2 * cf + L) / 2, g2))
+        empty.append(not devs)
+    pos = [0.0]
+    for j in range(G):
+        pos += [pos[-1] + hs[j], pos[-1] + 2 * hs[j]]
+    # pMOS diffusion columns (and ties) with their well
+    pcols = []
+    for rp in rps:
+        for k, net in enumerate(rp.pd):
+            if net is None:
+                continue
+            if k in rp.ties:
+                pcols.append((2 * k, rp.ties[k]))
+                continue
+            adj = [rp.pg[j] for j in (k - 1, k) if 0 <= j < G and rp.pg[j] is not None]
+            if adj:
+                pcols.append((2 * k, wells[adj[0].name]))
+    pcols.sort()
+    D = 2 * ha + 2 * rule("NW_c") + rule("NW_b1")
+    penalty = 0.0
+    shift = [0.0] * (2 * G + 1)     # extra x of each column (stretch of empty slots before it)
+    last: dict[str, tuple[float, int]] = {}
+    for c, w in pcols:
+        x = pos[c] + shift[c]
+        req, cc = None, None
+        for w2, (x2, c2) in last.items():
+            if w2 != w and (req is None or x2 + D > req):
+                req, cc = x2 + D, c2
+        if req is not None and x < req - 1e-9:
+            need = req - x
+            js = [j for j in range(G) if empty[j] and cc < 2 * j + 2 <= c]
+            if js:
+                j = js[-1]
+                for c3 in range(2 * j + 2, 2 * G + 1):
+                    shift[c3] += need
+                x += need
+            else:
+                penalty += need
+        if w not in last or x > last[w][0]:
+            last[w] = (x, c)
+    xs0 = [pos[c] + shift[c] for c in range(2 * G + 1)]
+    # islands in one piece each; the VDD well may be cut in several
+    seq = [w for _, w in sorted((xs0[c], w) for c, w in pcols)]
+    runs: dict[str, int] = {}
+    for i, w in enumerate(seq):
+        if i == 0 or seq[i - 1] != w:
+            runs[w] = runs.get(w, 0) + 1
+    for w, n in runs.items():
+        if w != "VDD" and n > 1:
+            penalty += 5.0 * (n - 1)
+    for w in {wells[d.name] for rp in rps for d in rp.pg if d} - {"VDD"}:
+        nt = sum(1 for rp in rps for t in rp.ties.values() if t == w)
+        if nt != 1:
+            penalty += 5.0 * abs(nt - 1)
+    # a pMOS gate on VDD goes up to the rail: the other row's slot holds no pMOS of another gate
+    rail_poly = []
+    for ri, rp in enumerate(rps):
+        for j, d in enumerate(rp.pg):
+            if d is not None and d.g == "VDD":
+                rail_poly.append((ri, j))
+                o = rps[1 - ri].pg[j] if len(rps) > 1 else None
+                if o is not None and o.g != "VDD":
+                    penalty += 1.0
+    # margins: nMOS and VDD-well pMOS keep the cell's, islands the neighbours' wells' NW.b1
+    m_cell = geo.x0
+    m_isl = _up(geo.nw_over + rule("NW_b1") + rule("NW_c") + ha)
+    pw = dict(pcols)
+    used = set()
+    for rp in rps:
+        for k in range(G + 1):
+            for diffs, gl in ((rp.nd, rp.ng), (rp.pd, rp.pg)):
+                if diffs[k] is not None and (k in rp.ties and diffs is rp.pd or any(
+                        0 <= j < G and gl[j] is not None for j in (k - 1, k))):
+                    used.add(2 * k)
+    if not used:
+        raise PlaceError("no devices")
+
+    def marg(c):
+        return m_isl if pw.get(c, "VDD") != "VDD" else m_cell
+    X0 = max(marg(c) - xs0[c] for c in used)
+    X0 = snap(math.ceil(X0 / g2 - 1e-6) * g2)
+    W = max(X0 + xs0[c] + marg(c) for c in used)
+    xs = [snap(X0 + x) for x in xs0]
+    islands = {}
+    for c, w in pcols:
+        if w == "VDD":
+            continue
+        lo, hi = snap(xs[c] - ha - rule("NW_c")), snap(xs[c] + ha + rule("NW_c"))
+        o = islands.get(w)
+        islands[w] = (min(lo, o[0]), max(hi, o[1])) if o else (lo, hi)
+    return Legal(xs, W, penalty, islands, rail_poly)
+
+
+def _span(rps: list[RowPlan], xs: list[float]) -> float:
+    nets: dict[str, list[float]] = {}
+    for rp in rps:
+        for k, (a, b) in enumerate(zip(rp.nd, rp.pd)):
+            for n in (a, b):
+                if n and n not in SUPPLIES:
+                    nets.setdefault(n, []).append(xs[2 * k])
+        for k, (a, b) in enumerate(zip(rp.ng, rp.pg)):
+            for dv in (a, b):
+                if dv and dv.g not in SUPPLIES:
+                    nets.setdefault(dv.g, []).append(xs[2 * k + 1])
+    return sum(max(v) - min(v) for v in nets.values())
+
+
+def evaluate(state, wells, geo, lmin, site):
+    rps = padded([build(r, wells) for r in state])
+    lg = legalize(rps, wells, geo, lmin)
+    w = math.ceil(lg.width / site - 1e-6) * site
+    return (w + 0.2 * lg.width + 50.0 * lg.penalty + 0.02 * _span(rps, lg.xs)), rps, lg
+
+
+def anneal(pairs: list[Pair], wells: dict[str, str], geo: Geo, lmin: float, seed: int = 1,
+           iters: int = 20000) -> list[list]:
+    """Both rows' item lists, found by simulated annealing (deterministic for a seed)."""
+    rng = random.Random(seed)
+    site = geo.site
+    islands = sorted({wells[p.p.name] for p in pairs if p.p} - {"VDD"})
+    # start: pairs grouped by well, each island's tie after its pMOS, rows balanced
+    groups: dict = {}
+    for p in pairs:
+        groups.setdefault(wells[p.p.name] if p.p else "", []).append(p)
+    items = []
+    for w in sorted(groups, key=lambda w: (w == "", w)):
+        items += [["P", p, False, False] for p in groups[w]]
+        if w in islands:
+            items.append(["T", w])
+    state = [[], []]
+    tot = [0, 0]
+    for it in items:
+        i = 0 if tot[0] <= tot[1] else 1
+        state[i].append(it)
+        tot[i] += it[1].cols if it[0] == "P" else 2
+    cost = evaluate(state, wells, geo, lmin, site)[0]
+    best = (cost, [list(map(list, r)) for r in state])
+    T0, T1 = 2.0, 0.005
+    for n in range(iters):
+        T = T0 * (T1 / T0) ** (n / iters)
+        new = [list(map(list, r)) for r in state]
+        m = rng.random()
+        if m < 0.35:        # move one item anywhere
+            src = rng.choice([i for i in (0, 1) if new[i]])
+            it = new[src].pop(rng.randrange(len(new[src])))
+            dst = rng.randrange(2)
+            new[dst].insert(rng.randrange(len(new[dst]) + 1), it)
+        elif m < 0.7:       # swap two items
+            allp = [(i, k) for i in (0, 1) for k in range(len(new[i]))]
+            (i1, k1), (i2, k2) = rng.sample(allp, 2)
+            new[i1][k1], new[i2][k2] = new[i2][k2], new[i1][k1]
+        else:               # flip a device
+            allp = [(i, k) for i in (0, 1) for k in range(len(new[i])) if new[i][k][0] == "P"]
+            i, k = rng.choice(allp)
+            side = 2 if rng.random() < 0.5 else 3
+            new[i][k][side] = not new[i][k][side]
+        c = evaluate(new, wells, geo, lmin, site)[0]
+        if c <= cost or rng.random() < math.exp(-(c - cost) / T):
+            state, cost = new, c
+            if c < best[0]:
+                best = (c, [list(map(list, r)) for r in new])
+    return best[1]
+
+
+def slackened(state: list[list], slack: int, rng: random.Random) -> list[list]:
+    """Routing room: ``slack`` empty gate slots spread over the rows (pairs of a tie)."""
+    return state
+
+
+def draw_wells(cv, lg: Legal, rows: list[RowPlan], xs: list[float], width: float, geo: Geo,
+               rail_poly_x: list[float]) -> None:
+    """The islands, the template's VDD well cut back by NW.b1 around them (pieces
+    narrower than NW.a dropped), the VDD rail tie inside the VDD well only (apart from
+    the poly of gates taken to the rail), and the pSD band opened over the island ties."""
+    import klayout.db as kdb
+    from .. import tech
+    ly, cell = cv.ly, cv.cell
+    dbu = tech.DBU
+
+    def B(x0, y0, x1, y1):
+        return kdb.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu))
+    dh, rh = geo.dh, geo.row_h
+    y0, y1 = geo.nwb, dh - geo.nwb
+    band = kdb.Region(B(-geo.nw_over, y0, width + geo.nw_over, y1))
+    isl = kdb.Region()
+    cut = kdb.Region()
+    for net, (a, b) in lg.islands.items():
+        isl.insert(B(a, y0, b, y1))
+        cut.insert(B(a - rule("NW_b1"), y0, b + rule("NW_b1"), y1))
+    vdd = kdb.Region()
+    for p in (band - cut).each():
+        bb = p.bbox()
+        if bb.width() * dbu >= rule("NW_a") - 1e-9:
+            vdd.insert(p)
+    nw = ly.layer(*tech.layer("NWell"))
+    cell.shapes(nw).insert(vdd)
+    cell.shapes(nw).insert(isl)
+    # VDD rail tie: Activ inside the VDD well by NW.e, clear of rail poly pads by Gat.d
+    hole = kdb.Region()
+    e = geo.ppad / 2 + rule("Gat_d")
+    for x in rail_poly_x:
+        hole.insert(B(x - e, 0, x + e, dh))
+    ht = geo.a / 2 + geo.enc
+    tap = kdb.Region()
+    for p in vdd.each():
+        bb = p.bbox()
+        a = max(bb.left * dbu + rule("NW_e"), 0.0)
+        b = min(bb.right * dbu - rule("NW_e"), width)
+        if b - a > 0:
+            tap.insert(B(a, rh - ht, b, rh + ht))
+    tap -= hole
+    act = ly.layer(*tech.layer("Activ"))
+    ce = geo.ppad / 2 + rule("Cnt_e")
+    for p in tap.each():
+        bb = p.bbox()
+        a, b = bb.left * dbu, bb.right * dbu
+        if b - a < geo.a + 2 * geo.enc - 1e-9:
+            continue
+        cell.shapes(act).insert(p)
+        # contacts on the site grid, enclosed by Cnt.c, Cnt.e from rail poly pads
+        k = math.ceil((a + geo.enc + geo.a / 2 - geo.site / 2) / geo.site - 1e-9)
+        while True:
+            x = snap(geo.site / 2 + k * geo.site)
+            if x + geo.a / 2 + geo.enc > b + 1e-9:
+                break
+            if all(abs(x - xp) >= ce + geo.a / 2 - 1e-9 for xp in rail_poly_x):
+                cv.cont(x, rh)
+            k += 1
+    # pSD opened over each island tie (pSD.d1), up to the band's outer edge
+    pb0, pb1, _ = tech.kit_psd_band()
+    notch = kdb.Region()
+    wmin = _up(max(geo.a + 2 * geo.enc, rule("Act_d") / (2 * geo.half_act)))
+    for ri, rp in enumerate(rows):
+        for k in rp.ties:
+            x = xs[2 * k]
+            e = geo.half_act + rule("pSD_d1")
+            lo, hi = geo.p_a1 - wmin - rule("pSD_d1"), max(pb1, rh)
+            if ri == 1:
+                lo, hi = dh - hi, dh - lo
+            notch.insert(B(x - e, lo, x + e, hi))
+    if not notch.is_empty():
+        psd = ly.layer(*tech.layer("pSD"))
+        reg = kdb.Region(cell.shapes(psd)) - notch
+        cell.shapes(psd).clear()
+        cell.shapes(psd).insert(reg)
+
+
+def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int | None = None) -> dict:
+    """Place and route a cell whose pMOS sit in several wells (see the module text)."""
+    from .rows import RouteError, _attempt, fold
+    from .tiles import _um
+    ds, bodies = [], {}
+    for d in devs:
+        pm = "pmos" in d.model
+        if "_hv_" in d.model:
+            raise PlaceError(f"{d.name}: thick-oxide devices in a cell of several wells are not drawn "
+                             "by the row placer")
+        if not pm and d.nodes[3] != "VSS":
+            raise PlaceError(f"{d.name}: nMOS body {d.nodes[3]}; the row placer draws nMOS on VSS")
+        nf = int(d.params.get("ng", "1"))
+        ds.append(Dev(d.name, pm, d.nodes[0], d.nodes[1], d.nodes[2], nf,
+                      snap(_um(d.params["w"]) / nf), snap(_um(d.params.get("l", "130n")))))
+        bodies[d.name] = d.nodes[3]
+    wells = well_map(ds, bodies)
+    lmin = min(d.l for d in ds)
+    geo = Geo(lmin)
+    for d in ds:
+        if d.wf < rule("Cnt_a") + 2 * rule("Cnt_c") - 1e-9:
+            raise PlaceError(f"{d.name}: finger width {d.wf:.3f} um is below one contact")
+        mw = (geo.p_a1 - geo.p_a0_min) if d.pmos else (geo.n_a1_max - geo.n_a0)
+        if d.wf > mw + 1e-9:
+            fold(d, mw)
+    pairs = pairs_by_gate(ds)
+    n_it = iters or 1500 * len(pairs)
+    errors = []
+    name = cv.cell.name
+    for seed in seeds:
+        state = anneal(pairs, wells, geo, lmin, seed, n_it)
+        _, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
+        if lg.penalty > 1e-9:
+            errors.append(f"seed {seed}: no legal placement found (penalty {lg.penalty:.2f})")
+            continue
+        import os, time
+        t0 = time.time()
+        try:
+            meta = _attempt(cv, ds, rps, pins, lmin, False, "VDD", multi=(lg, wells))
+        except RouteError as e:
+            if os.environ.get("SCARP_WELLS_DEBUG"):
+                print(f"seed {seed} width {lg.width:.2f}: {e} ({time.time() - t0:.1f} s)")
+            errors.append(f"seed {seed}: {e}")
+            cv.ly.delete_cell(cv.cell.cell_index())
+            cv.cell = cv.ly.create_cell(name)
+            continue
+        meta["wells"] = {w: lg.islands.get(w) for w in sorted(set(wells.values()))}
+        meta["seed"] = seed
+        return meta
+    raise PlaceError("several wells: " + "; ".join(errors))
