@@ -436,6 +436,7 @@ class Router:
     def __init__(self, ncols: int, ys: list[float], cell_w: float):
         self.nc, self.ys, self.cell_w = ncols, ys, cell_w
         self.owner: dict[tuple[int, int, int], str] = {}
+        self.four = False   # Mn.d components by edge neighbours only (corner touches do not join)
 
     def free(self, net: str, c: int, r: int, z: int) -> bool:
         if not (0 <= c < self.nc and 0 <= r < len(self.ys)):
@@ -538,7 +539,7 @@ class Router:
                 comp, stack = set(), [left.pop()]
                 while stack:
                     u = stack.pop(); comp.add(u)
-                    for d_ in ((1, 0), (-1, 0), (0, 1), (0, -1), (1, 1), (1, -1), (-1, 1), (-1, -1)):
+                    for d_ in ((1, 0), (-1, 0), (0, 1), (0, -1)) + (() if self.four else ((1, 1), (1, -1), (-1, 1), (-1, -1))):
                         w_ = (u[0] + d_[0], u[1] + d_[1])
                         if w_ in left:
                             left.discard(w_); stack.append(w_)
@@ -549,7 +550,7 @@ class Router:
                     done = False
                     for line in ([(c, r + k) for k in range(1, k_)], [(c, r - k) for k in range(1, k_)],
                                  [(c + k, r) for k in range(1, k_)], [(c - k, r) for k in range(1, k_)]):
-                        if all(ok(x, y, z) for x, y in line):
+                        if all(ok(x, y, z) and (x, y) not in comp for x, y in line):
                             prev_n = (c, r, z)
                             for x, y in line:
                                 tree.add((x, y, z)); edges.append((prev_n, (x, y, z))); prev_n = (x, y, z)
@@ -1068,6 +1069,7 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
         if tried > (40 if island or multi is not None else 400):
             break
         rt = Router(ncols, ys, geo.h)
+        rt.four = multi is not None
         reserved = {}
         for t in terms:
             if t.kind == "gate":

@@ -275,12 +275,19 @@ def anneal(pairs: list[Pair], wells: dict[str, str], geo: Geo, lmin: float, seed
         T = T0 * (T1 / T0) ** (n / iters)
         new = [list(map(list, r)) for r in state]
         m = rng.random()
-        if m < 0.35:        # move one item anywhere
+        es = [(i, k) for i in (0, 1) for k in range(len(new[i])) if new[i][k][0] == "E"]
+        if m < 0.08:        # an empty gate slot: slides the rest of a row along the other
+            i = rng.randrange(2)
+            new[i].insert(rng.randrange(len(new[i]) + 1), ["E"])
+        elif m < 0.16 and es:
+            i, k = rng.choice(es)
+            new[i].pop(k)
+        elif m < 0.45:      # move one item anywhere
             src = rng.choice([i for i in (0, 1) if new[i]])
             it = new[src].pop(rng.randrange(len(new[src])))
             dst = rng.randrange(2)
             new[dst].insert(rng.randrange(len(new[dst]) + 1), it)
-        elif m < 0.7:       # swap two items
+        elif m < 0.72:      # swap two items
             allp = [(i, k) for i in (0, 1) for k in range(len(new[i]))]
             (i1, k1), (i2, k2) = rng.sample(allp, 2)
             new[i1][k1], new[i2][k2] = new[i2][k2], new[i1][k1]
@@ -409,9 +416,12 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
     n_it = iters or 1500 * len(pairs)
     errors = []
     name = cv.cell.name
+    cands = []
     for seed in seeds:
         state = anneal(pairs, wells, geo, lmin, seed, n_it)
-        _, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
+        cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
+        cands.append((cost, seed, rps, lg))
+    for cost, seed, rps, lg in sorted(cands, key=lambda c: (c[0], c[1])):
         if lg.penalty > 1e-9:
             errors.append(f"seed {seed}: no legal placement found (penalty {lg.penalty:.2f})")
             continue
