@@ -11,12 +11,27 @@ SUPPLIES = ("VSS", "VDD", "VDD2", "VDDH")
 LAST_META: dict[str, dict] = {}  # where each cell's devices were drawn (area report)
 
 
+def placement_file(spec):
+    """A cell's stored placement (rows of the placer as data), written by
+    ``python -m scarpshift.layout.wells CELL`` or by hand."""
+    return spec.folder / "placement.yaml"
+
+
 @family("rows")
 def rows(layout, spec):
     sch = top_subckt(spec.cdl, spec.name)
     cv = Canvas(layout, spec.name)
+    pf = placement_file(spec)
+    placement = None
+    if pf.is_file():
+        import yaml
+        try:
+            placement = ((yaml.safe_load(pf.read_text()) or {}).get("rows"), str(pf))
+        except yaml.YAMLError as e:
+            raise CellError(f"{pf}: not valid YAML ({e}); fix the file or re-place the cell") from None
     try:
-        LAST_META[spec.name] = place_and_route(cv, sch.devices, [p for p in sch.pins if p not in SUPPLIES])
+        LAST_META[spec.name] = place_and_route(cv, sch.devices, [p for p in sch.pins if p not in SUPPLIES],
+                                               placement=placement)
     except PlaceError as e:
         raise CellError(f"{spec.folder / 'cell.yaml'}: {e}") from None
     return cv.cell

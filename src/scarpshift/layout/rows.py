@@ -566,10 +566,12 @@ class Router:
 
 
 # --------------------------------------------------------------------------- drawing
-def place_and_route(cv: Canvas, devs: list[Device], pins: list[str]) -> dict:
+def place_and_route(cv: Canvas, devs: list[Device], pins: list[str], placement=None) -> dict:
     if len({d.nodes[3] for d in devs if "pmos" in d.model}) > 1:
         from .wells import place_wells   # pMOS in several wells
-        return place_wells(cv, devs, pins)
+        return place_wells(cv, devs, pins, placement=placement)
+    if placement is not None:
+        raise PlaceError(f"{placement[1]}: stored placements are read for cells of several wells only")
     ds = devices_of(devs)
     well = well_of(devs)
     lmax = max(d.l for d in ds)

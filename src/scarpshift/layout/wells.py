@@ -387,8 +387,75 @@ def draw_wells(cv, lg: Legal, rows: list[RowPlan], xs: list[float], width: float
         cell.shapes(psd).insert(reg)
 
 
-def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int | None = None) -> dict:
-    """Place and route a cell whose pMOS sit in several wells (see the module text)."""
+def to_data(state: list[list]) -> list[list[str]]:
+    """Rows of a placement as text: ``"MNA|MPA"`` (an apostrophe: that device drawn
+    mirrored; ``-``: no device on that side), ``"tie NET"``, ``"gap"``."""
+    out = []
+    for row in state:
+        r = []
+        for it in row:
+            if it[0] == "E":
+                r.append("gap")
+            elif it[0] == "T":
+                r.append(f"tie {it[1]}")
+            else:
+                _, p, fn, fp = it
+                n = p.n.name + ("'" if fn else "") if p.n else "-"
+                q = p.p.name + ("'" if fp else "") if p.p else "-"
+                r.append(f"{n}|{q}")
+        out.append(r)
+    return out
+
+
+def from_data(data, ds: list[Dev], wells: dict[str, str], where: str) -> list[list]:
+    """The inverse of :func:`to_data`, checked against the schematic's devices."""
+    by = {d.name: d for d in ds}
+    seen: list[str] = []
+    if not (isinstance(data, list) and len(data) == 2 and all(isinstance(r, list) for r in data)):
+        raise PlaceError(f"{where}: 'rows' must be two lists of items")
+    state = []
+    for row in data:
+        items = []
+        for t in row:
+            t = str(t).strip()
+            if t == "gap":
+                items.append(["E"])
+            elif t.startswith("tie "):
+                items.append(["T", t[4:].strip()])
+            elif "|" in t:
+                a, b = (x.strip() for x in t.split("|", 1))
+                side = []
+                for x, pm in ((a, False), (b, True)):
+                    if x == "-":
+                        side.append((None, False))
+                        continue
+                    nm, fl = x.rstrip("'"), x.endswith("'")
+                    if nm not in by or by[nm].pmos != pm:
+                        raise PlaceError(f"{where}: {t!r}: {nm} is no {'pMOS' if pm else 'nMOS'} of the schematic")
+                    seen.append(nm)
+                    side.append((by[nm], fl))
+                (dn, fn), (dp, fp) = side
+                if dn and dp and (dn.g != dp.g or dn.l != dp.l):
+                    raise PlaceError(f"{where}: {t!r}: a gate line needs one gate net and length")
+                if not (dn or dp):
+                    raise PlaceError(f"{where}: {t!r}: no device")
+                items.append(["P", Pair((dn or dp).g, dn, dp), fn, fp])
+            else:
+                raise PlaceError(f"{where}: {t!r}: an item is 'N|P', 'tie NET' or 'gap'")
+        state.append(items)
+    missing = sorted(set(by) - set(seen))
+    twice = sorted({n for n in seen if seen.count(n) > 1})
+    if missing or twice:
+        raise PlaceError(f"{where}: devices missing {missing}, placed twice {twice}: "
+                         "re-place with python -m scarpshift.layout.wells CELL")
+    return state
+
+
+def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int | None = None,
+                placement=None) -> dict:
+    """Place and route a cell whose pMOS sit in several wells (see the module text).
+    ``placement``: (rows as text, file name) of a stored placement (:func:`to_data`),
+    drawn as it is; without it the rows are annealed (a minute for a dozen pairs)."""
     from .rows import RouteError, _attempt, fold
     from .tiles import _um
     ds, bodies = [], {}
@@ -417,11 +484,25 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
     errors = []
     name = cv.cell.name
     cands = []
+    if placement is not None:
+        data, where = placement
+        state = from_data(data, ds, wells, where)
+        cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
+        if lg.penalty > 1e-9:
+            raise PlaceError(f"{where}: not a legal placement (wells too close, an island split or "
+                             f"without its one tie; penalty {lg.penalty:.2f})")
+        try:
+            meta = _attempt(cv, ds, rps, pins, lmin, False, "VDD", multi=(lg, wells))
+        except RouteError as e:
+            raise PlaceError(f"{where}: does not route ({e}); re-place with python -m scarpshift.layout.wells CELL") from None
+        meta["wells"] = {w: lg.islands.get(w) for w in sorted(set(wells.values()))}
+        meta["placement"] = to_data(state)
+        return meta
     for seed in seeds:
         state = anneal(pairs, wells, geo, lmin, seed, n_it)
         cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
-        cands.append((cost, seed, rps, lg))
-    for cost, seed, rps, lg in sorted(cands, key=lambda c: (c[0], c[1])):
+        cands.append((cost, seed, rps, lg, state))
+    for cost, seed, rps, lg, state in sorted(cands, key=lambda c: (c[0], c[1])):
         if lg.penalty > 1e-9:
             errors.append(f"seed {seed}: no legal placement found (penalty {lg.penalty:.2f})")
             continue
@@ -438,5 +519,44 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
             continue
         meta["wells"] = {w: lg.islands.get(w) for w in sorted(set(wells.values()))}
         meta["seed"] = seed
+        meta["placement"] = to_data(state)
         return meta
     raise PlaceError("several wells: " + "; ".join(errors))
+
+
+def main(argv=None) -> int:
+    """``python -m scarpshift.layout.wells CELL [--seeds N]``: anneal the cell's rows,
+    route them and store the placement in cells/CELL/placement.yaml."""
+    import argparse
+    import sys
+    import yaml
+    from .. import cells
+    from ..cells.dense import placement_file
+    from ..verify.netlist import top_subckt
+    from .draw import Canvas, new_layout
+    ap = argparse.ArgumentParser(prog="python -m scarpshift.layout.wells")
+    ap.add_argument("cell")
+    ap.add_argument("--seeds", type=int, default=6)
+    a = ap.parse_args(argv)
+    spec = cells.load(a.cell)
+    sch = top_subckt(spec.cdl, spec.name)
+    from ..cells.dense import SUPPLIES as SUP
+    try:
+        meta = place_wells(Canvas(new_layout(), spec.name), sch.devices,
+                           [p for p in sch.pins if p not in SUP], seeds=tuple(range(1, a.seeds + 1)))
+    except PlaceError as e:
+        print(f"{spec.folder / 'cell.yaml'}: {e}", file=sys.stderr)
+        return 1
+    out = placement_file(spec)
+    head = (f"# {spec.name}: rows of the two-row placer (layout/wells.py), annealed with seed "
+            f"{meta['seed']}; cell width {meta['width']:.2f} um.\n"
+            "# Items left to right: 'nMOS|pMOS' on one gate line (' = mirrored, - = none),\n"
+            "# 'tie NET' (a well island's tie), 'gap' (an empty gate slot). Row 0 is the lower row.\n"
+            f"# Regenerate: python -m scarpshift.layout.wells {spec.name}\n")
+    out.write_text(head + yaml.safe_dump({"rows": meta["placement"]}, default_flow_style=None, width=100))
+    print(f"{out}: width {meta['width']:.2f} um, area {meta['width'] * 7.56:.1f} um^2")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
