@@ -18,8 +18,19 @@ def placement_file(spec):
 
 
 @family("rows")
-def rows(layout, spec):
+def rows(layout, spec, swap_gates: tuple[str, str] | None = None):
+    """``swap_gates``: draw a faulty copy with the gate nets of two devices exchanged
+    (a planted fault, :mod:`scarpshift.char.faults`); the schematic file is not touched."""
     sch = top_subckt(spec.cdl, spec.name)
+    if swap_gates:
+        import copy
+        devs = {d.name: d for d in sch.devices}
+        a, b = swap_gates
+        if a not in devs or b not in devs:
+            raise CellError(f"{spec.folder / 'cell.yaml'}: swap_gates names {a}, {b}: not both in the schematic")
+        sch = copy.deepcopy(sch)
+        devs = {d.name: d for d in sch.devices}
+        devs[a].nodes[1], devs[b].nodes[1] = devs[b].nodes[1], devs[a].nodes[1]
     cv = Canvas(layout, spec.name)
     pf = placement_file(spec)
     placement = None

@@ -5,7 +5,8 @@ cell.yaml::
 
     faults:
       - name: blocking gates swapped
-        swap_gates: [MN2, MN1]             # each gate's Metal2 drop moved to the other's track
+        swap_gates: [MN2, MN1]             # tiles: each gate's Metal2 drop moved to the other's
+                                           # track; rows: the layout drawn with the two gates exchanged
         expect: overstress
       - name: MP1 contact removed
         remove_contacts: {device: MP1, terminal: D}
@@ -29,6 +30,11 @@ from ..layout.draw import new_layout
 from ..layout.gds import save_top
 from ..verify import magic
 from . import overstress
+
+
+import threading
+
+_ROWS_LOCK = threading.Lock()
 
 
 @dataclass
@@ -57,7 +63,37 @@ def _box(cell, ly, lname, x0, y0, x1, y1):
         kdb.Box(_dbu(min(x0, x1)), _dbu(min(y0, y1)), _dbu(max(x0, x1)), _dbu(max(y0, y1))))
 
 
+def _damage_rows(spec, fault: dict, out: Path) -> Path:
+    """A cell of the row placer: gates swapped by drawing the layout with the two gate
+    nets exchanged (placement kept), contacts removed from the drawn layout."""
+    with _ROWS_LOCK:   # faults run side by side; LAST_META is shared
+        return _damage_rows_locked(spec, fault, out)
+
+
+def _damage_rows_locked(spec, fault: dict, out: Path) -> Path:
+    from ..cells.dense import LAST_META, rows
+    where = spec.folder / "cell.yaml"
+    ly = new_layout()
+    if "swap_gates" in fault:
+        cell = rows(ly, spec, swap_gates=tuple(fault["swap_gates"]))
+    elif "remove_contacts" in fault:
+        cell = spec.generate(ly)
+        rc = fault["remove_contacts"]
+        try:
+            pts = LAST_META[spec.name]["devices"][rc["device"]][rc["terminal"]]["contacts"]
+        except KeyError as e:
+            raise CellError(f"{where}: fault {fault.get('name')!r} names {e} which the layout does not have") from None
+        n = sum(_erase_at(cell, ly, "Cont", x, y) for x, y in pts)
+        if n != len(pts) or n == 0:
+            raise CellError(f"{where}: found {n} of {len(pts)} contacts of {rc['device']}.{rc['terminal']}")
+    else:
+        raise CellError(f"{where}: fault {fault.get('name')!r} needs swap_gates or remove_contacts")
+    return save_top(ly, cell, out)
+
+
 def damage(spec, fault: dict, out: Path) -> Path:
+    if spec.family == "rows":
+        return _damage_rows(spec, fault, out)
     from ..cells.iocell import LAST_META
     ly = new_layout()
     cell = spec.generate(ly)

@@ -1006,7 +1006,13 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                     raise PlaceError(f"{net} on a {'pMOS' if pm else 'nMOS'} diffusion: only {rail} "
                                      "reaches that rail; not drawn by the row placer")
                 x = xs[2 * k]
-                lcy = [Y(y, up) for y in cv_cont_column(cv, x, c0, c1, up, dh)]  # lower frame
+                cys = cv_cont_column(cv, x, c0, c1, up, dh)
+                for d_ in nb:   # where each device terminal's contacts are (planted faults)
+                    for t_, n_ in (("D", d_.d), ("S", d_.s)):
+                        if n_ == net:
+                            meta.setdefault("devices", {}).setdefault(d_.name, {}).setdefault(
+                                t_, {"net": net, "contacts": []})["contacts"] += [(x, y) for y in cys]
+                lcy = [Y(y, up) for y in cys]  # lower frame
                 m_lo, m_hi = min(lcy) - geo.a / 2 - rule("M1_c1"), max(lcy) + geo.a / 2 + rule("M1_c1")
                 if net in SUPPLIES and not (routed and not pm):
                     if pm:
