@@ -148,3 +148,63 @@ def test_well_island_cell_keeps_nw_b1_and_joins_its_strap(tmp_path):
     ly.write(str(p))
     assert check_straps(p, "t", ["VDDH"]) == []
     assert check_straps(p, "t", []) != []   # the same check fails on a cell it does not describe
+
+
+# --- several wells (layout/wells.py)
+TWO_WELLS = [  # an inverter in the VDD well and a pMOS whose body is its own source (net Z)
+    _dev("MN1", "Y", "A", "VSS", "VSS", "sg13_lv_nmos"),
+    _dev("MP1", "Y", "A", "VDD", "VDD", "sg13_lv_pmos"),
+    _dev("MPZ", "Y", "B", "Z", "Z", "sg13_lv_pmos"),
+]
+
+
+def _wells_parts():
+    from scarpshift.layout import wells
+    ds = [rows.Dev(d.name, "pmos" in d.model, d.nodes[0], d.nodes[1], d.nodes[2], 1, 0.5, 0.13)
+          for d in TWO_WELLS]
+    wl = wells.well_map(ds, {d.name: d.nodes[3] for d in TWO_WELLS})
+    return wells, ds, wl, rows.Geo(0.13)
+
+
+def test_pmos_of_two_wells_side_by_side_are_charged_and_a_gap_stretches():
+    wells, ds, wl, geo = _wells_parts()
+    by = {d.name: d for d in ds}
+    mp1, mpz, mn1 = (rows.Pair(by[n].g, None if by[n].pmos else by[n], by[n] if by[n].pmos else None)
+                     for n in ("MP1", "MPZ", "MN1"))
+    # the break between the wells (slot 1) is taken by the other row's nMOS: no stretch
+    close = [[["P", mp1, False, False], ["P", mpz, False, False], ["T", "Z"]], [["E"], ["P", mn1, False, False]]]
+    _, _, lg = wells.evaluate(close, wl, geo, 0.13, geo.site)
+    assert lg.penalty > 0.5
+    apart = [[["P", mp1, False, False], ["P", mpz, False, False], ["T", "Z"]], [["P", mn1, False, False]]]
+    _, rps, lg = wells.evaluate(apart, wl, geo, 0.13, geo.site)
+    assert lg.penalty == 0
+    from scarpshift.tech import rule
+    a, b = lg.islands["Z"]
+    x_mp1 = lg.xs[2]                 # MP1's right diffusion column
+    assert a - (x_mp1 + geo.half_act + rule("NW_c")) >= rule("NW_b1") - 1e-9
+
+
+def test_island_without_its_tie_is_charged():
+    wells, ds, wl, geo = _wells_parts()
+    pairs = {p.p.name if p.p else p.n.name: p for p in wells.pairs_by_gate(ds)}
+    st = [[["P", pairs["MP1"], False, False], ["E"], ["E"], ["E"], ["E"], ["E"], ["P", pairs["MPZ"], False, False]], []]
+    assert wells.evaluate(st, wl, geo, 0.13, geo.site)[2].penalty > 0
+
+
+def test_stored_placement_must_name_every_device_once():
+    wells, ds, wl, _ = _wells_parts()
+    with pytest.raises(rows.PlaceError, match=r"devices missing \['MPZ'\]"):
+        wells.from_data([["MN1|MP1", "tie Z"], []], ds, wl, "placement.yaml")
+    with pytest.raises(rows.PlaceError, match="no pMOS"):
+        wells.from_data([["MN1|MN1"], []], ds, wl, "placement.yaml")
+
+
+def test_two_wells_drawn_with_a_stored_placement():
+    cv = Canvas(new_layout(), "t")
+    data = [["MN1|MP1", "gap", "-|MPZ", "tie Z"], []]
+    meta = rows.place_and_route(cv, TWO_WELLS, ["A", "B", "Y", "Z"], placement=(data, "t.yaml"))
+    a, b = meta["wells"]["Z"]
+    assert meta["wells"]["VDD"] is None and a < b <= meta["width"]
+    with pytest.raises(rows.PlaceError, match="t.yaml: not a legal placement"):
+        rows.place_and_route(Canvas(new_layout(), "u"), TWO_WELLS, ["A", "B", "Y", "Z"],
+                             placement=([["-|MP1", "-|MPZ", "tie Z"], ["gap", "MN1|-"]], "t.yaml"))

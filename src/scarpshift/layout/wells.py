@@ -502,6 +502,11 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
         state = anneal(pairs, wells, geo, lmin, seed, n_it)
         cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
         cands.append((cost, seed, rps, lg, state))
+        import os
+        if os.environ.get("SCARP_WELLS_DEBUG"):
+            import yaml
+            with open(f"/tmp/wells_{name}_{seed}.yaml", "w") as f:
+                yaml.safe_dump({"rows": to_data(state), "width": lg.width, "penalty": lg.penalty}, f)
     for cost, seed, rps, lg, state in sorted(cands, key=lambda c: (c[0], c[1])):
         if lg.penalty > 1e-9:
             errors.append(f"seed {seed}: no legal placement found (penalty {lg.penalty:.2f})")
