@@ -16,8 +16,8 @@ Wells: every pMOS of a cell sits in one NWell. Bodies on VDD: the template's mid
 with its VDD rail tie. Bodies all on one other net (VDDH, VDD2): a *well island* across
 the middle instead, NW.b1 (different potential) from the neighbours' VDD wells beyond the
 cell edges, with no VDD rail tie and one N+ well tie column on that net; pMOS then keep
-the island's x margin, nMOS only the cell's. Mixed pMOS bodies are refused with
-:class:`PlaceError` (such cells stay on ``tiles.py``).
+the island's x margin, nMOS only the cell's. pMOS bodies on several nets: one NWell per
+body net (:mod:`scarpshift.layout.wells`: islands, annealed rows, stored placements).
 
 Gates tied to a rail (VDD gate of an nMOS-only column, VSS gate of a pMOS-only column):
 a Metal1 stripe from the gate contact straight to the rail, through the empty side of

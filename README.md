@@ -287,9 +287,26 @@ through the empty side of its column. Diffusion terminals keep one landing of th
 (pin access) so another net cannot take them all. `scarp_lsup_hv_2`, `_4` and
 `scarp_lsen_hv_1` are drawn this way (79.8 / 101.6 / 79.8 um^2, from 196.0 / 290.3 /
 232.2 on `tiles.py`); wide devices are folded, so folded LVS is now proven on real cells.
-Not drawn yet (such cells stay on `tiles.py`): pMOS in more than one well (`scarp_lsbias`:
-VDD, VDD2, and its limiters' bodies on Z and ZB), a gate tied to a rail with a device
-between it and the rail, a supply on the far rail's diffusion.
+Several wells (`layout/wells.py`): when the pMOS bodies sit on several nets, each pMOS
+goes into the NWell of its body net. The template's VDD well (with its rail tie) stays where
+the template puts it, so kit cells abut; every other body net gets an island, an x range of
+the middle band across both rows with one N+ tie column on its net (the pSD band is opened
+over it by pSD.d1), routed like any terminal of the net. Islands keep NW.b1 from each other,
+from the VDD well (cut back around them; pieces narrower than NW.a dropped) and from the
+neighbours' wells beyond the cell edges; the VDD rail tie runs only inside the VDD well.
+Column pitch follows each gate slot's longest gate (a 1 um gate no longer widens every
+column). The rows are found by seeded simulated annealing over both rows at once (move,
+swap, flip, insert/remove an empty slot); a placement is legal when the empty gate slots
+(empty in both rows) can stretch until pMOS of different wells keep their spacing, every
+island is one piece with one tie. A pMOS gate on VDD runs its poly up to a contact under
+the VDD rail (the other row keeps pMOS of other gates out of that slot; the rail tie leaves
+room), and VDD on an nMOS diffusion (a latch's source) is routed on Metal2 to a pMOS VDD
+column's Metal1 stripe. The annealed rows are stored as data in the cell's folder
+(`cells/<cell>/placement.yaml`: `nMOS|pMOS` per gate line, `tie NET`, `gap`), drawn as they
+are by every build; `python -m scarpshift.layout.wells CELL` anneals (several seeds),
+routes and rewrites it. `scarp_lsbias` (four wells: 137.9 um^2, from 301.2 on `tiles.py`)
+and `scarp_rxtol3` (six wells: 450.0 um^2, from 929.0) are drawn this way.
+Not drawn yet: thick-oxide devices in a cell of several wells, a pMOS gate on VSS.
 `python -m scarpshift.views.area` (`make area`) writes `reports/area.md`: every built cell's
 width, area, transistor Activ area and the ratio "device / cell", with the goal a cell's
 `cell.yaml` states (`area_goal_um2`) judged met or not met.
@@ -318,8 +335,10 @@ period, read with a fixed latency and within the same half period; G2 within 10 
 target; no blocking-stack device above 1.2 V for more than 20 % of the half period), with
 and without 1 pF at the pad; the overstress report gives each device's stress time after
 each edge.
-Both cells are placed and routed from their hand-written schematics by `layout/tiles.py`
-(one tile per device, Metal2 drops to Metal3 tracks, VDD2 on the strap plan's Metal5 bands).
+Both cells are placed and routed from their hand-written schematics by the two-row placer
+with several wells (`layout/wells.py`, rows stored in each cell's `placement.yaml`; VDD2 on
+the strap plan's Metal5 bands). Their planted faults on the row placer: gates swapped by
+drawing the layout with the two gate nets exchanged, contacts removed from the drawn layout.
 
 The overstress checker (`char/overstress.py`) runs each mode as a transient (supplies on
 or ramped, inputs stepped, last level held), then takes DC from the operating point reached
