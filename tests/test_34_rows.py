@@ -208,3 +208,13 @@ def test_two_wells_drawn_with_a_stored_placement():
     with pytest.raises(rows.PlaceError, match="t.yaml: not a legal placement"):
         rows.place_and_route(Canvas(new_layout(), "u"), TWO_WELLS, ["A", "B", "Y", "Z"],
                              placement=([["-|MP1", "-|MPZ", "tie Z"], ["gap", "MN1|-"]], "t.yaml"))
+
+
+def test_devices_of_a_gate_swap_fault_keep_gate_lines_of_their_own():
+    wells, ds, wl, _ = _wells_parts()
+    paired = wells.pairs_by_gate(ds)
+    assert any(p.n and p.p and p.n.name == "MN1" for p in paired)
+    alone = wells.pairs_by_gate(ds, alone={"MN1"})
+    assert not any(p.n and p.p and "MN1" in (p.n.name, p.p.name) for p in alone)
+    st = wells.from_data([["MN1|MP1", "gap", "-|MPZ", "tie Z"], []], ds, wl, "p.yaml", alone={"MN1"})
+    assert [it[1].n and it[1].n.name for it in st[0][:2]] == ["MN1", None]

@@ -37,7 +37,7 @@ def rows(layout, spec, swap_gates: tuple[str, str] | None = None):
     if pf.is_file():
         import yaml
         try:
-            placement = ((yaml.safe_load(pf.read_text()) or {}).get("rows"), str(pf))
+            placement = ((yaml.safe_load(pf.read_text()) or {}).get("rows"), str(pf), bool(swap_gates))
         except yaml.YAMLError as e:
             raise CellError(f"{pf}: not valid YAML ({e}); fix the file or re-place the cell") from None
     try:

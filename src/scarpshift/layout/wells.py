@@ -31,12 +31,16 @@ def well_map(ds: list[Dev], bodies: dict[str, str]) -> dict[str, str]:
     return {d.name: bodies[d.name] for d in ds if d.pmos}
 
 
-def pairs_by_gate(ds: list[Dev]) -> list[Pair]:
-    """An nMOS and a pMOS share a gate line when their gate net and length agree."""
+def pairs_by_gate(ds: list[Dev], alone=()) -> list[Pair]:
+    """An nMOS and a pMOS share a gate line when their gate net and length agree;
+    devices in ``alone`` (named by a planted fault that exchanges gates) keep a gate
+    line of their own, so the faulty copy keeps the placement."""
     by: dict = {}
+    out = [Pair(d.g, None if d.pmos else d, d if d.pmos else None) for d in ds if d.name in alone]
     for d in ds:
+        if d.name in alone:
+            continue
         by.setdefault((d.g, d.hv, d.l), [[], []])[d.pmos].append(d)
-    out = []
     for (g, _, _), (ns, ps) in by.items():
         ns = sorted(ns, key=lambda d: -d.nf)
         ps = sorted(ps, key=lambda d: -d.nf)
@@ -248,8 +252,9 @@ def evaluate(state, wells, geo, lmin, site):
 
 
 def anneal(pairs: list[Pair], wells: dict[str, str], geo: Geo, lmin: float, seed: int = 1,
-           iters: int = 20000) -> list[list]:
-    """Both rows' item lists, found by simulated annealing (deterministic for a seed)."""
+           iters: int = 20000, init: list[list] | None = None, T0: float = 2.0) -> list[list]:
+    """Both rows' item lists, found by simulated annealing (deterministic for a seed);
+    ``init``: start from these rows (with a lower ``T0``: a local re-placement)."""
     rng = random.Random(seed)
     site = geo.site
     islands = sorted({wells[p.p.name] for p in pairs if p.p} - {"VDD"})
@@ -268,9 +273,11 @@ def anneal(pairs: list[Pair], wells: dict[str, str], geo: Geo, lmin: float, seed
         i = 0 if tot[0] <= tot[1] else 1
         state[i].append(it)
         tot[i] += it[1].cols if it[0] == "P" else 2
+    if init is not None:
+        state = [list(map(list, r)) for r in init]
     cost = evaluate(state, wells, geo, lmin, site)[0]
     best = (cost, [list(map(list, r)) for r in state])
-    T0, T1 = 2.0, 0.005
+    T1 = 0.005
     for n in range(iters):
         T = T0 * (T1 / T0) ** (n / iters)
         new = [list(map(list, r)) for r in state]
@@ -407,8 +414,11 @@ def to_data(state: list[list]) -> list[list[str]]:
     return out
 
 
-def from_data(data, ds: list[Dev], wells: dict[str, str], where: str) -> list[list]:
-    """The inverse of :func:`to_data`, checked against the schematic's devices."""
+def from_data(data, ds: list[Dev], wells: dict[str, str], where: str, split: bool = False,
+              alone=()) -> list[list]:
+    """The inverse of :func:`to_data`, checked against the schematic's devices.
+    ``split``: a gate line whose two devices no longer share a gate (a planted fault that
+    exchanges gate nets) becomes the nMOS followed by the pMOS."""
     by = {d.name: d for d in ds}
     seen: list[str] = []
     if not (isinstance(data, list) and len(data) == 2 and all(isinstance(r, list) for r in data)):
@@ -435,6 +445,10 @@ def from_data(data, ds: list[Dev], wells: dict[str, str], where: str) -> list[li
                     seen.append(nm)
                     side.append((by[nm], fl))
                 (dn, fn), (dp, fp) = side
+                if dn and dp and ((split and dn.g != dp.g) or dn.name in alone or dp.name in alone):
+                    items.append(["P", Pair(dn.g, dn, None), fn, False])
+                    items.append(["P", Pair(dp.g, None, dp), False, fp])
+                    continue
                 if dn and dp and (dn.g != dp.g or dn.l != dp.l):
                     raise PlaceError(f"{where}: {t!r}: a gate line needs one gate net and length")
                 if not (dn or dp):
@@ -452,7 +466,7 @@ def from_data(data, ds: list[Dev], wells: dict[str, str], where: str) -> list[li
 
 
 def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int | None = None,
-                placement=None) -> dict:
+                placement=None, alone=(), init=None, T0: float = 2.0) -> dict:
     """Place and route a cell whose pMOS sit in several wells (see the module text).
     ``placement``: (rows as text, file name) of a stored placement (:func:`to_data`),
     drawn as it is; without it the rows are annealed (a minute for a dozen pairs)."""
@@ -479,14 +493,16 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
         mw = (geo.p_a1 - geo.p_a0_min) if d.pmos else (geo.n_a1_max - geo.n_a0)
         if d.wf > mw + 1e-9:
             fold(d, mw)
-    pairs = pairs_by_gate(ds)
+    pairs = pairs_by_gate(ds, alone)
+    if init is not None:
+        init = from_data(init, ds, wells, "initial rows", alone=alone)
     n_it = iters or 1500 * len(pairs)
     errors = []
     name = cv.cell.name
     cands = []
     if placement is not None:
-        data, where = placement
-        state = from_data(data, ds, wells, where)
+        data, where = placement[:2]
+        state = from_data(data, ds, wells, where, split=len(placement) > 2 and placement[2])
         cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
         if lg.penalty > 1e-9:
             raise PlaceError(f"{where}: not a legal placement (wells too close, an island split or "
@@ -499,7 +515,7 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
         meta["placement"] = to_data(state)
         return meta
     for seed in seeds:
-        state = anneal(pairs, wells, geo, lmin, seed, n_it)
+        state = anneal(pairs, wells, geo, lmin, seed, n_it, init=init, T0=T0)
         cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
         cands.append((cost, seed, rps, lg, state))
         import os
@@ -541,14 +557,25 @@ def main(argv=None) -> int:
     from .draw import Canvas, new_layout
     ap = argparse.ArgumentParser(prog="python -m scarpshift.layout.wells")
     ap.add_argument("cell")
-    ap.add_argument("--seeds", type=int, default=6)
+    ap.add_argument("--seeds", default="1-6", help="seeds, e.g. 1-6 or 3,7")
+    ap.add_argument("--from-stored", action="store_true",
+                    help="re-place locally, starting from the stored rows (lower temperature)")
     a = ap.parse_args(argv)
     spec = cells.load(a.cell)
     sch = top_subckt(spec.cdl, spec.name)
     from ..cells.dense import SUPPLIES as SUP
+    seeds = []
+    for part in a.seeds.split(","):
+        lo, _, hi = part.partition("-")
+        seeds += list(range(int(lo), int(hi or lo) + 1))
+    alone = {n for f in spec.raw.get("faults") or [] for n in f.get("swap_gates", [])}
+    init = None
+    if a.from_stored:
+        init = (yaml.safe_load(placement_file(spec).read_text()) or {}).get("rows")
     try:
         meta = place_wells(Canvas(new_layout(), spec.name), sch.devices,
-                           [p for p in sch.pins if p not in SUP], seeds=tuple(range(1, a.seeds + 1)))
+                           [p for p in sch.pins if p not in SUP], seeds=tuple(seeds), alone=alone,
+                           init=init, T0=0.3 if init else 2.0)
     except PlaceError as e:
         print(f"{spec.folder / 'cell.yaml'}: {e}", file=sys.stderr)
         return 1
