@@ -931,10 +931,11 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
             yb = geo.n_a0 - rule("Gat_c") if dn else geo.y_g - geo.ppad / 2
             yt = geo.p_a1 + rule("Gat_c") if dp else geo.y_g + geo.ppad / 2
             net = (dn or dp).g
-            if net == "VDD" and dp is not None and multi is not None:
-                # a pMOS gate on VDD: its poly goes on up to a contact under the VDD rail
-                # (no middle contact); the VDD rail tie leaves it room (legalize keeps the
-                # other row's pMOS of other gates out of this slot)
+            if net == "VDD" and multi is not None:
+                # a gate on VDD (several wells): its poly goes on up to a contact under the
+                # VDD rail (no middle contact); the VDD rail tie leaves it room (legalize
+                # keeps the other row's pMOS of other gates out of this slot, and an nMOS
+                # alone on its line has no pMOS diffusion beside its poly)
                 yb = geo.n_a0 - rule("Gat_c") if dn else snap(geo.p_a1 - dp.wf - rule("Gat_c"))
                 box("GatPoly", x - hl, yb, x + hl, geo.row_h, up)
                 box("GatPoly", x - geo.ppad / 2, geo.row_h - geo.ppad / 2, x + geo.ppad / 2,

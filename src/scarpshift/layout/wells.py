@@ -195,6 +195,12 @@ def legalize(rps: list[RowPlan], wells: dict[str, str], geo: Geo, lmin: float) -
     rail_poly = []
     for ri, rp in enumerate(rps):
         for j, d in enumerate(rp.pg):
+            dn = rp.ng[j]
+            if d is None and dn is not None and dn.g == "VDD":
+                # an nMOS gate on VDD alone on its line: the poly crosses the empty pMOS side
+                if rp.pd[j] is not None or rp.pd[j + 1] is not None:
+                    penalty += 1.0
+                d = dn
             if d is not None and d.g == "VDD":
                 rail_poly.append((ri, j))
                 o = rps[1 - ri].pg[j] if len(rps) > 1 else None
