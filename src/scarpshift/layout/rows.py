@@ -918,20 +918,59 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                         raise PlaceError(f"{devs_[0].name}: its pSD leaves the kit rows' pSD band")
                 meta["rows"].append({"row": ri, "side": side, "cols": (2 * k0, 2 * k1),
                                      "devices": [d.name for d in devs_]})
+        def _split_gate(dn, dp):
+            """A gate line whose nMOS and pMOS gates differ (only in a planted fault's copy,
+            which keeps the placement): the poly is cut; a pMOS gate on VDD goes up to the
+            rail, else each side gets its own contact, the nMOS one grid row below the
+            contact row and the pMOS one two above, both kept clear of their Activ."""
+            x = xs[2 * k + 1]
+            hl = dn.l / 2
+            pb = snap(geo.p_a1 - dp.wf)                 # pMOS Activ bottom
+            nt = snap(geo.n_a0 + dn.wf)                 # nMOS Activ top
+            sides = []
+            if dp.g == "VDD":
+                box("GatPoly", x - hl, pb - rule("Gat_c"), x + hl, geo.row_h, up)
+                box("GatPoly", x - geo.ppad / 2, geo.row_h - geo.ppad / 2, x + geo.ppad / 2,
+                    geo.row_h + geo.ppad / 2, up)
+                cv.cont(x, geo.row_h)
+                rail_poly_x.append(x)
+                sides.append((dn, geo.n_a0 - rule("Gat_c"), geo.y_g))
+            else:
+                sides.append((dn, geo.n_a0 - rule("Gat_c"), snap(geo.y_g - geo.ystep)))
+                sides.append((dp, pb + rule("Gat_c"), snap(geo.y_g + 2 * geo.ystep)))
+            for d_, yend, yc in sides:
+                lo_, hi_ = (yend, yc) if not d_.pmos else (yc, yend)
+                if (not d_.pmos and yc - geo.ppad / 2 < nt + rule("Gat_d") - 1e-9) or \
+                        (d_.pmos and yc + geo.ppad / 2 > pb - rule("Gat_d") + 1e-9):
+                    raise PlaceError(f"{dn.name}/{dp.name}: no room to cut their gate line")
+                box("GatPoly", x - hl, lo_, x + hl, hi_, up)
+                box("GatPoly", x - geo.ppad / 2, yc - geo.ppad / 2, x + geo.ppad / 2, yc + geo.ppad / 2, up)
+                cv.cont(x, Y(yc, up))
+                box("Metal1", x - geo.gpad_w / 2, yc - geo.gpad_h / 2, x + geo.gpad_w / 2,
+                    yc + geo.gpad_h / 2, up)
+                if d_.g in SUPPLIES and not (d_.g == "VDD" and vdd_routed):
+                    raise PlaceError(f"{d_.name}: gate on {d_.g} under another gate: not drawn")
+                terms.append(Term(d_.g, [(2 * k + 1, row_index[Y(yc, up)])], "gate", ri, 2 * k + 1))
+
         # gates: poly finger over its Activ, to the contact row
         for k in range(rp.gates):
             dn, dp = rp.ng[k], rp.pg[k]
             if dn is None and dp is None:
                 continue
             if dn and dp and dn.g != dp.g:
-                raise PlaceError(f"{dn.name}/{dp.name}: different gates in one column")
+                if multi is None:
+                    raise PlaceError(f"{dn.name}/{dp.name}: different gates in one column")
+                _split_gate(dn, dp)
+                continue
             x = xs[2 * k + 1]
             lg = (dn or dp).l
             hl = lg / 2
             yb = geo.n_a0 - rule("Gat_c") if dn else geo.y_g - geo.ppad / 2
             yt = geo.p_a1 + rule("Gat_c") if dp else geo.y_g + geo.ppad / 2
             net = (dn or dp).g
-            if net == "VDD" and multi is not None:
+            fault_vdd = multi is not None and len(multi) > 2 and multi[2] and net == "VDD" \
+                and dp is None and vdd_routed and (rp.pd[k] is not None or rp.pd[k + 1] is not None)
+            if net == "VDD" and multi is not None and not fault_vdd:
                 # a gate on VDD (several wells): its poly goes on up to a contact under the
                 # VDD rail (no middle contact); the VDD rail tie leaves it room (legalize
                 # keeps the other row's pMOS of other gates out of this slot, and an nMOS
@@ -948,6 +987,11 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
             cv.cont(x, Y(geo.y_g, up))
             box("Metal1", x - geo.gpad_w / 2, geo.y_g - geo.gpad_h / 2, x + geo.gpad_w / 2,
                 geo.y_g + geo.gpad_h / 2, up)
+            if fault_vdd:
+                # a planted fault's copy: an nMOS gate moved to VDD where the placement has
+                # no room for its poly to the rail; its contact joins the routed VDD net
+                terms.append(Term(net, [(2 * k + 1, row_index[Y(geo.y_g, up)])], "gate", ri, 2 * k + 1))
+                continue
             if net in SUPPLIES:
                 # a gate tied to a rail: Metal1 from its contact through the empty side of
                 # the column to the rail (VDD at the middle, VSS at the outer edge)
@@ -1011,8 +1055,9 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                 for d_ in nb:   # where each device terminal's contacts are (planted faults)
                     for t_, n_ in (("D", d_.d), ("S", d_.s)):
                         if n_ == net:
-                            meta.setdefault("devices", {}).setdefault(d_.name, {}).setdefault(
-                                t_, {"net": net, "contacts": []})["contacts"] += [(x, y) for y in cys]
+                            got = meta.setdefault("devices", {}).setdefault(d_.name, {}).setdefault(
+                                t_, {"net": net, "contacts": []})["contacts"]
+                            got += [(x, y) for y in cys if (x, y) not in got]
                 lcy = [Y(y, up) for y in cys]  # lower frame
                 m_lo, m_hi = min(lcy) - geo.a / 2 - rule("M1_c1"), max(lcy) + geo.a / 2 + rule("M1_c1")
                 if net in SUPPLIES and not (routed and not pm):
@@ -1075,7 +1120,7 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
     perms = promoted() if multi is not None else itertools.chain([order], itertools.permutations(order))
     for perm in perms:
         tried += 1
-        if tried > (40 if island or multi is not None else 400):
+        if tried > ((200 if len(multi) > 2 and multi[2] else 40) if multi is not None else 40 if island else 400):
             break
         rt = Router(ncols, ys, geo.h)
         rt.four = multi is not None

@@ -125,7 +125,9 @@ class Legal:
         self.rail_poly = rail_poly    # (row, slot) of pMOS gates taken up to the VDD rail
 
 
-def legalize(rps: list[RowPlan], wells: dict[str, str], geo: Geo, lmin: float) -> Legal:
+def legalize(rps: list[RowPlan], wells: dict[str, str], geo: Geo, lmin: float, fault: bool = False) -> Legal:
+    """``fault``: a planted fault's copy (gates exchanged, placement kept): an nMOS gate on
+    VDD alone on its line is routed, not taken to the rail."""
     rps = padded(rps)
     G = rps[0].gates
     g2 = 2 * rule("grid")
@@ -196,7 +198,7 @@ def legalize(rps: list[RowPlan], wells: dict[str, str], geo: Geo, lmin: float) -
     for ri, rp in enumerate(rps):
         for j, d in enumerate(rp.pg):
             dn = rp.ng[j]
-            if d is None and dn is not None and dn.g == "VDD":
+            if d is None and dn is not None and dn.g == "VDD" and not fault:
                 # an nMOS gate on VDD alone on its line: the poly crosses the empty pMOS side
                 if rp.pd[j] is not None or rp.pd[j + 1] is not None:
                     penalty += 1.0
@@ -250,9 +252,9 @@ def _span(rps: list[RowPlan], xs: list[float]) -> float:
     return sum(max(v) - min(v) for v in nets.values())
 
 
-def evaluate(state, wells, geo, lmin, site):
+def evaluate(state, wells, geo, lmin, site, fault: bool = False):
     rps = padded([build(r, wells) for r in state])
-    lg = legalize(rps, wells, geo, lmin)
+    lg = legalize(rps, wells, geo, lmin, fault)
     w = math.ceil(lg.width / site - 1e-6) * site
     return (w + 0.2 * lg.width + 50.0 * lg.penalty + 0.02 * _span(rps, lg.xs)), rps, lg
 
@@ -424,7 +426,8 @@ def from_data(data, ds: list[Dev], wells: dict[str, str], where: str, split: boo
               alone=()) -> list[list]:
     """The inverse of :func:`to_data`, checked against the schematic's devices.
     ``split``: a gate line whose two devices no longer share a gate (a planted fault that
-    exchanges gate nets) becomes the nMOS followed by the pMOS."""
+    exchanges gate nets) is kept, its poly cut in two (see rows._attempt); ``alone``:
+    devices taken off shared gate lines (the nMOS, then the pMOS)."""
     by = {d.name: d for d in ds}
     seen: list[str] = []
     if not (isinstance(data, list) and len(data) == 2 and all(isinstance(r, list) for r in data)):
@@ -451,11 +454,11 @@ def from_data(data, ds: list[Dev], wells: dict[str, str], where: str, split: boo
                     seen.append(nm)
                     side.append((by[nm], fl))
                 (dn, fn), (dp, fp) = side
-                if dn and dp and ((split and dn.g != dp.g) or dn.name in alone or dp.name in alone):
+                if dn and dp and (dn.name in alone or dp.name in alone):
                     items.append(["P", Pair(dn.g, dn, None), fn, False])
                     items.append(["P", Pair(dp.g, None, dp), False, fp])
                     continue
-                if dn and dp and (dn.g != dp.g or dn.l != dp.l):
+                if dn and dp and ((dn.g != dp.g and not split) or dn.l != dp.l):
                     raise PlaceError(f"{where}: {t!r}: a gate line needs one gate net and length")
                 if not (dn or dp):
                     raise PlaceError(f"{where}: {t!r}: no device")
@@ -508,13 +511,14 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
     cands = []
     if placement is not None:
         data, where = placement[:2]
-        state = from_data(data, ds, wells, where, split=len(placement) > 2 and placement[2])
-        cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
+        fault = len(placement) > 2 and bool(placement[2])
+        state = from_data(data, ds, wells, where, split=fault)
+        cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site, fault)
         if lg.penalty > 1e-9:
             raise PlaceError(f"{where}: not a legal placement (wells too close, an island split or "
                              f"without its one tie; penalty {lg.penalty:.2f})")
         try:
-            meta = _attempt(cv, ds, rps, pins, lmin, False, "VDD", multi=(lg, wells))
+            meta = _attempt(cv, ds, rps, pins, lmin, False, "VDD", multi=(lg, wells, fault))
         except RouteError as e:
             raise PlaceError(f"{where}: does not route ({e}); re-place with python -m scarpshift.layout.wells CELL") from None
         meta["wells"] = {w: lg.islands.get(w) for w in sorted(set(wells.values()))}
@@ -556,6 +560,7 @@ def main(argv=None) -> int:
     route them and store the placement in cells/CELL/placement.yaml."""
     import argparse
     import sys
+    from pathlib import Path
     import yaml
     from .. import cells
     from ..cells.dense import placement_file
@@ -566,6 +571,7 @@ def main(argv=None) -> int:
     ap.add_argument("--seeds", default="1-6", help="seeds, e.g. 1-6 or 3,7")
     ap.add_argument("--from-stored", action="store_true",
                     help="re-place locally, starting from the stored rows (lower temperature)")
+    ap.add_argument("--out", default=None, help="write here instead of cells/CELL/placement.yaml")
     a = ap.parse_args(argv)
     spec = cells.load(a.cell)
     sch = top_subckt(spec.cdl, spec.name)
@@ -585,7 +591,7 @@ def main(argv=None) -> int:
     except PlaceError as e:
         print(f"{spec.folder / 'cell.yaml'}: {e}", file=sys.stderr)
         return 1
-    out = placement_file(spec)
+    out = Path(a.out) if a.out else placement_file(spec)
     head = (f"# {spec.name}: rows of the two-row placer (layout/wells.py), annealed with seed "
             f"{meta['seed']}; cell width {meta['width']:.2f} um.\n"
             "# Items left to right: 'nMOS|pMOS' on one gate line (' = mirrored, - = none),\n"
