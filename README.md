@@ -305,7 +305,13 @@ column's Metal1 stripe. The annealed rows are stored as data in the cell's folde
 (`cells/<cell>/placement.yaml`: `nMOS|pMOS` per gate line, `tie NET`, `gap`), drawn as they
 are by every build; `python -m scarpshift.layout.wells CELL` anneals (several seeds),
 routes and rewrites it. `scarp_lsbias` (four wells: 137.9 um^2, from 301.2 on `tiles.py`)
-and `scarp_rxtol3` (six wells: 450.0 um^2, from 929.0) are drawn this way.
+is drawn this way. `scarp_rxtol3` (six wells) was drawn in 450.0 um^2 (from 929.0; rows kept
+in `cells/scarp_rxtol3/placement_rows.yaml`): kit DRC 0, LVS and netgen match, logic and
+overstress pass, the two contact faults caught, but its benchmark rate fell from 0.79 to
+0.00 GHz (G2 held above VDD2 after each pad rise: MPF's Vds above 1.2 V for most of the half
+period) and the routing of its gate-swap fault copy failed, so it stays on `tiles.py`.
+A cell's faults that exchange gates keep their devices off shared gate lines when it is
+re-placed; a fault copy keeps the placement and cuts a shared gate line where needed.
 Not drawn yet: thick-oxide devices in a cell of several wells, a pMOS gate on VSS.
 `python -m scarpshift.views.area` (`make area`) writes `reports/area.md`: every built cell's
 width, area, transistor Activ area and the ratio "device / cell", with the goal a cell's
@@ -335,10 +341,11 @@ period, read with a fixed latency and within the same half period; G2 within 10 
 target; no blocking-stack device above 1.2 V for more than 20 % of the half period), with
 and without 1 pF at the pad; the overstress report gives each device's stress time after
 each edge.
-Both cells are placed and routed from their hand-written schematics by the two-row placer
-with several wells (`layout/wells.py`, rows stored in each cell's `placement.yaml`; VDD2 on
-the strap plan's Metal5 bands). Their planted faults on the row placer: gates swapped by
-drawing the layout with the two gate nets exchanged, contacts removed from the drawn layout.
+`scarp_lsbias` is drawn by the two-row placer with several wells (`layout/wells.py`, rows in
+its `placement.yaml`), `scarp_rxtol3` still by `layout/tiles.py` (one tile per device, Metal2
+drops to Metal3 tracks); VDD2 on the strap plan's Metal5 bands. Planted faults of a row
+placer cell: gates swapped by drawing the layout with the two gate nets exchanged (placement
+kept), contacts removed from the drawn layout.
 
 The overstress checker (`char/overstress.py`) runs each mode as a transient (supplies on
 or ramped, inputs stepped, last level held), then takes DC from the operating point reached
