@@ -5,8 +5,8 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 ## Size
 
 - Die 27679 um^2, core 230.40 x 75.60 um = 17418 um^2
-- Cell area: ours (logic) 3276.8 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 731.2 um^2, kit fill/decap 13341.3 um^2
-- Utilisation (every cell but fill and decap, over the core): 23.1 %
+- Cell area: ours (logic) 3135.3 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 731.2 um^2, kit fill/decap 13482.8 um^2
+- Utilisation (every cell but fill and decap, over the core): 22.3 %
 - Our instances 26, of which dont-touch 26 
 
 ## Cells per type
@@ -41,11 +41,11 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | sg13g2_and2_1 | 2 | kit |
 | sg13g2_buf_1 | 10 | kit |
 | sg13g2_buf_8 | 3 | kit |
-| sg13g2_decap_4 | 20 | kit |
-| sg13g2_decap_8 | 1032 | kit |
+| sg13g2_decap_4 | 25 | kit |
+| sg13g2_decap_8 | 1042 | kit |
 | sg13g2_dfrbpq_1 | 9 | kit |
 | sg13g2_fill_1 | 13 | kit |
-| sg13g2_fill_2 | 18 | kit |
+| sg13g2_fill_2 | 12 | kit |
 | sg13g2_inv_1 | 2 | kit |
 | sg13g2_nand2_1 | 1 | kit |
 | sg13g2_or2_1 | 1 | kit |
@@ -57,28 +57,28 @@ Row cells of the library missing from the block: none.
 
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.084 | 0.349 | u_pre/PU_N 2.084 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.601 | 0.556 | u_pre/PU_N 0.601 |
+| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.325 | 0.343 | u_up3/X 2.325 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 1.301 | 0.550 | u_up3/X 1.301 |
 
 Worst path through our cells at tt:
 
 ```
-Startpoint: t[2]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)
-Endpoint: hv_x2 (output port clocked by clk)
+Startpoint: t[0]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: hv_x3 (output port clocked by clk)
 Path Group: clk
 Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
                      0.125    0.125   clock network delay (propagated)
-            0.025    0.000    0.125 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.048    0.198    0.291    0.416 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.198    0.003    0.419 ^ u_pre/OE (scarp_predrv_1)
-   0.079    0.450    0.418    0.837 v u_pre/PU_N (scarp_predrv_1)
-            0.450    0.006    0.843 v u_up2/A (scarp_lsup_hv_2)
-   0.017    0.169    1.071    1.914 v u_up2/X (scarp_lsup_hv_2)
-            0.169    0.001    1.916 v hv_x2 (out)
-                              1.916   data arrival time
+            0.024    0.000    0.125 ^ t[0]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.025    0.106    0.227    0.351 ^ t[0]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.106    0.001    0.352 ^ _20_/B (sg13g2_xor2_1)
+   0.040    0.351    0.334    0.686 ^ _20_/X (sg13g2_xor2_1)
+            0.351    0.003    0.690 ^ u_up3/A (scarp_lsup3_lv)
+   0.020    0.418    0.983    1.673 ^ u_up3/X (scarp_lsup3_lv)
+            0.418    0.002    1.675 ^ hv_x3 (out)
+                              1.675   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -86,30 +86,30 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -1.916   data arrival time
+                             -1.675   data arrival time
 ---------------------------------------------------------------------------
-                              2.084   slack (MET)
+                              2.325   slack (MET)
 ```
 
 Worst path through our cells at ss:
 
 ```
-Startpoint: t[2]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)
-Endpoint: hv_x2 (output port clocked by clk)
+Startpoint: t[0]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: hv_x3 (output port clocked by clk)
 Path Group: clk
 Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
-                     0.195    0.195   clock network delay (propagated)
-            0.039    0.000    0.195 ^ t[2]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.047    0.304    0.458    0.653 ^ t[2]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.304    0.003    0.656 ^ u_pre/OE (scarp_predrv_1)
-   0.083    0.774    0.719    1.375 v u_pre/PU_N (scarp_predrv_1)
-            0.774    0.006    1.381 v u_up2/A (scarp_lsup_hv_2)
-   0.017    0.264    2.016    3.397 v u_up2/X (scarp_lsup_hv_2)
-            0.264    0.001    3.399 v hv_x2 (out)
-                              3.399   data arrival time
+                     0.194    0.194   clock network delay (propagated)
+            0.037    0.000    0.194 ^ t[0]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.024    0.160    0.356    0.549 ^ t[0]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.160    0.001    0.550 ^ _20_/B (sg13g2_xor2_1)
+   0.039    0.529    0.519    1.070 ^ _20_/X (sg13g2_xor2_1)
+            0.529    0.003    1.073 ^ u_up3/A (scarp_lsup3_lv)
+   0.020    0.679    1.624    2.697 ^ u_up3/X (scarp_lsup3_lv)
+            0.679    0.002    2.699 ^ hv_x3 (out)
+                              2.699   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -117,29 +117,29 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.399   data arrival time
+                             -2.699   data arrival time
 ---------------------------------------------------------------------------
-                              0.601   slack (MET)
+                              1.301   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
 
-- Kit DRC (`run_drc.py --no_density`): **0 errors**
+- Kit DRC (`run_drc.py --no_density`): **1 errors**: M2.e 1
 - Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (31 circuit(s) match)
 
-## Run time (this machine, `nproc` = 6)
+## Run time (this machine, `nproc` = 8)
 
 | step | s |
 |---|---:|
-| ORFS synth | 6 |
-| ORFS floorplan | 10 |
-| ORFS place | 27 |
+| ORFS synth | 11 |
+| ORFS floorplan | 22 |
+| ORFS place | 42 |
 | ORFS cts | 7 |
-| ORFS route | 43 |
-| ORFS finish | 18 |
+| ORFS route | 89 |
+| ORFS finish | 25 |
 | census + STA | 1 |
 | write_cdl | 0 |
-| kit DRC | 112 |
-| kit LVS | 23 |
-| total | 246 |
+| kit DRC | 154 |
+| kit LVS | 30 |
+| total | 382 |
 
