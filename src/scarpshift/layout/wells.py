@@ -319,11 +319,6 @@ def anneal(pairs: list[Pair], wells: dict[str, str], geo: Geo, lmin: float, seed
     return best[1]
 
 
-def slackened(state: list[list], slack: int, rng: random.Random) -> list[list]:
-    """Routing room: ``slack`` empty gate slots spread over the rows (pairs of a tie)."""
-    return state
-
-
 def draw_wells(cv, lg: Legal, rows: list[RowPlan], xs: list[float], width: float, geo: Geo,
                rail_poly_x: list[float]) -> None:
     """The islands, the template's VDD well cut back by NW.b1 around them (pieces
@@ -528,11 +523,6 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
         state = anneal(pairs, wells, geo, lmin, seed, n_it, init=init, T0=T0)
         cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
         cands.append((cost, seed, rps, lg, state))
-        import os
-        if os.environ.get("SCARP_WELLS_DEBUG"):
-            import yaml
-            with open(f"/tmp/wells_{name}_{seed}.yaml", "w") as f:
-                yaml.safe_dump({"rows": to_data(state), "width": lg.width, "penalty": lg.penalty}, f)
     for cost, seed, rps, lg, state in sorted(cands, key=lambda c: (c[0], c[1])):
         if lg.penalty > 1e-9:
             errors.append(f"seed {seed}: no legal placement found (penalty {lg.penalty:.2f})")
