@@ -65,6 +65,27 @@ def _net_at(l2n, layer, poly: kdb.Polygon):
     return None
 
 
+def _wide_margin(shape: kdb.Region, metal: str, bnd: kdb.Box) -> kdb.Region:
+    """An obstruction with its wide parts grown by the wide-metal spacing's excess.
+
+    The kit's tech LEF does not say ``USEMINSPACING OBS OFF``, so LEF's default (ON) has the
+    router keep only the minimum spacing (M2.b 0.21 um) from every OBS shape, however wide:
+    a route 0.23 um beside a 0.42 um wide Metal2 of scarp_lsdn_hv_1 made an M2.e error in
+    the block. Parts at least the rule's width wide (Mn_e_w, M1_e_w; Mn_f_w, M1_f_w) are
+    grown by (e - b) (or f - b), so minimum spacing from the grown shape is the wide
+    spacing from the metal; clipped to the cell."""
+    pre = "M1" if metal == "Metal1" else "Mn"
+    dbu = tech.DBU
+    out = shape.dup()
+    for w_key, s_key in ((f"{pre}_e_w", f"{pre}_e"), (f"{pre}_f_w", f"{pre}_f")):
+        hw = int(round(tech.rule(w_key) / dbu / 2)) - 1  # opening keeps parts >= the width
+        grow = int(round((tech.rule(s_key) - tech.rule(f"{pre}_b")) / dbu))
+        wide = shape.sized(-hw).sized(hw) & shape
+        if not wide.is_empty() and grow > 0:
+            out += wide.sized(grow)
+    return out.merged() & kdb.Region(bnd)
+
+
 def macro(spec, gds: Path) -> list[str]:
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -107,7 +128,8 @@ def macro(spec, gds: Path) -> list[str]:
             if owner:
                 pins[owner].extend(rects)
             else:
-                obs += rects
+                obs += [(m, t.bbox()) for q in _wide_margin(kdb.Region(p), m, bnd).each()
+                        for t in q.decompose_trapezoids(0)]
     # the cells' own via cuts are obstructions too: a router via dropped on a pin's metal
     # partly over an existing cut of the cell made V1.a/M2.c1 errors in the block
     for i in range(1, len(METALS)):
