@@ -124,22 +124,22 @@ Path Type: max
 
 ## Physical verification of the merged final GDS
 
-- Kit DRC (`run_drc.py --no_density`): **1 errors**: M2.e 1
+- Kit DRC (`run_drc.py --no_density`): **0 errors**
 - Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (31 circuit(s) match)
 
 ## Run time (this machine, `nproc` = 8)
 
 | step | s |
 |---|---:|
-| ORFS synth | 11 |
-| ORFS floorplan | 22 |
-| ORFS place | 42 |
-| ORFS cts | 7 |
-| ORFS route | 89 |
-| ORFS finish | 25 |
+| ORFS synth | 5 |
+| ORFS floorplan | 9 |
+| ORFS place | 12 |
+| ORFS cts | 8 |
+| ORFS route | 83 |
+| ORFS finish | 17 |
 | census + STA | 1 |
 | write_cdl | 0 |
-| kit DRC | 154 |
-| kit LVS | 30 |
-| total | 382 |
+| kit DRC | 152 |
+| kit LVS | 17 |
+| total | 304 |
 
