@@ -6,7 +6,7 @@ SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
 LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef verilog cdl views abut block die test clean doctor lvreport reports overstress faults bench area libchar liberty
+.PHONY: setup all cells gds png lef verilog cdl views abut block die test clean doctor lvreport reports overstress faults bench area libchar liberty margin trxbench
 
 setup: $(VENV)/.done $(LCLVENV)/.done doctor
 
@@ -91,9 +91,11 @@ overstress: $(VENV)/.done
 	$(SCARP) overstress scarp_lsup_hv_4
 	$(SCARP) overstress scarp_lsen_hv_1
 	$(SCARP) overstress scarp_lsup3_lv
+	$(SCARP) overstress scarp_trxtol3
 
 faults: $(VENV)/.done
 	$(SCARP) faults scarp_rxtol3
+	$(SCARP) faults scarp_trxtol3
 
 bench: $(VENV)/.done
 	$(SCARP) bench scarp_rxtol3
@@ -103,7 +105,15 @@ bench: $(VENV)/.done
 area: $(VENV)/.done
 	$(VENV)/bin/python -m scarpshift.views.area
 
-reports: overstress faults bench lvreport area
+
+# the pad high level each receive path holds (reports/stress_margin.md); the transceiver bench
+margin: $(VENV)/.done
+	$(SCARP) margin scarp_rxtol3,scarp_trxtol3
+
+trxbench: $(VENV)/.done
+	$(SCARP) trxbench scarp_trxtol3
+
+reports: overstress faults bench lvreport area margin trxbench
 
 test: $(VENV)/.done $(LCLVENV)/.done
 	$(PYTEST) -v --durations=15 tests

@@ -6,8 +6,8 @@ from scarpshift import cells
 from scarpshift.char import faults, overstress
 from scarpshift.flow import BUILD, paths
 
-# the schematic-driven cells (tile placer and two-row placer) that state overstress modes
-CELLS = [c.name for c in cells.discover() if c.raw.get("overstress") and c.family in ("tiles", "rows")]
+# the schematic-driven cells (tile placers and two-row placer) that state overstress modes
+CELLS = [c.name for c in cells.discover() if c.raw.get("overstress") and c.family in ("tiles", "tiles_planned", "rows")]
 
 
 @pytest.mark.parametrize("name", CELLS)

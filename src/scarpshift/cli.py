@@ -277,6 +277,32 @@ def cmd_libreport(a) -> int:
     return 0
 
 
+def cmd_trxbench(a) -> int:
+    from .char import txbench
+    from .flow import BUILD, paths
+    spec = cells.load(a.cell)
+    text = txbench.run(spec, _built_netlist(a.cell), paths(a.cell)["gds"], BUILD / "trxbench" / a.cell,
+                       tuple(a.corners.split(",")))
+    out = Path(a.out or cells.repo_root() / "reports" / "transceiver.md")
+    out.write_text(text)
+    print(text)
+    return 0
+
+
+def cmd_margin(a) -> int:
+    """Stress margin of the pad high level for each named cell -> reports/stress_margin.md."""
+    from .char import margin
+    from .flow import BUILD
+    res = {}
+    for name in a.cell.split(","):
+        res[name] = margin.run(cells.load(name), _built_netlist(name), BUILD / "margin" / name, tuple(a.corners.split(",")))
+    text = margin.report(res)
+    out = Path(a.out or cells.repo_root() / "reports" / "stress_margin.md")
+    out.write_text(text)
+    print(text)
+    return 0
+
+
 def cmd_doctor(a) -> int:
     """Check the kit and every external tool, one line each."""
     import shutil
@@ -352,10 +378,12 @@ def main(argv: list[str] | None = None) -> int:
     p.set_defaults(fn=cmd_lvreport)
     for name, fn, hlp in (("overstress", cmd_overstress, "per-device stress of the extracted cell in its modes"),
                           ("faults", cmd_faults, "plant the cell's faults in layout copies; all must be caught"),
-                          ("bench", cmd_bench, "receiver benchmark (rate, delay, static current, area)")):
+                          ("bench", cmd_bench, "receiver benchmark (rate, delay, static current, area)"),
+                          ("trxbench", cmd_trxbench, "transceiver benchmark (transmit delay, edges, rate, drive; receive rate)"),
+                          ("margin", cmd_margin, "highest pad voltage every device holds at DC (comma list of cells)")):
         p = sub.add_parser(name, help=hlp)
         p.add_argument("cell")
-        p.add_argument("--corners", default={"faults": "tt", "bench": "tt,ss,ff"}.get(name, "tt,ss"))
+        p.add_argument("--corners", default={"faults": "tt", "bench": "tt,ss,ff", "margin": "tt,ss,ff"}.get(name, "tt,ss"))
         p.add_argument("--out", default=None)
         p.set_defaults(fn=fn)
     p = sub.add_parser("damage", help="damage copies of the built cells; every damage must be caught")

@@ -87,7 +87,12 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
             ex = magic.extract(p["gds"], name, p["magic"])
             p["pex"].parent.mkdir(parents=True, exist_ok=True)
             tmp = p["pex"].with_suffix(".tmp")
-            tmp.write_text(ex.pex.read_text())
+            if spec.raw.get("pex_merge"):  # parallel fingers merged, schematic names (verify/merge.py)
+                from .verify.merge import merge
+                p["pex"].with_name(f"{name}_fingers.spice").write_text(ex.pex.read_text())
+                merge(ex.pex, spec.cdl, name, tmp)
+            else:
+                tmp.write_text(ex.pex.read_text())
             tmp.replace(p["pex"])
             if magic.count_devices(ex.lvs) == 0:
                 r.netgen = "n/a (no devices)"
@@ -104,10 +109,15 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
             r.steps["sim"] = time.time() - t; _say(name, f"dc test {'PASS' if not bad else 'FAIL'}", t)
         if "sim" in steps and spec.raw.get("logic"):
             from .sim.logic import check_logic
+            from .sim.tristate import check_tristate
             t = time.time()
-            lres = check_logic(spec, p["pex"], p["sim"] / "logic")
+            if spec.raw["logic"].get("inout"):  # a tri-state pad: driven and released vectors
+                lres = check_tristate(spec, p["pex"], p["sim"] / "logic")
+            else:
+                lres = check_logic(spec, p["pex"], p["sim"] / "logic")
             bad = [x for x in lres if not x.ok]
-            text = "; ".join(f"{x.corner}: {x.note}" for x in lres)
+            text = "; ".join(f"{x.corner}: {x.note}" + (f" ({x.released} with the pad released)"
+                                                        if hasattr(x, "released") else "") for x in lres)
             r.sim = ("FAIL " if bad or r.sim.startswith("FAIL") else "PASS ") + \
                 (r.sim.split(" ", 1)[1] + "; " if r.sim not in ("n/a", "") else "") + text
             r.steps["logic"] = time.time() - t; _say(name, f"logic test {'PASS' if not bad else 'FAIL'}", t)

@@ -138,7 +138,11 @@ def run(spec, work: Path, corners=("tt",)) -> list[FaultResult]:
         d = work / f"fault{k + 1}"
         gds = damage(spec, f, d / f"{spec.name}.gds")
         ex = magic.extract(gds, spec.name, d / "magic")
-        res = overstress.run(spec, ex.pex, d / "sim", corners)
+        net = ex.pex
+        if spec.raw.get("pex_merge"):  # as the flow does for this cell: fingers merged, names kept where they match
+            from ..verify.merge import merge
+            net = merge(ex.pex, spec.cdl, spec.name, d / f"{spec.name}_merged.spice", strict=False)
+        res = overstress.run(spec, net, d / "sim", corners)
         reasons = [x for r in res for x in r.failures]
         want = str(f["expect"])
         caught = any(x.startswith(want) for x in reasons)
