@@ -32,18 +32,23 @@ MN0 N1 PD VSS VSS sg13_lv_nmos m=1 w=48.0u l=130.00n ng=32
 MN1 N2 G1 N1 VSS sg13_lv_nmos m=1 w=48.0u l=130.00n ng=32
 MN2 PAD G2P N2 VSS sg13_lv_nmos m=1 w=48.0u l=130.00n ng=32
 * ---- G1 converter (GND/VDD -> VDD/VDD2; scarp_lsbias principle): GZ = VDD2 when TXH = 1
-MPAG GZ GZB VDD2 VDD2 sg13_lv_pmos m=1 w=1.6u l=130.00n ng=2
-MPBG GZB GZ VDD2 VDD2 sg13_lv_pmos m=1 w=1.6u l=130.00n ng=2
-MNAG GZ GZB VDD VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
-MNBG GZB GZ VDD VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
-MPLG1 GZ VDD YG1 GZ sg13_lv_pmos m=1 w=4.0u l=130.00n ng=5
-MNCG1 YG1 VDD XG1 VSS sg13_lv_nmos m=1 w=3.0u l=130.00n ng=2
-MNIG1 XG1 PUN VSS VSS sg13_lv_nmos m=1 w=3.0u l=130.00n ng=2
+MPAG GZ GZB VDD2 VDD2 sg13_lv_pmos m=1 w=300.00n l=1.0u ng=1
+MPBG GZB GZ VDD2 VDD2 sg13_lv_pmos m=1 w=300.00n l=1.0u ng=1
+MNAG GZ GZB VDD VSS sg13_lv_nmos m=1 w=500.00n l=500.00n ng=1
+MNBG GZB GZ VDD VSS sg13_lv_nmos m=1 w=500.00n l=500.00n ng=1
+MPLG1 GZ VDD YG1 GZ sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
+MNCG1 YG1 VDD XG1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
+MNIG1 XG1 PUN VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MPXG1 XG1 PUN VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MPLG2 GZB VDD YG2 GZB sg13_lv_pmos m=1 w=4.0u l=130.00n ng=5
-MNCG2 YG2 VDD XG2 VSS sg13_lv_nmos m=1 w=3.0u l=130.00n ng=2
-MNIG2 XG2 TXH VSS VSS sg13_lv_nmos m=1 w=3.0u l=130.00n ng=2
+MPLG2 GZB VDD YG2 GZB sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
+MNCG2 YG2 VDD XG2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
+MNIG2 XG2 TXH VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MPXG2 XG2 TXH VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+* edge coupling (as the receiver's MCC1/MCC2): nMOS capacitors, gate on GZ over TXH and on
+* GZB over PUN, always 1.2 V across and inverted; they flip the latch on each edge, the
+* static pull-downs above fix the DC state (sizes of scarp_lsbias, whose ratio is proven)
+MCG1 TXH GZ TXH VSS sg13_lv_nmos m=1 w=6.0u l=1.0u ng=6
+MCG2 PUN GZB PUN VSS sg13_lv_nmos m=1 w=6.0u l=1.0u ng=6
 * G1 = not GZB in the VDD/VDD2 domain (pMOS in a VDD2 well, nMOS source at VDD)
 MPG1 G1 GZB VDD2 VDD2 sg13_lv_pmos m=1 w=8.0u l=130.00n ng=10
 MNG1 G1 GZB VDD VSS sg13_lv_nmos m=1 w=4.5u l=130.00n ng=3

@@ -162,24 +162,39 @@ def _rx_view(spec, netlist: Path, work: Path):
     return SimpleNamespace(name=name, raw=spec.raw), p
 
 
+def _corner_bench(name: str, netlist: Path, work: Path, cn: str, loads) -> tuple:
+    from .. import cells
+    spec = cells.load(name)
+    c = corner(cn)
+    vdd2 = overstress._volts(spec.raw["overstress"]["supplies"]["VDD2"], c.vdd, cn)
+    rows = []
+    for L in loads:
+        rows.append(edges(spec, netlist, work / cn, c, vdd2, L))
+        print(f"  {cn} {L:g} pF: {rows[-1]}", flush=True)
+    rate = fmax(spec, netlist, work / cn / "rate", c, vdd2, loads[0])
+    drv = drive(spec, netlist, work / cn, c, vdd2)
+    print(f"  {cn}: toggle {rate / 1e6:.0f} MHz, drive {drv}", flush=True)
+    rspec, rnet = _rx_view(spec, netlist, work / cn / "rx")
+    cfg = {"swing": overstress.io_supply(cn), "source_ohm": 50.0, "load_ff": 10.0, "edge_ps": 100.0}
+    tr, tf = rxbench.delays(rspec, rnet, work / cn / "rx", c, cfg, vdd2)
+    f_lat = rxbench.fmax(rspec, rnet, work / cn / "rx_lat", c, cfg, vdd2, shift=max(tr, tf))
+    f_same = rxbench.fmax(rspec, rnet, work / cn / "rx_same", c, cfg, vdd2, shift=0.0)
+    rx = (cn, cfg["swing"], tr, tf, f_lat, f_same)
+    print(f"  {cn}: receive {rx}", flush=True)
+    return rows, rate, drv, rx
+
+
 def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss"), loads=(5.0, 20.0)) -> str:
+    """Corners side by side, one process each."""
+    from concurrent.futures import ProcessPoolExecutor
     rows, rates, drv, rx = [], {}, {}, []
-    for cn in corners:
-        c = corner(cn)
-        vdd2 = overstress._volts(spec.raw["overstress"]["supplies"]["VDD2"], c.vdd, cn)
-        for L in loads:
-            rows.append(edges(spec, netlist, work / cn, c, vdd2, L))
-            print(f"  {cn} {L:g} pF: {rows[-1]}", flush=True)
-        rates[cn] = fmax(spec, netlist, work / cn / "rate", c, vdd2, loads[0])
-        drv[cn] = drive(spec, netlist, work / cn, c, vdd2)
-        print(f"  {cn}: toggle {rates[cn] / 1e6:.0f} MHz, drive {drv[cn]}", flush=True)
-        rspec, rnet = _rx_view(spec, netlist, work / cn / "rx")
-        cfg = {"swing": overstress.io_supply(cn), "source_ohm": 50.0, "load_ff": 10.0, "edge_ps": 100.0}
-        tr, tf = rxbench.delays(rspec, rnet, work / cn / "rx", c, cfg, vdd2)
-        f_lat = rxbench.fmax(rspec, rnet, work / cn / "rx_lat", c, cfg, vdd2, shift=max(tr, tf))
-        f_same = rxbench.fmax(rspec, rnet, work / cn / "rx_same", c, cfg, vdd2, shift=0.0)
-        rx.append((cn, cfg["swing"], tr, tf, f_lat, f_same))
-        print(f"  {cn}: receive {rx[-1]}", flush=True)
+    with ProcessPoolExecutor(len(corners)) as ex:
+        outs = list(ex.map(_corner_bench, [spec.name] * len(corners), [netlist] * len(corners),
+                           [work] * len(corners), corners, [loads] * len(corners)))
+    for cn, (r_, rate, d_, x_) in zip(corners, outs):
+        rows += r_
+        rates[cn], drv[cn] = rate, d_
+        rx.append(x_)
     w, h = rxbench.cell_area(gds, spec.name)
     lines = [f"# Transceiver benchmark: {spec.name}", "",
              f"Regenerate: `make trxbench` (runs `scarp trxbench {spec.name}`). Magic-extracted netlist with parasitic",
