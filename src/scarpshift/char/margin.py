@@ -104,9 +104,9 @@ def _highest(vp, st, names, v0, limit) -> tuple[float | None, str]:
     return float(vp[i]), "(none up to the end of the sweep)"
 
 
-def _one(name: str, netlist: Path, work: Path, cn: str) -> Margin:
+def _one(name: str, root: Path, netlist: Path, work: Path, cn: str) -> Margin:
     from .. import cells
-    spec = cells.load(name)
+    spec = cells.load(name, root)
     lim = overstress.limits()["lv"]
     c = corner(cn)
     vp, st, names, v0 = sweep(spec, netlist, Path(work) / cn, cn)
@@ -120,7 +120,8 @@ def run(spec, netlist: Path, work: Path, corners=("tt", "ss", "ff")) -> list[Mar
     """One process per corner, side by side."""
     from concurrent.futures import ProcessPoolExecutor
     with ProcessPoolExecutor(len(corners)) as ex:
-        return list(ex.map(_one, [spec.name] * len(corners), [netlist] * len(corners), [work] * len(corners), corners))
+        n = len(corners)
+        return list(ex.map(_one, [spec.name] * n, [spec.folder.parent] * n, [netlist] * n, [work] * n, corners))
 
 
 def report(results: dict[str, list[Margin]]) -> str:
