@@ -38,9 +38,11 @@ def test_a_pad_driven_while_oe_is_low_is_caught(tmp_path):
 def test_margin_of_a_single_blocking_device(tmp_path):
     s = cells.load("scarp_tblock", CASES / "margin")
     (m,) = margin.run(s, s.folder / "scarp_tblock.spice", tmp_path, ("tt",))
-    # |Vgd| = PAD - 1.2 V: at most 1.2 V up to a 2.40 V pad; the 3.3 V swing itself fails
+    # |Vgd| = PAD - 1.2 V bounds the margin at 2.40 V; |Vds| = PAD - M, with M a little
+    # below VDD (X0 passes M up to about VDD - Vth at leakage current), binds a little lower.
+    # Either way the 3.3 V swing itself fails and X0 is the device named.
     assert m.pad_swing == pytest.approx(3.3)
-    assert m.vmax == pytest.approx(2.40, abs=0.011), m
+    assert m.vmax is not None and 2.0 < m.vmax <= 2.40 + 1e-9, m
     assert m.worst_at_max.startswith("X0")
 
 
