@@ -2,15 +2,18 @@
 * Table II, Fig. 12), re-sized for SG13G2 1.2 V thin-oxide devices. Hand-written schematic.
 *
 * Transmit (OE = 1): pre-driver PUN = !(A & OE), PD = !A & OE drives MP0 / MN0 on node 1 (N1);
-* N1 reaches the pad through the blocking pair MN1 (gate G1) and MN2 (gate G2P).
-* Table II: transmit low: G1 = G2P = VDD; transmit high: G1 = G2P = VDD2 (so the pad reaches the
-* full VDD); receive: G1 = VDD, G2P = VDD / VDD2 following the pad.
+* N1 reaches the pad through the blocking pair MN1 (gate G1) and MN2 (gate G2).
+* Table II: transmit low: G1 = G2 = VDD; transmit high: G1 = G2 = VDD2 (so the pad reaches the
+* full VDD); receive: G1 = VDD, G2 = VDD / VDD2 following the pad.
 * G1: a GND/VDD -> VDD/VDD2 converter (the scarp_lsbias principle) from TXH = A & OE and PUN,
 * followed by a VDD/VDD2 inverter that drives the large gate.
-* G2P: the receive path of scarp_rxtol3 (inverter on N1, MP1 restore, dynamic gate bias on
-* G2/G2B) is kept whole; its latch node G2B drives a VDD/VDD2 inverter whose output is G2P.
-* In transmit the receive inverter follows N1 (= A), so the same bias circuit lifts G2P to
-* VDD2 when the buffer drives high and returns it to VDD when it drives low.
+* G2: the receive path of scarp_rxtol3 (issue 14) copied as it is, G2 being MN2's gate itself.
+* Its three restore terminals on VDD (MPRC's gate, MPK's source, MPF's drain) are tied to G1
+* instead: in receive and transmit-low G1 = VDD (the receiver exactly); in transmit-high
+* G1 = VDD2, so MPRC has VDD2 on gate and source (restore of node 2 off), MPK/MPF have VDD2 at
+* both ends, the latch holds G2 at VDD2 (MNS2: N1 high) and the diode string MD1-MD3 is off
+* (pad at VDD, G2 at VDD2). Transmit low is receive low.
+* MN2 here is 6x the receiver's (48u against 8u): the pad-to-G2 coupling MCP/MCQ is 6x too.
 .SUBCKT scarp_trxtol3 A OE PAD DIN VDD VDD2 VSS
 *.PININFO A:I OE:I PAD:B DIN:O VDD:B VDD2:B VSS:B
 * ---- pre-driver (VDD domain): OEB = !OE, PUN = !(A & OE), PD = !(A | OEB), TXH = !PUN
@@ -30,7 +33,7 @@ MPT TXH PUN VDD VDD sg13_lv_pmos m=1 w=1.6u l=130.00n ng=2
 MP0 N1 PUN VDD VDD sg13_lv_pmos m=1 w=48.0u l=130.00n ng=60
 MN0 N1 PD VSS VSS sg13_lv_nmos m=1 w=48.0u l=130.00n ng=32
 MN1 N2 G1 N1 VSS sg13_lv_nmos m=1 w=48.0u l=130.00n ng=32
-MN2 PAD G2P N2 VSS sg13_lv_nmos m=1 w=48.0u l=130.00n ng=32
+MN2 PAD G2 N2 VSS sg13_lv_nmos m=1 w=48.0u l=130.00n ng=32
 * ---- G1 converter (GND/VDD -> VDD/VDD2; scarp_lsbias principle): GZ = VDD2 when TXH = 1
 MPAG GZ GZB VDD2 VDD2 sg13_lv_pmos m=1 w=300.00n l=1.0u ng=1
 MPBG GZB GZ VDD2 VDD2 sg13_lv_pmos m=1 w=300.00n l=1.0u ng=1
@@ -52,41 +55,40 @@ MCG2 PUN GZB PUN VSS sg13_lv_nmos m=1 w=6.0u l=1.0u ng=6
 * G1 = not GZB in the VDD/VDD2 domain (pMOS in a VDD2 well, nMOS source at VDD)
 MPG1 G1 GZB VDD2 VDD2 sg13_lv_pmos m=1 w=8.0u l=130.00n ng=10
 MNG1 G1 GZB VDD VSS sg13_lv_nmos m=1 w=4.5u l=130.00n ng=3
-* G2P = not G2B in the VDD/VDD2 domain
-MPG2 G2P G2B VDD2 VDD2 sg13_lv_pmos m=1 w=8.0u l=130.00n ng=10
-MNG2 G2P G2B VDD VSS sg13_lv_nmos m=1 w=4.5u l=130.00n ng=3
-* ---- receive path of scarp_rxtol3 (MN2/MN1 above are the blocking pair)
-MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=300.00n l=130.00n ng=1
-MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=2.0u l=130.00n ng=2
-MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=700.00n l=130.00n ng=1
+* ---- receive path of scarp_rxtol3 (MN2/MN1 above are its blocking pair)
+* bootstrap of node 1 from node 2's edge
+MCM N1 N2 N1 VSS sg13_lv_nmos m=1 w=4.0u l=1.0u ng=4
+* active restore of node 2 to VDD2 (pad high); N2X clamped to VDD (pad low)
+MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=6.4u l=0.13u ng=8
+MPRC N2 G1 N2X VDD2 sg13_lv_pmos m=1 w=12.0u l=0.13u ng=15
+MPK G1 N2 N2X VDD2 sg13_lv_pmos m=1 w=3.2u l=0.13u ng=4
+* pad-driven gate bias: edge coupling onto G2, fast pull of G2 to VDD when node 2 falls
+MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=27.0u l=1.0u ng=18
+MCQ PAD G2 PAD VSS sg13_lv_nmos m=1 w=36.0u l=1.0u ng=24
+MPF G1 N2 G2 VDD2 sg13_lv_pmos m=1 w=3.2u l=0.13u ng=4
+* start-up: diode string from the pad to G2, inner nodes returned to G2 while the pad is low
+MD1 PAD PAD D1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
+MD2 D1 D1 D2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
+MD3 D2 D2 G2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
+MR1 D1 PAD G2 D1 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MR2 D2 PAD G2 D2 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+* input inverter, restore, output buffer
+MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=4.8u l=0.13u ng=6
+MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
+MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=2.4u l=0.13u ng=3
 MNI2 DIN NB VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
-MNI3 N3 NB VSS VSS sg13_lv_nmos m=1 w=2.0u l=130.00n ng=2
-MPI3 N3 NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
-MNI4 N4 NB VSS VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
-MPI4 N4 NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
-MNI5 N5 N4 VSS VSS sg13_lv_nmos m=1 w=2.0u l=130.00n ng=2
-MPI5 N5 N4 VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
-MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.0u l=500.00n ng=2
-MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=1.0u l=500.00n ng=2
-MNA G2 G2B VDD VSS sg13_lv_nmos m=1 w=500.00n l=500.00n ng=1
-MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=500.00n l=500.00n ng=1
+* gate-bias latch between VDD and VDD2
+MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.6u l=0.13u ng=2
+MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=4.0u l=0.13u ng=5
+MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=6.0u l=130.00n ng=6
+* static pull-downs
 MPL1 G2 VDD Y1 G2 sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 MNC1 Y1 VDD X1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
-MNS1 X1 N5 VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
-MPX1 X1 N5 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MPL2 G2B VDD Y2 G2B sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
-MNC2 Y2 VDD X2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
-MNS2 X2 N3 VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
-MPX2 X2 N3 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MCC1 N3 G2 N3 VSS sg13_lv_nmos m=1 w=12.0u l=1.0u ng=12
-MCC2 N5 G2B N5 VSS sg13_lv_nmos m=1 w=12.0u l=1.0u ng=12
-MD11 G2 G2 D11 VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
-MD12 D11 D11 D12 VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
-MD13 D12 D12 D13 VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
-MD14 D13 D13 N3 VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
-MD21 G2B G2B D21 VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
-MD22 D21 D21 D22 VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
-MD23 D22 D22 D23 VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
-MD24 D23 D23 N5 VSS sg13_lv_nmos m=1 w=300.00n l=500.00n ng=1
+MNS1 X1 NB VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
+MPX1 X1 NB VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MPL2 G2B VDD Y2 G2B sg13_lv_pmos m=1 w=6.4u l=130.00n ng=8
+MNC2 Y2 VDD X2 VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
+MNS2 X2 N1 VSS VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
+MPX2 X2 N1 VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 .ENDS
