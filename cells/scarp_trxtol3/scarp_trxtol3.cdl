@@ -13,7 +13,10 @@
 * G1 = VDD2, so MPRC has VDD2 on gate and source (restore of node 2 off), MPK/MPF have VDD2 at
 * both ends, the latch holds G2 at VDD2 (MNS2: N1 high) and the diode string MD1-MD3 is off
 * (pad at VDD, G2 at VDD2). Transmit low is receive low.
-* MN2 here is 6x the receiver's (48u against 8u): the pad-to-G2 coupling MCP/MCQ is 6x too.
+* MN2 here is 6x the receiver's (48u against 8u). MCP/MCQ scaled 6x (27u/36u) pulled G2 to
+* 0.6 V on a falling pad (5 pF, 50 ohm): MN2 nearly off, N1 held by MP1 for 5 ns (receive_low
+* failed its settle check). Chosen on the extracted netlist: MCP 4x (18u), MCQ as the receiver
+* (6u), MPF 3x (9.6u): G2 back at VDD and N1 at 0 within 2 ns of the pad edge, tt and ss.
 .SUBCKT scarp_trxtol3 A OE PAD DIN VDD VDD2 VSS
 *.PININFO A:I OE:I PAD:B DIN:O VDD:B VDD2:B VSS:B
 * ---- pre-driver (VDD domain): OEB = !OE, PUN = !(A & OE), PD = !(A | OEB), TXH = !PUN
@@ -35,17 +38,21 @@ MN0 N1 PD VSS VSS sg13_lv_nmos m=1 w=48.0u l=130.00n ng=32
 MN1 N2 G1 N1 VSS sg13_lv_nmos m=1 w=48.0u l=130.00n ng=32
 MN2 PAD G2 N2 VSS sg13_lv_nmos m=1 w=48.0u l=130.00n ng=32
 * ---- G1 converter (GND/VDD -> VDD/VDD2; scarp_lsbias principle): GZ = VDD2 when TXH = 1
-MPAG GZ GZB VDD2 VDD2 sg13_lv_pmos m=1 w=300.00n l=1.0u ng=1
-MPBG GZB GZ VDD2 VDD2 sg13_lv_pmos m=1 w=300.00n l=1.0u ng=1
+* Sized as scarp_rxtol3's G2/G2B latch and pull-downs (MPA/MPB 1.6u, MPL2 6.4u, MNC2/MNS2 4u):
+* with the scarp_lsbias sizes (pMOS 0.3u/1u) G1 fell 13.8 ns after A (GZB lifted by a 0.3u/1u
+* pMOS into the 12.5u G1 inverter), VDD2 -> VDD through MPG1/MNG1 meanwhile (0.8 mA at tt);
+* with these sizes it falls in 1.0 ns tt / 1.3 ns ss (extracted netlist, 5 pF at the pad).
+MPAG GZ GZB VDD2 VDD2 sg13_lv_pmos m=1 w=1.6u l=0.13u ng=2
+MPBG GZB GZ VDD2 VDD2 sg13_lv_pmos m=1 w=1.6u l=0.13u ng=2
 MNAG GZ GZB VDD VSS sg13_lv_nmos m=1 w=500.00n l=500.00n ng=1
 MNBG GZB GZ VDD VSS sg13_lv_nmos m=1 w=500.00n l=500.00n ng=1
-MPLG1 GZ VDD YG1 GZ sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
-MNCG1 YG1 VDD XG1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
-MNIG1 XG1 PUN VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
+MPLG1 GZ VDD YG1 GZ sg13_lv_pmos m=1 w=6.4u l=130.00n ng=8
+MNCG1 YG1 VDD XG1 VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
+MNIG1 XG1 PUN VSS VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
 MPXG1 XG1 PUN VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MPLG2 GZB VDD YG2 GZB sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
-MNCG2 YG2 VDD XG2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
-MNIG2 XG2 TXH VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
+MPLG2 GZB VDD YG2 GZB sg13_lv_pmos m=1 w=6.4u l=130.00n ng=8
+MNCG2 YG2 VDD XG2 VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
+MNIG2 XG2 TXH VSS VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
 MPXG2 XG2 TXH VDD VDD sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 * edge coupling (as the receiver's MCC1/MCC2): nMOS capacitors, gate on GZ over TXH and on
 * GZB over PUN, always 1.2 V across and inverted; they flip the latch on each edge, the
@@ -63,9 +70,9 @@ MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=6.4u l=0.13u ng=8
 MPRC N2 G1 N2X VDD2 sg13_lv_pmos m=1 w=12.0u l=0.13u ng=15
 MPK G1 N2 N2X VDD2 sg13_lv_pmos m=1 w=3.2u l=0.13u ng=4
 * pad-driven gate bias: edge coupling onto G2, fast pull of G2 to VDD when node 2 falls
-MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=27.0u l=1.0u ng=18
-MCQ PAD G2 PAD VSS sg13_lv_nmos m=1 w=36.0u l=1.0u ng=24
-MPF G1 N2 G2 VDD2 sg13_lv_pmos m=1 w=3.2u l=0.13u ng=4
+MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=18.0u l=1.0u ng=12
+MCQ PAD G2 PAD VSS sg13_lv_nmos m=1 w=6.0u l=1.0u ng=4
+MPF G1 N2 G2 VDD2 sg13_lv_pmos m=1 w=9.6u l=0.13u ng=12
 * start-up: diode string from the pad to G2, inner nodes returned to G2 while the pad is low
 MD1 PAD PAD D1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MD2 D1 D1 D2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
