@@ -336,6 +336,16 @@ could rest in the wrong state at ss (seen: 219 uA from VDD2 and MN2 at 2.1 V).
 For the transceiver: MPRC's gate, MPK's source and MPF's drain are the only restore
 terminals on VDD; tied to MN1's gate (VDD2 while transmitting high) instead, they switch
 the restore and the G2 pull-down off while the buffer drives the pad high.
+`scarp_trxtol3` (issue 8) does so: the receive path above copied whole, G2 being MN2's own
+gate (48u, 6x the receiver's); MCP 18u / MCQ 6u / MPF 9.6u (6x coupling pulled G2 to 0.6 V on a
+falling pad and held N1 for 5 ns); G1 from a GND/VDD -> VDD/VDD2 latch sized as the receiver's
+G2 latch (the `scarp_lsbias` sizes left G1 falling 13.8 ns after A). Measured on the extracted
+cell: kit DRC 0, kit LVS + netgen match, overstress 12/12 modes tt/ss, faults 3/3, drive tt
+6.08 mA sink at 0.4 V / 5.80 mA source at VDD-0.4 V, pad margin 3.60 V tt / 3.36 V ss.
+Open: the tri-state logic check fails. With OE low and the pad pulled to 0 through 10 kOhm the
+receive path holds it at 1.78 V (MPR/MPRC restore node 2 to VDD2 and MN2, gate at VDD2,
+passes it to the pad: 178 uA from VDD2); the receiver alone does the same (1.64 V, 164 uA,
+tt). And no Liberty yet: `char/lib` knows INPUT/OUTPUT pins only (no three_state).
 `scarp bench` reports the rate a user may rely on per corner (DIN 10-90 % in every half
 period, read with a fixed latency and within the same half period; G2 within 10 % of its
 target; no blocking-stack device above 1.2 V for more than 20 % of the half period), with
