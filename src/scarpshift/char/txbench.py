@@ -151,15 +151,18 @@ def kit_pad(cell: str, kind: str, loads_pf: list[float]) -> dict:
 
 
 def _rx_view(spec, netlist: Path, work: Path):
-    """The transceiver in receive (A and OE tied low) as a receiver cell for rxbench."""
+    """The transceiver in receive (A and OE tied to VSS inside) as a receiver cell for rxbench:
+    a flat copy of its subcircuit, so the bench reads its devices (the blocking stack) by name."""
+    import re
     name = f"{spec.name}_rx"
-    pins = subckt_pins(netlist, spec.name)
-    conn = " ".join("VSS" if p in ("A", "OE") else p for p in pins)
+    text = Path(netlist).read_text()
+    m = re.search(rf"^\.subckt\s+{re.escape(spec.name)}\b.*?$(.*?)^\.ends.*?$", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError(f"{netlist}: no .subckt {spec.name}; re-extract the cell")
     work.mkdir(parents=True, exist_ok=True)
     p = work / f"{name}.spice"
-    p.write_text(f".include {Path(netlist).resolve()}\n.subckt {name} PAD DIN VDD VDD2 VSS\n"
-                 f"X1 {conn} {spec.name}\n.ends {name}\n")
-    return SimpleNamespace(name=name, raw=spec.raw), p
+    p.write_text(f".subckt {name} PAD DIN VDD VDD2 VSS\nVTIE_A A VSS 0\nVTIE_OE OE VSS 0{m.group(1)}.ends {name}\n")
+    return SimpleNamespace(name=name, raw=spec.raw, folder=spec.folder), p
 
 
 def _corner_bench(name: str, netlist: Path, work: Path, cn: str, loads) -> tuple:
@@ -176,10 +179,9 @@ def _corner_bench(name: str, netlist: Path, work: Path, cn: str, loads) -> tuple
     print(f"  {cn}: toggle {rate / 1e6:.0f} MHz, drive {drv}", flush=True)
     rspec, rnet = _rx_view(spec, netlist, work / cn / "rx")
     cfg = {"swing": overstress.io_supply(cn), "source_ohm": 50.0, "load_ff": 10.0, "edge_ps": 100.0}
-    tr, tf = rxbench.delays(rspec, rnet, work / cn / "rx", c, cfg, vdd2)
-    f_lat = rxbench.fmax(rspec, rnet, work / cn / "rx_lat", c, cfg, vdd2, shift=max(tr, tf))
-    f_same = rxbench.fmax(rspec, rnet, work / cn / "rx_same", c, cfg, vdd2, shift=0.0)
-    rx = (cn, cfg["swing"], tr, tf, f_lat, f_same)
+    rb = rxbench.bench_corner(rspec, rnet, work / cn / "rx", cn, cfg, 0.0)
+    rx = (cn, cfg["swing"], rb.t_rise_ns * 1e-9, rb.t_fall_ns * 1e-9, rb.fmax_latency_ghz * 1e9,
+          rb.fmax_same_ghz * 1e9, rb.why_latency or "-", rb.why_same or "-")
     print(f"  {cn}: receive {rx}", flush=True)
     return rows, rate, drv, rx
 
@@ -235,8 +237,13 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss"), loads=
               "- fixed latency: DIN completes its 10-90 % swing within each half period shifted by the PAD->DIN delay "
               "measured at a slow rate;",
               "- same half period: DIN completes it inside the half period of the pad edge that caused it (no shift).", "",
-              "| corner | pad swing | PAD->DIN rise (ns) | PAD->DIN fall (ns) | rate, fixed latency | rate, same half period |",
-              "|---|---:|---:|---:|---:|---:|"]
-    for cn, sw, tr, tf, fl, fs in rx:
-        lines.append(f"| {cn} | {sw:g} V | {tr * 1e9:.3f} | {tf * 1e9:.3f} | {fl / 1e9:.2f} GHz | {fs / 1e9:.2f} GHz |")
+              "| corner | pad swing | PAD->DIN rise (ns) | PAD->DIN fall (ns) | rate, fixed latency | rate, same half period "
+              "| limited by (latency / same) |",
+              "|---|---:|---:|---:|---:|---:|---|"]
+    for cn, sw, tr, tf, fl, fs, wl, ws in rx:
+        lines.append(f"| {cn} | {sw:g} V | {tr * 1e9:.3f} | {tf * 1e9:.3f} | {fl / 1e9:.2f} GHz | {fs / 1e9:.2f} GHz "
+                     f"| {wl} / {ws} |")
+    lines += ["", "0.00 GHz: the lowest rate tried (0.25 GHz) already fails; the conditions are `reports/receiver.md`'s "
+              "(DIN swing, G2 within 10 % of its target, no stack device above 1.2 V + 1 mV for more than 20 % of the "
+              "half period)."]
     return "\n".join(lines) + "\n"
