@@ -71,6 +71,28 @@ def test_sop_functions():
     assert model._sop(["A", "B", "C"], [(1, 0, 0), (1, 0, 1), (1, 1, 0), (1, 1, 1)]) == "A"
 
 
+def test_sop_with_dont_cares():
+    # the pad's function: driven to A while OE is high, the OE-low rows free
+    assert model._sop(["OE", "A"], [(1, 1)], [(0, 0), (0, 1)]) == "A"
+    assert model._sop(["OE", "A"], [(1, 1)]) == "OE&A"
+
+
+def test_tristate_model_of_the_transceiver(tmp_path):
+    """PAD inout: function A, three_state !OE, data arc A->PAD, enable / disable arcs from OE
+    for both driven levels, PAD->DIN; the released vectors are OE low."""
+    names = {c.name for c in cells.discover()}
+    if "scarp_trxtol3" not in names:
+        pytest.skip("no transceiver in this library")
+    c = model.lib_cell(cells.load("scarp_trxtol3"), tmp_path)
+    assert c.inouts == ["PAD"] and c.in_dom("PAD") == "VIO" and c.domain["PAD"] == "VDD"
+    assert c.functions == {"PAD": "A", "DIN": "PAD"} and c.three_state == {"PAD": "!OE"}
+    assert c.released == {(0, 0), (1, 0)}
+    got = {(a.pin, a.out, a.ttype, a.level) for a in c.arcs}
+    assert got == {("A", "PAD", "combinational", 0), ("OE", "PAD", "tristate", 0),
+                   ("OE", "PAD", "tristate", 1), ("PAD", "DIN", "combinational", 0)}
+    assert c.arcs[0].pin == "A"       # the arc check_arcs re-simulates
+
+
 def test_models_of_every_cell(tmp_path):
     kinds = {}
     for spec in cells.discover():
@@ -134,6 +156,18 @@ def test_audit_catches_missing_related_power_pin(tmp_path):
     bad.write_text(text.replace("      related_power_pin : VDD;\n", "", 1))
     faults = check.audit(bad)
     assert any("related_power_pin" in f for f in faults)
+
+
+def test_audit_catches_inout_without_three_state(tmp_path):
+    _need_library()
+    text = (LIB / "scarp_tt.lib").read_text()
+    if "direction : inout;" not in text:
+        pytest.skip("no inout pin in this library")
+    bad = tmp_path / "bad.lib"
+    bad.write_text(text.replace('      three_state : "!OE";\n', "", 1))
+    assert any("without three_state" in f for f in check.audit(bad))
+    bad.write_text(text.replace("timing_type : three_state_disable;", "timing_type : combinational;", 1))
+    assert any("three_state_disable" in f for f in check.audit(bad))
 
 
 def test_header_names_generator_sources_kit():

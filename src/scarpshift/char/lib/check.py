@@ -57,9 +57,15 @@ def audit(path: Path) -> list[str]:
                 if v is None or _s(v) not in pgs:
                     faults.append(f"{where}: pin {pn} {attr} {v} is not a pg_pin of the cell")
             d = _s(p.get("direction"))
-            if d == "input" and p.get("capacitance") is None:
-                faults.append(f"{where}: input {pn} without capacitance")
-            if d == "output":
+            if d in ("input", "inout") and p.get("capacitance") is None:
+                faults.append(f"{where}: {d} {pn} without capacitance")
+            if d == "inout":
+                types = {_s(t.get("timing_type")) for t in p.get_groups("timing")}
+                if p.get("three_state") is None:
+                    faults.append(f"{where}: inout {pn} without three_state")
+                elif not {"three_state_enable", "three_state_disable"} <= types:
+                    faults.append(f"{where}: inout {pn} lacks a three_state_enable / three_state_disable arc")
+            if d in ("output", "inout"):
                 if p.get("function") is None:
                     faults.append(f"{where}: output {pn} without function")
                 if p.get("power_down_function") is None:

@@ -10,6 +10,8 @@ from .stimuli import Point
 def arc_tables(cell: LibCell, arc: Arc, c: LibCorner, pts: list[Point], res: dict[str, float]) -> dict:
     """cell_rise/fall, rise/fall_transition (ns), rise/fall energy per rail (pJ, the load's
     C*V*dV taken out of the output's rail on its rising edge), input charge (pC)."""
+    if arc.ttype == "tristate":
+        return _tristate_tables(cell, arc, c, pts, res)
     pos = arc.sense == "positive_unate"
     out_rail = cell.domain[arc.out]
     lo, hi = c.volts(cell.low_domain.get(arc.out, "VSS")), c.volts(out_rail)
@@ -42,6 +44,30 @@ def leakage(cell: LibCell, c: LibCorner, vectors: list[tuple], res: dict[str, fl
     out = []
     for v, vec in enumerate(vectors):
         pw = sum(c.volts(r) * res[f"i{r}_{v}"] for r in cell.powers)
-        pw += sum(c.volts(cell.domain[q]) * b * res[f"iin{q}_{v}"] for q, b in zip(cell.inputs, vec))
+        pw += sum(c.volts(cell.in_dom(q)) * b * res[f"iin{q}_{v}"] for q, b in zip(cell.when_pins, vec)
+                  if f"iin{q}_{v}" in res)
         out.append({"vector": list(vec), "power_pw": pw * 1e12})
     return out
+
+
+def _tristate_tables(cell: LibCell, arc: Arc, c: LibCorner, pts: list[Point], res: dict[str, float]) -> dict:
+    """One driven level of a three-state arc: the enable edge (input rising: delay, transition,
+    energy per rail as a combinational edge) and the disable edge (input falling: delay to the
+    pad leaving its level, its transition through the pull resistor)."""
+    lo, hi = c.volts(cell.low_domain.get(arc.out, "VSS")), c.volts(cell.domain[arc.out])
+    t = {"enable": [], "enable_transition": [], "disable": [], "disable_transition": [],
+         "enable_power": {r: [] for r in cell.powers}, "qin_rise": [], "qin_fall": []}
+    for p in pts:
+        k = p.k
+        t["enable"].append(res[f"d1_{k}"] * 1e9)
+        t["enable_transition"].append(res[f"t1_{k}"] * 1e9)
+        t["disable"].append(res[f"d2_{k}"] * 1e9)
+        t["disable_transition"].append(res[f"t2_{k}"] * 1e9)
+        for r in cell.powers:
+            energy = -c.volts(r) * (res[f"q{r}1_{k}"] - res[f"i{r}1_{k}"] * p.period)
+            if arc.level and r == cell.domain[arc.out]:
+                energy -= p.load * (hi - lo) * hi
+            t["enable_power"][r].append(energy * 1e12)
+        t["qin_rise"].append(-res[f"qin1_{k}"] * 1e12)
+        t["qin_fall"].append(res[f"qin2_{k}"] * 1e12)
+    return t

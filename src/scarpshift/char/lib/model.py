@@ -7,6 +7,14 @@
   an (input, output) pair that some vector of the other inputs makes sensitive; its sense
   from the table; the side inputs at the first sensitising vector.
 - domains: cell.yaml ``logic.domains`` (default VDD) and ``logic.low_domains``.
+- a tri-state pad (an ``INOUT`` pin, cell.yaml ``logic.inout``): its model table comes from
+  the tri-state logic test's Icarus bench (the pad weakly kept at 0 and 1): the vectors where
+  the pad follows the keeper release it (Liberty ``three_state``), the others drive it
+  (``function``); the pad is an input of the other outputs (``DIN = PAD``) in every vector
+  it reaches. Arcs: combinational data -> pad, the enable's ``three_state_enable`` /
+  ``three_state_disable`` (one arc per driven pad level), pad -> outputs. The pad's input
+  level is its ``logic.domains`` entry (the pad swing VIO), its driven level
+  ``liberty.drive_domain`` (default VDD).
 - kind: cell.yaml ``liberty.kind`` or, by default, from ``lef_class`` (SPACER: fill, WELLTAP:
   tap, TIEHIGH/TIELOW: tie), an ``liberty.isolation`` block (isolation), a data input in
   another domain than its output (level_shifter), else combinational.
@@ -19,6 +27,10 @@ cell.yaml may say (all optional)::
       level_shifter: {enable: EN}     # level_shifter_enable_pin
       period_ns: 5                    # how long each edge is given to settle (default logic.period_ns)
       load_scale: 0.2                 # the kit's load indices times this (a weak cell: max_capacitance)
+      drive_domain: VDD               # an inout pin's driven level (default VDD)
+      pull_ohm: 10000                 # the resistor that holds a released pad at the other level
+                                      # while its enable / disable arcs are measured (default
+                                      # logic.keeper_ohm)
 """
 from __future__ import annotations
 
@@ -40,10 +52,13 @@ class Arc:
     out: str
     sense: str              # positive_unate | negative_unate
     side: tuple             # ((pin, bit), ...) the other inputs while pin toggles
+    ttype: str = "combinational"   # or "tristate": pin rising enables out, falling releases it
+    level: int = 0          # tristate: the level out is driven to while enabled
 
     @property
     def key(self) -> str:
-        return f"{self.pin}_{self.out}"
+        k = f"{self.pin}_{self.out}"
+        return k if self.ttype == "combinational" else f"{k}_ts{self.level}"
 
 
 @dataclass
@@ -63,6 +78,20 @@ class LibCell:
     enable: str | None = None             # isolation / level-shifter enable pin
     period: float = 5e-9
     load_scale: float = 1.0
+    inouts: list[str] = field(default_factory=list)      # tri-state pads (also in outputs)
+    in_domain: dict[str, str] = field(default_factory=dict)   # an inout's input level
+    three_state: dict[str, str] = field(default_factory=dict)  # inout -> condition it is released
+    released: set = field(default_factory=set)            # input vectors that release the pad
+    pull_ohm: float = 10e3
+
+    def in_dom(self, pin: str) -> str:
+        """The level a pin is driven with when it is an input (an inout: its pad swing)."""
+        return self.in_domain.get(pin, self.domain.get(pin, "VDD"))
+
+    @property
+    def when_pins(self) -> list[str]:
+        """The pins of a table / leakage vector: the inputs, then the inouts."""
+        return self.inputs + self.inouts
 
     @property
     def powers(self) -> list[str]:
@@ -119,16 +148,17 @@ def _kind(spec: CellSpec, lib: dict, inputs, outputs, domain) -> str:
     return "combinational"
 
 
-def _sop(inputs: list[str], rows: list[tuple]) -> str:
-    """A sum of products for the minterms rows (small inputs: prime implicants, greedy cover)."""
+def _sop(inputs: list[str], rows: list[tuple], dc: list[tuple] = ()) -> str:
+    """A sum of products for the minterms rows, the rows dc free (don't care) (small inputs:
+    prime implicants, greedy cover)."""
     n = len(inputs)
     if not rows:
         return "0"
-    if len(rows) == 2 ** n:
+    if len(set(rows) | set(dc)) == 2 ** n:
         return "1"
     on = set(rows)
     # implicants: tuples of 0/1/None; grow by merging (Quine-McCluskey)
-    cur = {tuple(r) for r in rows}
+    cur = {tuple(r) for r in rows} | {tuple(r) for r in dc}
     primes = set()
     while cur:
         nxt, used = set(), set()
@@ -168,6 +198,90 @@ def _model_table_cached(name: str, inputs: tuple, outputs: tuple, work: str, vha
     if not inputs:
         return _const_table(load(name), list(outputs), Path(work))
     return model_table(load(name), list(inputs), list(outputs), Path(work))
+
+
+@functools.lru_cache(maxsize=None)
+def _ts_table_cached(name: str, inputs: tuple, pad: str, outputs: tuple, work: str, vhash: str):
+    from ...cells import load
+    from ...sim.tristate import model_table
+    return model_table(load(name), list(inputs), pad, list(outputs), Path(work))
+
+
+def _unate(cell: LibCell, pins: list[str], rows: dict, j: int, out: str, src) -> None:
+    """Combinational arcs pin -> out over the care rows {bits: out chars} (pins order)."""
+    for i, p in enumerate(pins):
+        senses, first = set(), None
+        for r in sorted(rows):
+            if r[i] != 0:
+                continue
+            r1 = r[:i] + (1,) + r[i + 1:]
+            if r1 not in rows:
+                continue
+            a, b = rows[r][j], rows[r1][j]
+            if a != b:
+                senses.add("positive_unate" if b == "1" else "negative_unate")
+                if first is None:
+                    first = r
+        if not senses:
+            continue
+        if len(senses) > 1:
+            raise CellError(f"{src}: {p} -> {out} is not unate; the characteriser handles unate arcs only")
+        side = tuple((q, first[k]) for k, q in enumerate(pins) if q != p)
+        cell.arcs.append(Arc(p, out, senses.pop(), side))
+
+
+def _tristate(cell: LibCell, ts: dict) -> None:
+    """Functions, three_state condition and arcs of a cell with one tri-state pad, from the
+    tri-state model table {(inputs..., keeper): (pad, other outputs...)}."""
+    src = cell.spec.verilog
+    pad = cell.inouts[0]
+    others = [o for o in cell.outputs if o != pad]
+    n = len(cell.inputs)
+    vecs = sorted({k[:n] for k in ts})
+    drive = {}
+    for v in vecs:
+        p0, p1 = ts[v + (0,)][0], ts[v + (1,)][0]
+        if (p0, p1) == ("0", "1"):
+            cell.released.add(v)
+        elif p0 == p1 and p0 in "01":
+            drive[v] = p0
+        else:
+            raise CellError(f"{src}: pad {pad} is {p0}/{p1} for inputs {v} with the keeper at 0/1: "
+                            f"Liberty needs a pad that is driven to 0/1 or released")
+    if not drive:
+        raise CellError(f"{src}: the model never drives {pad}; it is no tri-state output")
+    cell.three_state[pad] = _sop(cell.inputs, sorted(cell.released)) if cell.released else "0"
+    cell.functions[pad] = _sop(cell.inputs, [v for v, b in drive.items() if b == "1"], sorted(cell.released))
+    # the other outputs as functions of the inputs and the pad, at every (inputs, pad) reached
+    rows = {}
+    for k, outs in ts.items():
+        v = k[:n]
+        pbit = k[n] if v in cell.released else int(drive[v])
+        if any(o not in "01" for o in outs[1:]):
+            raise CellError(f"{src}: output {outs[1:]} for inputs {v}, pad {pbit}: Liberty needs a 0/1 model")
+        rows[v + (pbit,)] = (str(pbit),) + tuple(outs[1:])
+    cell.table = rows                     # leakage vectors: (inputs..., pad)
+    pins = cell.inputs + [pad]
+    dc = [r for r in itertools.product((0, 1), repeat=n + 1) if r not in rows]
+    # pad arcs first (the arc the Liberty check re-simulates is the data -> pad one)
+    drows = {v: (b,) for v, b in drive.items()}
+    _unate(cell, cell.inputs, drows, 0, pad, src)
+    for i, p in enumerate(cell.inputs):
+        seen = set()
+        for v in vecs:
+            if v[i] != 0:
+                continue
+            v1 = v[:i] + (1,) + v[i + 1:]
+            if v in cell.released and v1 in drive and drive[v1] not in seen:
+                seen.add(drive[v1])
+                side = tuple((q, v1[k]) for k, q in enumerate(cell.inputs) if q != p)
+                cell.arcs.append(Arc(p, pad, "positive_unate", side, "tristate", int(drive[v1])))
+            elif v1 in cell.released and v in drive:
+                raise CellError(f"{src}: {p} rising releases {pad}; the characteriser handles an "
+                                f"active-high enable only")
+    for j, o in enumerate(others, 1):
+        cell.functions[o] = _sop(pins, [r for r, outs in rows.items() if outs[j] == "1"], dc)
+        _unate(cell, pins, rows, j, o, src)
 
 
 def _const_table(spec: CellSpec, outputs: list[str], work: Path) -> dict:
@@ -213,13 +327,23 @@ def lib_cell(spec: CellSpec, work: Path) -> LibCell:
     missing = [p for p in signals if p not in pd]
     if missing:
         raise CellError(f"{where}: no direction for pin(s) {', '.join(missing)}; add them to pin_direction")
-    bad = [p for p in signals if str(pd[p]).upper() not in ("INPUT", "OUTPUT")]
+    bad = [p for p in signals if str(pd[p]).upper() not in ("INPUT", "OUTPUT", "INOUT")]
     if bad:
-        raise CellError(f"{where}: pin_direction of {', '.join(bad)} must be INPUT or OUTPUT")
+        raise CellError(f"{where}: pin_direction of {', '.join(bad)} must be INPUT, OUTPUT or INOUT")
     inputs = [p for p in signals if str(pd[p]).upper() == "INPUT"]
-    outputs = [p for p in signals if str(pd[p]).upper() == "OUTPUT"]
+    inouts = [p for p in signals if str(pd[p]).upper() == "INOUT"]
+    outputs = [p for p in signals if str(pd[p]).upper() in ("OUTPUT", "INOUT")]
+    if inouts and (len(inouts) > 1 or logic.get("inout") != inouts[0]):
+        raise CellError(f"{where}: INOUT pin(s) {', '.join(inouts)}: one tri-state pad, named in logic.inout")
     domain = {p: "VDD" for p in signals}
     domain.update(logic.get("domains") or {})
+    in_domain = {}
+    for p in inouts:
+        in_domain[p] = domain[p]
+        domain[p] = str(lib.get("drive_domain", "VDD"))
+        if in_domain[p] not in RAILS:
+            raise CellError(f"{where}: pin {p} in domain {in_domain[p]!r}, not a supply of the library "
+                            f"({', '.join(RAILS)}); fix logic.domains")
     low = {p: "VSS" for p in outputs}
     low.update(logic.get("low_domains") or {})
     for p, d in list(domain.items()) + list(low.items()):
@@ -237,7 +361,7 @@ def lib_cell(spec: CellSpec, work: Path) -> LibCell:
     if not 0 < load_scale <= 1:
         raise CellError(f"{where}: liberty.load_scale must be a number in (0, 1]")
     cell = LibCell(spec.name, spec, kind, pins, inputs, outputs, supplies, domain, low, period=period,
-                   load_scale=load_scale)
+                   load_scale=load_scale, inouts=inouts, in_domain=in_domain)
     if not cell.has_devices:
         if signals:
             raise CellError(f"{where}: a {kind} cell has no signal pins, found {', '.join(signals)}")
@@ -253,6 +377,17 @@ def lib_cell(spec: CellSpec, work: Path) -> LibCell:
         raise CellError(f"{where}: a {kind} cell needs an output pin")
     src = spec.verilog
     vhash = str(src.stat().st_mtime_ns) if src.is_file() else ""
+    if inouts:
+        try:
+            cell.pull_ohm = float(lib.get("pull_ohm", logic.get("keeper_ohm", 10e3)))
+        except (TypeError, ValueError):
+            cell.pull_ohm = -1
+        if not cell.pull_ohm > 0:
+            raise CellError(f"{where}: liberty.pull_ohm must be a positive number of ohms")
+        _tristate(cell, _ts_table_cached(spec.name, tuple(inputs), inouts[0],
+                                         tuple(o for o in outputs if o != inouts[0]),
+                                         str(work / "model_ts"), vhash))
+        return cell
     table = _model_table_cached(spec.name, tuple(inputs), tuple(outputs), str(work / "model"), vhash)
     for row, outs in table.items():
         if any(o not in "01" for o in outs):

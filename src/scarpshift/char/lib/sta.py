@@ -1,6 +1,7 @@
 """OpenSTA on our Liberty: every file read with no error and no warning about our cells, a
 netlist made from the LEF's macros (one instance per cell with signal pins, its pins as the
-LEF names them) linked, and a timed path reported through every signal cell's outputs."""
+LEF names them; an INOUT pin on an inout port) linked, and a timed path reported through
+every signal cell's outputs and inouts."""
 from __future__ import annotations
 
 import re
@@ -22,7 +23,7 @@ class StaResult:
 
 
 def lef_macros(lef: Path) -> dict[str, dict[str, str]]:
-    """{macro: {signal pin: INPUT|OUTPUT}} from a LEF (power and ground pins left out)."""
+    """{macro: {signal pin: INPUT|OUTPUT|INOUT}} from a LEF (power and ground pins left out)."""
     out = {}
     for m in re.finditer(r"^MACRO (\S+)(.*?)^END \1", Path(lef).read_text(), re.S | re.M):
         pins = {}
@@ -46,9 +47,9 @@ def netlist(macros: dict[str, dict[str, str]], top: str = "scarp_sta_top") -> tu
         conns = []
         for p, d in pins.items():
             net = f"{name}_{p}"
-            ports.append(("input" if d == "INPUT" else "output", net))
+            ports.append(({"INPUT": "input", "INOUT": "inout"}.get(d, "output"), net))
             conns.append(f".{p}({net})")
-            if d == "OUTPUT" and any(x == "INPUT" for x in pins.values()):   # tie cells: no path
+            if d in ("OUTPUT", "INOUT") and any(x == "INPUT" for x in pins.values()):   # tie cells: no path
                 outs.setdefault(name, []).append(p)
         body.append(f"  {name} u_{name} ({', '.join(conns)});")
     decl = [f"  {d} {n};" for d, n in ports]

@@ -4,7 +4,10 @@ and reruns the transient). Leakage: one instance per input vector, one operating
 
 Thresholds as the kit's standard-cell Liberty: delays 50 % to 50 %, transitions 20 %-80 %
 (the input ramp is 0-100 % in transition / 0.6), of each pin's own swing (its domain; an
-output's low level is its low domain)."""
+output's low level is its low domain; a tri-state pad's input swing its pad domain).
+A three-state arc (arc.ttype "tristate") runs with a resistor holding the released pad at
+the other level: the enable edge is timed as a combinational one, the disable edge to the pad
+leaving its driven level by DISABLE of the swing."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -17,7 +20,11 @@ from .model import Arc, LibCell
 T0 = 0.2e-9           # first edge (after the operating point)
 LOWER, UPPER = 0.2, 0.8
 TSTEP = 20e-12      # smallest cap on the transient step (finer: minutes for < 4 % at the smallest points)
-STEPS_PER_PERIOD = 200   # the cap grows with the cell's settle time (slow bias cells take 40 ns)
+STEPS_PER_PERIOD = 200
+#: three-state disable: the delay from the enable's 50 % to the released pad leaving its
+#: driven level by this fraction of its swing, pulled by the cell's ``pull_ohm`` towards the
+#: other level (its transition is then that resistor's 20-80 %, with the load)
+DISABLE = 0.1   # the cap grows with the cell's settle time (slow bias cells take 40 ns)
 
 
 @dataclass(frozen=True)
@@ -57,13 +64,13 @@ def arc_deck(cell: LibCell, arc: Arc, c: LibCorner, netlist: Path, pts: list[Poi
     the load, runs a transient and measures it (many points, one ngspice process).
     Returns the deck and the RESULT names it prints (<quantity>_<point>)."""
     pins = subckt_pins(netlist, cell.name)
-    vin = c.volts(cell.domain[arc.pin])
+    vin = c.volts(cell.in_dom(arc.pin))
     lo, hi = _swing(cell, c, arc.out)
     mid = (lo + hi) / 2
     lines = _hdr(c, cell, netlist, f"arc {arc.pin}->{arc.out}")
     side = dict(arc.side)
     for p, b in side.items():
-        lines.append(f"VSIDE_{p} side_{p} 0 {c.volts(cell.domain[p]) * b:.6g}")
+        lines.append(f"VSIDE_{p} side_{p} 0 {c.volts(cell.in_dom(p)) * b:.6g}")
     conn = []
     for q in pins:
         if q in cell.supplies:
@@ -83,7 +90,14 @@ def arc_deck(cell: LibCell, arc: Arc, c: LibCorner, netlist: Path, pts: list[Poi
     lines.append(f"VIN in 0 PULSE(0 {vin:.6g} {T0:.4e} {p0.ramp:.4e} {p0.ramp:.4e} "
                  f"{p0.period - p0.ramp:.4e} {2 * p0.period:.4e})")
     lines.append(f"CL o_{arc.out} 0 {p0.load:.6e}")
-    out_edge1 = "RISE" if arc.sense == "positive_unate" else "FALL"
+    tristate = arc.ttype == "tristate"
+    if tristate:
+        # the released pad is held at the other level by a resistor; the enable (input rising)
+        # drives it to arc.level, the disable (input falling) lets the resistor take it back
+        lines += [f"VPULL pull 0 {lo if arc.level else hi:.6g}", f"RPULL pull o_{arc.out} {cell.pull_ohm:.6g}"]
+        out_edge1 = "RISE" if arc.level else "FALL"
+    else:
+        out_edge1 = "RISE" if arc.sense == "positive_unate" else "FALL"
     out_edge2 = "FALL" if out_edge1 == "RISE" else "RISE"
     o = f"v(o_{arc.out})"
     a, b = lo + LOWER * (hi - lo), lo + UPPER * (hi - lo)
@@ -97,8 +111,11 @@ def arc_deck(cell: LibCell, arc: Arc, c: LibCorner, netlist: Path, pts: list[Poi
                  f"{p.period - p.ramp:.4e} {2 * p.period:.4e} ]",
                  f"alter CL = {p.load:.6e}", f"tran {step:.3e} {tend:.5e} 0 {step:.3e}"]
         for e, (tin, ein, eout) in enumerate(((t1, "RISE", out_edge1), (t2, "FALL", out_edge2)), 1):
+            targ = mid
+            if tristate and e == 2:   # disable: the pad has left its driven level by 10 % of the swing
+                targ = hi - DISABLE * (hi - lo) if eout == "FALL" else lo + DISABLE * (hi - lo)
             m = [(f"d{e}", f"TRIG v(in) VAL={vin / 2:.6g} TD={tin:.5e} {ein}=1 "
-                           f"TARG {o} VAL={mid:.6g} TD={tin:.5e} {eout}=1")]
+                           f"TARG {o} VAL={targ:.6g} TD={tin:.5e} {eout}=1")]
             if eout == "RISE":
                 m.append((f"t{e}", f"TRIG {o} VAL={a:.6g} TD={tin:.5e} RISE=1 TARG {o} VAL={b:.6g} TD={tin:.5e} RISE=1"))
             else:
@@ -123,8 +140,11 @@ def leak_deck(cell: LibCell, c: LibCorner, netlist: Path) -> tuple[str, list[str
     vectors = sorted(cell.table) if cell.table else [()]
     lines = _hdr(c, cell, netlist, "leakage")
     ctrl, names = ["op"], []
+    nin = len(cell.inputs)
     for v, vec in enumerate(vectors):
         bits = dict(zip(cell.inputs, vec))
+        if cell.inouts and tuple(vec[:nin]) in cell.released:   # the released pad held by a source
+            bits[cell.inouts[0]] = vec[nin]
         conn = []
         for q in pins:
             if q in cell.supplies:
@@ -135,7 +155,7 @@ def leak_deck(cell: LibCell, c: LibCorner, netlist: Path) -> tuple[str, list[str
                 conn.append(f"o_{q}_{v}")
         lines.append(f"X{v} {' '.join(conn)} {cell.name}")
         for q, b in bits.items():
-            lines.append(f"VIN_{q}_{v} in_{q}_{v} 0 {c.volts(cell.domain[q]) * b:.6g}")
+            lines.append(f"VIN_{q}_{v} in_{q}_{v} 0 {c.volts(cell.in_dom(q)) * b:.6g}")
         for r in cell.powers:
             lines.append(f"V{r}_{v} r_{r}_{v} 0 {c.volts(r):.6g}")
             n = f"i{r}_{v}"

@@ -77,7 +77,7 @@ def source_revision(names: list[str]) -> str:
 
 
 def _when(cell: LibCell, vec: tuple) -> str:
-    return "&".join(p if b else f"!{p}" for p, b in zip(cell.inputs, vec))
+    return "&".join(p if b else f"!{p}" for p, b in zip(cell.when_pins, vec))
 
 
 def _pd_function(cell: LibCell, out: str) -> str:
@@ -92,8 +92,8 @@ def _voltage_groups(cell_list: list[LibCell], c: LibCorner) -> tuple[list[str], 
     """input_voltage / output_voltage groups, one per (low, high) level pair in use."""
     ins, outs, text = {}, {}, []
     for cell in cell_list:
-        for p in cell.inputs:
-            d = cell.domain[p]
+        for p in cell.inputs + cell.inouts:
+            d = cell.in_dom(p)
             ins.setdefault(d, f"{d}_in")
         for p in cell.outputs:
             key = (cell.low_domain.get(p, "VSS"), cell.domain[p])
@@ -149,8 +149,9 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
             L += ["    leakage_power () {", f"      value : {_f(x['power_pw'])};",
                   f'      when : "{_when(cell, tuple(x["vector"]))}";', "    }"]
     arcs = {int(k): v for k, v in (data.get("arcs") or {}).items()}
-    for p in cell.inputs:
-        d = cell.domain[p]
+
+    def capacitance(p: str) -> list[str]:
+        d = cell.in_dom(p)
         qs = [(arcs[i]["qin_rise"][mid], arcs[i]["qin_fall"][mid]) for i, a in enumerate(cell.arcs)
               if a.pin == p and i in arcs]
         if not qs:
@@ -159,12 +160,15 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
         v = c.volts(d)
         cr = sum(q[0] for q in qs) / len(qs) / v
         cf = sum(q[1] for q in qs) / len(qs) / v
-        L += [f"    pin ({p}) {{", "      direction : input;", f"      related_power_pin : {cell.related_power(p)};",
-              f"      related_ground_pin : {cell.grounds[0]};", f"      capacitance : {_f((cr + cf) / 2)};",
-              f"      rise_capacitance : {_f(cr)};", f"      fall_capacitance : {_f(cf)};",
-              f"      input_voltage : {ins[d]};"]
+        out = [f"      capacitance : {_f((cr + cf) / 2)};", f"      rise_capacitance : {_f(cr)};",
+               f"      fall_capacitance : {_f(cf)};", f"      input_voltage : {ins[d]};"]
         if d not in cell.supplies:
-            L.append(f"      input_signal_level : {d};")
+            out.append(f"      input_signal_level : {d};")
+        return out
+
+    for p in cell.inputs:
+        L += [f"    pin ({p}) {{", "      direction : input;", f"      related_power_pin : {cell.related_power(p)};",
+              f"      related_ground_pin : {cell.grounds[0]};", *capacitance(p)]
         if cell.kind == "level_shifter":
             L.append(f"      level_shifter_{'enable' if p == cell.enable else 'data'}_pin : true;")
         if cell.kind == "isolation":
@@ -172,16 +176,29 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
         L.append("    }")
     for o in cell.outputs:
         key = (cell.low_domain.get(o, "VSS"), cell.domain[o])
-        L += [f"    pin ({o}) {{", "      direction : output;", f'      function : "{cell.functions[o]}";',
-              f"      related_power_pin : {cell.domain[o]};", f"      related_ground_pin : {cell.grounds[0]};",
+        inout = o in cell.inouts
+        L += [f"    pin ({o}) {{", f"      direction : {'inout' if inout else 'output'};",
+              f'      function : "{cell.functions[o]}";']
+        if inout:
+            L.append(f'      three_state : "{cell.three_state[o]}";')
+        L += [f"      related_power_pin : {cell.domain[o]};", f"      related_ground_pin : {cell.grounds[0]};",
               f'      power_down_function : "{_pd_function(cell, o)}";', f"      output_voltage : {outs[key]};"]
+        if inout:
+            L += capacitance(o)
         if cell.kind == "tie":
             L.append("    }")
             continue
         loads = cell_loads(cell)
         L += [f"      max_capacitance : {_f(max(loads))};", f"      max_transition : {_f(max(s1))};"]
+        tristate = {}
         for i, a in enumerate(cell.arcs):
             if a.out != o:
+                continue
+            if a.ttype == "tristate":
+                if i not in arcs:
+                    raise cells.CellError(f"{build_dir() / 'char' / c.name / (cell.name + '.json')}: arc "
+                                          f"{a.pin}->{o} (three-state, level {a.level}) missing; re-run `scarp liberty`")
+                tristate.setdefault(a.pin, {})[a.level] = arcs[i]
                 continue
             if i not in arcs:
                 raise cells.CellError(f"{build_dir() / 'char' / c.name / (cell.name + '.json')}: arc "
@@ -198,8 +215,39 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
                 L += _table("rise_power", POWER_T, t["rise_power"][r], n2, "        ", loads)
                 L += _table("fall_power", POWER_T, t["fall_power"][r], n2, "        ", loads)
                 L.append("      }")
+        for pin, lv in tristate.items():
+            L += _tristate_text(cell, o, pin, lv, n2, loads)
         L.append("    }")
     return L + ["  }"]
+
+
+def _tristate_text(cell: LibCell, o: str, pin: str, lv: dict, n2: int, loads: list[float]) -> list[str]:
+    """three_state_enable and three_state_disable of pin -> o from its two driven levels
+    (as the kit's sg13g2_IOPadInOut4mA: enable positive_unate, disable negative_unate; enable
+    rise Z->1 / fall Z->0, disable rise 0->Z / fall 1->Z)."""
+    if set(lv) != {0, 1}:
+        raise cells.CellError(f"{build_dir() / 'char'}: {cell.name} {pin}->{o} three-state arcs for levels "
+                              f"{sorted(lv)}, both 0 and 1 needed; re-run `scarp liberty`")
+    ind = "        "
+    L = ["      timing () {", f'        related_pin : "{pin}";', "        timing_sense : positive_unate;",
+         "        timing_type : three_state_enable;"]
+    L += _table("cell_rise", DELAY_T, lv[1]["enable"], n2, ind, loads)
+    L += _table("rise_transition", DELAY_T, lv[1]["enable_transition"], n2, ind, loads)
+    L += _table("cell_fall", DELAY_T, lv[0]["enable"], n2, ind, loads)
+    L += _table("fall_transition", DELAY_T, lv[0]["enable_transition"], n2, ind, loads)
+    L += ["      }", "      timing () {", f'        related_pin : "{pin}";', "        timing_sense : negative_unate;",
+          "        timing_type : three_state_disable;"]
+    L += _table("cell_rise", DELAY_T, lv[0]["disable"], n2, ind, loads)
+    L += _table("rise_transition", DELAY_T, lv[0]["disable_transition"], n2, ind, loads)
+    L += _table("cell_fall", DELAY_T, lv[1]["disable"], n2, ind, loads)
+    L += _table("fall_transition", DELAY_T, lv[1]["disable_transition"], n2, ind, loads)
+    L.append("      }")
+    for r in cell.powers:
+        L += ["      internal_power () {", f'        related_pin : "{pin}";', f"        related_pg_pin : {r};"]
+        L += _table("rise_power", POWER_T, lv[1]["enable_power"][r], n2, ind, loads)
+        L += _table("fall_power", POWER_T, lv[0]["enable_power"][r], n2, ind, loads)
+        L.append("      }")
+    return L
 
 
 def library_text(names: list[str], corner: str) -> str:
