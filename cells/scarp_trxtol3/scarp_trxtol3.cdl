@@ -7,12 +7,16 @@
 * full VDD); receive: G1 = VDD, G2 = VDD / VDD2 following the pad.
 * G1: a GND/VDD -> VDD/VDD2 converter (the scarp_lsbias principle) from TXH = A & OE and PUN,
 * followed by a VDD/VDD2 inverter that drives the large gate.
-* G2: the receive path of scarp_rxtol3 (issue 14) copied as it is, G2 being MN2's gate itself.
-* Its three restore terminals on VDD (MPRC's gate, MPK's source, MPF's drain) are tied to G1
-* instead: in receive and transmit-low G1 = VDD (the receiver exactly); in transmit-high
-* G1 = VDD2, so MPRC has VDD2 on gate and source (restore of node 2 off), MPK/MPF have VDD2 at
-* both ends, the latch holds G2 at VDD2 (MNS2: N1 high) and the diode string MD1-MD3 is off
-* (pad at VDD, G2 at VDD2). Transmit low is receive low.
+* G2: the receive path of scarp_rxtol3 (issue 14) copied as it is, G2 being MN2's gate itself,
+* with the receiver's fix (branch rx2, 45920f8): node 2 is restored through MNR (gate PAD), so
+* it never lifts node 2 above pad - Vt and the cell cannot drive its released pad (the old
+* MPRC held a pad pulled low through 10 kohm at 1.78 V); MP1 weak (0.5/1.0 um) so a pull
+* resistor overrides the keeper; MNA completes the G2 latch.
+* Its two restore terminals on VDD (MPK's source, MPF's drain) are tied to G1 instead: in
+* receive and transmit-low G1 = VDD (the receiver exactly); in transmit-high G1 = VDD2, so
+* MPK/MPF have VDD2 at both ends, the latch holds G2 at VDD2 (MNS2: N1 high), MNR is off (gate
+* PAD = VDD, source N2 = VDD) and the diode string MD1-MD3 is off (pad at VDD, G2 at VDD2).
+* Transmit low is receive low.
 * MN2 here is 6x the receiver's (48u against 8u). MCP/MCQ scaled 6x (27u/36u) pulled G2 to
 * 0.6 V on a falling pad (5 pF, 50 ohm): MN2 nearly off, N1 held by MP1 for 5 ns (receive_low
 * failed its settle check). Chosen on the extracted netlist: MCP 4x (18u), MCQ as the receiver
@@ -67,7 +71,7 @@ MNG1 G1 GZB VDD VSS sg13_lv_nmos m=1 w=4.5u l=130.00n ng=3
 MCM N1 N2 N1 VSS sg13_lv_nmos m=1 w=4.0u l=1.0u ng=4
 * active restore of node 2 to VDD2 (pad high); N2X clamped to VDD (pad low)
 MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=6.4u l=0.13u ng=8
-MPRC N2 G1 N2X VDD2 sg13_lv_pmos m=1 w=12.0u l=0.13u ng=15
+MNR N2X PAD N2 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
 MPK G1 N2 N2X VDD2 sg13_lv_pmos m=1 w=3.2u l=0.13u ng=4
 * pad-driven gate bias: edge coupling onto G2, fast pull of G2 to VDD when node 2 falls
 MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=18.0u l=1.0u ng=12
@@ -80,7 +84,7 @@ MD3 D2 D2 G2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MR1 D1 PAD G2 D1 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MR2 D2 PAD G2 D2 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 * input inverter, restore, output buffer
-MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=4.8u l=0.13u ng=6
+MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=0.5u l=1.0u ng=1
 MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
 MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=2.4u l=0.13u ng=3
 MNI2 DIN NB VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
@@ -89,6 +93,7 @@ MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.6u l=0.13u ng=2
 MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=4.0u l=0.13u ng=5
 MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=6.0u l=130.00n ng=6
+MNA G2 G2B VDD VSS sg13_lv_nmos m=1 w=0.5u l=1.0u ng=1
 * static pull-downs
 MPL1 G2 VDD Y1 G2 sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 MNC1 Y1 VDD X1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
