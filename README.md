@@ -333,19 +333,26 @@ on its source in a well of its own, nMOS cascode at VDD, switch) fix the DC stat
 three-diode string from the pad (MD1-MD3, inner nodes returned to G2 by MR1/MR2 while the
 pad is low) lifts G2 when the supplies come up under a high pad, where the latch alone
 could rest in the wrong state at ss (seen: 219 uA from VDD2 and MN2 at 2.1 V).
-For the transceiver: MPRC's gate, MPK's source and MPF's drain are the only restore
-terminals on VDD; tied to MN1's gate (VDD2 while transmitting high) instead, they switch
-the restore and the G2 pull-down off while the buffer drives the pad high.
-`scarp_trxtol3` (issue 8) does so: the receive path above copied whole, G2 being MN2's own
-gate (48u, 6x the receiver's); MCP 18u / MCQ 6u / MPF 9.6u (6x coupling pulled G2 to 0.6 V on a
-falling pad and held N1 for 5 ns); G1 from a GND/VDD -> VDD/VDD2 latch sized as the receiver's
-G2 latch (the `scarp_lsbias` sizes left G1 falling 13.8 ns after A). Measured on the extracted
-cell: kit DRC 0, kit LVS + netgen match, overstress 12/12 modes tt/ss, faults 3/3, drive tt
-6.08 mA sink at 0.4 V / 5.80 mA source at VDD-0.4 V, pad margin 3.60 V tt / 3.36 V ss.
-Open: the tri-state logic check fails. With OE low and the pad pulled to 0 through 10 kOhm the
-receive path holds it at 1.78 V (MPR/MPRC restore node 2 to VDD2 and MN2, gate at VDD2,
-passes it to the pad: 178 uA from VDD2); the receiver alone does the same (1.64 V, 164 uA,
-tt). And no Liberty yet: `char/lib` knows INPUT/OUTPUT pins only (no three_state).
+`scarp_trxtol3` (issue 8): the receive path above copied whole, G2 being MN2's own
+gate (48u, 6x the receiver's), with the receiver's fix of branch rx2 (45920f8): node 2 is
+restored through MNR (nMOS, gate PAD) instead of MPRC, so it is never lifted above pad - Vt
+and the released pad is never driven (the MPRC path held a pad pulled to 0 through 10 kOhm
+at 1.78 V, 178 uA from VDD2); MP1 weak (0.5/1.0 um) so a pull resistor overrides the keeper;
+MNA completes the G2 latch. MPK's source and MPF's drain, the restore terminals on VDD, are
+tied to MN1's gate G1 (VDD2 while transmitting high), which switches the N2X clamp and the G2
+pull-down off while the buffer drives the pad high. MCP 18u / MCQ 6u / MPF 9.6u (6x coupling
+pulled G2 to 0.6 V on a falling pad); G1 from a GND/VDD -> VDD/VDD2 latch sized as the
+receiver's G2 latch. Measured on the extracted cell: kit DRC 0, kit LVS + netgen match,
+tri-state logic 16/16 vectors tt/ss (8 with the pad released, kept at 0 and at 3.3 V
+through 10 kOhm), input current (rx2's check) 0.009 uA tt / 0.022 uA ss with the pad pulled
+to 0 or to the I/O supply through 10k / 1k, overstress 14/14 modes tt/ss, faults 3/3, drive
+and transmit/receive rates in `reports/transceiver.md`, pad margin in `reports/stress_margin.md`.
+Its Liberty pin PAD is `direction : inout`, `three_state : "!OE"`, `function : "A"`, with a
+combinational A -> PAD arc, OE -> PAD `three_state_enable` / `three_state_disable` arcs (as
+the kit's `sg13g2_IOPadInOut4mA`) and PAD -> DIN (`char/lib/model.py`: from the tri-state
+model bench; `stimuli.py`: enable and disable timed against a `pull_ohm` resistor holding the
+released pad at the other level, disable to 10 % of the swing). The tables use the library's
+load index (to 0.3 pF), not the kit pad cells' 1-10 pF: the bench gives 5 and 20 pF figures.
 `scarp bench` reports the rate a user may rely on per corner (DIN 10-90 % in every half
 period, read with a fixed latency and within the same half period; G2 within 10 % of its
 target; no blocking-stack device above 1.2 V for more than 20 % of the half period), with
