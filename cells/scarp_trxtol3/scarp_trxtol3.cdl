@@ -11,7 +11,10 @@
 * with the receiver's fix (branch rx2, 45920f8): node 2 is restored through MNR (gate PAD), so
 * it never lifts node 2 above pad - Vt and the cell cannot drive its released pad (the old
 * MPRC held a pad pulled low through 10 kohm at 1.78 V); MP1 weak (0.5/1.0 um) so a pull
-* resistor overrides the keeper; MNA completes the G2 latch.
+* resistor overrides the keeper; MNA completes the G2 latch; MNP (gate N2)
+* restores node 1 while node 2 is high; restore sizes as the receiver's (MPR 9.6u, MNR 12u, MCQ 8u,
+* MPB 10.4u, MR1/MR2 1u) except MPF 9.6u and MPK 3.2u: their sources sit on G1, and with the
+* receiver's ratio (MPF 14.4u, MPK 6.4u) G1 stayed at VDD2 in transmit low at ss (740 uA).
 * Its two restore terminals on VDD (MPK's source, MPF's drain) are tied to G1 instead: in
 * receive and transmit-low G1 = VDD (the receiver exactly); in transmit-high G1 = VDD2, so
 * MPK/MPF have VDD2 at both ends, the latch holds G2 at VDD2 (MNS2: N1 high), MNR is off (gate
@@ -67,22 +70,23 @@ MCG2 PUN GZB PUN VSS sg13_lv_nmos m=1 w=6.0u l=1.0u ng=6
 MPG1 G1 GZB VDD2 VDD2 sg13_lv_pmos m=1 w=8.0u l=130.00n ng=10
 MNG1 G1 GZB VDD VSS sg13_lv_nmos m=1 w=4.5u l=130.00n ng=3
 * ---- receive path of scarp_rxtol3 (MN2/MN1 above are its blocking pair)
-* bootstrap of node 1 from node 2's edge
-MCM N1 N2 N1 VSS sg13_lv_nmos m=1 w=4.0u l=1.0u ng=4
+* node 1 restored to VDD while node 2 is high (rx2: MNP, gate N2, in place of the MCM bootstrap,
+* which coupled N1 to 1.36 V for 2 ns on each rising pad once MP1 became a weak keeper)
+MNP VDD N2 N1 VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
 * active restore of node 2 to VDD2 (pad high); N2X clamped to VDD (pad low)
-MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=6.4u l=0.13u ng=8
-MNR N2X PAD N2 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
+MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=9.6u l=0.13u ng=12
+MNR N2X PAD N2 VSS sg13_lv_nmos m=1 w=12.0u l=130.00n ng=12
 MPK G1 N2 N2X VDD2 sg13_lv_pmos m=1 w=3.2u l=0.13u ng=4
 * pad-driven gate bias: edge coupling onto G2, fast pull of G2 to VDD when node 2 falls
 MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=18.0u l=1.0u ng=12
-MCQ PAD G2 PAD VSS sg13_lv_nmos m=1 w=6.0u l=1.0u ng=4
+MCQ PAD G2 PAD VSS sg13_lv_nmos m=1 w=8.0u l=1.0u ng=8
 MPF G1 N2 G2 VDD2 sg13_lv_pmos m=1 w=9.6u l=0.13u ng=12
 * start-up: diode string from the pad to G2, inner nodes returned to G2 while the pad is low
 MD1 PAD PAD D1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MD2 D1 D1 D2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MD3 D2 D2 G2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
-MR1 D1 PAD G2 D1 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-MR2 D2 PAD G2 D2 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
+MR1 D1 PAD G2 D1 sg13_lv_pmos m=1 w=1.0u l=130.00n ng=2
+MR2 D2 PAD G2 D2 sg13_lv_pmos m=1 w=1.0u l=130.00n ng=2
 * input inverter, restore, output buffer
 MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=0.5u l=1.0u ng=1
 MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
@@ -91,7 +95,7 @@ MNI2 DIN NB VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 * gate-bias latch between VDD and VDD2
 MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.6u l=0.13u ng=2
-MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=4.0u l=0.13u ng=5
+MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=10.4u l=0.13u ng=13
 MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=6.0u l=130.00n ng=6
 MNA G2 G2B VDD VSS sg13_lv_nmos m=1 w=0.5u l=1.0u ng=1
 * static pull-downs
