@@ -87,7 +87,11 @@ def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]
     net = pex(name)
     work = build_dir() / "char" / corner / name
     if what == "leak":
-        deck, names, vectors = leak_deck(cell, c, net)
+        nodeset = None
+        if cell.inouts:   # the state reached after the pad went to its level (stimuli.leak_deck)
+            deck, names, _ = leak_deck(cell, c, net, settle=True)
+            nodeset = _run(_stamp(deck, net), work, "leak_settle", names, 1800)
+        deck, names, vectors = leak_deck(cell, c, net, nodeset=nodeset)
         res = _run(_stamp(deck, net), work, "leak", names, 1800)
         return name, corner, what, {"leakage": leakage(cell, c, vectors, res)}, time.time() - t
     ai, row = (int(x) for x in what.split(":"))

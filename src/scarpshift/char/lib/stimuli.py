@@ -20,11 +20,15 @@ from .model import Arc, LibCell
 T0 = 0.2e-9           # first edge (after the operating point)
 LOWER, UPPER = 0.2, 0.8
 TSTEP = 20e-12      # smallest cap on the transient step (finer: minutes for < 4 % at the smallest points)
-STEPS_PER_PERIOD = 200
+STEPS_PER_PERIOD = 200   # the cap grows with the cell's settle time (slow bias cells take 40 ns)
 #: three-state disable: the delay from the enable's 50 % to the released pad leaving its
 #: driven level by this fraction of its swing, pulled by the cell's ``pull_ohm`` towards the
 #: other level (its transition is then that resistor's 20-80 %, with the load)
-DISABLE = 0.1   # the cap grows with the cell's settle time (slow bias cells take 40 ns)
+DISABLE = 0.1
+#: leakage of a cell with a tri-state pad: the released pad steps to its level at LEAK_STEP,
+#: the nodes at LEAK_SETTLE are the operating point's nodesets (see leak_deck)
+LEAK_STEP = 1e-9
+LEAK_SETTLE = 40e-9
 
 
 @dataclass(frozen=True)
@@ -134,12 +138,26 @@ def arc_deck(cell: LibCell, arc: Arc, c: LibCorner, netlist: Path, pts: list[Poi
     return "\n".join(deck), names
 
 
-def leak_deck(cell: LibCell, c: LibCorner, netlist: Path) -> tuple[str, list[str], list[tuple]]:
-    """One instance per input vector, DC; RESULT i<rail>_<v> is the current each rail sources."""
+def leak_deck(cell: LibCell, c: LibCorner, netlist: Path, settle: bool = False,
+              nodeset: dict | None = None) -> tuple[str, list[str], list[tuple]]:
+    """One instance per input vector, DC; RESULT i<rail>_<v> is the current each rail sources.
+
+    A cell with a tri-state pad is not judged at a bare operating point: its receive latch has
+    a second DC solution with the pad high (G2 held at VDD against the diode string, 0.6 mA
+    from the pad, seen on scarp_trxtol3) that operation never reaches. For it the deck is run
+    twice: ``settle``: a transient in which the released pad steps from 0 to its level at
+    LEAK_STEP, printing every node at LEAK_SETTLE (RESULT v_<node>); then the operating point
+    with those values as ``nodeset`` (the DC state the cell reaches after its pad went there)."""
+    from ..overstress import read_devices
     pins = subckt_pins(netlist, cell.name)
     vectors = sorted(cell.table) if cell.table else [()]
-    lines = _hdr(c, cell, netlist, "leakage")
-    ctrl, names = ["op"], []
+    lines = _hdr(c, cell, netlist, "leakage (settle)" if settle else "leakage")
+    ctrl, names = ([f"tran 20p {LEAK_SETTLE:.4e}", "let kend = length(time) - 1"] if settle else ["op"]), []
+    inner = []
+    if settle or nodeset:
+        _, devs, _ = read_devices(netlist, cell.name)
+        inner = sorted({n for d in devs for n in (d.d, d.g, d.s, d.b)} - set(pins))
+        inner = [n for n in inner if "#" not in n]
     nin = len(cell.inputs)
     for v, vec in enumerate(vectors):
         bits = dict(zip(cell.inputs, vec))
@@ -154,10 +172,23 @@ def leak_deck(cell: LibCell, c: LibCorner, netlist: Path) -> tuple[str, list[str
             else:
                 conn.append(f"o_{q}_{v}")
         lines.append(f"X{v} {' '.join(conn)} {cell.name}")
+        nodes = [f"x{v}.{n}" for n in inner] + [f"o_{q}_{v}" for q in pins if q not in cell.supplies and q not in bits]
         for q, b in bits.items():
-            lines.append(f"VIN_{q}_{v} in_{q}_{v} 0 {c.volts(cell.in_dom(q)) * b:.6g}")
+            lvl = c.volts(cell.in_dom(q)) * b
+            if settle and q in cell.inouts:
+                lines.append(f"VIN_{q}_{v} in_{q}_{v} 0 PWL(0 0 {LEAK_STEP:.4e} 0 {LEAK_STEP + 1e-10:.4e} {lvl:.6g})")
+            else:
+                lines.append(f"VIN_{q}_{v} in_{q}_{v} 0 {lvl:.6g}")
         for r in cell.powers:
             lines.append(f"V{r}_{v} r_{r}_{v} 0 {c.volts(r):.6g}")
+        if settle:
+            for j, n in enumerate(nodes):
+                ctrl += [f"let s{v}_{j} = v({n})[kend]", f"echo RESULT v_{n} $&s{v}_{j}"]
+                names.append(f"v_{n}")
+            continue
+        if nodeset:
+            lines += [f".nodeset v({n})={nodeset[f'v_{n}']:.6f}" for n in nodes if f"v_{n}" in nodeset]
+        for r in cell.powers:
             n = f"i{r}_{v}"
             ctrl += [f"let {n} = -i(V{r}_{v})", f"echo RESULT {n} $&{n}"]
             names.append(n)
