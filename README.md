@@ -338,7 +338,11 @@ gate (48u, 6x the receiver's), with the receiver's fix of branch rx2 (45920f8): 
 restored through MNR (nMOS, gate PAD) instead of MPRC, so it is never lifted above pad - Vt
 and the released pad is never driven (the MPRC path held a pad pulled to 0 through 10 kOhm
 at 1.78 V, 178 uA from VDD2); MP1 weak (0.5/1.0 um) so a pull resistor overrides the keeper;
-MNA completes the G2 latch. MPK's source and MPF's drain, the restore terminals on VDD, are
+MNA completes the G2 latch; MNP (gate N2) restores node 1 while node 2 is high, in place of
+the MCM bootstrap (rx2's later commits; restore sizes as the receiver's except MPF 9.6u /
+MPK 3.2u, whose sources sit on G1: the receiver's ratio left G1 at VDD2 in transmit low at
+ss). Its faults are the receiver's: blocking gates swapped, MNR's contact (which replaced
+MP1's once MP1 became a weak keeper), MPK's contact. MPK's source and MPF's drain, the restore terminals on VDD, are
 tied to MN1's gate G1 (VDD2 while transmitting high), which switches the N2X clamp and the G2
 pull-down off while the buffer drives the pad high. MCP 18u / MCQ 6u / MPF 9.6u (6x coupling
 pulled G2 to 0.6 V on a falling pad); G1 from a GND/VDD -> VDD/VDD2 latch sized as the
@@ -351,7 +355,10 @@ Its Liberty pin PAD is `direction : inout`, `three_state : "!OE"`, `function : "
 combinational A -> PAD arc, OE -> PAD `three_state_enable` / `three_state_disable` arcs (as
 the kit's `sg13g2_IOPadInOut4mA`) and PAD -> DIN (`char/lib/model.py`: from the tri-state
 model bench; `stimuli.py`: enable and disable timed against a `pull_ohm` resistor holding the
-released pad at the other level, disable to 10 % of the swing). The tables use the library's
+released pad at the other level, disable to 10 % of the swing). Its leakage with the released pad high is
+the operating point reached after the pad went high (a 40 ns transient whose end state seeds
+the operating point): a bare operating point lands in a second DC solution of the receive
+latch that operation never reaches (G2 held at VDD against the diode string, 2 mW). The tables use the library's
 load index (to 0.3 pF), not the kit pad cells' 1-10 pF: the bench gives 5 and 20 pF figures.
 `scarp bench` reports the rate a user may rely on per corner (DIN 10-90 % in every half
 period, read with a fixed latency and within the same half period; G2 within 10 % of its
