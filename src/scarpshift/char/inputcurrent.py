@@ -1,0 +1,141 @@
+"""Input current: a receiver must never drive its own pad.
+
+Each pad pin named in cell.yaml ``input_current.pins`` is left, with no other driver, to a
+pull resistor to 0 and to the pad's high level (``level``, default the kit's I/O supply at
+the corner), for each stated resistance. To find a keeper that holds the opposite state,
+every case starts from it: the supplies ramp up (``ramp_ns``) while a strong driver
+(``source_ohm``) holds the pad at the opposite level; the driver is then switched off and the
+pad is left to the pull for ``settle_ns``. Judged twice, at the end of the transient and at
+the DC operating point reached from its end state (nodesets, as the overstress check):
+
+- the pad ends within ``tolerance`` x level of the pulled level;
+- the current through the pull resistor (the current the cell sources into, or sinks from,
+  its pad) is at most ``max_ua``.
+
+Other inputs (e.g. a transceiver's enable) are held at stated levels (``hold``: pin ->
+volts, ``core``/``io`` expression or a supply name). Supplies are those of the cell's
+``overstress.supplies``.
+"""
+from __future__ import annotations
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..cells import CellError
+from ..sim.corners import Corner, corner
+from ..sim.ngspice import header, simulate, subckt_pins
+from .overstress import _volts
+
+
+@dataclass
+class PullResult:
+    corner: str
+    pin: str
+    pulled: float       # V, the level the resistor pulls to
+    ohm: float
+    v_end: float        # pad at the end of the transient, V
+    i_end: float        # current the cell sources into the pad at the end of the transient, A
+    v_dc: float         # pad at the DC operating point, V
+    i_dc: float         # the same current at DC, A
+    failures: list[str] = field(default_factory=list)
+
+    @property
+    def ok(self) -> bool:
+        return not self.failures
+
+
+def _cfg(spec) -> dict:
+    c = spec.raw.get("input_current")
+    if not isinstance(c, dict) or not c.get("pins"):
+        raise CellError(f"{spec.folder / 'cell.yaml'}: needs an 'input_current:' block with 'pins' (the pad pins)")
+    if not isinstance((spec.raw.get("overstress") or {}).get("supplies"), dict):
+        raise CellError(f"{spec.folder / 'cell.yaml'}: input_current takes its supplies from 'overstress.supplies'")
+    return c
+
+
+def run_case(spec, netlist: Path, work: Path, c: Corner, pin: str, low: bool, ohm: float, cfg: dict) -> PullResult:
+    base = c.model.replace("mos_", "")
+    sup = {k: _volts(v, c.vdd, base) for k, v in spec.raw["overstress"]["supplies"].items()}
+    sup["VSS"] = 0.0
+    high = _volts(cfg.get("level", "io"), c.vdd, base)
+    pulled, held = (0.0, high) if low else (high, 0.0)
+    ramp = float(cfg.get("ramp_ns", 20)) * 1e-9
+    release = ramp + float(cfg.get("hold_ns", 20)) * 1e-9
+    t_end = release + float(cfg.get("settle_ns", 200)) * 1e-9
+    rdrv = float(cfg.get("source_ohm", 50))
+    tol = float(cfg.get("tolerance", 0.1)) * high
+    imax = float(cfg.get("max_ua", 1.0)) * 1e-6
+    pins = subckt_pins(netlist, spec.name)
+    if pin not in pins:
+        raise CellError(f"{spec.folder / 'cell.yaml'}: input_current pin {pin} is not a pin of {spec.name}")
+    name = f"ic_{pin}_{'lo' if low else 'hi'}_{ohm:g}"
+    lines = [f"* {spec.name} input current: {pin} pulled to {pulled:g} V through {ohm:g} ohm, corner {c.name}",
+             header(c, hv=True).rstrip(), f".include {Path(netlist).resolve()}"]
+    src = []
+    for s, v in sup.items():
+        src.append("VVSS VSS 0 0" if s == "VSS" else f"V{s} {s} 0 PWL(0 0 {ramp:.4e} {v})")
+    for p, v in (cfg.get("hold") or {}).items():
+        lvl = sup[v] if isinstance(v, str) and v in sup else _volts(v, c.vdd, base)
+        src.append(f"VH_{p} {p} 0 PWL(0 0 {ramp:.4e} {lvl})")
+    lines += src
+    # the opposite level, held by a strong driver through a switch that opens at `release`
+    lines += [f"VDRV drv 0 {held}", f"VCTL ctl 0 PWL(0 1 {release:.4e} 1 {release + 1e-10:.4e} 0)",
+              f"SDRV drv {pin} ctl 0 swdrv", f".model swdrv sw vt=0.5 vh=0.1 ron={rdrv} roff=1e15",
+              f"VPULL pull 0 {pulled}", f"RPULL {pin} pull {ohm}",
+              f"X1 {' '.join(pins)} {spec.name}"]
+    from .overstress import read_devices
+    _, devs, _ = read_devices(netlist, spec.name)
+    internal = sorted({n for d in devs for n in (d.d, d.g, d.s, d.b)} - set(pins))
+    internal = [n for n in internal if "#" not in n]   # unlabelled nets get no nodeset
+    lines += [".control", "set noaskquit", "option method=gear",
+              f"tran 20p {t_end:.4e}", f"wrdata {name}.txt v({pin}) i(VPULL)",
+              "let k = length(time) - 1", f"let r_v = v({pin})[k]", "let r_i = i(VPULL)[k]",
+              "echo RESULT v_end $&r_v", "echo RESULT i_end $&r_i"] + \
+             [ln for j, n in enumerate(internal)
+              for ln in (f"let r{j} = v(x1.{n})[k]", f"echo RESULT x1.{n} $&r{j}")] + \
+             ["echo RESULT done 1", ".endc", ".end", ""]
+    tr = simulate("\n".join(lines), work, name, ["v_end", "i_end", "done"])
+    # DC from the transient's end state: every internal node given its final value (nodesets),
+    # every source at its final level, the driver gone
+    op = [ln for ln in lines[:lines.index(".control")] if not ln.startswith(("V", "SDRV", ".model swdrv"))]
+    for s, v in sup.items():
+        op.append("VVSS VSS 0 0" if s == "VSS" else f"V{s} {s} 0 {v}")
+    for p, v in (cfg.get("hold") or {}).items():
+        lvl = sup[v] if isinstance(v, str) and v in sup else _volts(v, c.vdd, base)
+        op.append(f"VH_{p} {p} 0 {lvl}")
+    op += [f"VPULL pull 0 {pulled}", f".nodeset v({pin})={tr['v_end']:.6f}"]
+    op += [f".nodeset v(x1.{n})={tr['x1.' + n]:.6f}" for n in internal if f"x1.{n}" in tr]
+    op += [".control", "set noaskquit", "op", f"echo RESULT v_dc $&v({pin})",
+           "echo RESULT i_dc $&i(VPULL)", ".endc", ".end", ""]
+    dc = simulate("\n".join(op), work, f"{name}_op", ["v_dc", "i_dc"])
+    # i(VPULL) is the current from `pull` through VPULL to ground, i.e. what the cell pushes
+    # through the resistor into the pull source: positive = the cell sources into its pad
+    r = PullResult(c.name, pin, pulled, ohm, tr["v_end"], tr["i_end"], dc["v_dc"], dc["i_dc"])
+    for what, v, i in (("end of transient", r.v_end, r.i_end), ("DC", r.v_dc, r.i_dc)):
+        if abs(v - pulled) > tol:
+            r.failures.append(f"input current: {pin} pulled to {pulled:g} V through {ohm:g} ohm sits at {v:.3f} V "
+                              f"({what}), more than {tol:.2f} V off")
+        if abs(i) > imax:
+            r.failures.append(f"input current: {pin} pulled to {pulled:g} V through {ohm:g} ohm: "
+                              f"{abs(i) * 1e6:.2f} uA ({what}) > {imax * 1e6:g} uA")
+    return r
+
+
+def run(spec, netlist: Path, work: Path, corners=("tt", "ss")) -> list[PullResult]:
+    """Every pin, pull level, resistance and corner, side by side."""
+    cfg = _cfg(spec)
+    ohms = [float(x) for x in cfg.get("pulls_ohm", [10000, 1000])]
+    jobs = [(cn, p, low, o) for cn in corners for p in cfg["pins"] for low in (True, False) for o in ohms]
+    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
+        return list(ex.map(lambda j: run_case(spec, netlist, work / j[0], corner(j[0]), j[1], j[2], j[3], cfg), jobs))
+
+
+def report(results: list[PullResult]) -> list[str]:
+    lines = ["| corner | pin | pulled to | through | pad end / DC (V) | current into pad end / DC (uA) | result |",
+             "|---|---|---:|---:|---|---|---|"]
+    for r in results:
+        lines.append(f"| {r.corner} | {r.pin} | {r.pulled:g} V | {r.ohm / 1e3:g} kohm | {r.v_end:.3f} / {r.v_dc:.3f} | "
+                     f"{r.i_end * 1e6:.3f} / {r.i_dc * 1e6:.3f} | {'PASS' if r.ok else 'FAIL'} |")
+    return lines
