@@ -42,7 +42,7 @@ MN1 N2 VDD N1 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
 MCM N1 N2 N1 VSS sg13_lv_nmos m=1 w=4.0u l=1.0u ng=4
 * active restore of node 2 to VDD2 (pad high); N2X clamped to VDD (pad low)
 MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=6.4u l=0.13u ng=8
-MPRC N2 VDD N2X VDD2 sg13_lv_pmos m=1 w=12.0u l=0.13u ng=15
+MNR N2X PAD N2 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
 MPK VDD N2 N2X VDD2 sg13_lv_pmos m=1 w=3.2u l=0.13u ng=4
 * pad-driven gate bias: edge coupling onto G2, fast pull of G2 to VDD when node 2 falls
 MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=4.5u l=1.0u ng=3
@@ -55,7 +55,7 @@ MD3 D2 D2 G2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MR1 D1 PAD G2 D1 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MR2 D2 PAD G2 D2 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 * input inverter, restore, output buffer
-MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=4.8u l=0.13u ng=6
+MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=0.5u l=1.0u ng=1
 MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
 MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=2.4u l=0.13u ng=3
 MNI2 DIN NB VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
@@ -64,6 +64,7 @@ MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.6u l=0.13u ng=2
 MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=4.0u l=0.13u ng=5
 MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=6.0u l=130.00n ng=6
+MNA G2 G2B VDD VSS sg13_lv_nmos m=1 w=0.5u l=1.0u ng=1
 * static pull-downs
 MPL1 G2 VDD Y1 G2 sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 MNC1 Y1 VDD X1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
