@@ -39,7 +39,7 @@
 MN2 PAD G2 N2 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
 MN1 N2 VDD N1 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
 * bootstrap of node 1 from node 2's edge
-MCM N1 N2 N1 VSS sg13_lv_nmos m=1 w=4.0u l=1.0u ng=4
+MNP VDD N2 N1 VSS sg13_lv_nmos m=1 w=2.0u l=130.00n ng=2
 * active restore of node 2 to VDD2 (pad high); N2X clamped to VDD (pad low)
 MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=6.4u l=0.13u ng=8
 MNR N2X PAD N2 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
