@@ -46,7 +46,7 @@ MNR N2X PAD N2 VSS sg13_lv_nmos m=1 w=12.0u l=130.00n ng=12
 MPK VDD N2 N2X VDD2 sg13_lv_pmos m=1 w=6.4u l=0.13u ng=8
 * pad-driven gate bias: edge coupling onto G2, fast pull of G2 to VDD when node 2 falls
 MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=4.5u l=1.0u ng=3
-MCQ PAD G2 PAD VSS sg13_lv_nmos m=1 w=6.0u l=1.0u ng=4
+MCQ PAD G2 PAD VSS sg13_lv_nmos m=1 w=8.0u l=1.0u ng=8
 MPF VDD N2 G2 VDD2 sg13_lv_pmos m=1 w=4.8u l=0.13u ng=6
 * start-up: diode string from the pad to G2, inner nodes returned to G2 while the pad is low
 MD1 PAD PAD D1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
@@ -62,7 +62,7 @@ MNI2 DIN NB VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 * gate-bias latch between VDD and VDD2
 MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.6u l=0.13u ng=2
-MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=10.0u l=0.13u ng=13
+MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=10.4u l=0.13u ng=13
 MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=6.0u l=130.00n ng=6
 MNA G2 G2B VDD VSS sg13_lv_nmos m=1 w=0.5u l=1.0u ng=1
 * static pull-downs
