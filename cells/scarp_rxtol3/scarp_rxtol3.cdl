@@ -2,23 +2,27 @@
 * re-sized for SG13G2 1.2 V thin-oxide devices. Hand-written schematic.
 *
 * PAD (0..3.3 V) -> MN2 (gate G2: VDD or VDD2) -> N2 -> MN1 (gate VDD) -> N1 -> INV1 -> NB
-* MP1 (gate NB) restores N1 to VDD so INV1 draws no static current.
 *
-* Protection at speed (issue 14): every stack node follows the pad edge and is then held
-* actively at its DC level; none is left to leakage.
-* - Node 1 follows node 2's edge: the MOS capacitor MCM (gate N2, channel N1, inverted only
-*   while node 2 is above node 1) carries each edge of node 2 onto node 1, so MN1 is not
-*   left with node 2 high and node 1 waiting for the inverter and MP1. (A like capacitor
-*   from the pad onto node 2 was tried and left out: inverted at DC, it loads node 2 during
-*   its restore and lengthened the ss tail.)
-* - G2 follows the pad over its whole swing: MCP (gate PAD, channel G2: the upper part of
-*   the swing) and MCQ (gate G2, channel PAD: the lower part) couple each edge onto G2.
-* - Node 2 is then restored actively to VDD2 while the pad is high (the paper's MN4 role):
-*   MPR (gate G2B) and the cascode MPRC (gate VDD) from VDD2; their middle node N2X is
-*   clamped to VDD by MPK (gate N2) while the pad is low, so no device of the pair sees
-*   more than VDD. At DC MN2 then sees PAD - VDD2 (0.9 V tt, 1.14 V ss with 3.3 V).
-* - MPF (gate N2) pulls G2 to VDD as soon as node 2 falls (the paper's MP4 role); the
-*   latch MPA/MPB/MNB between VDD and VDD2 completes and holds G2/G2B.
+* A receiver never drives its pad (cell.yaml input_current: the pad left to 10 k / 1 k to 0 or
+* to the I/O supply must end there with at most 1 uA). Every restore is therefore limited by
+* the pad itself, never by a latch alone:
+* - Node 2 is restored to VDD2 while the pad is high through MPR (gate G2B, from VDD2) and
+*   MNR (gate PAD): MNR is the paper's MN4 with the pad as its gate, so node 2 can never rise
+*   above PAD - Vt and MN2 only ever conducts from the pad inward. (Before: a pMOS cascode with
+*   its gate on VDD; with the latch left high the pair held a pad pulled to 0 through 10 kohm
+*   at 1.64 V, 164 uA from VDD2.) While the pad is low N2X is clamped to VDD by MPK (gate N2),
+*   so MPR sees VDD2 - VDD and MNR N2X - PAD = VDD. At DC MN2 sees PAD - VDD2 (0.9 V tt,
+*   1.14 V ss with a 3.3 V pad).
+* - Node 1 is restored to VDD by MNP (gate N2): N1 <= N2 - Vt, so it is no keeper either.
+*   MP1 (gate NB) is kept only as a weak keeper (0.5/1.0 um) that a 10 kohm pull overrides:
+*   at its former 4.8 um it alone held the pad at 0.56 V through 10 kohm (MP1 -> MN1 -> MN2).
+* - G2 follows the pad over its whole swing: MCP (gate PAD, channel G2: the upper part of the
+*   swing) and MCQ (gate G2, channel PAD: the lower part) couple each edge onto G2; MCQ is
+*   sized so that after the falling edge G2 approaches VDD from below (nothing on the pad side
+*   is left above VDD during its settling).
+* - MPF (gate N2) pulls G2 to VDD as soon as node 2 falls (the paper's MP4 role); the latch
+*   MPA/MPB/MNB/MNA between VDD and VDD2 completes and holds G2/G2B. MNA (weak) returns G2 to
+*   VDD from below; weak so that the diode string can still lift G2 on a slow pad rise.
 * - Static pull-downs (the scarp_lsbias principle): a voltage limiter MPL* (gate VDD, body
 *   on its source in a well of its own), a cascode MNC* (gate VDD) and a switch MNS* pull
 *   G2 to VDD while the pad is low (NB high) and G2B while it is high (N1 high); MPX* hold
@@ -29,18 +33,17 @@
 *   the latch; at a 3.3 V pad with G2 at VDD2 the string holds 0.3-0.4 V per diode and
 *   passes nA. MR1/MR2 (gate PAD, body on their own node) return the string's inner nodes
 *   to G2 while the pad is low, so none is left floating.
-* - Transceiver use (issue 8): MPRC's gate, MPK's source and MPF's drain are the only
-*   restore terminals on VDD; tied instead to MN1's gate (node 3: VDD in receive and
-*   transmit-low, VDD2 in transmit-high) they switch the restore of node 2 and the pull-down
-*   of G2 off while the buffer transmits high, with no device above VDD at DC.
+* - Transceiver use: MPK's source and MPF's drain are the restore terminals on VDD; MNR's
+*   gate is the pad, so while the buffer drives the pad high MNR restores node 2 as in
+*   receive-high.
 .SUBCKT scarp_rxtol3 PAD DIN VDD VDD2 VSS
 *.PININFO PAD:I DIN:O VDD:B VDD2:B VSS:B
 * blocking pair
 MN2 PAD G2 N2 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
 MN1 N2 VDD N1 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
-* bootstrap of node 1 from node 2's edge
+* restore of node 1 to VDD while node 2 is high (N1 <= N2 - Vt)
 MNP VDD N2 N1 VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
-* active restore of node 2 to VDD2 (pad high); N2X clamped to VDD (pad low)
+* restore of node 2 to VDD2 (pad high), limited to PAD - Vt by MNR; N2X clamped to VDD (pad low)
 MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=9.6u l=0.13u ng=12
 MNR N2X PAD N2 VSS sg13_lv_nmos m=1 w=12.0u l=130.00n ng=12
 MPK VDD N2 N2X VDD2 sg13_lv_pmos m=1 w=6.4u l=0.13u ng=8
@@ -54,7 +57,7 @@ MD2 D1 D1 D2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MD3 D2 D2 G2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MR1 D1 PAD G2 D1 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MR2 D2 PAD G2 D2 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-* input inverter, restore, output buffer
+* input inverter, weak keeper MP1, output buffer
 MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=0.5u l=1.0u ng=1
 MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
 MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=2.4u l=0.13u ng=3
