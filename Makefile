@@ -96,6 +96,7 @@ overstress: $(VENV)/.done
 faults: $(VENV)/.done
 	$(SCARP) faults scarp_rxtol3
 	$(SCARP) faults scarp_trxtol3
+	$(SCARP) inputcurrent scarp_rxtol3
 
 bench: $(VENV)/.done
 	$(SCARP) bench scarp_rxtol3

@@ -3,7 +3,7 @@ overstress in every mode at tt and ss, and the planted layout faults must be cau
 import pytest
 
 from scarpshift import cells
-from scarpshift.char import faults, overstress
+from scarpshift.char import faults, inputcurrent, overstress
 from scarpshift.flow import BUILD, paths
 
 # the schematic-driven cells (tile placers and two-row placer) that state overstress modes
@@ -24,3 +24,14 @@ def test_planted_faults_are_caught(results, name):
     assert len(res) >= 3
     missed = {r.name: r.reasons for r in res if not r.caught}
     assert not missed, missed
+
+
+@pytest.mark.parametrize("name", [c.name for c in cells.discover() if c.raw.get("input_current")])
+def test_the_cell_never_drives_its_pad(results, name):
+    """The pad left to 10 k / 1 k to 0 and to the I/O supply (no other driver), starting from the
+    opposite state: it ends at the pulled level and the cell passes at most max_ua through it."""
+    assert results[name].ok, results[name].error or results[name].lvs
+    res = inputcurrent.run(cells.load(name), paths(name)["pex"], BUILD / "test_input_current" / name, ("tt", "ss"))
+    assert len(res) >= 8
+    bad = {f"{r.corner}/{r.pin}->{r.pulled:g}V/{r.ohm:g}": r.failures for r in res if not r.ok}
+    assert not bad, bad

@@ -207,6 +207,25 @@ def cmd_faults(a) -> int:
     return 1 if missed else 0
 
 
+def cmd_inputcurrent(a) -> int:
+    from .char import inputcurrent
+    from .flow import BUILD
+    spec = cells.load(a.cell)
+    t = time.time()
+    res = inputcurrent.run(spec, _built_netlist(a.cell), BUILD / "input_current" / a.cell, tuple(a.corners.split(",")))
+    lines = [f"# Input current: {a.cell}", "", inputcurrent.DESCRIPTION, "",
+             "Regenerate: `scarp inputcurrent " + a.cell + "`.", ""] + inputcurrent.report(res)
+    for r in res:
+        lines += [f"- {f}" for f in r.failures]
+    out = Path(a.out or cells.repo_root() / "reports" / f"input_current_{a.cell}.md")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    bad = [r for r in res if not r.ok]
+    print(f"inputcurrent {a.cell}: {len(res) - len(bad)}/{len(res)} cases pass ({time.time() - t:.0f} s); report {out}")
+    return 1 if bad else 0
+
+
 def cmd_bench(a) -> int:
     from .char import rxbench
     from .flow import BUILD, paths
@@ -378,6 +397,7 @@ def main(argv: list[str] | None = None) -> int:
     p.set_defaults(fn=cmd_lvreport)
     for name, fn, hlp in (("overstress", cmd_overstress, "per-device stress of the extracted cell in its modes"),
                           ("faults", cmd_faults, "plant the cell's faults in layout copies; all must be caught"),
+                          ("inputcurrent", cmd_inputcurrent, "the pad left to a pull resistor: the cell must not drive it"),
                           ("bench", cmd_bench, "receiver benchmark (rate, delay, static current, area)"),
                           ("trxbench", cmd_trxbench, "transceiver benchmark (transmit delay, edges, rate, drive; receive rate)"),
                           ("margin", cmd_margin, "highest pad voltage every device holds at DC (comma list of cells)")):

@@ -28,6 +28,12 @@ from ..sim.corners import Corner, corner
 from ..sim.ngspice import header, simulate, subckt_pins
 from .overstress import _volts
 
+DESCRIPTION = ("Magic-extracted netlist. The pad is held at the opposite level by a 50 ohm driver while the supplies "
+               "ramp up, then the driver is switched off and the pad is left to a pull resistor alone (to 0 and to "
+               "the I/O supply at the corner). Pass: the pad ends within the stated share of the I/O supply of the "
+               "pulled level and at most the stated current flows through the pull, at the end of the transient and "
+               "at the DC point reached from it. Current: positive = the cell sources it into its pad.")
+
 
 @dataclass
 class PullResult:
@@ -62,8 +68,8 @@ def run_case(spec, netlist: Path, work: Path, c: Corner, pin: str, low: bool, oh
     high = _volts(cfg.get("level", "io"), c.vdd, base)
     pulled, held = (0.0, high) if low else (high, 0.0)
     ramp = float(cfg.get("ramp_ns", 20)) * 1e-9
-    release = ramp + float(cfg.get("hold_ns", 20)) * 1e-9
-    t_end = release + float(cfg.get("settle_ns", 200)) * 1e-9
+    release = ramp + float(cfg.get("hold_ns", 10)) * 1e-9
+    t_end = release + float(cfg.get("settle_ns", 100)) * 1e-9
     rdrv = float(cfg.get("source_ohm", 50))
     tol = float(cfg.get("tolerance", 0.1)) * high
     imax = float(cfg.get("max_ua", 1.0)) * 1e-6

@@ -250,6 +250,11 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss", "ff")) 
     for r in os_res:
         lines.append(f"| {r.mode} | {abs(r.currents['VDD']) * 1e6:.3f} | {abs(r.currents['VDD2']) * 1e6:.3f} | "
                      f"{abs(r.currents['PAD']) * 1e6:.4f} |")
+    if spec.raw.get("input_current"):
+        from . import inputcurrent
+        ic = inputcurrent.run(spec, netlist, work / "input_current", corners=("tt", "ss"))
+        lines += ["", "The pad left to a pull resistor, no other driver (`scarp inputcurrent`; the receiver must not "
+                  "drive its pad; it starts from the opposite state):", ""] + inputcurrent.report(ic)
     tt = next((r for r in rows if r.corner == "tt" and r.cpad_pf == 0), rows[0])
     lines += ["", "## Beside the kit and the paper", "",
               "| | rate | delay rise / fall (ns) | static (core) | area |", "|---|---|---|---|---|",
