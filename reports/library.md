@@ -20,22 +20,20 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 | scarp_lsbias | level_shifter | 301.2 | A->Z (load 0.01296 pF) | 11.534 / 0.340 | 221.0 / 239.7 | 0.533 | - | - | - | - | - |
 | scarp_lsdn_hv_1 | level_shifter | 47.2 | A->X | 0.248 / 0.679 | 11.0 / 57.7 | 0.076 | - | - | - | - | - |
 | scarp_lsen_hv_1 | level_shifter | 79.8 | A->X | 1.022 / 1.046 | 211.8 / 564.6 | 0.002 | - | - | - | - | - |
-| scarp_lsup_hv_1 | level_shifter | 58.1 | A->X | 1.196 / 0.682 | 114.4 / 467.3 | 0.002 | - | - | - | - | - |
+| scarp_lsup3_lv | level_shifter | 1509.6 | A->X | 1.128 / 0.692 | 885.6 / 1238.4 | 26.412 | - | - | - | - | - |
+| scarp_lsup_hv_1 | level_shifter | 58.1 | A->X | 1.197 / 0.683 | 117.1 / 470.0 | 0.002 | - | - | - | - | - |
 | scarp_lsup_hv_2 | level_shifter | 79.8 | A->X | 0.798 / 1.150 | 333.2 / 686.0 | 0.002 | - | - | - | - | - |
 | scarp_lsup_hv_4 | level_shifter | 101.6 | A->X | 0.882 / 0.771 | 422.6 / 775.4 | 0.004 | - | - | - | - | - |
 | scarp_nand2_1 | combinational | 9.1 | A->Y | 0.337 / 0.418 | 3.0 / 49.7 | 0.077 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
 | scarp_nor2_1 | combinational | 9.1 | A->Y | 0.523 / 0.305 | 3.0 / 49.6 | 0.079 | sg13g2_nor2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.529 / 0.344 | 3.1 / 49.7 | 0.083 |
 | scarp_predrv_1 | combinational | 20.0 | A->PU_N | 0.336 / 0.416 | 5.8 / 52.4 | 0.190 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
-| scarp_rxtol3 | level_shifter | 929.0 | PAD->DIN | 0.172 / 0.530 | 571.8 / 618.5 | 5.467 | - | - | - | - | - |
+| scarp_rxtol3 | level_shifter | 1005.2 | PAD->DIN | 0.176 / 0.455 | 421.4 / 468.1 | 5.669 | - | - | - | - | - |
 | scarp_tapdh | tap | 7.3 | - | - | - | - | - | - | - | - | - |
 | scarp_tiehi | tie | 14.5 | - | - | - | 0.058 | - | - | - | - | - |
 | scarp_tielo | tie | 14.5 | - | - | - | 0.051 | - | - | - | - | - |
 
 ## Time to characterise the library
 
-- 24 cells x 3 corners (tt, ss, ff), 447 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.7 min** wall, 8.2 min of ngspice CPU; machine load average 26.5 at the start (2026-12-16 09:46 UTC).
-- 24 cells x 3 corners (tt, ss, ff), 447 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.0 min** wall, 8.4 min of ngspice CPU; machine load average 21.1 at the start (2026-12-16 10:05 UTC).
-- 24 cells x 3 corners (tt, ss, ff), 447 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.8 min** wall, 2.9 min of ngspice CPU; machine load average 17.9 at the start (2026-12-16 10:19 UTC).
-- 24 cells x 3 corners (tt, ss, ff), 447 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.9 min** wall, 2.6 min of ngspice CPU; machine load average 30.9 at the start (2026-12-16 11:10 UTC).
+- 25 cells x 3 corners (tt, ss, ff), 465 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.8 min** wall, 9.6 min of ngspice CPU; machine load average 27.4 at the start (2026-12-16 14:50 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.
