@@ -22,8 +22,8 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 | scarp_lsen_hv_1 | level_shifter | 79.8 | A->X | 1.022 / 1.046 | 211.8 / 564.6 | 0.002 | - | - | - | - | - |
 | scarp_lsup3_lv | level_shifter | 1509.6 | A->X | 1.128 / 0.692 | 885.6 / 1238.4 | 26.412 | - | - | - | - | - |
 | scarp_lsup_hv_1 | level_shifter | 58.1 | A->X | 1.197 / 0.683 | 117.1 / 470.0 | 0.002 | - | - | - | - | - |
-| scarp_lsup_hv_2 | level_shifter | 79.8 | A->X | 0.798 / 1.150 | 333.2 / 686.0 | 0.002 | - | - | - | - | - |
-| scarp_lsup_hv_4 | level_shifter | 101.6 | A->X | 0.882 / 0.771 | 422.6 / 775.4 | 0.004 | - | - | - | - | - |
+| scarp_lsup_hv_2 | level_shifter | 79.8 | A->X | 0.675 / 0.557 | 314.6 / 667.4 | 0.004 | - | - | - | - | - |
+| scarp_lsup_hv_4 | level_shifter | 123.4 | A->X | 0.483 / 0.488 | 551.8 / 904.7 | 0.007 | - | - | - | - | - |
 | scarp_nand2_1 | combinational | 9.1 | A->Y | 0.337 / 0.418 | 3.0 / 49.7 | 0.077 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
 | scarp_nor2_1 | combinational | 9.1 | A->Y | 0.523 / 0.305 | 3.0 / 49.6 | 0.079 | sg13g2_nor2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.529 / 0.344 | 3.1 / 49.7 | 0.083 |
 | scarp_predrv_1 | combinational | 20.0 | A->PU_N | 0.336 / 0.416 | 5.8 / 52.4 | 0.190 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
@@ -35,5 +35,6 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 ## Time to characterise the library
 
 - 25 cells x 3 corners (tt, ss, ff), 465 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.8 min** wall, 9.6 min of ngspice CPU; machine load average 27.4 at the start (2026-12-16 14:50 UTC).
+- 25 cells x 3 corners (tt, ss, ff), 465 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.6 min** wall, 1.8 min of ngspice CPU; machine load average 21.8 at the start (2026-12-16 15:34 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.
