@@ -57,9 +57,10 @@ MD2 D1 D1 D2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MD3 D2 D2 G2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MR1 D1 PAD G2 D1 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
 MR2 D2 PAD G2 D2 sg13_lv_pmos m=1 w=500.00n l=130.00n ng=1
-* input inverter, weak keeper MP1, output buffer
+* input inverter (MNI1 2u: its threshold above VDD - Vt, so DIN rises on the coupled G2 and the
+* PAD->DIN rise delay is smooth in the input slew), weak keeper MP1, output buffer
 MP1 N1 NB VDD VDD sg13_lv_pmos m=1 w=0.5u l=1.0u ng=1
-MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
+MNI1 NB N1 VSS VSS sg13_lv_nmos m=1 w=2.0u l=130.00n ng=2
 MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=2.4u l=0.13u ng=3
 MNI2 DIN NB VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4

@@ -6,5 +6,5 @@ Regenerate: `scarp faults scarp_rxtol3`.
 | fault | expected reason | caught | first failures |
 |---|---|---|---|
 | gates of the two blocking devices swapped | overstress | yes | tt/receive_high: overstress: MNS2=X0(X2,N1,VSS) DC vgs=1.516 V > 1.2 V; tt/receive_high: overstress: MNS2=X0(X2,N1,VSS) DC vgd=1.516 V > 1.2 V; tt/receive_high: overstress: MNS2=X9(VSS,N1,X2) DC vgs=1.516 V > 1.2 V |
-| MNR contact removed (node 2 not restored while the pad is high) | settle | yes | tt/receive_high: static current: VDD draws 6.16 uA 24 ns into the hold > 1 uA; tt/receive_high: static current: VDD2 draws 6.13 uA 24 ns into the hold > 1 uA; tt/receive_high: settle: N2 not at 2.40 V within 5 ns of the last edge (off by 0.38 V at 35.1 ns) |
-| MPK contact removed (node N2X not clamped while the pad is low) | overstress | yes | tt/receive_low: overstress: MNR=X6(N2,PAD,N2X) DC vgs=1.244 V > 1.2 V; tt/receive_low: overstress: MNR=X6(N2,PAD,N2X) DC vds=1.244 V > 1.2 V; tt/receive_low: overstress: MNR=X14(N2X,PAD,N2) DC vgd=1.244 V > 1.2 V |
+| MNR contact removed (node 2 not restored while the pad is high) | settle | yes | tt/receive_high: static current: VDD draws 6.01 uA 24 ns into the hold > 1 uA; tt/receive_high: static current: VDD2 draws 5.99 uA 24 ns into the hold > 1 uA; tt/receive_high: settle: N2 not at 2.40 V within 5 ns of the last edge (off by 0.38 V at 35.1 ns) |
+| MPK contact removed (node N2X not clamped while the pad is low) | overstress | yes | tt/receive_low: overstress: MNR=X5(N2,PAD,N2X) DC vgs=1.244 V > 1.2 V; tt/receive_low: overstress: MNR=X5(N2,PAD,N2X) DC vds=1.244 V > 1.2 V; tt/receive_low: overstress: MNR=X15(N2X,PAD,N2) DC vgd=1.244 V > 1.2 V |

@@ -27,7 +27,7 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 | scarp_nand2_1 | combinational | 9.1 | A->Y | 0.337 / 0.418 | 3.0 / 49.7 | 0.077 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
 | scarp_nor2_1 | combinational | 9.1 | A->Y | 0.523 / 0.305 | 3.0 / 49.6 | 0.079 | sg13g2_nor2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.529 / 0.344 | 3.1 / 49.7 | 0.083 |
 | scarp_predrv_1 | combinational | 20.0 | A->PU_N | 0.336 / 0.416 | 5.8 / 52.4 | 0.190 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
-| scarp_rxtol3 | level_shifter | 1005.2 | PAD->DIN | 0.176 / 0.455 | 421.4 / 468.1 | 5.669 | - | - | - | - | - |
+| scarp_rxtol3 | level_shifter | 997.9 | PAD->DIN | 0.229 / 0.443 | 424.0 / 470.6 | 1002407.638 | - | - | - | - | - |
 | scarp_tapdh | tap | 7.3 | - | - | - | - | - | - | - | - | - |
 | scarp_tiehi | tie | 14.5 | - | - | - | 0.058 | - | - | - | - | - |
 | scarp_tielo | tie | 14.5 | - | - | - | 0.051 | - | - | - | - | - |
@@ -36,5 +36,6 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 
 - 25 cells x 3 corners (tt, ss, ff), 465 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.8 min** wall, 9.6 min of ngspice CPU; machine load average 27.4 at the start (2026-12-16 14:50 UTC).
 - 25 cells x 3 corners (tt, ss, ff), 465 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.6 min** wall, 1.8 min of ngspice CPU; machine load average 21.8 at the start (2026-12-16 15:34 UTC).
+- 25 cells x 3 corners (tt, ss, ff), 465 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.7 min** wall, 2.8 min of ngspice CPU; machine load average 24.1 at the start (2026-12-16 16:05 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.

@@ -1,15 +1,15 @@
 # Receiver benchmark: scarp_rxtol3
 
-Regenerate: `make bench` (runs `scarp bench scarp_rxtol3`; 129 s on 8 cores). Magic-extracted netlist with parasitic caps; pad driven 0-3.3 V through 50 ohm at every corner, edges T/10 (at most 100 ps); DIN loaded with 10 fF; VDD2 = 2 VDD (the corner's core supply).
+Regenerate: `make bench` (runs `scarp bench scarp_rxtol3`; 63 s on 8 cores). Magic-extracted netlist with parasitic caps; pad driven 0-3.3 V through 50 ohm at every corner, edges T/10 (at most 100 ps); DIN loaded with 10 fF; VDD2 = 2 VDD (the corner's core supply).
 
 The rate a user may rely on: the highest square-wave rate at which, in every judged half period (periods 4-6), all three hold: DIN completes its 10-90 % swing; G2 ends the half period within 10 % of its target (VDD2 pad high, VDD pad low); and no device of the blocking stack is above 1.2 V (|Vgs|, |Vgd|, |Vds|, 1 mV resolution) for more than 20 % of the half period. DIN read two ways: windows shifted by the PAD->DIN delay (fixed latency) and unshifted (same half period). The blocking stack: every device with a terminal on N2, N2X, PAD (72 extracted devices). 'limited by': the condition that failed just above the rate found.
 
 | corner | pad cap | rate, fixed latency | rate, same half period | limited by (latency / same) | PAD->DIN rise (ns) | PAD->DIN fall (ns) |
 |---|---:|---:|---:|---|---:|---:|
-| tt | 0 pF | 1.05 GHz | 1.05 GHz | stress X6(N2,PAD,N2X) vgs / stress X6(N2,PAD,N2X) vgs | 0.100 | 0.209 |
-| tt | 1 pF | 0.55 GHz | 0.55 GHz | stress X2(G2,N2,VDD) vgs / stress X2(G2,N2,VDD) vgs | 0.115 | 0.265 |
-| ss | 0 pF | 0.64 GHz | 0.64 GHz | stress X6(N2,PAD,N2X) vgd / stress X6(N2,PAD,N2X) vgd | 0.152 | 0.319 |
-| ff | 0 pF | 0.00 GHz | 0.00 GHz | stress X1(N2X,G2B,VDD2) vgs / stress X1(N2X,G2B,VDD2) vgs | 0.070 | 0.153 |
+| tt | 0 pF | 1.05 GHz | 1.05 GHz | stress X5(N2,PAD,N2X) vgs / stress X5(N2,PAD,N2X) vgs | 0.120 | 0.199 |
+| tt | 1 pF | 0.44 GHz | 0.44 GHz | stress X2(G2,N2,VDD) vgs / stress X2(G2,N2,VDD) vgs | 0.135 | 0.255 |
+| ss | 0 pF | 0.64 GHz | 0.64 GHz | stress X5(N2,PAD,N2X) vgd / stress X5(N2,PAD,N2X) vgd | 0.182 | 0.299 |
+| ff | 0 pF | 0.00 GHz | 0.00 GHz | stress X1(N2X,G2B,VDD2) vgs / stress X1(N2X,G2B,VDD2) vgs | 0.080 | 0.143 |
 
 Static supply current at DC, tt (from the overstress modes):
 
@@ -38,7 +38,7 @@ The pad left to a pull resistor, no other driver (`scarp inputcurrent`; the rece
 
 | | rate | delay rise / fall (ns) | static (core) | area |
 |---|---|---|---|---|
-| scarp_rxtol3 (ours, extracted, tt) | 1.05 GHz (protected) | 0.100 / 0.209 | 0.006 uW worst mode | 132.96 x 7.56 = 1005.2 um^2 (cell only, no pad) |
+| scarp_rxtol3 (ours, extracted, tt) | 1.05 GHz (protected) | 0.120 / 0.199 | 0.006 uW worst mode | 132.00 x 7.56 = 997.9 um^2 (cell only, no pad) |
 | sg13g2_IOPadIn (kit typ Liberty, slew 0.12 ns, load 0.024 pF; LEF) | - | 0.083 / 0.450 | 257.601 pW (Liberty leakage, vdd) | 80 x 180 = 14400 um^2 (with pad and ESD) |
 | Ker & Chen 0.13 um, 1/3 V (paper, context only) | 133 MHz | - | - | ~70 x 150 um (active) |
 
