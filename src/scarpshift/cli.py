@@ -226,16 +226,21 @@ def cmd_inputcurrent(a) -> int:
     return 1 if bad else 0
 
 
-def cmd_bench(a) -> int:
-    from .char import rxbench
+def _bench_report(a, bench, step: str, report: str) -> int:
+    """Run a benchmark module's ``run`` on the built cell; its text -> reports/<report>."""
     from .flow import BUILD, paths
     spec = cells.load(a.cell)
-    text = rxbench.run(spec, _built_netlist(a.cell), paths(a.cell)["gds"], BUILD / "bench" / a.cell,
-                       tuple(a.corners.split(",")))
-    out = Path(a.out or cells.repo_root() / "reports" / "receiver.md")
+    text = bench.run(spec, _built_netlist(a.cell), paths(a.cell)["gds"], BUILD / step / a.cell,
+                     tuple(a.corners.split(",")))
+    out = Path(a.out or cells.repo_root() / "reports" / report)
     out.write_text(text)
     print(text)
     return 0
+
+
+def cmd_bench(a) -> int:
+    from .char import rxbench
+    return _bench_report(a, rxbench, "bench", "receiver.md")
 
 
 def cmd_damage(a) -> int:
@@ -298,14 +303,7 @@ def cmd_libreport(a) -> int:
 
 def cmd_trxbench(a) -> int:
     from .char import txbench
-    from .flow import BUILD, paths
-    spec = cells.load(a.cell)
-    text = txbench.run(spec, _built_netlist(a.cell), paths(a.cell)["gds"], BUILD / "trxbench" / a.cell,
-                       tuple(a.corners.split(",")))
-    out = Path(a.out or cells.repo_root() / "reports" / "transceiver.md")
-    out.write_text(text)
-    print(text)
-    return 0
+    return _bench_report(a, txbench, "trxbench", "transceiver.md")
 
 
 def cmd_margin(a) -> int:

@@ -70,8 +70,6 @@ def _cfg(spec) -> dict:
 
 def model_table(spec, inputs: list[str], outputs: list[str], work: Path) -> dict[tuple, tuple]:
     """Run the Verilog model over every input vector: {(in bits): (out chars)}."""
-    iverilog = require("iverilog", "install Icarus Verilog (iverilog) on PATH")
-    vvp = require("vvp", "install Icarus Verilog (vvp) on PATH")
     if not spec.verilog.is_file():
         raise CellError(f"{spec.verilog}: no Verilog model; write the cell's model")
     work.mkdir(parents=True, exist_ok=True)
@@ -93,6 +91,15 @@ module tb;
   end
 endmodule
 """
+    return run_model_bench(spec, tb, n, work)
+
+
+def run_model_bench(spec, tb: str, n: int, work: Path) -> dict[tuple, tuple]:
+    """Compile the test bench ``tb`` (it prints ``VEC <v> <chars>`` for each of the 2**n
+    vectors) with the cell's Verilog model under Icarus and read its table:
+    {(n input bits): (printed chars, lower case)}."""
+    iverilog = require("iverilog", "install Icarus Verilog (iverilog) on PATH")
+    vvp = require("vvp", "install Icarus Verilog (vvp) on PATH")
     (work / "tb.v").write_text(tb)
     rc = run([iverilog, "-o", "tb.vvp", "tb.v", str(spec.verilog.resolve())], work / "iverilog.log", cwd=work)
     if rc != 0:

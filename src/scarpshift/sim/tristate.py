@@ -30,8 +30,7 @@ import itertools
 from pathlib import Path
 
 from ..cells import CellError
-from ..verify.tools import ToolError, require, run
-from .logic import HI, LO, LogicResult, _corner
+from .logic import HI, LO, LogicResult, _corner, run_model_bench
 from .ngspice import header, simulate, subckt_pins
 
 
@@ -45,8 +44,6 @@ def _cfg(spec) -> dict:
 
 def model_table(spec, inputs: list[str], pad: str, outputs: list[str], work: Path) -> dict[tuple, tuple]:
     """{(input bits..., keeper bit): (pad char, output chars...)} from the Verilog model."""
-    iverilog = require("iverilog", "install Icarus Verilog (iverilog) on PATH")
-    vvp = require("vvp", "install Icarus Verilog (vvp) on PATH")
     if not spec.verilog.is_file():
         raise CellError(f"{spec.verilog}: no Verilog model; write the cell's model")
     work.mkdir(parents=True, exist_ok=True)
@@ -69,19 +66,7 @@ module tb;
   end
 endmodule
 """
-    (work / "tb.v").write_text(tb)
-    rc = run([iverilog, "-o", "tb.vvp", "tb.v", str(spec.verilog.resolve())], work / "iverilog.log", cwd=work)
-    if rc != 0:
-        raise ToolError(f"{work / 'iverilog.log'}: the model {spec.verilog} does not compile; read the log")
-    run([vvp, "-n", "tb.vvp"], work / "vvp.log", cwd=work)
-    table = {}
-    for line in (work / "vvp.log").read_text().splitlines():
-        if line.startswith("VEC "):
-            _, v, *outs = line.split()
-            table[tuple(int(b) for b in format(int(v), f"0{n}b"))] = tuple(o.lower() for o in outs)
-    if len(table) != 2 ** n:
-        raise ToolError(f"{work / 'vvp.log'}: the model gave {len(table)} of {2 ** n} vectors; read the log")
-    return table
+    return run_model_bench(spec, tb, n, work)
 
 
 def check_tristate(spec, netlist: Path, work: Path, corners=None) -> list[LogicResult]:
