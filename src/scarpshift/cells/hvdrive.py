@@ -26,10 +26,10 @@ import math
 from .. import tech
 from ..layout.draw import Canvas, Strip
 from ..layout.straps import draw_strap
-from ..layout.template import draw_frame, sites
+from ..layout.template import sites
 from ..tech import rule, snap
 from . import CellError, family
-from .hvshift import _Draw, _num
+from .hvshift import _Draw, _num, draw_hv_body
 
 
 @family("lsup_hvx")
@@ -124,21 +124,7 @@ def lsup_hvx(layout, spec):
         raise err("pMOS strips overlap; internal plan error")
     well = (snap(s1.x0 - rule("NW_c1")), well_y0, snap(s2.x1 + rule("NW_c1")), well_y1)
 
-    fr = draw_frame(cv, width, taps=False)
-    for y in fr.rails["VSS"]:
-        x0, y0, x1, y1 = fr.tap_box(y)
-        cv.box("Activ", x0, y0, x1, y1)
-        e = rule("pSD_c1")
-        cv.box("pSD", x0 - e, y0 - e, x1 + e, y1 + e)
-        cv.cont_row(0, width, y, row.site_w)
-    cv.cell.shapes(cv.li("NWell")).clear()
-    cv.box("NWell", *well)
-    xs = [s.x0 for s in (n1, n2, no, s1, s2)] + [s.x1 for s in (n1, n2, no, s1, s2)]
-    cv.box("ThickGateOx", min(xs) - rule("TGO_c"), tgo_y0, max(xs) + rule("TGO_c"), tgo_y1)
-    for s in (n1, n2, no):
-        s.draw(cv, pmos=False)
-    for s in (s1, s2):
-        s.draw(cv, pmos=True)
+    draw_hv_body(cv, width, well, (n1, n2, no), (s1, s2), tgo_y0, tgo_y1)
     cv.box("pSD", s1.x0 - rule("pSD_c"), p_y0 - rule("pSD_i1"), s2.x1 + rule("pSD_c"), psd_top)
     # VDDH well tie (N+) across both strips
     cv.box("Activ", s1.x0, tap_y0, s2.x1, tap_y1)
@@ -151,14 +137,7 @@ def lsup_hvx(layout, spec):
     def poly(x0, y0, x1, y1):
         cv.box("GatPoly", x0, y0, x1, y1)
 
-    def col(strip, i, lo=None, hi=None, m1_lo=None, m1_hi=None):
-        ys = strip.contacts(cv, i, lo, hi)
-        y0 = min(ys) - a / 2 - rule("M1_c1")
-        y1 = max(ys) + a / 2 + rule("M1_c1")
-        y0 = y0 if m1_lo is None else min(y0, m1_lo)
-        y1 = y1 if m1_hi is None else max(y1, m1_hi)
-        d.m(1, strip.x_sd[i] - a / 2, y0, strip.x_sd[i] + a / 2, y1)
-        return ys
+    col = d.col
 
     def m2(x0, y0, x1, y1):
         d.m(2, min(x0, x1) - hv, min(y0, y1) - hv, max(x0, x1) + hv, max(y0, y1) + hv)

@@ -29,7 +29,7 @@ import math
 from .. import tech
 from ..layout.draw import Canvas, Strip
 from ..layout.straps import draw_strap
-from ..layout.template import Frame, draw_frame, sites
+from ..layout.template import draw_frame, sites
 from ..tech import rule, snap
 from . import CellError, family
 
@@ -39,6 +39,22 @@ def _num(spec, key, lo, hi, default=None):
     if isinstance(v, bool) or not isinstance(v, (int, float)) or not lo <= v <= hi:
         raise CellError(f"{spec.folder / 'cell.yaml'}: params.{key} must be a number in [{lo}, {hi}], got {v!r}")
     return v
+
+
+def draw_hv_body(cv: Canvas, width: float, well: tuple, nstrips: tuple, pstrips: tuple,
+                 tgo_y0: float, tgo_y1: float) -> None:
+    """The frame with VSS rail ties only (these cells have no VDD NWell: the VDD rail carries
+    no tap), the VDDH well in place of the frame's, one ThickGateOx over every strip, and the
+    hv nMOS and pMOS strips."""
+    draw_frame(cv, width, taps="VSS")
+    cv.cell.shapes(cv.li("NWell")).clear()
+    cv.box("NWell", *well)
+    xs = [s.x0 for s in nstrips + pstrips] + [s.x1 for s in nstrips + pstrips]
+    cv.box("ThickGateOx", min(xs) - rule("TGO_c"), tgo_y0, max(xs) + rule("TGO_c"), tgo_y1)
+    for s in nstrips:
+        s.draw(cv, pmos=False)
+    for s in pstrips:
+        s.draw(cv, pmos=True)
 
 
 class _Draw:
@@ -61,6 +77,18 @@ class _Draw:
             e = h + (self.e1 if k == 1 else self.en) if p is None else p / 2
             if e > 0:
                 self.m(k, x - e, y - e, x + e, y + e)
+
+    def col(self, strip, i, lo=None, hi=None, m1_lo=None, m1_hi=None):
+        """Contacts on diffusion column i of a strip (between lo and hi) under one Metal1
+        stripe, stretched down to m1_lo / up to m1_hi if given; the contacts' y."""
+        a = self.a
+        ys = strip.contacts(self.cv, i, lo, hi)
+        y0 = min(ys) - a / 2 - rule("M1_c1")
+        y1 = max(ys) + a / 2 + rule("M1_c1")
+        y0 = y0 if m1_lo is None else min(y0, m1_lo)
+        y1 = y1 if m1_hi is None else max(y1, m1_hi)
+        self.m(1, strip.x_sd[i] - a / 2, y0, strip.x_sd[i] + a / 2, y1)
+        return ys
 
     def gate_contact(self, x, y, px0, px1):
         """Contact on a poly pad spanning px0..px1 (and the contact), Metal1 over it."""
@@ -147,22 +175,7 @@ def lsup_hv(layout, spec):
     if ext_y0 < well_y0 + rule("NW_c1") - 1e-9:
         raise CellError(f"{spec.folder / 'cell.yaml'}: params.wpa={wpa} leaves the VDDH well")
     cv = Canvas(layout, spec.name)
-    fr = draw_frame(cv, width, taps=False)
-    # VSS rail ties only (there is no VDD NWell in this cell: the VDD rail carries no tap)
-    for y in fr.rails["VSS"]:
-        x0, y0, x1, y1 = fr.tap_box(y)
-        cv.box("Activ", x0, y0, x1, y1)
-        e = rule("pSD_c1")
-        cv.box("pSD", x0 - e, y0 - e, x1 + e, y1 + e)
-        cv.cont_row(0, width, y, row.site_w)
-    cv.cell.shapes(cv.li("NWell")).clear()        # the frame's VDD well: not in this cell
-    cv.box("NWell", *well)
-    xs = [s.x0 for s in (n1, n2, no, px, po)] + [s.x1 for s in (n1, n2, no, px, po)]
-    cv.box("ThickGateOx", min(xs) - rule("TGO_c"), tgo_y0, max(xs) + rule("TGO_c"), tgo_y1)
-    for s in (n1, n2, no):
-        s.draw(cv, pmos=False)
-    for s in (px, po):
-        s.draw(cv, pmos=True)
+    draw_hv_body(cv, width, well, (n1, n2, no), (px, po), tgo_y0, tgo_y1)
     # pSD over both pMOS strips as one box
     cv.box("pSD", px.x0 - rule("pSD_c"), ext_y0 - rule("pSD_i1"), px.x1 + rule("pSD_c"), psd_top)
     # VDDH well tie (N+, no pSD) across the latch width
@@ -179,14 +192,7 @@ def lsup_hv(layout, spec):
     def poly(g, y0, y1):
         cv.box("GatPoly", g[0], y0, g[1], y1)
 
-    def col(strip, i, lo=None, hi=None, m1_lo=None, m1_hi=None):
-        ys = strip.contacts(cv, i, lo, hi)
-        y0 = min(ys) - a / 2 - rule("M1_c1")
-        y1 = max(ys) + a / 2 + rule("M1_c1")
-        y0 = y0 if m1_lo is None else min(y0, m1_lo)
-        y1 = y1 if m1_hi is None else max(y1, m1_hi)
-        d.m(1, strip.x_sd[i] - a / 2, y0, strip.x_sd[i] + a / 2, y1)
-        return ys
+    col = d.col
 
     # -- nMOS: n1 [A | VDD | Q | VDD | A] (MNB), n2 [VSS | A | P | A | VSS] (MNA), no [VSS | P | X]
     # Q and P sit in the middle columns (one drain column each, half the junction per width).

@@ -274,18 +274,25 @@ def build_row(order: list[Pair], flips: list[tuple[bool, bool]]) -> RowPlan:
         if need_break and rp.gates:
             rp.ng.append(None); rp.pg.append(None)
             nd.append(None); pd.append(None)
-        for k in range(pair.cols):
-            for diffs, gl, seq, dv in ((nd, rp.ng, sides[0], pair.n), (pd, rp.pg, sides[1], pair.p)):
-                if seq is not None and k < len(seq) - 1:
-                    if k == 0:
-                        diffs[-1] = seq[0]
-                    gl.append(dv)
-                    diffs.append(seq[k + 1])
-                else:
-                    gl.append(None)
-                    diffs.append(None)
+        emit_columns(rp, nd, pd, pair, sides[0], sides[1])
     rp.nd, rp.pd = nd, pd
     return rp
+
+
+def emit_columns(rp: RowPlan, nd: list, pd: list, pair: Pair, sn: list | None, sp: list | None) -> None:
+    """Append a pair's gate columns to the row: on each side the device (None where that side
+    has none or fewer fingers) and the diffusion net after it; the first column's left net
+    takes the last column of the row (shared diffusion)."""
+    for k in range(pair.cols):
+        for diffs, gl, seq, dv in ((nd, rp.ng, sn, pair.n), (pd, rp.pg, sp, pair.p)):
+            if seq is not None and k < len(seq) - 1:
+                if k == 0:
+                    diffs[-1] = seq[0]
+                gl.append(dv)
+                diffs.append(seq[k + 1])
+            else:
+                gl.append(None)
+                diffs.append(None)
 
 
 def _side_span(gl: list) -> tuple[int, int] | None:
@@ -764,22 +771,10 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
     dh = geo.dh
     if multi is not None:
         # VSS rail ties as the template's; NWells and the VDD rail tie after the rows
-        fr = draw_frame(cv, width, taps=False, nwell=False)
-        for y in fr.rails["VSS"]:
-            bx = fr.tap_box(y)
-            cv.box("Activ", *bx)
-            e = rule("pSD_c1")
-            cv.box("pSD", bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
-            cv.cont_row(0, width, y, geo.site)
+        draw_frame(cv, width, taps="VSS", nwell=False)
     elif island:
         # rail ties on the VSS rails only: the middle holds the island, not a VDD well
-        fr = draw_frame(cv, width, taps=False, nwell=False)
-        for y in fr.rails["VSS"]:
-            bx = fr.tap_box(y)
-            cv.box("Activ", *bx)
-            e = rule("pSD_c1")
-            cv.box("pSD", bx[0] - e, bx[1] - e, bx[2] + e, bx[3] + e)
-            cv.cont_row(0, width, y, geo.site)
+        draw_frame(cv, width, taps="VSS", nwell=False)
         ie = geo.island_edge
         cv.box("NWell", ie, geos[0].nwb, width - ie, dh - geos[1].nwb)
         if any_hv:

@@ -40,8 +40,9 @@ def sites(width_um: float) -> float:
     return round(n * s, 4)
 
 
-def draw_frame(cv: Canvas, width: float, taps: bool, nwell: bool = True, psd_band: bool = False) -> Frame:
-    """Boundary, rails with pins, NWell across the middle, (if taps) rail taps and (if
+def draw_frame(cv: Canvas, width: float, taps: bool | str, nwell: bool = True, psd_band: bool = False) -> Frame:
+    """Boundary, rails with pins, NWell across the middle, (if taps) rail taps (``taps="VSS"``:
+    the substrate ties under the VSS rails only, for a cell without a VDD well) and (if
     psd_band) the kit rows' pSD band in both rows, full width and beyond by the kit's
     overhang: a narrow cell between two kit cells then bridges their pSD, where an empty
     gap of 0.48 um left their overhanging pSD closer than pSD.b (seen in the block)."""
@@ -62,6 +63,8 @@ def draw_frame(cv: Canvas, width: float, taps: bool, nwell: bool = True, psd_ban
     if taps:
         pitch = r.site_w
         for net, ys in fr.rails.items():
+            if taps is not True and net != taps:
+                continue
             for y in ys:
                 x0, y0, x1, y1 = fr.tap_box(y)
                 cv.box("Activ", x0, y0, x1, y1)

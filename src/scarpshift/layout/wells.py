@@ -23,7 +23,7 @@ import math
 import random
 
 from ..tech import rule, snap
-from .rows import Dev, Geo, Pair, PlaceError, RowPlan, SUPPLIES, _up
+from .rows import Dev, Geo, Pair, PlaceError, RowPlan, SUPPLIES, _seq, _up, emit_columns
 
 
 def well_map(ds: list[Dev], bodies: dict[str, str]) -> dict[str, str]:
@@ -47,11 +47,6 @@ def pairs_by_gate(ds: list[Dev], alone=()) -> list[Pair]:
         for i in range(max(len(ns), len(ps))):
             out.append(Pair(g, ns[i] if i < len(ns) else None, ps[i] if i < len(ps) else None))
     return out
-
-
-def _seq(d: Dev, flip: bool) -> list[str]:
-    s = [d.s if i % 2 == 0 else d.d for i in range(d.nf + 1)]
-    return s[::-1] if flip else s
 
 
 def build(items: list, wells: dict[str, str]) -> RowPlan:
@@ -90,17 +85,9 @@ def build(items: list, wells: dict[str, str]) -> RowPlan:
             brk = True
         if brk and rp.gates:
             empty_slot()
-        for k in range(pair.cols):
-            for diffs, gl, seq, dv in ((nd, rp.ng, sn, pair.n), (pd, rp.pg, sp, pair.p)):
-                if seq is not None and k < len(seq) - 1:
-                    if k == 0:
-                        diffs[-1] = seq[0]
-                    gl.append(dv)
-                    diffs.append(seq[k + 1])
-                else:
-                    gl.append(None)
-                    diffs.append(None)
-            lastw[0] = wells[pair.p.name] if sp is not None and k < len(sp) - 1 else None
+        emit_columns(rp, nd, pd, pair, sn, sp)
+        if pair.cols:   # the well of the last pMOS column, if the pair's pMOS reaches it
+            lastw[0] = wells[pair.p.name] if sp is not None and pair.cols < len(sp) else None
     rp.nd, rp.pd = nd, pd
     return rp
 

@@ -396,21 +396,5 @@ def lib_cell(spec: CellSpec, work: Path) -> LibCell:
     for j, o in enumerate(outputs):
         ones = [r for r, outs in table.items() if outs[j] == "1"]
         cell.functions[o] = _sop(inputs, ones)
-        for i, p in enumerate(inputs):
-            senses, first = set(), None
-            for r in sorted(table):
-                if r[i] != 0:
-                    continue
-                r1 = r[:i] + (1,) + r[i + 1:]
-                a, b = table[r][j], table[r1][j]
-                if a != b:
-                    senses.add("positive_unate" if b == "1" else "negative_unate")
-                    if first is None:
-                        first = r
-            if not senses:
-                continue
-            if len(senses) > 1:
-                raise CellError(f"{src}: {p} -> {o} is not unate; the characteriser handles unate arcs only")
-            side = tuple((q, first[k]) for k, q in enumerate(inputs) if q != p)
-            cell.arcs.append(Arc(p, o, senses.pop(), side))
+        _unate(cell, inputs, table, j, o, src)
     return cell
