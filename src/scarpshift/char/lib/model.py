@@ -89,6 +89,11 @@ class LibCell:
         return self.in_domain.get(pin, self.domain.get(pin, "VDD"))
 
     @property
+    def pads(self) -> list[str]:
+        """Pins driven from a pad (input level VIO): a receiver's input or a tri-state pad."""
+        return [p for p in self.inputs + self.inouts if self.in_dom(p) == "VIO"]
+
+    @property
     def when_pins(self) -> list[str]:
         """The pins of a table / leakage vector: the inputs, then the inouts."""
         return self.inputs + self.inouts

@@ -88,7 +88,7 @@ def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]
     work = build_dir() / "char" / corner / name
     if what == "leak":
         nodeset = None
-        if cell.inouts:   # the state reached after the pad went to its level (stimuli.leak_deck)
+        if cell.pads:   # the state reached after the pad went to its level (stimuli.leak_deck)
             deck, names, _ = leak_deck(cell, c, net, settle=True)
             nodeset = _run(_stamp(deck, net), work, "leak_settle", names, 1800)
         deck, names, vectors = leak_deck(cell, c, net, nodeset=nodeset)

@@ -142,10 +142,11 @@ def leak_deck(cell: LibCell, c: LibCorner, netlist: Path, settle: bool = False,
               nodeset: dict | None = None) -> tuple[str, list[str], list[tuple]]:
     """One instance per input vector, DC; RESULT i<rail>_<v> is the current each rail sources.
 
-    A cell with a tri-state pad is not judged at a bare operating point: its receive latch has
-    a second DC solution with the pad high (G2 held at VDD against the diode string, 0.6 mA
-    from the pad, seen on scarp_trxtol3) that operation never reaches. For it the deck is run
-    twice: ``settle``: a transient in which the released pad steps from 0 to its level at
+    A cell with a pad pin (a receiver's input or a tri-state pad, ``LibCell.pads``) is not
+    judged at a bare operating point: its receive latch has a second DC solution with the pad
+    high (G2 held at VDD against the diode string, 0.6 mA from the pad, seen on scarp_trxtol3;
+    1 mW on scarp_rxtol3) that operation never reaches. For it the deck is run twice:
+    ``settle``: a transient in which the (released) pad steps from 0 to its level at
     LEAK_STEP, printing every node at LEAK_SETTLE (RESULT v_<node>); then the operating point
     with those values as ``nodeset`` (the DC state the cell reaches after its pad went there)."""
     from ..overstress import read_devices
@@ -175,7 +176,7 @@ def leak_deck(cell: LibCell, c: LibCorner, netlist: Path, settle: bool = False,
         nodes = [f"x{v}.{n}" for n in inner] + [f"o_{q}_{v}" for q in pins if q not in cell.supplies and q not in bits]
         for q, b in bits.items():
             lvl = c.volts(cell.in_dom(q)) * b
-            if settle and q in cell.inouts:
+            if settle and q in cell.pads:
                 lines.append(f"VIN_{q}_{v} in_{q}_{v} 0 PWL(0 0 {LEAK_STEP:.4e} 0 {LEAK_STEP + 1e-10:.4e} {lvl:.6g})")
             else:
                 lines.append(f"VIN_{q}_{v} in_{q}_{v} 0 {lvl:.6g}")
