@@ -17,7 +17,7 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 | scarp_inv_8 | combinational | 25.4 | A->Y | 0.128 / 0.125 | 15.5 / 62.1 | 0.481 | sg13g2_inv_8 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 18.1 | 0.102 / 0.101 | 15.1 / 61.7 | 0.504 |
 | scarp_isohi_1 | isolation | 21.8 | A->X | 0.333 / 0.337 | 10.7 / 57.4 | 0.144 | - | - | - | - | - |
 | scarp_isolo_1 | isolation | 18.1 | A->X | 0.313 / 0.345 | 9.7 / 56.4 | 0.192 | - | - | - | - | - |
-| scarp_lsbias | level_shifter | 301.2 | A->Z (load 0.01296 pF) | 11.534 / 0.340 | 221.0 / 239.7 | 0.533 | - | - | - | - | - |
+| scarp_lsbias | level_shifter | 137.9 | A->Z (load 0.01296 pF) | 8.565 / 0.312 | 159.9 / 178.6 | 0.514 | - | - | - | - | - |
 | scarp_lsdn_hv_1 | level_shifter | 47.2 | A->X | 0.248 / 0.679 | 11.0 / 57.7 | 0.076 | - | - | - | - | - |
 | scarp_lsen_hv_1 | level_shifter | 79.8 | A->X | 1.022 / 1.046 | 211.8 / 564.6 | 0.002 | - | - | - | - | - |
 | scarp_lsup3_lv | level_shifter | 1509.6 | A->X | 1.128 / 0.692 | 885.6 / 1238.4 | 26.412 | - | - | - | - | - |
@@ -27,15 +27,17 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 | scarp_nand2_1 | combinational | 9.1 | A->Y | 0.337 / 0.418 | 3.0 / 49.7 | 0.077 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
 | scarp_nor2_1 | combinational | 9.1 | A->Y | 0.523 / 0.305 | 3.0 / 49.6 | 0.079 | sg13g2_nor2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.529 / 0.344 | 3.1 / 49.7 | 0.083 |
 | scarp_predrv_1 | combinational | 20.0 | A->PU_N | 0.336 / 0.416 | 5.8 / 52.4 | 0.190 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
-| scarp_rxtol3 | level_shifter | 997.9 | PAD->DIN | 0.229 / 0.443 | 424.0 / 470.6 | 1002407.638 | - | - | - | - | - |
+| scarp_rxtol3 | level_shifter | 997.9 | PAD->DIN | 0.229 / 0.443 | 424.0 / 470.6 | 5.605 | - | - | - | - | - |
 | scarp_tapdh | tap | 7.3 | - | - | - | - | - | - | - | - | - |
 | scarp_tiehi | tie | 14.5 | - | - | - | 0.058 | - | - | - | - | - |
 | scarp_tielo | tie | 14.5 | - | - | - | 0.051 | - | - | - | - | - |
+| scarp_trxtol3 | combinational | 2511.1 | A->PAD | 0.312 / 0.290 | 2310.1 / 2356.7 | 21.640 | - | - | - | - | - |
 
 ## Time to characterise the library
 
-- 25 cells x 3 corners (tt, ss, ff), 465 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.8 min** wall, 9.6 min of ngspice CPU; machine load average 27.4 at the start (2026-12-16 14:50 UTC).
-- 25 cells x 3 corners (tt, ss, ff), 465 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.6 min** wall, 1.8 min of ngspice CPU; machine load average 21.8 at the start (2026-12-16 15:34 UTC).
-- 25 cells x 3 corners (tt, ss, ff), 465 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.7 min** wall, 2.8 min of ngspice CPU; machine load average 24.1 at the start (2026-12-16 16:05 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.7 min** wall, 15.9 min of ngspice CPU; machine load average 11.0 at the start (2026-12-16 16:57 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **1.1 min** wall, 5.8 min of ngspice CPU; machine load average 11.2 at the start (2026-12-16 17:03 UTC).
+- 1 cells x 3 corners (tt, ss, ff), 18 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.1 min** wall, 0.5 min of ngspice CPU; machine load average 8.5 at the start (2026-12-16 17:05 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.8 min** wall, 4.8 min of ngspice CPU; machine load average 7.8 at the start (2026-12-16 17:06 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.
