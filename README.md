@@ -319,20 +319,28 @@ width, area, transistor Activ area and the ratio "device / cell", with the goal 
 
 ## The 3xVDD-tolerant receiver (`scarp_rxtol3`) and its bias converter (`scarp_lsbias`)
 Thin-oxide `sg13_lv` devices only. From Ker & Chen (section IV): PAD -> MN2 (gate G2) ->
-N2 -> MN1 (gate VDD) -> N1 -> input inverter -> DIN, MP1 restoring N1 to VDD. G2 sits at
-VDD while the pad is low and at VDD2 = 2 VDD while it is high. Every stack node is driven
-at speed, none is left to leakage (issue 14): node 2 is restored actively to VDD2 while the
-pad is high (MPR, gate G2B, and the cascode MPRC, gate VDD, from VDD2; their middle node
-clamped to VDD by MPK, gate N2, while the pad is low); G2 follows the pad over its whole
-swing (two lv nMOS capacitors: MCP, gate on PAD and channel on G2, couples the upper part
-of each edge, MCQ, gate on G2 and channel on PAD, the lower part; MPF, gate N2, pulls G2
-to VDD as soon as node 2 falls); node 1 follows node 2's edge through a third MOS
-capacitor (MCM); a latch MPA/MPB/MNB between VDD and VDD2 completes and holds G2/G2B;
+N2 -> MN1 (gate VDD) -> N1 -> input inverter -> DIN. G2 sits at VDD while the pad is low and
+at VDD2 = 2 VDD while it is high. Every stack node is driven at speed, none is left to
+leakage (issue 14), and the receiver never drives its own pad (`scarp inputcurrent`: the pad
+left to 10 k / 1 k towards 0 or the I/O supply ends there with at most 1 uA), so every
+restore is limited by the pad itself: node 2 is restored to VDD2 while the pad is high
+through MPR (gate G2B, from VDD2) and MNR (gate PAD: the paper's MN4 with the pad as its
+gate, so node 2 never rises above PAD - Vt); their middle node N2X is clamped to VDD by MPK
+(gate N2) while the pad is low; node 1 is restored to VDD by MNP (gate N2, N1 <= N2 - Vt),
+and MP1 (gate NB) is only a weak keeper (0.5/1.0 um) that a pull resistor overrides; G2
+follows the pad over its whole swing (two lv nMOS capacitors: MCP, gate on PAD and channel
+on G2, couples the upper part of each edge, MCQ, gate on G2 and channel on PAD, the lower
+part; MPF, gate N2, pulls G2 to VDD as soon as node 2 falls); a latch MPA/MPB/MNB/MNA
+between VDD and VDD2 completes and holds G2/G2B (MNA, weak, returns G2 to VDD from below);
 static voltage-limited pull-downs (the `scarp_lsbias` principle: pMOS limiter with its body
 on its source in a well of its own, nMOS cascode at VDD, switch) fix the DC state; and a
 three-diode string from the pad (MD1-MD3, inner nodes returned to G2 by MR1/MR2 while the
 pad is low) lifts G2 when the supplies come up under a high pad, where the latch alone
-could rest in the wrong state at ss (seen: 219 uA from VDD2 and MN2 at 2.1 V).
+could rest in the wrong state at ss (seen: 219 uA from VDD2 and MN2 at 2.1 V). The
+hand-written schematic's header (`cells/scarp_rxtol3/scarp_rxtol3.cdl`) gives the sizes and
+why. Its Liberty leakage with the pad high is read from the state the cell reaches after the
+pad went high (as the transceiver's, below): a bare operating point lands in the latch's
+second DC solution (G2 at VDD against the diode string, 1 mW) that operation never reaches.
 `scarp_trxtol3` (issue 8): the receive path above copied whole, G2 being MN2's own
 gate (48u, 6x the receiver's), with the receiver's fix of branch rx2 (45920f8): node 2 is
 restored through MNR (nMOS, gate PAD) instead of MPRC, so it is never lifted above pad - Vt
