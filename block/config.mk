@@ -31,9 +31,10 @@ export POST_FLOORPLAN_TCL = $(SCARP_ROOT)/block/io_pins.tcl
 # power: VSS/VDD as the platform, plus VDD2 (2.4 V) and VDDH (3.3 V) on Metal5 stripes
 export PDN_TCL     = $(SCARP_ROOT)/block/pdn.tcl
 
-# scarp_lsup3_lv is 199.92 um wide: the core is 230.4 um (480 sites) wide to hold it in a row
-export DIE_AREA    = 0 0 261.12 106
-export CORE_AREA   = 15.36 15.12 245.76 90.72
+# scarp_trxtol3 is 332.16 um wide: the core is 345.6 um (720 sites) wide to hold it in a row
+# (block/wide_cells.tcl fixes it and the other wide cells in the outer row pairs)
+export DIE_AREA    = 0 0 376.32 106
+export CORE_AREA   = 15.36 15.12 360.96 90.72
 # rxtol3 (126 um) spans most of a row: a low target density never converges
 export PLACE_DENSITY = 0.9
 # 50 instances, one of them (scarp_rxtol3) 126 um wide: global placement's bin overflow

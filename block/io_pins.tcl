@@ -3,3 +3,6 @@
 # step places the pins again from the placed cells. Layers: the platform's IO_PLACER_H/_V
 # (config.mk of ihp-sg13g2), which the floorplan stage does not export.
 place_pins -hor_layers Metal3 -ver_layers Metal2
+
+# the widest cells fixed in the outer rows (block/wide_cells.tcl)
+source [file join [file dirname [info script]] wide_cells.tcl]

@@ -3,11 +3,13 @@
 // the kit flops and gates around them come from synthesis, so that OpenSTA sees paths
 // port -> our cell -> kit flop and kit flop -> our cell -> port / kit flop.
 // Domains: 1.2 V core (VDD), 2.4 V (VDD2, receiver bias), 3.3 V output domain (VDDH).
+// The transceiver drives pad_io from kit flops (data, enable) and returns it into a kit flop.
 module scarp_block (
     input  wire       clk,
     input  wire       rst_n,
     input  wire [3:0] d,        // 1.2 V data
     input  wire       pad_in,   // pad, 0..3.3 V: scarp_rxtol3 PAD
+    inout  wire       pad_io,   // pad, 0..3.3 V in, 0..1.2 V out: scarp_trxtol3 PAD
     input  wire       hv_in,    // 3.3 V input: scarp_lsdn_hv_1 A
     input  wire       hv_en,    // always-on 3.3 V enable: scarp_lsen_hv_1 EN
     output wire       hv_x1,    // 3.3 V outputs (VDDH domain)
@@ -20,7 +22,7 @@ module scarp_block (
     output wire [1:0] q         // 1.2 V results
 );
     // ---- receive side: pad and 3.3 V input into the 1.2 V domain, captured by kit flops
-    wire rx_din, dn_x;
+    wire rx_din, dn_x, trx_din;
     (* keep *) scarp_rxtol3    u_rx  (.PAD(pad_in), .DIN(rx_din));
     (* keep *) scarp_lsdn_hv_1 u_dn  (.A(hv_in), .X(dn_x));
 
@@ -29,7 +31,7 @@ module scarp_block (
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin s <= 4'b0; iso_r <= 1'b1; end
         else begin
-            s     <= {d[3:2] ^ {rx_din, dn_x}, d[1:0]};
+            s     <= {d[3:2] ^ {rx_din ^ trx_din, dn_x}, d[1:0]};
             iso_r <= d[0] & d[1];
         end
 
@@ -66,6 +68,8 @@ module scarp_block (
     (* keep *) scarp_lsup3_lv  u_up3 (.A(t[1] ^ t[0]), .X(hv_x3));
     (* keep *) scarp_lsen_hv_1 u_en  (.A(t[1] & t[2]), .EN(hv_en), .X(hv_xen));
     (* keep *) scarp_lsbias    u_bia (.A(t[2]), .Z(bias_z), .ZB(bias_zb));
+    // ---- the transceiver: transmit t[1] while t[2], else receive the pad
+    (* keep *) scarp_trxtol3   u_trx (.A(t[1]), .OE(t[2]), .PAD(pad_io), .DIN(trx_din));
 
     // ---- physical-only cells: our tap and our fill in each width. Every cell of ours with
     // diffusion carries its own rail taps (as the kit's do), so the taps are not needed for

@@ -177,9 +177,15 @@ cells' straps). `scarp block` then reads timing with OpenSTA at tt and ss (kit L
 ours, final SPEF), writes the netlist with power nets (`write_cdl -include_fillers`, kit
 CDL + lib/scarp.cdl) and runs the kit DRC (--no_density) and LVS (--run_mode=deep) on the
 merged final GDS; a planted schematic fault must make LVS fail.
-Last run (`reports/block.md`): 24/24 row cells, utilisation 26 %, kit DRC 0, LVS match,
-worst setup slack +2.12 ns tt / +0.69 ns ss at 5 ns (through `scarp_predrv_1` ->
-`scarp_lsup_hv_2`), about 2.5 min. The SDC gives `scarp_lsbias`'s bias outputs 8 cycles
+The transceiver's PAD is the block's inout `pad_io` (data and enable from kit flops, DIN
+into one). The widest cells are fixed before global placement (`block/wide_cells.tcl`:
+`scarp_lsup3_lv` and `scarp_rxtol3` side by side in the bottom row pair, the 332 um
+`scarp_trxtol3` in the top one, which sets the core's 345.6 um width): placed freely, the
+199.7 um `scarp_lsup3_lv` landed mid-core and a kit net left to cross its obstructions was
+left open by the detailed router (DRT-0206).
+Last run (`reports/block.md`): 26/26 row cells, utilisation 25 %, kit DRC 0, LVS match,
+worst setup slack +2.06 ns tt / +0.90 ns ss at 5 ns (through `scarp_lsup3_lv`), about
+6 min on 6 busy cores. The SDC gives `scarp_lsbias`'s bias outputs 8 cycles
 (its 40 ns settle: it sets the blockers' gates on a mode change, not per bit). The block
 found a fault the cells alone could not: a one-site fill between two kit cells left their
 overhanging pSD 0.25 um apart (pSD.b); fill and tap cells now draw the kit rows' pSD band
