@@ -311,11 +311,29 @@ column's Metal1 stripe. The annealed rows are stored as data in the cell's folde
 (`cells/<cell>/placement.yaml`: `nMOS|pMOS` per gate line, `tie NET`, `gap`), drawn as they
 are by every build; `python -m scarpshift.layout.wells CELL` anneals (several seeds),
 routes and rewrites it. `scarp_lsbias` (four wells: 137.9 um^2, from 301.2 on `tiles.py`)
-is drawn this way. `scarp_rxtol3` (six wells) was drawn in 450.0 um^2 (from 929.0; rows kept
-in `cells/scarp_rxtol3/placement_rows.yaml`): kit DRC 0, LVS and netgen match, logic and
-overstress pass, the two contact faults caught, but its benchmark rate fell from 0.79 to
-0.00 GHz (G2 held above VDD2 after each pad rise: MPF's Vds above 1.2 V for most of the half
-period) and the routing of its gate-swap fault copy failed, so it stays on `tiles.py`.
+is drawn this way. `scarp_rxtol3` (six wells) stays on `tiles.py`. The receiver before its
+redesign (MCM, MPRC) was drawn in 450.0 um^2 (rows kept in
+`cells/scarp_rxtol3/placement_rows.yaml`, which no longer match the schematic): kit DRC 0,
+LVS and netgen match, logic and overstress pass, the two contact faults caught, but its
+benchmark rate fell from 0.79 to 0.00 GHz (G2 held above VDD2 after each pad rise: MPF's Vds
+above 1.2 V for most of the half period) and the routing of its gate-swap fault copy failed.
+The cause is *less* capacitance, not more: MCP/MCQ are sized against the tile layout's
+wiring (G2 41.6 fF, N2 41.7 fF extracted), which lets G2 rise to 2.375 V after the pad rise
+and approach VDD2 from below. With every extracted capacitor of the tile netlist scaled to
+0.4 (shorter wiring), G2 overshoots to 2.467 V and decays through the latch for longer than
+20 % of the half period, so the tt rate is 0.00 GHz again (ss still passes 0.59 GHz). G2's
+capacitors alone at 0.3 fail the bench's 1.054 GHz point (MPR), N2's alone its 1.017 GHz
+point (MPF's Vgs: N2 lifted above VDD2 through MN2). A stronger MPA (x2) does not cure it;
+MCP x0.67 brings G2's overshoot within the 20 % share but leaves N2X a few mV under VDD
+after the fall (MPR's Vgd 1.203 V), and MCP x0.67 with MCQ x0.9 passes 1.017 GHz tt (not
+1.054) and 0.64 GHz ss on the scaled netlist: the pair must be re-sized in the CDL against
+the dense layout's own extracted netlist. The redesigned receiver has no such layout yet:
+annealed with seeds 1-22 it gives legal rows 54.1-61.1 um wide (409-462 um^2), but none
+routes in 41 net orders (the failing nets cycle among G2, G2B and VDD2, or N2, N2X and PAD,
+where every finger's gate contact and diffusion column is a terminal of its own on Metal2:
+in seed 10's rows G2 has 59, PAD 41, N2 38, G2B 30; joining a device's fingers on poly and
+Metal1 before routing is the next step); nor do rows re-annealed locally (`--from-stored`,
+58.2-62.5 um) from the old ones fitted by hand to the new devices.
 A cell's faults that exchange gates keep their devices off shared gate lines when it is
 re-placed; a fault copy keeps the placement and cuts a shared gate line where needed.
 Not drawn yet: thick-oxide devices in a cell of several wells, a pMOS gate on VSS.
