@@ -337,20 +337,30 @@ could rest in the wrong state at ss (seen: 219 uA from VDD2 and MN2 at 2.1 V).
 gate (48u, 6x the receiver's), with the receiver's fix of branch rx2 (45920f8): node 2 is
 restored through MNR (nMOS, gate PAD) instead of MPRC, so it is never lifted above pad - Vt
 and the released pad is never driven (the MPRC path held a pad pulled to 0 through 10 kOhm
-at 1.78 V, 178 uA from VDD2); MP1 weak (0.5/1.0 um) so a pull resistor overrides the keeper;
+at 1.78 V, 178 uA from VDD2); MP1 a weak keeper (0.5/2.0 um) so a pull resistor overrides it;
 MNA completes the G2 latch; MNP (gate N2) restores node 1 while node 2 is high, in place of
-the MCM bootstrap (rx2's later commits; restore sizes as the receiver's except MPF 9.6u /
-MPK 3.2u, whose sources sit on G1: the receiver's ratio left G1 at VDD2 in transmit low at
-ss). Its faults are the receiver's: blocking gates swapped, MNR's contact (which replaced
-MP1's once MP1 became a weak keeper), MPK's contact. MPK's source and MPF's drain, the restore terminals on VDD, are
-tied to MN1's gate G1 (VDD2 while transmitting high), which switches the N2X clamp and the G2
-pull-down off while the buffer drives the pad high. MCP 18u / MCQ 6u / MPF 9.6u (6x coupling
-pulled G2 to 0.6 V on a falling pad); G1 from a GND/VDD -> VDD/VDD2 latch sized as the
-receiver's G2 latch. Measured on the extracted cell: kit DRC 0, kit LVS + netgen match,
+the MCM bootstrap. Its faults are the receiver's: blocking gates swapped, MNR's contact (which
+replaced MP1's once MP1 became a weak keeper), MPK's contact. MPK's and MPF's restore
+terminals on VDD are nodes of their own, GK and GF, each an inverter (MNK/MPGK, MNF/MPGF) from
+GZB2, GZB's level from its own inverter on GZ: VDD in receive and transmit-low, VDD2 while
+transmitting high, which switches the N2X clamp and the G2 pull-down off while the buffer
+drives the pad high. They were on G1 (MN1's gate) until the receive rate was benched at speed:
+G1 follows MN1's 48u channel on each pad edge (1.9 V on a rise, 1.0 V on a fall), N2X followed
+it below VDD and MPF fed G2's charge into it, and G2 rose 0.15 V above VDD2 on each rising pad
+(MN2's channel lifts it as node 2 rises) and came back only through MPA 1.6u: MPF's Vds stayed
+above 1.2 V for 89 % of the half period at 0.25 GHz, so the receive rate was 0.00 GHz at tt.
+Re-sized on the extracted cell so that G2 and the stack nodes approach their levels from the
+safe side: MPF 21.6u, MPA 3.2u, MPB 7.2u, MNB 9u, MCP 18u, MCQ 6u, MPR 19.2u, MNR 16u,
+MPK 9.6u, MNP 6u, MNF/MNK 16u, MR1/MR2 0.5u (the receiver's); MNI1 2u / MPI1 4.8u and the
+keeper's 2 um length so that a pad released to 0 through 10 kOhm crosses the inverter
+threshold within the logic check's 6 ns at ss. G1 from a GND/VDD -> VDD/VDD2 latch sized as
+the receiver's G2 latch. Measured on the extracted cell: kit DRC 0, kit LVS + netgen match,
 tri-state logic 16/16 vectors tt/ss (8 with the pad released, kept at 0 and at 3.3 V
-through 10 kOhm), input current (rx2's check) 0.009 uA tt / 0.022 uA ss with the pad pulled
-to 0 or to the I/O supply through 10k / 1k, overstress 14/14 modes tt/ss, faults 3/3, drive
-and transmit/receive rates in `reports/transceiver.md`, pad margin in `reports/stress_margin.md`.
+through 10 kOhm), input current (rx2's check) 0.009 uA tt / 0.024 uA ss with the pad pulled
+to 0 or to the I/O supply through 10k / 1k, overstress 14/14 modes tt/ss, faults 3/3; receive
+1.05 GHz tt / 0.85 GHz ss (both readings), transmit 290 MHz into 5 pF at tt (454 MHz before
+GF/GK; goal 250), drive 6.08 / 5.42 mA sink / source
+at tt, all in `reports/transceiver.md`; pad margin in `reports/stress_margin.md`.
 Its Liberty pin PAD is `direction : inout`, `three_state : "!OE"`, `function : "A"`, with a
 combinational A -> PAD arc, OE -> PAD `three_state_enable` / `three_state_disable` arcs (as
 the kit's `sg13g2_IOPadInOut4mA`) and PAD -> DIN (`char/lib/model.py`: from the tri-state

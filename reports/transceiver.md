@@ -2,7 +2,7 @@
 
 Regenerate: `make trxbench` (runs `scarp trxbench scarp_trxtol3`). Magic-extracted netlist with parasitic
 caps; VDD2 = 2 VDD; cell only (no pad, no ESD): the kit's pad cells include both and swing 0..3.3 V
-(iovdd), ours 0..VDD (1.2 V tt, 1.08 V ss). Cell 332.16 x 7.56 um = 2511 um^2.
+(iovdd), ours 0..VDD (1.2 V tt, 1.08 V ss). Cell 384.00 x 7.56 um = 2903 um^2.
 
 ## Transmit (OE high)
 
@@ -10,10 +10,10 @@ A driven with 50 ps edges; delay A->PAD at 50 %, PAD rise/fall 10-90 % (the kit 
 
 | corner | load | A->PAD rise delay (ns) | A->PAD fall delay (ns) | PAD rise 10-90 (ns) | PAD fall 90-10 (ns) |
 |---|---:|---:|---:|---:|---:|
-| tt | 5 pF | 0.698 | 0.416 | 1.187 | 0.500 |
-| tt | 20 pF | 1.614 | 0.965 | 3.566 | 2.057 |
-| ss | 5 pF | 1.177 | 0.646 | 2.003 | 0.756 |
-| ss | 20 pF | 2.572 | 1.524 | 5.418 | 3.029 |
+| tt | 5 pF | 0.855 | 0.424 | 1.668 | 0.498 |
+| tt | 20 pF | 1.774 | 0.995 | 3.716 | 2.549 |
+| ss | 5 pF | 1.491 | 0.658 | 2.906 | 0.756 |
+| ss | 20 pF | 2.947 | 1.570 | 5.779 | 4.042 |
 
 Kit, c2p->pad at the fastest input slew of the table, linear in load (20 pF extrapolated beyond the table's last load):
 
@@ -32,10 +32,10 @@ Highest toggle rate into 5 pF (PAD crosses 10 % and 90 % of VDD in every period,
 
 | corner | rate |
 |---|---:|
-| tt | 454 MHz |
-| ss | 300 MHz |
+| tt | 290 MHz |
+| ss | 163 MHz |
 
-Goal: at least 250 MHz at tt: met (454 MHz).
+Goal: at least 250 MHz at tt: met (290 MHz).
 
 Drive (DC, OE high): sink with A low and the pad held at 0.4 V; source with A high and the pad held at VDD - 0.4 V:
 
@@ -55,7 +55,7 @@ As `reports/receiver.md` (`char/rxbench.py`): pad square wave 0..I/O swing throu
 
 | corner | pad swing | PAD->DIN rise (ns) | PAD->DIN fall (ns) | rate, fixed latency | rate, same half period | limited by (latency / same) |
 |---|---:|---:|---:|---:|---:|---|
-| tt | 3.3 V | 0.050 | 0.239 | 0.00 GHz | 0.00 GHz | stress XMPF(G1,N2,G2) vds / stress XMPF(G1,N2,G2) vds |
-| ss | 3 V | 0.091 | 0.341 | 0.98 GHz | 0.98 GHz | stress XMN2(N2,G2,PAD) vds / stress XMN2(N2,G2,PAD) vds |
+| tt | 3.3 V | 0.118 | 0.192 | 1.05 GHz | 1.05 GHz | stress XMNR(N2X,PAD,N2) vgd / stress XMNR(N2X,PAD,N2) vgd |
+| ss | 3 V | 0.203 | 0.260 | 0.85 GHz | 0.85 GHz | stress XMNR(N2X,PAD,N2) vgs / stress XMNR(N2X,PAD,N2) vgs |
 
 0.00 GHz: the lowest rate tried (0.25 GHz) already fails; the conditions are `reports/receiver.md`'s (DIN swing, G2 within 10 % of its target, no stack device above 1.2 V + 1 mV for more than 20 % of the half period).
