@@ -31,10 +31,10 @@ export POST_FLOORPLAN_TCL = $(SCARP_ROOT)/block/io_pins.tcl
 # power: VSS/VDD as the platform, plus VDD2 (2.4 V) and VDDH (3.3 V) on Metal5 stripes
 export PDN_TCL     = $(SCARP_ROOT)/block/pdn.tcl
 
-# scarp_trxtol3 is 332.16 um wide: the core is 345.6 um (720 sites) wide to hold it in a row
+# scarp_trxtol3 is 384.0 um wide: the core is 403.2 um (840 sites) wide to hold it in a row
 # (block/wide_cells.tcl fixes it and the other wide cells in the outer row pairs)
-export DIE_AREA    = 0 0 376.32 106
-export CORE_AREA   = 15.36 15.12 360.96 90.72
+export DIE_AREA    = 0 0 433.92 106
+export CORE_AREA   = 15.36 15.12 418.56 90.72
 # rxtol3 (126 um) spans most of a row: a low target density never converges
 export PLACE_DENSITY = 0.9
 # 50 instances, one of them (scarp_rxtol3) 126 um wide: global placement's bin overflow

@@ -179,8 +179,8 @@ CDL + lib/scarp.cdl) and runs the kit DRC (--no_density) and LVS (--run_mode=dee
 merged final GDS; a planted schematic fault must make LVS fail.
 The transceiver's PAD is the block's inout `pad_io` (data and enable from kit flops, DIN
 into one). The widest cells are fixed before global placement (`block/wide_cells.tcl`:
-`scarp_lsup3_lv` and `scarp_rxtol3` side by side in the bottom row pair, the 332 um
-`scarp_trxtol3` in the top one, which sets the core's 345.6 um width): placed freely, the
+`scarp_lsup3_lv` and `scarp_rxtol3` side by side in the bottom row pair, the 384 um
+`scarp_trxtol3` in the top one, which sets the core's 403.2 um width): placed freely, the
 199.7 um `scarp_lsup3_lv` landed mid-core and a kit net left to cross its obstructions was
 left open by the detailed router (DRT-0206).
 Last run (`reports/block.md`): 26/26 row cells, utilisation 25 %, kit DRC 0, LVS match,
