@@ -31,7 +31,7 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 | scarp_tapdh | tap | 7.3 | - | - | - | - | - | - | - | - | - |
 | scarp_tiehi | tie | 14.5 | - | - | - | 0.058 | - | - | - | - | - |
 | scarp_tielo | tie | 14.5 | - | - | - | 0.051 | - | - | - | - | - |
-| scarp_trxtol3 | combinational | 2511.1 | A->PAD | 0.312 / 0.290 | 2310.1 / 2356.7 | 21.640 | - | - | - | - | - |
+| scarp_trxtol3 | combinational | 2903.0 | A->PAD | 0.327 / 0.298 | 2814.0 / 2860.7 | 23.151 | - | - | - | - | - |
 
 ## Time to characterise the library
 
@@ -39,5 +39,6 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 - 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **1.1 min** wall, 5.8 min of ngspice CPU; machine load average 11.2 at the start (2026-12-16 17:03 UTC).
 - 1 cells x 3 corners (tt, ss, ff), 18 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.1 min** wall, 0.5 min of ngspice CPU; machine load average 8.5 at the start (2026-12-16 17:05 UTC).
 - 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.8 min** wall, 4.8 min of ngspice CPU; machine load average 7.8 at the start (2026-12-16 17:06 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **1.1 min** wall, 8.0 min of ngspice CPU; machine load average 5.3 at the start (2026-12-16 18:17 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.
