@@ -183,9 +183,9 @@ into one). The widest cells are fixed before global placement (`block/wide_cells
 `scarp_trxtol3` in the top one, which sets the core's 403.2 um width): placed freely, the
 199.7 um `scarp_lsup3_lv` landed mid-core and a kit net left to cross its obstructions was
 left open by the detailed router (DRT-0206).
-Last run (`reports/block.md`): 26/26 row cells, utilisation 25 %, kit DRC 0, LVS match,
-worst setup slack +2.06 ns tt / +0.90 ns ss at 5 ns (through `scarp_lsup3_lv`), about
-6 min on 6 busy cores. The SDC gives `scarp_lsbias`'s bias outputs 8 cycles
+Last run (`reports/block.md`): 26/26 row cells, utilisation 23 %, kit DRC 0, LVS match,
+worst setup slack +2.02 ns tt / +0.90 ns ss at 5 ns (through `scarp_lsup3_lv`), about
+3.4 min on 8 cores. The SDC gives `scarp_lsbias`'s bias outputs 8 cycles
 (its 40 ns settle: it sets the blockers' gates on a mode change, not per bit). The block
 found a fault the cells alone could not: a one-site fill between two kit cells left their
 overhanging pSD 0.25 um apart (pSD.b); fill and tap cells now draw the kit rows' pSD band

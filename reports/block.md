@@ -4,9 +4,9 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 
 ## Size
 
-- Die 39890 um^2, core 345.60 x 75.60 um = 26127 um^2
-- Cell area: ours (logic) 5715.4 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 811.0 um^2, kit fill/decap 19532.0 um^2
-- Utilisation (every cell but fill and decap, over the core): 25.0 %
+- Die 45996 um^2, core 403.20 x 75.60 um = 30482 um^2
+- Cell area: ours (logic) 6107.3 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 811.0 um^2, kit fill/decap 23494.7 um^2
+- Utilisation (every cell but fill and decap, over the core): 22.7 %
 - Our instances 27, of which dont-touch 27 
 
 ## Cells per type
@@ -42,11 +42,11 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | sg13g2_and2_1 | 2 | kit |
 | sg13g2_buf_1 | 10 | kit |
 | sg13g2_buf_16 | 3 | kit |
-| sg13g2_decap_4 | 20 | kit |
-| sg13g2_decap_8 | 1517 | kit |
+| sg13g2_decap_4 | 17 | kit |
+| sg13g2_decap_8 | 1832 | kit |
 | sg13g2_dfrbpq_1 | 9 | kit |
-| sg13g2_fill_1 | 16 | kit |
-| sg13g2_fill_2 | 25 | kit |
+| sg13g2_fill_1 | 25 | kit |
+| sg13g2_fill_2 | 16 | kit |
 | sg13g2_inv_1 | 2 | kit |
 | sg13g2_nand2_1 | 1 | kit |
 | sg13g2_or2_1 | 1 | kit |
@@ -59,8 +59,8 @@ Row cells of the library missing from the block: none.
 
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.064 | 0.304 | u_up3/X 2.064 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.900 | 0.483 | u_up3/X 0.900 |
+| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.024 | 0.299 | u_up3/X 2.066 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.902 | 0.474 | u_up3/X 0.902 |
 
 Worst path through our cells at tt:
 
@@ -74,13 +74,13 @@ Path Type: max
                      0.000    0.000   clock clk (rise edge)
                      0.120    0.120   clock network delay (propagated)
             0.019    0.000    0.120 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.107    0.436    0.440    0.560 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.437    0.018    0.578 ^ _22_/A (sg13g2_xor2_1)
-   0.036    0.351    0.408    0.986 ^ _22_/X (sg13g2_xor2_1)
-            0.351    0.002    0.988 ^ u_up3/A (scarp_lsup3_lv)
-   0.011    0.414    0.947    1.936 ^ u_up3/X (scarp_lsup3_lv)
-            0.414    0.000    1.936 ^ hv_x3 (out)
-                              1.936   data arrival time
+   0.105    0.428    0.438    0.559 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.428    0.012    0.571 ^ _22_/A (sg13g2_xor2_1)
+   0.037    0.356    0.411    0.981 ^ _22_/X (sg13g2_xor2_1)
+            0.357    0.003    0.984 ^ u_up3/A (scarp_lsup3_lv)
+   0.011    0.415    0.950    1.934 ^ u_up3/X (scarp_lsup3_lv)
+            0.415    0.000    1.934 ^ hv_x3 (out)
+                              1.934   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -88,9 +88,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -1.936   data arrival time
+                             -1.934   data arrival time
 ---------------------------------------------------------------------------
-                              2.064   slack (MET)
+                              2.066   slack (MET)
 ```
 
 Worst path through our cells at ss:
@@ -104,14 +104,14 @@ Path Type: max
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
                      0.185    0.185   clock network delay (propagated)
-            0.030    0.000    0.185 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.104    0.655    0.685    0.871 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.655    0.017    0.888 ^ _22_/A (sg13g2_xor2_1)
-   0.035    0.522    0.647    1.535 ^ _22_/X (sg13g2_xor2_1)
-            0.522    0.002    1.537 ^ u_up3/A (scarp_lsup3_lv)
-   0.011    0.684    1.563    3.100 ^ u_up3/X (scarp_lsup3_lv)
-            0.684    0.000    3.100 ^ hv_x3 (out)
-                              3.100   data arrival time
+            0.029    0.000    0.185 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.102    0.642    0.680    0.865 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.642    0.012    0.877 ^ _22_/A (sg13g2_xor2_1)
+   0.036    0.530    0.652    1.528 ^ _22_/X (sg13g2_xor2_1)
+            0.530    0.003    1.531 ^ u_up3/A (scarp_lsup3_lv)
+   0.011    0.684    1.567    3.098 ^ u_up3/X (scarp_lsup3_lv)
+            0.684    0.000    3.098 ^ hv_x3 (out)
+                              3.098   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -119,9 +119,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.100   data arrival time
+                             -3.098   data arrival time
 ---------------------------------------------------------------------------
-                              0.900   slack (MET)
+                              0.902   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
@@ -129,19 +129,19 @@ Path Type: max
 - Kit DRC (`run_drc.py --no_density`): **0 errors**
 - Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (33 circuit(s) match)
 
-## Run time (this machine, `nproc` = 6)
+## Run time (this machine, `nproc` = 8)
 
 | step | s |
 |---|---:|
-| ORFS synth | 5 |
-| ORFS floorplan | 8 |
-| ORFS place | 71 |
-| ORFS cts | 3 |
-| ORFS route | 172 |
-| ORFS finish | 13 |
+| ORFS synth | 4 |
+| ORFS floorplan | 6 |
+| ORFS place | 6 |
+| ORFS cts | 2 |
+| ORFS route | 105 |
+| ORFS finish | 10 |
 | census + STA | 1 |
 | write_cdl | 0 |
-| kit DRC | 73 |
-| kit LVS | 11 |
-| total | 358 |
+| kit DRC | 58 |
+| kit LVS | 8 |
+| total | 201 |
 
