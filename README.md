@@ -421,3 +421,26 @@ current above the cell's stated limit (at DC and at the end of the hold); and on
 level (DIN, N1, G2...) not reached within the stated time after the last edge. Transient
 peaks are reported, never failed. The pad swing at each corner is the kit's I/O supply at
 that corner (3.3 V tt, 3.0 V ss, from the IO Liberty names).
+
+## The thin-oxide up-shifter (`scarp_lsup3_lv`)
+0..1.2 V in, 0..3.3 V out, `sg13_lv` devices only (45 devices; the hand-written schematic's
+header explains the circuit): two cascaded voltage-limited cross-coupled shifters
+(GND/VDD -> VDD/VDD2 -> VDD2/VDDH) make the gate levels of a stacked output (MN1-MN3 /
+MP1-MP3), with every inner node of both stacks held in either state, so no device sees more
+than VDD at DC. Drawn by `layout/tiles.py`: 199.68 x 7.56 um = 1509.6 um^2.
+- Overstress (`reports/overstress_scarp_lsup3_lv.md`): 8/8 modes pass at tt and ss: X low
+  and X high after input edges, and both states with all three supplies ramped together from
+  0 over 100 ns (input held): worst transient 1.202 V, no DC overstress, no static current.
+- Supplies in another order (measured 2026-12-16 on the extracted cell with two extra modes,
+  VDDH at its level from the start, VDD stepped on at 10 ns and VDD2 at 20 ns, A held low or
+  high; not in cell.yaml): while VDD and VDD2 are still 0, thin-oxide devices see up to
+  3.44 V (tt; MPL4's Vgs) / 3.10-3.14 V (ss); once all three are up there is no DC overstress,
+  but with A low the second stage has not settled 2 ns after VDD2 (H 0.88 V off VDDH).
+  So VDD and VDD2 must come up before or together with VDDH, as in the ramped modes; the
+  cell does not tolerate the 3.3 V rail alone.
+- Delay at 10 fF (`reports/lsup3_lv.md`): 0.775 / 0.387 ns rise / fall at tt, 1.308 /
+  0.626 ns at ss; the 0.6 ns goal (both edges, tt) is not met. On the schematic netlist
+  without wiring the rise is 0.270 ns tt: the tile layout's wiring (82 fF on AB, 63 fF on
+  G3, 40-50 fF on S1, S1B and H against the 10 fF load) makes most of it. A dense layout is
+  the way to the goal: the wells placer finds legal rows 98.1 um wide but cannot route them
+  yet (`wip/ls3rows.patch`).
