@@ -35,3 +35,14 @@ def test_the_cell_never_drives_its_pad(results, name):
     assert len(res) >= 8
     bad = {f"{r.corner}/{r.pin}->{r.pulled:g}V/{r.ohm:g}": r.failures for r in res if not r.ok}
     assert not bad, bad
+
+
+def test_a_rate_fault_without_its_rate_is_an_error(tmp_path):
+    """`expect: rate` is judged by the bench at `rate_ghz`: without it the fault is refused
+    before anything is drawn or simulated (no rate, no verdict)."""
+    from types import SimpleNamespace
+    spec = SimpleNamespace(name="scarp_x", folder=tmp_path,
+                           raw={"faults": [{"name": "plate cut", "remove_contacts": {"device": "MCP", "terminal": "G"},
+                                            "expect": "rate"}]})
+    with pytest.raises(cells.CellError, match="rate_ghz"):
+        faults.run(spec, tmp_path / "work")

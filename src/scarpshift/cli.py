@@ -193,7 +193,8 @@ def cmd_faults(a) -> int:
     t = time.time()
     res = faults.run(spec, BUILD / "faults" / a.cell, tuple(a.corners.split(",")))
     lines = [f"# Planted faults: {a.cell}", "", "Each fault is drawn into a copy of the layout (never the schematic), "
-             "extracted with Magic and run through the overstress check; it must fail for its stated reason.",
+             "extracted with Magic and run through the overstress check (a `rate` fault: through the receiver "
+             "bench at its rate, tt, which the intact cell passes); it must fail for its stated reason.",
              "Regenerate: `scarp faults " + a.cell + "`.", "",
              "| fault | expected reason | caught | first failures |", "|---|---|---|---|"]
     for r in res:

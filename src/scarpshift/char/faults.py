@@ -13,7 +13,14 @@ cell.yaml::
         expect: static current
       - name: coupling capacitor plate cut
         remove_contacts: {device: MCC1, terminal: G}
-        expect: settle
+        expect: rate                       # judged by the receiver bench, not the overstress modes
+        rate_ghz: 1.0
+
+``expect: rate``: a fault that only slows the cell down (a coupling capacitor cut: every DC
+state is still reached) is judged by the receiver bench (char/rxbench.py) at ``rate_ghz``
+at tt: it is caught when a judged half period fails one of the bench's conditions. The
+intact cell (the flow's extracted netlist) is benched at the same rate first and must pass,
+else the fault cannot be judged and that is an error.
 
 The schematic is never touched; the damaged GDS is written under build/faults/.
 """
@@ -134,6 +141,22 @@ def run(spec, work: Path, corners=("tt",)) -> list[FaultResult]:
     if not faults:
         raise CellError(f"{spec.folder / 'cell.yaml'}: no 'faults:' list")
 
+    where = spec.folder / "cell.yaml"
+    rates = sorted({float(f.get("rate_ghz", 0)) for f in faults if str(f.get("expect")) == "rate"})
+    if any(r <= 0 for r in rates):
+        raise CellError(f"{where}: a fault with 'expect: rate' needs 'rate_ghz' (a number above 0)")
+    if rates:   # the intact cell must pass the bench at each rate a fault is judged at
+        from ..flow import paths
+        from . import rxbench
+        intact = paths(spec.name)["pex"]
+        if not intact.is_file():
+            raise CellError(f"{intact}: no extracted netlist of the intact cell; run `scarp run {spec.name}` first")
+        for r in rates:
+            why = rxbench.verdict_at(spec, intact, work / f"intact_{r:g}GHz", "tt", r * 1e9)
+            if why:
+                raise CellError(f"{where}: the intact cell already fails the bench at {r:g} GHz tt ({why}); "
+                                "a rate fault cannot be judged there: lower its rate_ghz")
+
     def one(k, f):
         d = work / f"fault{k + 1}"
         gds = damage(spec, f, d / f"{spec.name}.gds")
@@ -142,9 +165,15 @@ def run(spec, work: Path, corners=("tt",)) -> list[FaultResult]:
         if spec.raw.get("pex_merge"):  # as the flow does for this cell: fingers merged, names kept where they match
             from ..verify.merge import merge
             net = merge(ex.pex, spec.cdl, spec.name, d / f"{spec.name}_merged.spice", strict=False)
+        want = str(f["expect"])
+        if want == "rate":
+            from . import rxbench
+            rate = float(f["rate_ghz"])
+            why = rxbench.verdict_at(spec, net, d / "bench", "tt", rate * 1e9)
+            return FaultResult(f.get("name", f"fault {k + 1}"), want, bool(why),
+                               [f"tt/bench at {rate:g} GHz: {why}"] if why else [])
         res = overstress.run(spec, net, d / "sim", corners)
         reasons = [x for r in res for x in r.failures]
-        want = str(f["expect"])
         caught = any(x.startswith(want) for x in reasons)
         return FaultResult(f.get("name", f"fault {k + 1}"), want, caught,
                            [f"{r.corner}/{r.mode}: {x}" for r in res for x in r.failures])

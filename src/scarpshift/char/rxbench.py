@@ -208,12 +208,33 @@ def cell_area(gds: Path, name: str) -> tuple[float, float]:
     return b.width() * tech.DBU, b.height() * tech.DBU
 
 
+def bench_cfg(spec) -> dict:
+    """The bench settings: defaults, then the cell's ``bench:`` block (less its stack nets)."""
+    bcfg = dict(spec.raw.get("bench") or {})
+    return {"swing": 3.3, "source_ohm": 50.0, "load_ff": 10.0, "edge_ps": 100.0, "pad_pf": [0.0, 1.0],
+            **{k: v for k, v in bcfg.items() if k != "stack_nets"}}
+
+
+def verdict_at(spec, netlist: Path, work: Path, cn: str, f_hz: float) -> str:
+    """The bench at one rate, no pad capacitor, fixed-latency reading: '' when every judged
+    half period meets all three conditions, else the first that failed (planted faults that
+    only slow the cell down are judged this way, ``expect: rate`` in char/faults.py)."""
+    cfg = bench_cfg(spec)
+    for k in ("goal_ghz", "pad_corners", "pad_pf"):
+        cfg.pop(k, None)
+    if any(str(d).upper() == "INOUT" for d in (spec.raw.get("pin_direction") or {}).values()):
+        from .txbench import _rx_view   # a transceiver: benched in receive, as scarp trxbench does
+        spec, netlist = _rx_view(spec, netlist, work)
+    c = corner(cn)
+    vdd2 = overstress._volts(spec.raw["overstress"]["supplies"]["VDD2"], c.vdd, cn)
+    tr, tf = delays(spec, netlist, work, c, cfg, vdd2, 0.0)
+    return _verdicts(spec, netlist, work, c, f_hz, cfg, vdd2, 0.0, max(tr, tf), {})[0]
+
+
 def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss", "ff")) -> str:
     import time
     t_start = time.time()
-    bcfg = dict(spec.raw.get("bench") or {})
-    cfg = {"swing": 3.3, "source_ohm": 50.0, "load_ff": 10.0, "edge_ps": 100.0, "pad_pf": [0.0, 1.0],
-           **{k: v for k, v in bcfg.items() if k != "stack_nets"}}
+    cfg = bench_cfg(spec)
     goals = cfg.pop("goal_ghz", {"tt": 1.0, "ss": 0.5})
     pad_corners = cfg.pop("pad_corners", ["tt"])   # the pad capacitor is benched at these corners
     pads = [float(cp) for cp in cfg.pop("pad_pf")]

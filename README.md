@@ -372,7 +372,9 @@ and the released pad is never driven (the MPRC path held a pad pulled to 0 throu
 at 1.78 V, 178 uA from VDD2); MP1 a weak keeper (0.5/2.0 um) so a pull resistor overrides it;
 MNA completes the G2 latch; MNP (gate N2) restores node 1 while node 2 is high, in place of
 the MCM bootstrap. Its faults are the receiver's: blocking gates swapped, MNR's contact (which
-replaced MP1's once MP1 became a weak keeper), MPK's contact. MPK's and MPF's restore
+replaced MP1's once MP1 became a weak keeper), MPK's contact, and the coupling capacitor
+MCP's plate cut (judged by the receiver bench at 1 GHz tt, `expect: rate`: the cut only slows
+G2, every DC state is still reached, so the overstress modes alone passed it). MPK's and MPF's restore
 terminals on VDD are nodes of their own, GK and GF, each an inverter (MNK/MPGK, MNF/MPGF) from
 GZB2, GZB's level from its own inverter on GZ: VDD in receive and transmit-low, VDD2 while
 transmitting high, which switches the N2X clamp and the G2 pull-down off while the buffer
@@ -389,7 +391,7 @@ threshold within the logic check's 6 ns at ss. G1 from a GND/VDD -> VDD/VDD2 lat
 the receiver's G2 latch. Measured on the extracted cell: kit DRC 0, kit LVS + netgen match,
 tri-state logic 16/16 vectors tt/ss (8 with the pad released, kept at 0 and at 3.3 V
 through 10 kOhm), input current (rx2's check) 0.009 uA tt / 0.024 uA ss with the pad pulled
-to 0 or to the I/O supply through 10k / 1k, overstress 14/14 modes tt/ss, faults 3/3; receive
+to 0 or to the I/O supply through 10k / 1k, overstress 14/14 modes tt/ss, faults 4/4; receive
 1.05 GHz tt / 0.85 GHz ss (both readings), transmit 290 MHz into 5 pF at tt (454 MHz before
 GF/GK; goal 250), drive 6.08 / 5.42 mA sink / source
 at tt, all in `reports/transceiver.md`; pad margin in `reports/stress_margin.md`.
