@@ -239,15 +239,17 @@ sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
   is current and the files are the recorded ones; anything else is run again. A run that
   breaks removes its GDS, netlist and record, so nothing stale passes for good.
 - `.ci/run` prints a time per stage; `build/reports/results.md` a time per step.
-- Measured (clean clone of main at 542b1ec, `.ci/run`, `taskset -c 0,1`, quiet machine):
-  **2315 s (38.6 min) on 2 cores**: setup 99, make all 946 (25 cells, the Liberty at three
-  corners included), make test 1269 (360 passed, none skipped). Slowest tests: the routed
-  block 252 s, rxtol3 planted faults 207 s, the damage classes 171 s, lsup3_lv overstress
-  117 s.
-- Same main (5ba1e10), clean clone, `.ci/run` on all 8 cores: **1356 s (22.6 min)**: setup 72,
-  make all 261, make test 1023 (360 passed). Not a quiet machine: four helper sessions were
-  building and simulating beside it for its last 17 min, so this is an upper bound (the routed
-  block took 395 s here against 252 s on 2 quiet cores).
+- Measured, clean clones, `.ci/run` (make setup, make all, make test):
+  - **2 cores** (`taskset -c 0,1`; main at 0733cbc, 26 cells): **2125 s (35.4 min)**: setup 57,
+    make all 964 (the Liberty at three corners included), make test 1103 (396 passed, none
+    skipped). Slowest tests: the routed block 281 s, the damage classes' setup 112 s, rxtol3
+    planted faults 109 s, lsup3_lv and rxtol3 overstress 66 / 65 s, trxtol3 faults 61 s. The
+    other six cores were busy with another CI run meanwhile (not a quiet machine; the
+    2-core run of 603a7dd before the transceiver's redesign took 2075 s).
+  - **8 cores** (main at ae69dae; one 36 s simulation beside it, otherwise quiet): **1162 s (19.4 min)**: setup 56, make all 271,
+    make test 835 (396 passed); the routed block alone 343 s.
+  - main at 6c87652 (the rate faults added: 397 tests), `taskset -c 2-7` beside the 2-core
+    run: 1113 s (setup 67, make all 375, make test 671).
 - A kit DRC run that hangs (seen once: KLayout's deep mode spinning on one thread for 16 min
   on a layout it checks in a minute elsewhere) times out after 900 s and is run once more.
 
