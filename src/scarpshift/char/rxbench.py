@@ -259,7 +259,7 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss", "ff")) 
              f"the blocking stack is above {overstress.limits()['lv']} V (|Vgs|, |Vgd|, |Vds|, 1 mV resolution) for "
              f"more than {STRESS_SHARE * 100:g} % of the half period. DIN read two ways: windows shifted by the "
              "PAD->DIN delay (fixed latency) and unshifted (same half period). The blocking stack: every device "
-             f"with a terminal on {', '.join(sorted(set(bcfg.get('stack_nets'))))} "
+             f"with a terminal on {', '.join(sorted(set((spec.raw.get('bench') or {}).get('stack_nets'))))} "
              f"({len(stack)} extracted devices). 'limited by': the condition that failed just above the rate found.",
              "", "| corner | pad cap | rate, fixed latency | rate, same half period | limited by (latency / same) "
              "| PAD->DIN rise (ns) | PAD->DIN fall (ns) |", "|---|---:|---:|---:|---|---:|---:|"]
