@@ -210,3 +210,14 @@ def test_extracted_caps_come_out_in_one_order():
     assert "C0 A Y 0.19f\nC1 VDD Y 0.12f" in canonical_caps(a)
     # a changed value is still a different netlist
     assert canonical_caps(a) != canonical_caps(a.replace("0.19f", "0.2f"))
+
+
+def test_a_floating_capacitor_comment_does_not_split_the_run():
+    """Magic marks a capacitor on a floating node with '$ **FLOATING'; the line stays in
+    its run (two runs numbered from C0 gave ngspice a capacitor named twice)."""
+    from scarpshift.verify.magic import canonical_caps
+    a = (".subckt x A Y VDD\nC0 Y A 0.19f\nC1 w_1_2# VSS 0.01f $ **FLOATING\nC2 Y VDD 0.12f\n.ends\n")
+    out = canonical_caps(a)
+    names = [ln.split()[0] for ln in out.splitlines() if ln.startswith("C")]
+    assert names == ["C0", "C1", "C2"]
+    assert "VSS w_1_2# 0.01f $ **FLOATING" in out

@@ -51,7 +51,7 @@ def extract(gds: Path, top: str, work: Path) -> Extraction:
     return out
 
 
-_CAP = re.compile(r"^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+_CAP = re.compile(r"^C\d+\s+(\S+)\s+(\S+)\s+(\S+)\s*(\$.*)?$")
 
 
 def canonical_caps(text: str) -> str:
@@ -60,12 +60,14 @@ def canonical_caps(text: str) -> str:
     Magic writes the same capacitors in an order that changes from run to run (seen: two
     clean builds of one GDS). ngspice then sums them in another order, and the Liberty's
     last digits moved. Each capacitor's two nodes are put in name order, the run is sorted
-    by (node, node, value) and renumbered C0, C1, ...: the same extraction, one text."""
+    by (node, node, value) and renumbered C0, C1, ...: the same extraction, one text.
+    A trailing comment (Magic's ``$ **FLOATING``) stays with its capacitor: it must not end
+    the run (two runs numbered from C0 give ngspice a capacitor named twice)."""
     out, run_ = [], []
 
     def flush():
-        caps = sorted((tuple(sorted(m[:2])), m[2]) for m in run_)
-        out.extend(f"C{k} {a} {b} {v}" for k, ((a, b), v) in enumerate(caps))
+        caps = sorted((tuple(sorted(m[:2])), m[2], m[3] or "") for m in run_)
+        out.extend(f"C{k} {a} {b} {v}" + (f" {c}" if c else "") for k, ((a, b), v, c) in enumerate(caps))
         run_.clear()
     for line in text.splitlines():
         m = _CAP.match(line)
