@@ -218,3 +218,23 @@ def test_devices_of_a_gate_swap_fault_keep_gate_lines_of_their_own():
     assert not any(p.n and p.p and "MN1" in (p.n.name, p.p.name) for p in alone)
     st = wells.from_data([["MN1|MP1", "gap", "-|MPZ", "tie Z"], []], ds, wl, "p.yaml", alone={"MN1"})
     assert [it[1].n and it[1].n.name for it in st[0][:2]] == ["MN1", None]
+
+
+def test_vdd_well_sliver_without_tie_or_device_is_left_out():
+    """An island near the cell edge leaves a piece of the VDD well beyond it, wide enough to
+    keep (NW.a) but too narrow for a rail tie: it would float (seen on the dense receiver,
+    a '$ **FLOATING' well node in its extracted netlist)."""
+    import klayout.db as kdb
+    from scarpshift import tech
+    from scarpshift.layout import wells
+    cv = Canvas(new_layout(), "t")
+    w = 9.6
+    isl = (4.0, round(w - 2 * tech.rule("NW_e") - tech.rule("NW_b1") + 0.02, 3))   # sliver 0.70 um incl. overhang
+    wells.draw_wells(cv, wells.Legal([], w, 0.0, {"Z": isl}, []), [], [], w, rows.Geo(0.13), [])
+    ly, c = cv.ly, cv.cell
+    nw = kdb.Region(c.shapes(ly.layer(*tech.layer("NWell")))).merged()
+    act = kdb.Region(c.shapes(ly.layer(*tech.layer("Activ"))))
+    pieces = sorted((round(p.bbox().left * tech.DBU, 3), round(p.bbox().right * tech.DBU, 3)) for p in nw.each())
+    assert pieces[-1] == isl and len(pieces) == 2          # the VDD well left of the island, the island
+    left = next(p for p in nw.each() if p.bbox().left * tech.DBU < isl[0])
+    assert not (kdb.Region(left) & act).is_empty()         # it keeps its rail tie

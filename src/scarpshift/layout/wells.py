@@ -331,9 +331,6 @@ def draw_wells(cv, lg: Legal, rows: list[RowPlan], xs: list[float], width: float
         bb = p.bbox()
         if bb.width() * dbu >= rule("NW_a") - 1e-9:
             vdd.insert(p)
-    nw = ly.layer(*tech.layer("NWell"))
-    cell.shapes(nw).insert(vdd)
-    cell.shapes(nw).insert(isl)
     # VDD rail tie: Activ inside the VDD well by NW.e, clear of rail poly pads by Gat.d
     hole = kdb.Region()
     e = geo.ppad / 2 + rule("Gat_d")
@@ -350,21 +347,43 @@ def draw_wells(cv, lg: Legal, rows: list[RowPlan], xs: list[float], width: float
     tap -= hole
     act = ly.layer(*tech.layer("Activ"))
     ce = geo.ppad / 2 + rule("Cnt_e")
+    taps = []      # (Activ piece, contact x) of the rail tie
     for p in tap.each():
         bb = p.bbox()
         a, b = bb.left * dbu, bb.right * dbu
         if b - a < geo.a + 2 * geo.enc - 1e-9:
             continue
-        cell.shapes(act).insert(p)
         # contacts on the site grid, enclosed by Cnt.c, Cnt.e from rail poly pads
+        xs_ = []
         k = math.ceil((a + geo.enc + geo.a / 2 - geo.site / 2) / geo.site - 1e-9)
         while True:
             x = snap(geo.site / 2 + k * geo.site)
             if x + geo.a / 2 + geo.enc > b + 1e-9:
                 break
             if all(abs(x - xp) >= ce + geo.a / 2 - 1e-9 for xp in rail_poly_x):
-                cv.cont(x, rh)
+                xs_.append(x)
             k += 1
+        taps.append((p, xs_))
+    # a piece of the VDD well with no device and no tie contact (a sliver beside an island
+    # at the cell edge) is left out: it would float (an abutting cell's well overhangs the
+    # edge anyway, and legalize keeps the islands NW.b1 from that)
+    devs_ = kdb.Region(cell.shapes(act))
+    keep = kdb.Region()
+    for p in vdd.each():
+        pr = kdb.Region(p)
+        tied = any(xs_ and not (pr & kdb.Region(q)).is_empty() for q, xs_ in taps)
+        if tied or not (devs_ & pr).is_empty():
+            keep.insert(p)
+    if keep.count() != vdd.count():
+        vdd = keep
+        taps = [(q, xs_) for q, xs_ in taps if not (vdd & kdb.Region(q)).is_empty()]
+    nw = ly.layer(*tech.layer("NWell"))
+    cell.shapes(nw).insert(vdd)
+    cell.shapes(nw).insert(isl)
+    for p, xs_ in taps:
+        cell.shapes(act).insert(p)
+        for x in xs_:
+            cv.cont(x, rh)
     # pSD opened over each island tie (pSD.d1), up to the band's outer edge
     pb0, pb1, _ = tech.kit_psd_band()
     notch = kdb.Region()
