@@ -220,6 +220,77 @@ def test_devices_of_a_gate_swap_fault_keep_gate_lines_of_their_own():
     assert [it[1].n and it[1].n.name for it in st[0][:2]] == ["MN1", None]
 
 
+# --- a device's fingers joined inside the device (join_fingers)
+JOIN = TWO_WELLS + [  # MNQ: four fingers between two signal nets, its gate line shared with MPZ
+    _dev("MNQ", "P", "B", "Q", "VSS", "sg13_lv_nmos", w="3.2u", ng="4"),
+    _dev("MNR", "Q", "A", "VSS", "VSS", "sg13_lv_nmos"),
+]
+JOIN_ROWS = [["MN1|MP1", "gap", "MNQ|MPZ", "tie Z", "gap", "MNR|-"], []]
+
+
+def test_joined_fingers_are_one_terminal_per_net_drc_and_lvs_clean(tmp_path):
+    from scarpshift.verify import drc, lvs
+    pins = ["A", "B", "Y", "Z", "P"]
+    apart = rows.place_and_route(Canvas(new_layout(), "t"), JOIN, pins, placement=(JOIN_ROWS, "t.yaml"))
+    cv = Canvas(new_layout(), "t")
+    joined = rows.place_and_route(cv, JOIN, pins, placement=(JOIN_ROWS, "t.yaml"), join=True)
+    # MNQ's columns Q P Q P Q and its four gate fingers (one line with MPZ's gate)
+    assert (apart["terminals"]["P"], apart["terminals"]["Q"], apart["terminals"]["B"]) == (2, 4, 4)
+    assert (joined["terminals"]["P"], joined["terminals"]["Q"], joined["terminals"]["B"]) == (1, 2, 1)
+    assert len(joined["devices"]["MNQ"]["G"]["contacts"]) == 4   # a planted fault can still cut the gate
+    gds = tmp_path / "t.gds"
+    cv.ly.write(str(gds))
+    r = drc.run_drc(gds, "t", tmp_path / "drc")
+    assert r.errors == 0, r.by_rule
+    cdl = tmp_path / "t.cdl"
+    cdl.write_text(".SUBCKT t A B Y Z P VDD VSS\n"
+                   "MN1 Y A VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1\n"
+                   "MP1 Y A VDD VDD sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1\n"
+                   "MPZ Y B Z Z sg13_lv_pmos m=1 w=0.5u l=0.13u ng=1\n"
+                   "MNQ P B Q VSS sg13_lv_nmos m=1 w=3.2u l=0.13u ng=4\n"
+                   "MNR Q A VSS VSS sg13_lv_nmos m=1 w=0.5u l=0.13u ng=1\n.ENDS\n")
+    res = lvs.run_lvs(gds, cdl, "t", tmp_path / "lvs")
+    assert res.match, res.detail
+    with pytest.raises(rows.PlaceError, match="several wells only"):
+        rows.place_and_route(Canvas(new_layout(), "u"), NAND, ["A", "B", "Y"], join=True)
+
+
+def _one_device_row(w, nf, nets=("Q", "P")):
+    d = rows.Dev("MNQ", False, nets[1], "B", nets[0], nf, w, 0.13)
+    rp = rows.RowPlan()
+    rp.ng, rp.pg = [d] * nf, [None] * nf
+    rp.nd = [nets[0] if k % 2 == 0 else nets[1] for k in range(nf + 1)]
+    rp.pd = [None] * (nf + 1)
+    return rp
+
+
+def test_join_plan_bars_both_nets_and_keeps_other_columns_off_them():
+    geo = rows.Geo(0.13)
+    grid = [round(geo.y_g + j * geo.ystep, 4) for j in range(-10, 10)]
+    plan = rows._join_plan(_one_device_row(0.8, 4), geo, grid, "n", {"Q": 3, "P": 2}, [], False)
+    assert sorted((n, L, a, b) for n, L, a, b in plan["bars"]) == [("P", "out", 1, 3), ("Q", "in", 0, 4)]
+    assert plan["blocked"] == {1: {"in"}, 2: {"out"}, 3: {"in"}}
+    g = plan["group"]
+    assert g[0] == g[2] == g[4] and g[1] == g[3] and g[0] != g[1]
+    # a column under another net's bar keeps its contact M1.b and an endcap off that bar
+    from scarpshift.tech import rule
+    c0, c1 = rows._cont_range(geo, False, "P", 0.8)
+    _, c1b, _, zhi = rows._join_clip(geo, False, c0, c1, {"in"})
+    lv = rows._join_levels(geo, False)
+    assert zhi <= lv["in"][0] - rule("M1_b") + 1e-9 and c1b <= zhi - rule("M1_c1") + 1e-9
+
+
+def test_join_plan_narrow_fingers_join_one_net_only():
+    geo = rows.Geo(0.13)
+    grid = [round(geo.y_g + j * geo.ystep, 4) for j in range(-10, 10)]
+    # 0.5 um fingers leave no contact room beside two bars: only the net with more columns
+    plan = rows._join_plan(_one_device_row(0.5, 4), geo, grid, "n", {"Q": 3, "P": 2}, [], False)
+    assert [(n, L) for n, L, _, _ in plan["bars"]] == [("Q", "in")]
+    # a net on the side's rail is joined by the rail: the other net alone gets a bar
+    plan = rows._join_plan(_one_device_row(0.8, 4, ("VSS", "P")), geo, grid, "n", {"VSS": 3, "P": 2}, [], False)
+    assert [(n, L) for n, L, _, _ in plan["bars"]] == [("P", "in")]
+
+
 def test_vdd_well_sliver_without_tie_or_device_is_left_out():
     """An island near the cell edge leaves a piece of the VDD well beyond it, wide enough to
     keep (NW.a) but too narrow for a rail tie: it would float (seen on the dense receiver,

@@ -42,7 +42,8 @@ def rows(layout, spec, swap_gates: tuple[str, str] | None = None):
             raise CellError(f"{pf}: not valid YAML ({e}); fix the file or re-place the cell") from None
     try:
         LAST_META[spec.name] = place_and_route(cv, sch.devices, [p for p in sch.pins if p not in SUPPLIES],
-                                               placement=placement)
+                                               placement=placement,
+                                               join=bool(spec.raw.get("join_fingers")))
     except PlaceError as e:
         raise CellError(f"{spec.folder / 'cell.yaml'}: {e}") from None
     return cv.cell

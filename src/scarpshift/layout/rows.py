@@ -573,10 +573,15 @@ class Router:
 
 
 # --------------------------------------------------------------------------- drawing
-def place_and_route(cv: Canvas, devs: list[Device], pins: list[str], placement=None) -> dict:
+def place_and_route(cv: Canvas, devs: list[Device], pins: list[str], placement=None,
+                    join: bool = False) -> dict:
+    """``join``: a device's fingers joined inside the device (cells of several wells only,
+    see :func:`_attempt`)."""
     if len({d.nodes[3] for d in devs if "pmos" in d.model}) > 1:
         from .wells import place_wells   # pMOS in several wells
-        return place_wells(cv, devs, pins, placement=placement)
+        return place_wells(cv, devs, pins, placement=placement, join=join)
+    if join:
+        raise PlaceError("join_fingers is drawn for cells of several wells only")
     if placement is not None:
         raise PlaceError(f"{placement[1]}: stored placements are read for cells of several wells only")
     ds = devices_of(devs)
@@ -722,10 +727,147 @@ def arrange_island(rows, well: str, xm: tuple) -> tuple[float, list[RowPlan]]:
     return best[0][0], best[1]
 
 
+def _cont_range(geo: Geo, pm: bool, net: str, wmin: float) -> tuple[float, float]:
+    """Contact edges (lower-row frame) of a diffusion column whose narrowest finger is ``wmin``."""
+    if pm:
+        c0, c1 = snap(geo.p_a1 - wmin + geo.enc), snap(geo.p_a1 - geo.enc)
+        c0 = max(c0, snap(geo.p_m1_lo + rule("M1_c1")))
+        if net not in SUPPLIES:
+            c1 = min(c1, snap(geo.p_m1_hi - rule("M1_c1")))
+    else:
+        c0, c1 = snap(geo.n_a0 + geo.enc), snap(geo.n_a0 + wmin - geo.enc)
+        c1 = min(c1, snap(geo.n_m1_hi - rule("M1_c1")))
+        if net not in SUPPLIES:
+            c0 = max(c0, snap(geo.n_m1_lo + rule("M1_c1")))
+    return c0, c1
+
+
+def _join_levels(geo: Geo, pm: bool) -> dict:
+    """The two Metal1 bar levels of a side (lower-row frame): ``in`` beside the gate contact
+    row, ``out`` beside the rail; each one Metal1 width at the edge of the side's Metal1 zone."""
+    bw = rule("M1_a")
+    if pm:
+        return {"in": (geo.p_m1_lo, snap(geo.p_m1_lo + bw)), "out": (snap(geo.p_m1_hi - bw), geo.p_m1_hi)}
+    return {"in": (snap(geo.n_m1_hi - bw), geo.n_m1_hi), "out": (geo.n_m1_lo, snap(geo.n_m1_lo + bw))}
+
+
+def _join_clip(geo: Geo, pm: bool, c0: float, c1: float, blocked) -> tuple[float, float, float, float]:
+    """Contact edges and Metal1 zone of a column that another net's bar crosses at the
+    ``blocked`` levels: both stay M1.b (and the contact's Metal1 endcap) off that bar."""
+    lv = _join_levels(geo, pm)
+    zlo, zhi = (geo.p_m1_lo, geo.p_m1_hi) if pm else (geo.n_m1_lo, geo.n_m1_hi)
+    lo_l, hi_l = ("in", "out") if pm else ("out", "in")
+    if lo_l in blocked:
+        zlo = snap(lv[lo_l][1] + geo.m1s)
+        c0 = max(c0, snap(zlo + rule("M1_c1")))
+    if hi_l in blocked:
+        zhi = snap(lv[hi_l][0] - geo.m1s)
+        c1 = min(c1, snap(zhi - rule("M1_c1")))
+    return c0, c1, zlo, zhi
+
+
+def _join_plan(rp: RowPlan, geo: Geo, rgrid: list[float], side: str, count: dict, pins: list[str],
+               vdd_routed: bool) -> dict:
+    """Same-net diffusion columns of one device joined on Metal1 (``join_fingers``): each of
+    a device's two signal nets with several columns gets a horizontal bar, one at the ``in``
+    level and one at the ``out`` level (:func:`_join_levels`); its columns reach their bar,
+    the other net's columns under a bar stop M1.b short of it. A net on the side's rail is
+    joined by the rail already. Where a bar would leave a column no contact (or an unjoined
+    column no Via1 landing), only the net with more columns is joined, or none.
+    Returns ``reach`` (column -> levels), ``blocked`` (column -> levels crossed by another
+    net), ``bars`` (net, level, first, last column) and ``group`` (column -> group id;
+    groups sharing a column are one)."""
+    pm = side == "p"
+    diffs, gl = (rp.pd, rp.pg) if pm else (rp.nd, rp.ng)
+    rail = "VDD" if pm else "VSS"
+
+    def drawn(k):
+        net = diffs[k]
+        if net is None or (pm and k in rp.ties):
+            return False
+        return not (count.get(net, 0) < 2 and net not in pins and net not in SUPPLIES)
+
+    def fits(k, blocked, joined):
+        if not drawn(k):
+            return True
+        nb = [gl[j] for j in (k - 1, k) if 0 <= j < len(gl) and gl[j] is not None]
+        c0, c1 = _cont_range(geo, pm, diffs[k], min(d.wf for d in nb))
+        c0, c1, zlo, zhi = _join_clip(geo, pm, c0, c1, blocked)
+        if c1 - c0 < rule("Cnt_a") - 1e-9:
+            return False
+        if joined or diffs[k] == rail or diffs[k] in SUPPLIES and not (diffs[k] == "VDD" and vdd_routed):
+            return True
+        return any(y - geo.dpad_h / 2 >= zlo - 1e-9 and y + geo.dpad_h / 2 <= zhi + 1e-9 for y in rgrid)
+
+    runs = []
+    j = 0
+    while j < len(gl):
+        d = gl[j]
+        if d is None:
+            j += 1
+            continue
+        j1 = j
+        while j1 + 1 < len(gl) and gl[j1 + 1] is d:
+            j1 += 1
+        runs.append((j, j1))
+        j = j1 + 1
+    reach: dict = {}
+    blocked: dict = {}
+    bars = []
+    parent: dict = {}
+
+    def find(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
+    for j0, j1 in runs:
+        cols = list(range(j0, j1 + 2))
+        bynet: dict = {}
+        for k in cols:
+            if drawn(k):
+                bynet.setdefault(diffs[k], []).append(k)
+        J = sorted((n for n, ks in bynet.items() if len(ks) >= 2 and n != rail),
+                   key=lambda n: (-len(bynet[n]), n))
+        opts = []
+        if len(J) == 2:
+            opts += [((J[0], "in"), (J[1], "out")), ((J[1], "in"), (J[0], "out"))]
+        opts += [((n, "in"),) for n in J]
+        for opt in opts:
+            r_: dict = {}
+            b_: dict = {}
+            for n, L in opt:
+                ka, kb = min(bynet[n]), max(bynet[n])
+                for k in bynet[n]:
+                    r_.setdefault(k, set()).add(L)
+                for k in cols:
+                    if diffs[k] != n and ka < k < kb:
+                        b_.setdefault(k, set()).add(L)
+            if all(fits(k, b_.get(k, set()), k in r_) for k in cols):
+                break
+        else:
+            continue
+        for n, L in opt:
+            ks = bynet[n]
+            bars.append((n, L, min(ks), max(ks)))
+            for k in ks:
+                reach.setdefault(k, set()).add(L)
+                parent.setdefault(k, k)
+            for k in ks[1:]:
+                parent[find(k)] = find(ks[0])
+        for k, v in b_.items():
+            blocked.setdefault(k, set()).update(v)
+    return {"reach": reach, "blocked": blocked, "bars": bars,
+            "group": {k: find(k) for k in parent}}
+
+
 def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_hv: bool,
-             well: str = "VDD", multi=None) -> dict:
+             well: str = "VDD", multi=None, join: bool = False) -> dict:
     """``multi``: (legal placement, device -> well net) of a cell with several wells
-    (:mod:`scarpshift.layout.wells`): columns at its x positions, islands and ties."""
+    (:mod:`scarpshift.layout.wells`): columns at its x positions, islands and ties.
+    ``join``: a device's fingers joined inside the device (gates on poly and Metal1 along
+    the contact row, same-net diffusion columns by Metal1 bars, :func:`_join_plan`), so
+    that each device presents one terminal per net to the router."""
     island = well != "VDD"
     if island and not any(rp.tie is not None for rp in rows):
         g_ = Geo(lmax, hv=any_hv, any_hv=any_hv, island=True)
@@ -918,6 +1060,9 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
             which keeps the placement): the poly is cut; a pMOS gate on VDD goes up to the
             rail, else each side gets its own contact, the nMOS one grid row below the
             contact row and the pMOS one two above, both kept clear of their Activ."""
+            if join:   # its contact pads would sit on the joined devices' Metal1 bars
+                raise PlaceError(f"{dn.name}/{dp.name}: a cut gate line in a cell with joined fingers; "
+                                 "not drawn (keep the devices on gate lines of their own)")
             x = xs[2 * k + 1]
             hl = dn.l / 2
             pb = snap(geo.p_a1 - dp.wf)                 # pMOS Activ bottom
@@ -948,6 +1093,7 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                 terms.append(Term(d_.g, [(2 * k + 1, row_index[Y(yc, up)])], "gate", ri, 2 * k + 1))
 
         # gates: poly finger over its Activ, to the contact row
+        gslots: list = []
         for k in range(rp.gates):
             dn, dp = rp.ng[k], rp.pg[k]
             if dn is None and dp is None:
@@ -1002,7 +1148,38 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                 else:
                     box("Metal1", x - geo.a / 2, 0.0, x + geo.a / 2, geo.y_g, up)
                 continue
+            for d_ in (dn, dp):   # where each gate's contacts are (planted faults)
+                if d_ is not None:
+                    meta.setdefault("devices", {}).setdefault(d_.name, {}).setdefault(
+                        "G", {"net": net, "contacts": []})["contacts"].append((x, Y(geo.y_g, up)))
+            if join:
+                gslots.append((k, net, dn, dp, x))
+                continue
             terms.append(Term(net, [(2 * k + 1, row_index[Y(geo.y_g, up)])], "gate", ri, 2 * k + 1))
+        if join:
+            # a device's gate fingers (one gate line: its pair) joined by a poly and a Metal1
+            # bar along the contact row: one terminal for the router instead of one per finger
+            groups: list = []
+            for sl in gslots:
+                if groups:
+                    pk, pnet, pdn, pdp, _ = groups[-1][-1]
+                    if pk == sl[0] - 1 and pnet == sl[1] and (
+                            (sl[2] is not None and sl[2] is pdn) or (sl[3] is not None and sl[3] is pdp)):
+                        groups[-1].append(sl)
+                        continue
+                groups.append([sl])
+            for grp in groups:
+                xa, xb = grp[0][4], grp[-1][4]
+                if len(grp) > 1:
+                    box("GatPoly", xa - geo.ppad / 2, geo.y_g - geo.ppad / 2, xb + geo.ppad / 2,
+                        geo.y_g + geo.ppad / 2, up)
+                    box("Metal1", xa - geo.gpad_w / 2, geo.y_g - geo.gpad_h / 2, xb + geo.gpad_w / 2,
+                        geo.y_g + geo.gpad_h / 2, up)
+                nodes_ = [(2 * sl[0] + 1, row_index[Y(geo.y_g, up)]) for sl in grp]
+                terms.append(Term(grp[0][1], nodes_, "gate", ri, nodes_[len(nodes_) // 2][0]))
+        jplan = {side: _join_plan(rp, geo, rgrid, side, count, pins, vdd_routed) for side in ("n", "p")} \
+            if join else None
+        jterm: dict = {}
         # diffusion columns: contacts, Metal1 to the rail or a landing range.
         # In a well-island cell, an nMOS and a pMOS column of one signal net (an inverter's
         # output) are joined by one Metal1 stripe past the gate contacts when the gate pitch
@@ -1030,16 +1207,11 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                     continue
                 else:
                     wmin = min(d.wf for d in nb)
-                if pm:
-                    c0, c1 = snap(geo.p_a1 - wmin + geo.enc), snap(geo.p_a1 - geo.enc)
-                    c0 = max(c0, snap(geo.p_m1_lo + rule("M1_c1")))
-                    if net not in SUPPLIES:
-                        c1 = min(c1, snap(geo.p_m1_hi - rule("M1_c1")))
-                else:
-                    c0, c1 = snap(geo.n_a0 + geo.enc), snap(geo.n_a0 + wmin - geo.enc)
-                    c1 = min(c1, snap(geo.n_m1_hi - rule("M1_c1")))
-                    if net not in SUPPLIES:
-                        c0 = max(c0, snap(geo.n_m1_lo + rule("M1_c1")))
+                c0, c1 = _cont_range(geo, pm, net, wmin)
+                zlo, zhi = (geo.p_m1_lo, geo.p_m1_hi) if pm else (geo.n_m1_lo, geo.n_m1_hi)
+                jp = jplan[side] if jplan is not None else None
+                if jp is not None:
+                    c0, c1, zlo, zhi = _join_clip(geo, pm, c0, c1, jp["blocked"].get(k, ()))
                 rail = "VDD" if pm else "VSS"
                 routed = vdd_routed and net == "VDD"
                 if net in SUPPLIES and net != rail and not routed:
@@ -1063,12 +1235,35 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                     box("Metal1", x - geo.a / 2, m_lo, x + geo.a / 2, m_hi, up)
                     if not routed:
                         continue
-                zlo, zhi = (geo.p_m1_lo, geo.p_m1_hi) if pm else (geo.n_m1_lo, geo.n_m1_hi)
                 cand = []
                 for y in rgrid:
                     if y - geo.dpad_h / 2 >= zlo - 1e-9 and y + geo.dpad_h / 2 <= zhi + 1e-9:
                         cand.append(y)
-                if not cand:
+                if jp is not None and k in jp["group"]:
+                    # a joined column: Metal1 from its contacts to its bars, its landings
+                    # added to the one terminal of its group
+                    lv = _join_levels(geo, pm)
+                    lo_, hi_ = m_lo, m_hi
+                    for L in jp["reach"].get(k, ()):
+                        lo_, hi_ = min(lo_, lv[L][0]), max(hi_, lv[L][1])
+                    box("Metal1", x - geo.a / 2, lo_, x + geo.a / 2, hi_, up)
+                    gi = jp["group"][k]
+                    t_ = jterm.get((side, gi))
+                    if t_ is None:
+                        t_ = jterm[(side, gi)] = Term(net, [], "diff", ri, 2 * k)
+                        terms.append(t_)
+                    # a Via1 pad (wider than the stripe) meets its bar or keeps M1.b from it (no notch)
+                    cand = [y for y in cand if all(
+                        y - geo.dpad_h / 2 <= lv[L][1] + 1e-9 and y + geo.dpad_h / 2 >= lv[L][0] - 1e-9
+                        or y - geo.dpad_h / 2 >= lv[L][1] + geo.m1s - 1e-9
+                        or y + geo.dpad_h / 2 <= lv[L][0] - geo.m1s + 1e-9 for L in jp["reach"].get(k, ()))]
+                    cand.sort(key=lambda y: abs(y - (m_lo + m_hi) / 2))
+                    for y in cand:
+                        n_ = (2 * k, row_index[Y(y, up)])
+                        t_.nodes.append(n_)
+                        t_.stripes[n_] = (x, m_lo, m_hi, up, zlo, zhi)
+                    continue
+                if not cand and not (jp is not None and routed and pm):
                     raise PlaceError(f"no Via1 landing for {net} at column {2 * k}")
                 cand.sort(key=lambda y: abs(y - (m_lo + m_hi) / 2))
                 if k in joined and pm:
@@ -1092,10 +1287,20 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                 terms[-1].stripe = (x, m_lo, m_hi, up, zlo, zhi)
                 if k in joined:
                     first_of[k] = terms[-1]
+        if jplan is not None:
+            for side in ("n", "p"):
+                pm = side == "p"
+                lv = _join_levels(geo, pm)
+                for net, L, ka, kb in jplan[side]["bars"]:
+                    box("Metal1", xs[2 * ka] - geo.a / 2, lv[L][0], xs[2 * kb] + geo.a / 2, lv[L][1], up)
+            for (side, gi), t_ in jterm.items():
+                if not t_.nodes:
+                    raise PlaceError(f"no Via1 landing for {t_.net} on its joined columns (row {ri})")
     # route: nets with most terminals first; retry other orders if one fails
     nets = {}
     for t in terms:
         nets.setdefault(t.net, []).append(t)
+    meta["terminals"] = {n: len(ts) for n, ts in nets.items()}   # as the router sees them
     single = [n for n, ts in nets.items() if len(ts) < 2 and n not in pins]
     if single:
         raise PlaceError(f"nets with one terminal: {single}")
@@ -1122,7 +1327,7 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
         reserved = {}
         for t in terms:
             if t.kind == "gate":
-                reserved[t.nodes[0]] = t.net
+                reserved[t.nodes[len(t.nodes) // 2]] = t.net
         if island or multi is not None:
             # pin access: keep one landing of each diffusion terminal (with its halo) for
             # its own net, so another net's route cannot take all of them

@@ -476,10 +476,11 @@ def from_data(data, ds: list[Dev], wells: dict[str, str], where: str, split: boo
 
 
 def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int | None = None,
-                placement=None, alone=(), init=None, T0: float = 2.0) -> dict:
+                placement=None, alone=(), init=None, T0: float = 2.0, join: bool = False) -> dict:
     """Place and route a cell whose pMOS sit in several wells (see the module text).
     ``placement``: (rows as text, file name) of a stored placement (:func:`to_data`),
-    drawn as it is; without it the rows are annealed (a minute for a dozen pairs)."""
+    drawn as it is; without it the rows are annealed (a minute for a dozen pairs).
+    ``join``: a device's fingers joined inside the device (rows._attempt)."""
     from .rows import RouteError, _attempt, fold
     from .tiles import _um
     ds, bodies = [], {}
@@ -519,7 +520,7 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
             raise PlaceError(f"{where}: not a legal placement (wells too close, an island split or "
                              f"without its one tie; penalty {lg.penalty:.2f})")
         try:
-            meta = _attempt(cv, ds, rps, pins, lmin, False, "VDD", multi=(lg, wells, fault))
+            meta = _attempt(cv, ds, rps, pins, lmin, False, "VDD", multi=(lg, wells, fault), join=join)
         except RouteError as e:
             raise PlaceError(f"{where}: does not route ({e}); re-place with python -m scarpshift.layout.wells CELL") from None
         meta["wells"] = {w: lg.islands.get(w) for w in sorted(set(wells.values()))}
@@ -536,7 +537,7 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
         import os, time
         t0 = time.time()
         try:
-            meta = _attempt(cv, ds, rps, pins, lmin, False, "VDD", multi=(lg, wells))
+            meta = _attempt(cv, ds, rps, pins, lmin, False, "VDD", multi=(lg, wells), join=join)
         except RouteError as e:
             if os.environ.get("SCARP_WELLS_DEBUG"):
                 print(f"seed {seed} width {lg.width:.2f}: {e} ({time.time() - t0:.1f} s)")
@@ -583,7 +584,8 @@ def main(argv=None) -> int:
     try:
         meta = place_wells(Canvas(new_layout(), spec.name), sch.devices,
                            [p for p in sch.pins if p not in SUP], seeds=tuple(seeds), alone=alone,
-                           init=init, T0=0.3 if init else 2.0)
+                           init=init, T0=0.3 if init else 2.0,
+                           join=bool(spec.raw.get("join_fingers")))
     except PlaceError as e:
         print(f"{spec.folder / 'cell.yaml'}: {e}", file=sys.stderr)
         return 1
