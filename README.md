@@ -329,13 +329,42 @@ point (MPF's Vgs: N2 lifted above VDD2 through MN2). A stronger MPA (x2) does no
 MCP x0.67 brings G2's overshoot within the 20 % share but leaves N2X a few mV under VDD
 after the fall (MPR's Vgd 1.203 V), and MCP x0.67 with MCQ x0.9 passes 1.017 GHz tt (not
 1.054) and 0.64 GHz ss on the scaled netlist: the pair must be re-sized in the CDL against
-the dense layout's own extracted netlist. The redesigned receiver has no such layout yet:
-annealed with seeds 1-22 it gives legal rows 54.1-61.1 um wide (409-462 um^2), but none
-routes in 41 net orders (the failing nets cycle among G2, G2B and VDD2, or N2, N2X and PAD,
-where every finger's gate contact and diffusion column is a terminal of its own on Metal2:
-in seed 10's rows G2 has 59, PAD 41, N2 38, G2B 30; joining a device's fingers on poly and
-Metal1 before routing is the next step); nor do rows re-annealed locally (`--from-stored`,
-58.2-62.5 um) from the old ones fitted by hand to the new devices.
+the dense layout's own extracted netlist. The redesigned receiver's annealed rows (seeds
+1-22, 54.1-61.1 um wide) did not route in 41 net orders while every finger's gate contact
+and diffusion column was a terminal of its own on Metal2 (seed 10: G2 59, PAD 41, N2 38, G2B
+30). `join_fingers: true` in a cell.yaml (cells of several wells) joins a device's fingers
+inside the device before routing: the gate fingers of one gate line by a poly and a Metal1
+bar along the contact row, and each of the device's two signal nets with several diffusion
+columns by a horizontal Metal1 bar, one beside the gate contact row and one beside the rail
+(the other net's columns stop M1.b short of a bar that crosses them; a net on the side's
+rail is joined by the rail; fingers too narrow for a contact beside two bars join one net),
+so the router sees one terminal per device and net (seed 10: G2 13, PAD 6, N2 5, G2B 7, 73
+in all). A Via1 pad on a joined column meets its bar or keeps M1.b from it; a cut gate line
+(a fault copy) is refused in such a cell. Seed 10's rows then route: 56.16 x 7.56 = 424.6
+um^2, kit DRC 0, kit LVS and netgen match, logic 4/4 tt/ss, overstress 10/10, input current
+8/8 (measured 2026-12-16, `wip/rxrows_join.patch`), but the bench gives 0.00 GHz at tt, ss
+and ff, failing already at 0.25 GHz (tt: MPF's Vds, G2 at up to 2.469 V and ending the high
+half at 2.407 V; ss: MR2's Vgs, D2 lagging the pad), so the rate fault cannot be judged
+either. Its extracted wiring is smaller on the stack (G2 33 fF, N2 19, N1 10 against the
+tiles' 42, 42, 42) but couples the limiter and string nodes to it: X2 2.1 fF to G2B (none in
+the tiles), D2 2.6 fF to VSS (D2 10.5 fF in all, 5.2 in the tiles). On that netlist MCP
+x0.67 with MCQ x0.8 ends G2's overshoot (2.395 V), but D2 still lags the pad (MR2) and the
+low half fails on MPR: X2 rising after the fall lifts G2B 2 mV above VDD2 while N2X is 1 mV
+under VDD, and MPR's Vgd stays above the limit for more than 20 % of the half period (with
+D2's wiring scaled down, ss passes 0.6 GHz and tt still fails on MPR). The tile layout
+passes the same condition by 0.2-0.3 mV (G2B rises slowly and reaches 2.4002-2.4003 V only
+after N2X has settled at 1.2000 V): the receiver sits at its stress limit by design (VDD2 =
+2 VDD), so its rate depends on the exact wiring. Tried on extracted netlists, none passing
+tt 1.0 GHz: MCP 0.5-1.0 x MCQ 0.6-1.2, MPB x0.5-1.5, MPA x2, MPK x2, capacitors to the
+supplies added to N1, N2, N2X, G2B, Y2 and X2, re-annealed rows with extra span weights on
+X1, X2, Y1, Y2, D1 and D2 (the wip patch's second commit: weight 0.3 makes D2 5.95 fF and ss
+pass at 0.6 GHz; weights 0.2, seeds 1-9, 54.7-59.0 um, each fails tt 1.0 GHz on MPR, MPK,
+MN1, MD1 or MPF), and the weight-0.3 rows routed with one bar per device (N2-N2X coupling
+8.3 -> 4.0 fF, but N2X then 16 mV under VDD, mostly from X1's 1.4 fF; an experiment, not
+kept). What the next attempt needs is margin in the circuit (a restore that takes G2B and
+N2X to their levels from the safe side however the wiring couples), or routing that keeps
+the limiter and string nodes off G2B, N2X, N1 and D1/D2; the receiver stays on `tiles.py`
+(997.9 um^2).
 A cell's faults that exchange gates keep their devices off shared gate lines when it is
 re-placed; a fault copy keeps the placement and cuts a shared gate line where needed.
 Not drawn yet: thick-oxide devices in a cell of several wells, a pMOS gate on VSS.
