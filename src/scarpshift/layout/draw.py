@@ -60,7 +60,10 @@ class Canvas:
         if n < 1:
             raise ValueError(f"no room for a contact between y={y0} and y={y1}")
         span = n * a + (n - 1) * s
-        ys = [tech.snap(y0 + (y1 - y0 - span) / 2 + a / 2 + i * (a + s)) for i in range(n)]
+        # the first centre on the grid, the others at exactly the contact pitch from it
+        # (snapping each centre alone rounded a half-grid offset both ways: Cnt.b 0.175)
+        first = tech.snap(y0 + (y1 - y0 - span) / 2 + a / 2)
+        ys = [tech.snap(first + i * (a + s)) for i in range(n)]
         for y in ys:
             self.cont(xc, y)
         return ys
