@@ -309,3 +309,19 @@ def test_vdd_well_sliver_without_tie_or_device_is_left_out():
     assert pieces[-1] == isl and len(pieces) == 2          # the VDD well left of the island, the island
     left = next(p for p in nw.each() if p.bbox().left * tech.DBU < isl[0])
     assert not (kdb.Region(left) & act).is_empty()         # it keeps its rail tie
+
+
+def test_span_weight_of_a_named_net_raises_the_cost():
+    """place_net_weights: a named net's span costs 0.02 + w per um (others 0.02), so the
+    annealer keeps it short; without weights the cost is the one it always was."""
+    wells, ds, wl, geo = _wells_parts()
+    pairs = {p.p.name: p for p in wells.pairs_by_gate(ds)}     # MN1|MP1 and -|MPZ
+    st = [[["P", pairs["MP1"], False, False], ["E"], ["E"], ["E"], ["P", pairs["MPZ"], False, False], ["T", "Z"]], []]
+    c0 = wells.evaluate(st, wl, geo, 0.13, geo.site)[0]
+    assert wells.evaluate(st, wl, geo, 0.13, geo.site, net_w={})[0] == c0
+    c1 = wells.evaluate(st, wl, geo, 0.13, geo.site, net_w={"Y": 0.3})[0]
+    rps = wells.padded([wells.build(r, wl) for r in st])
+    lg = wells.legalize(rps, wl, geo, 0.13)
+    ys = [lg.xs[2 * k] for rp in rps for diffs in (rp.nd, rp.pd) for k, n in enumerate(diffs) if n == "Y"]
+    assert max(ys) - min(ys) > 1.0
+    assert abs((c1 - c0) - 0.3 * (max(ys) - min(ys))) < 1e-6

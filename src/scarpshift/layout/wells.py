@@ -225,7 +225,9 @@ def legalize(rps: list[RowPlan], wells: dict[str, str], geo: Geo, lmin: float, f
     return Legal(xs, W, penalty, islands, rail_poly)
 
 
-def _span(rps: list[RowPlan], xs: list[float]) -> float:
+def _span(rps: list[RowPlan], xs: list[float], net_w: dict | None = None) -> float:
+    """The nets' x spans summed; ``net_w``: extra weight per net (``0.02 + w`` in the cost
+    instead of 0.02), for nets whose wiring capacitance the circuit cannot afford."""
     nets: dict[str, list[float]] = {}
     for rp in rps:
         for k, (a, b) in enumerate(zip(rp.nd, rp.pd)):
@@ -236,20 +238,22 @@ def _span(rps: list[RowPlan], xs: list[float]) -> float:
             for dv in (a, b):
                 if dv and dv.g not in SUPPLIES:
                     nets.setdefault(dv.g, []).append(xs[2 * k + 1])
-    return sum(max(v) - min(v) for v in nets.values())
+    return sum((1.0 + (net_w or {}).get(n, 0.0) / 0.02) * (max(v) - min(v)) for n, v in nets.items())
 
 
-def evaluate(state, wells, geo, lmin, site, fault: bool = False):
+def evaluate(state, wells, geo, lmin, site, fault: bool = False, net_w: dict | None = None):
     rps = padded([build(r, wells) for r in state])
     lg = legalize(rps, wells, geo, lmin, fault)
     w = math.ceil(lg.width / site - 1e-6) * site
-    return (w + 0.2 * lg.width + 50.0 * lg.penalty + 0.02 * _span(rps, lg.xs)), rps, lg
+    return (w + 0.2 * lg.width + 50.0 * lg.penalty + 0.02 * _span(rps, lg.xs, net_w)), rps, lg
 
 
 def anneal(pairs: list[Pair], wells: dict[str, str], geo: Geo, lmin: float, seed: int = 1,
-           iters: int = 20000, init: list[list] | None = None, T0: float = 2.0) -> list[list]:
+           iters: int = 20000, init: list[list] | None = None, T0: float = 2.0,
+           net_w: dict | None = None) -> list[list]:
     """Both rows' item lists, found by simulated annealing (deterministic for a seed);
-    ``init``: start from these rows (with a lower ``T0``: a local re-placement)."""
+    ``init``: start from these rows (with a lower ``T0``: a local re-placement);
+    ``net_w``: extra span weights of named nets (:func:`_span`)."""
     rng = random.Random(seed)
     site = geo.site
     islands = sorted({wells[p.p.name] for p in pairs if p.p} - {"VDD"})
@@ -270,7 +274,7 @@ def anneal(pairs: list[Pair], wells: dict[str, str], geo: Geo, lmin: float, seed
         tot[i] += it[1].cols if it[0] == "P" else 2
     if init is not None:
         state = [list(map(list, r)) for r in init]
-    cost = evaluate(state, wells, geo, lmin, site)[0]
+    cost = evaluate(state, wells, geo, lmin, site, net_w=net_w)[0]
     best = (cost, [list(map(list, r)) for r in state])
     T1 = 0.005
     for n in range(iters):
@@ -298,7 +302,7 @@ def anneal(pairs: list[Pair], wells: dict[str, str], geo: Geo, lmin: float, seed
             i, k = rng.choice(allp)
             side = 2 if rng.random() < 0.5 else 3
             new[i][k][side] = not new[i][k][side]
-        c = evaluate(new, wells, geo, lmin, site)[0]
+        c = evaluate(new, wells, geo, lmin, site, net_w=net_w)[0]
         if c <= cost or rng.random() < math.exp(-(c - cost) / T):
             state, cost = new, c
             if c < best[0]:
@@ -476,7 +480,8 @@ def from_data(data, ds: list[Dev], wells: dict[str, str], where: str, split: boo
 
 
 def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int | None = None,
-                placement=None, alone=(), init=None, T0: float = 2.0, join: bool = False) -> dict:
+                placement=None, alone=(), init=None, T0: float = 2.0, join: bool = False,
+                net_w: dict | None = None) -> dict:
     """Place and route a cell whose pMOS sit in several wells (see the module text).
     ``placement``: (rows as text, file name) of a stored placement (:func:`to_data`),
     drawn as it is; without it the rows are annealed (a minute for a dozen pairs).
@@ -527,8 +532,8 @@ def place_wells(cv, devs, pins: list[str], seeds=(1, 2, 3, 4, 5, 6), iters: int 
         meta["placement"] = to_data(state)
         return meta
     for seed in seeds:
-        state = anneal(pairs, wells, geo, lmin, seed, n_it, init=init, T0=T0)
-        cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site)
+        state = anneal(pairs, wells, geo, lmin, seed, n_it, init=init, T0=T0, net_w=net_w)
+        cost, rps, lg = evaluate(state, wells, geo, lmin, geo.site, net_w=net_w)
         cands.append((cost, seed, rps, lg, state))
     for cost, seed, rps, lg, state in sorted(cands, key=lambda c: (c[0], c[1])):
         if lg.penalty > 1e-9:
@@ -585,7 +590,8 @@ def main(argv=None) -> int:
         meta = place_wells(Canvas(new_layout(), spec.name), sch.devices,
                            [p for p in sch.pins if p not in SUP], seeds=tuple(seeds), alone=alone,
                            init=init, T0=0.3 if init else 2.0,
-                           join=bool(spec.raw.get("join_fingers")))
+                           join=bool(spec.raw.get("join_fingers")),
+                           net_w=spec.raw.get("place_net_weights"))
     except PlaceError as e:
         print(f"{spec.folder / 'cell.yaml'}: {e}", file=sys.stderr)
         return 1
