@@ -313,58 +313,43 @@ column's Metal1 stripe. The annealed rows are stored as data in the cell's folde
 (`cells/<cell>/placement.yaml`: `nMOS|pMOS` per gate line, `tie NET`, `gap`), drawn as they
 are by every build; `python -m scarpshift.layout.wells CELL` anneals (several seeds),
 routes and rewrites it. `scarp_lsbias` (four wells: 137.9 um^2, from 301.2 on `tiles.py`)
-is drawn this way. `scarp_rxtol3` (six wells) stays on `tiles.py`. The receiver before its
-redesign (MCM, MPRC) was drawn in 450.0 um^2 (rows kept in
-`cells/scarp_rxtol3/placement_rows.yaml`, which no longer match the schematic): kit DRC 0,
-LVS and netgen match, logic and overstress pass, the two contact faults caught, but its
-benchmark rate fell from 0.79 to 0.00 GHz (G2 held above VDD2 after each pad rise: MPF's Vds
-above 1.2 V for most of the half period) and the routing of its gate-swap fault copy failed.
-The cause is *less* capacitance, not more: MCP/MCQ are sized against the tile layout's
-wiring (G2 41.6 fF, N2 41.7 fF extracted), which lets G2 rise to 2.375 V after the pad rise
-and approach VDD2 from below. With every extracted capacitor of the tile netlist scaled to
-0.4 (shorter wiring), G2 overshoots to 2.467 V and decays through the latch for longer than
-20 % of the half period, so the tt rate is 0.00 GHz again (ss still passes 0.59 GHz). G2's
-capacitors alone at 0.3 fail the bench's 1.054 GHz point (MPR), N2's alone its 1.017 GHz
-point (MPF's Vgs: N2 lifted above VDD2 through MN2). A stronger MPA (x2) does not cure it;
-MCP x0.67 brings G2's overshoot within the 20 % share but leaves N2X a few mV under VDD
-after the fall (MPR's Vgd 1.203 V), and MCP x0.67 with MCQ x0.9 passes 1.017 GHz tt (not
-1.054) and 0.64 GHz ss on the scaled netlist: the pair must be re-sized in the CDL against
-the dense layout's own extracted netlist. The redesigned receiver's annealed rows (seeds
-1-22, 54.1-61.1 um wide) did not route in 41 net orders while every finger's gate contact
-and diffusion column was a terminal of its own on Metal2 (seed 10: G2 59, PAD 41, N2 38, G2B
-30). `join_fingers: true` in a cell.yaml (cells of several wells) joins a device's fingers
-inside the device before routing: the gate fingers of one gate line by a poly and a Metal1
-bar along the contact row, and each of the device's two signal nets with several diffusion
-columns by a horizontal Metal1 bar, one beside the gate contact row and one beside the rail
-(the other net's columns stop M1.b short of a bar that crosses them; a net on the side's
-rail is joined by the rail; fingers too narrow for a contact beside two bars join one net),
-so the router sees one terminal per device and net (seed 10: G2 13, PAD 6, N2 5, G2B 7, 73
-in all). A Via1 pad on a joined column meets its bar or keeps M1.b from it; a cut gate line
-(a fault copy) is refused in such a cell. Seed 10's rows then route: 56.16 x 7.56 = 424.6
-um^2, kit DRC 0, kit LVS and netgen match, logic 4/4 tt/ss, overstress 10/10, input current
-8/8 (measured 2026-12-16, `wip/rxrows_join.patch`), but the bench gives 0.00 GHz at tt, ss
-and ff, failing already at 0.25 GHz (tt: MPF's Vds, G2 at up to 2.469 V and ending the high
-half at 2.407 V; ss: MR2's Vgs, D2 lagging the pad), so the rate fault cannot be judged
-either. Its extracted wiring is smaller on the stack (G2 33 fF, N2 19, N1 10 against the
-tiles' 42, 42, 42) but couples the limiter and string nodes to it: X2 2.1 fF to G2B (none in
-the tiles), D2 2.6 fF to VSS (D2 10.5 fF in all, 5.2 in the tiles). On that netlist MCP
-x0.67 with MCQ x0.8 ends G2's overshoot (2.395 V), but D2 still lags the pad (MR2) and the
-low half fails on MPR: X2 rising after the fall lifts G2B 2 mV above VDD2 while N2X is 1 mV
-under VDD, and MPR's Vgd stays above the limit for more than 20 % of the half period (with
-D2's wiring scaled down, ss passes 0.6 GHz and tt still fails on MPR). The tile layout
-passes the same condition by 0.2-0.3 mV (G2B rises slowly and reaches 2.4002-2.4003 V only
-after N2X has settled at 1.2000 V): the receiver sits at its stress limit by design (VDD2 =
-2 VDD), so its rate depends on the exact wiring. Tried on extracted netlists, none passing
-tt 1.0 GHz: MCP 0.5-1.0 x MCQ 0.6-1.2, MPB x0.5-1.5, MPA x2, MPK x2, capacitors to the
-supplies added to N1, N2, N2X, G2B, Y2 and X2, re-annealed rows with extra span weights on
-X1, X2, Y1, Y2, D1 and D2 (the wip patch's second commit: weight 0.3 makes D2 5.95 fF and ss
-pass at 0.6 GHz; weights 0.2, seeds 1-9, 54.7-59.0 um, each fails tt 1.0 GHz on MPR, MPK,
-MN1, MD1 or MPF), and the weight-0.3 rows routed with one bar per device (N2-N2X coupling
-8.3 -> 4.0 fF, but N2X then 16 mV under VDD, mostly from X1's 1.4 fF; an experiment, not
-kept). What the next attempt needs is margin in the circuit (a restore that takes G2B and
-N2X to their levels from the safe side however the wiring couples), or routing that keeps
-the limiter and string nodes off G2B, N2X, N1 and D1/D2; the receiver stays on `tiles.py`
-(997.9 um^2).
+is drawn this way, and so is `scarp_rxtol3` (six wells: 52.80 x 7.56 = 399.2 um^2, from
+997.9 on `tiles.py`; issue 12). The receiver before its redesign (MCM, MPRC) had been drawn
+in 450.0 um^2 but lost its benchmark rate (0.79 to 0.00 GHz tt: MCP/MCQ were sized against
+the tile layout's wiring, G2 41.6 fF and N2 41.7 fF, and with less of it G2 overshot VDD2
+after each pad rise). The redesigned receiver's annealed rows (seeds 1-22, 54.1-61.1 um) did
+not route in 41 net orders while every finger's gate contact and diffusion column was a
+terminal of its own on Metal2 (seed 10: G2 59, PAD 41, N2 38, G2B 30). `join_fingers: true`
+in a cell.yaml (cells of several wells) joins a device's fingers inside the device before
+routing: the gate fingers of one gate line by a poly and a Metal1 bar along the contact row,
+and each of the device's two signal nets with several diffusion columns by a horizontal
+Metal1 bar, one beside the gate contact row and one beside the rail (the other net's columns
+stop M1.b short of a bar that crosses them; a net on the side's rail is joined by the rail;
+fingers too narrow for a contact beside two bars join one net), so the router sees one
+terminal per device and net (seed 10: G2 13, PAD 6, N2 5, G2B 7, 73 in all). A Via1 pad on a
+joined column meets its bar or keeps M1.b from it; a cut gate line (a fault copy) is refused
+in such a cell. Seed 10's rows then routed (56.16 x 7.56 = 424.6 um^2; kit DRC 0, LVS and
+netgen match, logic, overstress 10/10, input current 8/8) but benched 0.00 GHz at tt, ss and
+ff, failing already at 0.25 GHz: tt on MPF's Vds (G2 up to 2.469 V, ending the high half at
+2.407 V), ss on MR2's Vgs (D2 lagging the pad). Its extracted wiring was smaller on the
+stack (G2 33 fF, N2 19, N1 10 against the tiles' 42, 42, 42) but coupled the limiter and
+string nodes to it (X2 2.1 fF to G2B, none in the tiles; D2 10.5 fF against 5.2), and
+re-sizing MCP/MCQ alone did not recover tt: X2 rising after the pad fall lifted G2B 2 mV
+above VDD2 while N2X sat 1 mV under VDD, so MPR's Vgd stayed above the limit for more than
+20 % of the half period. The receiver holds its stress limit by design (VDD2 = 2 VDD): on
+the tile layout MPR's Vgd ends each low half at 1.2002-1.2003 V, within 0.3 mV of what the
+bench allows, so its rate depends on the exact wiring. Two changes made the dense receiver:
+`place_net_weights` in cell.yaml (extra anneal cost per um of span for named nets; 0.3 on
+X1, X2, Y1, Y2, D1 and D2 keeps the limiter and diode-string nodes short), and the restore
+and bias devices re-sized against the dense extraction: a random search over the widths of
+MPR, MNR, MPK, MCP, MCQ, MPF, MPA, MPB and MNB on the extracted netlists of annealed rows
+(two rounds: 240 samples over wide ranges on two layouts, one passing; then 140 within ±35 %
+with the finger counts kept, so the same seed gives the same rows), then confirmed on the
+re-extracted layout of seed 12: kit DRC 0, kit LVS and netgen match, logic 4/4 tt/ss,
+overstress 10/10, faults 4/4 (MCP's plate cut caught by the bench at 1 GHz), input current
+8/8, bench 1.05 GHz tt and 0.98 GHz ss (0.64 on tiles), 0.48 GHz tt with 1 pF (0.44). Any
+other layout of the cell (other rows, another seed, a changed router) needs its sizes set
+against its own extraction again.
 A cell's faults that exchange gates keep their devices off shared gate lines when it is
 re-placed; a fault copy keeps the placement and cuts a shared gate line where needed.
 Not drawn yet: thick-oxide devices in a cell of several wells, a pMOS gate on VSS.
@@ -441,8 +426,8 @@ target; no blocking-stack device above 1.2 V for more than 20 % of the half peri
 and without 1 pF at the pad; the overstress report gives each device's stress time after
 each edge.
 `scarp_lsbias` is drawn by the two-row placer with several wells (`layout/wells.py`, rows in
-its `placement.yaml`), `scarp_rxtol3` still by `layout/tiles.py` (one tile per device, Metal2
-drops to Metal3 tracks); VDD2 on the strap plan's Metal5 bands. Planted faults of a row
+its `placement.yaml`), and so is `scarp_rxtol3` (rows of seed 12 in its `placement.yaml`,
+fingers joined inside each device); VDD2 on the strap plan's Metal5 bands. Planted faults of a row
 placer cell: gates swapped by drawing the layout with the two gate nets exchanged (placement
 kept), contacts removed from the drawn layout.
 

@@ -6,11 +6,11 @@ Regenerate: `scarp inputcurrent scarp_rxtol3`.
 
 | corner | pin | pulled to | through | pad end / DC (V) | current into pad end / DC (uA) | result |
 |---|---|---:|---:|---|---|---|
-| tt | PAD | 0 V | 10 kohm | 0.000 / 0.000 | 0.005 / 0.005 | PASS |
-| tt | PAD | 0 V | 1 kohm | 0.000 / 0.000 | 0.005 / 0.005 | PASS |
-| tt | PAD | 3.3 V | 10 kohm | 3.300 / 3.300 | -0.004 / -0.001 | PASS |
-| tt | PAD | 3.3 V | 1 kohm | 3.300 / 3.300 | -0.004 / -0.001 | PASS |
+| tt | PAD | 0 V | 10 kohm | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
+| tt | PAD | 0 V | 1 kohm | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
+| tt | PAD | 3.3 V | 10 kohm | 3.300 / 3.300 | -0.002 / -0.001 | PASS |
+| tt | PAD | 3.3 V | 1 kohm | 3.300 / 3.300 | -0.003 / -0.001 | PASS |
 | ss | PAD | 0 V | 10 kohm | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
 | ss | PAD | 0 V | 1 kohm | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
-| ss | PAD | 3 V | 10 kohm | 3.000 / 3.000 | -0.005 / -0.000 | PASS |
-| ss | PAD | 3 V | 1 kohm | 3.000 / 3.000 | -0.005 / -0.000 | PASS |
+| ss | PAD | 3 V | 10 kohm | 3.000 / 3.000 | -0.003 / -0.000 | PASS |
+| ss | PAD | 3 V | 1 kohm | 3.000 / 3.000 | -0.003 / -0.000 | PASS |

@@ -7,9 +7,9 @@ highest pad voltage of the unbroken passing run that contains the I/O swing, 10 
 
 | cell | corner | VDD | pad swing | highest pad V, every device <= 1.2 V | limited by | highest pad V, every device <= the corner's VDD | limited by |
 |---|---|---:|---:|---:|---|---:|---|
-| scarp_rxtol3 | tt | 1.20 | 3.30 | 3.60 V | X5 | 3.60 V (1.20 V) | X5 |
-| scarp_rxtol3 | ss | 1.08 | 3.00 | 3.36 V | X5 | 3.36 V (1.20 V) | X5 |
-| scarp_rxtol3 | ff | 1.32 | 3.60 | none | X0 | 3.96 V (1.32 V) | X5 |
+| scarp_rxtol3 | tt | 1.20 | 3.30 | 3.60 V | X4 | 3.60 V (1.20 V) | X4 |
+| scarp_rxtol3 | ss | 1.08 | 3.00 | 3.36 V | X4 | 3.36 V (1.20 V) | X4 |
+| scarp_rxtol3 | ff | 1.32 | 3.60 | none | X0 | 3.96 V (1.32 V) | X4 |
 | scarp_trxtol3 | tt | 1.20 | 3.30 | 3.60 V | XMNR | 3.60 V (1.20 V) | XMNR |
 | scarp_trxtol3 | ss | 1.08 | 3.00 | 3.36 V | XMNR | 3.36 V (1.20 V) | XMNR |
 | scarp_trxtol3 | ff | 1.32 | 3.60 | none | XMPGB | 3.96 V (1.32 V) | XMNR |
