@@ -47,3 +47,6 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export PLACE_DENSITY = 0.3
+# antenna repair on the 1.2 V nets of our cells only (die/antenna_scope.tcl)
+export PRE_GLOBAL_ROUTE_TCL = $(SCARP_ROOT)/die/antenna_scope.tcl
+export PRE_DETAIL_ROUTE_TCL = $(SCARP_ROOT)/die/antenna_scope.tcl

@@ -179,7 +179,7 @@ def _small_deck(tmp_path, npair=1):
     spef.write_text(SMALL_SPEF)
     return dering.build_deck("lv", "tt", spef, CASES / "die_ring_small.v",
                              _stub_netlists(tmp_path), tech.kit_file(measure.KIT_STD), ["* head"],
-                             npair, 1e-9)
+                             npair, 1e-9, measure.en_source("tt"))
 
 
 def test_ring_deck_from_die(tmp_path):
@@ -193,6 +193,7 @@ def test_ring_deck_from_die(tmp_path):
     assert any(ln.startswith("C") and "n__1_1 VSS 5e-16" in ln for ln in lines)  # to `other`: ground
     assert any(ln.startswith("Re") and ln.split()[1] == "n__10_A" for ln in lines)
     assert "wrdata ring.txt v(n__10_Y) v(n__10_B)" in deck
+    assert measure.en_source("tt") in lines                 # the enable rises after the supply ramp
     assert info["wire_cap_ff"]["dl[0]"] == pytest.approx(4.0)
 
 
@@ -228,3 +229,31 @@ def test_core_cdl_without_top_fails(tmp_path):
     src.write_text(".SUBCKT other a\n.ENDS\n")
     with pytest.raises(pnr.BlockError, match="no .SUBCKT scarp_die"):
         flow.core_cdl(src, tmp_path / "o.cdl")
+
+
+def test_ring_decks_power_up_before_the_enable(tmp_path):
+    """The rings start as a die does: supplies ramped from 0 V (uic), the enable after them."""
+    head = measure._head("tt", {}, measure.RAMP)
+    ramps = [ln for ln in head if ln.startswith(("VVDD ", "VVDD2 ", "VVDDH "))]
+    assert len(ramps) == 3 and all(f"PWL(0 0 {measure.RAMP:.3e}" in ln for ln in ramps)
+    assert measure.T_EN > measure.RAMP
+    en = measure.en_source("ss").split()
+    assert en[:3] == ["VEN", "EN", "0"] and float(en[5]) == pytest.approx(measure.T_EN)
+    assert not any("PWL" in ln for ln in measure._head("tt", {}))   # DC supplies without a ramp
+
+
+def test_antenna_scope_pins_are_core_domain_only():
+    """die/antenna_scope.tcl lets the kit's antenna diodes onto 1.2 V nets only: the list holds
+    no pad, VDD2 or VDDH pin of our cells."""
+    from scarpshift.block import pnr
+    pins = set(pnr.vdd_pins())
+    assert {"scarp_rxtol3/DIN", "scarp_lsup3_lv/A", "scarp_lsdn_hv_1/X", "scarp_lsup_hv_1/A"} <= pins
+    for bad in ("scarp_rxtol3/PAD", "scarp_lsup3_lv/X", "scarp_lsdn_hv_1/A", "scarp_lsup_hv_1/X",
+                "scarp_lsbias/Z", "scarp_lsen_hv_1/EN", "scarp_trxtol3/PAD"):
+        assert bad not in pins
+    assert not any(p.endswith(("/VDD", "/VSS", "/VDD2", "/VDDH")) for p in pins)
+    tcl = (pnr.ROOT / "die" / "antenna_scope.tcl").read_text()
+    assert "SCARP_VDD_PINS_TCL" in tcl and "rename repair_antennas" in tcl
+    cfg = (pnr.ROOT / "die" / "config.mk").read_text()
+    assert "PRE_GLOBAL_ROUTE_TCL = $(SCARP_ROOT)/die/antenna_scope.tcl" in cfg
+    assert "PRE_DETAIL_ROUTE_TCL = $(SCARP_ROOT)/die/antenna_scope.tcl" in cfg

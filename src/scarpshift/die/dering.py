@@ -112,7 +112,8 @@ def ring_instances(kind: str, npair: int) -> list[str]:
 
 
 def build_deck(kind: str, cn: str, spef: Path, verilog: Path, netlists: dict[str, Path],
-               kit_std: Path, head: list[str], npair: int, t_stop: float) -> tuple[str, dict]:
+               kit_std: Path, head: list[str], npair: int, t_stop: float,
+               en: str) -> tuple[str, dict]:
     """The deck and what it holds ({"instances", "nets", "probe"})."""
     nets, idx = read_spef(spef)
     inv = {v: k for k, v in idx.items()}
@@ -136,7 +137,6 @@ def build_deck(kind: str, cn: str, spef: Path, verilog: Path, netlists: dict[str
         return node(net)
     lines = list(head)
     en_net = {"lv": "enlv", "hv": "enhv"}[kind]
-    c = corner(cn)
     driven = set()
     for net in deck_nets:
         if net in nets and any(d == "O" and i in keep for i, _, d in nets[net].conn):
@@ -194,7 +194,7 @@ def build_deck(kind: str, cn: str, spef: Path, verilog: Path, netlists: dict[str
             if net == en_net:
                 lines.append(f"Re{nres} {pin_node(i, p, net)} EN 1e-3")
                 nres += 1
-    lines.append(f"VEN EN 0 PULSE(0 {c.vdd} 0.5n 50p 50p 1 2)")
+    lines.append(en)   # the enable source (measure.en_source)
     # probes: the nand's output pin (the ring's first 1.2 V node) and its ring input
     nand = own[0]
     _, np_ = insts[nand]

@@ -238,6 +238,7 @@ def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool 
     libs, flow = pnr.check_inputs(lib_dir)
     BUILD.mkdir(parents=True, exist_ok=True)
     pnr.write_straps_tcl(BUILD / "straps.tcl")
+    pnr.write_vdd_pins_tcl(BUILD / "vdd_pins.tcl")   # die/antenna_scope.tcl
     from . import bondpad
     bondpad.build(BUILD)      # die/config.mk: IO_BONDPAD_NAME scarp_bondpad from build/die
     d = pnr.orfs_dirs()

@@ -35,6 +35,11 @@ OURS = ("scarp_lsup3_lv", "scarp_rxtol3", "scarp_lsup_hv_1", "scarp_lsdn_hv_1")
 KIT_STD = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_IO = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 NPAIR, NRX = 3, 8
+# the ring decks start as a die powers up: every node and supply at 0 V (uic), the supplies
+# ramped together over RAMP, the enable raised at T_EN once they have settled. (A start from 0 V
+# with the supplies already on left scarp_rxtol3's latch in its wrong state: the thin-oxide
+# ring never ran; a DC operating point did not converge in 8 min of gmin stepping.)
+RAMP, T_EN = 1e-9, 3e-9
 RES = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}   # cornerRES.lib sections
 
 
@@ -59,9 +64,12 @@ def supplies(cn: str) -> dict[str, float]:
             "VDDH": overstress._volts("io", c.vdd, cn)}
 
 
-def _head(cn: str, nets: dict[str, Path]) -> list[str]:
+def _head(cn: str, nets: dict[str, Path], ramp: float | None = None) -> list[str]:
+    """Deck head: models, netlists, supplies (DC, or with ramp: PWL from 0 V over ramp s)."""
     c = corner(cn)
     s = supplies(cn)
+    if ramp:
+        s = {k: f"PWL(0 0 {ramp:.3e} {v})" for k, v in s.items()}
     lines = [f"* scarp die, corner {cn}", header(c, hv=True).rstrip(),
              f".include {tech.kit_file(KIT_STD)}", f".include {tech.kit_file(KIT_IO)}"]
     lines += [f".include {p.resolve()}" for p in nets.values()]
@@ -72,9 +80,8 @@ def _head(cn: str, nets: dict[str, Path]) -> list[str]:
 
 def ring_deck(kind: str, cn: str, nets: dict[str, Path], t_stop: float) -> str:
     sup = {"VDD": "VDD", "VDD2": "VDD2", "VDDH": "VDDH", "VSS": "VSS"}
-    lines = _head(cn, nets)
-    c = corner(cn)
-    lines.append(f"VEN EN 0 PULSE(0 {c.vdd} 0.5n 50p 50p 1 2)")
+    lines = _head(cn, nets, RAMP)
+    lines.append(en_source(cn))
     lines.append("Xen n0 EN n3 VDD VSS sg13g2_nand2_1")     # Y A B VDD VSS
     lines.append("Xdiv q qb n0 qb VDD VDD VSS sg13g2_dfrbp_1")  # Q Q_N CLK D RESET_B
     for i in range(NPAIR):
@@ -86,28 +93,32 @@ def ring_deck(kind: str, cn: str, nets: dict[str, Path], t_stop: float) -> str:
             lines.append(_x(f"up{i}", "scarp_lsup_hv_1", nets["scarp_lsup_hv_1"], {**sup, "A": a, "X": h}))
             lines.append(_x(f"dn{i}", "scarp_lsdn_hv_1", nets["scarp_lsdn_hv_1"], {**sup, "A": h, "X": b}))
     lines += [".control", "set noaskquit", "option method=gear",
-              # uic: start from all nodes at 0 V with the supplies on (the thin-oxide ring's
-              # operating point did not converge in 8 min of gmin stepping at tt and ss)
               f"tran 5p {t_stop:.3e} uic", f"wrdata ring.txt v(n0) v(n{NPAIR})", "echo RESULT done 1",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
+def en_source(cn: str) -> str:
+    """The enable: low through the supply ramp, high from T_EN on."""
+    return f"VEN EN 0 PULSE(0 {corner(cn).vdd} {T_EN:.3e} 50p 50p 1 2)"
+
+
 def ring(kind: str, cn: str, nets: dict[str, Path], work: Path) -> dict:
-    t_stop = {"lv": 12e-9, "hv": 12e-9}[kind]
+    t_stop = 40e-9
     w = work / f"ring_{kind}_{cn}"
     simulate(ring_deck(kind, cn, nets, t_stop), w, "ring", ["done"], timeout=3600)
     return parse_ring(w, cn, t_stop)
 
 
 def die_ring(kind: str, cn: str, nets: dict[str, Path], work: Path, results: Path,
-             t_stop: float = 25e-9) -> dict:
+             t_stop: float = 40e-9) -> dict:
     """The ring as routed on the die (die/dering.py: the final netlist and its OpenRCX
     wiring, our cells' Magic netlists, the kit's standard cells)."""
     from . import dering
     w = work / f"diering_{kind}_{cn}"
     deck, info = dering.build_deck(kind, cn, results / "6_final.spef", results / "6_final.v", nets,
-                                   tech.kit_file(KIT_STD), _head(cn, nets), NPAIR, t_stop)
+                                   tech.kit_file(KIT_STD), _head(cn, nets, RAMP), NPAIR, t_stop,
+                                   en_source(cn))
     simulate(deck, w, "ring", ["done"], timeout=3600)
     r = parse_ring(w, cn, t_stop)
     r["deck"] = {k: info[k] for k in ("instances", "tied_high", "resistors", "capacitors")}
@@ -115,9 +126,9 @@ def die_ring(kind: str, cn: str, nets: dict[str, Path], work: Path, results: Pat
     return r
 
 
-def parse_ring(w: Path, cn: str, t_stop: float, t_en: float = 0.55e-9) -> dict:
+def parse_ring(w: Path, cn: str, t_stop: float, t_en: float = T_EN + 50e-12) -> dict:
     """Period and per-pair delay from the ring's first node (n0, the nand output) and its
-    last 1.2 V node. Edges count from the enable's first edge on n0 (EN rises at 0.5 ns);
+    last 1.2 V node. Edges count from the enable's first edge on n0 (EN rises at T_EN);
     period = mean of rise-to-rise and fall-to-fall intervals of n0 (at least one full
     cycle needed); per-pair delay = mean n0 -> last-node delay (same direction) / NPAIR."""
     d = np.loadtxt(w / "ring.txt")
