@@ -257,3 +257,46 @@ def test_antenna_scope_pins_are_core_domain_only():
     cfg = (pnr.ROOT / "die" / "config.mk").read_text()
     assert "PRE_GLOBAL_ROUTE_TCL = $(SCARP_ROOT)/die/antenna_scope.tcl" in cfg
     assert "PRE_DETAIL_ROUTE_TCL = $(SCARP_ROOT)/die/antenna_scope.tcl" in cfg
+
+
+def _fake_result(**over):
+    ring = {"freq_mhz": 100.0, "pair_ps": 1500.0, "cycles": 6, "period_ns": 10.0}
+    r = {"times": {"ORFS route": 80.0}, "die_um": (1040.0, 1040.0),
+         "area": {"core_w": 320.0, "core_h": 314.0, "ours": 53, "dont_touch_ours": 53},
+         "census": {"scarp_rxtol3": 19, "sg13g2_IOPadIn": 5},
+         "drc": {"errors": 0, "by_rule": {}}, "drc_density": {"errors": 1, "by_rule": {"GFil.g": 1}},
+         "lvs": {"match": False, "detail": "scarp_die/SCARP_DIE:Skipped"},
+         "core_lvs": {"match": True, "detail": "14 circuit(s) match", "nets": []},
+         "kit_io_lvs": {"sg13g2_IOPadIn": {"match": False, "detail": "sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch"}},
+         "meas": {(k, c): dict(ring) for k in ("lv", "hv") for c in ("tt", "ss", "ff")}}
+    r.update(over)
+    return r
+
+
+def test_die_report_and_verdict(tmp_path):
+    from scarpshift.die import flow
+    r = _fake_result()
+    assert flow.ok(r)
+    md = flow.write_report(r, tmp_path / "die.md").read_text()
+    assert "| sg13g2_IOPadIn | MISMATCH | sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch |" in md
+    assert "1 of 1 fail alone." in md
+    assert "| tt | 1.2 / 2.4 / 3.3 | 100 | 1500 (6 cycles) | 100 | 1500 (6 cycles) | 1.00 |" in md
+    assert "pad-limited: 17 pads" in md
+    # a ring that gave no figure is named in the report and fails the die
+    bad = _fake_result()
+    bad["meas"][("lv", "ss")] = {"error": "ring at ss completed no full cycle in 40 ns"}
+    assert not flow.ok(bad)
+    assert "**ring at ss completed no full cycle in 40 ns**" in flow.write_report(bad, tmp_path / "b.md").read_text()
+    assert not flow.ok(_fake_result(drc={"errors": 1, "by_rule": {"M1.b": 1}}))
+    assert not flow.ok(_fake_result(core_lvs={"match": False, "detail": "x", "nets": ["a / b"]}))
+
+
+def test_a_failed_measurement_is_recorded_not_raised():
+    import concurrent.futures as cf
+    f = cf.Future()
+    f.set_exception(RuntimeError("w: ring at tt completed no full cycle in 40 ns\nmore"))
+    assert measure._outcome(f) == {"error": "w: ring at tt completed no full cycle in 40 ns"}
+    g = cf.Future()
+    g.set_exception(KeyError("x"))          # a programming error is not a measurement
+    with pytest.raises(KeyError):
+        measure._outcome(g)

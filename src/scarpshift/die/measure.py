@@ -29,6 +29,7 @@ from ..char.rxbench import _crossings
 from ..sim.corners import corner
 from ..sim.ngspice import header, simulate, subckt_pins
 from ..verify import magic
+from ..verify.tools import ToolError
 
 ROOT = cells.repo_root()
 OURS = ("scarp_lsup3_lv", "scarp_rxtol3", "scarp_lsup_hv_1", "scarp_lsdn_hv_1")
@@ -253,6 +254,15 @@ def run_rings(work: Path, which=(("lv", "tt"), ("lv", "ss"), ("lv", "ff"), ("hv"
         return {k: f.result() for k, f in jobs.items()}
 
 
+def _outcome(f: cf.Future) -> dict:
+    """A measurement's figures, or {"error": the one-line reason} when it did not give any
+    (a ring that completed no cycle, an ngspice error): the report names it, flow.ok fails."""
+    try:
+        return f.result()
+    except (RuntimeError, ToolError, ValueError) as e:
+        return {"error": str(e).splitlines()[0]}
+
+
 def run_all(work: Path, results: Path, rx: bool = True) -> dict:
     """Rings as routed on the die (tt/ss/ff) and, with rx, the receiver array (tt/ss)."""
     nets = extract_all(work)
@@ -261,11 +271,10 @@ def run_all(work: Path, results: Path, rx: bool = True) -> dict:
         for kind in ("lv", "hv"):
             for cn in ("tt", "ss", "ff"):
                 jobs[(kind, cn)] = ex.submit(die_ring, kind, cn, nets, work, results)
-        if not rx:
-            return {k: f.result() for k, f in jobs.items()}
-        for cn in ("tt", "ss"):
-            jobs[("rx", cn)] = ex.submit(rx_fmax, cn, nets, work)
-        return {k: f.result() for k, f in jobs.items()}
+        if rx:
+            for cn in ("tt", "ss"):
+                jobs[("rx", cn)] = ex.submit(rx_fmax, cn, nets, work)
+        return {k: _outcome(f) for k, f in jobs.items()}
 
 
 def rings_png(work: Path, out: Path) -> Path:
