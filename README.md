@@ -155,9 +155,13 @@ block's Metal5 strap-plan stripes) and `die/pad_power.tcl` (POST_PDN: VDD/VSS ri
 the pad ring's VDD/VSS bands by straps in lanes free of other nets, and TopVia2 arrays). The
 kit's seal ring (`sealring.py`) is merged into the top cell; DRC/LVS run on the merged GDS,
 and a second kit LVS on the die without its pad ring (`flow.core_lvs`), because the kit's io
-cells do not match the kit's own io netlist and the full die's LVS then skips its top level.
-Rings: `scarpshift.die.dering` builds each ring's deck from the routed die (6_final.v, the
-OpenRCX SPEF, Magic-extracted cells with parasitic caps, kit netlists for kit cells).
+cells do not match the kit's own io netlist and the full die's LVS then skips its top level
+(`flow.kit_io_lvs` runs each kit io cell alone, kit GDS against kit CDL, to show it). Antenna
+repair (`die/antenna_scope.tcl`, PRE_GLOBAL_ROUTE/PRE_DETAIL_ROUTE) may put the kit's diodes
+only on nets whose every pin is in the 1.2 V domain (cell.yaml `logic.domains`), never on a
+pad, 2.4 V or 3.3 V net. Rings: `scarpshift.die.dering` builds each ring's deck from the
+routed die (6_final.v, the OpenRCX SPEF, Magic-extracted cells with parasitic caps, kit
+netlists for kit cells); the supplies ramp up from 0 V before the enable, as at power-up.
 Receiver array: `scarpshift.die.measure` (kit pad netlist in the path; see reports/die.md).
 
 ## The block (`make block`, `block/`)
