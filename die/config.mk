@@ -49,4 +49,4 @@ export GPL_ROUTABILITY_DRIVEN = 0
 export PLACE_DENSITY = 0.3
 # antenna repair on the 1.2 V nets of our cells only (die/antenna_scope.tcl)
 export PRE_GLOBAL_ROUTE_TCL = $(SCARP_ROOT)/die/antenna_scope.tcl
-export PRE_DETAIL_ROUTE_TCL = $(SCARP_ROOT)/die/antenna_scope.tcl
+export PRE_DETAIL_ROUTE_TCL = $(SCARP_ROOT)/die/pre_detail_route.tcl
