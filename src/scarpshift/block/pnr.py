@@ -63,7 +63,7 @@ class BlockResult:
 
 
 def _say(msg: str) -> None:
-    print(f"[block] {msg}", flush=True)
+    print(f"[{TOP}] {msg}", flush=True)
 
 
 # ---------------------------------------------------------------- inputs
