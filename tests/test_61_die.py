@@ -256,7 +256,8 @@ def test_antenna_scope_pins_are_core_domain_only():
     assert "SCARP_VDD_PINS_TCL" in tcl and "rename repair_antennas" in tcl
     cfg = (pnr.ROOT / "die" / "config.mk").read_text()
     assert "PRE_GLOBAL_ROUTE_TCL = $(SCARP_ROOT)/die/antenna_scope.tcl" in cfg
-    assert "PRE_DETAIL_ROUTE_TCL = $(SCARP_ROOT)/die/antenna_scope.tcl" in cfg
+    assert "PRE_DETAIL_ROUTE_TCL = $(SCARP_ROOT)/die/pre_detail_route.tcl" in cfg
+    assert "antenna_scope.tcl" in (pnr.ROOT / "die" / "pre_detail_route.tcl").read_text()
 
 
 def _fake_result(**over):

@@ -254,7 +254,12 @@ def report_existing(times: dict, meas: dict | None, notes: list[str] | None = No
 
 
 def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool = True,
-            rx: bool = True) -> dict:
+            rx: bool = True, density: bool = True, corners: tuple[str, ...] = ("tt", "ss", "ff"),
+            report: Path | None = ROOT / "reports" / "die.md") -> dict:
+    """The whole die flow: ORFS, seal ring, kit DRC (--no_density; with density on the filled
+    die unless density=False), kit LVS (whole die, without the pad ring, each kit io cell
+    alone), the rings at `corners` and the receiver array at those of tt/ss (unless rx=False),
+    the report (to `report`; None: none) and the PNGs."""
     pnr.set_design(SRC, TOP, BUILD)
     r: dict = {"times": {}}
     libs, flow = pnr.check_inputs(lib_dir)
@@ -297,23 +302,27 @@ def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool 
     r["times"]["kit LVS deep, each kit io cell alone"] = time.time() - t0
     _say("kit io cells alone against the kit's CDL: "
          + ", ".join(f"{k} {'match' if v['match'] else 'MISMATCH'}" for k, v in r["kit_io_lvs"].items()))
-    t0 = time.time()
-    filled = fill(merged, BUILD / "fill" / f"{TOP}_filled.gds")
-    r["times"]["kit filler.py"] = time.time() - t0
-    t0 = time.time()
-    r["drc_density"] = drc(filled, True, BUILD / "drc_filled")
-    r["times"]["kit DRC with density"] = time.time() - t0
-    _say(f"kit DRC with density: {r['drc_density']['errors']} errors {r['drc_density']['by_rule']}")
+    r["drc_density"] = None
+    if density:
+        t0 = time.time()
+        filled = fill(merged, BUILD / "fill" / f"{TOP}_filled.gds")
+        r["times"]["kit filler.py"] = time.time() - t0
+        t0 = time.time()
+        r["drc_density"] = drc(filled, True, BUILD / "drc_filled")
+        r["times"]["kit DRC with density"] = time.time() - t0
+        _say(f"kit DRC with density: {r['drc_density']['errors']} errors {r['drc_density']['by_rule']}")
     r["die_um"] = die_size()
     png(merged, ROOT / "build" / "reports" / "die.png")
     if measure:
         from . import measure as ms
         t0 = time.time()
         _say("measurements (ngspice on extracted netlists) ...")
-        r["meas"] = ms.run_all(BUILD / "meas", d["results"], rx=rx)
+        r["meas"] = ms.run_all(BUILD / "meas", d["results"], corners=corners,
+                               rx_corners=tuple(c for c in corners if c in ("tt", "ss")) if rx else ())
         r["times"]["measurements"] = time.time() - t0
         ms.rings_png(BUILD / "meas", ROOT / "build" / "reports" / "die_rings.png")
-    write_report(r, ROOT / "reports" / "die.md")
+    if report:
+        write_report(r, report)
     return r
 
 
@@ -333,7 +342,7 @@ def ok(r: dict) -> bool:
 def summary_table(r: dict) -> str:
     rows = [("die", f"{r['die_um'][0]:g} x {r['die_um'][1]:g} um"),
             ("kit DRC --no_density", f"{r['drc']['errors']} errors"),
-            ("kit DRC with density", f"{r['drc_density']['errors']} errors"),
+            ("kit DRC with density", f"{r['drc_density']['errors']} errors" if r.get("drc_density") else "not run"),
             ("kit LVS, die without pad ring", "match" if r["core_lvs"]["match"] else "MISMATCH"),
             ("kit LVS, whole die", "match" if r["lvs"]["match"] else "MISMATCH (kit io cells, see report)")]
     for k, v in sorted((r.get("meas") or {}).items()):

@@ -263,17 +263,20 @@ def _outcome(f: cf.Future) -> dict:
         return {"error": str(e).splitlines()[0]}
 
 
-def run_all(work: Path, results: Path, rx: bool = True) -> dict:
-    """Rings as routed on the die (tt/ss/ff) and, with rx, the receiver array (tt/ss)."""
+def run_all(work: Path, results: Path, rx: bool = True, corners: tuple[str, ...] = ("tt", "ss", "ff"),
+            rx_corners: tuple[str, ...] | None = None) -> dict:
+    """Rings as routed on the die at `corners` and the receiver array at `rx_corners`
+    (default tt and ss; none with rx=False)."""
+    if rx_corners is None:
+        rx_corners = ("tt", "ss") if rx else ()
     nets = extract_all(work)
     jobs = {}
     with cf.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
         for kind in ("lv", "hv"):
-            for cn in ("tt", "ss", "ff"):
+            for cn in corners:
                 jobs[(kind, cn)] = ex.submit(die_ring, kind, cn, nets, work, results)
-        if rx:
-            for cn in ("tt", "ss"):
-                jobs[("rx", cn)] = ex.submit(rx_fmax, cn, nets, work)
+        for cn in rx_corners:
+            jobs[("rx", cn)] = ex.submit(rx_fmax, cn, nets, work)
         return {k: _outcome(f) for k, f in jobs.items()}
 
 
