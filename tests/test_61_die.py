@@ -301,3 +301,28 @@ def test_a_failed_measurement_is_recorded_not_raised():
     g.set_exception(KeyError("x"))          # a programming error is not a measurement
     with pytest.raises(KeyError):
         measure._outcome(g)
+
+
+def test_gatpoly_bands_by_region(tmp_path, monkeypatch):
+    """The filled die's GatPoly density per region, drawn and fill shapes merged."""
+    import klayout.db as kdb
+    from scarpshift.die import flow
+    monkeypatch.setattr(flow, "die_size", lambda: (100.0, 100.0))
+    monkeypatch.setattr(flow, "core_box", lambda: (40.0, 40.0, 60.0, 60.0))
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(flow.TOP)
+    io = ly.create_cell("sg13g2_IOPadIn")
+    gp, gf = ly.layer(*tech.layer("GatPoly")), ly.layer(*tech.layer("GatPoly.filler"))
+    io.shapes(ly.layer(*tech.layer("Metal1"))).insert(kdb.Box(0, 0, 10000, 100000))     # 10 x 100 um
+    io.shapes(gp).insert(kdb.Box(0, 0, 1000, 10000))                                 # 10 um^2
+    top.insert(kdb.CellInstArray(io.cell_index(), kdb.Trans()))
+    top.shapes(gp).insert(kdb.Box(40000, 40000, 50000, 60000))                       # half the core
+    top.shapes(gf).insert(kdb.Box(45000, 40000, 55000, 60000))                       # overlaps: merged
+    g = tmp_path / "d.gds"
+    ly.write(str(g))
+    rows = {n: (a, d) for n, a, d in flow.gatpoly_bands(g)}
+    assert rows["core area"] == (pytest.approx(400.0), pytest.approx(75.0))
+    assert rows["kit io cells"] == (pytest.approx(1000.0), pytest.approx(1.0))
+    assert rows["rest (pad ring to core, seal ring)"][0] == pytest.approx(10000 - 1000 - 400)
+    assert rows["die"][1] == pytest.approx((300 + 10) / 100.0)

@@ -87,6 +87,50 @@ def fill(gds: Path, out: Path) -> Path:
     return out
 
 
+def core_box() -> tuple[float, float, float, float]:
+    """CORE_AREA of die/config.mk in um."""
+    for ln in (SRC / "config.mk").read_text().splitlines():
+        if ln.startswith("export CORE_AREA"):
+            x0, y0, x1, y1 = map(float, ln.split("=", 1)[1].split())
+            return x0, y0, x1, y1
+    raise pnr.BlockError(f"{SRC / 'config.mk'}: no `export CORE_AREA`; add it")
+
+
+def gatpoly_bands(gds: Path) -> list[tuple[str, float, float]]:
+    """GatPoly density (drawn and fill, merged) of the filled die by region, from its layout:
+    the core area, the kit io cells (pads, corners, io fillers: their instance boxes), our bond
+    pads, and the rest (core-to-pad-ring band and seal-ring band). Rows (region, um^2, %)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(TOP)
+    um = lambda b: kdb.Region(kdb.Box(*[round(v / ly.dbu) for v in b]))
+    gp = kdb.Region()
+    for name in ("GatPoly", "GatPoly.filler"):
+        li = ly.find_layer(*tech.layer(name))
+        if li is not None:
+            gp += kdb.Region(top.begin_shapes_rec(li))
+    gp.merge()
+    io, pads = kdb.Region(), kdb.Region()
+    for inst in top.each_inst():
+        n = inst.cell.name
+        if n == "scarp_bondpad":
+            pads.insert(inst.bbox())
+        elif re.match(r"^(sg13g2_IOPad\w*|sg13g2_Filler\d+|sg13g2_Corner)$", n):
+            io.insert(inst.bbox())
+    w, h = die_size()
+    die = um((0, 0, w, h))
+    core = um(core_box())
+    io.merge()
+    pads = pads.merged() - io
+    rest = die - core - io - pads
+    rows = []
+    for name, reg in (("core area", core), ("kit io cells", io), ("bond pads", pads),
+                      ("rest (pad ring to core, seal ring)", rest), ("die", die)):
+        a = reg.area() * ly.dbu ** 2
+        rows.append((name, a, 100 * (gp & reg).area() * ly.dbu ** 2 / a if a else 0.0))
+    return rows
+
+
 def merge_sealring(die_gds: Path, ring_gds: Path, out: Path) -> Path:
     """The seal ring's top cell placed at the origin inside the die's top cell."""
     ly = kdb.Layout()
@@ -311,6 +355,7 @@ def run_die(lib_dir: Path | None = None, skip_orfs: bool = False, measure: bool 
         r["drc_density"] = drc(filled, True, BUILD / "drc_filled")
         r["times"]["kit DRC with density"] = time.time() - t0
         _say(f"kit DRC with density: {r['drc_density']['errors']} errors {r['drc_density']['by_rule']}")
+        r["gatpoly"] = gatpoly_bands(filled)
     r["die_um"] = die_size()
     png(merged, ROOT / "build" / "reports" / "die.png")
     if measure:
@@ -406,6 +451,12 @@ def write_report(r: dict, out: Path) -> Path:
            "of the netlist; `flow.core_lvs`): " + _verdict(r.get("core_lvs"), nf)
            + (f"; nets not matched: {', '.join(r['core_lvs']['nets'])}" if r.get("core_lvs", {}) and r["core_lvs"].get("nets") else ""),
            ""]
+    if r.get("gatpoly"):
+        md += ["GatPoly density (drawn and fill) of the filled die by region, from its layout "
+               "(`flow.gatpoly_bands`); the kit's global GatPoly minimum is checked by GFil.g:", "",
+               "| region | area (um^2) | GatPoly |", "|---|---:|---:|"]
+        md += [f"| {n} | {a:.0f} | {d:.2f} % |" for n, a, d in r["gatpoly"]]
+        md += [""]
     kio = r.get("kit_io_lvs")
     if kio:
         bad = [k for k, v in kio.items() if not v["match"]]
