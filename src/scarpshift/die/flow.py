@@ -435,8 +435,9 @@ def write_report(r: dict, out: Path) -> Path:
           + ", ".join(f"{v} {k}" for k, v in sides.items()) + "); with the platform's 180 um pad cells, "
           "70 um bond pads and 70 um seal-ring offset, the five 80 um pads of the longest side set the "
           "edge: 2 x (70 + 70 + 180) + 5 x 80 = 1040 um.",
-          f"- Core {a['core_w']:.1f} x {a['core_h']:.1f} um; our instances {a['ours']} "
-          f"(dont-touch {a['dont_touch_ours']}).", ""]
+          f"- Core {a['core_w']:.1f} x {a['core_h']:.1f} um; our cells: {a['ours'] - r['census'].get('scarp_bondpad', 0)} "
+          f"instances in the core, dont-touch {a['dont_touch_ours']} (block/dont_touch.tcl), and "
+          f"{r['census'].get('scarp_bondpad', 0)} bond pads (`scarpshift.die.bondpad`).", ""]
     md += ["## Cells", "", "| cell | count |", "|---|---:|"]
     md += [f"| {k} | {v} |" for k, v in sorted(r["census"].items()) if not k.startswith(("sg13g2_Filler", "sg13g2_fill", "sg13g2_decap"))]
     nf = "**not run**"

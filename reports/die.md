@@ -1,11 +1,11 @@
 # The test die (make die)
 
-The kit's sg13g2_io pad ring (platform pad.tcl) and seal ring (the kit's sealring.py) around a core placed and routed by OpenROAD-flow-scripts (ihp-sg13g2, untouched) with our cells; design files in `die/`. Written by `scarpshift.die.flow` from the results of the runs in build/die (how they were run: see the notes below); every number was measured by those runs.
+The kit's sg13g2_io pad ring (the platform's pad.tcl) and seal ring (the kit's sealring.py) around a core placed and routed by OpenROAD-flow-scripts (ihp-sg13g2, untouched) with our cells; design files in `die/`. Written by `scarp die` (`scarpshift.die.flow`); every number below was measured by that run.
 
 ## Size
 
-- Die 1040 x 1040 um = 1.082 mm^2 (17 pads: 5 north, 5 east, 4 south, 3 west; with the platform's 180 um pads, 70 um bond pads and 70 um seal-ring offset, five 80 um pads on a side set the die edge: 2 x (70 + 70 + 180) + 5 x 80 = 1040 um)
-- Core 319.7 x 313.7 um; our instances 53 (dont-touch 36)
+- Die 1040 x 1040 um = 1.082 mm^2, pad-limited: 17 pads (5 north, 5 east, 4 south, 3 west); with the platform's 180 um pad cells, 70 um bond pads and 70 um seal-ring offset, the five 80 um pads of the longest side set the edge: 2 x (70 + 70 + 180) + 5 x 80 = 1040 um.
+- Core 319.7 x 313.7 um; our instances 53 (dont-touch 36).
 
 ## Cells
 
@@ -26,6 +26,7 @@ The kit's sg13g2_io pad ring (platform pad.tcl) and seal ring (the kit's sealrin
 | sg13g2_IOPadVss | 1 |
 | sg13g2_and2_1 | 1 |
 | sg13g2_and4_1 | 2 |
+| sg13g2_antennanp | 1 |
 | sg13g2_buf_1 | 4 |
 | sg13g2_buf_16 | 3 |
 | sg13g2_dfrbp_1 | 24 |
@@ -35,14 +36,34 @@ The kit's sg13g2_io pad ring (platform pad.tcl) and seal ring (the kit's sealrin
 
 ## Physical verification of the merged GDS (die + seal ring)
 
-- Kit DRC `--no_density`: **1 error** (TGO.e 1; main table 0, sg13g2_maximal table 1)
-- Kit DRC with density, on the die after the kit's filler generator (filler.py: Activ/GatPoly, Metal1-5, TopMetal fill): **2 errors** (GFil.g 1, TGO.e 1; all tables finished, 2985 s)
-- Kit LVS (`--run_mode=deep`, netlist from `write_cdl -include_fillers` with the kit stdcell CDL, the kit sg13g2_io CDL and ours): **MISMATCH** (per circuit: scarp_die/SCARP_DIE:Skipped; sg13g2_Clamp_N20N0D/SG13G2_CLAMP_N20N0D:NoMatch; sg13g2_Clamp_N2N2D/SG13G2_CLAMP_N2N2D:NoMatch; sg13g2_Clamp_N43N43D4R/SG13G2_CLAMP_N43N43D4R:NoMatch; sg13g2_Clamp_P20N0D/SG13G2_CLAMP_P20N0D:NoMatch; sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_Filler1000/-:Mismatch; sg13g2_Filler200/-:Mismatch; sg13g2_Filler2000/-:Mismatch; sg13g2_Filler4000/-:Mismatch; sg13g2_GateLevelUpInv/SG13G2_GATELEVELUPINV:Skipped; sg13g2_IOPadAnalog/SG13G2_IOPADANALOG:Skipped; sg13g2_IOPadIOVdd/SG13G2_IOPADIOVDD:Skipped; sg13g2_IOPadIOVss/SG13G2_IOPADIOVSS:Skipped; sg13g2_IOPadIn/SG13G2_IOPADIN:Skipped; sg13g2_IOPadOut4mA/SG13G2_IOPADOUT4MA:Skipped; sg13g2_IOPadVdd/SG13G2_IOPADVDD:Skipped; sg13g2_IOPadVss/SG13G2_IOPADVSS:Skipped; sg13g2_LevelDown/SG13G2_LEVELDOWN:Skipped; sg13g2_LevelUpInv/SG13G2_LEVELUPINV:NoMatch; sg13g2_RCClampInverter/SG13G2_RCCLAMPINVERTER:NoMatch; sg13g2_SecondaryProtection/SG13G2_SECONDARYPROTECTION:NoMatch)
-- Kit LVS (deep) of the die without its pad ring (kit io cells, corners, io fillers, bond pads and seal ring taken out of the layout, their instances and the pad pins out of the netlist; `flow.core_lvs`): **match** (per circuit: 13 circuit(s) match)
+- Kit DRC `--no_density`: **0 errors** (none)
+- Kit DRC with density, on the die after the kit's filler generator (filler.py: Activ/GatPoly, Metal1-5, TopMetal fill): **1 errors** (GFil.g 1)
+- Kit LVS (`--run_mode=deep`) of the whole die, netlist from `write_cdl -include_fillers` with the kit stdcell CDL, the kit sg13g2_io CDL and ours: **MISMATCH** (scarp_die/SCARP_DIE:Skipped; sg13g2_Clamp_N20N0D/SG13G2_CLAMP_N20N0D:NoMatch; sg13g2_Clamp_N2N2D/SG13G2_CLAMP_N2N2D:NoMatch; sg13g2_Clamp_N43N43D4R/SG13G2_CLAMP_N43N43D4R:NoMatch; sg13g2_Clamp_P20N0D/SG13G2_CLAMP_P20N0D:NoMatch; sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_Filler1000/-:Mismatch; sg13g2_Filler200/-:Mismatch; sg13g2_Filler2000/-:Mismatch; sg13g2_Filler4000/-:Mismatch; sg13g2_GateLevelUpInv/SG13G2_GATELEVELUPINV:Skipped; sg13g2_IOPadAnalog/SG13G2_IOPADANALOG:Skipped; sg13g2_IOPadIOVdd/SG13G2_IOPADIOVDD:Skipped; sg13g2_IOPadIOVss/SG13G2_IOPADIOVSS:Skipped; sg13g2_IOPadIn/SG13G2_IOPADIN:Skipped; sg13g2_IOPadOut4mA/SG13G2_IOPADOUT4MA:Skipped; sg13g2_IOPadVdd/SG13G2_IOPADVDD:Skipped; sg13g2_IOPadVss/SG13G2_IOPADVSS:Skipped; sg13g2_LevelDown/SG13G2_LEVELDOWN:Skipped; sg13g2_LevelUpInv/SG13G2_LEVELUPINV:NoMatch; sg13g2_RCClampInverter/SG13G2_RCCLAMPINVERTER:NoMatch; sg13g2_SecondaryProtection/SG13G2_SECONDARYPROTECTION:NoMatch)
+- Kit LVS (deep) of the die without its pad ring (kit io cells, corners, io fillers, bond pads and seal ring taken out of the layout, their instances and the pad pins out of the netlist; `flow.core_lvs`): **match** (16 circuit(s) match)
+
+### The kit's io cells alone (`flow.kit_io_lvs`)
+
+Each kit io cell the die uses, from the kit's own GDS against the kit's own CDL, with the kit's LVS (deep). The kit deck skips a top circuit whose subcircuits do not match, so while these fail the whole die cannot match at its top level; the core LVS above is the die's check up to the pad ring's edge.
+
+| kit io cell | alone vs the kit CDL | circuits |
+|---|---|---|
+| sg13g2_Filler1000 | MISMATCH | sg13g2_Filler1000/-:Mismatch |
+| sg13g2_Filler200 | MISMATCH | sg13g2_Filler200/-:Mismatch |
+| sg13g2_Filler2000 | MISMATCH | sg13g2_Filler2000/-:Mismatch |
+| sg13g2_Filler4000 | MISMATCH | sg13g2_Filler4000/-:Mismatch |
+| sg13g2_IOPadAnalog | MISMATCH | sg13g2_Clamp_N20N0D/SG13G2_CLAMP_N20N0D:NoMatch; sg13g2_Clamp_P20N0D/SG13G2_CLAMP_P20N0D:NoMatch; sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_IOPadAnalog/SG13G2_IOPADANALOG:Skipped; sg13g2_SecondaryProtection/SG13G2_SECONDARYPROTECTION:NoMatch |
+| sg13g2_IOPadIOVdd | MISMATCH | sg13g2_Clamp_N43N43D4R/SG13G2_CLAMP_N43N43D4R:NoMatch; sg13g2_IOPadIOVdd/SG13G2_IOPADIOVDD:Skipped; sg13g2_RCClampInverter/SG13G2_RCCLAMPINVERTER:NoMatch |
+| sg13g2_IOPadIOVss | MISMATCH | sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_IOPadIOVss/SG13G2_IOPADIOVSS:Skipped |
+| sg13g2_IOPadIn | MISMATCH | sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_IOPadIn/SG13G2_IOPADIN:Skipped; sg13g2_LevelDown/SG13G2_LEVELDOWN:Skipped; sg13g2_SecondaryProtection/SG13G2_SECONDARYPROTECTION:NoMatch |
+| sg13g2_IOPadOut4mA | MISMATCH | sg13g2_Clamp_N2N2D/SG13G2_CLAMP_N2N2D:NoMatch; sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_GateLevelUpInv/SG13G2_GATELEVELUPINV:Skipped; sg13g2_IOPadOut4mA/SG13G2_IOPADOUT4MA:Skipped; sg13g2_LevelUpInv/SG13G2_LEVELUPINV:NoMatch |
+| sg13g2_IOPadVdd | MISMATCH | sg13g2_Clamp_N43N43D4R/SG13G2_CLAMP_N43N43D4R:NoMatch; sg13g2_IOPadVdd/SG13G2_IOPADVDD:Skipped; sg13g2_RCClampInverter/SG13G2_RCCLAMPINVERTER:NoMatch |
+| sg13g2_IOPadVss | MISMATCH | sg13g2_DCNDiode/SG13G2_DCNDIODE:NoMatch; sg13g2_DCPDiode/SG13G2_DCPDIODE:NoMatch; sg13g2_IOPadVss/SG13G2_IOPADVSS:Skipped |
+
+11 of 11 fail alone.
 
 ## Rings as routed on the die
 
-Deck per ring (scarpshift.die.dering): the die's final netlist (6_final.v) and the routed wiring of every net the ring touches from the die's SPEF (OpenRCX, the platform's rcx_patterns.rules: every R and C node by node; coupling to nets outside the deck taken to ground), our cells from their Magic-extracted netlists with parasitic caps, the kit's standard cells from the kit's netlist; the divider's first flop as the load it is; ideal supplies (the PDN's resistance is not in the deck); the enable pad replaced by a pulse source, the reset held released.
+Deck per ring (scarpshift.die.dering): the die's final netlist (6_final.v) and the routed wiring of every net the ring touches from the die's SPEF (OpenRCX, the platform's rcx_patterns.rules: every R and C node by node; coupling to nets outside the deck taken to ground), our cells from their Magic-extracted netlists with parasitic caps, the kit's standard cells from the kit's netlist; the divider's first flop as the load it is; ideal supplies (the PDN's resistance is not in the deck), ramped together from 0 V over 1 ns as at power-up; the enable pad replaced by a source that rises at 3 ns; the reset held released.
 
 Waveforms: build/reports/die_rings.png; the die: build/reports/die.png.
 
@@ -50,169 +71,40 @@ Waveforms: build/reports/die_rings.png; the die: build/reports/die.png.
 
 | corner | VDD / VDD2 / VDDH (V) | thin-oxide ring (MHz) | per pair (ps) | hv ring (MHz) | per pair (ps) | frequency ratio thin/hv |
 |---|---|---:|---:|---:|---:|---:|
-| tt | 1.2 / 2.4 / 3.3 | 138 | 1152 (5 cycles) | 219 | 718 (9 cycles) | 0.63 |
-| ss | 1.08 / 2.16 / 3 | 82 | 1921 (3 cycles) | 119 | 1401 (4 cycles) | 0.69 |
-| ff | 1.32 / 2.64 / 3.6 | 221 | 717 (9 cycles) | 360 | 442 (16 cycles) | 0.62 |
+| tt | 1.2 / 2.4 / 3.3 | 103 | 1541 (6 cycles) | 222 | 711 (15 cycles) | 0.46 |
+| ss | 1.08 / 2.16 / 3 | 62 | 2561 (3 cycles) | 120 | 1320 (7 cycles) | 0.51 |
+| ff | 1.32 / 2.64 / 3.6 | 159 | 1002 (10 cycles) | 364 | 430 (25 cycles) | 0.44 |
 
-Routed wire capacitance of the thin-oxide ring's nets (SPEF, fF): dl[0] 18.0, enlv 8.8, lv[1] 3.2, lv[2] 1.6, lv[3] 3.7, lvh[0] 6.1, lvh[1] 4.3, lvh[2] 11.3
+Routed wire capacitance of the thin-oxide ring's nets (SPEF, fF): dl[0] 31.6, enlv 7.3, lv[1] 5.0, lv[2] 21.6, lv[3] 15.6, lvh[0] 26.8, lvh[1] 10.6, lvh[2] 6.8
 
-Routed wire capacitance of the hv ring's nets (SPEF, fF): dh[0] 6.0, enhv 7.4, hv[1] 1.0, hv[2] 0.5, hv[3] 0.4, hvh[0] 2.1, hvh[1] 0.9, hvh[2] 1.4
+Routed wire capacitance of the hv ring's nets (SPEF, fF): dh[0] 4.6, enhv 7.4, hv[1] 1.3, hv[2] 0.7, hv[3] 0.7, hvh[0] 0.6, hvh[1] 1.1, hvh[2] 1.1
 
 ## Receivers on the stressed pad (IOPadAnalog with its clamps, diodes and secondary protection in the path, 50 ohm source)
 
 | corner | receiver | max square-wave rate (GHz) | PAD->DIN rise / fall (ns) |
 |---|---:|---:|---|
-| tt | all | **not measured** (see below) | |
-| ss | all | **not measured** (see below) | |
+| tt | all | **not measured** | |
+| ss | all | **not measured** | |
 
-## Rebuilt after the rebase onto main's redesigned receiver (build B, 11:00-11:20 UTC)
 
-Same flow and die (cells rebuilt with `scarp run`: 24 ok, scarp_lsup3_lv fails its ss logic
-vector as before; views and Liberty regenerated; ORFS again; the figures above are build A).
-
-- Kit LVS of the die without its pad ring: **match** (13 circuits); full die: the kit io
-  cells as above (top skipped).
-- Kit DRC `--no_density`, main table: **0** (412 s); its sg13g2_maximal table had not finished
-  when this report was written (stopped at 11:27 UTC).
-- Routed rings (same deck builder, uic start, 25 ns):
-
-| corner | thin-oxide ring | hv ring (MHz) | hv per pair (ps) |
-|---|---|---:|---:|
-| tt | **no full cycle in 25 ns** | 222 | 712 (9 cycles) |
-| ss | **no full cycle in 25 ns** | 121 | 1392 (4 cycles) |
-| ff | **no full cycle in 25 ns** | 364 | 438 (16 cycles) |
-
-- The thin-oxide ring with the new scarp_rxtol3 does not run in this deck: at tt, after the
-  enable, the first scarp_lsup3_lv output X falls to 0.08 V and then creeps up to 0.33-0.35 V
-  while the receiver's DIN stays at 1.20 V for the whole 8 ns looked at (PAD 0.35 V). Either
-  the new receiver does not settle from the deck's all-zero start (uic), or the branch's
-  scarp_lsup3_lv cannot hold PAD low against the new receiver's PAD-pin current. Not
-  separated in this run; the ls3 helper's final up-shifter is the one to measure with.
-
-## How this run was made, and what it is not
-
-- **Which receiver**: this die was built and measured before main took the redesigned
-  scarp_rxtol3 (main eeb5e0e, 122.88 x 7.56 um); it holds the receiver main had at d5172f9.
-  The branch is now rebased onto the new receiver; the die has not been rebuilt with it
-  (see the section after the rings if a rebuilt ring figure is given).
-
-- One ORFS run (`scarpshift.die.flow` functions: ORFS, seal ring merge) with the Liberty
-  `make all` writes (build/lib: `scarp liberty` over every cell of this tree, scarp_lsup3_lv
-  included), then the kit DRC (`--no_density`), the kit DRC with density, the two kit LVS runs
-  and the six ring decks as separate processes side by side on 8 cores (so the run-time table
-  holds each step's own wall time; they overlapped). `scarp die` chains the same functions in
-  one process.
-- scarp_lsup3_lv is the branch's copy of the ls3 helper's cell (issue 8), not its final
-  version; the die takes any cell with the pins A, X, VDD, VSS, VDD2, VDDH. Its own logic check
-  fails at ss in `scarp run` (1 of 4 vectors); at ss the ring still oscillates (table).
-
-## What changed in the kit DRC (no rule waived): main table 0, maximal table 1 (below)
-
-- Cnt.b (82 before): the kit's sg13g2_IOPadIOVdd has contacts 0.085 um from its right edge,
-  IOPadIOVss 0.09 um from its left edge, 0.175 um apart when abutted (rule 0.18). Pad order:
-  IOPadIOVdd now sits on the west side between fillers (kit cells untouched).
-- Pad.fR_M2..TM2 (210), Pad.kR (576), Pad.d1R (4) before: all from the platform's
-  bondpad_70x70 (full Metal2..TopMetal2 stack with TopVia2 under the opening; its pad region
-  reaching the io cell, whose pad pin is only 3 um deep; opening 8.1 um from the io cell's
-  Activ). Replaced by our own bond pad (`scarpshift.die.bondpad`, same footprint and
-  placement): TopMetal2 only, dfpad ending Pad_fR = 7 um before the io cell, opening inset
-  Pas_c = 2.1 um, 15.1 um from the io cells' nearest Activ (>= Pad_d1R 11.2). A test array
-  (IOPadIn, IOPadIOVdd, a rotated IOPadOut4mA, each with this pad) gave 0 errors in the full
-  kit deck before the die run.
-- M1.b (1, found on the way): ORFS inserts fillers after detailed routing; the platform's
-  fill list has decap_4/decap_8, whose Metal1 stubs off the VSS rail landed 0.145 um from a
-  routed Via1. The die fills with the kit's rail-only fillers (sg13g2_fill_1/2/4/8).
-- TM2.b / TV2.a / TV2.b (1 / 130 / 232, found on the way): a VDD strap of die/pad_power.tcl
-  drawn over the VDD pad itself, beside that pad's own TopMetal2 and TopVia2. The VDD pad gets
-  no strap (its own metal joins it to the band); the VDD ring is joined over the other pads.
-
-## What stays failing (reported, not waived)
-
-- **TGO.e: 1** (sg13g2_maximal table; Min. ThickGateOx space 0.86 um, "merge if less"):
-  two scarp_lsup_hv_1 placed in adjacent rows, mirrored across
-  their shared rail at y = 650.16 um and overlapping in x (x 627.2-630.4 um): each cell's
-  ThickGateOx ends 0.42 um inside its row edge (the rail tie's half width + TGO.b), so two
-  such cells stacked across a rail leave 0.84 um. A library defect, not the die's: the cell
-  generators (layout/rows.py, tiles.py, the lsup_hv family) keep TGO.e/2 from the cell's
-  side edges but not from its top and bottom edges, and the abutment check does not stack
-  hv cells across a rail. Proposed fix (not made here: shared generators, all hv cells and
-  their views change): ThickGateOx at least TGO_e/2 from the row edge in y as in x (or drawn
-  to the row edge so that stacked cells merge), and an abutment case of two hv cells
-  stacked mirrored.
-
-## LVS
-
-- A short, found by the core LVS and fixed: VDD2, VDDH and VSS were one net in the die
-  (the VSS straps of die/pad_power.tcl crossed the VDD2/VDDH TopMetal1 stripes, which run
-  out to the outer ring). The full-die LVS had not shown it: with the kit's io cells not
-  matching, it skips the top level. The straps now take lanes free of other nets' metal;
-  the core LVS of the die before the fix (same flow) said NoMatch with the layout net
-  "VDD2,VDDH,VSS", after it: match.
-- Full die: **not matched** and not fixable on our side. Every circuit that fails is the
-  kit's (sg13g2_io): the diode leaves DCNDiode/DCPDiode (layout: the guard pin missing and
-  the cathode / anode split in two nets; the kit CDL: one net and a guard pin), the clamps,
-  SecondaryProtection, LevelUpInv, RCClampInverter, the io fillers (layout: 4 ptap1 in
-  Filler1000, the CDL: 2, substrate as a local net against the CDL's global sub!). The same
-  cells fail alone from the kit's GDS against the kit's CDL, in deep and in flat mode
-  (flat IOPadVdd: the CDL's rppd of the RC clamp is not extracted, 3 ptap1 layout-only).
-  Public reports of the same: IHP-Open-PDK issues #1130 (diode leaves), #714 (IOPadVss
-  guard), #729 (io netlists and sub!). The kit's CDL copy in build/ only renames the
-  resistor model res_rppd to rppd so that the kit's LVS reader reads it at all.
-
-- LVS of the filled die (core LVS on the kit filler's output): not finished; killed after
-  25 minutes in device extraction. The LVS figures above are for the die before fill (fill
-  shapes are unconnected).
-
-## Receiver array on the stressed pad: not measured
-
-- The deck (8 x scarp_rxtol3 on padres of the kit's IOPadAnalog netlist, 50 ohm source,
-  kit resistor/diode corners) stalls in ngspice at the pad's first rising edge (time step
-  ~1e-14 s at 2.04-2.10 ns, pad at about 1.0 V), also with method=trap, rshunt=1e12 or
-  abstol 1e-10 / chgtol 1e-13 / reltol 2e-3. Narrowed down with 3 ns runs of the same deck
-  (tt): without the pad, with the rppd alone, with the clamps and DC diodes, with dpantenna
-  alone: each runs (52-74 s); with the kit's SecondaryProtection (even with one receiver) or
-  with its `dantenna l=3.1u w=0.64u` alone on the receivers' PAD node: stalls. Not solved in
-  this run; no figure is given.
-
-## Density
-
-- Without fill (the kit deck with density on the merged die): 10 errors: AFil.g, GFil.g,
-  M1.j, M2.j, M3.j, M4.j (1 each), M2Fil.h (3) and the TGO.e above.
-- After the kit's filler.py (Activ/GatPoly, Metal1-5, TopMetal; 275 s): the density table
-  leaves **GFil.g: 1**, global GatPoly density 14.84 % against 15.00 % minimum (1763 um^2
-  short on the 1.082 mm^2 die); the main table 0. The rail-only fillers that replaced the
-  platform's decaps (for M1.b above) carry no GatPoly, the decaps did (5388 decap_8 in the
-  run before); how much of the gap that is was not measured. Proposed next step: the decaps
-  placed before detailed routing (ORFS PRE_DETAIL_ROUTE_TCL hook: filler_placement, then
-  global_connect), so the router sees their Metal1, and fill with density again.
-
-## make test
-
-- Not extended with the die. Measured here on 8 cores: ORFS 332 s, kit DRC --no_density
-  1585 s, kit DRC with density 1599 s (+ filler.py 275 s), kit LVS 210 s + 52 s (core),
-  rings 225 s (six decks side by side): about 50 minutes of 8-core time without the
-  receiver array; the DRC alone does not fit the 60-minute, 2-core CI budget next to the
-  rest. tests/test_61_die.py (bond pad rules with a known-bad clearance, the ring deck
-  builder on a hand-written SPEF/netlist, the core-LVS netlist cut, ring parser, config)
-  takes about 5 s and needs no tool run.
-
-## Run time (this machine, `nproc` = 8)
+## Run time (this machine, `nproc` = 2)
 
 | step | s |
 |---|---:|
-| ORFS synth | 17 |
-| ORFS floorplan | 28 |
-| ORFS place | 150 |
-| ORFS cts | 6 |
-| ORFS route | 117 |
-| ORFS finish | 15 |
-| seal ring (kit sealring.py) + merge | 2 |
-| kit DRC --no_density (main 641 s + maximal 934 s; side by side with the next three) | 1585 |
-| kit DRC with density on the unfilled die (side by side) | 1599 |
-| kit LVS deep, full die (side by side) | 210 |
-| kit LVS deep, die without pad ring (side by side) | 52 |
-| ngspice: 6 routed ring decks side by side (side by side with the DRC runs) | 225 |
-| kit filler.py | 275 |
-| kit DRC with density on the filled die (side by side with the ones above for 13 min) | 2985 |
-| total (steps overlapped; not wall time) | 7266 |
+| ORFS synth | 3 |
+| ORFS floorplan | 7 |
+| ORFS place | 7 |
+| ORFS cts | 3 |
+| ORFS route | 211 |
+| ORFS finish | 13 |
+| seal ring + merge | 3 |
+| kit DRC --no_density | 604 |
+| write_cdl | 0 |
+| kit LVS deep | 71 |
+| kit LVS deep, die without pad ring | 15 |
+| kit LVS deep, each kit io cell alone | 61 |
+| kit filler.py | 184 |
+| kit DRC with density | 623 |
+| measurements | 246 |
+| total | 2052 |
 
