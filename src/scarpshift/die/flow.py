@@ -175,8 +175,11 @@ def drc(gds: Path, density: bool, rd: Path) -> dict:
     if rd.exists():
         shutil.rmtree(rd)
     rd.mkdir(parents=True)
+    # one KLayout per rule table, as many at a time as there are cores: on the die this is
+    # faster than --mp=1 (measured on 2 cores: 458 s against 604 s, the same 863 rules), unlike
+    # on a cell (RECIPES.md)
     cmd = [kit_python(), str(tech.kit_file(pnr.RUN_DRC)), f"--path={gds}", f"--topcell={TOP}",
-           "--mp=1", f"--run_dir={rd}"] + ([] if density else ["--no_density"])
+           f"--mp={len(os.sched_getaffinity(0))}", f"--run_dir={rd}"] + ([] if density else ["--no_density"])
     run(cmd, rd / "run.log", timeout=7200)
     dbs = sorted(rd.glob("*_full.lyrdb"))
     if not dbs:
