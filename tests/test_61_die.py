@@ -228,3 +228,67 @@ def test_core_cdl_without_top_fails(tmp_path):
     src.write_text(".SUBCKT other a\n.ENDS\n")
     with pytest.raises(pnr.BlockError, match="no .SUBCKT scarp_die"):
         flow.core_cdl(src, tmp_path / "o.cdl")
+
+
+# ---------------------------------------------------------------- receiver array on the pad
+from scarpshift.verify.tools import ToolError  # noqa: E402
+
+
+def test_rx_deck_keeps_the_kit_pad_and_its_esd(tmp_path):
+    """The receivers hang on padres of the kit's own IOPadAnalog netlist (clamps, DC diodes,
+    secondary protection), with the kit's diode and resistor corners: no copy, no removal."""
+    deck = measure.rx_deck("tt", _stub_netlists(tmp_path), 4e-9, 2)
+    lines = deck.splitlines()
+    assert f".include {tech.kit_file(measure.KIT_IO)}" in lines
+    assert "Xpad VSS VDD VSS VDDH BOND STRESS sg13g2_IOPadAnalog" in lines
+    assert ".lib cornerDIO.lib dio_tt" in deck and ".lib cornerRES.lib res_typ" in deck
+    rx = [ln for ln in lines if ln.startswith("Xrx")]
+    pad = ["VSS", "VDD", "PAD", "DIN", "VDD2"].index("PAD") + 1          # the stub's pin order
+    assert len(rx) == measure.NRX and all(ln.split()[pad] == "STRESS" for ln in rx)
+    assert "RS PADS BOND 50" in lines
+    assert not any("dantenna" in ln or "SecondaryProtection" in ln for ln in lines)   # only via the kit file
+
+
+@pytest.mark.parametrize("cn, lo, hi, amps", [("tt", 0.07, 0.085, 1e-11), ("ss", 0.095, 0.11, 1e-10)])
+def test_esd_step_of_the_kit_dantenna(tmp_path, cn, lo, hi, amps):
+    """ngspice's current of the kit's secondary-protection dantenna steps at 3 n Vt reverse
+    bias (its darea card's breakdown branch starts there, see measure.esd_step)."""
+    s = measure.esd_step(cn, tmp_path)
+    assert lo < s["v"] < hi
+    assert s["step_a"] > amps and s["below_a"] < 1e-12
+
+
+def test_esd_step_is_zero_with_nbv_1(tmp_path):
+    """The same darea card with nbv=1 (ngspice's BV' then positive): no step, so the step is
+    the card's nbv=48.9 and not the sweep."""
+    card = next(ln for ln in (tech.kit_file("libs.tech/ngspice/models/diodes.lib")).read_text().splitlines()
+                if ln.startswith(".MODEL darea"))
+    assert "nbv = 48.9" in card
+    s = measure.esd_step("tt", tmp_path, device="D1 0 K dnbv1 area=1.984",
+                         models=card.replace(".MODEL darea", ".MODEL dnbv1").replace("nbv = 48.9", "nbv=1"))
+    assert s["step_a"] < 1e-13
+
+
+def test_rx_run_timeout_is_reported_as_a_stall(tmp_path, monkeypatch):
+    real = measure.simulate
+
+    def fake(deck, work, name, expect, timeout=3600):
+        if name == "sq":
+            assert timeout == measure.RX_TIMEOUT
+            raise ToolError("/usr/local/bin/ngspice: timed out after 900 s; see sq.log")
+        return real(deck, work, name, expect, timeout)
+
+    monkeypatch.setattr(measure, "simulate", fake)
+    with pytest.raises(measure.RxStall, match=r"steps from .* A at 7\d mV reverse bias"):
+        measure._rx_run("tt", _stub_netlists(tmp_path), tmp_path / "w", 4e-9, 2)
+    r = measure.rx_or_stall("tt", _stub_netlists(tmp_path), tmp_path / "w2")
+    assert list(r) == ["stall"] and "did not finish" in r["stall"]
+
+
+def test_rx_run_other_errors_are_not_stalls(tmp_path, monkeypatch):
+    def fake(deck, work, name, expect, timeout=3600):
+        raise ToolError("sq.log: ngspice error: unknown subckt")
+
+    monkeypatch.setattr(measure, "simulate", fake)
+    with pytest.raises(ToolError, match="unknown subckt"):
+        measure._rx_run("tt", _stub_netlists(tmp_path), tmp_path, 4e-9, 2)

@@ -384,6 +384,9 @@ def write_report(r: dict, out: Path) -> Path:
                 md.append(f"| {cn} | all | **not measured** (see below) | |")
                 continue
             x = m[("rx", cn)]
+            if "stall" in x:
+                md.append(f"| {cn} | all | **not measured**: {x['stall']} | |")
+                continue
             for i, f in enumerate(x["fmax_ghz"]):
                 dr, df = x["delay_ns"][i]
                 md.append(f"| {cn} | {i} | {f:.2f} (next step {x['bracket_ghz'][i][1]:.2f} fails) | {dr:.3f} / {df:.3f} |")

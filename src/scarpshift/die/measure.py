@@ -29,6 +29,7 @@ from ..char.rxbench import _crossings
 from ..sim.corners import corner
 from ..sim.ngspice import header, simulate, subckt_pins
 from ..verify import magic
+from ..verify.tools import ToolError
 
 ROOT = cells.repo_root()
 OURS = ("scarp_lsup3_lv", "scarp_rxtol3", "scarp_lsup_hv_1", "scarp_lsdn_hv_1")
@@ -36,6 +37,42 @@ KIT_STD = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 KIT_IO = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
 NPAIR, NRX = 3, 8
 RES = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}   # cornerRES.lib sections
+#: the kit's secondary-protection diode on padres (sg13g2_io.spi, sg13g2_SecondaryProtection:
+#: XDN iovss core dantenna l=3.1um w=0.64um)
+ESD_DIODE = "dantenna l=3.1u w=0.64u"
+#: wall-clock limit of one receiver-array run (s); see _rx_run
+RX_TIMEOUT = 900
+
+
+class RxStall(RuntimeError):
+    """ngspice did not finish a receiver-array deck (see _rx_run)."""
+
+
+def esd_step(cn: str, work: Path, device: str = f"XD 0 K {ESD_DIODE}", models: str = "",
+             hi: float = 0.3, dv: float = 0.002) -> dict:
+    """The DC current of a diode as ngspice evaluates it, reverse-biased 0..hi V in dv steps
+    (anode at 0 V, cathode K swept; the corner's cornerDIO section and temperature), and the
+    largest change between neighbouring points of the sweep.
+
+    Default device: the kit's secondary-protection dantenna. ngspice (dioload.c/diotemp.c)
+    splits a diode's current into forward (vd >= -3 n Vt), reverse and breakdown branches, the
+    breakdown branch starting at -BV', where BV' is fitted so that the current at -BV is IBV.
+    With the kit's darea card (bv=11.64, ibv=3.458e-7 not scaled by area at level 1,
+    nbv=48.9) BV' comes out negative (about -23 V), so the breakdown branch takes over at
+    vd = -3 n Vt and the current steps there from about -IS to about -IBV exp(-BV/(NBV Vt))
+    (tens of pA at 25 C, hundreds at 125 C); with tt=700 ns the diffusion charge tt*I steps
+    with it. step_a is that step (A), v its reverse bias (V, midpoint of the two points)."""
+    c = corner(cn)
+    deck = "\n".join([f"* {device} reverse current at {cn}", f".lib cornerDIO.lib dio_{cn}",
+                      f".temp {c.temp:g}", models, "VK K 0 0", device, ".control", "set noaskquit",
+                      f"dc VK 0 {hi:g} {dv:g}", "wrdata iv.txt i(VK)", "echo RESULT done 1",
+                      ".endc", ".end", ""])
+    simulate(deck, work, "esd", ["done"], timeout=120)
+    d = np.loadtxt(work / "iv.txt")
+    v, i = d[:, 0], np.abs(d[:, 1])
+    k = int(np.argmax(np.abs(np.diff(i))))
+    return {"v": float((v[k] + v[k + 1]) / 2), "step_a": float(abs(i[k + 1] - i[k])),
+            "below_a": float(i[k]), "above_a": float(i[k + 1])}
 
 
 def extract_all(work: Path) -> dict[str, Path]:
@@ -167,7 +204,20 @@ def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int) -> str:
 
 
 def _rx_run(cn, nets, work, period, n):
-    simulate(rx_deck(cn, nets, period, n), work, "sq", ["done"], timeout=3600)
+    """One square-wave run. A run that ngspice does not finish in RX_TIMEOUT is reported as a
+    stall with the kit dantenna's current step (esd_step) in the message: ngspice cannot step
+    the diode's internal rs node over that step and its diffusion-charge step (time steps of
+    1e-15 s from then on, reports/die.md), so waiting longer does not help."""
+    try:
+        simulate(rx_deck(cn, nets, period, n), work, "sq", ["done"], timeout=RX_TIMEOUT)
+    except ToolError as e:
+        if "timed out" not in str(e):
+            raise
+        s = esd_step(cn, work / "esd")
+        raise RxStall(f"{work}: ngspice did not finish the receiver-array deck in {RX_TIMEOUT} s; "
+                      f"the kit's secondary-protection {ESD_DIODE}, as ngspice evaluates it at {cn}, "
+                      f"steps from {s['below_a']:.2e} A to {s['above_a']:.2e} A at {s['v'] * 1e3:.0f} mV "
+                      "reverse bias (reports/die.md)") from None
     d = np.loadtxt(work / "sq.txt")
     return d[:, 0], d[:, 1], [d[:, 3 + 2 * i] for i in range(NRX)]
 
@@ -228,10 +278,24 @@ def rx_fmax(cn, nets, work, lo=0.5e9, hi=2.5e9, steps=3) -> dict:
             "bracket_ghz": [(a / 1e9, b / 1e9) for a, b in zip(los, his)]}
 
 
-def run_rx(work: Path) -> dict:
-    nets = extract_all(work)
+def rx_or_stall(cn, nets, work) -> dict:
+    """rx_fmax, or {"stall": message} when ngspice stalls on the deck (RxStall): one corner's
+    stall does not hide the other corner's figure."""
+    try:
+        return rx_fmax(cn, nets, work)
+    except RxStall as e:
+        return {"stall": str(e)}
+
+
+def run_rx(work: Path, nets: dict[str, Path] | None = None) -> dict:
+    """The receiver array at tt and ss. nets: {"scarp_rxtol3": netlist}; by default the
+    tree's extracted netlist (build/pex, written by `scarp run scarp_rxtol3`), else a fresh
+    extraction into work."""
+    if nets is None:
+        pex = ROOT / "build" / "pex" / "scarp_rxtol3.spice"
+        nets = {"scarp_rxtol3": pex} if pex.is_file() else extract_all(work)
     with cf.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
-        jobs = {("rx", cn): ex.submit(rx_fmax, cn, nets, work) for cn in ("tt", "ss")}
+        jobs = {("rx", cn): ex.submit(rx_or_stall, cn, nets, work) for cn in ("tt", "ss")}
         return {k: f.result() for k, f in jobs.items()}
 
 
@@ -253,7 +317,7 @@ def run_all(work: Path, results: Path, rx: bool = True) -> dict:
         if not rx:
             return {k: f.result() for k, f in jobs.items()}
         for cn in ("tt", "ss"):
-            jobs[("rx", cn)] = ex.submit(rx_fmax, cn, nets, work)
+            jobs[("rx", cn)] = ex.submit(rx_or_stall, cn, nets, work)
         return {k: f.result() for k, f in jobs.items()}
 
 
