@@ -174,6 +174,62 @@ vector as before; views and Liberty regenerated; ORFS again; the figures above a
   with its `dantenna l=3.1u w=0.64u` alone on the receivers' PAD node: stalls. Not solved in
   this run; no figure is given.
 
+### Cause (rxpad branch): the kit's darea/dperim cards as ngspice-45 evaluates them
+
+- `dantenna` is three ngspice diodes (darea, dperim, dcorner) with series resistance. ngspice
+  (diotemp.c) fits an internal breakdown voltage BV' so that the current at -BV is IBV:
+  BV' = BV - NBV Vt ln(IBV / IS_total). The kit's darea card (bv=11.64, ibv=3.458e-7, which
+  level 1 does not scale by area, nbv=48.9) gives BV' of about -23 V (dperim: about -10 V). ngspice
+  (dioload.c) uses the forward branch for vd >= -3 n Vt, the reverse branch for
+  -BV' <= vd < -3 n Vt (empty when BV' < 0) and the breakdown branch below, so a negative BV'
+  puts the breakdown branch right at -3 n Vt, and the current steps there.
+  `measure.esd_step` (test_61) measures it on the secondary-protection dantenna:
+  0.23 pA -> 35.0 pA at 77 mV reverse bias (tt, 25 C), 0.39 pA -> 379 pA at 103 mV (ss, 125 C); the
+  same card with nbv=1 has no step (2e-15 A at most between 2 mV points).
+- With tt=7.009e-7 s on darea and dperim, ngspice's diffusion charge tt*I_d steps with it:
+  2.4e-17 C (tt), 2.7e-16 C (ss). That charge sits on the diode's internal node behind
+  rs = 2.193e5 / 1.984 um^2 = 110 kOhm (cj0 1.86 fF) and must be carried by rs: no time step shorter than
+  dQ * rs / |V_internal| has a solution on the far side of the step (0.8 ps with the node
+  near 3.3 V, 34 ps (tt) / 290 ps (ss) with it near 0.08-0.1 V after a falling edge). ngspice
+  cuts the step by 8 on each Newton failure and then never gets back above that bound; it
+  keeps accepting 1e-15 s steps (stand-alone deck below: the darea current jumps between
+  -29 and +52 uA from one step to the next).
+  The pad's DC diodes (two dantenna l=1.26u w=27.78u on the bond node) have the same current
+  step (IBV is not area-scaled) but rs = 6.3 kOhm, hence a bound 17x shorter; they pass.
+- Evidence (ngspice-45, gear, tt unless stated; work files not kept in git):
+  - Source + 50 ohm + the dantenna alone, no receiver: 3 ns take 356,182 time points
+    (2,065,568 Newton iterations, 18,992 rejected points up to 2.2 ns); from 2.03 ns
+    (edge, pad 1.02 V) on, steps of 2-30 fs, the darea current chattering while the pad sits
+    at 3.3 V; 6 ns not done in 100 s. The same deck (6 ns) with a copy of the card with tt=0,
+    or with nbv=1: 3,020 time points, 0.016 s. Options tried on this deck, each still
+    stalling: method=trap, maxord=1, trtol=1, bypass=0, gmin=1e-15, chgtol=1e-18,
+    reltol=1e-4, abstol=1e-15, itl4=100, noopalter; a source edge of 300 ps or 1 ns.
+  - One receiver + the dantenna: default steps (2 ps): stall at 2.04-2.10 ns; max step
+    10 or 20 ps: "Timestep too small ... trouble with node d.xdn.d1#internal" at 4.71 ns (the
+    falling-edge recovery, bound 34 ps); max step 50 ps: 10 ns in 1.1 s. At ss, max step
+    50, 200 and 500 ps: stall at 2.05 ns.
+  - The full deck: with a larger max step the tt runs sometimes pass (100 ps: 0.25, 0.5,
+    1 GHz in 6-8 s; 2 GHz stalls at the first edge; 0.25 GHz: 5 and 10 ps stall, 20 and 50 ps pass,
+    and the PAD->DIN delays move by up to 40 ps between these max steps); ss stalls at
+    2.21 ns with 100 and 500 ps. Starting with the pad high (no rising crossing from rest)
+    changes the receivers' state (DIN stayed high for 10 ns at tt), and a slow first ramp
+    (2 or 5 ns) stalls at ss: none of these is a fix.
+  - The full deck with a copy of the kit's diodes.lib in which darea and dperim have tt=0
+    (or, separately, no bv/ibv/nbv) runs at tt with the deck's own 2 ps step: 10 ns
+    (0.25 GHz) in 101-103 s; PAD->DIN 0.472-0.474 ns rise / 1.582 ns fall with both
+    copies (1 ps apart); the kit card, where it ran (20 ps max step): 0.480 / 1.580 ns, a
+    difference within what the max step alone moves.
+- No ngspice option enters BV' or tt*I_d (diotemp.c, dioload.c); the options and source
+  edges tried above move or keep the stall. The deck therefore still uses the kit's card, and
+  `measure._rx_run` now stops a run after RX_TIMEOUT (900 s) and reports the stall with the
+  step `esd_step` measures, per corner (`rx_or_stall`), so `run_rx` ends in bounded time.
+- Open, for a decision: (a) a deck-local copy of darea/dperim with tt=0 (these diodes are
+  not forward-biased in these decks: anode iovss, cathode on the pad nets, 0..3.3 V) is a change to a kit model,
+  which this branch does not make; (b) an ngspice change (no diffusion charge on the
+  breakdown current, or a continuous hand-over to the breakdown branch) or a kit card fix
+  (report upstream: the IHP-Open-PDK issue "SG13G2_IOPad ngspice transient trouble with
+  diode instance" (#921) is the same darea instance class, still open).
+
 ## Density
 
 - Without fill (the kit deck with density on the merged die): 10 errors: AFil.g, GFil.g,
