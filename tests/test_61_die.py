@@ -269,13 +269,15 @@ def test_esd_step_is_zero_with_nbv_1(tmp_path):
     assert s["step_a"] < 1e-13
 
 
-def test_rx_run_timeout_is_reported_as_a_stall(tmp_path, monkeypatch):
+@pytest.mark.parametrize("msg", ["/usr/local/bin/ngspice: timed out after 900 s; see sq.log",
+                                 "sq.log: ngspice error: doAnalyses: TRAN:  Timestep too small; time = 4.7e-09"])
+def test_rx_run_stall_is_reported_with_the_esd_step(tmp_path, monkeypatch, msg):
     real = measure.simulate
 
     def fake(deck, work, name, expect, timeout=3600):
         if name == "sq":
             assert timeout == measure.RX_TIMEOUT
-            raise ToolError("/usr/local/bin/ngspice: timed out after 900 s; see sq.log")
+            raise ToolError(msg)
         return real(deck, work, name, expect, timeout)
 
     monkeypatch.setattr(measure, "simulate", fake)

@@ -204,17 +204,18 @@ def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int) -> str:
 
 
 def _rx_run(cn, nets, work, period, n):
-    """One square-wave run. A run that ngspice does not finish in RX_TIMEOUT is reported as a
-    stall with the kit dantenna's current step (esd_step) in the message: ngspice cannot step
-    the diode's internal rs node over that step and its diffusion-charge step (time steps of
-    1e-15 s from then on, reports/die.md), so waiting longer does not help."""
+    """One square-wave run. A run that ngspice does not finish in RX_TIMEOUT, or gives up on
+    with "Timestep too small", is reported as a stall with the kit dantenna's current step
+    (esd_step) in the message: ngspice cannot step the diode's internal rs node over that step
+    and its diffusion-charge step (time steps of 1e-15 s from then on, or the time-step
+    error, reports/die.md), so waiting longer does not help."""
     try:
         simulate(rx_deck(cn, nets, period, n), work, "sq", ["done"], timeout=RX_TIMEOUT)
     except ToolError as e:
-        if "timed out" not in str(e):
+        if "timed out" not in str(e) and "Timestep too small" not in str(e):
             raise
         s = esd_step(cn, work / "esd")
-        raise RxStall(f"{work}: ngspice did not finish the receiver-array deck in {RX_TIMEOUT} s; "
+        raise RxStall(f"{work}: ngspice did not finish the receiver-array deck ({e}); "
                       f"the kit's secondary-protection {ESD_DIODE}, as ngspice evaluates it at {cn}, "
                       f"steps from {s['below_a']:.2e} A to {s['above_a']:.2e} A at {s['v'] * 1e3:.0f} mV "
                       "reverse bias (reports/die.md)") from None
