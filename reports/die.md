@@ -223,12 +223,29 @@ vector as before; views and Liberty regenerated; ORFS again; the figures above a
   edges tried above move or keep the stall. The deck therefore still uses the kit's card, and
   `measure._rx_run` now stops a run after RX_TIMEOUT (900 s) and reports the stall with the
   step `esd_step` measures, per corner (`rx_or_stall`), so `run_rx` ends in bounded time.
+- What the figure would be without the two terms (diagnostic only, not the kit model and not
+  this die's figure): `measure.rx_fmax` (lo 0.1, hi 0.5 GHz, 3 bisection steps) on the
+  deck above with `.lib cornerDIO.lib` pointed at a copy whose diodes.lib has tt=0 on darea
+  and dperim (its `.include "diodes.lib"` made absolute: with a relative one ngspice's
+  sourcepath finds the kit's own file again), build/pex/scarp_rxtol3.spice, tt and ss side
+  by side on 2 cores, 905 s:
+
+| corner | receivers | max square-wave rate (GHz) | PAD->DIN rise / fall (ns) |
+|---|---|---:|---|
+| tt | all 8 | 0.27 (0.33 fails) | 0.472-0.474 / 1.582 |
+| ss | all 8 | 0.22 (0.27 fails) | 0.672-0.676 / 1.936-1.937 |
+
+  The slow fall is the pad net's: in the kit-card run at tt (100 ps max step, 0.25 GHz)
+  padres, behind the secondary protection's rppd (l=2u w=1u, 587 ohm in the kit's CDL) and
+  with the eight receivers on it, falls from 3.26 V to about 0.35 V, where DIN falls, in
+  about 1.7 ns, and stays near 0.3 V for the rest of the low half-period.
 - Open, for a decision: (a) a deck-local copy of darea/dperim with tt=0 (these diodes are
   not forward-biased in these decks: anode iovss, cathode on the pad nets, 0..3.3 V) is a change to a kit model,
   which this branch does not make; (b) an ngspice change (no diffusion charge on the
   breakdown current, or a continuous hand-over to the breakdown branch) or a kit card fix
-  (report upstream: the IHP-Open-PDK issue "SG13G2_IOPad ngspice transient trouble with
-  diode instance" (#921) is the same darea instance class, still open).
+  (to report upstream; IHP-Open-PDK issue #921, "SG13G2_IOPad ngspice transient trouble with
+  diode instance", shows a "Timestep too small ... darea-instance" on the pad's DC diode and
+  was open when read).
 
 ## Density
 
