@@ -203,7 +203,8 @@ vector as before; views and Liberty regenerated; ORFS again; the figures above a
     at 3.3 V; 6 ns not done in 100 s. The same deck (6 ns) with a copy of the card with tt=0,
     or with nbv=1: 3,020 time points, 0.016 s. Options tried on this deck, each still
     stalling: method=trap, maxord=1, trtol=1, bypass=0, gmin=1e-15, chgtol=1e-18,
-    reltol=1e-4, abstol=1e-15, itl4=100, noopalter; a source edge of 300 ps or 1 ns.
+    reltol=1e-4, abstol=1e-15, itl4=100, noopalter, rshunt=1e9, cshunt=1e-15; a source
+    edge of 300 ps or 1 ns.
   - One receiver + the dantenna: default steps (2 ps): stall at 2.04-2.10 ns; max step
     10 or 20 ps: "Timestep too small ... trouble with node d.xdn.d1#internal" at 4.71 ns (the
     falling-edge recovery, bound 34 ps); max step 50 ps: 10 ns in 1.1 s. At ss, max step
@@ -222,7 +223,11 @@ vector as before; views and Liberty regenerated; ORFS again; the figures above a
 - No ngspice option enters BV' or tt*I_d (diotemp.c, dioload.c); the options and source
   edges tried above move or keep the stall. The deck therefore still uses the kit's card, and
   `measure._rx_run` now stops a run after RX_TIMEOUT (900 s) and reports the stall with the
-  step `esd_step` measures, per corner (`rx_or_stall`), so `run_rx` ends in bounded time.
+  step `esd_step` measures, per corner (`rx_or_stall`), so `run_rx` ends in bounded time:
+  `measure.run_rx` on this tree (build/pex/scarp_rxtol3.spice, kit cards, 2 cores) returned
+  after 900 s with a stall at both corners in the first (4 ns period) run, tt at 2.249 ns
+  and ss at 2.224 ns of 10 ns ("steps from 2.28e-13 A to 3.50e-11 A at 77 mV" / "3.91e-13 A
+  to 3.79e-10 A at 103 mV").
 - What the figure would be without the two terms (diagnostic only, not the kit model and not
   this die's figure): `measure.rx_fmax` (lo 0.1, hi 0.5 GHz, 3 bisection steps) on the
   deck above with `.lib cornerDIO.lib` pointed at a copy whose diodes.lib has tt=0 on darea
