@@ -294,3 +294,14 @@ def test_rx_run_other_errors_are_not_stalls(tmp_path, monkeypatch):
     monkeypatch.setattr(measure, "simulate", fake)
     with pytest.raises(ToolError, match="unknown subckt"):
         measure._rx_run("tt", _stub_netlists(tmp_path), tmp_path, 4e-9, 2)
+
+
+def test_die_report_shows_a_stalled_corner(tmp_path):
+    meas = {("rx", "tt"): {"stall": "ngspice did not finish (tt)"},
+            ("rx", "ss"): {"fmax_ghz": [0.22] * measure.NRX, "delay_ns": [(0.67, 1.94)] * measure.NRX,
+                           "bracket_ghz": [(0.22, 0.27)] * measure.NRX}}
+    r = {"die_um": (1040, 1040), "area": {"core_w": 1.0, "core_h": 1.0, "ours": 0, "dont_touch_ours": 0},
+         "census": {}, "meas": meas, "times": {}}
+    md = flow.write_report(r, tmp_path / "die.md").read_text()
+    assert "| tt | all | **not measured**: ngspice did not finish (tt) | |" in md
+    assert "| ss | 7 | 0.22 (next step 0.27 fails) | 0.670 / 1.940 |" in md
