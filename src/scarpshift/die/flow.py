@@ -383,7 +383,7 @@ def ok(r: dict) -> bool:
     """The die passes what is ours to pass: kit DRC --no_density 0, kit LVS of the die without
     its pad ring a match, and every ring / receiver figure measured (with measurements on).
     The whole-die LVS is reported beside it; it fails inside the kit's io cells."""
-    meas_ok = all("error" not in v for v in (r.get("meas") or {}).values())
+    meas_ok = all("error" not in v and "stall" not in v for v in (r.get("meas") or {}).values())
     return r["drc"]["errors"] == 0 and r["core_lvs"]["match"] and meas_ok
 
 
@@ -507,9 +507,10 @@ def write_report(r: dict, out: Path) -> Path:
                "| corner | receiver | max square-wave rate (GHz) | PAD->DIN rise / fall (ns) |",
                "|---|---:|---:|---|"]
         for cn in ("tt", "ss"):
-            x = m.get(("rx", cn))
-            if not x or "fmax_ghz" not in x:
-                md.append(f"| {cn} | all | **{(x or {}).get('error', 'not measured')}** | |")
+            x = m.get(("rx", cn)) or {}
+            if "fmax_ghz" not in x:
+                why = x.get("error") or x.get("stall") or "not run"
+                md.append(f"| {cn} | all | **not measured**: {why} | |")
                 continue
             for i, f in enumerate(x["fmax_ghz"]):
                 dr, df = x["delay_ns"][i]
