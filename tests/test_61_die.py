@@ -401,3 +401,35 @@ def test_die_report_shows_a_stalled_corner(tmp_path):
     md = flow.write_report(r, tmp_path / "die.md").read_text()
     assert "| tt | all | **not measured**: ngspice did not finish (tt) | |" in md
     assert "| ss | 7 | 0.22 (next step 0.27 fails) | 0.670 / 1.940 |" in md
+
+
+def test_esd_lib_sets_tt_0_on_two_cards_only(tmp_path):
+    """The receiver-array deck's diode cards: the kit's, but tt=0 on darea and dperim."""
+    lib = measure.esd_lib(tmp_path)
+    kit = tech.kit_file(measure.MODELS)
+    ours = (lib.parent / "diodes.lib").read_text().splitlines()
+    theirs = (kit / "diodes.lib").read_text().splitlines()
+    assert len(ours) == len(theirs)
+    changed = [(a, b) for a, b in zip(theirs, ours) if a != b]
+    assert len(changed) == 2
+    for a, b in changed:
+        assert b.split()[1] in measure.TT0_CARDS and "tt=0)" in b.replace(" ", "")
+        assert b == a.replace(a[a.index("tt="):].split(")")[0], "tt=0")
+    text = lib.read_text()
+    assert f'.include "{lib.parent / "diodes.lib"}"' in text
+    assert f'.include "{kit / "sg13g2_esd.lib"}"' in text and '.include "diodes.lib"' not in text
+
+
+def test_rx_figure_needs_reverse_biased_diodes(tmp_path, monkeypatch):
+    """A run whose pad went above VDDH by more than ESD_FORWARD_MAX gives no figure."""
+    vh = measure.supplies("tt")["VDDH"]
+    def run(cn, nets, work, period, n, fwd=None):
+        t = np.linspace(0, n * period, 200)
+        if fwd is not None:
+            fwd.append(0.5)
+        return t, np.full_like(t, vh + 0.5), [np.zeros_like(t)] * measure.NRX
+    monkeypatch.setattr(measure, "_rx_run", run)
+    monkeypatch.setattr(measure, "rx_pass", lambda *a, **k: [True] * measure.NRX)
+    monkeypatch.setattr(measure, "rx_delays", lambda cn, nets, w, fwd=None: (fwd.append(0.5), [(0.1e-9, 0.1e-9)] * measure.NRX)[1])
+    with pytest.raises(RuntimeError, match="forward-biased by 0.500 V"):
+        measure.rx_fmax("tt", {}, tmp_path)

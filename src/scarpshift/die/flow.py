@@ -515,6 +515,17 @@ def write_report(r: dict, out: Path) -> Path:
             for i, f in enumerate(x["fmax_ghz"]):
                 dr, df = x["delay_ns"][i]
                 md.append(f"| {cn} | {i} | {f:.2f} (next step {x['bracket_ghz'][i][1]:.2f} fails) | {dr:.3f} / {df:.3f} |")
+        fw = {cn: m[("rx", cn)]["esd_forward_v"] for cn in ("tt", "ss") if "esd_forward_v" in (m.get(("rx", cn)) or {})}
+        if fw:
+            from .measure import ESD_FORWARD_MAX, TT0_CARDS
+            md += ["", "The kit's pad netlist (sg13g2_IOPadAnalog: clamps, DC diodes, secondary protection, "
+                   "rppd) and the kit's resistor and diode corners are in the deck; the diode cards "
+                   f"{' and '.join(TT0_CARDS)} are read from a deck-local copy with tt=0 (`measure.esd_lib`): "
+                   "with tt=700 ns ngspice stalls on them (their breakdown branch starts at -3 n Vt, a "
+                   "current and charge step on the diode's 110 kOhm series node). tt only scales the "
+                   "charge of a forward-biased diode; the largest forward bias on the pad's diodes in "
+                   "any run was " + ", ".join(f"{v * 1e3:.0f} mV at {cn}" for cn, v in fw.items())
+                   + f" (the figure stands only below {ESD_FORWARD_MAX * 1e3:.0f} mV)."]
     md += ["", *r.get("notes", [])]
     md += ["", "## Run time (this machine, `nproc` = " f"{len(os.sched_getaffinity(0))})", "",
            "| step | s |", "|---|---:|"]

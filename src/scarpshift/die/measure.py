@@ -19,6 +19,7 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import os
+import re
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +48,50 @@ RES = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}   # cornerRES.lib sect
 ESD_DIODE = "dantenna l=3.1u w=0.64u"
 #: wall-clock limit of one receiver-array run (s); see _rx_run
 RX_TIMEOUT = 900
+
+
+MODELS = "libs.tech/ngspice/models"
+#: the diode cards whose transit time the receiver-array deck sets to 0 (esd_lib)
+TT0_CARDS = ("darea", "dperim")
+
+
+def esd_lib(work: Path) -> Path:
+    """A deck-local copy of the kit's cornerDIO.lib whose diodes.lib has tt=0 on the darea and
+    dperim cards, everything else the kit's (the other includes point at the kit's files).
+
+    Why: ngspice stalls on the kit's cards in the receiver-array deck (esd_step, reports/die.md:
+    the cards' breakdown branch starts at -3 n Vt, a current step that tt=700 ns turns into a
+    charge step on the diode's 110 kOhm rs node). tt scales only the diffusion charge tt*I of a
+    forward-biased diode; the pad's diodes stay reverse-biased in this deck, which every run
+    measures (rx_fmax's esd_forward_v, judged against ESD_FORWARD_MAX), so the copy changes the
+    numerics, not the circuit. Where the kit's cards ran (tt, 20 ps max step) the PAD->DIN
+    delays agreed to 7 ps (0.480/1.580 ns against 0.473/1.582 ns, reports/die.md)."""
+    src = tech.kit_file(MODELS)
+    out = Path(work).resolve() / "esd_models"
+    out.mkdir(parents=True, exist_ok=True)
+    lines, hit = [], set()
+    for ln in (src / "diodes.lib").read_text().splitlines():
+        m = re.match(r"^\.MODEL\s+(\S+)\s+D\b", ln, re.I)
+        if m and m.group(1) in TT0_CARDS:
+            ln, n = re.subn(r"\btt\s*=\s*[-+0-9.Ee]+", "tt=0", ln)
+            if n != 1:
+                raise ToolError(f"{src / 'diodes.lib'}: card {m.group(1)} has {n} tt values; fix measure.esd_lib")
+            hit.add(m.group(1))
+        lines.append(ln)
+    if hit != set(TT0_CARDS):
+        raise ToolError(f"{src / 'diodes.lib'}: cards {sorted(set(TT0_CARDS) - hit)} not found; fix measure.TT0_CARDS")
+    (out / "diodes.lib").write_text("\n".join(lines) + "\n")
+    corner_lib = re.sub(r'\.include\s+"([^"]+)"',
+                        lambda m: f'.include "{out / "diodes.lib" if m.group(1) == "diodes.lib" else src / m.group(1)}"',
+                        (src / "cornerDIO.lib").read_text())
+    (out / "cornerDIO.lib").write_text(corner_lib)
+    return out / "cornerDIO.lib"
+
+
+#: the largest forward bias (V) on the pad's diodes at which esd_lib's tt=0 is taken as
+#: immaterial: well below conduction (a silicon diode's current rises e-fold per n*Vt ~ 26 mV
+#: and is negligible below ~0.3 V)
+ESD_FORWARD_MAX = 0.3
 
 
 class RxStall(RuntimeError):
@@ -188,12 +233,13 @@ def parse_ring(w: Path, cn: str, t_stop: float, t_en: float = T_EN + 50e-12) -> 
             "pair_ps": float(np.mean(dly)) / NPAIR * 1e12, "cycles": len(per)}
 
 
-def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int) -> str:
+def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int, dio: Path | str = "cornerDIO.lib") -> str:
+    """dio: the cornerDIO.lib to read (esd_lib's copy, or the kit's by name)."""
     s = supplies(cn)
     edge = min(100e-12, period / 10)
     lines = _head(cn, {"scarp_rxtol3": nets["scarp_rxtol3"]})
     # the pad's resistors (rppd) and diodes need the kit's resistor and diode corners
-    lines.insert(2, f".lib cornerRES.lib {RES[cn]}\n.lib cornerDIO.lib dio_{cn}")
+    lines.insert(2, f".lib cornerRES.lib {RES[cn]}\n.lib {dio} dio_{cn}")
     lines.append(f"VP PADS 0 PULSE(0 {s['VDDH']} {period / 2:.4e} {edge:.4e} {edge:.4e} "
                  f"{period / 2 - edge:.4e} {period:.4e})")
     lines.append("RS PADS BOND 50")
@@ -209,19 +255,22 @@ def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int) -> str:
         lines.append(f"Xo{g} o{g} {ins} VDD VSS sg13g2_or4_1")
     lines += [".control", "set noaskquit", "option method=gear",
               f"tran {min(edge / 10, 2e-12):.3e} {(n + 0.5) * period:.4e}",
-              "wrdata sq.txt v(BOND) " + " ".join(f"v(d{i})" for i in range(NRX)), "echo RESULT done 1",
+              "wrdata sq.txt v(BOND) " + " ".join(f"v(d{i})" for i in range(NRX)) + " v(STRESS)",
+              "echo RESULT done 1",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def _rx_run(cn, nets, work, period, n):
+def _rx_run(cn, nets, work, period, n, fwd: list | None = None):
     """One square-wave run. A run that ngspice does not finish in RX_TIMEOUT, or gives up on
     with "Timestep too small", is reported as a stall with the kit dantenna's current step
     (esd_step) in the message: ngspice cannot step the diode's internal rs node over that step
     and its diffusion-charge step (time steps of 1e-15 s from then on, or the time-step
-    error, reports/die.md), so waiting longer does not help."""
+    error, reports/die.md), so waiting longer does not help. The deck reads esd_lib's copy of
+    the diode cards; fwd collects the run's largest forward bias on the pad's diodes (V: the
+    bond node or padres above VDDH or below VSS)."""
     try:
-        simulate(rx_deck(cn, nets, period, n), work, "sq", ["done"], timeout=RX_TIMEOUT)
+        simulate(rx_deck(cn, nets, period, n, esd_lib(work)), work, "sq", ["done"], timeout=RX_TIMEOUT)
     except ToolError as e:
         if "timed out" not in str(e) and "Timestep too small" not in str(e):
             raise
@@ -231,12 +280,16 @@ def _rx_run(cn, nets, work, period, n):
                       f"steps from {s['below_a']:.2e} A to {s['above_a']:.2e} A at {s['v'] * 1e3:.0f} mV "
                       "reverse bias (reports/die.md)") from None
     d = np.loadtxt(work / "sq.txt")
+    if fwd is not None:
+        vh = supplies(cn)["VDDH"]
+        pads = (d[:, 1], d[:, 3 + 2 * NRX])          # the bond node and padres (STRESS)
+        fwd.append(float(max(max(v.max() - vh, -v.min()) for v in pads)))
     return d[:, 0], d[:, 1], [d[:, 3 + 2 * i] for i in range(NRX)]
 
 
-def rx_delays(cn, nets, work):
+def rx_delays(cn, nets, work, fwd: list | None = None):
     period = 4e-9
-    t, vp, ds = _rx_run(cn, nets, work / "slow", period, 2)
+    t, vp, ds = _rx_run(cn, nets, work / "slow", period, 2, fwd)
     hp, hd = supplies(cn)["VDDH"] / 2, corner(cn).vdd / 2
     out = []
     for vd in ds:
@@ -248,9 +301,9 @@ def rx_delays(cn, nets, work):
     return out
 
 
-def rx_pass(cn, nets, work, f_hz, shifts) -> list[bool]:
+def rx_pass(cn, nets, work, f_hz, shifts, fwd: list | None = None) -> list[bool]:
     period, n = 1 / f_hz, 4
-    t, _, ds = _rx_run(cn, nets, work / f"f{f_hz / 1e9:.3f}", period, n)
+    t, _, ds = _rx_run(cn, nets, work / f"f{f_hz / 1e9:.3f}", period, n, fwd)
     vdd = corner(cn).vdd
     res = []
     for vd, sh in zip(ds, shifts):
@@ -266,28 +319,35 @@ def rx_pass(cn, nets, work, f_hz, shifts) -> list[bool]:
     return res
 
 
-def rx_fmax(cn, nets, work, lo=0.5e9, hi=2.5e9, steps=3) -> dict:
+def rx_fmax(cn, nets, work, lo=0.1e9, hi=1.0e9, steps=4) -> dict:
     """Per-receiver highest passing rate: one bisection per receiver would cost NRX times
-    the runs; all NRX share each run, and each keeps its own bracket."""
+    the runs; all NRX share each run, and each keeps its own bracket. esd_forward_v: the
+    largest forward bias on the pad's diodes in any run (esd_lib); above ESD_FORWARD_MAX the
+    figure does not stand (an error)."""
     w = work / f"rx_{cn}"
-    dl = rx_delays(cn, nets, w)
+    fwd: list[float] = []
+    dl = rx_delays(cn, nets, w, fwd)
     shifts = [max(a, b) for a, b in dl]
-    if not all(rx_pass(cn, nets, w, lo, shifts)):
+    if not all(rx_pass(cn, nets, w, lo, shifts, fwd)):
         raise RuntimeError(f"{w}: some receiver fails even at {lo / 1e9:.2f} GHz")
     los, his = [lo] * NRX, [hi] * NRX
     for _ in range(steps):
         mids = [(a * b) ** 0.5 for a, b in zip(los, his)]
         # one run per distinct bracket (the receivers usually share it)
         for f in sorted(set(round(m, -3) for m in mids)):
-            ok = rx_pass(cn, nets, w, f, shifts)
+            ok = rx_pass(cn, nets, w, f, shifts, fwd)
             for i in range(NRX):
                 if round(mids[i], -3) == f:
                     if ok[i]:
                         los[i] = mids[i]
                     else:
                         his[i] = mids[i]
+    if max(fwd) > ESD_FORWARD_MAX:
+        raise RuntimeError(f"{w}: the pad's diodes were forward-biased by {max(fwd):.3f} V "
+                           f"(> {ESD_FORWARD_MAX} V): the deck's tt=0 diode cards (esd_lib) do not stand in "
+                           "for the kit's there")
     return {"fmax_ghz": [x / 1e9 for x in los], "delay_ns": [(a * 1e9, b * 1e9) for a, b in dl],
-            "bracket_ghz": [(a / 1e9, b / 1e9) for a, b in zip(los, his)]}
+            "bracket_ghz": [(a / 1e9, b / 1e9) for a, b in zip(los, his)], "esd_forward_v": max(fwd)}
 
 
 def rx_or_stall(cn, nets, work) -> dict:
