@@ -163,6 +163,17 @@ pad, 2.4 V or 3.3 V net. Rings: `scarpshift.die.dering` builds each ring's deck 
 routed die (6_final.v, the OpenRCX SPEF, Magic-extracted cells with parasitic caps, kit
 netlists for kit cells); the supplies ramp up from 0 V before the enable, as at power-up.
 Receiver array: `scarpshift.die.measure` (kit pad netlist in the path; see reports/die.md).
+ngspice-45 stalls on the kit's `darea`/`dperim` diode cards in that deck (their breakdown
+branch starts at -3 n Vt, a current step that tt = 700 ns turns into a charge step on the
+diode's 110 kOhm series node; `measure.esd_step` measures it), so the deck reads a local copy
+of the kit's diode library with tt = 0 on those two cards only (`measure.esd_lib`); every run
+measures the largest forward bias on the pad's diodes and the figure stands only below 0.3 V.
+The kit DRC of the die runs one KLayout per rule table (`--mp` = cores; on the die this is
+faster than `--mp=1`, 458 s against 604 s on 2 cores). Decaps go into the core before
+detailed routing (`die/pre_detail_route.tcl`), for GatPoly density.
+`make test` runs the die at tt (tests/test_62_die_flow.py: ORFS, kit DRC --no_density, the
+three LVS runs, both rings); the density DRC, the ss/ff rings and the receiver array are in
+`make die` only (their times: reports/die.md).
 
 ## The block (`make block`, `block/`)
 Every row cell of the library, placed and routed among the kit's cells by
