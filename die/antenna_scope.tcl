@@ -27,6 +27,13 @@ proc scarp_core_only_net { net } {
   return 1
 }
 
+proc scarp_core_is_filled {} {
+  foreach inst [[ord::get_db_block] getInsts] {
+    if { [string match sg13g2_decap_* [[$inst getMaster] getName]] } { return 1 }
+  }
+  return 0
+}
+
 if { [info commands scarp_kit_repair_antennas] == "" } {
   rename repair_antennas scarp_kit_repair_antennas
   proc repair_antennas { args } {
@@ -38,6 +45,13 @@ if { [info commands scarp_kit_repair_antennas] == "" } {
       }
     }
     puts "scarp: antenna repair may act on [llength $lifted] dont-touch nets of the 1.2 V domain"
+    # after detailed routing the core rows are full (decaps and fillers, die/pre_detail_route.tcl):
+    # a diode the routed die still needs has no site. Then the fillers make way; the platform's
+    # fill stage fills the gaps again with the rail-only FILL_CELLS after the re-route.
+    if { [scarp_core_is_filled] && [check_antennas] } {
+      puts "scarp: antenna violations after detailed routing: fillers removed to make room for diodes"
+      remove_fillers
+    }
     set rc [catch { uplevel 1 [list scarp_kit_repair_antennas {*}$args] } msg opts]
     foreach net $lifted { $net setDoNotTouch 1 }
     return -options $opts $msg
