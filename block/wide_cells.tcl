@@ -4,7 +4,9 @@
 # detailed router, DRT-0206). The bottom row pair takes the cells of `bottom` side by side
 # from the core's left edge, the top row pair those of `top`; all upright (R0: VSS at the
 # bottom, as an even kit row), on whole double rows from the core's bottom edge.
-set bottom {u_up3 u_rx}
+# scarp_lsbias follows the receiver: placed freely beside the 52.8 um dense receiver, it
+# got kit M2.b violations (11) from the detailed router at its left edge.
+set bottom {u_up3 u_rx u_bia}
 set top    {u_trx}
 set block [ord::get_db_block]
 set core  [$block getCoreArea]

@@ -179,13 +179,14 @@ CDL + lib/scarp.cdl) and runs the kit DRC (--no_density) and LVS (--run_mode=dee
 merged final GDS; a planted schematic fault must make LVS fail.
 The transceiver's PAD is the block's inout `pad_io` (data and enable from kit flops, DIN
 into one). The widest cells are fixed before global placement (`block/wide_cells.tcl`:
-`scarp_lsup3_lv` and `scarp_rxtol3` side by side in the bottom row pair, the 384 um
+`scarp_lsup3_lv`, `scarp_rxtol3` and `scarp_lsbias` side by side in the bottom row pair, the 384 um
 `scarp_trxtol3` in the top one, which sets the core's 403.2 um width): placed freely, the
 199.7 um `scarp_lsup3_lv` landed mid-core and a kit net left to cross its obstructions was
-left open by the detailed router (DRT-0206).
-Last run (`reports/block.md`): 26/26 row cells, utilisation 23 %, kit DRC 0, LVS match,
-worst setup slack +2.02 ns tt / +0.90 ns ss at 5 ns (through `scarp_lsup3_lv`), about
-3.4 min on 8 cores. The SDC gives `scarp_lsbias`'s bias outputs 8 cycles
+left open by the detailed router (DRT-0206); placed freely beside the 52.8 um dense receiver,
+`scarp_lsbias` got 11 kit M2.b violations from the detailed router at its left edge.
+Last run (`reports/block.md`): 26/26 row cells, utilisation 21 %, kit DRC 0, LVS match,
+worst setup slack +1.98 ns tt / +0.84 ns ss at 5 ns (through `scarp_lsup3_lv`: +2.03 /
++0.84), 288 s on 2 cores. The SDC gives `scarp_lsbias`'s bias outputs 8 cycles
 (its 40 ns settle: it sets the blockers' gates on a mode change, not per bit). The block
 found a fault the cells alone could not: a one-site fill between two kit cells left their
 overhanging pSD 0.25 um apart (pSD.b); fill and tap cells now draw the kit rows' pSD band

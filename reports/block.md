@@ -5,8 +5,8 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 ## Size
 
 - Die 45996 um^2, core 403.20 x 75.60 um = 30482 um^2
-- Cell area: ours (logic) 6107.3 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 811.0 um^2, kit fill/decap 23494.7 um^2
-- Utilisation (every cell but fill and decap, over the core): 22.7 %
+- Cell area: ours (logic) 5508.5 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 811.0 um^2, kit fill/decap 24093.4 um^2
+- Utilisation (every cell but fill and decap, over the core): 20.8 %
 - Our instances 27, of which dont-touch 27 
 
 ## Cells per type
@@ -42,11 +42,11 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | sg13g2_and2_1 | 2 | kit |
 | sg13g2_buf_1 | 10 | kit |
 | sg13g2_buf_16 | 3 | kit |
-| sg13g2_decap_4 | 17 | kit |
-| sg13g2_decap_8 | 1832 | kit |
+| sg13g2_decap_4 | 16 | kit |
+| sg13g2_decap_8 | 1876 | kit |
 | sg13g2_dfrbpq_1 | 9 | kit |
-| sg13g2_fill_1 | 25 | kit |
-| sg13g2_fill_2 | 16 | kit |
+| sg13g2_fill_1 | 27 | kit |
+| sg13g2_fill_2 | 28 | kit |
 | sg13g2_inv_1 | 2 | kit |
 | sg13g2_nand2_1 | 1 | kit |
 | sg13g2_or2_1 | 1 | kit |
@@ -59,8 +59,8 @@ Row cells of the library missing from the block: none.
 
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 2.024 | 0.299 | u_up3/X 2.066 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.902 | 0.474 | u_up3/X 0.902 |
+| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 1.982 | 0.298 | u_up3/X 2.028 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.843 | 0.472 | u_up3/X 0.843 |
 
 Worst path through our cells at tt:
 
@@ -72,15 +72,15 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
-                     0.120    0.120   clock network delay (propagated)
-            0.019    0.000    0.120 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.105    0.428    0.438    0.559 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.428    0.012    0.571 ^ _22_/A (sg13g2_xor2_1)
-   0.037    0.356    0.411    0.981 ^ _22_/X (sg13g2_xor2_1)
-            0.357    0.003    0.984 ^ u_up3/A (scarp_lsup3_lv)
-   0.011    0.415    0.950    1.934 ^ u_up3/X (scarp_lsup3_lv)
-            0.415    0.000    1.934 ^ hv_x3 (out)
-                              1.934   data arrival time
+                     0.121    0.121   clock network delay (propagated)
+            0.019    0.000    0.121 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.113    0.461    0.454    0.575 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.462    0.022    0.597 ^ _22_/A (sg13g2_xor2_1)
+   0.037    0.361    0.420    1.017 ^ _22_/X (sg13g2_xor2_1)
+            0.361    0.003    1.019 ^ u_up3/A (scarp_lsup3_lv)
+   0.012    0.415    0.953    1.972 ^ u_up3/X (scarp_lsup3_lv)
+            0.415    0.000    1.972 ^ hv_x3 (out)
+                              1.972   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -88,9 +88,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -1.934   data arrival time
+                             -1.972   data arrival time
 ---------------------------------------------------------------------------
-                              2.066   slack (MET)
+                              2.028   slack (MET)
 ```
 
 Worst path through our cells at ss:
@@ -103,15 +103,15 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
-                     0.185    0.185   clock network delay (propagated)
-            0.029    0.000    0.185 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.102    0.642    0.680    0.865 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.642    0.012    0.877 ^ _22_/A (sg13g2_xor2_1)
-   0.036    0.530    0.652    1.528 ^ _22_/X (sg13g2_xor2_1)
-            0.530    0.003    1.531 ^ u_up3/A (scarp_lsup3_lv)
-   0.011    0.684    1.567    3.098 ^ u_up3/X (scarp_lsup3_lv)
-            0.684    0.000    3.098 ^ hv_x3 (out)
-                              3.098   data arrival time
+                     0.186    0.186   clock network delay (propagated)
+            0.029    0.000    0.186 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.110    0.693    0.708    0.894 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.694    0.021    0.916 ^ _22_/A (sg13g2_xor2_1)
+   0.035    0.537    0.666    1.581 ^ _22_/X (sg13g2_xor2_1)
+            0.537    0.003    1.584 ^ u_up3/A (scarp_lsup3_lv)
+   0.012    0.685    1.573    3.157 ^ u_up3/X (scarp_lsup3_lv)
+            0.685    0.000    3.157 ^ hv_x3 (out)
+                              3.157   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -119,9 +119,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.098   data arrival time
+                             -3.157   data arrival time
 ---------------------------------------------------------------------------
-                              0.902   slack (MET)
+                              0.843   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
@@ -129,19 +129,19 @@ Path Type: max
 - Kit DRC (`run_drc.py --no_density`): **0 errors**
 - Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (33 circuit(s) match)
 
-## Run time (this machine, `nproc` = 8)
+## Run time (this machine, `nproc` = 2)
 
 | step | s |
 |---|---:|
 | ORFS synth | 4 |
-| ORFS floorplan | 6 |
-| ORFS place | 6 |
-| ORFS cts | 2 |
-| ORFS route | 105 |
-| ORFS finish | 10 |
+| ORFS floorplan | 7 |
+| ORFS place | 8 |
+| ORFS cts | 3 |
+| ORFS route | 157 |
+| ORFS finish | 11 |
 | census + STA | 1 |
 | write_cdl | 0 |
-| kit DRC | 58 |
-| kit LVS | 8 |
-| total | 201 |
+| kit DRC | 83 |
+| kit LVS | 13 |
+| total | 288 |
 
