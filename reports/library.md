@@ -27,7 +27,7 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 | scarp_nand2_1 | combinational | 9.1 | A->Y | 0.337 / 0.418 | 3.0 / 49.7 | 0.077 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
 | scarp_nor2_1 | combinational | 9.1 | A->Y | 0.523 / 0.305 | 3.0 / 49.6 | 0.079 | sg13g2_nor2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.529 / 0.344 | 3.1 / 49.7 | 0.083 |
 | scarp_predrv_1 | combinational | 20.0 | A->PU_N | 0.336 / 0.416 | 5.8 / 52.4 | 0.190 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
-| scarp_rxtol3 | level_shifter | 997.9 | PAD->DIN | 0.229 / 0.443 | 424.0 / 470.6 | 5.605 | - | - | - | - | - |
+| scarp_rxtol3 | level_shifter | 399.2 | PAD->DIN | 0.264 / 0.446 | 390.3 / 437.0 | 5.032 | - | - | - | - | - |
 | scarp_tapdh | tap | 7.3 | - | - | - | - | - | - | - | - | - |
 | scarp_tiehi | tie | 14.5 | - | - | - | 0.058 | - | - | - | - | - |
 | scarp_tielo | tie | 14.5 | - | - | - | 0.051 | - | - | - | - | - |
@@ -35,10 +35,10 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 
 ## Time to characterise the library
 
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.7 min** wall, 15.9 min of ngspice CPU; machine load average 11.0 at the start (2026-12-16 16:57 UTC).
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **1.1 min** wall, 5.8 min of ngspice CPU; machine load average 11.2 at the start (2026-12-16 17:03 UTC).
-- 1 cells x 3 corners (tt, ss, ff), 18 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.1 min** wall, 0.5 min of ngspice CPU; machine load average 8.5 at the start (2026-12-16 17:05 UTC).
 - 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.8 min** wall, 4.8 min of ngspice CPU; machine load average 7.8 at the start (2026-12-16 17:06 UTC).
 - 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **1.1 min** wall, 8.0 min of ngspice CPU; machine load average 5.3 at the start (2026-12-16 18:17 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **1.3 min** wall, 7.4 min of ngspice CPU; machine load average 8.5 at the start (2026-12-16 18:49 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 2 process(es) on CPUs 6,7: **3.3 min** wall, 6.5 min of ngspice CPU; machine load average 3.4 at the start (2026-12-16 21:20 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 2 process(es) on CPUs 6,7: **4.0 min** wall, 7.9 min of ngspice CPU; machine load average 12.3 at the start (2026-12-16 22:25 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.
