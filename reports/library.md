@@ -35,7 +35,10 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 
 ## Time to characterise the library
 
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **3.4 min** wall, 20.1 min of ngspice CPU; machine load average 8.1 at the start (2026-12-16 18:55 UTC).
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 4 process(es) on CPUs 2,3,4,5: **2.7 min** wall, 10.2 min of ngspice CPU; machine load average 9.7 at the start (2026-12-16 22:52 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.8 min** wall, 4.8 min of ngspice CPU; machine load average 7.8 at the start (2026-12-16 17:06 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **1.1 min** wall, 8.0 min of ngspice CPU; machine load average 5.3 at the start (2026-12-16 18:17 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **1.3 min** wall, 7.4 min of ngspice CPU; machine load average 8.5 at the start (2026-12-16 18:49 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 2 process(es) on CPUs 6,7: **3.3 min** wall, 6.5 min of ngspice CPU; machine load average 3.4 at the start (2026-12-16 21:20 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 2 process(es) on CPUs 6,7: **4.0 min** wall, 7.9 min of ngspice CPU; machine load average 12.3 at the start (2026-12-16 22:25 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.
