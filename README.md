@@ -170,7 +170,13 @@ of the kit's diode library with tt = 0 on those two cards only (`measure.esd_lib
 measures the largest forward bias on the pad's diodes and the figure stands only below 0.3 V.
 The kit DRC of the die runs one KLayout per rule table (`--mp` = cores; on the die this is
 faster than `--mp=1`, 458 s against 604 s on 2 cores). Decaps go into the core before
-detailed routing (`die/pre_detail_route.tcl`), for GatPoly density.
+detailed routing (`die/pre_detail_route.tcl`), so that the router sees their Metal1; when
+the routed die still needs an antenna diode they all make way (`remove_fillers` in
+`die/antenna_scope.tcl`) and the fill stage refills with rail-only cells. The kit's global
+GatPoly minimum (GFil.g, 15 %) is close on this pad-limited die (the kit io cells' band holds
+5 % GatPoly): the committed report gives the density by region (`flow.gatpoly_bands`). With
+the old 997.9 um^2 receiver it failed (14.84 % rail-only fill, 14.92 % with decaps); with the
+dense receiver the committed run (1 post-route diode, so rail-only fill) reaches 15.06 %.
 `make test` runs the die at tt (tests/test_62_die_flow.py: ORFS, kit DRC --no_density, the
 three LVS runs, both rings); the density DRC, the ss/ff rings and the receiver array are in
 `make die` only (their times: reports/die.md).
