@@ -262,6 +262,13 @@ sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
   breaks removes its GDS, netlist and record, so nothing stale passes for good.
 - `.ci/run` prints a time per stage; `build/reports/results.md` a time per step.
 - Measured, clean clones, `.ci/run` (make setup, make all, make test):
+  - **2 cores** (`taskset -c 0,1`; main at 687a31d: the dense receiver and the die in make
+    test): **3208 s (53.5 min)**: setup 56, make all 805, make test 2347 (419 passed). Slowest
+    tests: the die at tt 990 s (ORFS, kit DRC, three LVS runs, both rings), the routed block
+    325 s, rxtol3 planted faults 185 s. Four other cores ran `make die` meanwhile. The density
+    DRC, the ss/ff rings and the receiver array stay in `make die` (reports/die.md: 2269 s on 4
+    cores, 1126 s of it the measurements), because with them CI would pass 60 min on 2 cores.
+  Earlier runs, before the die was in make test:
   - **2 cores** (`taskset -c 0,1`; main at 0733cbc, 26 cells): **2125 s (35.4 min)**: setup 57,
     make all 964 (the Liberty at three corners included), make test 1103 (396 passed, none
     skipped). Slowest tests: the routed block 281 s, the damage classes' setup 112 s, rxtol3
