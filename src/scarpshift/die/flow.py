@@ -24,19 +24,34 @@ BUILD = ROOT / "build" / "die"
 TOP = "scarp_die"
 IO_CDL = "libs.ref/sg13g2_io/cdl/sg13g2_io.cdl"
 SEALRING = "libs.tech/klayout/tech/scripts/sealring.py"
+#: the kit's io cells in the pad ring: pads, io fillers, corners
+KIT_IO_CELL = re.compile(r"^(sg13g2_IOPad\w*|sg13g2_Filler\d+|sg13g2_Corner)$")
+#: everything of the pad ring: the kit's io cells, our bond pads, the seal ring
+IO_MASTER = re.compile(rf"^({KIT_IO_CELL.pattern[1:-1]}|scarp_bondpad|scarp_die_sealring)$")
 
 
 def _say(msg: str) -> None:
     print(f"[die] {msg}", flush=True)
 
 
+def _config_box(var: str) -> tuple[float, float, float, float]:
+    """`export <var> = x0 y0 x1 y1` of die/config.mk, in um."""
+    for ln in (SRC / "config.mk").read_text().splitlines():
+        if ln.startswith(f"export {var}"):
+            x0, y0, x1, y1 = map(float, ln.split("=", 1)[1].split())
+            return x0, y0, x1, y1
+    raise pnr.BlockError(f"{SRC / 'config.mk'}: no `export {var}`; add it")
+
+
 def die_size() -> tuple[float, float]:
     """The die's width and height in um, from DIE_AREA in die/config.mk."""
-    for ln in (SRC / "config.mk").read_text().splitlines():
-        if ln.startswith("export DIE_AREA"):
-            x0, y0, x1, y1 = map(float, ln.split("=", 1)[1].split())
-            return x1 - x0, y1 - y0
-    raise pnr.BlockError(f"{SRC / 'config.mk'}: no `export DIE_AREA`; add it")
+    x0, y0, x1, y1 = _config_box("DIE_AREA")
+    return x1 - x0, y1 - y0
+
+
+def core_box() -> tuple[float, float, float, float]:
+    """CORE_AREA of die/config.mk in um."""
+    return _config_box("CORE_AREA")
 
 
 def io_cdl(out: Path) -> Path:
@@ -87,15 +102,6 @@ def fill(gds: Path, out: Path) -> Path:
     return out
 
 
-def core_box() -> tuple[float, float, float, float]:
-    """CORE_AREA of die/config.mk in um."""
-    for ln in (SRC / "config.mk").read_text().splitlines():
-        if ln.startswith("export CORE_AREA"):
-            x0, y0, x1, y1 = map(float, ln.split("=", 1)[1].split())
-            return x0, y0, x1, y1
-    raise pnr.BlockError(f"{SRC / 'config.mk'}: no `export CORE_AREA`; add it")
-
-
 def gatpoly_bands(gds: Path) -> list[tuple[str, float, float]]:
     """GatPoly density (drawn and fill, merged) of the filled die by region, from its layout:
     the core area, the kit io cells (pads, corners, io fillers: their instance boxes), our bond
@@ -115,7 +121,7 @@ def gatpoly_bands(gds: Path) -> list[tuple[str, float, float]]:
         n = inst.cell.name
         if n == "scarp_bondpad":
             pads.insert(inst.bbox())
-        elif re.match(r"^(sg13g2_IOPad\w*|sg13g2_Filler\d+|sg13g2_Corner)$", n):
+        elif KIT_IO_CELL.match(n):
             io.insert(inst.bbox())
     w, h = die_size()
     die = um((0, 0, w, h))
@@ -188,9 +194,6 @@ def drc(gds: Path, density: bool, rd: Path) -> dict:
     return {"errors": sum(c.values()), "by_rule": dict(c), "report": dbs[0]}
 
 
-IO_MASTER = re.compile(r"^(sg13g2_IOPad\w*|sg13g2_Filler\d+|sg13g2_Corner|scarp_bondpad|scarp_die_sealring)$")
-
-
 def core_cdl(src: Path, out: Path) -> Path:
     """The die's schematic without the pad ring: every instance of a kit io cell, corner,
     io filler or bond pad dropped from the top subcircuit, and with them the top's pad and
@@ -256,8 +259,8 @@ def kit_io_lvs(census: dict, io_cdl_path: Path, rd: Path) -> dict[str, dict]:
     from ..verify.lvs import kit_lvs
     out = {}
     for name in sorted(census):
-        if not re.match(r"^(sg13g2_IOPad\w*|sg13g2_Filler\d+)$", name):
-            continue
+        if not KIT_IO_CELL.match(name) or name == "sg13g2_Corner":
+            continue        # the corner has no devices (the kit deck mismatches any such cell)
         d = rd / name
         if d.exists():
             shutil.rmtree(d)
