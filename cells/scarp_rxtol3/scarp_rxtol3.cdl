@@ -20,9 +20,17 @@
 *   swing) and MCQ (gate G2, channel PAD: the lower part) couple each edge onto G2; MCQ is
 *   sized so that after the falling edge G2 approaches VDD from below (nothing on the pad side
 *   is left above VDD during its settling).
-* - MPF (gate N2) pulls G2 to VDD as soon as node 2 falls (the paper's MP4 role); the latch
-*   MPA/MPB/MNB/MNA between VDD and VDD2 completes and holds G2/G2B. MNA (weak) returns G2 to
-*   VDD from below; weak so that the diode string can still lift G2 on a slow pad rise.
+* - MPF (gate N2) pulls G2 to VDD as soon as node 2 falls (the paper's MP4 role), from above
+*   and from below; the latch MPA/MPB/MNB between VDD and VDD2 completes and holds G2/G2B.
+* - Issue 30: nothing holds G2 at VDD while the pad is high. A weak MNA (G2 to VDD, gate G2B)
+*   used to; on a pad edge slower than about 30 ns (tt), which couples nothing onto G2, N1 went
+*   high, MNS2 pulled at G2B against MPB (on, G2 at VDD) and G2B stopped at 2.09 V, where MNA
+*   still held G2 at 1.28 V against MPA and the diode string: a second DC state with the pad
+*   high (MN2 at 2.02 V, 613 uA from VDD2) that any slow edge, a pull-up onto a bus, or a DC
+*   sweep reached. MNA is gone: G2 at VDD is now held only by MPF (gate N2, off while node 2
+*   is high) and the MPL1 branch (switch on NB, off while the pad is high), so with the pad
+*   high the only DC state is G2 at VDD2 (a DC sweep of the pad flips G2 at 1.0-1.2 V pad in
+*   tt, ss, ff, sf, fs, and ss/tt at -40, 25 and 125 C). Its gate line in the rows is empty.
 * - Static pull-downs (the scarp_lsbias principle): a voltage limiter MPL* (gate VDD, body
 *   on its source in a well of its own), a cascode MNC* (gate VDD) and a switch MNS* pull
 *   G2 to VDD while the pad is low (NB high) and G2B while it is high (N1 high); MPX* hold
@@ -74,7 +82,6 @@ MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.45u l=0.13u ng=2
 MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=5.6u l=0.13u ng=7
 MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=11.52u l=130.00n ng=12
-MNA G2 G2B VDD VSS sg13_lv_nmos m=1 w=0.5u l=1.0u ng=1
 * static pull-downs
 MPL1 G2 VDD Y1 G2 sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 MNC1 Y1 VDD X1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1

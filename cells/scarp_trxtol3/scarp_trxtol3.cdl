@@ -10,8 +10,11 @@
 * G2: the receive path of scarp_rxtol3 (issue 14) copied, G2 being MN2's gate itself, with the
 * receiver's fix (branch rx2, 45920f8): node 2 is restored through MNR (gate PAD), so it never
 * lifts node 2 above pad - Vt and the cell cannot drive its released pad (the old MPRC held a
-* pad pulled low through 10 kohm at 1.78 V); MP1 a weak keeper; MNA completes the G2 latch; MNP
-* (gate N2) restores node 1 while node 2 is high.
+* pad pulled low through 10 kohm at 1.78 V); MP1 a weak keeper; MNP (gate N2) restores node 1
+* while node 2 is high. Issue 30: the receiver's MNA (G2 to VDD, gate G2B) is gone here too: on a
+* slow pad rise it held G2 at 1.29 V against MPA (G2B stopped at 2.09 V by MPB against MNS2), a
+* second DC state with the pad high (MN2 at 2.01 V, 705 uA from VDD2). G2 at VDD is held by MPF
+* (off while node 2 is high) and the MPL1 branch (off while the pad is high) alone.
 * Issue 8 (receive at speed): MPF's and MPK's VDD terminals were on G1. G1 is MN1's 48u gate and
 * follows its channel on every pad edge (1.9 V on a rise, 1.0 V on a fall, extracted, tt): N2X
 * followed G1 below VDD (MPR above 1.2 V) and MPF passed G2's charge into G1; and G2 rose 0.15 V
@@ -111,7 +114,6 @@ MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=3.2u l=0.13u ng=4
 MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=7.2u l=0.13u ng=9
 MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=9.0u l=130.00n ng=9
-MNA G2 G2B VDD VSS sg13_lv_nmos m=1 w=0.5u l=1.0u ng=1
 * static pull-downs
 MPL1 G2 VDD Y1 G2 sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 MNC1 Y1 VDD X1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1

@@ -5,7 +5,10 @@ pull resistor to 0 and to the pad's high level (``level``, default the kit's I/O
 the corner), for each stated resistance. To find a keeper that holds the opposite state,
 every case starts from it: the supplies ramp up (``ramp_ns``) while a strong driver
 (``source_ohm``) holds the pad at the opposite level; the driver is then switched off and the
-pad is left to the pull for ``settle_ns``. Judged twice, at the end of the transient and at
+pad is left to the pull for ``settle_ns``. With ``pads_pf`` (a list of bus capacitances on
+the pad, pF; default none) every case is also run with that capacitance on the pad: a pull-up
+through 10 kOhm onto 10 pF is a 100 ns edge, and a cell that only an edge's coupling moves to
+its right state fails there; the pad is then left for at least ten time constants. Judged twice, at the end of the transient and at
 the DC operating point reached from its end state (nodesets, as the overstress check):
 
 - the pad ends within ``tolerance`` x level of the pulled level;
@@ -41,6 +44,7 @@ class PullResult:
     pin: str
     pulled: float       # V, the level the resistor pulls to
     ohm: float
+    cpad_pf: float      # bus capacitance on the pad, pF
     v_end: float        # pad at the end of the transient, V
     i_end: float        # current the cell sources into the pad at the end of the transient, A
     v_dc: float         # pad at the DC operating point, V
@@ -61,7 +65,8 @@ def _cfg(spec) -> dict:
     return c
 
 
-def run_case(spec, netlist: Path, work: Path, c: Corner, pin: str, low: bool, ohm: float, cfg: dict) -> PullResult:
+def run_case(spec, netlist: Path, work: Path, c: Corner, pin: str, low: bool, ohm: float, cfg: dict,
+             cpad_pf: float = 0.0) -> PullResult:
     base = c.model.replace("mos_", "")
     sup = {k: _volts(v, c.vdd, base) for k, v in spec.raw["overstress"]["supplies"].items()}
     sup["VSS"] = 0.0
@@ -69,14 +74,15 @@ def run_case(spec, netlist: Path, work: Path, c: Corner, pin: str, low: bool, oh
     pulled, held = (0.0, high) if low else (high, 0.0)
     ramp = float(cfg.get("ramp_ns", 20)) * 1e-9
     release = ramp + float(cfg.get("hold_ns", 10)) * 1e-9
-    t_end = release + float(cfg.get("settle_ns", 100)) * 1e-9
+    tau = ohm * cpad_pf * 1e-12
+    t_end = release + max(float(cfg.get("settle_ns", 100)) * 1e-9, 10 * tau)
     rdrv = float(cfg.get("source_ohm", 50))
     tol = float(cfg.get("tolerance", 0.1)) * high
     imax = float(cfg.get("max_ua", 1.0)) * 1e-6
     pins = subckt_pins(netlist, spec.name)
     if pin not in pins:
         raise CellError(f"{spec.folder / 'cell.yaml'}: input_current pin {pin} is not a pin of {spec.name}")
-    name = f"ic_{pin}_{'lo' if low else 'hi'}_{ohm:g}"
+    name = f"ic_{pin}_{'lo' if low else 'hi'}_{ohm:g}" + (f"_{cpad_pf:g}pF" if cpad_pf else "")
     lines = [f"* {spec.name} input current: {pin} pulled to {pulled:g} V through {ohm:g} ohm, corner {c.name}",
              header(c, hv=True).rstrip(), f".include {Path(netlist).resolve()}"]
     src = []
@@ -89,14 +95,15 @@ def run_case(spec, netlist: Path, work: Path, c: Corner, pin: str, low: bool, oh
     # the opposite level, held by a strong driver through a switch that opens at `release`
     lines += [f"VDRV drv 0 {held}", f"VCTL ctl 0 PWL(0 1 {release:.4e} 1 {release + 1e-10:.4e} 0)",
               f"SDRV drv {pin} ctl 0 swdrv", f".model swdrv sw vt=0.5 vh=0.1 ron={rdrv} roff=1e15",
-              f"VPULL pull 0 {pulled}", f"RPULL {pin} pull {ohm}",
+              f"VPULL pull 0 {pulled}", f"RPULL {pin} pull {ohm}"] + \
+             ([f"CPAD {pin} 0 {cpad_pf * 1e-12}"] if cpad_pf else []) + [
               f"X1 {' '.join(pins)} {spec.name}"]
     from .overstress import read_devices
     _, devs, _ = read_devices(netlist, spec.name)
     internal = sorted({n for d in devs for n in (d.d, d.g, d.s, d.b)} - set(pins))
     internal = [n for n in internal if "#" not in n]   # unlabelled nets get no nodeset
     lines += [".control", "set noaskquit", "option method=gear",
-              f"tran 20p {t_end:.4e}", f"wrdata {name}.txt v({pin}) i(VPULL)",
+              f"tran {max(20e-12, t_end / 10000):.3e} {t_end:.4e}", f"wrdata {name}.txt v({pin}) i(VPULL)",
               "let k = length(time) - 1", f"let r_v = v({pin})[k]", "let r_i = i(VPULL)[k]",
               "echo RESULT v_end $&r_v", "echo RESULT i_end $&r_i"] + \
              [ln for j, n in enumerate(internal)
@@ -118,7 +125,7 @@ def run_case(spec, netlist: Path, work: Path, c: Corner, pin: str, low: bool, oh
     dc = simulate("\n".join(op), work, f"{name}_op", ["v_dc", "i_dc"])
     # i(VPULL) is the current from `pull` through VPULL to ground, i.e. what the cell pushes
     # through the resistor into the pull source: positive = the cell sources into its pad
-    r = PullResult(c.name, pin, pulled, ohm, tr["v_end"], tr["i_end"], dc["v_dc"], dc["i_dc"])
+    r = PullResult(c.name, pin, pulled, ohm, cpad_pf, tr["v_end"], tr["i_end"], dc["v_dc"], dc["i_dc"])
     for what, v, i in (("end of transient", r.v_end, r.i_end), ("DC", r.v_dc, r.i_dc)):
         if abs(v - pulled) > tol:
             r.failures.append(f"input current: {pin} pulled to {pulled:g} V through {ohm:g} ohm sits at {v:.3f} V "
@@ -133,15 +140,18 @@ def run(spec, netlist: Path, work: Path, corners=("tt", "ss")) -> list[PullResul
     """Every pin, pull level, resistance and corner, side by side."""
     cfg = _cfg(spec)
     ohms = [float(x) for x in cfg.get("pulls_ohm", [10000, 1000])]
-    jobs = [(cn, p, low, o) for cn in corners for p in cfg["pins"] for low in (True, False) for o in ohms]
+    caps = [0.0] + [float(x) for x in cfg.get("pads_pf") or [] if float(x) > 0]
+    jobs = [(cn, p, low, o, cp) for cn in corners for p in cfg["pins"] for low in (True, False) for o in ohms
+            for cp in caps]
     with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
-        return list(ex.map(lambda j: run_case(spec, netlist, work / j[0], corner(j[0]), j[1], j[2], j[3], cfg), jobs))
+        return list(ex.map(lambda j: run_case(spec, netlist, work / j[0], corner(j[0]), j[1], j[2], j[3], cfg, j[4]),
+                           jobs))
 
 
 def report(results: list[PullResult]) -> list[str]:
-    lines = ["| corner | pin | pulled to | through | pad end / DC (V) | current into pad end / DC (uA) | result |",
-             "|---|---|---:|---:|---|---|---|"]
+    lines = ["| corner | pin | pulled to | through | bus cap | pad end / DC (V) | current into pad end / DC (uA) | result |",
+             "|---|---|---:|---:|---:|---|---|---|"]
     for r in results:
-        lines.append(f"| {r.corner} | {r.pin} | {r.pulled:g} V | {r.ohm / 1e3:g} kohm | {r.v_end:.3f} / {r.v_dc:.3f} | "
+        lines.append(f"| {r.corner} | {r.pin} | {r.pulled:g} V | {r.ohm / 1e3:g} kohm | {r.cpad_pf:g} pF | {r.v_end:.3f} / {r.v_dc:.3f} | "
                      f"{r.i_end * 1e6:.3f} / {r.i_dc * 1e6:.3f} | {'PASS' if r.ok else 'FAIL'} |")
     return lines

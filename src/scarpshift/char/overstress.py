@@ -12,6 +12,14 @@ reported, never failed. Also failed: static supply current above the cell's stat
 a node that has not settled by the end, and an expected level (output or internal node)
 not reached within its stated time after the last input edge.
 
+Edge rate: a mode's inputs switch in ``edge_ps`` (the cell's value, or the mode's own, e.g. a
+100 ns pad edge), each step ``step_ns`` after the last; an edge not shorter than its step is
+refused. Every mode is also run *quasi-static*: the same sequence as one DC sweep, each
+source moved along the mode's path in steps of at most 5 mV, each point continuing from
+the one before. That is the state an infinitely slow edge leaves (a latch that only edge
+coupling flips stays unflipped there); every held state of the sweep is judged as the DC
+above (limits, static currents), the last also against the expected levels.
+
 Stress time: for every device, quantity and input edge (and the end of a supply ramp),
 the time the quantity spends above the limit between that edge and the next (or the end
 of the run), judged at the same 1 mV resolution as the DC values (above means above
@@ -108,6 +116,7 @@ class ModeResult:
     currents: dict
     failures: list[str] = field(default_factory=list)
     period: float = 0.0   # the benchmark period the stress shares refer to, s (0: none stated)
+    qs_worst: str = ""    # the worst DC device of the quasi-static run (the sequence as a DC sweep)
 
     @property
     def ok(self) -> bool:
@@ -158,31 +167,61 @@ def _volts(expr, core: float, kind: str = "tt") -> float:
     return float(eval(e))  # digits and operators only, checked above
 
 
-def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -> ModeResult:
+@dataclass
+class Plan:
+    """A mode's sources as the transient and the quasi-static sweep both follow them."""
+    sup: dict            # supply -> level (V), VSS 0
+    drive: dict          # driven pin -> level (V) of a 1
+    sup_seqs: dict       # stepped supplies -> 0/1 steps
+    seqs: dict           # driven pins of this mode -> 0/1 steps
+    nsteps: int
+    ramp: float          # s; 0: supplies on from the start
+    step: float          # s between input edges
+    edge: float          # s, each input edge
+    hold: float          # s after the last step
+    rsrc: float          # ohm in series with each driven pin
+
+    def level(self, src: str, k: int) -> float:
+        """A source's level at step k (0: the start, before any edge)."""
+        if src in self.seqs:
+            q = self.seqs[src]
+            return self.drive[src] * q[min(k, len(q) - 1)]
+        if src in self.sup_seqs:
+            q = self.sup_seqs[src]
+            return self.sup[src] * q[min(k, len(q) - 1)]
+        return self.sup[src]
+
+
+def _timing(spec, mode: str, cfg: dict, m: dict) -> tuple[float, float, float, float]:
+    """Step, edge, hold and ramp of a mode (s): the cell's values, which a mode may override
+    (``edge_ps``, ``step_ns``, ``hold_ns``; e.g. a slow pad edge). An edge as long as its step
+    or longer would write a source whose times run backwards: refused, never simulated."""
+    where = f"{spec.folder / 'cell.yaml'}: overstress mode {mode}"
+    vals = {}
+    for key, unit in (("step_ns", 1e-9), ("hold_ns", 1e-9), ("edge_ps", 1e-12), ("ramp_ns", 1e-9)):
+        dflt = {"step_ns": 10, "hold_ns": 30, "edge_ps": 100, "ramp_ns": 100}[key]
+        v = m.get(key, cfg.get(key, dflt)) if key != "ramp_ns" else cfg.get(key, dflt)
+        try:
+            v = float(v)
+        except (TypeError, ValueError):
+            raise CellError(f"{where}: {key} must be a number, not {v!r}") from None
+        if not v > 0:
+            raise CellError(f"{where}: {key} must be above 0 (it is {v:g})")
+        vals[key] = v * unit
+    if vals["edge_ps"] >= vals["step_ns"]:
+        raise CellError(f"{where}: an edge of {vals['edge_ps'] * 1e9:g} ns is not shorter than the step of "
+                        f"{vals['step_ns'] * 1e9:g} ns (the steps would overlap); set step_ns above the edge")
+    return vals["step_ns"], vals["edge_ps"], vals["hold_ns"], vals["ramp_ns"] if m.get("ramp") else 0.0
+
+
+def plan(spec, mode: str, c: Corner, cfg: dict) -> Plan:
     m = cfg["modes"][mode]
-    text = Path(netlist).read_text()
-    if "#" in text:  # unlabelled nets (e.g. a net a planted fault cut off): give them probe-able names
-        work.mkdir(parents=True, exist_ok=True)
-        # one file per mode: the modes of a corner run side by side in the same folder, and a
-        # shared file was read half-written by one mode while another rewrote it
-        netlist = work / f"{Path(netlist).stem}_{mode}_probe.spice"
-        netlist.write_text(text.replace("#", "_h"))
-    pins, devs, body = read_devices(netlist, spec.name)
     base = c.model.replace("mos_", "")
     # a mode may override supplies and drive levels (e.g. a switched-off domain: VDD: 0)
     sup = {k: _volts(v, c.vdd, base) for k, v in {**cfg["supplies"], **(m.get("supplies") or {})}.items()}
     sup["VSS"] = 0.0
     drive = {k: _volts(v, c.vdd, base) for k, v in {**(cfg.get("drive") or {}), **(m.get("drive") or {})}.items()}
-    ramp = float(cfg.get("ramp_ns", 100)) * 1e-9 if m.get("ramp") else 0.0
-    step = float(cfg.get("step_ns", 10)) * 1e-9
-    hold = float(cfg.get("hold_ns", 30)) * 1e-9
-    edge = float(cfg.get("edge_ps", 100)) * 1e-12
-    rsrc = float(cfg.get("source_ohm", 50))
-    lines = [f"* {spec.name} overstress, mode {mode}, corner {c.name}", header(c, hv=True).rstrip(),
-             f".include {Path(netlist).resolve()}"]
-    t = ramp
-    last_edge = ramp
-    edges = [ramp]
+    step, edge, hold, ramp = _timing(spec, mode, cfg, m)
     # a supply may step like an input (e.g. ``VDD: [1, 1, 0]``: a domain switched off
     # mid-mode, in a stated order with the other edges), in units of its level
     sup_seqs = {s: m[s] for s in sup if s != "VSS" and s in m}
@@ -194,6 +233,123 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
                             f"cannot be ramped as well")
     seqs = {p: m[p] for p in drive if p in m}
     nsteps = max([len(v) for v in seqs.values()] + [len(v) for v in sup_seqs.values()] + [1])
+    return Plan(sup, drive, sup_seqs, seqs, nsteps, ramp, step, edge, hold, float(cfg.get("source_ohm", 50)))
+
+
+def _dc_stress(devs, v: dict) -> dict[str, dict]:
+    """Per device: |Vgs|, |Vgd|, |Vds| of one DC state, at the report's 1 mV resolution."""
+    return {d.name: {k: round(x, 3) for k, x in (("vgs", abs(v[d.g] - v[d.s])), ("vgd", abs(v[d.g] - v[d.d])),
+                                                   ("vds", abs(v[d.d] - v[d.s])))} for d in devs}
+
+
+def _level_target(cfg: dict, c: Corner, node: str, want, sup_end: dict) -> float:
+    if isinstance(want, str):
+        return sup_end[want]
+    return float(want) * sup_end.get(cfg.get("domains", {}).get(node, "VDD"), c.vdd)
+
+
+def quasi_static(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict, p: Plan,
+                 head: list[str], devs, names: dict, safe: dict) -> tuple[list[str], str]:
+    """The mode's sequence at an infinitely slow rate: one DC sweep that moves every source
+    along the mode's path (the supplies' ramp, then each step's edges together), each point
+    continuing from the one before, so the cell goes where a slow edge takes it, whatever
+    edge coupling would do. Every held state (each step's end) is judged as the transient's
+    DC: device limits and static currents; the last also against the expected levels.
+    Returns the failures (prefixed 'quasi-static:') and the worst DC device of the run."""
+    marks = ([0.0] if p.ramp else []) + list(range(p.nsteps))   # path points: one per held state
+    segs = len(marks) - 1
+
+    def values(src: str) -> list[float]:
+        out = []
+        for i in range(len(marks)):
+            if p.ramp and i == 0:
+                out.append(p.level(src, 0) if src in p.seqs else 0.0)
+            else:
+                out.append(p.level(src, i - (1 if p.ramp else 0)))
+        return out
+
+    srcs = [s for s in p.sup if s != "VSS"] + list(p.seqs)
+    path = {s: values(s) for s in srcs}
+    # each held state is a plateau of the path (from k to k + HOLD), so it is judged at its exact
+    # levels; between plateaus every source moves at most 5 mV from one point to the next
+    hold = 0.2
+    dv = max([abs(b - a) for v in path.values() for a, b in zip(v[:-1], v[1:])] + [0.0])
+    per = next(n for n in (50, 100, 200, 250, 500, 1000, 2000, 4000, 5000, 10000)
+               if n == 10000 or dv / ((1 - hold) * n) <= 0.005)
+    lines = list(head) + ["VQS QS 0 0", "VVSS VSS 0 0"]
+
+    def src_lines(name: str, node: str, vals: list[float]) -> list[str]:
+        """An independent source at the path's first level (so the first operating point is
+        found as the transient's is, source stepping included) on a behavioural source that
+        adds the path's change from there."""
+        if not segs:
+            return [f"V{name} {node} 0 {vals[0]}"]
+        pts = ", ".join(f"{i}, {v - vals[0]:.6g}, {i + hold:g}, {v - vals[0]:.6g}" for i, v in enumerate(vals))
+        return [f"V{name} {node} {node}_b {vals[0]}", f"B{name} {node}_b 0 V=pwl(v(QS), {pts})"]
+
+    for s in p.sup:
+        if s != "VSS":
+            lines += src_lines(s, s, path[s])
+    for pin in p.seqs:
+        lines += src_lines(f"IN_{pin}", f"{pin}_src", path[pin]) + [f"RS_{pin} {pin}_src {pin} {p.rsrc}"]
+    vecs = [f"v({safe[n]})" for n in names["nodes"]] + [f"i(V{s})" for s in p.sup if s != "VSS"] + \
+           [f"i(VIN_{pin})" for pin in p.seqs]
+    an = f"dc VQS 0 {segs + hold:g} {1 / per:g}" if segs else "op"
+    lines += [".control", "set noaskquit", an, f"wrdata qs_{mode}.txt {' '.join(vecs)}", "echo RESULT done 1",
+              ".endc", ".end", ""]
+    simulate("\n".join(lines), work, f"qs_{mode}", ["done"])
+    import numpy as np
+    d = np.loadtxt(work / f"qs_{mode}.txt")
+    d = d[None, :] if d.ndim == 1 else d
+    cols_n = names["nodes"] + [f"I_{s}" for s in p.sup if s != "VSS"] + [f"I_{pin}" for pin in p.seqs]
+    lim = limits()
+    imax = float(cfg.get("max_static_ua", 1.0)) * 1e-6
+    failures, worst = [], (-1.0, "")
+    for k in range(1 if segs else 0, len(marks)):
+        row = d[int(np.argmin(np.abs(d[:, 0] - (k + hold / 2))))] if segs else d[0]
+        v = {n: float(row[2 * i + 1]) for i, n in enumerate(cols_n)}
+        v["VSS"] = 0.0
+        state = f"state {k} of {segs}" if segs else "the held state"
+        kinds = {x.name: x.kind for x in devs}
+        for dn, q in _dc_stress(devs, v).items():
+            for key, x in q.items():
+                nm = names["label"][dn]
+                if x / lim[kinds[dn]] > worst[0]:
+                    worst = (x / lim[kinds[dn]], f"{nm}: {key} {x:.3f} V ({state})")
+                if x > lim[kinds[dn]]:
+                    failures.append(f"quasi-static: overstress: {nm} DC {key}={x:.3f} V > {lim[kinds[dn]]} V ({state})")
+        for s in [s for s in p.sup if s != "VSS"] + list(p.seqs):
+            i = v[f"I_{s}"]
+            if abs(i) > imax:
+                failures.append(f"quasi-static: static current: {s} draws {abs(i) * 1e6:.2f} uA > "
+                                f"{imax * 1e6:g} uA ({state})")
+        if k == len(marks) - 1:
+            sup_end = {s: (path[s][-1] if s in path else 0.0) for s in p.sup}
+            tol = float(cfg.get("level_tolerance", 0.1)) * c.vdd
+            for node, want in (cfg["modes"][mode].get("expect") or {}).items():
+                target = _level_target(cfg, c, node, want, sup_end)
+                if abs(v[node] - target) > tol:
+                    failures.append(f"quasi-static: settle: {node} ends at {v[node]:.2f} V, not {target:.2f} V")
+    return failures, worst[1]
+
+
+def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -> ModeResult:
+    m = cfg["modes"][mode]
+    text = Path(netlist).read_text()
+    if "#" in text:  # unlabelled nets (e.g. a net a planted fault cut off): give them probe-able names
+        work.mkdir(parents=True, exist_ok=True)
+        # one file per mode: the modes of a corner run side by side in the same folder, and a
+        # shared file was read half-written by one mode while another rewrote it
+        netlist = work / f"{Path(netlist).stem}_{mode}_probe.spice"
+        netlist.write_text(text.replace("#", "_h"))
+    pins, devs, body = read_devices(netlist, spec.name)
+    p = plan(spec, mode, c, cfg)
+    sup, drive, sup_seqs, seqs = p.sup, p.drive, p.sup_seqs, p.seqs
+    ramp, step, hold, edge, rsrc, nsteps = p.ramp, p.step, p.hold, p.edge, p.rsrc, p.nsteps
+    lines = [f"* {spec.name} overstress, mode {mode}, corner {c.name}", header(c, hv=True).rstrip(),
+             f".include {Path(netlist).resolve()}"]
+    last_edge = ramp
+    edges = [ramp]
 
     def pwl(level: float, seq: list) -> str:
         nonlocal last_edge
@@ -216,21 +372,25 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
             lines.append(f"V{s} {s} 0 PWL(0 0 {ramp:.4e} {v})")
         else:
             lines.append(f"V{s} {s} 0 {v}")
-    for p, seq in seqs.items():
-        lines.append(f"VIN_{p} {p}_src 0 {pwl(drive[p], seq)}")
-        lines.append(f"RS_{p} {p}_src {p} {rsrc}")
+    for pn, seq in seqs.items():
+        lines.append(f"VIN_{pn} {pn}_src 0 {pwl(drive[pn], seq)}")
+        lines.append(f"RS_{pn} {pn}_src {pn} {rsrc}")
     t_end = ramp + (nsteps - 1) * step + hold
-    for o, cap in (cfg.get("loads_ff") or {}).items():
-        lines.append(f"CL_{o} {o} 0 {float(cap) * 1e-15}")
-    lines.append(f"X1 {' '.join(pins)} {spec.name}")
+    loads = [f"CL_{o} {o} 0 {float(cap) * 1e-15}" for o, cap in (cfg.get("loads_ff") or {}).items()]
+    lines += loads
+    inst = f"X1 {' '.join(pins)} {spec.name}"
+    lines.append(inst)
     nodes = sorted({n for d in devs for n in (d.d, d.g, d.s, d.b)})
-    internal = [n for n in nodes if n not in pins]
     safe = {n: n if n in pins else f"x1.{n}" for n in nodes}
     bad_names = [n for n in nodes if not re.fullmatch(r"[A-Za-z0-9_]+", n)]
     if bad_names:
         raise ToolError(f"{netlist}: node names {bad_names[:3]} cannot be probed; label the nets in the layout")
     vecs = [f"v({safe[n]})" for n in nodes] + [f"i(V{s})" for s in sup] + [f"i(VIN_{p})" for p in seqs]
-    tstep = min(edge / 5, 10e-12)
+    # the largest time step: 10 ps on the 100 ps edges of the fast modes (as always); a slow
+    # edge (a mode's own edge_ps) allows a hundredth of it and a long run a 20000th of its
+    # length, so a microsecond hold does not take a hundred thousand steps (the solver still
+    # shortens them at every breakpoint of the sources and wherever the cell switches)
+    tstep = max(min(edge / 5, 10e-12), edge / 100, t_end / 20000)
     lines += [".control", "set noaskquit", "option method=gear",
               f"tran {tstep:.3e} {t_end:.4e}", f"wrdata {mode}.txt {' '.join(vecs)}", "echo RESULT done 1",
               ".endc", ".end", ""]
@@ -246,11 +406,12 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
     op = [ln for ln in lines[:lines.index(".control")] if not ln.startswith(("V", "RS_"))]
     for s, v in sup.items():
         op.append(f"V{s} {s} 0 {v * sup_seqs[s][-1] if s in sup_seqs else v}")
-    for p, seq in seqs.items():
-        op += [f"VIN_{p} {p}_src 0 {drive[p] * seq[-1]}", f"RS_{p} {p}_src {p} {rsrc}"]
+    for pn, seq in seqs.items():
+        op += [f"VIN_{pn} {pn}_src 0 {drive[pn] * seq[-1]}", f"RS_{pn} {pn}_src {pn} {rsrc}"]
+    internal = [n for n in nodes if n not in pins]
     op += [f".nodeset v({safe[n]})={cols[n][-1]:.6f}" for n in internal]
     op += [".control", "set noaskquit", "op"] + [f"echo RESULT {n} $&v({safe[n]})" for n in nodes] + \
-          [f"echo RESULT I_{s} $&i(V{s})" for s in sup] + [f"echo RESULT I_{p} $&i(VIN_{p})" for p in seqs] + \
+          [f"echo RESULT I_{s} $&i(V{s})" for s in sup] + [f"echo RESULT I_{pn} $&i(VIN_{pn})" for pn in seqs] + \
           [".endc", ".end", ""]
     dcv = simulate("\n".join(op), work, f"os_{mode}_op", names)
     lim = limits()
@@ -258,14 +419,15 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
     res = []
     from .devnames import schematic_names
     sch = schematic_names(spec.cdl, spec.name, devs)
+    label = {d.name: f"{sch[d.name] + '=' if sch[d.name] else ''}{d.name}({d.d},{d.g},{d.s})" for d in devs}
+    dc_all = _dc_stress(devs, dcv)
     for d in devs:
         q = {"vgs": abs(cols[d.g] - cols[d.s]), "vgd": abs(cols[d.g] - cols[d.d]), "vds": abs(cols[d.d] - cols[d.s])}
         # DC values are judged at the report's resolution, 1 mV (see module doc)
-        dc = {"vgs": abs(dcv[d.g] - dcv[d.s]), "vgd": abs(dcv[d.g] - dcv[d.d]), "vds": abs(dcv[d.d] - dcv[d.s])}
-        dc = {k: round(v, 3) for k, v in dc.items()}
+        dc = dc_all[d.name]
         pk = {k: float(v[post].max()) for k, v in q.items()}
         st = {k: stress_times(tt, v, lim[d.kind], sorted(set(edges)), t_end) for k, v in q.items()}
-        r = DevResult(f"{sch[d.name] + '=' if sch[d.name] else ''}{d.name}({d.d},{d.g},{d.s})", d.kind, lim[d.kind], dc, pk, st)
+        r = DevResult(label[d.name], d.kind, lim[d.kind], dc, pk, st)
         res.append(r)
         for k in QUANTS:
             if dc[k] > r.limit:
@@ -288,10 +450,7 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
     for node, want in (m.get("expect") or {}).items():
         if node not in cols:
             raise CellError(f"{spec.folder / 'cell.yaml'}: expected node {node} is not a net of the extracted cell")
-        if isinstance(want, str):
-            target = sup_end[want]
-        else:
-            target = float(want) * sup_end.get(cfg.get("domains", {}).get(node, "VDD"), c.vdd)
+        target = _level_target(cfg, c, node, want, sup_end)
         if abs(dcv[node] - target) > tol:
             failures.append(f"settle: {node} at DC is {dcv[node]:.2f} V, not {target:.2f} V")
         after = tt >= last_edge + within
@@ -300,8 +459,13 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
             when = tt[after][int(dev.argmax())] if dev.size else t_end
             failures.append(f"settle: {node} not at {target:.2f} V within {within * 1e9:g} ns of the last edge "
                             f"(off by {float(dev.max()) if dev.size else float('nan'):.2f} V at {when * 1e9:.1f} ns)")
+    # the same sequence at an infinitely slow rate (a DC sweep along it)
+    head = lines[:3] + loads + [inst]
+    qs_fail, qs_worst = quasi_static(spec, netlist, work, mode, c, cfg, p, head, devs,
+                                     {"nodes": nodes, "label": label}, safe)
+    failures += qs_fail
     rate = (cfg.get("bench_rate_ghz") or {}).get(c.name)
-    return ModeResult(mode, c.name, res, currents, failures, 1e-9 / float(rate) if rate else 0.0)
+    return ModeResult(mode, c.name, res, currents, failures, 1e-9 / float(rate) if rate else 0.0, qs_worst)
 
 
 def run(spec, netlist: Path, work: Path, corners=("tt", "ss")) -> list[ModeResult]:
@@ -319,14 +483,17 @@ def report(spec, results: list[ModeResult]) -> str:
     lines = [f"# Overstress: {spec.name}", "",
              f"Magic-extracted netlist with parasitic caps; limits |Vgs|, |Vgd|, |Vds| <= {lim['lv']} V for "
              f"sg13_lv devices and {lim['hv']} V for sg13_hv devices at DC (fail), transient peaks reported only.",
-             "", "| corner | mode | worst DC (device: quantity) | worst transient peak | static currents (uA) | result |",
-             "|---|---|---|---|---|---|"]
+             "The quasi-static column: the same sequence as one DC sweep (every source moved along the mode's path, "
+             "each point continuing from the last: an infinitely slow edge), each held state judged as the DC.",
+             "", "| corner | mode | worst DC (device: quantity) | worst transient peak | quasi-static worst DC | "
+             "static currents (uA) | result |",
+             "|---|---|---|---|---|---|---|"]
     for r in results:
         wdc = max(((d, k, d.dc[k] / d.limit) for d in r.devices for k in QUANTS), key=lambda x: x[2])
         wpk = max(((d, k, d.peak[k] / d.limit) for d in r.devices for k in QUANTS), key=lambda x: x[2])
         cur = ", ".join(f"{s} {i * 1e6:.3f}" for s, i in r.currents.items())
         lines.append(f"| {r.corner} | {r.mode} | {wdc[0].name}: {wdc[1]} {wdc[0].dc[wdc[1]]:.3f} V | "
-                     f"{wpk[0].name}: {wpk[1]} {wpk[0].peak[wpk[1]]:.3f} V | {cur} | "
+                     f"{wpk[0].name}: {wpk[1]} {wpk[0].peak[wpk[1]]:.3f} V | {r.qs_worst or '-'} | {cur} | "
                      f"{'PASS' if r.ok else 'FAIL: ' + '; '.join(r.failures[:3])} |")
     lines += ["", "## Per device (tt), DC / peak in V", ""]
     tt_modes = [r for r in results if r.corner == results[0].corner]

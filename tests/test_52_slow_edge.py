@@ -1,0 +1,80 @@
+"""Issue 30, shared case c-slowedge: the pad cells' receive-high with a slow pad edge, run
+through the overstress checker on the Magic-extracted cells, must end with G2 at VDD2, every
+thin-oxide device at or below 1.2 V and no static current above the cells' own limit: at
+the case's 100 ns edge, at every rise time it also names (0.1 ns to 1 us), and with the pad
+pulled up through 10 kOhm onto 10 pF (an open-drain line)."""
+import copy
+import re
+from pathlib import Path
+
+import pytest
+import yaml
+
+from scarpshift import cells
+from scarpshift.char import overstress
+from scarpshift.sim.corners import corner
+
+from scarpshift.flow import BUILD, paths
+
+SHARED = cells.repo_root().parent / "shared" / "cases" / "c-slowedge" / "case.yaml"
+FIXTURE = Path(__file__).parent / "fixtures" / "c-slowedge" / "case.yaml"
+CASE_FILE = SHARED if SHARED.is_file() else FIXTURE
+CASE = yaml.safe_load(CASE_FILE.read_text())
+
+
+def _rises() -> list[float]:
+    extra = [float(x) * (1e3 if u == "us" else 1) for x, u in
+             re.findall(r"([\d.]+)\s*(ns|us)", CASE["also_must_pass"].replace(" and ", ", "))]
+    return [float(CASE["stimulus"]["pad_rise_ns"])] + extra
+
+
+def _expect() -> dict:
+    return dict(CASE["expect"]["levels"])
+
+
+def _cfg(name: str, edge_ns: float, open_drain: bool = False) -> dict:
+    spec = cells.load(name)
+    cfg = copy.deepcopy(overstress._cfg(spec))
+    # the case's limits are the cells' own (not set here, checked)
+    assert float(cfg["max_static_ua"]) == CASE["expect"]["static_current_max_uA"]
+    assert overstress.limits()["lv"] == CASE["expect"]["every_lv_device_max_V"]
+    loads = {pin: float(re.match(r"([\d.]+)", v).group(1)) for pin, v in CASE["stimulus"]["loads"].items()}
+    hold_ns = float(CASE["stimulus"]["hold_after_edge_us"]) * 1e3
+    held = {p: [int(v)] for p, v in (CASE["cells"][name] or {}).get("hold_inputs", {}).items()}
+    if open_drain:   # the pad pulled up through 10 kOhm onto 10 pF: the RC makes the edge
+        cfg["source_ohm"] = 10000.0
+        loads["PAD"] = 10000.0
+        mode = {"PAD": [0, 1], **held, "edge_ps": 100, "step_ns": 1, "hold_ns": hold_ns, "expect": _expect()}
+    else:            # 0 V until the step, then a linear ramp through 50 ohm
+        assert float(cfg["source_ohm"]) == 50.0
+        mode = {"PAD": [0, 1], **held, "edge_ps": edge_ns * 1e3, "step_ns": edge_ns + 1, "hold_ns": hold_ns,
+                "expect": _expect()}
+    cfg["loads_ff"] = loads
+    cfg["modes"] = {"slow_edge": mode}
+    return cfg
+
+
+JOBS = [(n, cn, r) for n in CASE["cells"] for cn in CASE["corners"] for r in _rises()]
+
+
+def test_the_case_is_read_as_written():
+    assert CASE["stimulus"]["pad_rise_ns"] == 100 and 100.0 in _rises() and 1000.0 in _rises()
+    assert sorted(_rises()) == [0.1, 1.0, 10.0, 30.0, 100.0, 1000.0]
+    assert CASE["expect"]["verdict"] == "PASS" and CASE["open_drain"]["expect"]["verdict"] == "PASS"
+
+
+@pytest.mark.parametrize("name, cn, rise", JOBS, ids=[f"{n}-{c}-{r:g}ns" for n, c, r in JOBS])
+def test_slow_pad_edge(results, name, cn, rise):
+    assert results[name].ok, f"{name}: not built clean"
+    cfg = _cfg(name, rise)
+    r = overstress.run_mode(cells.load(name), paths(name)["pex"], BUILD / "test_slow_edge" / name / f"{cn}_{rise:g}",
+                            "slow_edge", corner(cn), cfg)
+    assert r.ok, r.failures[:6]
+
+
+@pytest.mark.parametrize("name, cn", [(n, c) for n in CASE["cells"] for c in CASE["corners"]])
+def test_open_drain_pull_up(results, name, cn):
+    assert results[name].ok, f"{name}: not built clean"
+    r = overstress.run_mode(cells.load(name), paths(name)["pex"], BUILD / "test_slow_edge" / name / f"{cn}_od",
+                            "slow_edge", corner(cn), _cfg(name, 0.1, open_drain=True))
+    assert r.ok, r.failures[:6]
