@@ -55,6 +55,26 @@ def _cfg(name: str, edge_ns: float, open_drain: bool = False) -> dict:
 
 
 JOBS = [(n, cn, r) for n in CASE["cells"] for cn in CASE["corners"] for r in _rises()]
+OPEN_DRAIN = [(n, c) for n in CASE["cells"] for c in CASE["corners"]]
+
+
+@pytest.fixture(scope="module")
+def runs(results):
+    """Every rise time and the open-drain pull-up, per cell and corner, side by side (one
+    ngspice per job, as many as the machine has cores)."""
+    import os
+    from concurrent.futures import ThreadPoolExecutor
+    for n in CASE["cells"]:
+        assert results[n].ok, f"{n}: not built clean"
+
+    def one(job):
+        name, cn, rise, od = job
+        tag = f"{cn}_od" if od else f"{cn}_{rise:g}"
+        return job, overstress.run_mode(cells.load(name), paths(name)["pex"], BUILD / "test_slow_edge" / name / tag,
+                                        "slow_edge", corner(cn), _cfg(name, rise, open_drain=od))
+    jobs = [(n, c, r, False) for n, c, r in JOBS] + [(n, c, 0.1, True) for n, c in OPEN_DRAIN]
+    with ThreadPoolExecutor(max_workers=max(1, os.cpu_count() or 1)) as ex:
+        return dict(ex.map(one, jobs))
 
 
 def test_the_case_is_read_as_written():
@@ -64,17 +84,28 @@ def test_the_case_is_read_as_written():
 
 
 @pytest.mark.parametrize("name, cn, rise", JOBS, ids=[f"{n}-{c}-{r:g}ns" for n, c, r in JOBS])
-def test_slow_pad_edge(results, name, cn, rise):
-    assert results[name].ok, f"{name}: not built clean"
-    cfg = _cfg(name, rise)
-    r = overstress.run_mode(cells.load(name), paths(name)["pex"], BUILD / "test_slow_edge" / name / f"{cn}_{rise:g}",
-                            "slow_edge", corner(cn), cfg)
+def test_slow_pad_edge(runs, name, cn, rise):
+    r = runs[(name, cn, rise, False)]
     assert r.ok, r.failures[:6]
 
 
-@pytest.mark.parametrize("name, cn", [(n, c) for n in CASE["cells"] for c in CASE["corners"]])
-def test_open_drain_pull_up(results, name, cn):
-    assert results[name].ok, f"{name}: not built clean"
-    r = overstress.run_mode(cells.load(name), paths(name)["pex"], BUILD / "test_slow_edge" / name / f"{cn}_od",
-                            "slow_edge", corner(cn), _cfg(name, 0.1, open_drain=True))
+@pytest.mark.parametrize("name, cn", OPEN_DRAIN)
+def test_open_drain_pull_up(runs, name, cn):
+    r = runs[(name, cn, 0.1, True)]
     assert r.ok, r.failures[:6]
+
+
+def test_the_receiver_with_mna_back_fails(results, tmp_path):
+    """The damaged copy: the weak MNA (G2 to VDD, gate G2B) the receivers had before issue 30,
+    put back into the extracted receiver, must fail the case's 100 ns edge at tt (the second
+    DC state with the pad high), while the same run without it passes (test_slow_pad_edge)."""
+    name = "scarp_rxtol3"
+    assert results[name].ok
+    text = paths(name)["pex"].read_text()
+    i = text.lower().rindex(".ends")
+    net = tmp_path / f"{name}.spice"
+    net.write_text(text[:i] + "XMNA G2 G2B VDD VSS sg13_lv_nmos w=0.5u l=1u\n" + text[i:])
+    r = overstress.run_mode(cells.load(name), net, tmp_path / "w", "slow_edge", corner("tt"), _cfg(name, 100.0))
+    assert not r.ok
+    assert any("G2" in f and "V > 1.2 V" in f for f in r.failures), r.failures[:6]
+    assert any(f.startswith("static current: VDD2") for f in r.failures), r.failures[:6]

@@ -50,6 +50,11 @@
 *   protection condition depends on the wiring as much as on the devices. Found by a random
 *   search over these widths (finger counts kept, so the stored rows stay) on the rows'
 *   extracted netlist, then confirmed on the re-extracted layout: 1.05 GHz tt, 0.98 GHz ss.
+* - Issue 30 (MNA removed, its gate line left empty: 56.60 um wide): with those sizes G2 rose to
+*   2.43 V after each pad rise and stayed above VDD2 for 80 % of the half period (0.00 GHz tt).
+*   MCP 4.71u -> 3.78u: 0.68 GHz tt (goal 1.0 not met), 0.98 GHz ss. About 140 random samples
+*   over MCP, MCQ, MPF, MPA, MPB, MPR, MPK, MNB (finger counts kept) passed no 1 GHz at tt:
+*   node 2 and N2X then settle within 0.5 mV of their rails too late (MPK, MNR, MPR).
 .SUBCKT scarp_rxtol3 PAD DIN VDD VDD2 VSS
 *.PININFO PAD:I DIN:O VDD:B VDD2:B VSS:B
 * blocking pair
@@ -62,7 +67,7 @@ MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=15.47u l=0.13u ng=14
 MNR N2X PAD N2 VSS sg13_lv_nmos m=1 w=13.2u l=130.00n ng=12
 MPK VDD N2 N2X VDD2 sg13_lv_pmos m=1 w=12.4u l=0.13u ng=10
 * pad-driven gate bias: edge coupling onto G2, fast pull of G2 to VDD when node 2 falls
-MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=4.71u l=1.0u ng=6
+MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=3.78u l=1.0u ng=6
 MCQ PAD G2 PAD VSS sg13_lv_nmos m=1 w=5.34u l=1.0u ng=6
 MPF VDD N2 G2 VDD2 sg13_lv_pmos m=1 w=3.24u l=0.13u ng=4
 * start-up: diode string from the pad to G2, inner nodes returned to G2 while the pad is low

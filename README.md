@@ -342,7 +342,8 @@ column's Metal1 stripe. The annealed rows are stored as data in the cell's folde
 (`cells/<cell>/placement.yaml`: `nMOS|pMOS` per gate line, `tie NET`, `gap`), drawn as they
 are by every build; `python -m scarpshift.layout.wells CELL` anneals (several seeds),
 routes and rewrites it. `scarp_lsbias` (four wells: 137.9 um^2, from 301.2 on `tiles.py`)
-is drawn this way, and so is `scarp_rxtol3` (six wells: 52.80 x 7.56 = 399.2 um^2, from
+is drawn this way, and so is `scarp_rxtol3` (six wells: 56.60 x 7.56 = 427.9 um^2 since
+issue 30 (52.80 x 7.56 = 399.2 um^2 before, with MNA), from
 997.9 on `tiles.py`; issue 12). The receiver before its redesign (MCM, MPRC) had been drawn
 in 450.0 um^2 but lost its benchmark rate (0.79 to 0.00 GHz tt: MCP/MCQ were sized against
 the tile layout's wiring, G2 41.6 fF and N2 41.7 fF, and with less of it G2 overshot VDD2
@@ -378,7 +379,17 @@ re-extracted layout of seed 12: kit DRC 0, kit LVS and netgen match, logic 4/4 t
 overstress 10/10, faults 4/4 (MCP's plate cut caught by the bench at 1 GHz), input current
 8/8, bench 1.05 GHz tt and 0.98 GHz ss (0.64 on tiles), 0.48 GHz tt with 1 pF (0.44). Any
 other layout of the cell (other rows, another seed, a changed router) needs its sizes set
-against its own extraction again.
+against its own extraction again. **Since issue 30 the receiver's tt rate goal is not met.**
+Removing MNA (the second DC state, see below) left its gate line empty (four gaps keep the
+wells legal) and changed the wiring the sizes were set against: with the old sizes G2 rose
+to 2.43 V after each pad rise and settled above VDD2 for 80 % of the half period (0.00 GHz at
+tt). MCP re-set to 3.78u (from 4.71u) is the one change made: bench **0.68 GHz tt** (goal
+1.0, not met), **0.98 GHz ss** (goal 0.5, met), 0.00 GHz tt with 1 pF (0.48 before); the tt
+limit is node 2 and N2X settling within 0.5 mV of their rails (MPK, MNR, MPR) for 80 % of
+the half period. A random search over MCP, MCQ, MPF, MPA, MPB, MPR, MPK and MNB (about 140
+samples judged at 1 GHz tt on this extraction, finger counts kept) found no sizes passing it;
+of the four bisected, none went above 0.68 GHz. The rate fault (MCP's plate cut) is now judged at 0.6 GHz, a rate the
+intact cell passes.
 A cell's faults that exchange gates keep their devices off shared gate lines when it is
 re-placed; a fault copy keeps the placement and cuts a shared gate line where needed.
 Not drawn yet: thick-oxide devices in a cell of several wells, a pMOS gate on VSS.
@@ -399,8 +410,8 @@ gate, so node 2 never rises above PAD - Vt); their middle node N2X is clamped to
 and MP1 (gate NB) is only a weak keeper (0.5/1.0 um) that a pull resistor overrides; G2
 follows the pad over its whole swing (two lv nMOS capacitors: MCP, gate on PAD and channel
 on G2, couples the upper part of each edge, MCQ, gate on G2 and channel on PAD, the lower
-part; MPF, gate N2, pulls G2 to VDD as soon as node 2 falls); a latch MPA/MPB/MNB/MNA
-between VDD and VDD2 completes and holds G2/G2B (MNA, weak, returns G2 to VDD from below);
+part; MPF, gate N2, pulls G2 to VDD as soon as node 2 falls, from above and below); a latch
+MPA/MPB/MNB between VDD and VDD2 completes and holds G2/G2B;
 static voltage-limited pull-downs (the `scarp_lsbias` principle: pMOS limiter with its body
 on its source in a well of its own, nMOS cascode at VDD, switch) fix the DC state; and a
 three-diode string from the pad (MD1-MD3, inner nodes returned to G2 by MR1/MR2 while the
@@ -408,17 +419,25 @@ pad is low) lifts G2 when the supplies come up under a high pad, where the latch
 could rest in the wrong state at ss (seen: 219 uA from VDD2 and MN2 at 2.1 V). The
 hand-written schematic's header (`cells/scarp_rxtol3/scarp_rxtol3.cdl`) gives the sizes and
 why. Its Liberty leakage with the pad high is read from the state the cell reaches after the
-pad went high (as the transceiver's, below): a bare operating point lands in the latch's
-second DC solution (G2 at VDD against the diode string, 1 mW) that operation never reaches.
+pad went high (as the transceiver's, below). Until issue 30 a weak MNA (G2 to VDD, gate G2B)
+also sat in the latch: it made a second DC state with the pad high (G2 held at 1.28 V, MN2
+at 2.02 V, 613 uA from VDD2 at tt) that a bare operating point landed in and that any pad
+edge slower than about 30 ns, a pull-up onto a bus or a DC sweep of the pad reached, while
+every mode of the overstress check drove 100 ps edges. MNA is gone from both pad cells:
+nothing holds G2 at VDD while the pad is high (MPF is off while node 2 is high, the MPL1
+branch while the pad is), so a DC sweep of the pad flips G2 to VDD2 at 1.0-1.2 V pad at tt,
+ss, ff, sf and fs and at -40/25/125 C, and a bare operating point with the pad high lands
+in G2 at VDD2 (0.01 uA). Its gate line in the rows is left empty: four empty gate slots keep
+the wells legal, so the cell is 56.60 um wide (427.9 um^2; goal 450).
 `scarp_trxtol3` (issue 8): the receive path above copied whole, G2 being MN2's own
 gate (48u, 6x the receiver's), with the receiver's fix of branch rx2 (45920f8): node 2 is
 restored through MNR (nMOS, gate PAD) instead of MPRC, so it is never lifted above pad - Vt
 and the released pad is never driven (the MPRC path held a pad pulled to 0 through 10 kOhm
 at 1.78 V, 178 uA from VDD2); MP1 a weak keeper (0.5/2.0 um) so a pull resistor overrides it;
-MNA completes the G2 latch; MNP (gate N2) restores node 1 while node 2 is high, in place of
+MNP (gate N2) restores node 1 while node 2 is high, in place of
 the MCM bootstrap. Its faults are the receiver's: blocking gates swapped, MNR's contact (which
 replaced MP1's once MP1 became a weak keeper), MPK's contact, and the coupling capacitor
-MCP's plate cut (judged by the receiver bench at 1 GHz tt, `expect: rate`: the cut only slows
+MCP's plate cut (judged by the receiver bench at 1 GHz tt on the transceiver, 0.6 GHz on the receiver, `expect: rate`: the cut only slows
 G2, every DC state is still reached, so the overstress modes alone passed it). MPK's and MPF's restore
 terminals on VDD are nodes of their own, GK and GF, each an inverter (MNK/MPGK, MNF/MPGF) from
 GZB2, GZB's level from its own inverter on GZ: VDD in receive and transmit-low, VDD2 while
@@ -436,8 +455,10 @@ threshold within the logic check's 6 ns at ss. G1 from a GND/VDD -> VDD/VDD2 lat
 the receiver's G2 latch. Measured on the extracted cell: kit DRC 0, kit LVS + netgen match,
 tri-state logic 16/16 vectors tt/ss (8 with the pad released, kept at 0 and at 3.3 V
 through 10 kOhm), input current (rx2's check) 0.009 uA tt / 0.024 uA ss with the pad pulled
-to 0 or to the I/O supply through 10k / 1k, overstress 14/14 modes tt/ss, faults 4/4; receive
-1.05 GHz tt / 0.85 GHz ss (both readings), transmit 290 MHz into 5 pF at tt (454 MHz before
+to 0 or to the I/O supply through 10k / 1k (and again onto a 10 pF bus), overstress 18/18 modes
+tt/ss (with the two 100 ns-edge modes and the quasi-static reading of each), faults 4/4;
+without MNA (issue 30) the cell is 381.60 um wide (2885 um^2) and receives at 1.13 GHz tt /
+0.91 GHz ss (both readings; 1.05 / 0.85 before), transmit 290 MHz into 5 pF at tt (454 MHz before
 GF/GK; goal 250), drive 6.08 / 5.42 mA sink / source
 at tt, all in `reports/transceiver.md`; pad margin in `reports/stress_margin.md`.
 Its Liberty pin PAD is `direction : inout`, `three_state : "!OE"`, `function : "A"`, with a
@@ -446,8 +467,8 @@ the kit's `sg13g2_IOPadInOut4mA`) and PAD -> DIN (`char/lib/model.py`: from the 
 model bench; `stimuli.py`: enable and disable timed against a `pull_ohm` resistor holding the
 released pad at the other level, disable to 10 % of the swing). Its leakage with the released pad high is
 the operating point reached after the pad went high (a 40 ns transient whose end state seeds
-the operating point): a bare operating point lands in a second DC solution of the receive
-latch that operation never reaches (G2 held at VDD against the diode string, 2 mW). The tables use the library's
+the operating point); before MNA was removed (issue 30, as in the receiver) a bare operating
+point landed in a second DC state of the receive latch (G2 held at VDD, 2 mW). The tables use the library's
 load index (to 0.3 pF), not the kit pad cells' 1-10 pF: the bench gives 5 and 20 pF figures.
 `scarp bench` reports the rate a user may rely on per corner (DIN 10-90 % in every half
 period, read with a fixed latency and within the same half period; G2 within 10 % of its
@@ -467,7 +488,19 @@ read from the kit's Liberty names, judged at the report's 1 mV resolution; on st
 current above the cell's stated limit (at DC and at the end of the hold); and on a stated
 level (DIN, N1, G2...) not reached within the stated time after the last edge. Transient
 peaks are reported, never failed. The pad swing at each corner is the kit's I/O supply at
-that corner (3.3 V tt, 3.0 V ss, from the IO Liberty names).
+that corner (3.3 V tt, 3.0 V ss, from the IO Liberty names). Edges are `edge_ps` (100 ps),
+one every `step_ns`; a mode may set its own (`edge_ps`, `step_ns`, `hold_ns`: the pad cells'
+`receive_high_slow` / `receive_low_slow` modes use 100 ns pad edges), and an edge not shorter
+than its step is refused (its source's times would run backwards). Every mode is also run
+*quasi-static*: the same sequence as one DC sweep (every source moved along the mode's path
+in steps of at most 5 mV, each point continuing from the last), the state an infinitely slow
+edge leaves; each held state of it is judged like the DC (limits, static current), the last
+also against the expected levels (the report's "quasi-static worst DC" column). A latch that
+only an edge's coupling sets fails there (`tests/cases/overstress/scarp_tlatch`). The
+input-current check also runs with a bus capacitance on the pad (`input_current.pads_pf`:
+10 pF on the pad cells, so a 10 kOhm pull is a 100 ns edge). The shared case of issue 30
+(`tests/test_52_slow_edge.py`, `tests/fixtures/c-slowedge`) runs both pad cells with pad
+edges of 0.1 ns to 1 us and an open-drain pull-up (10 kOhm onto 10 pF) at tt and ss.
 
 ## The thin-oxide up-shifter (`scarp_lsup3_lv`)
 0..1.2 V in, 0..3.3 V out, `sg13_lv` devices only (45 devices; the hand-written schematic's

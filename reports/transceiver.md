@@ -2,7 +2,7 @@
 
 Regenerate: `make trxbench` (runs `scarp trxbench scarp_trxtol3`). Magic-extracted netlist with parasitic
 caps; VDD2 = 2 VDD; cell only (no pad, no ESD): the kit's pad cells include both and swing 0..3.3 V
-(iovdd), ours 0..VDD (1.2 V tt, 1.08 V ss). Cell 384.00 x 7.56 um = 2903 um^2.
+(iovdd), ours 0..VDD (1.2 V tt, 1.08 V ss). Cell 381.60 x 7.56 um = 2885 um^2.
 
 ## Transmit (OE high)
 
@@ -10,10 +10,10 @@ A driven with 50 ps edges; delay A->PAD at 50 %, PAD rise/fall 10-90 % (the kit 
 
 | corner | load | A->PAD rise delay (ns) | A->PAD fall delay (ns) | PAD rise 10-90 (ns) | PAD fall 90-10 (ns) |
 |---|---:|---:|---:|---:|---:|
-| tt | 5 pF | 0.855 | 0.424 | 1.668 | 0.498 |
-| tt | 20 pF | 1.774 | 0.995 | 3.716 | 2.549 |
-| ss | 5 pF | 1.491 | 0.658 | 2.906 | 0.756 |
-| ss | 20 pF | 2.947 | 1.570 | 5.779 | 4.042 |
+| tt | 5 pF | 0.843 | 0.424 | 1.624 | 0.498 |
+| tt | 20 pF | 1.760 | 0.995 | 3.702 | 2.552 |
+| ss | 5 pF | 1.468 | 0.658 | 2.841 | 0.756 |
+| ss | 20 pF | 2.912 | 1.571 | 5.744 | 4.047 |
 
 Kit, c2p->pad at the fastest input slew of the table, linear in load (20 pF extrapolated beyond the table's last load):
 
@@ -33,7 +33,7 @@ Highest toggle rate into 5 pF (PAD crosses 10 % and 90 % of VDD in every period,
 | corner | rate |
 |---|---:|
 | tt | 290 MHz |
-| ss | 163 MHz |
+| ss | 169 MHz |
 
 Goal: at least 250 MHz at tt: met (290 MHz).
 
@@ -55,7 +55,7 @@ As `reports/receiver.md` (`char/rxbench.py`): pad square wave 0..I/O swing throu
 
 | corner | pad swing | PAD->DIN rise (ns) | PAD->DIN fall (ns) | rate, fixed latency | rate, same half period | limited by (latency / same) |
 |---|---:|---:|---:|---:|---:|---|
-| tt | 3.3 V | 0.118 | 0.192 | 1.05 GHz | 1.05 GHz | stress XMNR(N2X,PAD,N2) vgd / stress XMNR(N2X,PAD,N2) vgd |
-| ss | 3 V | 0.203 | 0.260 | 0.85 GHz | 0.85 GHz | stress XMNR(N2X,PAD,N2) vgs / stress XMNR(N2X,PAD,N2) vgs |
+| tt | 3.3 V | 0.118 | 0.192 | 1.13 GHz | 1.13 GHz | stress XMNR(N2X,PAD,N2) vgd / stress XMNR(N2X,PAD,N2) vgd |
+| ss | 3 V | 0.204 | 0.259 | 0.91 GHz | 0.91 GHz | stress XMN2(PAD,G2,N2) vds / stress XMN2(PAD,G2,N2) vds |
 
 0.00 GHz: the lowest rate tried (0.25 GHz) already fails; the conditions are `reports/receiver.md`'s (DIN swing, G2 within 10 % of its target, no stack device above 1.2 V + 1 mV for more than 20 % of the half period).
