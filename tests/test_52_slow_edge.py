@@ -44,6 +44,9 @@ def _cfg(name: str, edge_ns: float, open_drain: bool = False) -> dict:
     if open_drain:   # the pad pulled up through 10 kOhm onto 10 pF: the RC makes the edge
         cfg["source_ohm"] = 10000.0
         loads["PAD"] = 10000.0
+        # the pad's own edge is the RC (100 ns): the levels are judged ten time constants on
+        # (and at DC, as always), not 5 ns after the source's 100 ps step
+        cfg["within_ns"] = 10 * cfg["source_ohm"] * loads["PAD"] * 1e-15 * 1e9
         mode = {"PAD": [0, 1], **held, "edge_ps": 100, "step_ns": 1, "hold_ns": hold_ns, "expect": _expect()}
     else:            # 0 V until the step, then a linear ramp through 50 ohm
         assert float(cfg["source_ohm"]) == 50.0
