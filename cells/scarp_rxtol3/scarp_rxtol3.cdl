@@ -30,7 +30,7 @@
 *   sweep reached. MNA is gone: G2 at VDD is now held only by MPF (gate N2, off while node 2
 *   is high) and the MPL1 branch (switch on NB, off while the pad is high), so with the pad
 *   high the only DC state is G2 at VDD2 (a DC sweep of the pad flips G2 at 1.0-1.2 V pad in
-*   tt, ss, ff, sf, fs, and ss/tt at -40, 25 and 125 C). Its gate line in the rows is empty.
+*   tt, ss, ff, sf, fs, and ss/tt at -40, 25 and 125 C). The rows were annealed again without it.
 * - Static pull-downs (the scarp_lsbias principle): a voltage limiter MPL* (gate VDD, body
 *   on its source in a well of its own), a cascode MNC* (gate VDD) and a switch MNS* pull
 *   G2 to VDD while the pad is low (NB high) and G2B while it is high (N1 high); MPX* hold
@@ -50,26 +50,31 @@
 *   protection condition depends on the wiring as much as on the devices. Found by a random
 *   search over these widths (finger counts kept, so the stored rows stay) on the rows'
 *   extracted netlist, then confirmed on the re-extracted layout: 1.05 GHz tt, 0.98 GHz ss.
-* - Issue 30 (MNA removed, its gate line left empty: 56.60 um wide): with those sizes G2 rose to
-*   2.43 V after each pad rise and stayed above VDD2 for 80 % of the half period (0.00 GHz tt).
-*   MCP 4.71u -> 3.78u: 0.68 GHz tt (goal 1.0 not met), 0.98 GHz ss. About 140 random samples
-*   over MCP, MCQ, MPF, MPA, MPB, MPR, MPK, MNB (finger counts kept) passed no 1 GHz at tt:
-*   node 2 and N2X then settle within 0.5 mV of their rails too late (MPK, MNR, MPR).
+* - Issue 30 (MNA removed): its gate line left empty in seed 12's old rows needed four gaps
+*   (56.60 um) and changed the wiring: with the sizes above G2 rose to 2.43 V after each pad
+*   rise and stayed above VDD2 for 80 % of the half period (0.00 GHz tt). The rows were
+*   annealed again without MNA (seed 12: 53.28 um) and the restore and bias devices re-set
+*   on their extraction by three rounds of a local random search (finger counts kept; MNR, MN1
+*   and MN2 only among widths that fold into the same fingers), each judged at 1.05 and
+*   0.98 GHz tt without and 0.5 GHz tt with 1 pF at the pad, then confirmed on the
+*   re-extracted cell (the first two rounds gave 0.91 GHz tt there): MPR 17.36u, MNR 13.5u,
+*   MPK 12.4u, MCP 2.13u, MCQ 4.77u, MPF 3.62u, MPA 1.74u, MPB 6.405u, MNB 10.68u, MN1 and
+*   MN2 7.8u. Bench: 1.05 GHz tt and ss, 0.55 GHz tt with 1 pF.
 .SUBCKT scarp_rxtol3 PAD DIN VDD VDD2 VSS
 *.PININFO PAD:I DIN:O VDD:B VDD2:B VSS:B
 * blocking pair
-MN2 PAD G2 N2 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
-MN1 N2 VDD N1 VSS sg13_lv_nmos m=1 w=8.0u l=130.00n ng=8
+MN2 PAD G2 N2 VSS sg13_lv_nmos m=1 w=7.8u l=130.00n ng=8
+MN1 N2 VDD N1 VSS sg13_lv_nmos m=1 w=7.8u l=130.00n ng=8
 * restore of node 1 to VDD while node 2 is high (N1 <= N2 - Vt)
 MNP VDD N2 N1 VSS sg13_lv_nmos m=1 w=4.0u l=130.00n ng=4
 * restore of node 2 to VDD2 (pad high), limited to PAD - Vt by MNR; N2X clamped to VDD (pad low)
-MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=15.47u l=0.13u ng=14
-MNR N2X PAD N2 VSS sg13_lv_nmos m=1 w=13.2u l=130.00n ng=12
+MPR N2X G2B VDD2 VDD2 sg13_lv_pmos m=1 w=17.36u l=0.13u ng=14
+MNR N2X PAD N2 VSS sg13_lv_nmos m=1 w=13.5u l=130.00n ng=12
 MPK VDD N2 N2X VDD2 sg13_lv_pmos m=1 w=12.4u l=0.13u ng=10
 * pad-driven gate bias: edge coupling onto G2, fast pull of G2 to VDD when node 2 falls
-MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=3.78u l=1.0u ng=6
-MCQ PAD G2 PAD VSS sg13_lv_nmos m=1 w=5.34u l=1.0u ng=6
-MPF VDD N2 G2 VDD2 sg13_lv_pmos m=1 w=3.24u l=0.13u ng=4
+MCP G2 PAD G2 VSS sg13_lv_nmos m=1 w=2.13u l=1.0u ng=6
+MCQ PAD G2 PAD VSS sg13_lv_nmos m=1 w=4.77u l=1.0u ng=6
+MPF VDD N2 G2 VDD2 sg13_lv_pmos m=1 w=3.62u l=0.13u ng=4
 * start-up: diode string from the pad to G2, inner nodes returned to G2 while the pad is low
 MD1 PAD PAD D1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MD2 D1 D1 D2 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
@@ -84,9 +89,9 @@ MPI1 NB N1 VDD VDD sg13_lv_pmos m=1 w=2.4u l=0.13u ng=3
 MNI2 DIN NB VSS VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1
 MPI2 DIN NB VDD VDD sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 * gate-bias latch between VDD and VDD2
-MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.45u l=0.13u ng=2
-MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=5.6u l=0.13u ng=7
-MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=11.52u l=130.00n ng=12
+MPA G2 G2B VDD2 VDD2 sg13_lv_pmos m=1 w=1.74u l=0.13u ng=2
+MPB G2B G2 VDD2 VDD2 sg13_lv_pmos m=1 w=6.405u l=0.13u ng=7
+MNB G2B G2 VDD VSS sg13_lv_nmos m=1 w=10.68u l=130.00n ng=12
 * static pull-downs
 MPL1 G2 VDD Y1 G2 sg13_lv_pmos m=1 w=2.0u l=130.00n ng=4
 MNC1 Y1 VDD X1 VSS sg13_lv_nmos m=1 w=1.0u l=130.00n ng=1

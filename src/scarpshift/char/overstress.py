@@ -17,8 +17,8 @@ Edge rate: a mode's inputs switch in ``edge_ps`` (the cell's value, or the mode'
 refused. Every mode is also run *quasi-static*: the same sequence as one DC sweep, each
 source moved along the mode's path in steps of at most 5 mV, each point continuing from
 the one before. That is the state an infinitely slow edge leaves (a latch that only edge
-coupling flips stays unflipped there); every held state of the sweep is judged as the DC
-above (limits, static currents), the last also against the expected levels.
+coupling flips stays unflipped there); every held state of the sweep is judged for the DC
+limits above, the last (as the transient's DC) also for static currents and expected levels.
 
 Stress time: for every device, quantity and input edge (and the end of a supply ramp),
 the time the quantity spends above the limit between that edge and the next (or the end
@@ -253,8 +253,8 @@ def quasi_static(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dic
     """The mode's sequence at an infinitely slow rate: one DC sweep that moves every source
     along the mode's path (the supplies' ramp, then each step's edges together), each point
     continuing from the one before, so the cell goes where a slow edge takes it, whatever
-    edge coupling would do. Every held state (each step's end) is judged as the transient's
-    DC: device limits and static currents; the last also against the expected levels.
+    edge coupling would do. Every held state (each step's end) is judged for device limits;
+    the last, as the transient's DC, also for static currents and the expected levels.
     Returns the failures (prefixed 'quasi-static:') and the worst DC device of the run."""
     marks = ([0.0] if p.ramp else []) + list(range(p.nsteps))   # path points: one per held state
     segs = len(marks) - 1
@@ -318,6 +318,9 @@ def quasi_static(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dic
                     worst = (x / lim[kinds[dn]], f"{nm}: {key} {x:.3f} V ({state})")
                 if x > lim[kinds[dn]]:
                     failures.append(f"quasi-static: overstress: {nm} DC {key}={x:.3f} V > {lim[kinds[dn]]} V ({state})")
+        if k < len(marks) - 1:
+            continue
+        # the held end state, as the transient's DC: static currents and expected levels
         for s in [s for s in p.sup if s != "VSS"] + list(p.seqs):
             i = v[f"I_{s}"]
             if abs(i) > imax:

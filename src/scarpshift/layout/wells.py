@@ -600,7 +600,7 @@ def main(argv=None) -> int:
             f"{meta['seed']}; cell width {meta['width']:.2f} um.\n"
             "# Items left to right: 'nMOS|pMOS' on one gate line (' = mirrored, - = none),\n"
             "# 'tie NET' (a well island's tie), 'gap' (an empty gate slot). Row 0 is the lower row.\n"
-            f"# Regenerate: python -m scarpshift.layout.wells {spec.name}\n")
+            f"# Regenerate: python -m scarpshift.layout.wells {spec.name} --seeds {meta['seed']}\n")
     out.write_text(head + yaml.safe_dump({"rows": meta["placement"]}, default_flow_style=None, width=100))
     print(f"{out}: width {meta['width']:.2f} um, area {meta['width'] * 7.56:.1f} um^2")
     return 0

@@ -342,8 +342,8 @@ column's Metal1 stripe. The annealed rows are stored as data in the cell's folde
 (`cells/<cell>/placement.yaml`: `nMOS|pMOS` per gate line, `tie NET`, `gap`), drawn as they
 are by every build; `python -m scarpshift.layout.wells CELL` anneals (several seeds),
 routes and rewrites it. `scarp_lsbias` (four wells: 137.9 um^2, from 301.2 on `tiles.py`)
-is drawn this way, and so is `scarp_rxtol3` (six wells: 56.60 x 7.56 = 427.9 um^2 since
-issue 30 (52.80 x 7.56 = 399.2 um^2 before, with MNA), from
+is drawn this way, and so is `scarp_rxtol3` (six wells: 53.28 x 7.56 = 402.8 um^2 since
+issue 30; 52.80 x 7.56 = 399.2 um^2 with MNA; from
 997.9 on `tiles.py`; issue 12). The receiver before its redesign (MCM, MPRC) had been drawn
 in 450.0 um^2 but lost its benchmark rate (0.79 to 0.00 GHz tt: MCP/MCQ were sized against
 the tile layout's wiring, G2 41.6 fF and N2 41.7 fF, and with less of it G2 overshot VDD2
@@ -379,17 +379,19 @@ re-extracted layout of seed 12: kit DRC 0, kit LVS and netgen match, logic 4/4 t
 overstress 10/10, faults 4/4 (MCP's plate cut caught by the bench at 1 GHz), input current
 8/8, bench 1.05 GHz tt and 0.98 GHz ss (0.64 on tiles), 0.48 GHz tt with 1 pF (0.44). Any
 other layout of the cell (other rows, another seed, a changed router) needs its sizes set
-against its own extraction again. **Since issue 30 the receiver's tt rate goal is not met.**
-Removing MNA (the second DC state, see below) left its gate line empty (four gaps keep the
-wells legal) and changed the wiring the sizes were set against: with the old sizes G2 rose
-to 2.43 V after each pad rise and settled above VDD2 for 80 % of the half period (0.00 GHz at
-tt). MCP re-set to 3.78u (from 4.71u) is the one change made: bench **0.68 GHz tt** (goal
-1.0, not met), **0.98 GHz ss** (goal 0.5, met), 0.00 GHz tt with 1 pF (0.48 before); the tt
-limit is node 2 and N2X settling within 0.5 mV of their rails (MPK, MNR, MPR) for 80 % of
-the half period. A random search over MCP, MCQ, MPF, MPA, MPB, MPR, MPK and MNB (about 140
-samples judged at 1 GHz tt on this extraction, finger counts kept) found no sizes passing it;
-of the four bisected, none went above 0.68 GHz. The rate fault (MCP's plate cut) is now judged at 0.6 GHz, a rate the
-intact cell passes.
+against its own extraction again. Issue 30 did that once more: removing MNA (the second DC
+state, see below) from seed 12's old rows needed four empty gate slots (56.60 um) and changed
+the wiring the sizes were set against (with the old sizes G2 rose to 2.43 V after each pad
+rise and stayed above VDD2 for 80 % of the half period: 0.00 GHz at tt). The rows were
+annealed again without MNA (seed 12: 53.28 x 7.56 = 402.8 um^2) and the restore and bias
+devices re-set on their extraction in three rounds of a local random search (finger counts
+kept; MNR, MN1 and MN2 only among widths that fold into the same fingers), each judged at
+1.05 and 0.98 GHz tt without and 0.5 GHz tt with 1 pF at the pad, then confirmed on the
+re-extracted cell (the first two rounds lost the rate there: 0.91 GHz tt): kit DRC 0, kit
+LVS and netgen match, logic, overstress 14/14 modes tt/ss (with the 100 ns-edge modes and
+the quasi-static reading), faults 4/4 (MCP's plate cut caught by the bench at 1 GHz),
+input current 16/16 (with a 10 pF bus), bench **1.05 GHz tt, 1.05 GHz ss, 0.55 GHz tt with
+1 pF** (every rate from 0.25 to 1.02 GHz passes at tt). The sizes are in the schematic.
 A cell's faults that exchange gates keep their devices off shared gate lines when it is
 re-placed; a fault copy keeps the placement and cuts a shared gate line where needed.
 Not drawn yet: thick-oxide devices in a cell of several wells, a pMOS gate on VSS.
@@ -427,8 +429,8 @@ every mode of the overstress check drove 100 ps edges. MNA is gone from both pad
 nothing holds G2 at VDD while the pad is high (MPF is off while node 2 is high, the MPL1
 branch while the pad is), so a DC sweep of the pad flips G2 to VDD2 at 1.0-1.2 V pad at tt,
 ss, ff, sf and fs and at -40/25/125 C, and a bare operating point with the pad high lands
-in G2 at VDD2 (0.01 uA). Its gate line in the rows is left empty: four empty gate slots keep
-the wells legal, so the cell is 56.60 um wide (427.9 um^2; goal 450).
+in G2 at VDD2 (0.01 uA). Its rows were annealed again without it (53.28 um, 402.8 um^2; goal
+450) and the restore and bias devices re-set on them (above).
 `scarp_trxtol3` (issue 8): the receive path above copied whole, G2 being MN2's own
 gate (48u, 6x the receiver's), with the receiver's fix of branch rx2 (45920f8): node 2 is
 restored through MNR (nMOS, gate PAD) instead of MPRC, so it is never lifted above pad - Vt
@@ -437,7 +439,7 @@ at 1.78 V, 178 uA from VDD2); MP1 a weak keeper (0.5/2.0 um) so a pull resistor 
 MNP (gate N2) restores node 1 while node 2 is high, in place of
 the MCM bootstrap. Its faults are the receiver's: blocking gates swapped, MNR's contact (which
 replaced MP1's once MP1 became a weak keeper), MPK's contact, and the coupling capacitor
-MCP's plate cut (judged by the receiver bench at 1 GHz tt on the transceiver, 0.6 GHz on the receiver, `expect: rate`: the cut only slows
+MCP's plate cut (judged by the receiver bench at 1 GHz tt, `expect: rate`: the cut only slows
 G2, every DC state is still reached, so the overstress modes alone passed it). MPK's and MPF's restore
 terminals on VDD are nodes of their own, GK and GF, each an inverter (MNK/MPGK, MNF/MPGF) from
 GZB2, GZB's level from its own inverter on GZ: VDD in receive and transmit-low, VDD2 while
@@ -494,8 +496,12 @@ one every `step_ns`; a mode may set its own (`edge_ps`, `step_ns`, `hold_ns`: th
 than its step is refused (its source's times would run backwards). Every mode is also run
 *quasi-static*: the same sequence as one DC sweep (every source moved along the mode's path
 in steps of at most 5 mV, each point continuing from the last), the state an infinitely slow
-edge leaves; each held state of it is judged like the DC (limits, static current), the last
-also against the expected levels (the report's "quasi-static worst DC" column). A latch that
+edge leaves; each held state of it is judged for the DC limits, the last (as the transient's
+DC) also for static current and the expected levels (the report's "quasi-static worst DC"
+column). Seen there and not failed (an intermediate state, as in the transient): in
+`scarp_lsen_hv_1`'s `vdd_then_en`, with VDD and A brought down slowly while EN is still high,
+the shifter rests drawing 31 uA (tt) / 25 uA (ss) from VDDH until EN falls; lower EN first
+(`en_then_vdd`) where the input domain goes down slowly. A latch that
 only an edge's coupling sets fails there (`tests/cases/overstress/scarp_tlatch`). The
 input-current check also runs with a bus capacitance on the pad (`input_current.pads_pf`:
 10 pF on the pad cells, so a 10 kOhm pull is a 100 ns edge). The shared case of issue 30

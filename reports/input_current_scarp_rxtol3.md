@@ -4,13 +4,21 @@ Magic-extracted netlist. The pad is held at the opposite level by a 50 ohm drive
 
 Regenerate: `scarp inputcurrent scarp_rxtol3`.
 
-| corner | pin | pulled to | through | pad end / DC (V) | current into pad end / DC (uA) | result |
-|---|---|---:|---:|---|---|---|
-| tt | PAD | 0 V | 10 kohm | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
-| tt | PAD | 0 V | 1 kohm | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
-| tt | PAD | 3.3 V | 10 kohm | 3.300 / 3.300 | -0.002 / -0.001 | PASS |
-| tt | PAD | 3.3 V | 1 kohm | 3.300 / 3.300 | -0.003 / -0.001 | PASS |
-| ss | PAD | 0 V | 10 kohm | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
-| ss | PAD | 0 V | 1 kohm | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
-| ss | PAD | 3 V | 10 kohm | 3.000 / 3.000 | -0.003 / -0.000 | PASS |
-| ss | PAD | 3 V | 1 kohm | 3.000 / 3.000 | -0.003 / -0.000 | PASS |
+| corner | pin | pulled to | through | bus cap | pad end / DC (V) | current into pad end / DC (uA) | result |
+|---|---|---:|---:|---:|---|---|---|
+| tt | PAD | 0 V | 10 kohm | 0 pF | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
+| tt | PAD | 0 V | 10 kohm | 10 pF | 0.000 / 0.000 | 0.023 / 0.004 | PASS |
+| tt | PAD | 0 V | 1 kohm | 0 pF | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
+| tt | PAD | 0 V | 1 kohm | 10 pF | 0.000 / 0.000 | 0.180 / 0.004 | PASS |
+| tt | PAD | 3.3 V | 10 kohm | 0 pF | 3.300 / 3.300 | -0.001 / -0.000 | PASS |
+| tt | PAD | 3.3 V | 10 kohm | 10 pF | 3.300 / 3.300 | -0.017 / -0.000 | PASS |
+| tt | PAD | 3.3 V | 1 kohm | 0 pF | 3.300 / 3.300 | -0.001 / -0.000 | PASS |
+| tt | PAD | 3.3 V | 1 kohm | 10 pF | 3.300 / 3.300 | -0.159 / -0.000 | PASS |
+| ss | PAD | 0 V | 10 kohm | 0 pF | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
+| ss | PAD | 0 V | 10 kohm | 10 pF | 0.000 / 0.000 | 0.021 / 0.004 | PASS |
+| ss | PAD | 0 V | 1 kohm | 0 pF | 0.000 / 0.000 | 0.004 / 0.004 | PASS |
+| ss | PAD | 0 V | 1 kohm | 10 pF | 0.000 / 0.000 | 0.164 / 0.004 | PASS |
+| ss | PAD | 3 V | 10 kohm | 0 pF | 3.000 / 3.000 | -0.001 / -0.000 | PASS |
+| ss | PAD | 3 V | 10 kohm | 10 pF | 3.000 / 3.000 | -0.015 / -0.000 | PASS |
+| ss | PAD | 3 V | 1 kohm | 0 pF | 3.000 / 3.000 | -0.001 / -0.000 | PASS |
+| ss | PAD | 3 V | 1 kohm | 10 pF | 3.000 / 3.000 | -0.145 / -0.000 | PASS |

@@ -27,18 +27,15 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 | scarp_nand2_1 | combinational | 9.1 | A->Y | 0.337 / 0.418 | 3.0 / 49.7 | 0.077 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
 | scarp_nor2_1 | combinational | 9.1 | A->Y | 0.523 / 0.305 | 3.0 / 49.6 | 0.079 | sg13g2_nor2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.529 / 0.344 | 3.1 / 49.7 | 0.083 |
 | scarp_predrv_1 | combinational | 20.0 | A->PU_N | 0.336 / 0.416 | 5.8 / 52.4 | 0.190 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
-| scarp_rxtol3 | level_shifter | 399.2 | PAD->DIN | 0.264 / 0.446 | 390.3 / 437.0 | 5.032 | - | - | - | - | - |
+| scarp_rxtol3 | level_shifter | 402.8 | PAD->DIN | 0.258 / 0.439 | 504.1 / 550.8 | 4.694 | - | - | - | - | - |
 | scarp_tapdh | tap | 7.3 | - | - | - | - | - | - | - | - | - |
 | scarp_tiehi | tie | 14.5 | - | - | - | 0.058 | - | - | - | - | - |
 | scarp_tielo | tie | 14.5 | - | - | - | 0.051 | - | - | - | - | - |
-| scarp_trxtol3 | combinational | 2903.0 | A->PAD | 0.327 / 0.298 | 2814.0 / 2860.7 | 23.151 | - | - | - | - | - |
+| scarp_trxtol3 | combinational | 2884.9 | A->PAD | 0.327 / 0.298 | 2715.8 / 2762.4 | 22.980 | - | - | - | - | - |
 
 ## Time to characterise the library
 
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **0.8 min** wall, 4.8 min of ngspice CPU; machine load average 7.8 at the start (2026-12-16 17:06 UTC).
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **1.1 min** wall, 8.0 min of ngspice CPU; machine load average 5.3 at the start (2026-12-16 18:17 UTC).
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **1.3 min** wall, 7.4 min of ngspice CPU; machine load average 8.5 at the start (2026-12-16 18:49 UTC).
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 2 process(es) on CPUs 6,7: **3.3 min** wall, 6.5 min of ngspice CPU; machine load average 3.4 at the start (2026-12-16 21:20 UTC).
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 2 process(es) on CPUs 6,7: **4.0 min** wall, 7.9 min of ngspice CPU; machine load average 12.3 at the start (2026-12-16 22:25 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.8 min** wall, 22.0 min of ngspice CPU; machine load average 6.0 at the start (2026-12-17 07:12 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **1.6 min** wall, 9.4 min of ngspice CPU; machine load average 6.7 at the start (2026-12-17 08:26 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.

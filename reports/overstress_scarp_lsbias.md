@@ -1,17 +1,18 @@
 # Overstress: scarp_lsbias
 
 Magic-extracted netlist with parasitic caps; limits |Vgs|, |Vgd|, |Vds| <= 1.2 V for sg13_lv devices and 3.3 V for sg13_hv devices at DC (fail), transient peaks reported only.
+The quasi-static column: the same sequence as one DC sweep (every source moved along the mode's path, each point continuing from the last: an infinitely slow edge), each held state judged as the DC.
 
-| corner | mode | worst DC (device: quantity) | worst transient peak | static currents (uA) | result |
-|---|---|---|---|---|---|
-| tt | a_low | MNI1=X0(VSS,AB,X1): vgs 1.200 V | MNC1=X16(Y1,VDD,X1): vds 1.931 V | VDD -0.000, VDD@hold -0.000, VDD2 -0.000, VDD2@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
-| tt | a_high | MNI1=X0(VSS,AB,X1): vgs 1.200 V | MNC2=X2(Y2,VDD,X2): vds 1.952 V | VDD -0.000, VDD@hold -0.000, VDD2 -0.000, VDD2@hold -0.000, VSS 0.000, VSS@hold 0.000, A -0.000, A@hold -0.000 | PASS |
-| tt | a_low_ramped | MNI1=X0(VSS,AB,X1): vgs 1.200 V | MPL1=X1(Y1,VDD,Z): vds 1.203 V | VDD -0.000, VDD@hold -0.000, VDD2 -0.000, VDD2@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
-| tt | a_high_ramped | MNI1=X0(VSS,AB,X1): vgs 1.200 V | MPL2=X8(ZB,VDD,Y2): vds 1.200 V | VDD -0.000, VDD@hold -0.000, VDD2 -0.000, VDD2@hold -0.000, VSS 0.000, VSS@hold 0.000, A -0.000, A@hold -0.000 | PASS |
-| ss | a_low | MNI1=X0(VSS,AB,X1): vgs 1.080 V | MNC1=X16(Y1,VDD,X1): vds 1.763 V | VDD -0.001, VDD@hold -0.001, VDD2 -0.000, VDD2@hold -0.000, VSS 0.001, VSS@hold 0.001, A 0.000, A@hold 0.000 | PASS |
-| ss | a_high | MNI1=X0(VSS,AB,X1): vgs 1.080 V | MNC2=X2(Y2,VDD,X2): vds 1.782 V | VDD -0.001, VDD@hold -0.001, VDD2 -0.000, VDD2@hold -0.000, VSS 0.001, VSS@hold 0.001, A -0.000, A@hold -0.000 | PASS |
-| ss | a_low_ramped | MNI1=X0(VSS,AB,X1): vgs 1.080 V | MPL1=X1(Y1,VDD,Z): vds 1.482 V | VDD -0.001, VDD@hold -0.001, VDD2 -0.000, VDD2@hold -0.000, VSS 0.001, VSS@hold 0.001, A 0.000, A@hold 0.000 | PASS |
-| ss | a_high_ramped | MNI1=X0(VSS,AB,X1): vgs 1.080 V | MPL2=X8(ZB,VDD,Y2): vds 1.080 V | VDD -0.001, VDD@hold -0.001, VDD2 -0.000, VDD2@hold -0.000, VSS 0.001, VSS@hold 0.001, A -0.000, A@hold -0.000 | PASS |
+| corner | mode | worst DC (device: quantity) | worst transient peak | quasi-static worst DC | static currents (uA) | result |
+|---|---|---|---|---|---|---|
+| tt | a_low | MNI1=X0(VSS,AB,X1): vgs 1.200 V | MNC1=X16(Y1,VDD,X1): vds 1.931 V | MNI1=X0(VSS,AB,X1): vgs 1.200 V (state 1 of 1) | VDD -0.000, VDD@hold -0.000, VDD2 -0.000, VDD2@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
+| tt | a_high | MNI1=X0(VSS,AB,X1): vgs 1.200 V | MNC2=X2(Y2,VDD,X2): vds 1.952 V | MNI1=X0(VSS,AB,X1): vgs 1.200 V (state 1 of 1) | VDD -0.000, VDD@hold -0.000, VDD2 -0.000, VDD2@hold -0.000, VSS 0.000, VSS@hold 0.000, A -0.000, A@hold -0.000 | PASS |
+| tt | a_low_ramped | MNI1=X0(VSS,AB,X1): vgs 1.200 V | MPL1=X1(Y1,VDD,Z): vds 1.203 V | MNI1=X0(VSS,AB,X1): vgs 1.200 V (state 1 of 1) | VDD -0.000, VDD@hold -0.000, VDD2 -0.000, VDD2@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
+| tt | a_high_ramped | MNI1=X0(VSS,AB,X1): vgs 1.200 V | MPL2=X8(ZB,VDD,Y2): vds 1.200 V | MNI1=X0(VSS,AB,X1): vgs 1.200 V (state 1 of 1) | VDD -0.000, VDD@hold -0.000, VDD2 -0.000, VDD2@hold -0.000, VSS 0.000, VSS@hold 0.000, A -0.000, A@hold -0.000 | PASS |
+| ss | a_low | MNI1=X0(VSS,AB,X1): vgs 1.080 V | MNC1=X16(Y1,VDD,X1): vds 1.763 V | MNI1=X0(VSS,AB,X1): vgs 1.080 V (state 1 of 1) | VDD -0.001, VDD@hold -0.001, VDD2 -0.000, VDD2@hold -0.000, VSS 0.001, VSS@hold 0.001, A 0.000, A@hold 0.000 | PASS |
+| ss | a_high | MNI1=X0(VSS,AB,X1): vgs 1.080 V | MNC2=X2(Y2,VDD,X2): vds 1.782 V | MNI1=X0(VSS,AB,X1): vgs 1.080 V (state 1 of 1) | VDD -0.001, VDD@hold -0.001, VDD2 -0.000, VDD2@hold -0.000, VSS 0.001, VSS@hold 0.001, A -0.000, A@hold -0.000 | PASS |
+| ss | a_low_ramped | MNI1=X0(VSS,AB,X1): vgs 1.080 V | MPL1=X1(Y1,VDD,Z): vds 1.482 V | MNI1=X0(VSS,AB,X1): vgs 1.080 V (state 1 of 1) | VDD -0.001, VDD@hold -0.001, VDD2 -0.000, VDD2@hold -0.000, VSS 0.001, VSS@hold 0.001, A 0.000, A@hold 0.000 | PASS |
+| ss | a_high_ramped | MNI1=X0(VSS,AB,X1): vgs 1.080 V | MPL2=X8(ZB,VDD,Y2): vds 1.080 V | MNI1=X0(VSS,AB,X1): vgs 1.080 V (state 1 of 1) | VDD -0.001, VDD@hold -0.001, VDD2 -0.000, VDD2@hold -0.000, VSS 0.001, VSS@hold 0.001, A -0.000, A@hold -0.000 | PASS |
 
 ## Per device (tt), DC / peak in V
 

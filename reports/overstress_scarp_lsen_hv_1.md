@@ -1,23 +1,24 @@
 # Overstress: scarp_lsen_hv_1
 
 Magic-extracted netlist with parasitic caps; limits |Vgs|, |Vgd|, |Vds| <= 1.2 V for sg13_lv devices and 3.3 V for sg13_hv devices at DC (fail), transient peaks reported only.
+The quasi-static column: the same sequence as one DC sweep (every source moved along the mode's path, each point continuing from the last: an infinitely slow edge), each held state judged as the DC.
 
-| corner | mode | worst DC (device: quantity) | worst transient peak | static currents (uA) | result |
-|---|---|---|---|---|---|
-| tt | pass_high | MPB=X0(Q,P,VDDH): vgs 3.300 V | MNO=X11(X,P,VSS): vgs 3.430 V | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
-| tt | pass_low | MPB=X0(Q,P,VDDH): vgd 3.300 V | MPEN=X9(VDDH,EN,P): vgs 3.697 V | VDD 0.000, VDD@hold 0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
-| tt | disable | MPO=X7(VDDH,P,X): vgs 3.300 V | MPB=X0(Q,P,VDDH): vgs 3.381 V | VDD 0.000, VDD@hold -0.001, VDDH -0.000, VDDH@hold -0.005, VSS 0.000, VSS@hold 0.002, A 0.000, A@hold 0.001, EN 0.000, EN@hold 0.002 | PASS |
-| tt | vdd_off | MNA=X3(N1,A,P): vgs 3.300 V | MNB=X6(A,VDD,Q): vgs 3.615 V | VDD 0.000, VDD@hold -0.001, VDDH -0.000, VDDH@hold -0.003, VSS 0.000, VSS@hold 0.001, A 0.000, A@hold 0.001, EN 0.000, EN@hold 0.002 | PASS |
-| tt | vdd_off_ramped | MNA=X3(N1,A,P): vgs 3.300 V | MPEN=X9(VDDH,EN,P): vgs 3.300 V | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
-| tt | en_then_vdd | MNA=X3(N1,A,P): vgs 3.300 V | MPB=X0(Q,P,VDDH): vgs 3.381 V | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
-| tt | vdd_then_en | MNA=X3(N1,A,P): vgs 3.300 V | MNB=X6(A,VDD,Q): vgs 3.634 V | VDD 0.000, VDD@hold -0.001, VDDH -0.000, VDDH@hold 0.002, VSS 0.000, VSS@hold -0.001, A 0.000, A@hold -0.000, EN 0.000, EN@hold 0.000 | PASS |
-| ss | pass_high | MPB=X0(Q,P,VDDH): vgs 3.000 V | MNO=X11(X,P,VSS): vgs 3.138 V | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A -0.000, A@hold -0.000, EN 0.000, EN@hold -0.000 | PASS |
-| ss | pass_low | MPB=X0(Q,P,VDDH): vgd 3.000 V | MPB=X0(Q,P,VDDH): vgs 3.349 V | VDD -0.000, VDD@hold 0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
-| ss | disable | MPO=X7(VDDH,P,X): vgs 3.000 V | MPB=X0(Q,P,VDDH): vgs 3.125 V | VDD -0.000, VDD@hold -0.002, VDDH -0.000, VDDH@hold -0.006, VSS 0.000, VSS@hold 0.003, A -0.000, A@hold 0.002, EN 0.000, EN@hold 0.003 | PASS |
-| ss | vdd_off | MNA=X3(N1,A,P): vgs 3.000 V | MNA=X3(N1,A,P): vds 3.285 V | VDD 0.000, VDD@hold -0.001, VDDH -0.000, VDDH@hold -0.005, VSS 0.000, VSS@hold 0.001, A 0.000, A@hold 0.002, EN 0.000, EN@hold 0.003 | PASS |
-| ss | vdd_off_ramped | MNA=X3(N1,A,P): vgs 3.000 V | MPEN=X9(VDDH,EN,P): vgd 3.000 V | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
-| ss | en_then_vdd | MNA=X3(N1,A,P): vgs 3.000 V | MPB=X0(Q,P,VDDH): vgs 3.125 V | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
-| ss | vdd_then_en | MNA=X3(N1,A,P): vgs 3.000 V | MNB=X6(A,VDD,Q): vgs 3.296 V | VDD 0.000, VDD@hold -0.002, VDDH -0.000, VDDH@hold -0.001, VSS 0.000, VSS@hold -0.000, A 0.000, A@hold 0.001, EN 0.000, EN@hold 0.002 | PASS |
+| corner | mode | worst DC (device: quantity) | worst transient peak | quasi-static worst DC | static currents (uA) | result |
+|---|---|---|---|---|---|---|
+| tt | pass_high | MPB=X0(Q,P,VDDH): vgs 3.300 V | MNO=X11(X,P,VSS): vgs 3.430 V | MPB=X0(Q,P,VDDH): vgs 3.300 V (state 1 of 1) | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
+| tt | pass_low | MPB=X0(Q,P,VDDH): vgd 3.300 V | MPEN=X9(VDDH,EN,P): vgs 3.697 V | MPB=X0(Q,P,VDDH): vgd 3.300 V (state 1 of 1) | VDD 0.000, VDD@hold 0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
+| tt | disable | MPO=X7(VDDH,P,X): vgs 3.300 V | MPB=X0(Q,P,VDDH): vgs 3.381 V | MPO=X7(VDDH,P,X): vgs 3.300 V (state 1 of 1) | VDD 0.000, VDD@hold -0.001, VDDH -0.000, VDDH@hold -0.005, VSS 0.000, VSS@hold 0.002, A 0.000, A@hold 0.001, EN 0.000, EN@hold 0.002 | PASS |
+| tt | vdd_off | MNA=X3(N1,A,P): vgs 3.300 V | MNB=X6(A,VDD,Q): vgs 3.615 V | MNA=X3(N1,A,P): vgs 3.300 V (state 1 of 1) | VDD 0.000, VDD@hold -0.001, VDDH -0.000, VDDH@hold -0.003, VSS 0.000, VSS@hold 0.001, A 0.000, A@hold 0.001, EN 0.000, EN@hold 0.002 | PASS |
+| tt | vdd_off_ramped | MNA=X3(N1,A,P): vgs 3.300 V | MPEN=X9(VDDH,EN,P): vgs 3.300 V | MNA=X3(N1,A,P): vgs 3.300 V (state 1 of 1) | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
+| tt | en_then_vdd | MNA=X3(N1,A,P): vgs 3.300 V | MPB=X0(Q,P,VDDH): vgs 3.381 V | MPO=X7(VDDH,P,X): vgs 3.300 V (state 1 of 2) | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
+| tt | vdd_then_en | MNA=X3(N1,A,P): vgs 3.300 V | MNB=X6(A,VDD,Q): vgs 3.634 V | MNEN=X1(N1,EN,VSS): vgs 3.300 V (state 1 of 2) | VDD 0.000, VDD@hold -0.001, VDDH -0.000, VDDH@hold 0.002, VSS 0.000, VSS@hold -0.001, A 0.000, A@hold -0.000, EN 0.000, EN@hold 0.000 | PASS |
+| ss | pass_high | MPB=X0(Q,P,VDDH): vgs 3.000 V | MNO=X11(X,P,VSS): vgs 3.138 V | MPB=X0(Q,P,VDDH): vgs 3.000 V (state 1 of 1) | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A -0.000, A@hold -0.000, EN 0.000, EN@hold -0.000 | PASS |
+| ss | pass_low | MPB=X0(Q,P,VDDH): vgd 3.000 V | MPB=X0(Q,P,VDDH): vgs 3.349 V | MPB=X0(Q,P,VDDH): vgd 3.000 V (state 1 of 1) | VDD -0.000, VDD@hold 0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
+| ss | disable | MPO=X7(VDDH,P,X): vgs 3.000 V | MPB=X0(Q,P,VDDH): vgs 3.125 V | MPO=X7(VDDH,P,X): vgs 3.000 V (state 1 of 1) | VDD -0.000, VDD@hold -0.002, VDDH -0.000, VDDH@hold -0.006, VSS 0.000, VSS@hold 0.003, A -0.000, A@hold 0.002, EN 0.000, EN@hold 0.003 | PASS |
+| ss | vdd_off | MNA=X3(N1,A,P): vgs 3.000 V | MNA=X3(N1,A,P): vds 3.285 V | MNA=X3(N1,A,P): vgs 3.000 V (state 1 of 1) | VDD 0.000, VDD@hold -0.001, VDDH -0.000, VDDH@hold -0.005, VSS 0.000, VSS@hold 0.001, A 0.000, A@hold 0.002, EN 0.000, EN@hold 0.003 | PASS |
+| ss | vdd_off_ramped | MNA=X3(N1,A,P): vgs 3.000 V | MPEN=X9(VDDH,EN,P): vgd 3.000 V | MNA=X3(N1,A,P): vgs 3.000 V (state 1 of 1) | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
+| ss | en_then_vdd | MNA=X3(N1,A,P): vgs 3.000 V | MPB=X0(Q,P,VDDH): vgs 3.125 V | MPO=X7(VDDH,P,X): vgs 3.000 V (state 1 of 2) | VDD 0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000, EN 0.000, EN@hold -0.000 | PASS |
+| ss | vdd_then_en | MNA=X3(N1,A,P): vgs 3.000 V | MNB=X6(A,VDD,Q): vgs 3.296 V | MNEN=X1(N1,EN,VSS): vgs 3.000 V (state 1 of 2) | VDD 0.000, VDD@hold -0.002, VDDH -0.000, VDDH@hold -0.001, VSS 0.000, VSS@hold -0.000, A 0.000, A@hold 0.001, EN 0.000, EN@hold 0.002 | PASS |
 
 ## Per device (tt), DC / peak in V
 

@@ -1,17 +1,18 @@
 # Overstress: scarp_lsup3_lv
 
 Magic-extracted netlist with parasitic caps; limits |Vgs|, |Vgd|, |Vds| <= 1.2 V for sg13_lv devices and 3.3 V for sg13_hv devices at DC (fail), transient peaks reported only.
+The quasi-static column: the same sequence as one DC sweep (every source moved along the mode's path, each point continuing from the last: an infinitely slow edge), each held state judged as the DC.
 
-| corner | mode | worst DC (device: quantity) | worst transient peak | static currents (uA) | result |
-|---|---|---|---|---|---|
-| tt | x_low | MNI2=X0(AD,AB,VSS): vgs 1.200 V | MP3=X1(P2,G3,X): vds 2.390 V | VDD 0.006, VDD@hold 0.006, VDD2 -0.012, VDD2@hold -0.012, VDDH -0.002, VDDH@hold -0.002, VSS 0.008, VSS@hold 0.008, A 0.000, A@hold 0.000 | PASS |
-| tt | x_high | MNI2=X0(AD,AB,VSS): vgd 1.200 V | MCB=X14(AB,S1B,AB): vgs 1.625 V | VDD 0.006, VDD@hold 0.006, VDD2 -0.012, VDD2@hold -0.012, VDDH -0.001, VDDH@hold -0.001, VSS 0.007, VSS@hold 0.007, A -0.000, A@hold -0.000 | PASS |
-| tt | x_low_ramped | MNI2=X0(AD,AB,VSS): vgs 1.200 V | MPG2=X4(G3B,S1,VDD2): vgd 1.202 V | VDD 0.006, VDD@hold 0.006, VDD2 -0.012, VDD2@hold -0.012, VDDH -0.002, VDDH@hold -0.002, VSS 0.008, VSS@hold 0.008, A 0.000, A@hold 0.000 | PASS |
-| tt | x_high_ramped | MNI2=X0(AD,AB,VSS): vgd 1.200 V | MPG1=X7(VDD2,S1B,G3): vgs 1.202 V | VDD 0.006, VDD@hold 0.006, VDD2 -0.012, VDD2@hold -0.012, VDDH -0.001, VDDH@hold -0.001, VSS 0.007, VSS@hold 0.007, A -0.000, A@hold -0.000 | PASS |
-| ss | x_low | MNI2=X0(AD,AB,VSS): vgs 1.080 V | MP3=X1(P2,G3,X): vds 2.187 V | VDD 0.001, VDD@hold 0.001, VDD2 -0.008, VDD2@hold -0.008, VDDH -0.004, VDDH@hold -0.004, VSS 0.011, VSS@hold 0.011, A 0.000, A@hold 0.000 | PASS |
-| ss | x_high | MNI2=X0(AD,AB,VSS): vgd 1.080 V | MNC3=X2(S1B,VDD2,Y3): vds 1.491 V | VDD 0.002, VDD@hold 0.002, VDD2 -0.008, VDD2@hold -0.008, VDDH -0.002, VDDH@hold -0.002, VSS 0.007, VSS@hold 0.007, A -0.000, A@hold -0.000 | PASS |
-| ss | x_low_ramped | MNI2=X0(AD,AB,VSS): vgs 1.080 V | MPG2=X4(G3B,S1,VDD2): vgd 1.082 V | VDD 0.001, VDD@hold 0.001, VDD2 -0.008, VDD2@hold -0.008, VDDH -0.004, VDDH@hold -0.004, VSS 0.011, VSS@hold 0.011, A 0.000, A@hold 0.000 | PASS |
-| ss | x_high_ramped | MNI2=X0(AD,AB,VSS): vgd 1.080 V | MPG1=X7(VDD2,S1B,G3): vgs 1.082 V | VDD 0.002, VDD@hold 0.002, VDD2 -0.008, VDD2@hold -0.008, VDDH -0.002, VDDH@hold -0.002, VSS 0.007, VSS@hold 0.007, A -0.000, A@hold -0.000 | PASS |
+| corner | mode | worst DC (device: quantity) | worst transient peak | quasi-static worst DC | static currents (uA) | result |
+|---|---|---|---|---|---|---|
+| tt | x_low | MNI2=X0(AD,AB,VSS): vgs 1.200 V | MP3=X1(P2,G3,X): vds 2.390 V | MNI2=X0(AD,AB,VSS): vgs 1.200 V (state 1 of 1) | VDD 0.006, VDD@hold 0.006, VDD2 -0.012, VDD2@hold -0.012, VDDH -0.002, VDDH@hold -0.002, VSS 0.008, VSS@hold 0.008, A 0.000, A@hold 0.000 | PASS |
+| tt | x_high | MNI2=X0(AD,AB,VSS): vgd 1.200 V | MCB=X14(AB,S1B,AB): vgs 1.625 V | MNI2=X0(AD,AB,VSS): vgd 1.200 V (state 1 of 1) | VDD 0.006, VDD@hold 0.006, VDD2 -0.012, VDD2@hold -0.012, VDDH -0.001, VDDH@hold -0.001, VSS 0.007, VSS@hold 0.007, A -0.000, A@hold -0.000 | PASS |
+| tt | x_low_ramped | MNI2=X0(AD,AB,VSS): vgs 1.200 V | MPG2=X4(G3B,S1,VDD2): vgd 1.202 V | MNI2=X0(AD,AB,VSS): vgs 1.200 V (state 1 of 1) | VDD 0.006, VDD@hold 0.006, VDD2 -0.012, VDD2@hold -0.012, VDDH -0.002, VDDH@hold -0.002, VSS 0.008, VSS@hold 0.008, A 0.000, A@hold 0.000 | PASS |
+| tt | x_high_ramped | MNI2=X0(AD,AB,VSS): vgd 1.200 V | MPG1=X7(VDD2,S1B,G3): vgs 1.202 V | MNI2=X0(AD,AB,VSS): vgd 1.200 V (state 1 of 1) | VDD 0.006, VDD@hold 0.006, VDD2 -0.012, VDD2@hold -0.012, VDDH -0.001, VDDH@hold -0.001, VSS 0.007, VSS@hold 0.007, A -0.000, A@hold -0.000 | PASS |
+| ss | x_low | MNI2=X0(AD,AB,VSS): vgs 1.080 V | MP3=X1(P2,G3,X): vds 2.187 V | MNI2=X0(AD,AB,VSS): vgs 1.080 V (state 1 of 1) | VDD 0.001, VDD@hold 0.001, VDD2 -0.008, VDD2@hold -0.008, VDDH -0.004, VDDH@hold -0.004, VSS 0.011, VSS@hold 0.011, A 0.000, A@hold 0.000 | PASS |
+| ss | x_high | MNI2=X0(AD,AB,VSS): vgd 1.080 V | MNC3=X2(S1B,VDD2,Y3): vds 1.491 V | MNI2=X0(AD,AB,VSS): vgd 1.080 V (state 1 of 1) | VDD 0.002, VDD@hold 0.002, VDD2 -0.008, VDD2@hold -0.008, VDDH -0.002, VDDH@hold -0.002, VSS 0.007, VSS@hold 0.007, A -0.000, A@hold -0.000 | PASS |
+| ss | x_low_ramped | MNI2=X0(AD,AB,VSS): vgs 1.080 V | MPG2=X4(G3B,S1,VDD2): vgd 1.082 V | MNI2=X0(AD,AB,VSS): vgs 1.080 V (state 1 of 1) | VDD 0.001, VDD@hold 0.001, VDD2 -0.008, VDD2@hold -0.008, VDDH -0.004, VDDH@hold -0.004, VSS 0.011, VSS@hold 0.011, A 0.000, A@hold 0.000 | PASS |
+| ss | x_high_ramped | MNI2=X0(AD,AB,VSS): vgd 1.080 V | MPG1=X7(VDD2,S1B,G3): vgs 1.082 V | MNI2=X0(AD,AB,VSS): vgd 1.080 V (state 1 of 1) | VDD 0.002, VDD@hold 0.002, VDD2 -0.008, VDD2@hold -0.008, VDDH -0.002, VDDH@hold -0.002, VSS 0.007, VSS@hold 0.007, A -0.000, A@hold -0.000 | PASS |
 
 ## Per device (tt), DC / peak in V
 

@@ -1,13 +1,14 @@
 # Overstress: scarp_lsup_hv_4
 
 Magic-extracted netlist with parasitic caps; limits |Vgs|, |Vgd|, |Vds| <= 1.2 V for sg13_lv devices and 3.3 V for sg13_hv devices at DC (fail), transient peaks reported only.
+The quasi-static column: the same sequence as one DC sweep (every source moved along the mode's path, each point continuing from the last: an infinitely slow edge), each held state judged as the DC.
 
-| corner | mode | worst DC (device: quantity) | worst transient peak | static currents (uA) | result |
-|---|---|---|---|---|---|
-| tt | a_high | MPA=X1(VDDH,Q,P): vgs 3.300 V | MNO=X2(X,P,VSS): vgs 3.405 V | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
-| tt | a_low | MPA=X1(VDDH,Q,P): vgs 3.300 V | MPA=X1(VDDH,Q,P): vds 3.639 V | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
-| ss | a_high | MPA=X1(VDDH,Q,P): vgs 3.000 V | MNO=X2(X,P,VSS): vgs 3.121 V | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A -0.000, A@hold -0.000 | PASS |
-| ss | a_low | MPA=X1(VDDH,Q,P): vgs 3.000 V | MPA=X1(VDDH,Q,P): vds 3.328 V | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
+| corner | mode | worst DC (device: quantity) | worst transient peak | quasi-static worst DC | static currents (uA) | result |
+|---|---|---|---|---|---|---|
+| tt | a_high | MPA=X1(VDDH,Q,P): vgs 3.300 V | MNO=X2(X,P,VSS): vgs 3.405 V | MPA=X1(VDDH,Q,P): vgs 3.300 V (state 1 of 1) | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
+| tt | a_low | MPA=X1(VDDH,Q,P): vgs 3.300 V | MPA=X1(VDDH,Q,P): vds 3.639 V | MPA=X1(VDDH,Q,P): vgs 3.300 V (state 1 of 1) | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
+| ss | a_high | MPA=X1(VDDH,Q,P): vgs 3.000 V | MNO=X2(X,P,VSS): vgs 3.121 V | MPA=X1(VDDH,Q,P): vgs 3.000 V (state 1 of 1) | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A -0.000, A@hold -0.000 | PASS |
+| ss | a_low | MPA=X1(VDDH,Q,P): vgs 3.000 V | MPA=X1(VDDH,Q,P): vds 3.328 V | MPA=X1(VDDH,Q,P): vgs 3.000 V (state 1 of 1) | VDD -0.000, VDD@hold -0.000, VDDH -0.000, VDDH@hold -0.000, VSS 0.000, VSS@hold 0.000, A 0.000, A@hold 0.000 | PASS |
 
 ## Per device (tt), DC / peak in V
 
