@@ -440,13 +440,17 @@ class Router:
     """Maze router on a grid of (column, y row) x {Metal2, Metal3}; a node used by a net
     blocks its eight neighbours (on that layer) for every other net."""
 
-    def __init__(self, ncols: int, ys: list[float], cell_w: float):
+    def __init__(self, ncols: int, ys: list[float], cell_w: float, inside: set | None = None):
         self.nc, self.ys, self.cell_w = ncols, ys, cell_w
         self.owner: dict[tuple[int, int, int], str] = {}
         self.four = False   # Mn.d components by edge neighbours only (corner touches do not join)
+        # the columns whose Metal2/Metal3 stays inside the cell (None: every column)
+        self.inside = inside
 
     def free(self, net: str, c: int, r: int, z: int) -> bool:
         if not (0 <= c < self.nc and 0 <= r < len(self.ys)):
+            return False
+        if self.inside is not None and c not in self.inside:
             return False
         for dc in (-1, 0, 1):
             for dr in (-1, 0, 1):
@@ -1318,11 +1322,18 @@ def _attempt(cv: Canvas, ds: list[Dev], rows, pins: list[str], lmax: float, any_
                 cur.insert(0, last_fail[0])
     last_fail = [None]
     perms = promoted() if multi is not None else itertools.chain([order], itertools.permutations(order))
+    # Metal2/Metal3 only on columns whose wire and via pads stay inside the cell, half the
+    # metal spacing from its edge (a cell of several wells has unused columns beyond its
+    # margins: scarp_lsbias had an X2 wire 0.29 um outside its left edge, which the block
+    # router, seeing no OBS there, shorted to the neighbouring route of pin A)
+    pad = max(geo.v / 2 + rule("Vn_c1"), geo.h / 2)
+    edge = rule("Mn_b") / 2
+    inside = {c for c in range(ncols) if xs[c] - pad >= edge - 1e-9 and xs[c] + pad <= width - edge + 1e-9}
     for perm in perms:
         tried += 1
         if tried > ((200 if len(multi) > 2 and multi[2] else 40) if multi is not None else 40 if island else 400):
             break
-        rt = Router(ncols, ys, geo.h)
+        rt = Router(ncols, ys, geo.h, inside)
         rt.four = multi is not None
         reserved = {}
         for t in terms:

@@ -341,7 +341,7 @@ room), and VDD on an nMOS diffusion (a latch's source) is routed on Metal2 to a 
 column's Metal1 stripe. The annealed rows are stored as data in the cell's folder
 (`cells/<cell>/placement.yaml`: `nMOS|pMOS` per gate line, `tie NET`, `gap`), drawn as they
 are by every build; `python -m scarpshift.layout.wells CELL` anneals (several seeds),
-routes and rewrites it. `scarp_lsbias` (four wells: 137.9 um^2, from 301.2 on `tiles.py`)
+routes and rewrites it. The router uses only columns whose Metal2/Metal3 and via pads stay half the metal spacing inside the cell: a cell of several wells has unused columns beyond its margins, and `scarp_lsbias`'s old rows had an X2 wire 0.29 um outside its left edge, which the block's router (the LEF's OBS are clipped to the cell) shorted to pin A once the receiver beside it changed width; `tests/test_36_cell_edges.py` now fails any Metal2-Metal4 or via beyond a side edge. `scarp_lsbias` (four wells, seed 5: 141.5 um^2; 137.9 with the old rows; 301.2 on `tiles.py`)
 is drawn this way, and so is `scarp_rxtol3` (six wells: 53.28 x 7.56 = 402.8 um^2 since
 issue 30; 52.80 x 7.56 = 399.2 um^2 with MNA; from
 997.9 on `tiles.py`; issue 12). The receiver before its redesign (MCM, MPRC) had been drawn

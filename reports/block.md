@@ -5,8 +5,8 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 ## Size
 
 - Die 45996 um^2, core 403.20 x 75.60 um = 30482 um^2
-- Cell area: ours (logic) 5508.5 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 811.0 um^2, kit fill/decap 24093.4 um^2
-- Utilisation (every cell but fill and decap, over the core): 20.8 %
+- Cell area: ours (logic) 5497.6 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 811.0 um^2, kit fill/decap 24104.3 um^2
+- Utilisation (every cell but fill and decap, over the core): 20.7 %
 - Our instances 27, of which dont-touch 27 
 
 ## Cells per type
@@ -42,11 +42,11 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | sg13g2_and2_1 | 2 | kit |
 | sg13g2_buf_1 | 10 | kit |
 | sg13g2_buf_16 | 3 | kit |
-| sg13g2_decap_4 | 16 | kit |
-| sg13g2_decap_8 | 1876 | kit |
+| sg13g2_decap_4 | 11 | kit |
+| sg13g2_decap_8 | 1877 | kit |
 | sg13g2_dfrbpq_1 | 9 | kit |
-| sg13g2_fill_1 | 27 | kit |
-| sg13g2_fill_2 | 28 | kit |
+| sg13g2_fill_1 | 28 | kit |
+| sg13g2_fill_2 | 37 | kit |
 | sg13g2_inv_1 | 2 | kit |
 | sg13g2_nand2_1 | 1 | kit |
 | sg13g2_or2_1 | 1 | kit |
@@ -59,8 +59,8 @@ Row cells of the library missing from the block: none.
 
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 1.982 | 0.298 | u_up3/X 2.028 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.843 | 0.472 | u_up3/X 0.843 |
+| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 1.976 | 0.293 | u_up3/X 2.049 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.876 | 0.464 | u_up3/X 0.876 |
 
 Worst path through our cells at tt:
 
@@ -72,15 +72,15 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
-                     0.121    0.121   clock network delay (propagated)
-            0.019    0.000    0.121 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.113    0.461    0.454    0.575 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.462    0.022    0.597 ^ _22_/A (sg13g2_xor2_1)
-   0.037    0.361    0.420    1.017 ^ _22_/X (sg13g2_xor2_1)
-            0.361    0.003    1.019 ^ u_up3/A (scarp_lsup3_lv)
-   0.012    0.415    0.953    1.972 ^ u_up3/X (scarp_lsup3_lv)
-            0.415    0.000    1.972 ^ hv_x3 (out)
-                              1.972   data arrival time
+                     0.122    0.122   clock network delay (propagated)
+            0.019    0.000    0.122 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.112    0.454    0.458    0.579 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.455    0.012    0.591 ^ _22_/A (sg13g2_xor2_1)
+   0.035    0.350    0.410    1.002 ^ _22_/X (sg13g2_xor2_1)
+            0.351    0.002    1.004 ^ u_up3/A (scarp_lsup3_lv)
+   0.011    0.414    0.947    1.951 ^ u_up3/X (scarp_lsup3_lv)
+            0.414    0.000    1.951 ^ hv_x3 (out)
+                              1.951   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -88,9 +88,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -1.972   data arrival time
+                             -1.951   data arrival time
 ---------------------------------------------------------------------------
-                              2.028   slack (MET)
+                              2.049   slack (MET)
 ```
 
 Worst path through our cells at ss:
@@ -103,15 +103,15 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
-                     0.186    0.186   clock network delay (propagated)
-            0.029    0.000    0.186 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.110    0.693    0.708    0.894 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.694    0.021    0.916 ^ _22_/A (sg13g2_xor2_1)
-   0.035    0.537    0.666    1.581 ^ _22_/X (sg13g2_xor2_1)
-            0.537    0.003    1.584 ^ u_up3/A (scarp_lsup3_lv)
-   0.012    0.685    1.573    3.157 ^ u_up3/X (scarp_lsup3_lv)
-            0.685    0.000    3.157 ^ hv_x3 (out)
-                              3.157   data arrival time
+                     0.187    0.187   clock network delay (propagated)
+            0.029    0.000    0.187 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.109    0.680    0.711    0.897 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.680    0.012    0.909 ^ _22_/A (sg13g2_xor2_1)
+   0.034    0.521    0.650    1.559 ^ _22_/X (sg13g2_xor2_1)
+            0.521    0.002    1.561 ^ u_up3/A (scarp_lsup3_lv)
+   0.011    0.683    1.562    3.124 ^ u_up3/X (scarp_lsup3_lv)
+            0.683    0.000    3.124 ^ hv_x3 (out)
+                              3.124   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -119,9 +119,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.157   data arrival time
+                             -3.124   data arrival time
 ---------------------------------------------------------------------------
-                              0.843   slack (MET)
+                              0.876   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
@@ -129,19 +129,19 @@ Path Type: max
 - Kit DRC (`run_drc.py --no_density`): **0 errors**
 - Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (33 circuit(s) match)
 
-## Run time (this machine, `nproc` = 2)
+## Run time (this machine, `nproc` = 6)
 
 | step | s |
 |---|---:|
-| ORFS synth | 4 |
-| ORFS floorplan | 7 |
-| ORFS place | 8 |
-| ORFS cts | 3 |
-| ORFS route | 157 |
-| ORFS finish | 11 |
+| ORFS synth | 6 |
+| ORFS floorplan | 9 |
+| ORFS place | 12 |
+| ORFS cts | 5 |
+| ORFS route | 31 |
+| ORFS finish | 17 |
 | census + STA | 1 |
 | write_cdl | 0 |
-| kit DRC | 83 |
-| kit LVS | 13 |
-| total | 288 |
+| kit DRC | 107 |
+| kit LVS | 17 |
+| total | 206 |
 

@@ -17,7 +17,7 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 | scarp_inv_8 | combinational | 25.4 | A->Y | 0.128 / 0.125 | 15.5 / 62.1 | 0.481 | sg13g2_inv_8 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 18.1 | 0.102 / 0.101 | 15.1 / 61.7 | 0.504 |
 | scarp_isohi_1 | isolation | 21.8 | A->X | 0.333 / 0.337 | 10.7 / 57.4 | 0.144 | - | - | - | - | - |
 | scarp_isolo_1 | isolation | 18.1 | A->X | 0.313 / 0.345 | 9.7 / 56.4 | 0.192 | - | - | - | - | - |
-| scarp_lsbias | level_shifter | 137.9 | A->Z (load 0.01296 pF) | 8.565 / 0.312 | 159.9 / 178.6 | 0.514 | - | - | - | - | - |
+| scarp_lsbias | level_shifter | 141.5 | A->Z (load 0.01296 pF) | 8.300 / 0.315 | 146.6 / 165.3 | 0.514 | - | - | - | - | - |
 | scarp_lsdn_hv_1 | level_shifter | 47.2 | A->X | 0.248 / 0.679 | 11.0 / 57.7 | 0.076 | - | - | - | - | - |
 | scarp_lsen_hv_1 | level_shifter | 79.8 | A->X | 1.022 / 1.046 | 211.8 / 564.6 | 0.002 | - | - | - | - | - |
 | scarp_lsup3_lv | level_shifter | 1509.6 | A->X | 1.128 / 0.692 | 885.6 / 1238.4 | 26.412 | - | - | - | - | - |
@@ -37,5 +37,6 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 
 - 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.8 min** wall, 22.0 min of ngspice CPU; machine load average 6.0 at the start (2026-12-17 07:12 UTC).
 - 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **1.6 min** wall, 9.4 min of ngspice CPU; machine load average 6.7 at the start (2026-12-17 08:26 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **2.0 min** wall, 11.4 min of ngspice CPU; machine load average 6.6 at the start (2026-12-17 09:37 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.
