@@ -390,10 +390,11 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
         raise ToolError(f"{netlist}: node names {bad_names[:3]} cannot be probed; label the nets in the layout")
     vecs = [f"v({safe[n]})" for n in nodes] + [f"i(V{s})" for s in sup] + [f"i(VIN_{p})" for p in seqs]
     # the largest time step: 10 ps on the 100 ps edges of the fast modes (as always); a slow
-    # edge (a mode's own edge_ps) allows a hundredth of it and a long run a 20000th of its
-    # length, so a microsecond hold does not take a hundred thousand steps (the solver still
-    # shortens them at every breakpoint of the sources and wherever the cell switches)
-    tstep = max(min(edge / 5, 10e-12), edge / 100, t_end / 20000)
+    # edge (a mode's own edge_ps) allows a hundredth of it and a run longer than a microsecond
+    # a 5000th of its length, so a microsecond hold does not take a hundred thousand steps
+    # (the solver still shortens them at every breakpoint of the sources and wherever the
+    # cell switches; the DC judgement is the operating point reached from the run's end)
+    tstep = max(min(edge / 5, 10e-12), edge / 100, t_end / 5000 if t_end > 1e-6 else 0.0)
     lines += [".control", "set noaskquit", "option method=gear",
               f"tran {tstep:.3e} {t_end:.4e}", f"wrdata {mode}.txt {' '.join(vecs)}", "echo RESULT done 1",
               ".endc", ".end", ""]
