@@ -29,14 +29,18 @@ def too_close(layout: kdb.Layout, cell: kdb.Cell, layer: str, rule_name: str) ->
             f"{half * layout.dbu:g})" for side, g in gaps.items() if g < half]
 
 
-def test_every_cell_keeps_half_the_cross_edge_rules(results):
-    bad = []
+def built(results):
+    """(name, layout, top cell) of every cell, each built clean."""
     for name, r in results.items():
         assert r.ok, f"{name}: not built clean ({r.error or r.drc_rules})"
         ly = kdb.Layout()
         ly.read(str(flow.paths(name)["gds"]))
-        for layer, rn in HALF_RULES.items():
-            bad += [f"{name}: {m}" for m in too_close(ly, ly.cell(name), layer, rn)]
+        yield name, ly, ly.cell(name)
+
+
+def test_every_cell_keeps_half_the_cross_edge_rules(results):
+    bad = [f"{name}: {m}" for name, ly, c in built(results)
+           for layer, rn in HALF_RULES.items() for m in too_close(ly, c, layer, rn)]
     assert not bad, "\n".join(bad)
 
 
@@ -77,12 +81,7 @@ def beyond_side_edges(layout: kdb.Layout, cell: kdb.Cell) -> list[str]:
 
 
 def test_no_wiring_beyond_a_side_edge(results):
-    bad = []
-    for name, r in results.items():
-        assert r.ok, f"{name}: not built clean ({r.error or r.drc_rules})"
-        ly = kdb.Layout()
-        ly.read(str(flow.paths(name)["gds"]))
-        bad += [f"{name}: {m}" for m in beyond_side_edges(ly, ly.cell(name))]
+    bad = [f"{name}: {m}" for name, ly, c in built(results) for m in beyond_side_edges(ly, c)]
     assert not bad, "\n".join(bad)
 
 
