@@ -305,12 +305,12 @@ def quasi_static(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dic
     lim = limits()
     imax = float(cfg.get("max_static_ua", 1.0)) * 1e-6
     failures, worst = [], (-1.0, "")
+    kinds = {x.name: x.kind for x in devs}
     for k in range(1 if segs else 0, len(marks)):
         row = d[int(np.argmin(np.abs(d[:, 0] - (k + hold / 2))))] if segs else d[0]
         v = {n: float(row[2 * i + 1]) for i, n in enumerate(cols_n)}
         v["VSS"] = 0.0
         state = f"state {k} of {segs}" if segs else "the held state"
-        kinds = {x.name: x.kind for x in devs}
         for dn, q in _dc_stress(devs, v).items():
             for key, x in q.items():
                 nm = names["label"][dn]
@@ -326,13 +326,12 @@ def quasi_static(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dic
             if abs(i) > imax:
                 failures.append(f"quasi-static: static current: {s} draws {abs(i) * 1e6:.2f} uA > "
                                 f"{imax * 1e6:g} uA ({state})")
-        if k == len(marks) - 1:
-            sup_end = {s: (path[s][-1] if s in path else 0.0) for s in p.sup}
-            tol = float(cfg.get("level_tolerance", 0.1)) * c.vdd
-            for node, want in (cfg["modes"][mode].get("expect") or {}).items():
-                target = _level_target(cfg, c, node, want, sup_end)
-                if abs(v[node] - target) > tol:
-                    failures.append(f"quasi-static: settle: {node} ends at {v[node]:.2f} V, not {target:.2f} V")
+        sup_end = {s: (path[s][-1] if s in path else 0.0) for s in p.sup}
+        tol = float(cfg.get("level_tolerance", 0.1)) * c.vdd
+        for node, want in (cfg["modes"][mode].get("expect") or {}).items():
+            target = _level_target(cfg, c, node, want, sup_end)
+            if abs(v[node] - target) > tol:
+                failures.append(f"quasi-static: settle: {node} ends at {v[node]:.2f} V, not {target:.2f} V")
     return failures, worst[1]
 
 
