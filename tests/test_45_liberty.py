@@ -90,7 +90,7 @@ def test_tristate_model_of_the_transceiver(tmp_path):
     got = {(a.pin, a.out, a.ttype, a.level) for a in c.arcs}
     assert got == {("A", "PAD", "combinational", 0), ("OE", "PAD", "tristate", 0),
                    ("OE", "PAD", "tristate", 1), ("PAD", "DIN", "combinational", 0)}
-    assert c.arcs[0].pin == "A"       # the arc check_arcs re-simulates
+    assert c.arcs[0].pin == "A"
 
 
 def test_models_of_every_cell(tmp_path):
@@ -176,28 +176,7 @@ def test_header_names_generator_sources_kit():
     assert "generator scarpshift.char.lib" in text and "sources sha256:" in text and "kit ihp-sg13g2" in text
 
 
-# -- arcs re-simulated ------------------------------------------------------------------
-@pytest.fixture(scope="module")
-def arc_checks():
-    _need_build()
-    return check.check_arcs(LIB / "scarp_tt.lib")
-
-
-def test_one_arc_per_cell_resimulated_within_10_percent(arc_checks):
-    with_arcs = {c.name for c in cells.discover()
-                 if model.lib_cell(c, ROOT / "build" / "char" / "model" / c.name).arcs}
-    assert {a.cell for a in arc_checks} == with_arcs
-    bad = [f"{a.cell} {a.arc}: {a.note}" for a in arc_checks if not a.ok]
-    assert not bad, "\n".join(bad)
-
-
-def test_halved_delay_is_caught(tmp_path):
-    _need_build()
-    text = (LIB / "scarp_tt.lib").read_text()
-    bad = tmp_path / "scarp_tt.lib"
-    bad.write_text(check.scale_delays(text, "scarp_inv_1", 0.5))
-    res = check.check_arcs(bad, names=["scarp_inv_1"])
-    assert len(res) == 1 and not res[0].ok, res[0].note
+# -- the entries are re-checked by an independent simulation: test_46_liberty_recheck.py
 
 
 # -- OpenSTA ----------------------------------------------------------------------------

@@ -296,6 +296,35 @@ def cmd_liberty(a) -> int:
     return 0
 
 
+def cmd_libcheck(a) -> int:
+    """Re-check a Liberty file against ngspice with a deck and measurement of its own."""
+    from .verify import libcheck
+    import yaml
+    points = None
+    if a.points:
+        pf = Path(a.points)
+        try:
+            points = (yaml.safe_load(pf.read_text()) or {})["points"]
+        except (OSError, KeyError, TypeError, yaml.YAMLError) as e:
+            raise cells.CellError(f"{pf}: no list of points ({type(e).__name__}); give "
+                                  "points: [{cell, arc: A->X, slew: ns, load: pF}, ...]") from None
+    t = time.time()
+    jobs = libcheck.plan(Path(a.lib), _names(a.cells) if a.cells else None, points)
+    print(f"scarp libcheck: {a.lib}, {len(jobs)} run(s)", flush=True)
+    rows = libcheck.run(jobs, log=lambda m: print(m, flush=True))
+    bad = [r for r in rows if not r.ok]
+    for r in bad:
+        print("  FAIL " + r.line())
+    table = libcheck.summary(rows)
+    print(table)
+    out = cells.repo_root() / "build" / "reports" / f"libcheck_{Path(a.lib).stem}.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(f"# {a.lib} re-checked (scarp libcheck)\n\n{table}\n\n"
+                   + "".join(f"- {'ok' if r.ok else 'FAIL'} {r.line()}\n" for r in rows))
+    print(f"scarp libcheck: {len(rows)} entries, {len(bad)} failed, {time.time() - t:.0f} s; {out}")
+    return 1 if bad else 0
+
+
 def cmd_libreport(a) -> int:
     from .char.lib.report import build_report
     print(build_report(Path(a.out)))
@@ -374,6 +403,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--partial", action="store_true",
                    help="with --write-only: leave out cells not characterised yet (an early, incomplete file)")
     p.set_defaults(fn=cmd_liberty)
+    p = sub.add_parser("libcheck", help="re-check a Liberty file against ngspice (own deck and measurement)")
+    p.add_argument("cells", nargs="*", help="cell names (default: every cell with timing)")
+    p.add_argument("--lib", default=str(cells.repo_root() / "lib" / "scarp_tt.lib"))
+    p.add_argument("--points", default="", help="a YAML of points (cell, arc, slew, load) instead of the tables'")
+    p.set_defaults(fn=cmd_libcheck)
     p = sub.add_parser("libreport", help="reports/library.md: our cells at tt beside the kit's")
     p.add_argument("--out", default=str(cells.repo_root() / "reports" / "library.md"))
     p.set_defaults(fn=cmd_libreport)

@@ -18,7 +18,7 @@ the check that must catch it:
   off its shape: the LEF-vs-GDS check (``scarpshift.views.lefcheck.check_macro``, from the
   views-lef work) must name the pin. *Pending* while that module is not in the package.
 - ``lib_delay``: every cell_rise / cell_fall value of the cell in lib/scarp_tt.lib halved:
-  the arc re-simulation (``char.lib.check.check_arcs``, one arc at an off-index point) must
+  the independent re-check (``verify.libcheck``, every arc at its table's middle) must
   fail it, and must pass the undamaged file (else the damage proves nothing).
   Pending is never counted as caught.
 
@@ -433,16 +433,17 @@ def judge_lib_delay(cell: str, lib: Path, work: Path) -> Outcome:
         return Outcome(cell, "lib_delay", "MISSED", f"{lib}: no cell {cell}; run make libchar liberty")
     if "cell_rise" not in text[start:end]:
         return Outcome(cell, "lib_delay", "n/a", "no timing arc in the Liberty (tie, tap or fill)")
-    good = check.check_arcs(lib, [cell], workers=1)
-    if not all(c.ok for c in good):
-        return Outcome(cell, "lib_delay", "MISSED", f"undamaged Liberty already fails: {good[0].note}")
+    from . import libcheck
+    good = libcheck.run(libcheck.plan(lib, [cell], corners=False), workers=1)
+    if not all(r.ok for r in good):
+        return Outcome(cell, "lib_delay", "MISSED", "undamaged Liberty already fails: "
+                       + next(r.line() for r in good if not r.ok))
     work.mkdir(parents=True, exist_ok=True)
     bad = work / lib.name
     bad.write_text(check.scale_delays(text, cell, 0.5))
-    res = check.check_arcs(bad, [cell], workers=1)
-    caught = not all(c.ok for c in res)
-    return Outcome(cell, "lib_delay", "caught" if caught else "MISSED",
-                   f"delays halved, arc {res[0].arc}: {res[0].note}", time.time() - t)
+    res = [r for r in libcheck.restate(good, bad) if not r.ok]
+    return Outcome(cell, "lib_delay", "caught" if res else "MISSED",
+                   "delays halved: " + (res[0].line() if res else "no entry failed"), time.time() - t)
 
 
 def _pending(cell: str, cls: str) -> Outcome:

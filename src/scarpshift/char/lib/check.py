@@ -3,20 +3,15 @@
 - :func:`audit` : every cell has area, a pg_pin per rail (voltage_map'd), every signal pin
   related_power_pin / related_ground_pin, inputs a capacitance, outputs a function and
   power_down_function, every arc 4 NLDM tables of at least 5x5 (returns a list of faults).
-- :func:`check_arcs` : one timing arc per cell re-simulated on the extracted netlist at a
-  transition and a load between the table's indices; the table, interpolated as STA does
-  (bilinear), must be within ``tolerance`` of the simulation. A halved delay fails it.
+
+The entries themselves are re-checked against an independent simulation by
+``scarpshift.verify.libcheck`` (its own deck and measurement).
 """
 from __future__ import annotations
 
-import math
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
-
-TOLERANCE = 0.10
 
 
 def _s(v) -> str:
@@ -91,83 +86,6 @@ def interp(group, slew: float, load: float) -> float:
     return bilinear(i1, i2, lambda r, c: v[r][c], slew, load)
 
 
-@dataclass
-class ArcCheck:
-    cell: str
-    arc: str          # "A->Y"
-    slew: float       # ns
-    load: float       # pF
-    table: dict       # cell_rise/cell_fall from the Liberty, ns
-    sim: dict         # the same, re-simulated, ns
-    tolerance: float = TOLERANCE
-
-    def error(self, q: str) -> float:
-        return abs(self.table[q] - self.sim[q]) / self.sim[q]
-
-    @property
-    def ok(self) -> bool:
-        return all(self.error(q) <= self.tolerance for q in self.sim)
-
-    @property
-    def note(self) -> str:
-        return ", ".join(f"{q} table {self.table[q]:.4g} ns sim {self.sim[q]:.4g} ns ({100 * self.error(q):.1f} %)"
-                         for q in self.sim)
-
-
-def off_index(ix: list[float]) -> float:
-    """A point between the table's middle indices (geometric mean), never an index."""
-    k = len(ix) // 2
-    return math.sqrt(ix[k - 1] * ix[k])
-
-
-def _resim(name: str, arc_index: int, corner: str, slew: float, load: float) -> dict:
-    from .corners import lib_corner
-    from .simulate import build_dir, model, pex, simulate_arc
-    from .stimuli import points
-    cell = model(name)
-    arc = cell.arcs[arc_index]
-    _, res = simulate_arc(cell, arc, lib_corner(corner), pex(name), build_dir() / "char" / "check" / corner / name,
-                          f"check_{arc.key}", lambda st: points(cell, [slew * 1e-9], [load * 1e-12], st))
-    pos = arc.sense == "positive_unate"
-    return {"cell_rise": res["d1_0" if pos else "d2_0"] * 1e9, "cell_fall": res["d2_0" if pos else "d1_0"] * 1e9}
-
-
-def check_arcs(path: Path, names: list[str] | None = None, corner: str = "tt",
-               tolerance: float = TOLERANCE, workers: int | None = None) -> list[ArcCheck]:
-    """For every cell of the Liberty at path with timing (or those in names), its first arc
-    re-simulated at an off-index point and compared with the interpolated table."""
-    from .simulate import model, workers as nproc
-    lib = read(path)
-    todo = []
-    for name, c in _cells(lib).items():
-        if names and name not in names:
-            continue
-        cell = model(name)
-        for i, a in enumerate(cell.arcs):
-            pin = c.get_group("pin", a.out)
-            tim = [t for t in (pin.get_groups("timing") if pin else []) if _s(t.get("related_pin")) == a.pin]
-            if not tim:
-                raise ValueError(f"{path}: cell {name} has no timing arc {a.pin}->{a.out}; regenerate it")
-            g = tim[0].get_group("cell_rise")
-            s = off_index(list(g.get_array("index_1")[0]))
-            ld = off_index(list(g.get_array("index_2")[0]))
-            table = {q: interp(tim[0].get_group(q), s, ld) for q in ("cell_rise", "cell_fall")}
-            todo.append((name, i, f"{a.pin}->{a.out}", s, ld, table))
-            break
-    if names:
-        missing = set(names) - {t[0] for t in todo}
-        if missing:
-            raise ValueError(f"{path}: no timing for {', '.join(sorted(missing))}")
-    args = ([t[0] for t in todo], [t[1] for t in todo], [corner] * len(todo), [t[3] for t in todo],
-            [t[4] for t in todo])
-    if workers == 1:          # in this process (a caller that is itself one of many workers)
-        sims = list(map(_resim, *args))
-    else:
-        with ProcessPoolExecutor(max_workers=workers or nproc()) as ex:
-            sims = list(ex.map(_resim, *args))
-    return [ArcCheck(t[0], t[2], t[3], t[4], t[5], s, tolerance) for t, s in zip(todo, sims)]
-
-
 def cell_span(text: str, cell: str) -> tuple[int, int]:
     """Where one cell's group sits in a Liberty text written by our writer (start, end);
     ValueError if the cell is not there."""
@@ -177,8 +95,8 @@ def cell_span(text: str, cell: str) -> tuple[int, int]:
 
 
 def scale_delays(text: str, cell: str, factor: float) -> str:
-    """The Liberty text with every cell_rise/cell_fall value of one cell scaled (for the
-    known-bad test: a halved delay must be caught by :func:`check_arcs`)."""
+    """The Liberty text with every cell_rise/cell_fall value of one cell scaled (a damage
+    ``verify.libcheck`` must catch)."""
     import re
     start, end = cell_span(text, cell)
     body = text[start:end]

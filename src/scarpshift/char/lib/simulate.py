@@ -16,15 +16,22 @@ from ...verify.tools import ToolError
 from .corners import lib_corner, lib_corners
 from .measure import arc_tables, leakage
 from .model import LibCell, lib_cell
-from .stimuli import arc_deck, leak_deck, points
+from .stimuli import arc_deck, leak_deck, points, unsettled
 
 KIT_STD_LIB = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_TEMPLATE = "TIMING_DELAY_7x7ds1"
-#: which of the kit's 7 indices we characterise, for transitions and loads alike: its ends,
-#: its middle and one between on each side (5 x 5; all 7: range(7), twice the ngspice time)
-GRID = (0, 1, 3, 5, 6)
-#: settle time of an edge, in multiples of the cell's period_ns, tried in turn
-STRETCHES = (1, 2, 4, 8)
+#: which of the kit's 7 indices we characterise. Transitions: all 7. With 5 (0, 1, 3, 5, 6)
+#: an energy that grows faster than linearly with the input transition read 25 % high between
+#: 0.0966 and 0.3294 ns (scarp_trxtol3 PAD->DIN, VDD2, at 0.174 ns: 0.0271 pJ where it is
+#: 0.0217). Loads: its ends, its middle and one between on each side (5 of 7)
+SLEW_GRID = (0, 1, 2, 3, 4, 5, 6)
+LOAD_GRID = (0, 1, 3, 5, 6)
+#: settle time of an edge, in multiples of the cell's period_ns, tried in turn. period_ns is
+#: the time an edge takes to cross its 80 %; settling to SETTLE of the swing, with the rails'
+#: currents static, takes a few times more. A run costs about the same at any stretch (the
+#: step cap grows with the window), so the first try is long: starting at 1 ran the library
+#: in 2390 CPU-s, starting at 4 in XXXX
+STRETCHES = (4, 8, 16, 32)
 
 
 class CharError(RuntimeError):
@@ -37,7 +44,8 @@ def build_dir() -> Path:
 
 @functools.lru_cache(maxsize=None)
 def kit_grid() -> tuple[list[float], list[float]]:
-    """(input transitions ns, loads pF): GRID of the index_1/index_2 of the kit's delay template."""
+    """(input transitions ns, loads pF): SLEW_GRID / LOAD_GRID of the index_1 / index_2 of the
+    kit's delay template."""
     from liberty.parser import parse_liberty
     path = tech.kit_file(KIT_STD_LIB)
     lib = parse_liberty(path.read_text())
@@ -45,7 +53,7 @@ def kit_grid() -> tuple[list[float], list[float]]:
         if g.args and str(g.args[0]).strip('"') == KIT_TEMPLATE:
             i1 = [float(x) for x in str(g["index_1"][0]).strip('"').split(",")]
             i2 = [float(x) for x in str(g["index_2"][0]).strip('"').split(",")]
-            return [i1[k] for k in GRID], [i2[k] for k in GRID]
+            return [i1[k] for k in SLEW_GRID], [i2[k] for k in LOAD_GRID]
     raise tech.KitError(f"{path}: no lu_table_template {KIT_TEMPLATE}")
 
 
@@ -108,18 +116,36 @@ def simulate_arc(cell: LibCell, arc, c, net: Path, work: Path, stem: str, make_p
                  timeout: float = 3600) -> tuple[list, dict]:
     """Run the points ``make_points(stretch)`` of one arc in one ngspice process.
 
-    An output that has not crossed its 80 % within the edge's time (a weak cell at its
-    largest load, a slow corner) is no measurement: the points run again with each edge
-    given twice the time, up to STRETCHES[-1] times the cell's period; what is measured
-    never changes. Returns (points, results)."""
+    An edge that has not settled within its time (its output short of its 80 %, or of its
+    final level, or a rail current still moving: ``stimuli.unsettled``; a weak cell at its
+    largest load, a slow corner) is no measurement: the points run again with each edge given
+    twice the time (those points only), up to STRETCHES[-1] times the cell's period (then
+    CharError); what is measured never changes. Returns (points, results)."""
+    pending = {p.k for p in make_points(STRETCHES[0])}
+    done, res = {}, {}
     for stretch in STRETCHES:
-        pts = make_points(stretch)
+        pts = [p for p in make_points(stretch) if p.k in pending]
         deck, names = arc_deck(cell, arc, c, net, pts)
         try:
-            return pts, _run(_stamp(deck, net), work, stem, names, timeout)
+            got = _run(_stamp(deck, net), work, stem if stretch == STRETCHES[0] else f"{stem}_x{stretch}", names, timeout)
         except ToolError as e:
             if "out of interval" not in str(e) or stretch == STRETCHES[-1]:
                 raise
+            continue
+        left = []
+        for p in pts:        # a settled point is kept; only the others run again, longer
+            why = unsettled(cell, arc, c, [p], got)
+            if why:
+                left.append(why[0])
+                continue
+            done[p.k] = p
+            res.update({n: v for n, v in got.items() if n.endswith(f"_{p.k}")})
+            pending.discard(p.k)
+        if not pending:
+            return [done[k] for k in sorted(done)], res
+        if stretch == STRETCHES[-1]:
+            raise CharError(f"{net}: {cell.name} {arc.pin}->{arc.out} {c.name}: not settled in "
+                            f"{stretch} x period_ns: {left[0]}; raise liberty.period_ns in its cell.yaml")
     raise AssertionError("unreachable")
 
 

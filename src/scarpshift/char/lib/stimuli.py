@@ -19,8 +19,32 @@ from .model import Arc, LibCell
 
 T0 = 0.2e-9           # first edge (after the operating point)
 LOWER, UPPER = 0.2, 0.8
-TSTEP = 20e-12      # smallest cap on the transient step (finer: minutes for < 4 % at the smallest points)
+TSTEP = 20e-12      # smallest cap on the transient step
 STEPS_PER_PERIOD = 200   # the cap grows with the cell's settle time (slow bias cells take 40 ns)
+#: the input ramps are PWL sources of RAMP_STEPS segments: ngspice steps on every corner, so
+#: a rail's current is integrated over a slow ramp in at least that many steps (in 5, the
+#: cap of scarp_lsbias's 164 ns window, its VDD energy read 35 % low)
+RAMP_STEPS = 20
+#: integration accuracy of the arc decks. ngspice's default (reltol 1e-3, trtol 7) takes two or
+#: three steps across a 10 ps edge and reads a 20-80 % transition 30-70 % long at the smallest
+#: points (inv_8 fall 10.2 ps where a 0.2 ps step gives 6.2); these hold the transitions within
+#: 1.6 % of a 0.2 ps step (inv_1, inv_8, buf_1, lsup_hv_1, isolo_1, rxtol3). reltol 3e-5
+#: costs 0.75 of the time and reads isolo_1's 31 ps fall after a 2.5 ns input 11 % long.
+#: Gear, not trapezoidal: with trapezoidal steps a rail's current rings from step to step long
+#: after an edge (+-25 nA about a static 0.06 nA on scarp_lsup_hv_1 at ss, 80 ns on), and the
+#: static current taken out of an edge's energy is then a sample of that ringing
+SPICE_OPTIONS = ".option reltol=1e-5 method=gear"
+#: an edge is settled when, at its window's end, the output is within SETTLE of its swing of
+#: its final level and each rail's current has stopped moving: its mean over the window's
+#: last TAIL and over the TAIL before differ by less than SETTLE of the edge's energy from
+#: that rail (or SETTLE_FLOOR_J) over the window. The last TAIL's mean is the static current
+#: taken out of the edge's energy. A three-state arc's enable edge drives the pad against the
+#: pull resistor, short of the rail: its output must have stopped moving instead (its means
+#: over the two TAILs within SETTLE / 10 of the swing). An unsettled edge runs again with twice
+#: the window (simulate.py)
+SETTLE = 0.002
+SETTLE_FLOOR_J = 0.1e-15
+TAIL = 1 / 10
 #: three-state disable: the delay from the enable's 50 % to the released pad leaving its
 #: driven level by this fraction of its swing, pulled by the cell's ``pull_ohm`` towards the
 #: other level (its transition is then that resistor's 20-80 %, with the load)
@@ -71,7 +95,7 @@ def arc_deck(cell: LibCell, arc: Arc, c: LibCorner, netlist: Path, pts: list[Poi
     vin = c.volts(cell.in_dom(arc.pin))
     lo, hi = _swing(cell, c, arc.out)
     mid = (lo + hi) / 2
-    lines = _hdr(c, cell, netlist, f"arc {arc.pin}->{arc.out}")
+    lines = _hdr(c, cell, netlist, f"arc {arc.pin}->{arc.out}") + [SPICE_OPTIONS]
     side = dict(arc.side)
     for p, b in side.items():
         lines.append(f"VSIDE_{p} side_{p} 0 {c.volts(cell.in_dom(p)) * b:.6g}")
@@ -91,8 +115,7 @@ def arc_deck(cell: LibCell, arc: Arc, c: LibCorner, netlist: Path, pts: list[Poi
     for r in cell.powers:
         lines.append(f"V{r} r_{r} 0 {c.volts(r):.6g}")
     p0 = pts[0]
-    lines.append(f"VIN in 0 PULSE(0 {vin:.6g} {T0:.4e} {p0.ramp:.4e} {p0.ramp:.4e} "
-                 f"{p0.period - p0.ramp:.4e} {2 * p0.period:.4e})")
+    lines.append(f"VIN in 0 PWL({_ramps(p0, vin)})")
     lines.append(f"CL o_{arc.out} 0 {p0.load:.6e}")
     tristate = arc.ttype == "tristate"
     if tristate:
@@ -111,24 +134,27 @@ def arc_deck(cell: LibCell, arc: Arc, c: LibCorner, netlist: Path, pts: list[Poi
         t1, t2 = T0, T0 + p.period
         tend = T0 + 2 * p.period
         step = max(TSTEP, (p.period - p.ramp) / STEPS_PER_PERIOD)
-        ctrl += [f"alter @VIN[pulse] = [ 0 {vin:.6g} {T0:.4e} {p.ramp:.4e} {p.ramp:.4e} "
-                 f"{p.period - p.ramp:.4e} {2 * p.period:.4e} ]",
-                 f"alter CL = {p.load:.6e}", f"tran {step:.3e} {tend:.5e} 0 {step:.3e}"]
+        ctrl += [f"alter @VIN[pwl] = [ {_ramps(p, vin)} ]",
+                 f"alter CL = {p.load:.6e}", f"tran {step:.3e} {tend:.9e} 0 {step:.3e}"]
         for e, (tin, ein, eout) in enumerate(((t1, "RISE", out_edge1), (t2, "FALL", out_edge2)), 1):
             targ = mid
             if tristate and e == 2:   # disable: the pad has left its driven level by 10 % of the swing
                 targ = hi - DISABLE * (hi - lo) if eout == "FALL" else lo + DISABLE * (hi - lo)
-            m = [(f"d{e}", f"TRIG v(in) VAL={vin / 2:.6g} TD={tin:.5e} {ein}=1 "
-                           f"TARG {o} VAL={targ:.6g} TD={tin:.5e} {eout}=1")]
+            m = [(f"d{e}", f"TRIG v(in) VAL={vin / 2:.6g} TD={tin:.9e} {ein}=1 "
+                           f"TARG {o} VAL={targ:.6g} TD={tin:.9e} {eout}=1")]
             if eout == "RISE":
-                m.append((f"t{e}", f"TRIG {o} VAL={a:.6g} TD={tin:.5e} RISE=1 TARG {o} VAL={b:.6g} TD={tin:.5e} RISE=1"))
+                m.append((f"t{e}", f"TRIG {o} VAL={a:.6g} TD={tin:.9e} RISE=1 TARG {o} VAL={b:.6g} TD={tin:.9e} RISE=1"))
             else:
-                m.append((f"t{e}", f"TRIG {o} VAL={b:.6g} TD={tin:.5e} FALL=1 TARG {o} VAL={a:.6g} TD={tin:.5e} FALL=1"))
+                m.append((f"t{e}", f"TRIG {o} VAL={b:.6g} TD={tin:.9e} FALL=1 TARG {o} VAL={a:.6g} TD={tin:.9e} FALL=1"))
             tb = tin + p.period
-            m.append((f"qin{e}", f"INTEG i(VIN) FROM={tin:.5e} TO={tb:.5e}"))
+            tail = p.period * TAIL
+            m.append((f"qin{e}", f"INTEG i(VIN) FROM={tin:.9e} TO={tb:.9e}"))
+            m.append((f"v{e}", f"AVG {o} FROM={tb - tail:.9e} TO={tb:.9e}"))
+            m.append((f"w{e}", f"AVG {o} FROM={tb - 2 * tail:.9e} TO={tb - tail:.9e}"))
             for r in cell.powers:
-                m.append((f"q{r}{e}", f"INTEG i(V{r}) FROM={tin:.5e} TO={tb:.5e}"))
-                m.append((f"i{r}{e}", f"FIND i(V{r}) AT={tb - p.period / 20:.5e}"))
+                m.append((f"q{r}{e}", f"INTEG i(V{r}) FROM={tin:.9e} TO={tb:.9e}"))
+                m.append((f"i{r}{e}", f"AVG i(V{r}) FROM={tb - tail:.9e} TO={tb:.9e}"))
+                m.append((f"j{r}{e}", f"AVG i(V{r}) FROM={tb - 2 * tail:.9e} TO={tb - tail:.9e}"))
             for n, expr in m:
                 ctrl.append(f"meas tran {n} {expr}")
                 ctrl.append(f"echo RESULT {n}_{k} $&{n}")
@@ -136,6 +162,52 @@ def arc_deck(cell: LibCell, arc: Arc, c: LibCorner, netlist: Path, pts: list[Poi
         ctrl.append("destroy all")
     deck = lines + [".control", "set noaskquit", *ctrl, ".endc", ".end", ""]
     return "\n".join(deck), names
+
+
+def _ramps(p: Point, v: float) -> str:
+    """The input of one point as PWL pairs: 0 until T0, a linear rise over p.ramp in RAMP_STEPS
+    segments, high until T0 + p.period, the same fall, low to the end (times to 10 digits: a
+    4-digit pulse period once put a next edge 2 ps before the run's end)."""
+    pairs = [(0.0, 0.0)]
+    for t_edge, v0, v1 in ((T0, 0.0, v), (T0 + p.period, v, 0.0)):
+        pairs += [(t_edge + p.ramp * j / RAMP_STEPS, v0 + (v1 - v0) * j / RAMP_STEPS) for j in range(RAMP_STEPS + 1)]
+    return " ".join(f"{t:.9e} {x:.6g}" for t, x in pairs)
+
+
+def unsettled(cell: LibCell, arc: Arc, c: LibCorner, pts: list[Point], res: dict[str, float]) -> list[str]:
+    """The edges of an arc_deck run that had not settled by their window's end (SETTLE): the
+    output short of its final level, or a rail current still moving. A three-state arc's
+    disable edge is exempt (its pad drifts through the pull resistor; no energy is taken from
+    it, and it ends the point's run)."""
+    lo, hi = _swing(cell, c, arc.out)
+    tristate = arc.ttype == "tristate"
+    if tristate:
+        finals = (hi if arc.level else lo, None)
+    else:
+        up = arc.sense == "positive_unate"
+        finals = (hi if up else lo, lo if up else hi)
+    out = []
+    for p in pts:
+        k = p.k
+        for e, final in enumerate(finals, 1):
+            if final is None:
+                continue
+            v = res[f"v{e}_{k}"]
+            if tristate:
+                w = res[f"w{e}_{k}"]
+                if abs(v - w) > SETTLE / 10 * (hi - lo):
+                    out.append(f"slew {p.slew * 1e9:.4g} ns load {p.load * 1e12:.4g} pF edge {e}: output "
+                               f"{w:.4g} V then {v:.4g} V at the window's end")
+            elif abs(v - final) > SETTLE * (hi - lo):
+                out.append(f"slew {p.slew * 1e9:.4g} ns load {p.load * 1e12:.4g} pF edge {e}: output at "
+                           f"{v:.4g} V, not within {100 * SETTLE:g} % of {final:.4g} V")
+            for r in cell.powers:
+                i1, i2 = res[f"i{r}{e}_{k}"], res[f"j{r}{e}_{k}"]
+                edge = abs(res[f"q{r}{e}_{k}"] - i1 * p.period)      # charge (energy / V)
+                if abs(i1 - i2) * p.period > max(SETTLE * edge, SETTLE_FLOOR_J / c.volts(r)):
+                    out.append(f"slew {p.slew * 1e9:.4g} ns load {p.load * 1e12:.4g} pF edge {e}: {r} current "
+                               f"{i2:.4g} A then {i1:.4g} A at the window's end")
+    return out
 
 
 def leak_deck(cell: LibCell, c: LibCorner, netlist: Path, settle: bool = False,

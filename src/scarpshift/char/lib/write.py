@@ -1,7 +1,7 @@
 """Liberty text from the characterisation results (build/char/<corner>/<cell>.json).
 
 Units and thresholds as the kit's standard-cell Liberty (ns, pF, pJ, pW, V; delays 50 %,
-transitions 20-80 %); the tables on 5 of the kit's 7 delay indices (simulate.GRID)."""
+transitions 20-80 %); the tables on the kit's 7 transition and 5 of its 7 load indices (simulate.SLEW_GRID, LOAD_GRID)."""
 from __future__ import annotations
 
 import hashlib
@@ -12,11 +12,11 @@ import klayout.db as kdb
 from ... import cells, tech
 from .corners import RAILS, GROUNDS, LibCorner, lib_corner, rail_range
 from .model import LibCell
-from .simulate import build_dir, cell_loads, kit_grid, load_results, model
+from .simulate import LOAD_GRID, SLEW_GRID, build_dir, cell_loads, kit_grid, load_results, model
 
 GENERATOR = "scarpshift.char.lib (scarp liberty)"
-DELAY_T = "delay_template_5x5"
-POWER_T = "power_template_5x5"
+DELAY_T = "delay_template_{n1}x{n2}".format(n1=len(SLEW_GRID), n2=len(LOAD_GRID))
+POWER_T = "power_template_{n1}x{n2}".format(n1=len(SLEW_GRID), n2=len(LOAD_GRID))
 
 
 def _f(v: float) -> str:

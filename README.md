@@ -80,23 +80,54 @@ Liberty whose core / I/O supplies and temperature they take (tt 1.2/3.3 V 25 C, 
 1.08/3.0 V 125 C, ff 1.32/3.6 V -40 C); VDD2 = 2 VDD, VDDH = the I/O supply.
 `make all` characterises every cell at every corner (`scarp liberty` -> `build/lib`);
 `make liberty` copies that into the committed `lib/`, and the tests fail when the two differ.
-Measured: 5.0 min on 2 cores (`taskset -c 0,1`, 447 ngspice runs), 0.9 min on 8
-(`reports/library.md`). Two facts made that possible: ngspice's OpenMP threads spin while
-waiting, so `sim/ngspice.py` sets `OMP_WAIT_POLICY=PASSIVE` (two ngspice processes sharing
-two cores took 76 s for a 0.7 s deck without it); and Magic writes the same parasitic
-capacitors in a different order from run to run, so `verify/magic.canonical_caps` sorts
-them (otherwise the Liberty's last digits moved between clean builds). An edge whose output
-has not crossed 80 % within the cell's `period_ns` (a weak cell at its largest load, the
-ss corner) is simulated again with twice the time, up to 8 times; the measurement never
-changes. What a cell is for Liberty comes from
-its sources: pins from the CDL, directions and domains from cell.yaml, functions and arcs
-from the Verilog model's truth table, the kind (fill, tap, tie, level shifter, isolation)
-from `lef_class`, the domains and an optional `liberty:` block (see `char/lib/model.py`).
+Measured: 7.2 min on 6 cores (714 ngspice runs, 42 min of ngspice CPU; `reports/library.md`). Two facts made that possible: ngspice's OpenMP
+threads spin while waiting, so `sim/ngspice.py` sets `OMP_WAIT_POLICY=PASSIVE` (two ngspice
+processes sharing two cores took 76 s for a 0.7 s deck without it); and Magic writes the same
+parasitic capacitors in a different order from run to run, so `verify/magic.canonical_caps`
+sorts them (otherwise the Liberty's last digits moved between clean builds). What a cell is
+for Liberty comes from its sources: pins from the CDL, directions and domains from cell.yaml,
+functions and arcs from the Verilog model's truth table, the kind (fill, tap, tie, level
+shifter, isolation) from `lef_class`, the domains and an optional `liberty:` block (see
+`char/lib/model.py`).
+
 The characteriser (`char/lib/`: stimuli, simulate, measure, write, check) runs all points
 of an arc's slew row in one ngspice process (the control block alters the ramp and the
-load), rows and cells side by side on every core; tables on 5 of the kit's 7 indices.
-`check.check_arcs` re-simulates one arc per cell between table indices against the
-interpolated table (10 %); OpenSTA reads the files and times a path through every cell.
+load), rows and cells side by side on every core. Tables: the kit's 7 transition indices
+and 5 of its 7 load indices. Delays 50-50 %, transitions 20-80 % of each pin's swing;
+internal power per rail = the rail's energy over the edge's window less its static current
+over the window, less C x V x dV on the output rail's rising edge. An edge's window lasts
+until the edge has settled: the output within 0.2 % of its final level and every rail's
+current static (its means over the window's last two tenths agree); otherwise that point runs
+again with twice the window (4 to 32 times the cell's `period_ns`; never settled: an error).
+Integration: Gear, reltol 1e-5 (ngspice's defaults read the smallest points' 6-10 ps
+transitions 30-70 % long; trapezoidal steps ring in a rail's current long after an edge).
+Internal power is negative where an edge returns charge to a rail: e.g. `scarp_lsup_hv_1`'s
+VDD (-0.013 pJ on its output's rising edge, +0.013 on the falling; the input stage's
+gate charge), `scarp_inv_1`'s VDD on its falling output (-0.6 fJ).
+
+`scarp libcheck` (`verify/libcheck.py`) re-checks a Liberty file against ngspice with a deck
+writer and measurement of its own, everything read from the Liberty (side inputs from
+`function` / `three_state`, swings from `voltage_map` and `input_voltage` /
+`output_voltage`, the thresholds, the corner from `operating_conditions`): every arc at its
+table's four corners and its middle (geometric mean of the two middle indices), each
+delay, transition and internal power (per rail), the input capacitance at the middle, every
+leakage state, and the timing sense against the function. An entry passes within 10 % of
+the simulation, or within 1 ps, 1 fJ, 0.1 fF, 0.01 pW. On `lib/scarp_tt.lib`
+(83 s on 6 cores): 1164 entries at 219 points; worst delay 4.1 %, transition 4.5 %,
+capacitance 7.8 %, leakage 0.0 %; every internal power within 10 % or 1 fJ but two, both of
+the transceiver's VDD rail beside its pJ from VDD2, at the table's middle (0.239 ns, 0.039 pF):
+`scarp_trxtol3` A->PAD VDD rise, 12.8 fJ in the table against 11.5 simulated (11.5 %: a tail
+of a few pA that settles over hundreds of ns moves this energy by 0.4 fJ each time the window
+doubles), and `scarp_trxtol3` PAD->DIN VDD fall, 0.138 pJ against 0.121 (14 %: it falls from
+0.25 pJ at a 0.174 ns pad edge to -0.012 pJ at 0.329 ns, and the table interpolates linearly
+between those indices). The test holds these two to their measured errors and fails on any
+other entry.
+`tests/test_46_liberty_recheck.py` runs it over the tt library, and damaged copies must fail
+it (a factor of 2 and 0.5 on delays, transitions, internal power, capacitance and leakage, rise
+and fall tables swapped, the timing sense swapped, the ff and ss tables of a cell in the tt
+file); it also runs the shared case c-liberty: each Liberty value that case found wrong
+fails the re-check, and the library passes at its points. OpenSTA reads the files and times
+a path through every cell.
 
 ## Single-height lv pieces (lclayout)
 Inverters (drive 1, 2, 4, 8), a buffer, nand2, nor2 and the tri-state pre-driver pair
@@ -243,8 +274,9 @@ caught; `build/reports/damage.md` gives the kill count per class and per cell:
 - inner_cut: one gate's poly cut from its poly contact (a node split in two): kit LVS mismatch;
 - lef_pin: a LEF pin rectangle moved one cell width off its shape: the LEF-vs-GDS check
   (`views/lefcheck.py`) must name it;
-- lib_delay: every cell_rise / cell_fall of the cell in `lib/scarp_tt.lib` halved: the arc
-  re-simulation (`char/lib/check.py`) must fail it, after passing the undamaged file.
+- lib_delay: every cell_rise / cell_fall of the cell in `lib/scarp_tt.lib` halved: the
+  independent re-check (`verify/libcheck.py`, every arc at its table's middle) must fail it,
+  after passing the undamaged file.
 A class that cannot apply to a cell (no transistor, one input, symmetric inputs) is listed
 as n/a with its reason. `scarp kitxor` (and test_45) XORs Activ, GatPoly and Metal1 of each
 cell (and of each row of a double-height cell) with every same-size cell of the kit's

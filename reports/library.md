@@ -6,37 +6,39 @@ Delay and energy at the table's middle point: input transition 0.3294 ns, load 0
 
 | cell | kind | area (um^2) | arc | delay rise / fall (ns) | energy internal / with load (fJ) | leakage (nW) | kit cell | kit area | kit delay rise / fall | kit energy internal / with load (fJ) | kit leakage (nW) |
 |---|---|---:|---|---:|---:|---:|---|---:|---:|---:|---:|
-| scarp_buf_1 | combinational | 9.1 | A->X | 0.347 / 0.320 | 7.0 / 53.7 | 0.094 | sg13g2_buf_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->X) | 7.3 | 0.318 / 0.287 | 6.0 / 52.7 | 0.110 |
+| scarp_buf_1 | combinational | 9.1 | A->X | 0.347 / 0.320 | 6.8 / 53.5 | 0.094 | sg13g2_buf_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->X) | 7.3 | 0.318 / 0.287 | 6.0 / 52.7 | 0.110 |
 | scarp_fill_1 | fill | 3.6 | - | - | - | - | - | - | - | - | - |
 | scarp_fill_2 | fill | 7.3 | - | - | - | - | - | - | - | - | - |
 | scarp_fill_4 | fill | 14.5 | - | - | - | - | - | - | - | - | - |
 | scarp_fill_8 | fill | 29.0 | - | - | - | - | - | - | - | - | - |
-| scarp_inv_1 | combinational | 5.4 | A->Y | 0.333 / 0.302 | 2.1 / 48.8 | 0.060 | sg13g2_inv_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 5.4 | 0.363 / 0.337 | 1.7 / 48.4 | 0.063 |
-| scarp_inv_2 | combinational | 9.1 | A->Y | 0.241 / 0.225 | 4.1 / 50.8 | 0.120 | sg13g2_inv_2 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.249 / 0.235 | 3.2 / 49.8 | 0.126 |
-| scarp_inv_4 | combinational | 14.5 | A->Y | 0.176 / 0.168 | 8.1 / 54.8 | 0.240 | sg13g2_inv_4 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 10.9 | 0.160 / 0.155 | 6.9 / 53.5 | 0.252 |
-| scarp_inv_8 | combinational | 25.4 | A->Y | 0.128 / 0.125 | 15.5 / 62.1 | 0.481 | sg13g2_inv_8 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 18.1 | 0.102 / 0.101 | 15.1 / 61.7 | 0.504 |
-| scarp_isohi_1 | isolation | 21.8 | A->X | 0.333 / 0.337 | 10.7 / 57.4 | 0.144 | - | - | - | - | - |
-| scarp_isolo_1 | isolation | 18.1 | A->X | 0.313 / 0.345 | 9.7 / 56.4 | 0.192 | - | - | - | - | - |
-| scarp_lsbias | level_shifter | 141.5 | A->Z (load 0.01296 pF) | 8.300 / 0.315 | 146.6 / 165.3 | 0.514 | - | - | - | - | - |
-| scarp_lsdn_hv_1 | level_shifter | 47.2 | A->X | 0.248 / 0.679 | 11.0 / 57.7 | 0.076 | - | - | - | - | - |
-| scarp_lsen_hv_1 | level_shifter | 79.8 | A->X | 1.022 / 1.046 | 211.8 / 564.6 | 0.002 | - | - | - | - | - |
-| scarp_lsup3_lv | level_shifter | 1509.6 | A->X | 1.128 / 0.692 | 885.6 / 1238.4 | 26.412 | - | - | - | - | - |
-| scarp_lsup_hv_1 | level_shifter | 58.1 | A->X | 1.197 / 0.683 | 117.1 / 470.0 | 0.002 | - | - | - | - | - |
-| scarp_lsup_hv_2 | level_shifter | 79.8 | A->X | 0.675 / 0.557 | 314.6 / 667.4 | 0.004 | - | - | - | - | - |
-| scarp_lsup_hv_4 | level_shifter | 123.4 | A->X | 0.483 / 0.488 | 551.8 / 904.7 | 0.007 | - | - | - | - | - |
-| scarp_nand2_1 | combinational | 9.1 | A->Y | 0.337 / 0.418 | 3.0 / 49.7 | 0.077 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
-| scarp_nor2_1 | combinational | 9.1 | A->Y | 0.523 / 0.305 | 3.0 / 49.6 | 0.079 | sg13g2_nor2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.529 / 0.344 | 3.1 / 49.7 | 0.083 |
-| scarp_predrv_1 | combinational | 20.0 | A->PU_N | 0.336 / 0.416 | 5.8 / 52.4 | 0.190 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
-| scarp_rxtol3 | level_shifter | 402.8 | PAD->DIN | 0.258 / 0.439 | 504.1 / 550.8 | 4.694 | - | - | - | - | - |
+| scarp_inv_1 | combinational | 5.4 | A->Y | 0.333 / 0.302 | 2.0 / 48.7 | 0.060 | sg13g2_inv_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 5.4 | 0.363 / 0.337 | 1.7 / 48.4 | 0.063 |
+| scarp_inv_2 | combinational | 9.1 | A->Y | 0.241 / 0.225 | 4.0 / 50.7 | 0.120 | sg13g2_inv_2 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.249 / 0.235 | 3.2 / 49.8 | 0.126 |
+| scarp_inv_4 | combinational | 14.5 | A->Y | 0.176 / 0.168 | 7.9 / 54.5 | 0.240 | sg13g2_inv_4 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 10.9 | 0.160 / 0.155 | 6.9 / 53.5 | 0.252 |
+| scarp_inv_8 | combinational | 25.4 | A->Y | 0.128 / 0.126 | 15.2 / 61.9 | 0.481 | sg13g2_inv_8 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 18.1 | 0.102 / 0.101 | 15.1 / 61.7 | 0.504 |
+| scarp_isohi_1 | isolation | 21.8 | A->X | 0.332 / 0.337 | 10.6 / 57.2 | 0.144 | - | - | - | - | - |
+| scarp_isolo_1 | isolation | 18.1 | A->X | 0.312 / 0.345 | 9.5 / 56.2 | 0.192 | - | - | - | - | - |
+| scarp_lsbias | level_shifter | 141.5 | A->Z (load 0.01296 pF) | 8.334 / 0.319 | 144.3 / 163.0 | 0.514 | - | - | - | - | - |
+| scarp_lsdn_hv_1 | level_shifter | 47.2 | A->X | 0.248 / 0.679 | 11.0 / 57.6 | 0.076 | - | - | - | - | - |
+| scarp_lsen_hv_1 | level_shifter | 79.8 | A->X | 1.022 / 1.048 | 210.8 / 563.6 | 0.002 | - | - | - | - | - |
+| scarp_lsup3_lv | level_shifter | 1509.6 | A->X | 1.127 / 0.692 | 884.2 / 1237.0 | 26.412 | - | - | - | - | - |
+| scarp_lsup_hv_1 | level_shifter | 58.1 | A->X | 1.197 / 0.685 | 160.6 / 513.4 | 0.002 | - | - | - | - | - |
+| scarp_lsup_hv_2 | level_shifter | 79.8 | A->X | 0.675 / 0.558 | 312.8 / 665.6 | 0.004 | - | - | - | - | - |
+| scarp_lsup_hv_4 | level_shifter | 123.4 | A->X | 0.483 / 0.489 | 556.0 / 908.8 | 0.007 | - | - | - | - | - |
+| scarp_nand2_1 | combinational | 9.1 | A->Y | 0.337 / 0.418 | 2.9 / 49.5 | 0.077 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
+| scarp_nor2_1 | combinational | 9.1 | A->Y | 0.523 / 0.305 | 2.9 / 49.5 | 0.079 | sg13g2_nor2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.529 / 0.344 | 3.1 / 49.7 | 0.083 |
+| scarp_predrv_1 | combinational | 20.0 | A->PU_N | 0.336 / 0.416 | 5.6 / 52.3 | 0.190 | sg13g2_nand2_1 (sg13g2_stdcell_typ_1p20V_25C.lib, A->Y) | 7.3 | 0.365 / 0.455 | 2.1 / 48.8 | 0.081 |
+| scarp_rxtol3 | level_shifter | 402.8 | PAD->DIN | 0.261 / 0.442 | 505.9 / 552.5 | 4.694 | - | - | - | - | - |
 | scarp_tapdh | tap | 7.3 | - | - | - | - | - | - | - | - | - |
 | scarp_tiehi | tie | 14.5 | - | - | - | 0.058 | - | - | - | - | - |
 | scarp_tielo | tie | 14.5 | - | - | - | 0.051 | - | - | - | - | - |
-| scarp_trxtol3 | combinational | 2884.9 | A->PAD | 0.327 / 0.298 | 2715.8 / 2762.4 | 22.980 | - | - | - | - | - |
+| scarp_trxtol3 | combinational | 2884.9 | A->PAD | 0.325 / 0.298 | 2733.7 / 2780.3 | 22.980 | - | - | - | - | - |
 
 ## Time to characterise the library
 
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 8 process(es) on CPUs 0,1,2,3,4,5,6,7: **2.8 min** wall, 22.0 min of ngspice CPU; machine load average 6.0 at the start (2026-12-17 07:12 UTC).
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **1.6 min** wall, 9.4 min of ngspice CPU; machine load average 6.7 at the start (2026-12-17 08:26 UTC).
-- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **2.0 min** wall, 11.4 min of ngspice CPU; machine load average 6.6 at the start (2026-12-17 09:37 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **6.7 min** wall, 39.1 min of ngspice CPU; machine load average 2.1 at the start (2026-12-17 12:41 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 528 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **5.2 min** wall, 30.6 min of ngspice CPU; machine load average 5.0 at the start (2026-12-17 12:50 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 714 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **4.0 min** wall, 23.7 min of ngspice CPU; machine load average 4.8 at the start (2026-12-17 13:02 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 714 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **6.1 min** wall, 35.9 min of ngspice CPU; machine load average 6.4 at the start (2026-12-17 13:09 UTC).
+- 26 cells x 3 corners (tt, ss, ff), 714 ngspice runs, 6 process(es) on CPUs 2,3,4,5,6,7: **7.2 min** wall, 42.1 min of ngspice CPU; machine load average 9.7 at the start (2026-12-17 13:28 UTC).
 
 Regenerate: `taskset -c 0,1 scarp liberty` (the benchmark, 2 cores), then `scarp libreport`.
