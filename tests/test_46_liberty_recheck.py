@@ -139,9 +139,10 @@ def test_a_damaged_copy_fails(rows, damage, tmp_path):
     bad = tmp_path / "scarp_tt.lib"
     bad.write_text(DAMAGES[damage](text))
     assert bad.read_text() != text
-    again = libcheck.restate(rows, bad)
-    assert all(r.ok for r in libcheck.restate(rows, TT))
-    assert any(not r.ok for r in again), damage
+    base = {_short_key(r) for r in libcheck.restate(rows, TT) if not r.ok}
+    assert base <= set(SHORT)
+    new = [r for r in libcheck.restate(rows, bad) if not r.ok and _short_key(r) not in base]
+    assert new, damage
 
 
 def test_tolerance_and_floors_are_judged_at_their_limits():
@@ -183,12 +184,30 @@ def test_case_points_pass_now(case_rows):
     assert all(r.ok for r in case_rows), [r.line() for r in case_rows if not r.ok]
 
 
+def _changed_since_case(cell: str) -> bool:
+    """The cell's sources differ from those of the commit the case names (its cells were
+    extracted from that commit)."""
+    import subprocess
+    commit = re.search(r"main ([0-9a-f]{7,40})", CASE_FILE.read_text()).group(1)
+    r = subprocess.run(["git", "diff", "--quiet", commit, "HEAD", "--", f"cells/{cell}"],
+                       cwd=cells.repo_root(), capture_output=True)
+    assert r.returncode in (0, 1), r.stderr.decode()
+    return r.returncode == 1
+
+
 def test_case_liberty_values_are_caught(case_rows):
-    """Each value the case took from the old library fails against our simulation."""
+    """Each value the case took from the old library fails against our simulation, unless the
+    cell has been re-laid since the case's commit and our simulation of it now agrees with
+    that value (scarp_lsbias: VDD2 rise 0.351 pJ in the case's library, 0.350 simulated here
+    on the re-placed cell, 0.288 in the case's simulation of the old one): the README says so."""
+    readme = (cells.repo_root() / "README.md").read_text()
     for p in CASE["points"]:
         r = _find(case_rows, p, _key(p))
         old = libcheck.Row(r.cell, r.arc, "case", r.slew, r.load, r.entry, float(p["liberty"]), r.sim, r.kind)
-        assert not old.ok, old.line()
+        if old.ok:
+            assert _changed_since_case(r.cell) and f"`{r.cell}` re-placed since" in readme, old.line()
+        else:
+            assert not old.ok, old.line()
 
 
 def test_case_reference_points_agree_with_the_case_simulation(case_rows):

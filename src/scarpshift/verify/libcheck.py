@@ -559,7 +559,7 @@ def compare(lib: Lib, arc: Arc, where: str, slew: float, load: float, m: Measure
         k = f"internal_power {rail} {edge}"
         if k in m.values:
             rows.append(Row(arc.cell, name, where, slew, load, k, lookup(g, slew, load), m.values[k], "energy"))
-    if where in ("middle", "case"):
+    if where == "middle":       # the Liberty's one capacitance is read at its table's middle
         p = _pin(lib.cells[arc.cell], arc.pin)
         for edge in ("rise", "fall"):
             k = f"capacitance {edge}"
@@ -605,7 +605,12 @@ def plan(path: Path, names: list[str] | None = None, points: list[dict] | None =
     lib = _lib(str(path))
     jobs = []
     if points is not None:
+        seen = set()
         for n, p in enumerate(points):
+            key = (p["cell"], p["arc"], float(p["slew"]), float(p["load"]))
+            if key in seen:         # one run a point, whichever entries it is named for
+                continue
+            seen.add(key)
             arcs = arcs_of(lib, p["cell"]) if p["cell"] in lib.cells else []
             hit = [i for i, a in enumerate(arcs) if f"{a.pin}->{a.out}" == p["arc"]]
             if not hit:

@@ -121,7 +121,10 @@ of a few pA that settles over hundreds of ns moves this energy by 0.4 fJ each ti
 doubles), and `scarp_trxtol3` PAD->DIN VDD fall, 0.138 pJ against 0.121 (14 %: it falls from
 0.25 pJ at a 0.174 ns pad edge to -0.012 pJ at 0.329 ns, and the table interpolates linearly
 between those indices). The test holds these two to their measured errors and fails on any
-other entry.
+other entry. Of the case's 16 points, 15 Liberty values it found wrong fail the re-check
+(and the library passes there now); `scarp_lsbias` re-placed since the case's commit, its
+VDD2 rise energy at (2.507 ns, 0.06 pF) simulates to 0.350 pJ here (the case's library: 0.351,
+its simulation of the old layout: 0.288), and the table holds 0.349.
 `tests/test_46_liberty_recheck.py` runs it over the tt library, and damaged copies must fail
 it (a factor of 2 and 0.5 on delays, transitions, internal power, capacitance and leakage, rise
 and fall tables swapped, the timing sense swapped, the ff and ss tables of a cell in the tt
