@@ -80,15 +80,15 @@ Liberty whose core / I/O supplies and temperature they take (tt 1.2/3.3 V 25 C, 
 1.08/3.0 V 125 C, ff 1.32/3.6 V -40 C); VDD2 = 2 VDD, VDDH = the I/O supply.
 `make all` characterises every cell at every corner (`scarp liberty` -> `build/lib`);
 `make liberty` copies that into the committed `lib/`, and the tests fail when the two differ.
-Measured: 7.2 min on 6 cores (714 ngspice runs, 42 min of ngspice CPU; `reports/library.md`). Two facts made that possible: ngspice's OpenMP
-threads spin while waiting, so `sim/ngspice.py` sets `OMP_WAIT_POLICY=PASSIVE` (two ngspice
-processes sharing two cores took 76 s for a 0.7 s deck without it); and Magic writes the same
-parasitic capacitors in a different order from run to run, so `verify/magic.canonical_caps`
-sorts them (otherwise the Liberty's last digits moved between clean builds). What a cell is
-for Liberty comes from its sources: pins from the CDL, directions and domains from cell.yaml,
-functions and arcs from the Verilog model's truth table, the kind (fill, tap, tie, level
-shifter, isolation) from `lef_class`, the domains and an optional `liberty:` block (see
-`char/lib/model.py`).
+Measured: 7.2 min on 6 cores (714 ngspice runs, 42 min of ngspice CPU; `reports/library.md`).
+Two facts made that possible: ngspice's OpenMP threads spin while waiting, so
+`sim/ngspice.py` sets `OMP_WAIT_POLICY=PASSIVE` (two ngspice processes sharing two cores took
+76 s for a 0.7 s deck without it); and Magic writes the same parasitic capacitors in a
+different order from run to run, so `verify/magic.canonical_caps` sorts them (otherwise the
+Liberty's last digits moved between clean builds). What a cell is for Liberty comes from its
+sources: pins from the CDL, directions and domains from cell.yaml, functions and arcs from
+the Verilog model's truth table, the kind (fill, tap, tie, level shifter, isolation) from
+`lef_class`, the domains and an optional `liberty:` block (see `char/lib/model.py`).
 
 The characteriser (`char/lib/`: stimuli, simulate, measure, write, check) runs all points
 of an arc's slew row in one ngspice process (the control block alters the ramp and the
@@ -112,25 +112,31 @@ writer and measurement of its own, everything read from the Liberty (side inputs
 table's four corners and its middle (geometric mean of the two middle indices), each
 delay, transition and internal power (per rail), the input capacitance at the middle, every
 leakage state, and the timing sense against the function. An entry passes within 10 % of
-the simulation, or within 1 ps, 1 fJ, 0.1 fF, 0.01 pW. On `lib/scarp_tt.lib`
-(83 s on 6 cores): 1164 entries at 219 points; worst delay 4.1 %, transition 4.5 %,
-capacitance 7.8 %, leakage 0.0 %; every internal power within 10 % or 1 fJ but two, both of
-the transceiver's VDD rail beside its pJ from VDD2, at the table's middle (0.239 ns, 0.039 pF):
-`scarp_trxtol3` A->PAD VDD rise, 12.8 fJ in the table against 11.5 simulated (11.5 %: a tail
-of a few pA that settles over hundreds of ns moves this energy by 0.4 fJ each time the window
-doubles), and `scarp_trxtol3` PAD->DIN VDD fall, 0.138 pJ against 0.121 (14 %: it falls from
-0.25 pJ at a 0.174 ns pad edge to -0.012 pJ at 0.329 ns, and the table interpolates linearly
-between those indices). The test holds these two to their measured errors and fails on any
-other entry. Of the case's 16 points, 15 Liberty values it found wrong fail the re-check
-(and the library passes there now); `scarp_lsbias` re-placed since the case's commit, its
-VDD2 rise energy at (2.507 ns, 0.06 pF) simulates to 0.350 pJ here (the case's library: 0.351,
-its simulation of the old layout: 0.288), and the table holds 0.349.
-`tests/test_46_liberty_recheck.py` runs it over the tt library, and damaged copies must fail
-it (a factor of 2 and 0.5 on delays, transitions, internal power, capacitance and leakage, rise
-and fall tables swapped, the timing sense swapped, the ff and ss tables of a cell in the tt
-file); it also runs the shared case c-liberty: each Liberty value that case found wrong
-fails the re-check, and the library passes at its points. OpenSTA reads the files and times
-a path through every cell.
+the simulation, or within 1 ps, 1 fJ, 0.1 fF, 0.01 pW. It writes
+`build/reports/libcheck_<lib>.md` and exits 1 on any failed entry.
+
+On `lib/scarp_tt.lib` (83 s on 6 cores): 1164 entries at 219 points; worst delay 4.1 %,
+transition 4.5 %, capacitance 7.8 %, leakage 0.0 %; every internal power within 10 % or
+1 fJ but two, both of the transceiver's VDD rail beside its pJ from VDD2, at the table's
+middle (0.239 ns, 0.039 pF):
+- `scarp_trxtol3` A->PAD VDD rise: 12.8 fJ in the table, 11.5 simulated (11.5 %). A tail of
+  a few pA that settles over hundreds of ns moves this energy by up to 0.4 fJ each time the
+  window doubles.
+- `scarp_trxtol3` PAD->DIN VDD fall: 0.138 pJ in the table, 0.121 simulated (14 %). It falls
+  from 0.25 pJ at a 0.174 ns pad edge to -0.012 pJ at 0.329 ns, and the table interpolates
+  linearly between those indices.
+
+`tests/test_46_liberty_recheck.py` runs the re-check over the tt library: it holds those two
+entries to their measured errors and fails on any other entry. Damaged copies must fail it:
+delays x2 and x0.5, transitions x2, internal power x0.5 and with its sign flipped,
+capacitance and leakage x2, rise and fall tables swapped (delay, transition, power), the
+timing sense swapped, a cell's ff and ss tables in the tt file, a three-state enable delay
+x2. It also runs the shared case c-liberty (`tests/fixtures/c-liberty`): at its points the
+library passes, and 15 of the 16 Liberty values the case found wrong fail the re-check. The
+16th: `scarp_lsbias` re-placed since the case's commit, its VDD2 rise energy at (2.507 ns,
+0.06 pF) simulates to 0.350 pJ here (the case's library: 0.351; its simulation of the old
+layout: 0.288) and the table holds 0.349. OpenSTA reads the files and times a path through
+every cell.
 
 ## Single-height lv pieces (lclayout)
 Inverters (drive 1, 2, 4, 8), a buffer, nand2, nor2 and the tri-state pre-driver pair
