@@ -19,7 +19,7 @@ the check that must catch it:
   views-lef work) must name the pin. *Pending* while that module is not in the package.
 - ``lib_delay``: every cell_rise / cell_fall value of the cell in lib/scarp_tt.lib halved:
   the independent re-check (``verify.libcheck``, every arc at its table's middle) must
-  fail it, and must pass the undamaged file (else the damage proves nothing).
+  fail an entry of it that the undamaged file passes (tests/test_46 judges that file).
   Pending is never counted as caught.
 
 A damage that a class cannot apply to (no GatPoly in a fill cell, one input only, a
@@ -423,7 +423,7 @@ def judge_lef_pin(cell: str, gds: Path, lef: Path) -> Outcome | None:
 
 
 def judge_lib_delay(cell: str, lib: Path, work: Path) -> Outcome:
-    """Class 5: the cell's delays halved in a copy of the Liberty; the arc re-simulation must fail it."""
+    """Class 5: the cell's delays halved in a copy of the Liberty; the independent re-check must fail it."""
     from ..char.lib import check
     t = time.time()
     text = lib.read_text()
@@ -435,15 +435,17 @@ def judge_lib_delay(cell: str, lib: Path, work: Path) -> Outcome:
         return Outcome(cell, "lib_delay", "n/a", "no timing arc in the Liberty (tie, tap or fill)")
     from . import libcheck
     good = libcheck.run(libcheck.plan(lib, [cell], corners=False), workers=1)
-    if not all(r.ok for r in good):
-        return Outcome(cell, "lib_delay", "MISSED", "undamaged Liberty already fails: "
-                       + next(r.line() for r in good if not r.ok))
     work.mkdir(parents=True, exist_ok=True)
     bad = work / lib.name
     bad.write_text(check.scale_delays(text, cell, 0.5))
-    res = [r for r in libcheck.restate(good, bad) if not r.ok]
+
+    def key(r):
+        return (r.arc, r.entry, r.slew, r.load)
+    before = {key(r) for r in good if not r.ok}     # test_46 judges the undamaged file
+    res = [r for r in libcheck.restate(good, bad) if not r.ok and key(r) not in before]
     return Outcome(cell, "lib_delay", "caught" if res else "MISSED",
-                   "delays halved: " + (res[0].line() if res else "no entry failed"), time.time() - t)
+                   "delays halved: " + (res[0].line() if res else "no entry failed that passed before"),
+                   time.time() - t)
 
 
 def _pending(cell: str, cls: str) -> Outcome:

@@ -284,8 +284,8 @@ caught; `build/reports/damage.md` gives the kill count per class and per cell:
 - lef_pin: a LEF pin rectangle moved one cell width off its shape: the LEF-vs-GDS check
   (`views/lefcheck.py`) must name it;
 - lib_delay: every cell_rise / cell_fall of the cell in `lib/scarp_tt.lib` halved: the
-  independent re-check (`verify/libcheck.py`, every arc at its table's middle) must fail it,
-  after passing the undamaged file.
+  independent re-check (`verify/libcheck.py`, every arc at its table's middle) must fail an
+  entry that the undamaged file passes (test_46 judges the undamaged file).
 A class that cannot apply to a cell (no transistor, one input, symmetric inputs) is listed
 as n/a with its reason. `scarp kitxor` (and test_45) XORs Activ, GatPoly and Metal1 of each
 cell (and of each row of a double-height cell) with every same-size cell of the kit's
