@@ -266,20 +266,22 @@ def _supplies(lib: Lib, c) -> dict:
     return out
 
 
-def _in_swing(lib: Lib, c, pin: str) -> tuple[float, float]:
+def _swing(lib: Lib, c, pin: str, attr: str, groups: dict) -> tuple[float, float]:
+    """(low, high) of a pin: its input_voltage / output_voltage group, else 0 to its
+    related_power_pin's voltage."""
     p = _pin(c, pin)
-    iv = p.get("input_voltage")
-    if iv is not None and _s(iv) in lib.ins:
-        return lib.ins[_s(iv)]
+    v = p.get(attr)
+    if v is not None and _s(v) in groups:
+        return groups[_s(v)]
     return 0.0, _supplies(lib, c)[_s(p["related_power_pin"])]
+
+
+def _in_swing(lib: Lib, c, pin: str) -> tuple[float, float]:
+    return _swing(lib, c, pin, "input_voltage", lib.ins)
 
 
 def _out_swing(lib: Lib, c, pin: str) -> tuple[float, float]:
-    p = _pin(c, pin)
-    ov = p.get("output_voltage")
-    if ov is not None and _s(ov) in lib.outs:
-        return lib.outs[_s(ov)]
-    return 0.0, _supplies(lib, c)[_s(p["related_power_pin"])]
+    return _swing(lib, c, pin, "output_voltage", lib.outs)
 
 
 def _run(deck: str, work: Path, stem: str) -> "numpy.ndarray":   # noqa: F821
