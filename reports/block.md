@@ -59,8 +59,8 @@ Row cells of the library missing from the block: none.
 
 | corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
 |---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 1.976 | 0.293 | u_up3/X 2.049 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.876 | 0.464 | u_up3/X 0.876 |
+| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 1.969 | 0.293 | u_up3/X 2.048 |
+| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.866 | 0.464 | u_up3/X 0.866 |
 
 Worst path through our cells at tt:
 
@@ -74,13 +74,13 @@ Path Type: max
                      0.000    0.000   clock clk (rise edge)
                      0.122    0.122   clock network delay (propagated)
             0.019    0.000    0.122 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.112    0.454    0.458    0.579 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+   0.112    0.455    0.458    0.579 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
             0.455    0.012    0.591 ^ _22_/A (sg13g2_xor2_1)
-   0.035    0.350    0.410    1.002 ^ _22_/X (sg13g2_xor2_1)
-            0.351    0.002    1.004 ^ u_up3/A (scarp_lsup3_lv)
-   0.011    0.414    0.947    1.951 ^ u_up3/X (scarp_lsup3_lv)
-            0.414    0.000    1.951 ^ hv_x3 (out)
-                              1.951   data arrival time
+   0.035    0.350    0.410    1.001 ^ _22_/X (sg13g2_xor2_1)
+            0.350    0.002    1.004 ^ u_up3/A (scarp_lsup3_lv)
+   0.011    0.414    0.948    1.952 ^ u_up3/X (scarp_lsup3_lv)
+            0.414    0.000    1.952 ^ hv_x3 (out)
+                              1.952   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -88,9 +88,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -1.951   data arrival time
+                             -1.952   data arrival time
 ---------------------------------------------------------------------------
-                              2.049   slack (MET)
+                              2.048   slack (MET)
 ```
 
 Worst path through our cells at ss:
@@ -105,13 +105,13 @@ Path Type: max
                      0.000    0.000   clock clk (rise edge)
                      0.187    0.187   clock network delay (propagated)
             0.029    0.000    0.187 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.109    0.680    0.711    0.897 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.680    0.012    0.909 ^ _22_/A (sg13g2_xor2_1)
-   0.034    0.521    0.650    1.559 ^ _22_/X (sg13g2_xor2_1)
-            0.521    0.002    1.561 ^ u_up3/A (scarp_lsup3_lv)
-   0.011    0.683    1.562    3.124 ^ u_up3/X (scarp_lsup3_lv)
-            0.683    0.000    3.124 ^ hv_x3 (out)
-                              3.124   data arrival time
+   0.109    0.681    0.711    0.898 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.682    0.012    0.910 ^ _22_/A (sg13g2_xor2_1)
+   0.034    0.521    0.650    1.560 ^ _22_/X (sg13g2_xor2_1)
+            0.521    0.002    1.562 ^ u_up3/A (scarp_lsup3_lv)
+   0.011    0.686    1.572    3.134 ^ u_up3/X (scarp_lsup3_lv)
+            0.686    0.000    3.134 ^ hv_x3 (out)
+                              3.134   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
                      0.000    5.000   clock reconvergence pessimism
@@ -119,9 +119,9 @@ Path Type: max
                               4.000   data required time
 ---------------------------------------------------------------------------
                               4.000   data required time
-                             -3.124   data arrival time
+                             -3.134   data arrival time
 ---------------------------------------------------------------------------
-                              0.876   slack (MET)
+                              0.866   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
@@ -133,15 +133,15 @@ Path Type: max
 
 | step | s |
 |---|---:|
-| ORFS synth | 6 |
-| ORFS floorplan | 9 |
-| ORFS place | 12 |
-| ORFS cts | 5 |
-| ORFS route | 31 |
-| ORFS finish | 17 |
+| ORFS synth | 7 |
+| ORFS floorplan | 10 |
+| ORFS place | 11 |
+| ORFS cts | 4 |
+| ORFS route | 39 |
+| ORFS finish | 20 |
 | census + STA | 1 |
 | write_cdl | 0 |
-| kit DRC | 107 |
-| kit LVS | 17 |
-| total | 206 |
+| kit DRC | 114 |
+| kit LVS | 15 |
+| total | 220 |
 
