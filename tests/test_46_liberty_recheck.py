@@ -12,6 +12,7 @@ import pytest
 import yaml
 
 from scarpshift import cells
+from scarpshift.char.lib import check
 from scarpshift.verify import libcheck
 
 LIB = cells.repo_root() / "lib"
@@ -70,14 +71,15 @@ def test_every_entry_type_every_cell_and_point_is_covered(rows):
     assert per and all(len(v) == 5 for v in per.values()), per
 
 
+def _in_cell(text: str, cell: str, edit) -> str:
+    """The Liberty text with one cell's group replaced by edit(group text)."""
+    start, end = check.cell_span(text, cell)
+    return text[:start] + edit(text[start:end]) + text[end:]
+
+
 def _scale(text: str, cell: str, group: str, factor: float, pg: str | None = None) -> str:
     """Every table `group` (cell_rise, rise_power, ...) of one cell scaled (of one
     related_pg_pin's internal_power groups when pg is given)."""
-    start = text.index(f"cell ({cell})")
-    end = text.find("\n  cell (", start + 1)
-    end = end if end > 0 else len(text)
-    body = text[start:end]
-
     def fix(m):
         if pg and f"related_pg_pin : {pg};" not in m.group(0):
             return m.group(0)
@@ -85,32 +87,25 @@ def _scale(text: str, cell: str, group: str, factor: float, pg: str | None = Non
                       lambda v: v.group(1) + re.sub(r"-?[\d.]+(?:e-?\d+)?", lambda x: f"{float(x.group(0)) * factor:.6g}",
                                                     v.group(2)) + v.group(3), m.group(0), flags=re.S)
     block = r"(?:internal_power \(\) \{.*?\n      \}|timing \(\) \{.*?\n      \})"
-    body = re.sub(block, fix, body, flags=re.S)
-    return text[:start] + body + text[end:]
+    return _in_cell(text, cell, lambda body: re.sub(block, fix, body, flags=re.S))
 
 
 def _swap(text: str, cell: str, a: str, b: str) -> str:
-    start = text.index(f"cell ({cell})")
-    end = text.find("\n  cell (", start + 1)
-    body = text[start:end].replace(f"{a} (", "@@A@@ (").replace(f"{b} (", f"{a} (").replace("@@A@@ (", f"{b} (")
-    return text[:start] + body + text[end:]
+    return _in_cell(text, cell, lambda body: body.replace(f"{a} (", "@@A@@ (").replace(f"{b} (", f"{a} (")
+                    .replace("@@A@@ (", f"{b} ("))
 
 
-def _attr(text: str, cell: str, pattern: str, repl: str) -> str:
-    start = text.index(f"cell ({cell})")
-    end = text.find("\n  cell (", start + 1)
-    body, n = re.subn(pattern, repl, text[start:end])
-    assert n, pattern
-    return text[:start] + body + text[end:]
+def _attr(text: str, cell: str, pattern: str, repl) -> str:
+    def edit(body):
+        body, n = re.subn(pattern, repl, body)
+        assert n, pattern
+        return body
+    return _in_cell(text, cell, edit)
 
 
 def _other_corner(text: str, cell: str, corner: str) -> str:
     other = (LIB / f"scarp_{corner}.lib").read_text()
-    s0 = text.index(f"cell ({cell})")
-    e0 = text.find("\n  cell (", s0 + 1)
-    s1 = other.index(f"cell ({cell})")
-    e1 = other.find("\n  cell (", s1 + 1)
-    return text[:s0] + other[s1:e1] + text[e0:]
+    return _in_cell(text, cell, lambda _: other[slice(*check.cell_span(other, cell))])
 
 
 DAMAGES = {

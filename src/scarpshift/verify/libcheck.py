@@ -223,17 +223,12 @@ def table_points(group) -> list[tuple[str, float, float]]:
 
 
 def lookup(group, slew: float, load: float) -> float:
-    """The table at (slew, load), bilinear between its indices (as STA reads it)."""
+    """The table at (slew, load), bilinear between its indices and linear beyond them, as
+    STA reads it (``char.liberty.bilinear``, the kit Liberty reader's)."""
+    from ..char.liberty import bilinear
     i1, i2 = grid(group)
     v = group.get_array("values")
-
-    def seg(ix, x):
-        k = max(0, min(len(ix) - 2, next((j for j in range(len(ix) - 1) if x <= ix[j + 1]), len(ix) - 2)))
-        return k, (x - ix[k]) / (ix[k + 1] - ix[k])
-    r, fr = seg(i1, slew)
-    c, fc = seg(i2, load)
-    return ((1 - fr) * (1 - fc) * v[r][c] + fr * (1 - fc) * v[r + 1][c]
-            + (1 - fr) * fc * v[r][c + 1] + fr * fc * v[r + 1][c + 1])
+    return bilinear(i1, i2, lambda r, c: v[r][c], slew, load)
 
 
 # ---------------------------------------------------------------- simulation
@@ -266,6 +261,15 @@ def _supplies(lib: Lib, c) -> dict:
     return out
 
 
+def _rails(lib: Lib, c) -> dict:
+    """The cell's supplies other than its grounds: {pg_pin: volts} (a ground is node 0)."""
+    return {q: v for q, v in _supplies(lib, c).items() if q not in _grounds(c)}
+
+
+def _grounds(c) -> set:
+    return {_s(g.args[0]) for g in c.get_groups("pg_pin") if "ground" in _s(g.get("pg_type"))}
+
+
 def _swing(lib: Lib, c, pin: str, attr: str, groups: dict) -> tuple[float, float]:
     """(low, high) of a pin: its input_voltage / output_voltage group, else 0 to its
     related_power_pin's voltage."""
@@ -284,7 +288,8 @@ def _out_swing(lib: Lib, c, pin: str) -> tuple[float, float]:
     return _swing(lib, c, pin, "output_voltage", lib.outs)
 
 
-def _run(deck: str, work: Path, stem: str) -> "numpy.ndarray":   # noqa: F821
+def _run(deck: str, work: Path, stem: str) -> dict:
+    """ngspice on a deck that writes its waveforms (@DATA@): {vector name: numpy array}."""
     import numpy as np
     from ..sim.ngspice import simulate
     work.mkdir(parents=True, exist_ok=True)
@@ -307,21 +312,26 @@ def _header(lib: Lib, net: Path, what: str) -> list[str]:
             f".include {net.resolve()}", SPICE_OPTIONS]
 
 
-def _instance(lib: Lib, c, name: str, net: Path, drive: dict, outs: list[str]) -> list[str]:
-    """The cell, its rails (V<pin>), driven pins (node d_<pin>), outputs on o_<pin>."""
+def _instance(lib: Lib, c, name: str, net: Path, drive: dict) -> list[str]:
+    """The cell, its rails (V<pin>), driven pins on d_<pin> (a source VS_<pin> at its input
+    level for each 0/1 of drive; None: the caller drives it), outputs on o_<pin>."""
     from ..sim.ngspice import subckt_pins
-    sup = _supplies(lib, c)
-    grounds = {_s(g.args[0]) for g in c.get_groups("pg_pin") if "ground" in _s(g.get("pg_type"))}
+    rails, grounds = _rails(lib, c), _grounds(c)
     conn = []
     for q in subckt_pins(net, name):
-        if q in sup:
-            conn.append("0" if q in grounds else f"r_{q}")
+        if q in grounds:
+            conn.append("0")
+        elif q in rails:
+            conn.append(f"r_{q}")
         elif q in drive:
             conn.append(f"d_{q}")
         else:
             conn.append(f"o_{q}")
     lines = [f"X0 {' '.join(conn)} {name}"]
-    lines += [f"V{q} r_{q} 0 {v:.6g}" for q, v in sup.items() if q not in grounds]
+    lines += [f"V{q} r_{q} 0 {v:.6g}" for q, v in rails.items()]
+    for q, b in drive.items():
+        if b is not None:
+            lines.append(f"VS_{q} d_{q} 0 {_in_swing(lib, c, q)[b]:.6g}")
     return lines
 
 
@@ -329,7 +339,6 @@ def _instance(lib: Lib, c, name: str, net: Path, drive: dict, outs: list[str]) -
 class Measured:
     values: dict                # entry -> value (Liberty units)
     window: float               # s, per edge
-    notes: list
 
 
 def simulate_point(lib: Lib, arc: Arc, slew: float, load: float, work: Path) -> Measured:
@@ -337,9 +346,6 @@ def simulate_point(lib: Lib, arc: Arc, slew: float, load: float, work: Path) -> 
     window later; each edge measured over its window."""
     c = lib.cells[arc.cell]
     net = _netlist(arc.cell)
-    sup = _supplies(lib, c)
-    grounds = {_s(g.args[0]) for g in c.get_groups("pg_pin") if "ground" in _s(g.get("pg_type"))}
-    rails = [q for q in sup if q not in grounds]
     ilo, ihi = _in_swing(lib, c, arc.pin)
     olo, ohi = _out_swing(lib, c, arc.out)
     th = lib.thresholds
@@ -351,17 +357,14 @@ def simulate_point(lib: Lib, arc: Arc, slew: float, load: float, work: Path) -> 
         tend = T1 + 2 * W
         drive = {arc.pin: None, **{q: b for q, b in arc.side.items()}}
         lines = _header(lib, net, f"{arc.cell} {arc.kind} {arc.pin}->{arc.out} slew {slew} load {load}")
-        lines += _instance(lib, c, arc.cell, net, drive, [arc.out])
+        lines += _instance(lib, c, arc.cell, net, drive)
         lines.append(f"VIN d_{arc.pin} 0 PWL(0 {ilo:.6g} {T1:.9e} {ilo:.6g} {T1 + ramp:.9e} {ihi:.6g} "
                      f"{t2:.9e} {ihi:.6g} {t2 + ramp:.9e} {ilo:.6g})")
-        for q, b in arc.side.items():
-            lo, hi = _in_swing(lib, c, q)
-            lines.append(f"VS_{q} d_{q} 0 {hi if b else lo:.6g}")
         lines.append(f"CLOAD o_{arc.out} 0 {load * 1e-12:.6e}")
         if tri:
             other = olo if arc.level else ohi
             lines += [f"VPULL pull 0 {other:.6g}", f"RPULL pull o_{arc.out} {_pull_ohm(arc.cell):.6g}"]
-        vecs = ["v(d_%s)" % arc.pin, f"v(o_{arc.out})", "i(VIN)"] + [f"i(V{q})" for q in rails]
+        vecs = ["v(d_%s)" % arc.pin, f"v(o_{arc.out})", "i(VIN)"] + [f"i(V{q})" for q in _rails(lib, c)]
         step = 2 * W / STEPS
         lines += [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames",
                   f"tran {step:.4e} {tend:.9e} 0 {step:.4e}", f"wrdata @DATA@ {' '.join(vecs)}", ".endc", ".end", ""]
@@ -370,7 +373,7 @@ def simulate_point(lib: Lib, arc: Arc, slew: float, load: float, work: Path) -> 
         for e, (ws, we) in enumerate(((T1, t2), (t2, tend)), 1):
             notes += _edge(lib, arc, d, e, ws, we, W, load, res)
         if not notes:
-            return Measured(res, W, [])
+            return Measured(res, W)
         W *= 2
     raise LibCheckError(f"{lib.path}: {arc.cell} {arc.pin}->{arc.out} at slew {slew} ns load {load} pF: "
                         f"not settled in {W / 2 * 1e9:.3g} ns windows ({notes[0]})")
@@ -381,8 +384,6 @@ def _edge(lib: Lib, arc: Arc, d: dict, e: int, ws: float, we: float, W: float, l
     why it is not settled (empty: settled)."""
     import numpy as np
     c = lib.cells[arc.cell]
-    sup = _supplies(lib, c)
-    grounds = {_s(g.args[0]) for g in c.get_groups("pg_pin") if "ground" in _s(g.get("pg_type"))}
     ilo, ihi = _in_swing(lib, c, arc.pin)
     olo, ohi = _out_swing(lib, c, arc.out)
     sw = ohi - olo
@@ -433,17 +434,15 @@ def _edge(lib: Lib, arc: Arc, d: dict, e: int, ws: float, we: float, W: float, l
             why.append(f"edge {e}: pad still moving ({mean(v, prev):.4g} then {mean(v, tail):.4g} V)")
     elif abs(mean(v, tail) - final) > SETTLE * sw:
         why.append(f"edge {e}: output at {mean(v, tail):.4g} V, not {final:.4g} V")
-    for q in sup:
-        if q in grounds:
-            continue
+    for q, volts in _rails(lib, c).items():
         i = d[f"i(V{q})"][m]
         istat, iprev = mean(i, tail), mean(i, prev)
         charge = -(np.trapezoid(i, tt) - istat * (we - ws))
-        if abs(istat - iprev) * W > max(SETTLE * abs(charge), FLOOR_J / sup[q]):
+        if abs(istat - iprev) * W > max(SETTLE * abs(charge), FLOOR_J / volts):
             why.append(f"edge {e}: {q} current {iprev:.3g} then {istat:.3g} A")
-        energy = sup[q] * charge
+        energy = volts * charge
         if out_up and q == out_rail:
-            energy -= load * 1e-12 * sup[q] * sw
+            energy -= load * 1e-12 * volts * sw
         res[f"internal_power {q} {key}"] = energy * 1e12
     q_in = np.trapezoid(d["i(VIN)"][m], tt)
     res[f"capacitance {'rise' if rising_in else 'fall'}"] = abs(q_in) / (ihi - ilo) * 1e12
@@ -477,19 +476,10 @@ def leak_point(lib: Lib, name: str, when: str, work: Path) -> float:
         if q in state and _s(p.get("direction")) == "inout" and p.get("three_state") is not None \
                 and not _expr(p["three_state"])[0](state):
             del state[q]
-    sup = _supplies(lib, c)
-    grounds = {_s(g.args[0]) for g in c.get_groups("pg_pin") if "ground" in _s(g.get("pg_type"))}
-    lines = _header(lib, net, f"{name} leakage {when}") + _instance(lib, c, name, net, state, [])
-    for q, b in state.items():
-        lo, hi = _in_swing(lib, c, q)
-        lines.append(f"VS_{q} d_{q} 0 {hi if b else lo:.6g}")
-    rails = [q for q in sup if q not in grounds]
-    lets = [f"let p = 0"]
-    for q in rails:
-        lets.append(f"let p = p - {sup[q]:.6g} * i(V{q})")
-    for q, b in state.items():
-        lo, hi = _in_swing(lib, c, q)
-        lets.append(f"let p = p - {hi if b else lo:.6g} * i(VS_{q})")
+    lines = _header(lib, net, f"{name} leakage {when}") + _instance(lib, c, name, net, state)
+    lets = ["let p = 0"]
+    lets += [f"let p = p - {v:.6g} * i(V{q})" for q, v in _rails(lib, c).items()]
+    lets += [f"let p = p - {_in_swing(lib, c, q)[b]:.6g} * i(VS_{q})" for q, b in state.items()]
     lines += [".control", "set noaskquit", "op", *lets, "echo RESULT p $&p", ".endc", ".end", ""]
     return _op("\n".join(lines), work, "leak") * 1e12
 
@@ -505,7 +495,7 @@ def _op(deck: str, work: Path, stem: str) -> float:
     _spiceinit(work)
     (work / f"{stem}.sp").write_text(deck)
     log = work / f"{stem}.log"
-    run_tool([require("ngspice", "install ngspice"), "-b", f"{stem}.sp"], log, cwd=work, timeout=600,
+    run_tool([require("ngspice", "install ngspice"), "-b", f"{stem}.sp"], log, cwd=work,
              env={"PDK": "ihp-sg13g2", "PDK_ROOT": str(tech.pdk_root().parent), **OMP_ENV})
     text = log.read_text(errors="replace")
     bad = re.search(r"^(?!\s*Warning).*(Error|aborted|failed|Timestep too small|could not find).*$", text, re.M | re.I)

@@ -29,8 +29,8 @@ LOAD_GRID = (0, 1, 3, 5, 6)
 #: settle time of an edge, in multiples of the cell's period_ns, tried in turn. period_ns is
 #: the time an edge takes to cross its 80 %; settling to SETTLE of the swing, with the rails'
 #: currents static, takes a few times more. A run costs about the same at any stretch (the
-#: step cap grows with the window), so the first try is long: starting at 1 ran the library
-#: in 2390 CPU-s, starting at 4 in XXXX
+#: step cap grows with the window), so the first try is long: on the 5 x 5 grid with pulse
+#: ramps, starting at 1 ran the library in 2390 CPU-s, starting at 4 in 1864
 STRETCHES = (4, 8, 16, 32)
 
 
@@ -134,7 +134,7 @@ def simulate_arc(cell: LibCell, arc, c, net: Path, work: Path, stem: str, make_p
             continue
         left = []
         for p in pts:        # a settled point is kept; only the others run again, longer
-            why = unsettled(cell, arc, c, [p], got)
+            why = unsettled(cell, arc, c, p, got)
             if why:
                 left.append(why[0])
                 continue

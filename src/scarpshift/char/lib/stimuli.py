@@ -174,9 +174,10 @@ def _ramps(p: Point, v: float) -> str:
     return " ".join(f"{t:.9e} {x:.6g}" for t, x in pairs)
 
 
-def unsettled(cell: LibCell, arc: Arc, c: LibCorner, pts: list[Point], res: dict[str, float]) -> list[str]:
-    """The edges of an arc_deck run that had not settled by their window's end (SETTLE): the
-    output short of its final level, or a rail current still moving. A three-state arc's
+def unsettled(cell: LibCell, arc: Arc, c: LibCorner, p: Point, res: dict[str, float]) -> list[str]:
+    """Why the edges of point p of an arc_deck run had not settled by their window's end
+    (SETTLE): the output short of its final level, or a rail current still moving; empty when
+    both had. A three-state arc's
     disable edge is exempt (its pad drifts through the pull resistor; no energy is taken from
     it, and it ends the point's run)."""
     lo, hi = _swing(cell, c, arc.out)
@@ -187,26 +188,23 @@ def unsettled(cell: LibCell, arc: Arc, c: LibCorner, pts: list[Point], res: dict
         up = arc.sense == "positive_unate"
         finals = (hi if up else lo, lo if up else hi)
     out = []
-    for p in pts:
-        k = p.k
-        for e, final in enumerate(finals, 1):
-            if final is None:
-                continue
-            v = res[f"v{e}_{k}"]
-            if tristate:
-                w = res[f"w{e}_{k}"]
-                if abs(v - w) > SETTLE / 10 * (hi - lo):
-                    out.append(f"slew {p.slew * 1e9:.4g} ns load {p.load * 1e12:.4g} pF edge {e}: output "
-                               f"{w:.4g} V then {v:.4g} V at the window's end")
-            elif abs(v - final) > SETTLE * (hi - lo):
-                out.append(f"slew {p.slew * 1e9:.4g} ns load {p.load * 1e12:.4g} pF edge {e}: output at "
-                           f"{v:.4g} V, not within {100 * SETTLE:g} % of {final:.4g} V")
-            for r in cell.powers:
-                i1, i2 = res[f"i{r}{e}_{k}"], res[f"j{r}{e}_{k}"]
-                edge = abs(res[f"q{r}{e}_{k}"] - i1 * p.period)      # charge (energy / V)
-                if abs(i1 - i2) * p.period > max(SETTLE * edge, SETTLE_FLOOR_J / c.volts(r)):
-                    out.append(f"slew {p.slew * 1e9:.4g} ns load {p.load * 1e12:.4g} pF edge {e}: {r} current "
-                               f"{i2:.4g} A then {i1:.4g} A at the window's end")
+    k = p.k
+    where = f"slew {p.slew * 1e9:.4g} ns load {p.load * 1e12:.4g} pF"
+    for e, final in enumerate(finals, 1):
+        if final is None:
+            continue
+        v = res[f"v{e}_{k}"]
+        if tristate:
+            w = res[f"w{e}_{k}"]
+            if abs(v - w) > SETTLE / 10 * (hi - lo):
+                out.append(f"{where} edge {e}: output {w:.4g} V then {v:.4g} V at the window's end")
+        elif abs(v - final) > SETTLE * (hi - lo):
+            out.append(f"{where} edge {e}: output at {v:.4g} V, not within {100 * SETTLE:g} % of {final:.4g} V")
+        for r in cell.powers:
+            i1, i2 = res[f"i{r}{e}_{k}"], res[f"j{r}{e}_{k}"]
+            edge = abs(res[f"q{r}{e}_{k}"] - i1 * p.period)      # charge (energy / V)
+            if abs(i1 - i2) * p.period > max(SETTLE * edge, SETTLE_FLOOR_J / c.volts(r)):
+                out.append(f"{where} edge {e}: {r} current {i2:.4g} A then {i1:.4g} A at the window's end")
     return out
 
 
