@@ -3,7 +3,6 @@
 The LEF tests read the GDS that the session's `results` fixture built (as `make all` did);
 the Verilog and CDL ones need no build."""
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -12,6 +11,7 @@ import pytest
 from scarpshift.views.lefcheck import macro_texts
 from scarpshift import cells, tech
 from scarpshift.verify.netlist import top_subckt
+from scarpshift.verify.tools import require
 from scarpshift.views import lefcheck
 from scarpshift.views.cdl import write_cdl
 from scarpshift.views.lef import write_lef
@@ -114,10 +114,9 @@ def test_stale_view_is_caught(tmp_path):
     assert write_verilog([spec], tmp_path / "b.v").read_text() != a
 
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog not on PATH")
 @pytest.mark.parametrize("defines", [[], ["-DUSE_POWER_PINS"]])
 def test_verilog_library_compiles_with_and_without_power_pins(tmp_path, defines):
-    r = subprocess.run(["iverilog", *defines, "-o", str(tmp_path / "a.out"), str(ROOT / "lib" / "scarp.v")],
+    r = subprocess.run([require("iverilog", "install iverilog (make setup)"), *defines, "-o", str(tmp_path / "a.out"), str(ROOT / "lib" / "scarp.v")],
                        capture_output=True, text=True)
     assert r.returncode == 0 and not r.stderr.strip(), r.stderr
 
@@ -144,11 +143,11 @@ def _openroad_read(lef: Path, tmp: Path) -> str:
     kit = tech.kit_file("libs.ref/sg13g2_stdcell/lef")
     tcl = tmp / "read.tcl"
     tcl.write_text(f"read_lef {kit / 'sg13g2_tech.lef'}\nread_lef {kit / 'sg13g2_stdcell.lef'}\nread_lef {lef}\nexit\n")
-    r = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    r = subprocess.run([require("openroad", "install OpenROAD (the flow's openroad on PATH)"), "-no_init", "-exit",
+                        str(tcl)], capture_output=True, text=True)
     return r.stdout + r.stderr
 
 
-@pytest.mark.skipif(shutil.which("openroad") is None, reason="openroad not on PATH")
 def test_openroad_reads_the_committed_lef_cleanly(tmp_path):
     log = _openroad_read(ROOT / "lib" / "scarp_dh.lef", tmp_path)
     assert f"created {len(NAMES)} library cells" in log, log

@@ -81,8 +81,7 @@ def test_tristate_model_of_the_transceiver(tmp_path):
     """PAD inout: function A, three_state !OE, data arc A->PAD, enable / disable arcs from OE
     for both driven levels, PAD->DIN; the released vectors are OE low."""
     names = {c.name for c in cells.discover()}
-    if "scarp_trxtol3" not in names:
-        pytest.skip("no transceiver in this library")
+    assert "scarp_trxtol3" in names, "cells/scarp_trxtol3 is missing: the library's transceiver"
     c = model.lib_cell(cells.load("scarp_trxtol3"), tmp_path)
     assert c.inouts == ["PAD"] and c.in_dom("PAD") == "VIO" and c.domain["PAD"] == "VDD"
     assert c.functions == {"PAD": "A", "DIN": "PAD"} and c.three_state == {"PAD": "!OE"}
@@ -161,8 +160,7 @@ def test_audit_catches_missing_related_power_pin(tmp_path):
 def test_audit_catches_inout_without_three_state(tmp_path):
     _need_library()
     text = (LIB / "scarp_tt.lib").read_text()
-    if "direction : inout;" not in text:
-        pytest.skip("no inout pin in this library")
+    assert "direction : inout;" in text, "lib/scarp_tt.lib has no inout pin (scarp_trxtol3's PAD): make liberty"
     bad = tmp_path / "bad.lib"
     bad.write_text(text.replace('      three_state : "!OE";\n', "", 1))
     assert any("without three_state" in f for f in check.audit(bad))
