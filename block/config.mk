@@ -42,3 +42,7 @@ export PLACE_DENSITY = 0.9
 export GLOBAL_PLACEMENT_ARGS = -overflow 0.3
 export GPL_TIMING_DRIVEN = 0
 export GPL_ROUTABILITY_DRIVEN = 0
+# optimise at every PVT corner of the kit's sign-off (libs.tech/librelane/config.tcl
+# STA_CORNERS: fast, slow, typ): the resizer repairs hold at fast and setup at slow, against
+# the SDC's kit uncertainty and derate (block/scarp_block.sdc)
+export CORNERS = slow typ fast

@@ -195,3 +195,89 @@ def test_opensta_check_catches_a_pin_the_lef_does_not_have(tmp_path):
                    .replace("END A\n", "END AX\n", 1))
     r = run_sta([LIB / "scarp_tt.lib"], lef, tmp_path / "sta", {c.name for c in cells.discover()})
     assert not r.ok
+
+
+# -- design limits (issue 32): a cell loaded to its max_capacitance meets its max_transition --
+def _pin_attr(text: str, cell: str, pin: str, attr: str) -> tuple[int, int, float]:
+    """(start, end, value) of `attr : value;` in pin of cell."""
+    import re
+    i = text.index(f"  cell ({cell}) {{")
+    j = text.index(f"    pin ({pin}) {{", i)
+    m = re.compile(rf"      {attr} : ([^;]+);").search(text, j)
+    return m.start(1), m.end(1), float(m.group(1))
+
+
+def _set(text: str, cell: str, pin: str, attr: str, factor: float | None) -> str:
+    a, b, v = _pin_attr(text, cell, pin, attr)
+    return text[:a] + (f"{v * factor:.6g}" if factor is not None else "") + text[b:]
+
+
+def _limit_faults(tmp_path, text: str) -> list[str]:
+    p = tmp_path / "lim.lib"
+    p.write_text(text)
+    return check.limits(p)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_limits_hold_and_are_reached_in_every_corner(corner):
+    """The case c-signoff's rule: at every output the transition tables within max_capacitance
+    stay at or below max_transition; and every limit is reached, not merely respected."""
+    _need_library()
+    assert check.limits(LIB / f"scarp_{corner}.lib") == []
+
+
+def _fast_and_slow() -> tuple[tuple[str, str], tuple[str, str]]:
+    """An output pin within the library's transitions at its max_capacitance and a pin slower
+    than that (max_transition its tables' own)."""
+    from scarpshift.verify import libcheck
+    lib = libcheck.read_lib(LIB / "scarp_tt.lib")
+    fast = slow = None
+    for name, c in sorted(lib.cells.items()):
+        for p in c.get_groups("pin"):
+            if str(p.get("direction")).strip('"') not in ("output", "inout") or p.get("max_transition") is None:
+                continue
+            if float(p["max_transition"]) > 2.5074:
+                slow = slow or (name, str(p.args[0]).strip('"'))
+            else:
+                fast = fast or (name, str(p.args[0]).strip('"'))
+    assert fast and slow, "lib/scarp_tt.lib: no fast or no slow output pin"
+    return fast, slow
+
+
+def test_limits_just_past_either_side_fail(tmp_path):
+    _need_library()
+    text = (LIB / "scarp_tt.lib").read_text()
+    (cf, pf), (cs, ps) = _fast_and_slow()
+    assert _limit_faults(tmp_path, text) == []
+    # max_capacitance 1 % past the loads its tables hold, and 1 % short of them
+    for c, p in ((cf, pf), (cs, ps)):
+        assert any("outside its table" in f for f in _limit_faults(tmp_path, _set(text, c, p, "max_capacitance", 1.01)))
+        assert any("short of its limit" in f for f in _limit_faults(tmp_path, _set(text, c, p, "max_capacitance", 0.99)))
+    # a slow output's max_transition 1 % under what its tables reach, and 1 % over
+    assert any("exceeds max_transition" in f for f in _limit_faults(tmp_path, _set(text, cs, ps, "max_transition", 0.99)))
+    assert any("above both" in f for f in _limit_faults(tmp_path, _set(text, cs, ps, "max_transition", 1.01)))
+    # a fast output's max_transition above the library's input transitions
+    assert any("above both" in f for f in _limit_faults(tmp_path, _set(text, cf, pf, "max_transition", 1.01)))
+
+
+def test_input_limits_are_checked(tmp_path):
+    _need_library()
+    text = (LIB / "scarp_tt.lib").read_text()
+    a, b, v = _pin_attr(text, "scarp_inv_1", "A", "max_transition")
+    assert v == 2.5074
+    assert any("beyond its tables" in f for f in _limit_faults(tmp_path, _set(text, "scarp_inv_1", "A", "max_transition", 1.01)))
+    gone = text[:a - len("      max_transition : ")] + text[b + 2:]
+    assert "scarp_inv_1 pin A: input without max_transition" in "\n".join(_limit_faults(tmp_path, gone))
+
+
+def test_writer_limits_on_known_tables():
+    """The writer's rule (write.output_limits) on tables of known shape: the largest load of
+    them all; the library's input transitions, or the largest transition up to that load,
+    linear between loads (a shorter table's last load cuts a longer one)."""
+    from scarpshift.char.lib.write import output_limits
+    idx = [0.0, 0.1, 0.2, 0.3]
+    rows = [[0.5, 1.0, 2.0, 3.0], [1.0, 1.5, 2.5, 3.5]]
+    assert output_limits([(idx, rows)], 5.0) == (5.0, 0.3)
+    assert output_limits([(idx, rows)], 3.5) == (3.5, 0.3)
+    assert output_limits([(idx, rows)], 2.0) == (3.5, 0.3)
+    assert output_limits([(idx, rows), ([0.0, 0.1, 0.25], [[0.1, 0.2, 0.3]])], 2.0) == (3.0, 0.25)

@@ -61,12 +61,16 @@ def test_every_entry_type_every_cell_and_point_is_covered(rows):
     assert timed and timed <= {r.cell for r in rows if r.kind == "time"}
     kinds = {"capacitance" if "capacitance" in r.entry else r.entry.split()[0] for r in rows}
     assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "internal_power", "capacitance",
-            "leakage"} <= kinds, kinds
-    assert {"middle", "corner", "leakage"} <= {r.where for r in rows}
+            "leakage", "max_transition"} <= kinds, kinds
+    assert {"middle", "corner", "leakage", "limit"} <= {r.where for r in rows}
+    # every output with design limits: its max_transition at the point that sets it
+    limited = {(n, str(p.args[0]).strip('"')) for n, c in lib.cells.items() for p in c.get_groups("pin")
+               if p.get("max_transition") is not None and p.get_groups("timing")}
+    assert limited == {(r.cell, r.entry.split()[1]) for r in rows if r.where == "limit"}
     assert any("enable" in r.arc for r in rows) and any("disable" in r.arc for r in rows)
     per = {}                 # each arc: its table's 4 corners and its middle
     for r in rows:
-        if r.kind == "time":
+        if r.kind == "time" and r.where in ("middle", "corner"):
             per.setdefault((r.cell, r.arc), set()).add((r.where, r.slew, r.load))
     assert per and all(len(v) == 5 for v in per.values()), per
 
@@ -103,6 +107,11 @@ def _attr(text: str, cell: str, pattern: str, repl) -> str:
     return _in_cell(text, cell, edit)
 
 
+def _max_transition(text: str, cell: str, pin: str, factor: float) -> str:
+    return _attr(text, cell, rf"(?s)(pin \({pin}\) \{{(?:(?!\n    \}}).)*?max_transition : )([\d.e-]+)",
+                 lambda m: f"{m.group(1)}{factor * float(m.group(2)):.6g}")
+
+
 def _other_corner(text: str, cell: str, corner: str) -> str:
     other = (LIB / f"scarp_{corner}.lib").read_text()
     return _in_cell(text, cell, lambda _: other[slice(*check.cell_span(other, cell))])
@@ -123,6 +132,8 @@ DAMAGES = {
     "trxtol3 enable delay x2": lambda t: _scale(t, "scarp_trxtol3", "cell_rise", 2),
     "inv_2 capacitance x2": lambda t: _attr(t, "scarp_inv_2", r"rise_capacitance : ([\d.e-]+)",
                                             lambda m: f"rise_capacitance : {2 * float(m.group(1)):.6g}"),
+    "lsup_hv_1 X max_transition x0.5": lambda t: _max_transition(t, "scarp_lsup_hv_1", "X", 0.5),
+    "lsbias Z max_transition x0.5": lambda t: _max_transition(t, "scarp_lsbias", "Z", 0.5),
     "lsbias leakage x2": lambda t: _attr(t, "scarp_lsbias", r"value : ([\d.e-]+);\n      when : \"A\"",
                                          lambda m: f"value : {2 * float(m.group(1)):.6g};\n      when : \"A\""),
 }

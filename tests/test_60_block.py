@@ -31,28 +31,75 @@ def test_straps_tcl_is_the_strap_plan(tmp_path):
     assert f"scarp_dh_pitch {tech.row().dh:g}" in text
 
 
-def test_block_routed_drc_lvs_sta(results):
-    """The whole block flow (minutes): every row cell placed, DRC 0, LVS match, slack read."""
+@pytest.fixture(scope="module")
+def block():
+    """The whole block flow (minutes), once: every row cell placed, DRC, LVS, sign-off STA."""
     if not os.environ.get("FLOW_HOME"):
         pytest.fail("FLOW_HOME is not set: the block needs OpenROAD-flow-scripts")
     lib = pnr.ROOT / "lib"
-    missing = [c for c in ("tt", "ss") if not (lib / f"scarp_{c}.lib").is_file()]
+    missing = [c for c in ("tt", "ss", "ff") if not (lib / f"scarp_{c}.lib").is_file()]
     if missing:
         pytest.fail(f"{lib}: no Liberty for {', '.join(missing)}: the block needs the "
                     f"characterised library (make libchar liberty)")
     r = pnr.run_block()
     print(pnr.summary_table(r))
+    return r
+
+
+def test_block_routed_drc_lvs_sta(block):
+    r = block
     assert r.missing == [], f"row cells not in the block: {r.missing}"
     assert r.area["dont_touch_ours"] == r.area["ours"]
-    for corner in ("tt", "ss"):
-        assert r.sta[corner]["wns"] is not None, f"no slack at {corner}: {r.sta[corner]['log']}"
-        assert r.sta[corner]["worst_through"], f"no path through our cells at {corner}"
+    for tag, s in r.sta.items():
+        assert s["wns"] is not None, f"no slack at {tag}: {s['log']}"
+        assert s["worst_through"], f"no path through our cells at {tag}"
     assert r.drc["errors"] == 0, f"kit DRC: {r.drc['by_rule']} ({r.drc['report']})"
     assert r.lvs["match"], f"kit LVS: {r.lvs['detail']} ({r.lvs['db']})"
     # known-bad: the same GDS against a schematic with u_up1's A and X swapped must mismatch
     gds = pnr.orfs_dirs()["results"] / "6_final.gds"
     bad = pnr.corrupt_cdl(pnr.BUILD / f"{pnr.TOP}_lvs.cdl", "u_up1", pnr.BUILD / "known_bad.cdl")
     assert not pnr.lvs(gds, bad, pnr.BUILD / "lvs_known_bad")["match"]
+
+
+def test_signoff_at_every_kit_corner(block):
+    """Shared case c-signoff: at every corner of the kit's sign-off (its own and its
+    alternative RC rules), with its uncertainty, derate and fanout limit applied, setup and hold
+    are met, and a pin that breaks a slew, capacitance or fanout limit is there for a reason the
+    STA itself shows (it goes when the three-state disable arcs are taken out) and is listed in
+    the block report with it."""
+    from scarpshift.block import signoff
+    names = {(c.name, c.alternative) for c in signoff.corners()}
+    assert {(s["corner"], s["alternative"]) for s in block.sta.values()} == names
+    sdc = pnr.orfs_dirs()["results"] / "6_final.sdc"
+    assert signoff.compare(signoff.kit(), signoff.parse_written(sdc.read_text())) == [], sdc
+    report = (pnr.ROOT / "reports" / "block.md").read_text()
+    for tag, s in block.sta.items():
+        unexplained = [v for v in s["violators"] if v[:2] not in s["reasons"]]
+        assert unexplained == [], f"{tag}: {unexplained} ({s['log']})"
+        assert s["wns"] >= 0 and s["wns_hold"] >= 0, f"{tag}: setup {s['wns']} hold {s['wns_hold']} ({s['log']})"
+        for chk, pin, lim, val in s["violators"]:
+            assert f"- {s['corner']}: max {chk} at {pin}: {val:g} against the limit {lim:g}: {pnr.RELEASED}" in report
+    assert pnr.ok(block)
+
+
+def test_violators_of_the_routed_block_are_read(block, tmp_path):
+    """Known-bad: the routed block's final SDC with a slew, capacitance and fanout limit under
+    what the block has must give violators of each kind, as many as OpenSTA counts."""
+    from scarpshift.block import signoff
+    d = pnr.orfs_dirs()
+    c = next(c for c in signoff.corners() if not c.alternative and c.ours == "tt")
+    sdc = tmp_path / "tight.sdc"
+    sdc.write_text((d["results"] / "6_final.sdc").read_text()
+                   + "\nset_max_transition 0.05 [current_design]\nset_max_capacitance 0.002 [current_design]\n"
+                   "set_max_fanout 1 [current_design]\n")
+    spef = pnr.BUILD / "rcx" / f"{c.rules.stem}.spef"
+    s = pnr.sta(d, c, spef, block.libs, "known_bad", sdc=sdc)
+    assert {v[0] for v in s["violators"]} == {"slew", "capacitance", "fanout"}, s["violators"]
+    # and those limits broken on nets no pad drives have no reason: the block would fail
+    assert any(v[0] == "fanout" and v[:2] not in s["reasons"] for v in s["violators"])
+    assert any(v[0] == "slew" and not v[1].startswith(("u_trx/", "pad_io")) and v[:2] not in s["reasons"]
+               for v in s["violators"])
+    assert not pnr.ok(pnr.BlockResult(missing=[], drc={"errors": 0}, lvs={"match": True}, sta={"known_bad": s}))
 
 
 def _covered_pins(lef: str) -> list[str]:

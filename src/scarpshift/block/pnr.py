@@ -2,7 +2,8 @@
 
 `scarp block` (make block) runs the ihp-sg13g2 platform of ORFS, untouched, on block/
 (config.mk, the Verilog, the SDC, our PDN script, the dont-touch hook), then judges the result with
-the same tools as our cells: OpenSTA at tt and ss with our Liberty beside the kit's, the
+the same tools as our cells: OpenSTA at the kit's sign-off corners (block/signoff.py: its
+settings, PVT and RC corners) with our Liberty beside the kit's, the
 kit's DRC (--no_density) and the kit's LVS (deep mode) on the merged final GDS against the
 block's netlist written with power nets (write_cdl -include_fillers, our CDL included).
 Results go to build/block/, the summary to reports/block.md and build/reports/block.png.
@@ -256,25 +257,51 @@ def _fill_area(data: dict, dbu: int) -> float:
                if name.startswith("scarp_") and typ == "CORE_SPACER") / dbu ** 2
 
 
-def sta(d: dict[str, Path], flow: Path, corner: str, libs: dict[str, Path],
-        through_cells: str = "scarp_*") -> dict:
-    """OpenSTA (in OpenROAD) on the routed block: kit Liberty + ours at one corner, parasitics
-    from the final SPEF when ORFS wrote one."""
-    var = CORNERS[corner][0]
-    kit = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib",
-           "ff": "sg13g2_stdcell_fast_1p32V_m40C.lib"}[corner]
-    kit_lib = flow / "platforms" / "ihp-sg13g2" / "lib" / kit
-    spef = d["results"] / "6_final.spef"
-    through = f"[get_cells -filter {{ref_name =~ {through_cells}}}]"
+def extract(d: dict[str, Path], rules: Path, out: Path) -> Path:
+    """OpenRCX on the routed block with one rules file (as ORFS's final report does)."""
     script = f"""
 read_db {d['results'] / '6_final.odb'}
-read_liberty {kit_lib}
-read_liberty {libs[corner]}
-read_sdc {d['results'] / '6_final.sdc'}
-{f'read_spef {spef}' if spef.is_file() else 'estimate_parasitics -placement'}
-puts "SCARP_PARASITICS {'spef' if spef.is_file() else 'placement estimate'}"
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file {rules}
+write_spef {out}
+"""
+    openroad(script, out.with_suffix(".log"))
+    if not out.is_file():
+        raise BlockError(f"{out.with_suffix('.log')}: OpenRCX wrote no {out.name}; read the log")
+    return out
+
+
+#: the reason of a violator that goes when every three-state disable arc is taken out of the STA
+RELEASED = ("the released pad's edge: the Liberty's three_state_disable transition, the pad moving "
+            "under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); "
+            "what moves the pad then is the far end, here the port's driving cell")
+
+#: the design-rule checks read at every sign-off corner (OpenSTA report_check_types)
+CHECKS = {"max slew": "slew", "max capacitance": "capacitance", "max fanout": "fanout"}
+
+
+def sta(d: dict[str, Path], corner, spef: Path, libs: dict[str, Path], tag: str,
+        through_cells: str = "scarp_*", sdc: Path | None = None) -> dict:
+    """OpenSTA (``sta``) on the routed block at one sign-off corner (signoff.Corner): the kit's
+    Liberty files of its PVT corner and ours, the final netlist, the SPEF of its RC rules, the
+    final SDC; worst setup / hold slack, the path through our cells, every slew / capacitance /
+    fanout violator. (OpenSTA's max_fanout_violation_count crashes in this OpenROAD and ends
+    this sta silently: fanout is read from the report alone; slew and capacitance counts must
+    agree with it.)"""
+    through = f"[get_cells -filter {{ref_name =~ {through_cells}}}]"
+    reads = "\n".join(f"read_liberty {p}" for p in (*corner.kit_libs, libs[corner.ours]))
+    script = f"""
+{reads}
+read_verilog {d['results'] / '6_final.v'}
+link_design {TOP}
+read_spef {spef}
+read_sdc {sdc or d['results'] / '6_final.sdc'}
 puts "SCARP_WNS [sta::worst_slack -max]"
 puts "SCARP_WNS_HOLD [sta::worst_slack -min]"
+puts "SCARP_COUNTS [sta::max_slew_violation_count] [sta::max_capacitance_violation_count]"
+puts "SCARP_CHECKS_BEGIN"
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 3
+puts "SCARP_CHECKS_END"
 report_checks -path_delay max -format full_clock_expanded -fields {{input_pin slew cap}} -digits 3
 puts "SCARP_THROUGH_BEGIN"
 set worst ""
@@ -293,15 +320,43 @@ if {{$worst ne ""}} {{
   puts "SCARP_WORST_THROUGH [get_full_name $worst] $worst_s"
   report_checks -path_delay max -through $worst -format full -fields {{input_pin slew cap}} -digits 3
 }}
+# the same checks with every three-state disable arc taken out: a violator that goes away was
+# the slew of a released pad (the Liberty's three_state_disable transition)
+set n 0
+foreach inst [get_cells *] {{
+  foreach e [concat {{*}}[get_timing_edges -of_objects $inst]] {{
+    if {{[$e role] eq "tristate disable"}} {{ set_disable_timing $e; incr n }}
+  }}
+}}
+puts "SCARP_RELEASE_ARCS $n"
+puts "SCARP_RELEASE_BEGIN"
+report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 3
+puts "SCARP_RELEASE_END"
 """
-    log = BUILD / f"sta_{corner}.log"
-    text = openroad(script, log)
-    res = {"log": log, "corner": corner, "kit_lib": kit, "our_lib": str(libs[corner])}
+    log = BUILD / f"sta_{tag}.log"
+    tcl = log.with_suffix(".tcl")
+    tcl.write_text(script + "puts SCARP_END\n")
+    rc = run([require("sta", "install OpenSTA (sta)"), "-no_init", "-no_splash", "-exit", str(tcl)], log)
+    text = log.read_text(errors="replace")
+    if rc != 0 or "SCARP_END" not in text:
+        raise BlockError(f"{log}: sta ended before the script's end ({text.strip().splitlines()[-1] if text.strip() else rc})")
+    res = {"log": log, "corner": corner.name, "ours": corner.ours, "rules": corner.rules.name,
+           "alternative": corner.alternative, "kit_libs": [p.name for p in corner.kit_libs],
+           "our_lib": str(libs[corner.ours])}
     for key in ("WNS", "WNS_HOLD"):
         m = re.search(rf"^SCARP_{key} (\S+)", text, re.M)
         res[key.lower()] = float(m.group(1)) if m and _isnum(m.group(1)) else None
-    m = re.search(r"^SCARP_PARASITICS (.+)$", text, re.M)
-    res["parasitics"] = m.group(1) if m else "?"
+    m = re.search(r"^SCARP_COUNTS (\d+) (\d+)", text, re.M)
+    if not m:
+        raise BlockError(f"{log}: no violation counts from OpenSTA; read the log")
+    res["violators"] = violators(text.split("SCARP_CHECKS_BEGIN", 1)[1].split("SCARP_CHECKS_END", 1)[0])
+    listed = {k: sum(1 for v in res["violators"] if v[0] == k) for k in CHECKS.values()}
+    counted = dict(zip(("slew", "capacitance"), map(int, m.groups())))
+    if any(listed[k] != n for k, n in counted.items()):
+        raise BlockError(f"{log}: report_check_types lists {listed}, OpenSTA counts {counted}")
+    res["counts"] = listed
+    left = {(v[0], v[1]) for v in violators(text.split("SCARP_RELEASE_BEGIN", 1)[1].split("SCARP_RELEASE_END", 1)[0])}
+    res["reasons"] = {(v[0], v[1]): RELEASED for v in res["violators"] if (v[0], v[1]) not in left}
     pins = re.findall(r"^SCARP_PIN (\S+) (\S+)$", text, re.M)
     res["through"] = {p: float(s) for p, s in pins if _isnum(s)}
     m = re.search(r"^SCARP_WORST_THROUGH (\S+) (\S+)$", text, re.M)
@@ -310,6 +365,38 @@ if {{$worst ne ""}} {{
         tail = text.split(f"SCARP_WORST_THROUGH {m.group(1)}", 1)[1]
         res["path"] = _path_lines(tail)
     return res
+
+
+def violators(text: str) -> list[tuple[str, str, float, float]]:
+    """(check, pin, limit, value) of every violator in report_check_types -violators output."""
+    out, check = [], None
+    for ln in text.splitlines():
+        s = ln.strip()
+        if s in CHECKS:
+            check = CHECKS[s]
+            continue
+        if s.endswith("(VIOLATED)"):
+            f = s.split()
+            if check is None or len(f) < 5:
+                raise BlockError(f"report_check_types: cannot read the line {s!r}")
+            out.append((check, f[0], float(f[1]), float(f[2])))
+    return out
+
+
+def signoff_sta(d: dict[str, Path], libs: dict[str, Path]) -> dict:
+    """STA at every sign-off corner of the kit (signoff.corners: its own set and its
+    alternative openrcx set), each RC rules file extracted once."""
+    from . import signoff
+    spefs, out = {}, {}
+    for c in signoff.corners():
+        if c.rules not in spefs:
+            spefs[c.rules] = extract(d, c.rules, BUILD / "rcx" / f"{c.rules.stem}.spef")
+        tag = f"{c.name}{'_alt' if c.alternative else ''}"
+        out[tag] = sta(d, c, spefs[c.rules], libs, tag)
+        s = out[tag]
+        _say(f"STA {tag} ({c.rules.name}): setup {_f(s['wns'])} ns, hold {_f(s['wns_hold'])} ns, "
+             f"violators {sum(s['counts'].values())}")
+    return out
 
 
 def _isnum(s: str) -> bool:
@@ -415,15 +502,34 @@ def write_report(r: BlockResult, out: Path) -> Path:
         md.append(f"| {name} | {n} | {'ours' if name.startswith('scarp_') else 'kit'} |")
     md += ["", f"Row cells of the library missing from the block: "
                f"{', '.join(r.missing) if r.missing else 'none'}.", ""]
-    md += ["## Timing (OpenSTA, routed block)", "",
-           "| corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | "
-           "worst path through our cells (pin, slack ns) |", "|---|---|---|---:|---:|---|"]
+    from . import signoff
+    k = signoff.kit()
+    md += ["## Sign-off (OpenSTA, routed block)", "",
+           "The kit's own sign-off settings (libs.tech/librelane/sg13g2_stdcell/config.tcl), applied by "
+           f"block/scarp_block.sdc: clock uncertainty {k['clock_uncertainty_ns']:g} ns, timing derate "
+           f"{k['timing_derate_percent']:g} % (early {1 - k['timing_derate_percent'] / 100:g}, late "
+           f"{1 + k['timing_derate_percent'] / 100:g}), max fanout {k['max_fanout']:g}, output load "
+           f"{1000 * k['output_load_pf']:g} fF, input/output delay {k['io_delay_percent']:g} % of the period, "
+           f"driving cell {k['driving_cell']}. Corners: the kit's STA_CORNERS with its RCX_RULESETS and LIB "
+           "(libs.tech/librelane/config.tcl), then its alternative set (the openrcx min / nom / max rules at "
+           "every PVT corner, commented out there); each rules file extracted from the routed block with "
+           "OpenRCX. Checks: report_check_types -max_slew -max_capacitance -max_fanout.", "",
+           "| corner | RC rules | Liberty | worst setup slack (ns) | worst hold slack (ns) | "
+           "slew / cap / fanout violators | worst path through our cells (pin, slack ns) |",
+           "|---|---|---|---:|---:|---|---|"]
     for c, s in r.sta.items():
         wt = f"{s['worst_through'][0]} {s['worst_through'][1]:.3f}" if s.get("worst_through") else "none found"
-        md.append(f"| {c} | kit {s['kit_lib']} + {Path(s['our_lib']).name} | {s['parasitics']} | "
-                  f"{_f(s['wns'])} | {_f(s['wns_hold'])} | {wt} |")
+        v = s["counts"]
+        md.append(f"| {s['corner']}{' (alternative)' if s['alternative'] else ''} | {s['rules']} | kit "
+                  f"{' + '.join(s['kit_libs'])} + {Path(s['our_lib']).name} | {_f(s['wns'])} | {_f(s['wns_hold'])} | "
+                  f"{v['slew']} / {v['capacitance']} / {v['fanout']} | {wt} |")
+    bad = [(c, x, s["reasons"].get(x[:2])) for c, s in r.sta.items() for x in s["violators"]]
+    md += ["", "Violators: " + ("none at any corner." if not bad else
+                                "each with its reason (none without one fails `scarp block`).")]
+    md += [f"- {c}: max {chk} at {pin}: {val:g} against the limit {lim:g}: {why or 'NO REASON FOUND'}"
+           for c, (chk, pin, lim, val), why in bad]
     for c, s in r.sta.items():
-        if s.get("path"):
+        if s.get("path") and not s["alternative"]:
             md += ["", f"Worst path through our cells at {c}:", "", "```"] + s["path"] + ["```"]
     md += ["", "## Physical verification of the merged final GDS", ""]
     if r.drc:
@@ -465,10 +571,9 @@ def run_block(lib_dir: Path | None = None, skip_orfs: bool = False,
     t0 = time.time()
     r.cells, r.area = census(d)
     r.missing = [c for c in row_cells() if c not in r.cells]
-    for corner in ("tt", "ss"):
-        r.sta[corner] = sta(d, flow, corner, libs)
-        _say(f"STA {corner}: worst setup slack {_f(r.sta[corner]['wns'])} ns")
-    r.times["census + STA"] = time.time() - t0
+    (BUILD / "rcx").mkdir(parents=True, exist_ok=True)
+    r.sta = signoff_sta(d, libs)
+    r.times["census + RCX + STA"] = time.time() - t0
     t0 = time.time()
     cdl = write_cdl(d, cell_cdl(BUILD / "scarp_cells.cdl"))
     r.times["write_cdl"] = time.time() - t0
@@ -490,7 +595,8 @@ def run_block(lib_dir: Path | None = None, skip_orfs: bool = False,
 def summary_table(r: BlockResult) -> str:
     rows = [("row cells used", f"{len(row_cells()) - len(r.missing)}/{len(row_cells())}"),
             ("utilisation", f"{100 * r.area['util']:.1f} %"),
-            *[(f"slack {c}", _f(s["wns"]) + " ns") for c, s in r.sta.items()],
+            *[(f"{c}", f"setup {_f(s['wns'])} ns, hold {_f(s['wns_hold'])} ns, "
+                       f"violators {sum(s['counts'].values())}") for c, s in r.sta.items()],
             ("kit DRC", f"{r.drc['errors']} errors"),
             ("kit LVS", "match" if r.lvs["match"] else "MISMATCH"),
             ("run time", f"{sum(r.times.values()):.0f} s")]
@@ -500,4 +606,5 @@ def summary_table(r: BlockResult) -> str:
 
 def ok(r: BlockResult) -> bool:
     return (not r.missing and r.drc.get("errors") == 0 and r.lvs.get("match")
-            and all(s["wns"] is not None for s in r.sta.values()))
+            and all(s["wns"] is not None and s["wns"] >= 0 and s["wns_hold"] is not None and s["wns_hold"] >= 0
+                    and all(v[:2] in s["reasons"] for v in s["violators"]) for s in r.sta.values()))

@@ -434,7 +434,7 @@ def judge_lib_delay(cell: str, lib: Path, work: Path) -> Outcome:
     if "cell_rise" not in text[start:end]:
         return Outcome(cell, "lib_delay", "n/a", "no timing arc in the Liberty (tie, tap or fill)")
     from . import libcheck
-    good = libcheck.run(libcheck.plan(lib, [cell], corners=False), workers=1)
+    good = libcheck.run(libcheck.plan(lib, [cell], corners=False, limits=False), workers=1)
     work.mkdir(parents=True, exist_ok=True)
     bad = work / lib.name
     bad.write_text(check.scale_delays(text, cell, 0.5))

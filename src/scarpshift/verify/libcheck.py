@@ -10,12 +10,18 @@ For every timing group (and every internal_power group beside it) at the table's
 corners and its middle (geometric mean of the two middle indices), and for every input pin's
 capacitance and every leakage_power state:
 
+A point's load is the external capacitance on the output in the deck; a table is read at it
+plus what STA itself adds to the net, an inout pin's own capacitance (:func:`own_cap`).
+
 - delay: related pin's input threshold to the output's (library's input/output_threshold_pct)
 - transition: the output between the library's slew thresholds (20 % - 80 %)
 - internal power per related_pg_pin: -V x (integral of the rail current over the edge's window
   - static current x window), less C x V x (voh - vol) on the output rail's rising edge
 - capacitance: the related pin's charge over its edge / its swing (rise and fall)
 - leakage: one operating point per ``when`` (sum of V x I over rails and driven pins)
+- design limits: each output's max_transition against the transition simulated where its
+  tables put the worst at its max_capacitance (:func:`limit_points`): equal where the limit is
+  reached there, else an upper bound
 
 A window is long enough when the output has reached its final level (within SETTLE of its
 swing; a three-state pad driven against its pull: stopped moving) and each rail's current over
@@ -211,15 +217,34 @@ def grid(group) -> tuple[list[float], list[float]]:
     return list(group.get_array("index_1")[0]), list(group.get_array("index_2")[0])
 
 
-def table_points(group) -> list[tuple[str, float, float]]:
-    """The table's four corners and its middle (geometric mean of the middle indices)."""
+def table_points(group, own: float = 0.0) -> list[tuple[str, float, float]]:
+    """The table's four corners and its middle (geometric mean of the middle indices), as
+    (where, slew, external load): the load index less ``own``, the pin's own capacitance that
+    STA counts in an inout pin's net (see :func:`own_cap`)."""
     i1, i2 = grid(group)
+    i2 = [x - own for x in i2]
 
     def mid(ix):
         k = len(ix) // 2
         return math.sqrt(ix[k - 1] * ix[k])
     return [("middle", mid(i1), mid(i2)), ("corner", i1[0], i2[0]), ("corner", i1[0], i2[-1]),
             ("corner", i1[-1], i2[0]), ("corner", i1[-1], i2[-1])]
+
+
+def own_cap(lib: Lib, cell: str, pin: str) -> dict:
+    """{"rise": pF, "fall": pF}: what STA adds to an output's net capacitance besides the
+    external load: an inout pin's own rise / fall capacitance (a load of its own net), zero for
+    an output. A table of the pin is read at the external load plus this."""
+    p = _pin(lib.cells[cell], pin)
+    if _s(p.get("direction")) != "inout":
+        return {"rise": 0.0, "fall": 0.0}
+    c = float(p.get("capacitance") or 0)
+    return {e: float(p.get(f"{e}_capacitance") or c) for e in ("rise", "fall")}
+
+
+def _table_edge(entry: str) -> str:
+    """The output edge of an entry (cell_rise, fall_transition, internal_power VDD rise)."""
+    return "rise" if "rise" in entry else "fall"
 
 
 def lookup(group, slew: float, load: float) -> float:
@@ -519,6 +544,8 @@ class Row:
     sim: float
     kind: str                   # time | energy | cap | leak
     tolerance: float = TOLERANCE
+    bound: bool = False         # the entry is an upper bound the simulation must not pass
+
 
     @property
     def error(self) -> float:
@@ -526,9 +553,15 @@ class Row:
 
     @property
     def ok(self) -> bool:
-        return abs(self.liberty - self.sim) <= max(self.tolerance * abs(self.sim), FLOORS[self.kind])
+        slack = max(self.tolerance * abs(self.sim), FLOORS[self.kind])
+        if self.bound:
+            return self.sim - self.liberty <= slack
+        return abs(self.liberty - self.sim) <= slack
 
     def line(self) -> str:
+        if self.bound:
+            return (f"{self.cell} {self.arc} {self.entry} at ({self.slew:.4g} ns, {self.load:.4g} pF): "
+                    f"Liberty {self.liberty:.5g} (a bound), simulated {self.sim:.5g}")
         return (f"{self.cell} {self.arc} {self.entry} at ({self.slew:.4g} ns, {self.load:.4g} pF): "
                 f"Liberty {self.liberty:.5g}, simulated {self.sim:.5g} ({100 * self.error:.1f} %)")
 
@@ -544,13 +577,16 @@ def compare(lib: Lib, arc: Arc, where: str, slew: float, load: float, m: Measure
     if arc.sense and arc.found_sense and arc.kind == "combinational" and arc.sense != arc.found_sense:
         rows.append(Row(arc.cell, name, where, slew, load, f"timing_sense {arc.sense} (function: {arc.found_sense})",
                         1.0, -1.0, "time", 0.0))
+    own = own_cap(lib, arc.cell, arc.out)
     for q, g in arc.tables.items():
         if q in m.values:
-            rows.append(Row(arc.cell, name, where, slew, load, q, lookup(g, slew, load), m.values[q], "time"))
+            rows.append(Row(arc.cell, name, where, slew, load, q, lookup(g, slew, load + own[_table_edge(q)]),
+                            m.values[q], "time"))
     for (rail, edge), g in arc.power.items():
         k = f"internal_power {rail} {edge}"
         if k in m.values:
-            rows.append(Row(arc.cell, name, where, slew, load, k, lookup(g, slew, load), m.values[k], "energy"))
+            rows.append(Row(arc.cell, name, where, slew, load, k, lookup(g, slew, load + own[edge]),
+                            m.values[k], "energy"))
     if where == "middle":       # the Liberty's one capacitance is read at its table's middle
         p = _pin(lib.cells[arc.cell], arc.pin)
         for edge in ("rise", "fall"):
@@ -583,6 +619,55 @@ def _point_job(path: str, cell: str, ai: int, where: str, slew: float, load: flo
     return compare(lib, arc, where, slew, load, m)
 
 
+def limit_points(lib: Lib, cell: str) -> list[tuple]:
+    """Per output pin with design limits, the point that sets them: of every transition table of
+    the pin, at every input transition index, read at max_capacitance (the net's total, as STA
+    sums it), the largest (arc index, table, slew, external load, max_transition, reached):
+    reached when that transition is max_transition (the limit is where the pin's transition
+    meets it), else max_transition only bounds it."""
+    c = lib.cells[cell]
+    arcs = arcs_of(lib, cell)
+    out = []
+    for p in c.get_groups("pin"):
+        pin = _s(p.args[0])
+        if _s(p.get("direction")) not in ("output", "inout") or p.get("max_transition") is None \
+                or p.get("max_capacitance") is None:
+            continue
+        mt, mc = float(p["max_transition"]), float(p["max_capacitance"])
+        best = None
+        for i, a in enumerate(arcs):
+            if a.out != pin:
+                continue
+            for q in ("rise_transition", "fall_transition"):
+                g = a.tables.get(q)
+                for s in (grid(g)[0] if g is not None else []):
+                    v = lookup(g, s, mc)
+                    if best is None or v > best[0]:
+                        best = (v, i, q, s)
+        if best is not None:
+            v, i, q, s = best
+            out.append((pin, i, q, s, mc - own_cap(lib, cell, pin)[_table_edge(q)], mt, v >= mt * (1 - 1e-3)))
+    return out
+
+
+def _limit_job(path: str, cell: str, pin: str, ai: int, q: str, slew: float, load: float, mt: float,
+               reached: bool, tag: str) -> list[Row]:
+    """The pin's max_transition against the simulated transition at its limit point: equal
+    (within TOLERANCE) where the limit is reached, else not exceeded. A three-state table is
+    shared by the arcs of both driven levels: the one that measures it counts."""
+    lib = _lib(path)
+    arcs = arcs_of(lib, cell)
+    a0 = arcs[ai]
+    for k, a in enumerate(arcs):
+        if (a.pin, a.out, a.kind) != (a0.pin, a0.out, a0.kind):
+            continue
+        m = simulate_point(lib, a, slew, load, _work(lib, cell, f"{tag}_{k}"))
+        if q in m.values:
+            return [Row(cell, _arc_name(a), "limit", slew, load, f"max_transition {pin} ({q})", mt,
+                        m.values[q], "time", bound=not reached)]
+    raise LibCheckError(f"{lib.path}: {cell} {a0.pin}->{pin}: no arc measured {q}")
+
+
 def _leak_job(path: str, cell: str, when: str, value: float, tag: str) -> list[Row]:
     lib = _lib(path)
     sim = leak_point(lib, cell, when, _work(lib, cell, tag))
@@ -590,10 +675,11 @@ def _leak_job(path: str, cell: str, when: str, value: float, tag: str) -> list[R
 
 
 def plan(path: Path, names: list[str] | None = None, points: list[dict] | None = None,
-         corners: bool = True) -> list[tuple]:
-    """Jobs: every arc at its table's corners (unless not ``corners``) and middle and every
-    leakage state of the cells (names, or every cell with timing); or, given points ({cell,
-    arc: "A->X", slew, load}), those points only."""
+         corners: bool = True, limits: bool = True) -> list[tuple]:
+    """Jobs: every arc at its table's corners (unless not ``corners``) and middle, every
+    leakage state and (unless not ``limits``) every output's limit point of the cells (names,
+    or every cell with timing); or, given points ({cell, arc: "A->X", slew, load}), those points
+    only."""
     lib = _lib(str(path))
     jobs = []
     if points is not None:
@@ -615,14 +701,16 @@ def plan(path: Path, names: list[str] | None = None, points: list[dict] | None =
             continue
         arcs = arcs_of(lib, cell)
         for i, a in enumerate(arcs):
-            g = next(iter(a.tables.values()))
-            for k, (where, s, ld) in enumerate(table_points(g)):
+            q, g = next(iter(a.tables.items()))
+            for k, (where, s, ld) in enumerate(table_points(g, own_cap(lib, cell, a.out)[_table_edge(q)])):
                 if where == "corner" and not corners:
                     continue
                 jobs.append(("point", str(path), cell, i, where, s, ld, f"a{i}_p{k}"))
         for k, g in enumerate(lib.cells[cell].get_groups("leakage_power")):
             if g.get("when") is not None:
                 jobs.append(("leak", str(path), cell, _s(g["when"]), float(g["value"]), f"leak{k}"))
+        for pin, i, q, s, ld, mt, reached in (limit_points(lib, cell) if limits else []):
+            jobs.append(("limit", str(path), cell, pin, i, q, s, ld, mt, reached, f"limit_{pin}"))
     if names:
         missing = set(names) - {j[2] for j in jobs}
         if missing:
@@ -633,6 +721,8 @@ def plan(path: Path, names: list[str] | None = None, points: list[dict] | None =
 def _do(job: tuple) -> list[Row]:
     if job[0] == "point":
         return _point_job(*job[1:])
+    if job[0] == "limit":
+        return _limit_job(*job[1:])
     return _leak_job(*job[1:])
 
 
@@ -669,8 +759,10 @@ def summary(rows: list[Row]) -> str:
     for k in sorted(kinds):
         rs = kinds[k]
         bad = [r for r in rs if not r.ok]
-        worst = max(rs, key=lambda r: r.error if abs(r.liberty - r.sim) > FLOORS[r.kind] else 0)
-        lines.append(f"| {k} | {len(rs)} | {len(bad)} | {100 * worst.error:.1f} ({worst.cell} {worst.arc}) |")
+        two = [r for r in rs if not r.bound]       # a bound's distance from its simulation is no error
+        worst = max(two, key=lambda r: r.error if abs(r.liberty - r.sim) > FLOORS[r.kind] else 0) if two else None
+        lines.append(f"| {k} | {len(rs)} | {len(bad)} | " + (f"{100 * worst.error:.1f} ({worst.cell} {worst.arc})"
+                                                               if worst else "-") + " |")
     return "\n".join(lines)
 
 
@@ -699,17 +791,24 @@ def restate(rows: list[Row], path: Path) -> list[Row]:
             continue
         if r.entry.startswith("timing_sense"):
             continue
+        if r.where == "limit":
+            v = _pin(c, r.entry.split()[1]).get("max_transition")
+            out.append(Row(r.cell, r.arc, r.where, r.slew, r.load, r.entry, float(v) if v is not None else float("nan"),
+                           r.sim, r.kind, r.tolerance, r.bound))
+            continue
         if a.sense != a.found_sense and a.kind == "combinational" and (r.cell, r.arc) not in sensed:
             sensed.add((r.cell, r.arc))
             out.append(Row(r.cell, r.arc, r.where, r.slew, r.load, f"timing_sense {a.sense} (function: "
                            f"{a.found_sense})", 1.0, -1.0, "time", 0.0))
+        if r.kind in ("time", "energy"):
+            own = own_cap(lib, r.cell, a.out)[_table_edge(r.entry)]
         if r.kind == "time":
             g = a.tables.get(r.entry)
-            val = lookup(g, r.slew, r.load) if g is not None else float("nan")
+            val = lookup(g, r.slew, r.load + own) if g is not None else float("nan")
         elif r.kind == "energy":
             _, rail, edge = r.entry.split()
             g = a.power.get((rail, edge))
-            val = lookup(g, r.slew, r.load) if g is not None else float("nan")
+            val = lookup(g, r.slew, r.load + own) if g is not None else float("nan")
         else:
             edge, pin = r.entry.split()
             v = _pin(c, pin).get(edge)

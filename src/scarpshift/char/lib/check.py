@@ -74,6 +74,77 @@ def audit(path: Path) -> list[str]:
                         v = g.get_array("values")
                         if v.shape[0] < 5 or v.shape[1] < 5:
                             faults.append(f"{where}: {pn} {q} is {v.shape}, fewer than 5x5")
+    return faults + limits(path)
+
+
+#: how far below its limit a pin's worst transition may stay and the limit still count as
+#: reached: the written 5 significant digits of a limit
+REACHED = 1e-4
+
+
+def limits(path: Path) -> list[str]:
+    """Faults of the design limits: each input pin states max_transition within the input
+    transitions of the tables it drives; each output (inout) pin's transition tables, at every
+    input transition and every load up to its max_capacitance (linear between load indices, as
+    STA reads them), stay at or below its max_transition, max_capacitance lies within every
+    table, and the limits are reached, not merely respected: the worst transition at
+    max_capacitance is max_transition, unless max_capacitance is the tables' largest load."""
+    lib = read(path)
+    faults = []
+    for name, c in _cells(lib).items():
+        pins = {_s(p.args[0]): p for p in c.get_groups("pin")}
+        covered = {}                   # input pin -> largest input transition of its tables
+        for pn, p in pins.items():
+            for t in p.get_groups("timing"):
+                for q in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                    g = t.get_group(q)
+                    if g is not None:
+                        rel = _s(t.get("related_pin"))
+                        top = float(g.get_array("index_1")[0][-1])
+                        covered[rel] = min(covered.get(rel, top), top)
+        for pn, p in pins.items():
+            where = f"{path}: cell {name} pin {pn}"
+            d = _s(p.get("direction"))
+            mt = p.get("max_transition")
+            if d == "input" and pn in covered:
+                if mt is None:
+                    faults.append(f"{where}: input without max_transition")
+                elif float(mt) > covered[pn]:
+                    faults.append(f"{where}: max_transition {float(mt):g} beyond its tables' input "
+                                  f"transitions ({covered[pn]:g})")
+            tables = [t.get_group(q) for t in p.get_groups("timing") for q in ("rise_transition", "fall_transition")]
+            tables = [g for g in tables if g is not None]
+            if d not in ("output", "inout") or not tables:
+                continue
+            mc = p.get("max_capacitance")
+            if mt is None or mc is None:
+                faults.append(f"{where}: output without max_transition / max_capacitance")
+                continue
+            mt, mc = float(mt), float(mc)
+            worst, top = 0.0, min(float(g.get_array("index_2")[0][-1]) for g in tables)
+            for g in tables:
+                i2 = [float(x) for x in g.get_array("index_2")[0]]
+                if mc > i2[-1] * (1 + 1e-9) or mc < i2[0]:
+                    faults.append(f"{where}: max_capacitance {mc:g} outside its table's loads "
+                                  f"{i2[0]:g}..{i2[-1]:g}")
+                    continue
+                for row in g.get_array("values"):
+                    row = [float(x) for x in row]
+                    seen = [v for x, v in zip(i2, row) if x <= mc]
+                    k = max(j for j, x in enumerate(i2) if x <= mc)
+                    if k + 1 < len(i2) and mc > i2[k]:
+                        f = (mc - i2[k]) / (i2[k + 1] - i2[k])
+                        seen.append(row[k] + f * (row[k + 1] - row[k]))
+                    worst = max(worst, max(seen))
+            if worst > mt:
+                faults.append(f"{where}: transition {worst:.5g} ns within max_capacitance {mc:g} pF "
+                              f"exceeds max_transition {mt:g} ns")
+            elif worst < mt * (1 - REACHED) and mc < top * (1 - 1e-9):
+                faults.append(f"{where}: max_capacitance {mc:g} pF short of its limit: the worst "
+                              f"transition there is {worst:.5g} ns, max_transition {mt:g} ns")
+            elif worst < mt * (1 - REACHED) and mt > min(float(g.get_array("index_1")[0][-1]) for g in tables):
+                faults.append(f"{where}: max_transition {mt:g} ns above both its tables' input "
+                              f"transitions and the {worst:.5g} ns it reaches")
     return faults
 
 

@@ -150,7 +150,8 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
                   f'      when : "{_when(cell, tuple(x["vector"]))}";', "    }"]
     arcs = {int(k): v for k, v in (data.get("arcs") or {}).items()}
 
-    def capacitance(p: str) -> list[str]:
+    def caps(p: str) -> tuple[float, float]:
+        """(rise, fall) input capacitance of p in pF."""
         d = cell.in_dom(p)
         qs = [(arcs[i]["qin_rise"][mid], arcs[i]["qin_fall"][mid]) for i, a in enumerate(cell.arcs)
               if a.pin == p and i in arcs]
@@ -158,8 +159,11 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
             raise cells.CellError(f"{cell.spec.folder / 'cell.yaml'}: input {p} has no timing arc to measure "
                                   f"its capacitance; check the Verilog model")
         v = c.volts(d)
-        cr = sum(q[0] for q in qs) / len(qs) / v
-        cf = sum(q[1] for q in qs) / len(qs) / v
+        return sum(q[0] for q in qs) / len(qs) / v, sum(q[1] for q in qs) / len(qs) / v
+
+    def capacitance(p: str) -> list[str]:
+        d = cell.in_dom(p)
+        cr, cf = caps(p)
         out = [f"      capacitance : {_f((cr + cf) / 2)};", f"      rise_capacitance : {_f(cr)};",
                f"      fall_capacitance : {_f(cf)};", f"      input_voltage : {ins[d]};"]
         if d not in cell.supplies:
@@ -167,8 +171,11 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
         return out
 
     for p in cell.inputs:
+        # the input transitions its tables cover (as the kit's every input pin): a slower edge
+        # into this pin is a max_transition violation at the pin in STA
         L += [f"    pin ({p}) {{", "      direction : input;", f"      related_power_pin : {cell.related_power(p)};",
-              f"      related_ground_pin : {cell.grounds[0]};", *capacitance(p)]
+              f"      related_ground_pin : {cell.grounds[0]};", f"      max_transition : {_f(max(s1))};",
+              *capacitance(p)]
         if cell.kind == "level_shifter":
             L.append(f"      level_shifter_{'enable' if p == cell.enable else 'data'}_pin : true;")
         if cell.kind == "isolation":
@@ -188,9 +195,13 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
         if cell.kind == "tie":
             L.append("    }")
             continue
-        loads = cell_loads(cell)
-        L += [f"      max_capacitance : {_f(max(loads))};", f"      max_transition : {_f(max(s1))};"]
-        tristate = {}
+        # the tables' load index is the pin's total net capacitance as STA sums it: the
+        # external load of the characterisation, plus, on an inout pin, the pin's own
+        # (rise / fall) capacitance, which STA counts among the net's loads
+        own = [float(_f(x)) for x in caps(o)] if inout else (0.0, 0.0)     # as written
+        ext = cell_loads(cell)
+        loads = {"rise": [float(_f(x + own[0])) for x in ext], "fall": [float(_f(x + own[1])) for x in ext]}
+        tristate, body = {}, []
         for i, a in enumerate(cell.arcs):
             if a.out != o:
                 continue
@@ -204,24 +215,85 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
                 raise cells.CellError(f"{build_dir() / 'char' / c.name / (cell.name + '.json')}: arc "
                                       f"{a.pin}->{o} missing; re-run `scarp liberty`")
             t = arcs[i]
-            L += ["      timing () {", f'        related_pin : "{a.pin}";', f"        timing_sense : {a.sense};",
-                  "        timing_type : combinational;"]
+            body += ["      timing () {", f'        related_pin : "{a.pin}";', f"        timing_sense : {a.sense};",
+                     "        timing_type : combinational;"]
             for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                L += _table(q, DELAY_T, t[q], n2, "        ", loads)
-            L.append("      }")
+                body += _table(q, DELAY_T, t[q], n2, "        ", loads[_edge(q)])
+            body.append("      }")
             for r in cell.powers:
-                L += ["      internal_power () {", f'        related_pin : "{a.pin}";',
-                      f"        related_pg_pin : {r};"]
-                L += _table("rise_power", POWER_T, t["rise_power"][r], n2, "        ", loads)
-                L += _table("fall_power", POWER_T, t["fall_power"][r], n2, "        ", loads)
-                L.append("      }")
+                body += ["      internal_power () {", f'        related_pin : "{a.pin}";',
+                         f"        related_pg_pin : {r};"]
+                body += _table("rise_power", POWER_T, t["rise_power"][r], n2, "        ", loads["rise"])
+                body += _table("fall_power", POWER_T, t["fall_power"][r], n2, "        ", loads["fall"])
+                body.append("      }")
         for pin, lv in tristate.items():
-            L += _tristate_text(cell, o, pin, lv, n2, loads)
-        L.append("    }")
+            body += _tristate_text(cell, o, pin, lv, n2, loads)
+        mt, mc = output_limits(_transition_tables(body), max(s1))
+        L += [f"      max_capacitance : {_f(mc)};", f"      max_transition : {_f(mt)};", *body, "    }"]
     return L + ["  }"]
 
 
-def _tristate_text(cell: LibCell, o: str, pin: str, lv: dict, n2: int, loads: list[float]) -> list[str]:
+def _edge(table: str) -> str:
+    return "rise" if "rise" in table else "fall"
+
+
+def _transition_tables(text: list[str]) -> list[tuple[list[float], list[list[float]]]]:
+    """(index_2, rows) of every rise_transition / fall_transition table in written lines."""
+    out, i = [], 0
+    while i < len(text):
+        s = text[i].strip()
+        if s.startswith(("rise_transition (", "fall_transition (")):
+            idx2 = [float(x) for x in text[i + 2].split('"')[1].split(",")]
+            rows, j = [], i + 4
+            while text[j].strip().startswith('"'):
+                rows.append([float(x) for x in text[j].split('"')[1].split(",")])
+                j += 1
+            out.append((idx2, rows))
+            i = j
+        else:
+            i += 1
+    return out
+
+
+def _round(v: float, up: bool) -> float:
+    """v to the writer's 5 significant digits, up or down (a limit stays on its safe side)."""
+    import math
+    if v <= 0:
+        return v
+    e = 10.0 ** (math.floor(math.log10(v)) - 4)
+    k = math.ceil(v / e - 1e-6) if up else math.floor(v / e + 1e-6)
+    return float(_f(k * e))
+
+
+def output_limits(tables, s_max: float) -> tuple[float, float]:
+    """(max_transition, max_capacitance) of an output pin from its transition tables
+    [(index_2, rows)], each row one input transition up to s_max (the largest index_1).
+
+    max_capacitance is the largest load the tables hold (of them all: the smallest last index);
+    max_transition is s_max, the input transitions the library's tables cover, or, where the
+    pin's transition passes that within its loads (a weak or slow output, a released pad moving
+    under its characterisation pull), the largest transition its tables reach up to
+    max_capacitance. A cell loaded to its max_capacitance meets its own max_transition at
+    every corner, and what a slow edge does to a receiver is the receiver's input pin's
+    max_transition to judge (every input pin states the transitions its tables cover)."""
+    top = min(idx[-1] for idx, _ in tables)
+    worst = max(_upto(idx, r, top) for idx, rows in tables for r in rows)
+    return (s_max if worst <= s_max else _round(worst, True)), top
+
+
+def _upto(idx: list[float], row: list[float], top: float) -> float:
+    """The largest value of a piecewise-linear row over loads up to top."""
+    best = row[0]
+    for j in range(1, len(idx)):
+        if idx[j] <= top:
+            best = max(best, row[j])
+        else:
+            best = max(best, row[j - 1] + (top - idx[j - 1]) * (row[j] - row[j - 1]) / (idx[j] - idx[j - 1]))
+            break
+    return best
+
+
+def _tristate_text(cell: LibCell, o: str, pin: str, lv: dict, n2: int, loads: dict) -> list[str]:
     """three_state_enable and three_state_disable of pin -> o from its two driven levels
     (as the kit's sg13g2_IOPadInOut4mA: enable positive_unate, disable negative_unate; enable
     rise Z->1 / fall Z->0, disable rise 0->Z / fall 1->Z)."""
@@ -231,21 +303,21 @@ def _tristate_text(cell: LibCell, o: str, pin: str, lv: dict, n2: int, loads: li
     ind = "        "
     L = ["      timing () {", f'        related_pin : "{pin}";', "        timing_sense : positive_unate;",
          "        timing_type : three_state_enable;"]
-    L += _table("cell_rise", DELAY_T, lv[1]["enable"], n2, ind, loads)
-    L += _table("rise_transition", DELAY_T, lv[1]["enable_transition"], n2, ind, loads)
-    L += _table("cell_fall", DELAY_T, lv[0]["enable"], n2, ind, loads)
-    L += _table("fall_transition", DELAY_T, lv[0]["enable_transition"], n2, ind, loads)
+    L += _table("cell_rise", DELAY_T, lv[1]["enable"], n2, ind, loads["rise"])
+    L += _table("rise_transition", DELAY_T, lv[1]["enable_transition"], n2, ind, loads["rise"])
+    L += _table("cell_fall", DELAY_T, lv[0]["enable"], n2, ind, loads["fall"])
+    L += _table("fall_transition", DELAY_T, lv[0]["enable_transition"], n2, ind, loads["fall"])
     L += ["      }", "      timing () {", f'        related_pin : "{pin}";', "        timing_sense : negative_unate;",
           "        timing_type : three_state_disable;"]
-    L += _table("cell_rise", DELAY_T, lv[0]["disable"], n2, ind, loads)
-    L += _table("rise_transition", DELAY_T, lv[0]["disable_transition"], n2, ind, loads)
-    L += _table("cell_fall", DELAY_T, lv[1]["disable"], n2, ind, loads)
-    L += _table("fall_transition", DELAY_T, lv[1]["disable_transition"], n2, ind, loads)
+    L += _table("cell_rise", DELAY_T, lv[0]["disable"], n2, ind, loads["rise"])
+    L += _table("rise_transition", DELAY_T, lv[0]["disable_transition"], n2, ind, loads["rise"])
+    L += _table("cell_fall", DELAY_T, lv[1]["disable"], n2, ind, loads["fall"])
+    L += _table("fall_transition", DELAY_T, lv[1]["disable_transition"], n2, ind, loads["fall"])
     L.append("      }")
     for r in cell.powers:
         L += ["      internal_power () {", f'        related_pin : "{pin}";', f"        related_pg_pin : {r};"]
-        L += _table("rise_power", POWER_T, lv[1]["enable_power"][r], n2, ind, loads)
-        L += _table("fall_power", POWER_T, lv[0]["enable_power"][r], n2, ind, loads)
+        L += _table("rise_power", POWER_T, lv[1]["enable_power"][r], n2, ind, loads["rise"])
+        L += _table("fall_power", POWER_T, lv[0]["enable_power"][r], n2, ind, loads["fall"])
         L.append("      }")
     return L
 

@@ -48,7 +48,7 @@ Cells are discovered from `cells/*/cell.yaml`; there is no list of names.
     scarp run [CELL...] [--steps gds,drc,lvs,pex,sim]
                                      every step, one process per cell, table in build/reports/results.md
     scarp abut                       abutment array with kit cells + kit DRC (build/reports/abutment.md)
-    scarp block [--lib-dir D]        the block (make block): ORFS place and route, STA tt/ss, kit DRC,
+    scarp block [--lib-dir D]        the block (make block): ORFS place and route, sign-off STA at the kit corners, kit DRC,
                                      deep LVS -> reports/block.md, build/reports/block.png
     scarp die [--lib-dir D]          the test die (make die): pad ring, ORFS core, kit seal ring, kit DRC
                                      (with/without density), deep LVS, ring and receiver measurements
@@ -104,6 +104,32 @@ transitions 30-70 % long; trapezoidal steps ring in a rail's current long after 
 Internal power is negative where an edge returns charge to a rail: e.g. `scarp_lsup_hv_1`'s
 VDD (-0.013 pJ on its output's rising edge, +0.013 on the falling; the input stage's
 gate charge), `scarp_inv_1`'s VDD on its falling output (-0.6 fJ).
+
+Design limits (`char/lib/write.py` `output_limits`). Every input pin states `max_transition`
+2.5074 ns, the largest transition index (the kit's, as on the kit's input pins): the input
+transitions its tables cover, so STA flags a slower edge into any input of ours. Each
+output's `max_capacitance` is the largest load its tables hold (the kit's load indices, times
+`load_scale` for a weak cell), and its `max_transition` is 2.5074 ns, or, where the output's
+own transition passes that within its loads, the largest transition its tables reach: a cell
+loaded to its `max_capacitance` meets its own `max_transition` at every corner, and what a
+slow edge does to the next cell is that cell's input pin's limit to judge. Outputs slower than
+2.5074 ns at their largest load (max_transition in ns, tt / ss / ff):
+`scarp_lsbias` Z, ZB 13.5 / 24.6 / 7.1 and 13.2 / 24.0 / 7.0 (at 0.06 pF: its bias outputs
+settle within 40 ns by design), `scarp_lsup_hv_1` X 5.49 / 8.86 / 3.71, `scarp_lsen_hv_1` X
+3.25 / 5.27 / -, `scarp_trxtol3` PAD 10.0 / 10.0 / 10.2 (its three-state disable: the
+released pad moving through the 10 kOhm characterisation pull), and at ss only
+`scarp_lsup3_lv` X 3.25, `scarp_lsup_hv_2` X 3.37, `scarp_nand2_1` Y 2.73, `scarp_nor2_1` Y
+3.77, `scarp_predrv_1` PU_N 2.72 and PD 3.77. The kit's Liberty has outputs of that kind too
+without saying so (it states no output `max_transition`: `sg13g2_nor4_1` Y reaches 4.96 ns at
+its 0.3 pF `max_capacitance`, typ). An inout pin is a load of its own net in STA (OpenSTA adds
+its pin capacitance to the net it drives): the tables of `scarp_trxtol3` PAD are indexed by that
+total, the external load plus the pin's own rise / fall capacitance (0.272 / 0.329 pF at tt),
+so its `max_capacitance` 0.572 pF is 0.3 pF outside the cell. One `max_transition` serves PAD
+both ways: as the receiver's input STA lets the pad's edge reach 10 ns while PAD->DIN's tables
+go to 2.5 ns (beyond them it extrapolates). `check.limits` holds every pin of every corner to
+these rules (and to limits that are reached: a `max_capacitance` short of the tables' last
+load or a `max_transition` above what the pin reaches fails), and `scarp libcheck` simulates
+each output at the point that sets its limit.
 
 `scarp libcheck` (`verify/libcheck.py`) re-checks a Liberty file against ngspice with a deck
 writer and measurement of its own, everything read from the Liberty (side inputs from

@@ -5,8 +5,8 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 ## Size
 
 - Die 45996 um^2, core 403.20 x 75.60 um = 30482 um^2
-- Cell area: ours (logic) 5497.6 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 811.0 um^2, kit fill/decap 24104.3 um^2
-- Utilisation (every cell but fill and decap, over the core): 20.7 %
+- Cell area: ours (logic) 5497.6 um^2, ours (tap/fill) 69.0 um^2, kit (logic) 892.7 um^2, kit fill/decap 24022.7 um^2
+- Utilisation (every cell but fill and decap, over the core): 21.0 %
 - Our instances 27, of which dont-touch 27 
 
 ## Cells per type
@@ -42,11 +42,12 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 | sg13g2_and2_1 | 2 | kit |
 | sg13g2_buf_1 | 10 | kit |
 | sg13g2_buf_16 | 3 | kit |
-| sg13g2_decap_4 | 11 | kit |
-| sg13g2_decap_8 | 1877 | kit |
+| sg13g2_decap_4 | 10 | kit |
+| sg13g2_decap_8 | 1872 | kit |
 | sg13g2_dfrbpq_1 | 9 | kit |
-| sg13g2_fill_1 | 28 | kit |
-| sg13g2_fill_2 | 37 | kit |
+| sg13g2_dlygate4sd3_1 | 5 | kit |
+| sg13g2_fill_1 | 30 | kit |
+| sg13g2_fill_2 | 33 | kit |
 | sg13g2_inv_1 | 2 | kit |
 | sg13g2_nand2_1 | 1 | kit |
 | sg13g2_or2_1 | 1 | kit |
@@ -55,45 +56,40 @@ OpenROAD-flow-scripts, platform ihp-sg13g2 untouched; design files in `block/` (
 
 Row cells of the library missing from the block: none.
 
-## Timing (OpenSTA, routed block)
+## Sign-off (OpenSTA, routed block)
 
-| corner | Liberty | parasitics | worst setup slack (ns) | worst hold slack (ns) | worst path through our cells (pin, slack ns) |
-|---|---|---|---:|---:|---|
-| tt | kit sg13g2_stdcell_typ_1p20V_25C.lib + scarp_tt.lib | spef | 1.969 | 0.293 | u_up3/X 2.048 |
-| ss | kit sg13g2_stdcell_slow_1p08V_125C.lib + scarp_ss.lib | spef | 0.866 | 0.464 | u_up3/X 0.866 |
+The kit's own sign-off settings (libs.tech/librelane/sg13g2_stdcell/config.tcl), applied by block/scarp_block.sdc: clock uncertainty 0.25 ns, timing derate 5 % (early 0.95, late 1.05), max fanout 10, output load 6 fF, input/output delay 20 % of the period, driving cell sg13g2_buf_4/X. Corners: the kit's STA_CORNERS with its RCX_RULESETS and LIB (libs.tech/librelane/config.tcl), then its alternative set (the openrcx min / nom / max rules at every PVT corner, commented out there); each rules file extracted from the routed block with OpenRCX. Checks: report_check_types -max_slew -max_capacitance -max_fanout.
 
-Worst path through our cells at tt:
+| corner | RC rules | Liberty | worst setup slack (ns) | worst hold slack (ns) | slew / cap / fanout violators | worst path through our cells (pin, slack ns) |
+|---|---|---|---:|---:|---|---|
+| nom_fast_1p32V_m40C | IHP_rcx_patterns.rules | kit sg13g2_stdcell_fast_1p32V_m40C.lib + sg13g2_io_fast_1p32V_3p6V_m40C.lib + scarp_ff.lib | 2.214 | 0.190 | 1 / 0 / 0 | u_up3/X 2.464 |
+| nom_slow_1p08V_125C | IHP_rcx_patterns.rules | kit sg13g2_stdcell_slow_1p08V_125C.lib + sg13g2_io_slow_1p08V_3p0V_125C.lib + scarp_ss.lib | 0.480 | 0.718 | 1 / 0 / 0 | u_up3/X 0.480 |
+| nom_typ_1p20V_25C | IHP_rcx_patterns.rules | kit sg13g2_stdcell_typ_1p20V_25C.lib + sg13g2_io_typ_1p2V_3p3V_25C.lib + scarp_tt.lib | 1.713 | 0.402 | 1 / 0 / 0 | u_up3/X 1.713 |
+| nom_fast_1p32V_m40C (alternative) | ihp-sg13g2.nom.magic.rules | kit sg13g2_stdcell_fast_1p32V_m40C.lib + sg13g2_io_fast_1p32V_3p6V_m40C.lib + scarp_ff.lib | 2.061 | 0.219 | 1 / 0 / 0 | u_up3/X 2.318 |
+| nom_slow_1p08V_125C (alternative) | ihp-sg13g2.nom.magic.rules | kit sg13g2_stdcell_slow_1p08V_125C.lib + sg13g2_io_slow_1p08V_3p0V_125C.lib + scarp_ss.lib | 0.096 | 0.742 | 1 / 0 / 0 | u_up3/X 0.096 |
+| nom_typ_1p20V_25C (alternative) | ihp-sg13g2.nom.magic.rules | kit sg13g2_stdcell_typ_1p20V_25C.lib + sg13g2_io_typ_1p2V_3p3V_25C.lib + scarp_tt.lib | 1.470 | 0.449 | 1 / 0 / 0 | u_up3/X 1.470 |
+| min_fast_1p32V_m40C (alternative) | ihp-sg13g2.min.magic.rules | kit sg13g2_stdcell_fast_1p32V_m40C.lib + sg13g2_io_fast_1p32V_3p6V_m40C.lib + scarp_ff.lib | 2.097 | 0.213 | 1 / 0 / 0 | u_up3/X 2.353 |
+| min_slow_1p08V_125C (alternative) | ihp-sg13g2.min.magic.rules | kit sg13g2_stdcell_slow_1p08V_125C.lib + sg13g2_io_slow_1p08V_3p0V_125C.lib + scarp_ss.lib | 0.187 | 0.737 | 1 / 0 / 0 | u_up3/X 0.187 |
+| min_typ_1p20V_25C (alternative) | ihp-sg13g2.min.magic.rules | kit sg13g2_stdcell_typ_1p20V_25C.lib + sg13g2_io_typ_1p2V_3p3V_25C.lib + scarp_tt.lib | 1.527 | 0.438 | 1 / 0 / 0 | u_up3/X 1.527 |
+| max_fast_1p32V_m40C (alternative) | ihp-sg13g2.max.magic.rules | kit sg13g2_stdcell_fast_1p32V_m40C.lib + sg13g2_io_fast_1p32V_3p6V_m40C.lib + scarp_ff.lib | 2.031 | 0.225 | 1 / 0 / 0 | u_up3/X 2.287 |
+| max_slow_1p08V_125C (alternative) | ihp-sg13g2.max.magic.rules | kit sg13g2_stdcell_slow_1p08V_125C.lib + sg13g2_io_slow_1p08V_3p0V_125C.lib + scarp_ss.lib | 0.015 | 0.747 | 1 / 0 / 0 | u_up3/X 0.015 |
+| max_typ_1p20V_25C (alternative) | ihp-sg13g2.max.magic.rules | kit sg13g2_stdcell_typ_1p20V_25C.lib + sg13g2_io_typ_1p2V_3p3V_25C.lib + scarp_tt.lib | 1.421 | 0.458 | 1 / 0 / 0 | u_up3/X 1.421 |
 
-```
-Startpoint: t[1]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)
-Endpoint: hv_x3 (output port clocked by clk)
-Path Group: clk
-Path Type: max
-     Cap     Slew    Delay     Time   Description
----------------------------------------------------------------------------
-                     0.000    0.000   clock clk (rise edge)
-                     0.122    0.122   clock network delay (propagated)
-            0.019    0.000    0.122 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.112    0.455    0.458    0.579 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.455    0.012    0.591 ^ _22_/A (sg13g2_xor2_1)
-   0.035    0.350    0.410    1.001 ^ _22_/X (sg13g2_xor2_1)
-            0.350    0.002    1.004 ^ u_up3/A (scarp_lsup3_lv)
-   0.011    0.414    0.948    1.952 ^ u_up3/X (scarp_lsup3_lv)
-            0.414    0.000    1.952 ^ hv_x3 (out)
-                              1.952   data arrival time
-                     5.000    5.000   clock clk (rise edge)
-                     0.000    5.000   clock network delay (propagated)
-                     0.000    5.000   clock reconvergence pessimism
-                    -1.000    4.000   output external delay
-                              4.000   data required time
----------------------------------------------------------------------------
-                              4.000   data required time
-                             -1.952   data arrival time
----------------------------------------------------------------------------
-                              2.048   slack (MET)
-```
+Violators: 
+- nom_fast_1p32V_m40C: max slew at pad_io: 6.332 against the limit 2.507
+- nom_slow_1p08V_125C: max slew at pad_io: 5.957 against the limit 2.507
+- nom_typ_1p20V_25C: max slew at pad_io: 6.052 against the limit 2.507
+- nom_fast_1p32V_m40C_alt: max slew at pad_io: 6.341 against the limit 2.507
+- nom_slow_1p08V_125C_alt: max slew at pad_io: 5.965 against the limit 2.507
+- nom_typ_1p20V_25C_alt: max slew at pad_io: 6.061 against the limit 2.507
+- min_fast_1p32V_m40C_alt: max slew at pad_io: 6.337 against the limit 2.507
+- min_slow_1p08V_125C_alt: max slew at pad_io: 5.961 against the limit 2.507
+- min_typ_1p20V_25C_alt: max slew at pad_io: 6.057 against the limit 2.507
+- max_fast_1p32V_m40C_alt: max slew at pad_io: 6.344 against the limit 2.507
+- max_slow_1p08V_125C_alt: max slew at pad_io: 5.969 against the limit 2.507
+- max_typ_1p20V_25C_alt: max slew at pad_io: 6.064 against the limit 2.507
 
-Worst path through our cells at ss:
+Worst path through our cells at nom_fast_1p32V_m40C:
 
 ```
 Startpoint: t[1]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)
@@ -103,45 +99,110 @@ Path Type: max
      Cap     Slew    Delay     Time   Description
 ---------------------------------------------------------------------------
                      0.000    0.000   clock clk (rise edge)
-                     0.187    0.187   clock network delay (propagated)
-            0.029    0.000    0.187 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
-   0.109    0.681    0.711    0.898 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
-            0.682    0.012    0.910 ^ _22_/A (sg13g2_xor2_1)
-   0.034    0.521    0.650    1.560 ^ _22_/X (sg13g2_xor2_1)
-            0.521    0.002    1.562 ^ u_up3/A (scarp_lsup3_lv)
-   0.011    0.686    1.572    3.134 ^ u_up3/X (scarp_lsup3_lv)
-            0.686    0.000    3.134 ^ hv_x3 (out)
-                              3.134   data arrival time
+                     0.093    0.093   clock network delay (propagated)
+            0.014    0.000    0.093 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.116    0.303    0.315    0.408 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.303    0.013    0.421 ^ _22_/A (sg13g2_xor2_1)
+   0.037    0.234    0.269    0.690 ^ _22_/X (sg13g2_xor2_1)
+            0.234    0.003    0.692 ^ u_up3/A (scarp_lsup3_lv)
+   0.007    0.238    0.593    1.285 ^ u_up3/X (scarp_lsup3_lv)
+            0.238    0.000    1.286 ^ hv_x3 (out)
+                              1.286   data arrival time
                      5.000    5.000   clock clk (rise edge)
                      0.000    5.000   clock network delay (propagated)
-                     0.000    5.000   clock reconvergence pessimism
-                    -1.000    4.000   output external delay
-                              4.000   data required time
+                    -0.250    4.750   clock uncertainty
+                     0.000    4.750   clock reconvergence pessimism
+                    -1.000    3.750   output external delay
+                              3.750   data required time
 ---------------------------------------------------------------------------
-                              4.000   data required time
-                             -3.134   data arrival time
+                              3.750   data required time
+                             -1.286   data arrival time
 ---------------------------------------------------------------------------
-                              0.866   slack (MET)
+                              2.464   slack (MET)
+```
+
+Worst path through our cells at nom_slow_1p08V_125C:
+
+```
+Startpoint: t[1]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: hv_x3 (output port clocked by clk)
+Path Group: clk
+Path Type: max
+     Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------
+                     0.000    0.000   clock clk (rise edge)
+                     0.198    0.198   clock network delay (propagated)
+            0.030    0.000    0.198 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.109    0.686    0.751    0.948 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.686    0.012    0.961 ^ _22_/A (sg13g2_xor2_1)
+   0.034    0.521    0.684    1.645 ^ _22_/X (sg13g2_xor2_1)
+            0.521    0.002    1.647 ^ u_up3/A (scarp_lsup3_lv)
+   0.007    0.688    1.623    3.270 ^ u_up3/X (scarp_lsup3_lv)
+            0.688    0.000    3.270 ^ hv_x3 (out)
+                              3.270   data arrival time
+                     5.000    5.000   clock clk (rise edge)
+                     0.000    5.000   clock network delay (propagated)
+                    -0.250    4.750   clock uncertainty
+                     0.000    4.750   clock reconvergence pessimism
+                    -1.000    3.750   output external delay
+                              3.750   data required time
+---------------------------------------------------------------------------
+                              3.750   data required time
+                             -3.270   data arrival time
+---------------------------------------------------------------------------
+                              0.480   slack (MET)
+```
+
+Worst path through our cells at nom_typ_1p20V_25C:
+
+```
+Startpoint: t[1]$_DFF_PN0_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: hv_x3 (output port clocked by clk)
+Path Group: clk
+Path Type: max
+     Cap     Slew    Delay     Time   Description
+---------------------------------------------------------------------------
+                     0.000    0.000   clock clk (rise edge)
+                     0.129    0.129   clock network delay (propagated)
+            0.019    0.000    0.129 ^ t[1]$_DFF_PN0_/CLK (sg13g2_dfrbpq_1)
+   0.113    0.458    0.483    0.612 ^ t[1]$_DFF_PN0_/Q (sg13g2_dfrbpq_1)
+            0.458    0.013    0.625 ^ _22_/A (sg13g2_xor2_1)
+   0.035    0.350    0.431    1.056 ^ _22_/X (sg13g2_xor2_1)
+            0.351    0.002    1.059 ^ u_up3/A (scarp_lsup3_lv)
+   0.007    0.411    0.979    2.037 ^ u_up3/X (scarp_lsup3_lv)
+            0.411    0.000    2.037 ^ hv_x3 (out)
+                              2.037   data arrival time
+                     5.000    5.000   clock clk (rise edge)
+                     0.000    5.000   clock network delay (propagated)
+                    -0.250    4.750   clock uncertainty
+                     0.000    4.750   clock reconvergence pessimism
+                    -1.000    3.750   output external delay
+                              3.750   data required time
+---------------------------------------------------------------------------
+                              3.750   data required time
+                             -2.037   data arrival time
+---------------------------------------------------------------------------
+                              1.713   slack (MET)
 ```
 
 ## Physical verification of the merged final GDS
 
 - Kit DRC (`run_drc.py --no_density`): **0 errors**
-- Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (33 circuit(s) match)
+- Kit LVS (`run_lvs.py --run_mode=deep`, netlist from `write_cdl -include_fillers` with our CDL): **match** (34 circuit(s) match)
 
 ## Run time (this machine, `nproc` = 6)
 
 | step | s |
 |---|---:|
 | ORFS synth | 7 |
-| ORFS floorplan | 10 |
-| ORFS place | 11 |
-| ORFS cts | 4 |
-| ORFS route | 39 |
-| ORFS finish | 20 |
-| census + STA | 1 |
+| ORFS floorplan | 12 |
+| ORFS place | 14 |
+| ORFS cts | 8 |
+| ORFS route | 54 |
+| ORFS finish | 24 |
+| census + RCX + STA | 6 |
 | write_cdl | 0 |
-| kit DRC | 114 |
-| kit LVS | 15 |
-| total | 220 |
+| kit DRC | 128 |
+| kit LVS | 17 |
+| total | 270 |
 
