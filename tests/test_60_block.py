@@ -78,7 +78,7 @@ def test_signoff_at_every_kit_corner(block):
         assert unexplained == [], f"{tag}: {unexplained} ({s['log']})"
         assert s["wns"] >= 0 and s["wns_hold"] >= 0, f"{tag}: setup {s['wns']} hold {s['wns_hold']} ({s['log']})"
         for chk, pin, lim, val in s["violators"]:
-            assert f"- {s['corner']}: max {chk} at {pin}: {val:g} against the limit {lim:g}: {pnr.RELEASED}" in report
+            assert f"- {tag}: max {chk} at {pin}: {val:g} against the limit {lim:g}: {pnr.RELEASED}" in report
     assert pnr.ok(block)
 
 

@@ -99,6 +99,7 @@ def test_kit_file_without_a_setting_is_one_clear_error(tmp_path, monkeypatch):
 
 
 def test_violator_reader_reads_each_check():
+    """The three checks as report_check_types prints them (a fanout's slack may be blank)."""
     text = """max slew
 
 Pin                                        Limit        Slew       Slack
@@ -116,7 +117,8 @@ max fanout
 Pin                                        Limit      Fanout       Slack
 ------------------------------------------------------------------------
 _12_/X                                    10.000      11.000      -1.000 (VIOLATED)
+_24_/Y                                    1      2        (VIOLATED)
 """
     from scarpshift.block import pnr
     assert pnr.violators(text) == [("slew", "u_trx/PAD", 2.507, 11.011), ("capacitance", "u_trx/PAD", 0.3, 0.33),
-                                   ("fanout", "_12_/X", 10.0, 11.0)]
+                                   ("fanout", "_12_/X", 10.0, 11.0), ("fanout", "_24_/Y", 1.0, 2.0)]

@@ -376,8 +376,8 @@ def violators(text: str) -> list[tuple[str, str, float, float]]:
             check = CHECKS[s]
             continue
         if s.endswith("(VIOLATED)"):
-            f = s.split()
-            if check is None or len(f) < 5:
+            f = s[:-len("(VIOLATED)")].split()     # pin, limit, value[, slack]: a fanout's may be blank
+            if check is None or len(f) < 3:
                 raise BlockError(f"report_check_types: cannot read the line {s!r}")
             out.append((check, f[0], float(f[1]), float(f[2])))
     return out

@@ -260,10 +260,26 @@ nets dont-touch). `block/pdn.tcl`: VDD/VSS as Metal1 follow-pins stacked to a
 TopMetal1/TopMetal2 ring outside the rows (a TopVia1 pad on a rail has no room between the
 strap bands), VDD2/VDDH as horizontal Metal5 stripes on `tech.strap_plan()` in every
 double-height row pair, fed by TopMetal1 stripes (no vertical Metal5: it would short the
-cells' straps). `scarp block` then reads timing with OpenSTA at tt and ss (kit Liberty +
-ours, final SPEF), writes the netlist with power nets (`write_cdl -include_fillers`, kit
-CDL + lib/scarp.cdl) and runs the kit DRC (--no_density) and LVS (--run_mode=deep) on the
-merged final GDS; a planted schematic fault must make LVS fail.
+cells' straps). ORFS optimises at the kit's three PVT corners (`CORNERS = slow typ fast`:
+setup at slow, hold at fast). `scarp block` then signs the routed block off as the kit does
+(`block/signoff.py`): `block/scarp_block.sdc` carries the kit's own settings from
+`libs.tech/librelane/sg13g2_stdcell/config.tcl` (clock uncertainty 0.25 ns, timing derate
+5 %: early 0.95 / late 1.05, max fanout 10, output load 6 fF, input / output delay 20 % of the
+period, driving cell `sg13g2_buf_4`), and a test reads that SDC back through OpenSTA
+(`write_sdc`) and compares every number with the kit's file, each one step off either way
+failing (`tests/test_60_signoff.py`, the shared case c-signoff). The corners are the kit's
+(`libs.tech/librelane/config.tcl`): its STA_CORNERS, nom RC at fast, slow and typ, with its
+`IHP_rcx_patterns.rules` (byte for byte the ORFS platform's) and each corner's Liberty files
+(stdcell + io), then the alternative set it leaves commented out, its openrcx min / nom / max
+rules at each PVT corner: 12 runs of OpenSTA (`sta`) on the final netlist, each rules file
+extracted from the routed block by OpenRCX, with our Liberty of the same corner. Each reads
+setup and hold slack and `report_check_types -max_slew -max_capacitance -max_fanout`; a
+violator fails `scarp block` unless the STA shows its reason. The one reason it knows: the
+violator goes when the three-state disable arcs are taken out, i.e. the slew is a released
+pad's (see the Liberty limits: the pad moving through the characterisation pull; what moves
+it then is the far end). The block then writes its netlist with power nets (`write_cdl
+-include_fillers`, kit CDL + lib/scarp.cdl) and runs the kit DRC (--no_density) and LVS
+(--run_mode=deep) on the merged final GDS; a planted schematic fault must make LVS fail.
 The transceiver's PAD is the block's inout `pad_io` (data and enable from kit flops, DIN
 into one). The widest cells are fixed before global placement (`block/wide_cells.tcl`:
 `scarp_lsup3_lv`, `scarp_rxtol3` and `scarp_lsbias` side by side in the bottom row pair, the 384 um
@@ -271,9 +287,14 @@ into one). The widest cells are fixed before global placement (`block/wide_cells
 199.7 um `scarp_lsup3_lv` landed mid-core and a kit net left to cross its obstructions was
 left open by the detailed router (DRT-0206); placed freely beside the 52.8 um dense receiver,
 `scarp_lsbias` got 11 kit M2.b violations from the detailed router at its left edge.
-Last run (`reports/block.md`): 26/26 row cells, utilisation 21 %, kit DRC 0, LVS match,
-worst setup slack +1.98 ns tt / +0.84 ns ss at 5 ns (through `scarp_lsup3_lv`: +2.03 /
-+0.84), 288 s on 2 cores. The SDC gives `scarp_lsbias`'s bias outputs 8 cycles
+Last run (`reports/block.md`): 26/26 row cells, utilisation 21 %, kit DRC 0, LVS match.
+Worst setup / hold slack at 5 ns with the kit's settings: +1.71 / +0.40 ns typ, +0.48 / +0.72
+slow, +2.21 / +0.19 fast (the kit's own corners), and +0.015 ns setup at slow with the
+openrcx max rules, the tightest of the 12 (through `scarp_lsup3_lv`, the worst path through our
+cells at every slow corner). One violator at every corner, with its reason: `pad_io`'s slew,
+5.96 to 6.34 ns against the 2.507 ns of the port's driving cell, the transceiver's released pad
+(without the disable arc it is within the limit). No output of ours breaks its slew or
+capacitance limit, no net its fanout. The SDC gives `scarp_lsbias`'s bias outputs 8 cycles
 (its 40 ns settle: it sets the blockers' gates on a mode change, not per bit). The block
 found a fault the cells alone could not: a one-site fill between two kit cells left their
 overhanging pSD 0.25 um apart (pSD.b); fill and tap cells now draw the kit rows' pSD band

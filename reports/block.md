@@ -75,19 +75,19 @@ The kit's own sign-off settings (libs.tech/librelane/sg13g2_stdcell/config.tcl),
 | max_slow_1p08V_125C (alternative) | ihp-sg13g2.max.magic.rules | kit sg13g2_stdcell_slow_1p08V_125C.lib + sg13g2_io_slow_1p08V_3p0V_125C.lib + scarp_ss.lib | 0.015 | 0.747 | 1 / 0 / 0 | u_up3/X 0.015 |
 | max_typ_1p20V_25C (alternative) | ihp-sg13g2.max.magic.rules | kit sg13g2_stdcell_typ_1p20V_25C.lib + sg13g2_io_typ_1p2V_3p3V_25C.lib + scarp_tt.lib | 1.421 | 0.458 | 1 / 0 / 0 | u_up3/X 1.421 |
 
-Violators: 
-- nom_fast_1p32V_m40C: max slew at pad_io: 6.332 against the limit 2.507
-- nom_slow_1p08V_125C: max slew at pad_io: 5.957 against the limit 2.507
-- nom_typ_1p20V_25C: max slew at pad_io: 6.052 against the limit 2.507
-- nom_fast_1p32V_m40C_alt: max slew at pad_io: 6.341 against the limit 2.507
-- nom_slow_1p08V_125C_alt: max slew at pad_io: 5.965 against the limit 2.507
-- nom_typ_1p20V_25C_alt: max slew at pad_io: 6.061 against the limit 2.507
-- min_fast_1p32V_m40C_alt: max slew at pad_io: 6.337 against the limit 2.507
-- min_slow_1p08V_125C_alt: max slew at pad_io: 5.961 against the limit 2.507
-- min_typ_1p20V_25C_alt: max slew at pad_io: 6.057 against the limit 2.507
-- max_fast_1p32V_m40C_alt: max slew at pad_io: 6.344 against the limit 2.507
-- max_slow_1p08V_125C_alt: max slew at pad_io: 5.969 against the limit 2.507
-- max_typ_1p20V_25C_alt: max slew at pad_io: 6.064 against the limit 2.507
+Violators: each with its reason (none without one fails `scarp block`).
+- nom_fast_1p32V_m40C: max slew at pad_io: 6.332 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- nom_slow_1p08V_125C: max slew at pad_io: 5.957 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- nom_typ_1p20V_25C: max slew at pad_io: 6.052 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- nom_fast_1p32V_m40C_alt: max slew at pad_io: 6.341 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- nom_slow_1p08V_125C_alt: max slew at pad_io: 5.965 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- nom_typ_1p20V_25C_alt: max slew at pad_io: 6.061 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- min_fast_1p32V_m40C_alt: max slew at pad_io: 6.337 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- min_slow_1p08V_125C_alt: max slew at pad_io: 5.961 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- min_typ_1p20V_25C_alt: max slew at pad_io: 6.057 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- max_fast_1p32V_m40C_alt: max slew at pad_io: 6.344 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- max_slow_1p08V_125C_alt: max slew at pad_io: 5.969 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
+- max_typ_1p20V_25C_alt: max slew at pad_io: 6.064 against the limit 2.507: the released pad's edge: the Liberty's three_state_disable transition, the pad moving under its characterisation pull resistor once its driver lets go (cell.yaml liberty.pull_ohm); what moves the pad then is the far end, here the port's driving cell
 
 Worst path through our cells at nom_fast_1p32V_m40C:
 
@@ -194,15 +194,15 @@ Path Type: max
 
 | step | s |
 |---|---:|
-| ORFS synth | 7 |
-| ORFS floorplan | 12 |
-| ORFS place | 14 |
-| ORFS cts | 8 |
-| ORFS route | 54 |
-| ORFS finish | 24 |
-| census + RCX + STA | 6 |
+| ORFS synth | 9 |
+| ORFS floorplan | 14 |
+| ORFS place | 16 |
+| ORFS cts | 9 |
+| ORFS route | 58 |
+| ORFS finish | 22 |
+| census + RCX + STA | 5 |
 | write_cdl | 0 |
 | kit DRC | 128 |
-| kit LVS | 17 |
-| total | 270 |
+| kit LVS | 16 |
+| total | 276 |
 
