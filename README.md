@@ -137,14 +137,20 @@ writer and measurement of its own, everything read from the Liberty (side inputs
 `output_voltage`, the thresholds, the corner from `operating_conditions`): every arc at its
 table's four corners and its middle (geometric mean of the two middle indices), each
 delay, transition and internal power (per rail), the input capacitance at the middle, every
-leakage state, and the timing sense against the function. An entry passes within 10 % of
-the simulation, or within 1 ps, 1 fJ, 0.1 fF, 0.01 pW. It writes
+leakage state, the timing sense against the function, and each output's `max_transition`
+where its tables put its largest transition at its `max_capacitance` (equal to the simulation
+where the limit is the pin's own transition there, else not passed by it). A point's load is
+the external load in the deck; an inout pin's tables are read at it plus the pin's own
+capacitance, as STA sums that net. An entry passes within 10 % of the simulation, or within
+1 ps, 1 fJ, 0.1 fF, 0.01 pW. It writes
 `build/reports/libcheck_<lib>.md` and exits 1 on any failed entry.
 
-On `lib/scarp_tt.lib` (83 s on 6 cores): 1164 entries at 219 points; worst delay 4.1 %,
-transition 4.5 %, capacitance 7.8 %, leakage 0.0 %; every internal power within 10 % or
+On `lib/scarp_tt.lib` (187 s on 4 cores): 1186 entries at 241 points; worst delay 4.1 %,
+transition 4.5 %, capacitance 7.8 %, leakage 0.0 %; each output's `max_transition` at the point
+that sets it: the 5 outputs whose limit is their own transition within 0.1 %, the other 17 under
+2.5074 ns (`scarp_nor2_1` Y 2.496 ns at 2.507 ns, 0.3 pF); every internal power within 10 % or
 1 fJ but two, both of the transceiver's VDD rail beside its pJ from VDD2, at the table's
-middle (0.239 ns, 0.039 pF):
+middle (0.239 ns, 0.039 pF of external load):
 - `scarp_trxtol3` A->PAD VDD rise: 12.8 fJ in the table, 11.5 simulated (11.5 %). A tail of
   a few pA that settles over hundreds of ns moves this energy by up to 0.4 fJ each time the
   window doubles.
