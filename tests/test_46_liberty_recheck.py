@@ -163,6 +163,17 @@ def test_tolerance_and_floors_are_judged_at_their_limits():
     assert libcheck.FLOORS == {"time": 1e-3, "energy": 1e-3, "cap": 1e-4, "leak": 1e-2}
 
 
+def test_a_bound_is_judged_at_its_limit_on_one_side():
+    """A max_transition the pin does not reach bounds the simulation: passed by 10 % of it it
+    still holds, by more it fails; any distance below holds."""
+    def ok(liberty, sim):
+        return libcheck.Row("c", "A->Y", "limit", 2.5, 0.3, "max_transition Y (rise_transition)", liberty, sim,
+                            "time", bound=True).ok
+    # passed by 10 % of the simulation: sim - bound <= 0.1 sim, i.e. sim <= bound / 0.9
+    assert ok(2.5, 2.7777) and ok(10.0, 11.111) and ok(2.5, 0.01) and ok(11.0, 10.0)
+    assert not ok(2.5, 2.7779) and not ok(10.0, 11.112)
+
+
 def _key(p: dict) -> str:
     e = p["entry"].split()
     if e[0] == "internal_power":          # "internal_power rise_power VDDH" -> ours
