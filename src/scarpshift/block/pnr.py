@@ -183,7 +183,7 @@ def run_orfs(flow: Path, libs: dict[str, Path], times: dict) -> None:
     for stage in STAGES:
         t0 = time.time()
         _say(f"ORFS {stage} ...")
-        rc = run(make + [stage], BUILD / f"orfs_{stage}.log", env=env, timeout=3600)
+        rc = run(make + [stage], BUILD / f"orfs_{stage}.log", env=env, timeout=None)
         times[f"ORFS {stage}"] = time.time() - t0
         if rc != 0:
             tail = (BUILD / f"orfs_{stage}.log").read_text(errors="replace").splitlines()[-5:]
@@ -192,11 +192,12 @@ def run_orfs(flow: Path, libs: dict[str, Path], times: dict) -> None:
         _say(f"ORFS {stage} done in {times[f'ORFS {stage}']:.0f} s")
 
 
-def openroad(script: str, log: Path, env: dict | None = None, timeout: float = 1800) -> str:
+def openroad(script: str, log: Path, env: dict | None = None) -> str:
+    """Run an OpenROAD script (no wall-clock limit); its log's text."""
     exe = require("openroad", "install OpenROAD (ORFS) and put it on PATH")
     tcl = log.with_suffix(".tcl")
     tcl.write_text(script)
-    rc = run([exe, "-no_init", "-exit", str(tcl)], log, env=env, timeout=timeout)
+    rc = run([exe, "-no_init", "-exit", str(tcl)], log, env=env, timeout=None)
     text = log.read_text(errors="replace")
     if rc != 0:
         raise BlockError(f"{log}: openroad failed ({text.strip().splitlines()[-1] if text.strip() else rc})")
@@ -336,7 +337,8 @@ puts "SCARP_RELEASE_END"
     log = BUILD / f"sta_{tag}.log"
     tcl = log.with_suffix(".tcl")
     tcl.write_text(script + "puts SCARP_END\n")
-    rc = run([require("sta", "install OpenSTA (sta)"), "-no_init", "-no_splash", "-exit", str(tcl)], log)
+    rc = run([require("sta", "install OpenSTA (sta)"), "-no_init", "-no_splash", "-exit", str(tcl)], log,
+             timeout=None)
     text = log.read_text(errors="replace")
     if rc != 0 or "SCARP_END" not in text:
         raise BlockError(f"{log}: sta ended before the script's end ({text.strip().splitlines()[-1] if text.strip() else rc})")
@@ -349,13 +351,13 @@ puts "SCARP_RELEASE_END"
     m = re.search(r"^SCARP_COUNTS (\d+) (\d+)", text, re.M)
     if not m:
         raise BlockError(f"{log}: no violation counts from OpenSTA; read the log")
-    res["violators"] = violators(text.split("SCARP_CHECKS_BEGIN", 1)[1].split("SCARP_CHECKS_END", 1)[0])
+    res["violators"] = violators(_between(text, "SCARP_CHECKS"))
     listed = {k: sum(1 for v in res["violators"] if v[0] == k) for k in CHECKS.values()}
     counted = dict(zip(("slew", "capacitance"), map(int, m.groups())))
     if any(listed[k] != n for k, n in counted.items()):
         raise BlockError(f"{log}: report_check_types lists {listed}, OpenSTA counts {counted}")
     res["counts"] = listed
-    left = {(v[0], v[1]) for v in violators(text.split("SCARP_RELEASE_BEGIN", 1)[1].split("SCARP_RELEASE_END", 1)[0])}
+    left = {(v[0], v[1]) for v in violators(_between(text, "SCARP_RELEASE"))}
     res["reasons"] = {(v[0], v[1]): RELEASED for v in res["violators"] if (v[0], v[1]) not in left}
     pins = re.findall(r"^SCARP_PIN (\S+) (\S+)$", text, re.M)
     res["through"] = {p: float(s) for p, s in pins if _isnum(s)}
@@ -365,6 +367,11 @@ puts "SCARP_RELEASE_END"
         tail = text.split(f"SCARP_WORST_THROUGH {m.group(1)}", 1)[1]
         res["path"] = _path_lines(tail)
     return res
+
+
+def _between(text: str, tag: str) -> str:
+    """The log between the lines TAG_BEGIN and TAG_END the STA script printed."""
+    return text.split(f"{tag}_BEGIN", 1)[1].split(f"{tag}_END", 1)[0]
 
 
 def violators(text: str) -> list[tuple[str, str, float, float]]:
@@ -443,7 +450,7 @@ def drc(gds: Path) -> dict:
     rd.mkdir(parents=True)
     cmd = [kit_python(), str(tech.kit_file(RUN_DRC)), f"--path={gds}", f"--topcell={TOP}",
            "--no_density", "--mp=1", f"--run_dir={rd}"]  # mp>1 is slower (RECIPES)
-    run(cmd, rd / "run.log", timeout=3600)
+    run(cmd, rd / "run.log", timeout=None)
     dbs = sorted(rd.glob("*_full.lyrdb"))
     if not dbs:
         raise BlockError(f"{rd / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")
@@ -457,7 +464,7 @@ def lvs(gds: Path, cdl: Path, rd: Path | None = None) -> dict:
         shutil.rmtree(rd)
     rd.mkdir(parents=True)
     try:
-        ok, detail, db = kit_lvs(gds, cdl, TOP, rd, ("--run_mode=deep",), timeout=3600)
+        ok, detail, db = kit_lvs(gds, cdl, TOP, rd, ("--run_mode=deep",), timeout=None)
     except ToolError as e:
         raise BlockError(str(e)) from None
     return {"match": ok, "detail": detail, "db": db}

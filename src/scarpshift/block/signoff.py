@@ -20,7 +20,6 @@ compared (:func:`applied`).
 from __future__ import annotations
 
 import re
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
@@ -187,7 +186,7 @@ def applied(sdc: Path, verilog: Path, top: str, work: Path) -> dict:
     module's ports only (read from the Verilog's port list), the kit's standard-cell Liberty
     (for the driving cell), read_sdc, then write_sdc, parsed."""
     from ..char.lib.simulate import KIT_STD_LIB
-    from ..verify.tools import require
+    from ..verify.tools import require, run
     src = Path(verilog).read_text()
     m = re.search(rf"module\s+{top}\s*\((.*?)\);", src, re.S)
     if not m:
@@ -207,9 +206,8 @@ def applied(sdc: Path, verilog: Path, top: str, work: Path) -> dict:
         f"read_liberty {tech.kit_file(KIT_STD_LIB)}\nread_verilog {work / 'ports.v'}\nlink_design {top}\n"
         f"read_sdc {sdc}\nwrite_sdc -no_timestamp {out}\nexit\n")
     log = work / "applied.log"
-    with open(log, "w") as f:
-        subprocess.run([require("sta", "install OpenSTA (sta)"), "-no_init", "-no_splash", "-exit",
-                        str(work / "applied.tcl")], stdout=f, stderr=subprocess.STDOUT, check=False)
+    run([require("sta", "install OpenSTA (sta)"), "-no_init", "-no_splash", "-exit", str(work / "applied.tcl")],
+        log, timeout=None)
     if not out.is_file():
         raise SignoffError(f"{log}: OpenSTA wrote no SDC from {sdc}; read the log")
     return parse_written(out.read_text())

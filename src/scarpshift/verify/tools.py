@@ -42,15 +42,17 @@ def kit_python() -> str:
     return require(exe, "set SCARP_KIT_PYTHON to a Python that has the klayout module")
 
 
-def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float = 1800,
+def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float | None = 1800,
         env: dict | None = None, cpu_limit: float | None = None) -> int:
     """Run cmd, output to log; returns the exit code (callers judge results from files).
     cpu_limit (seconds of CPU, not of wall clock) stops a run the same way on a busy or an
-    idle machine, so a result chosen by it does not depend on the load."""
+    idle machine, so a result chosen by it does not depend on the load. timeout None: no
+    wall-clock limit."""
     log.parent.mkdir(parents=True, exist_ok=True)
     # SCARP_TOOL_TIMEOUT caps every tool run (seconds); used by CI and by the timeout test
     if os.environ.get("SCARP_TOOL_TIMEOUT"):
-        timeout = min(timeout, float(os.environ["SCARP_TOOL_TIMEOUT"]))
+        cap = float(os.environ["SCARP_TOOL_TIMEOUT"])
+        timeout = cap if timeout is None else min(timeout, cap)
     with open(log, "w") as f:
         try:
             pre = None

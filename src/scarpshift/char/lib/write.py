@@ -28,7 +28,9 @@ def _list(vals) -> str:
     return ", ".join(_f(v) for v in vals)
 
 
-def _table(name: str, tmpl: str, vals: list[float], n2: int, ind: str, s2: list[float]) -> list[str]:
+def _table(name: str, tmpl: str, vals: list[float], n2: int, ind: str, s2: list[float],
+           sink: list | None = None) -> list[str]:
+    """A table's lines; with a sink, its (index_2, rows) as written appended there."""
     s1 = kit_grid()[0]
     if len(vals) != len(s1) * n2:
         raise cells.CellError(f"build/char: a {name} table of {len(vals)} values for {len(s1)}x{n2} indices; "
@@ -38,6 +40,8 @@ def _table(name: str, tmpl: str, vals: list[float], n2: int, ind: str, s2: list[
            f"{ind}  values ( \\"]
     for k, r in enumerate(rows):
         out.append(f'{ind}    "{_list(r)}"' + (", \\" if k < len(rows) - 1 else " \\"))
+    if sink is not None:
+        sink.append(([float(_f(x)) for x in s2], [[float(_f(v)) for v in r] for r in rows]))
     return out + [f"{ind}  );", f"{ind}}}"]
 
 
@@ -201,7 +205,7 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
         own = [float(_f(x)) for x in caps(o)] if inout else (0.0, 0.0)     # as written
         ext = cell_loads(cell)
         loads = {"rise": [float(_f(x + own[0])) for x in ext], "fall": [float(_f(x + own[1])) for x in ext]}
-        tristate, body = {}, []
+        tristate, body, trans = {}, [], []         # trans: the pin's transition tables as written
         for i, a in enumerate(cell.arcs):
             if a.out != o:
                 continue
@@ -218,7 +222,8 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
             body += ["      timing () {", f'        related_pin : "{a.pin}";', f"        timing_sense : {a.sense};",
                      "        timing_type : combinational;"]
             for q in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                body += _table(q, DELAY_T, t[q], n2, "        ", loads[_edge(q)])
+                body += _table(q, DELAY_T, t[q], n2, "        ", loads[_edge(q)],
+                               trans if q.endswith("_transition") else None)
             body.append("      }")
             for r in cell.powers:
                 body += ["      internal_power () {", f'        related_pin : "{a.pin}";',
@@ -227,32 +232,14 @@ def cell_text(cell: LibCell, c: LibCorner, data: dict, ins: dict, outs: dict) ->
                 body += _table("fall_power", POWER_T, t["fall_power"][r], n2, "        ", loads["fall"])
                 body.append("      }")
         for pin, lv in tristate.items():
-            body += _tristate_text(cell, o, pin, lv, n2, loads)
-        mt, mc = output_limits(_transition_tables(body), max(s1))
+            body += _tristate_text(cell, o, pin, lv, n2, loads, trans)
+        mt, mc = output_limits(trans, max(s1))
         L += [f"      max_capacitance : {_f(mc)};", f"      max_transition : {_f(mt)};", *body, "    }"]
     return L + ["  }"]
 
 
 def _edge(table: str) -> str:
     return "rise" if "rise" in table else "fall"
-
-
-def _transition_tables(text: list[str]) -> list[tuple[list[float], list[list[float]]]]:
-    """(index_2, rows) of every rise_transition / fall_transition table in written lines."""
-    out, i = [], 0
-    while i < len(text):
-        s = text[i].strip()
-        if s.startswith(("rise_transition (", "fall_transition (")):
-            idx2 = [float(x) for x in text[i + 2].split('"')[1].split(",")]
-            rows, j = [], i + 4
-            while text[j].strip().startswith('"'):
-                rows.append([float(x) for x in text[j].split('"')[1].split(",")])
-                j += 1
-            out.append((idx2, rows))
-            i = j
-        else:
-            i += 1
-    return out
 
 
 def _round(v: float, up: bool) -> float:
@@ -293,10 +280,10 @@ def _upto(idx: list[float], row: list[float], top: float) -> float:
     return best
 
 
-def _tristate_text(cell: LibCell, o: str, pin: str, lv: dict, n2: int, loads: dict) -> list[str]:
+def _tristate_text(cell: LibCell, o: str, pin: str, lv: dict, n2: int, loads: dict, trans: list) -> list[str]:
     """three_state_enable and three_state_disable of pin -> o from its two driven levels
     (as the kit's sg13g2_IOPadInOut4mA: enable positive_unate, disable negative_unate; enable
-    rise Z->1 / fall Z->0, disable rise 0->Z / fall 1->Z)."""
+    rise Z->1 / fall Z->0, disable rise 0->Z / fall 1->Z). Its transition tables go to trans."""
     if set(lv) != {0, 1}:
         raise cells.CellError(f"{build_dir() / 'char'}: {cell.name} {pin}->{o} three-state arcs for levels "
                               f"{sorted(lv)}, both 0 and 1 needed; re-run `scarp liberty`")
@@ -304,15 +291,15 @@ def _tristate_text(cell: LibCell, o: str, pin: str, lv: dict, n2: int, loads: di
     L = ["      timing () {", f'        related_pin : "{pin}";', "        timing_sense : positive_unate;",
          "        timing_type : three_state_enable;"]
     L += _table("cell_rise", DELAY_T, lv[1]["enable"], n2, ind, loads["rise"])
-    L += _table("rise_transition", DELAY_T, lv[1]["enable_transition"], n2, ind, loads["rise"])
+    L += _table("rise_transition", DELAY_T, lv[1]["enable_transition"], n2, ind, loads["rise"], trans)
     L += _table("cell_fall", DELAY_T, lv[0]["enable"], n2, ind, loads["fall"])
-    L += _table("fall_transition", DELAY_T, lv[0]["enable_transition"], n2, ind, loads["fall"])
+    L += _table("fall_transition", DELAY_T, lv[0]["enable_transition"], n2, ind, loads["fall"], trans)
     L += ["      }", "      timing () {", f'        related_pin : "{pin}";', "        timing_sense : negative_unate;",
           "        timing_type : three_state_disable;"]
     L += _table("cell_rise", DELAY_T, lv[0]["disable"], n2, ind, loads["rise"])
-    L += _table("rise_transition", DELAY_T, lv[0]["disable_transition"], n2, ind, loads["rise"])
+    L += _table("rise_transition", DELAY_T, lv[0]["disable_transition"], n2, ind, loads["rise"], trans)
     L += _table("cell_fall", DELAY_T, lv[1]["disable"], n2, ind, loads["fall"])
-    L += _table("fall_transition", DELAY_T, lv[1]["disable_transition"], n2, ind, loads["fall"])
+    L += _table("fall_transition", DELAY_T, lv[1]["disable_transition"], n2, ind, loads["fall"], trans)
     L.append("      }")
     for r in cell.powers:
         L += ["      internal_power () {", f'        related_pin : "{pin}";', f"        related_pg_pin : {r};"]
