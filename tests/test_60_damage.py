@@ -36,7 +36,7 @@ def test_not_applicable_has_a_reason_and_pending_is_never_caught(outcomes):
             assert f"| {cls} | 0 | 0 | 0 | {len(rows)} |" in md
 
 
-@pytest.mark.parametrize("cls", ["spacing", "contacts", "swap", "inner_cut", "lef_pin", "lib_delay"])
+@pytest.mark.parametrize("cls", list(damage.CLASSES))
 def test_each_layout_class_applies_somewhere(outcomes, cls):
     assert any(o.cls == cls and o.status == "caught" for o in outcomes), f"class {cls} caught nothing"
 
@@ -52,3 +52,15 @@ def test_symmetric_inputs_are_not_applicable(tmp_path):
         "MN1 Y B VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ENDS\n")
     assert damage.asymmetric_pair(cells.load("scarp_sym", tmp_path)) is None
     assert damage.asymmetric_pair(cells.load("scarp_nand2_1")) == ("A", "B")
+
+
+def test_a_deviceless_cells_ties_are_caught_by_its_lvs_step(outcomes):
+    """Issue 33: the tap's ties, each cut alone, fail its LVS step (net check + tie check),
+    the verdict `make all` reports; in cells with devices the tie check names each."""
+    taps = [c.name for c in cells.discover() if c.raw.get("family") == "tap"]
+    assert taps
+    for n in taps:
+        rows = [o for o in outcomes if o.cell == n and o.cls == "ties"]
+        assert rows and all(o.status == "caught" and ": LVS " in o.detail for o in rows), rows
+    dev = [o for o in outcomes if o.cls == "ties" and o.cell not in taps and o.status == "caught"]
+    assert dev and all("tie check: " in o.detail for o in dev)

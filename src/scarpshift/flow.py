@@ -76,8 +76,7 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
             r.steps["drc"] = time.time() - t; _say(name, f"drc ({d.errors} errors)", t)
         if "lvs" in steps:
             t = time.time()
-            must_join = tuple(spec.raw.get("must_join") or ())
-            lv = lvs.run_lvs(p["gds"], spec.cdl, name, p["lvs"], must_join)
+            lv = lvs.run_cell_lvs(spec, p["gds"], p["lvs"])
             r.lvs = f"{'MATCH' if lv.match else 'MISMATCH'} ({lv.method})"
             if not lv.match:
                 r.lvs += f": {lv.detail}"

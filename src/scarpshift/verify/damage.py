@@ -9,6 +9,12 @@ the check that must catch it:
   (M1.b, Gat.b, Act.b): the kit DRC must report that rule with a marker on the cut.
 - ``contacts``: every contact of one source/drain piece (Activ minus GatPoly) removed, so
   that node is left floating: kit LVS must say mismatch.
+- ``ties``: the contacts of one tie removed, for each tie of the cell in turn (substrate
+  ties under the VSS rails, well ties), so that the tie joins nothing: in a cell without
+  devices the cell's LVS step (net check and tie check) must say mismatch; in a cell with
+  devices the tie check that its LVS step runs beside the kit's LVS
+  (``netcheck.tie_faults``) must name it (the common substrate, or another tie of the
+  same well, keeps the kit's LVS matching; one kit LVS run per tie would cost minutes).
 - ``swap``: the labels of two inputs swapped, in a cell whose schematic is not symmetric
   in those inputs (decided on the schematic alone, with KLayout's netlist comparer):
   kit LVS must say mismatch.
@@ -37,7 +43,7 @@ import klayout.db as kdb
 from .. import cells, tech
 from ..layout.gds import save_top
 
-CLASSES = ("spacing", "contacts", "swap", "inner_cut", "lef_pin", "lib_delay")
+CLASSES = ("spacing", "contacts", "ties", "swap", "inner_cut", "lef_pin", "lib_delay")
 SPACING_RULES = {"Metal1": "M1.b", "GatPoly": "Gat.b", "Activ": "Act.b"}
 
 
@@ -253,6 +259,57 @@ def damage_contacts(gds: Path, top: str, out: Path) -> tuple[Path | None, str]:
     return None, "no transistor source/drain with contacts"
 
 
+# ---- class 2b: the contacts of one tie removed ------------------------------------------------
+
+def _ties(ly, c) -> list[tuple[str, kdb.Polygon]]:
+    from .netcheck import tie_regions
+    sub, well = tie_regions(ly, c)
+    order = lambda p: (p.bbox().bottom, p.bbox().left)   # noqa: E731
+    return ([("substrate", p) for p in sorted(sub.each(), key=order)] +
+            [("well", p) for p in sorted(well.each(), key=order)])
+
+
+def damage_tie(gds: Path, top: str, index: int, out: Path) -> tuple[Path | None, str]:
+    """Every contact on the cell's tie number ``index`` (``_ties`` order) removed."""
+    ly, c = _load(gds, top)
+    kind, p = _ties(ly, c)[index]
+    li = _li(ly, "Cont")
+    pr = kdb.Region(p)
+    hit = [s for s in c.shapes(li).each() if not pr.interacting(kdb.Region(s.polygon)).is_empty()]
+    bb = p.bbox()
+    what = f"{kind} tie at ({bb.left * tech.DBU:g}, {bb.bottom * tech.DBU:g})"
+    if not hit:
+        return None, f"{what} has no contact to remove"
+    for s in hit:
+        c.shapes(li).erase(s)
+    return save_top(ly, c, out), f"{len(hit)} contact(s) of the {what} removed"
+
+
+def judge_ties(cell: str, spec, gds: Path, work: Path, dev: bool) -> list[Outcome]:
+    from .netcheck import tie_faults
+    from .netlist import top_subckt
+    ly, c = _load(gds, cell)
+    n = len(_ties(ly, c))
+    if n == 0:
+        return [Outcome(cell, "ties", "n/a", "no tie (no diffusion)")]
+    pins = top_subckt(spec.cdl, cell).pins
+    out = []
+    for i in range(n):
+        t = time.time()
+        dmg, what = damage_tie(gds, cell, i, work / cell / "ties" / str(i) / f"{cell}.gds")
+        if dmg is None:     # a tie without contacts fails the undamaged cell's own LVS step
+            out.append(Outcome(cell, "ties", "MISSED", what))
+            continue
+        if dev:
+            faults = tie_faults(dmg, cell, pins, True)
+            bad, det = bool(faults), "tie check: " + ("; ".join(faults) or "no fault")
+        else:
+            bad, det = _lvs_mismatch(cell, spec, dmg, work / cell / "ties" / str(i) / "lvs")
+            det = f"LVS {det}"
+        out.append(Outcome(cell, "ties", "caught" if bad else "MISSED", f"{what}: {det}", time.time() - t))
+    return out
+
+
 # ---- class 3: inputs swapped, or an inner node cut -------------------------------------------
 
 def _inputs(spec) -> list[str]:
@@ -382,8 +439,8 @@ def damage_inner_cut(gds: Path, top: str, out: Path) -> tuple[Path | None, str]:
 
 
 def _lvs_mismatch(cell, spec, gds, run_dir) -> tuple[bool, str]:
-    from .lvs import run_lvs
-    r = run_lvs(gds, spec.cdl, cell, run_dir, tuple(spec.raw.get("must_join") or ()))
+    from .lvs import run_cell_lvs
+    r = run_cell_lvs(spec, gds, run_dir)
     return (not r.match), r.detail or ("match" if r.match else "mismatch")
 
 
@@ -478,6 +535,7 @@ def run_cell(cell: str, gds_dir: Path, work: Path, spacing: bool = True) -> list
     dev = _has_devices(spec)
     # class 2
     out.append(_judge_by_lvs(cell, spec, gds, work, "contacts", damage_contacts, dev))
+    out += judge_ties(cell, spec, gds, work, dev)
     # class 3a
     t = time.time()
     ins = _inputs(spec)

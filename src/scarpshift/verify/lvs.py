@@ -3,7 +3,9 @@
 The script always exits 0: the verdict is read from the .lvsdb cross-reference (every
 circuit pair must match) and checked against the log's summary line. Cells with no
 devices (fill, tap) give the kit deck nothing to compare; they get a net check
-(:mod:`.netcheck`) instead, which is reported as such.
+(:mod:`.netcheck`) instead, which is reported as such. Every cell's ties are judged on
+their own as well (:func:`.netcheck.tie_faults`): a tie that lost its contacts is a
+mismatch even where the common substrate or a well hides it from both.
 """
 from __future__ import annotations
 
@@ -91,16 +93,30 @@ def kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, args: tuple[str, ...]
     return ok, detail, dbs[0]
 
 
-def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, must_join: tuple[str, ...] = ()) -> LvsResult:
+def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, must_join: tuple[str, ...] = (),
+            welltap: bool = False) -> LvsResult:
+    """The kit's LVS (a cell with devices) or the net check (a cell without), and in both the
+    tie check (:func:`.netcheck.tie_faults`, ``welltap``: every well and substrate region
+    tied): a match needs both."""
     gds, cdl = Path(gds), Path(cdl)
     require_gds_top(gds, top)
     sch = top_subckt(cdl, top)  # raises a clear NetlistError on a malformed schematic
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
+    ties = netcheck.tie_faults(gds, top, sch.pins, bool(sch.devices), welltap)
     if not sch.devices:
         ok, detail = netcheck.check(gds, top, sch.pins, must_join)
+        ok, detail = ok and not ties, "; ".join([detail] + ties)
         (run_dir / "netcheck.txt").write_text(f"{'MATCH' if ok else 'MISMATCH'}: {detail}\n")
         return LvsResult(top, ok, "netcheck", detail)
     ok, detail, _ = kit_lvs(gds, cdl, top, run_dir)
-    return LvsResult(top, ok, "kit LVS", detail)
+    (run_dir / "ties.txt").write_text("".join(f"{f}\n" for f in ties) or "every tie joined\n")
+    return LvsResult(top, ok and not ties, "kit LVS", "; ".join([detail] + ties))
+
+
+def run_cell_lvs(spec, gds: Path, run_dir: Path) -> LvsResult:
+    """:func:`run_lvs` of a library cell against its schematic, with what its cell.yaml says:
+    ``must_join`` pins and, for ``lef_class ... WELLTAP``, the well-tap rule."""
+    return run_lvs(gds, spec.cdl, spec.name, run_dir, tuple(spec.raw.get("must_join") or ()),
+                   "WELLTAP" in str(spec.raw.get("lef_class", "")).upper())

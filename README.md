@@ -315,6 +315,16 @@ overhanging pSD 0.25 um apart (pSD.b); fill and tap cells now draw the kit rows'
   they get a net check instead: no transistor, every pin one labelled net, no extra nets.
   Fill cells have no diffusion, so their two VSS rails are joined only by the row rails;
   their `cell.yaml` says so (`must_join: [VSS]`), and the LEF gives VSS one port per rail.
+- Ties (`verify/netcheck.py`, `tie_faults`), part of every cell's LVS verdict: each tie is
+  judged through its own contacts, the well and the substrate joining nothing. Every
+  substrate tie (Activ in pSD, outside NWell) must reach a ground pin (VSS); in a cell
+  without devices every well tie (Activ in NWell, no pSD) must reach a power pin and there
+  is no other diffusion; in a cell with devices every well tie has contacts of its own (which
+  net the well is on is the schematic's bulk, compared by the kit's LVS). A well-tap cell
+  (`lef_class: CORE WELLTAP`, `scarp_tapdh`) must tie every NWell region and every substrate
+  region (each row's boundary outside NWell) inside its boundary to its supply. Neither the
+  net check nor the kit's LVS sees a tie that lost its contacts while another tie still holds
+  the substrate (or the same well); a fill cell (SPACER) is tapless by design and needs no tie.
 - Magic extraction + netgen are a second opinion on every cell with devices.
 - Tie cells: DC output level on the Magic-extracted netlist (with parasitic caps) at tt
   (1.2 V, 25 C) and ss (1.08 V, 125 C), unloaded and loaded, against the levels stated in
@@ -331,6 +341,11 @@ caught; `build/reports/damage.md` gives the kill count per class and per cell:
   Gat.b / Act.b (read from the kit's tech json): the kit DRC must put that rule's marker on
   the cut;
 - contacts: every contact of one source/drain removed: kit LVS mismatch;
+- ties: every contact of one tie removed, each tie of the cell in turn (each substrate tie
+  with the other rail's intact, each well tie): in a cell without devices (the tap) its LVS
+  step must say mismatch, naming the tie; in a cell with devices the tie check its LVS step
+  runs must name it (there the kit's LVS still matches: one substrate, or another tie of the
+  same well);
 - swap: two inputs swapped (labels), for input pairs the schematic does not treat alike
   (decided on the schematic with KLayout's netlist comparer): kit LVS mismatch;
 - inner_cut: one gate's poly cut from its poly contact (a node split in two): kit LVS mismatch;
@@ -339,8 +354,10 @@ caught; `build/reports/damage.md` gives the kill count per class and per cell:
 - lib_delay: every cell_rise / cell_fall of the cell in `lib/scarp_tt.lib` halved: the
   independent re-check (`verify/libcheck.py`, every arc at its table's middle) must fail an
   entry that the undamaged file passes (test_46 judges the undamaged file).
-A class that cannot apply to a cell (no transistor, one input, symmetric inputs) is listed
-as n/a with its reason. `scarp kitxor` (and test_45) XORs Activ, GatPoly and Metal1 of each
+A class that cannot apply to a cell (no transistor, no tie, one input, symmetric inputs) is
+listed as n/a with its reason. The shared case c-tap (`tests/test_27_ties.py`,
+`tests/fixtures/c-tap`) cuts the tap's ties one at a time, keeps one contact (passes) or
+none (fails), and takes the tap's well tie or its NWell away. `scarp kitxor` (and test_45) XORs Activ, GatPoly and Metal1 of each
 cell (and of each row of a double-height cell) with every same-size cell of the kit's
 sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
 
