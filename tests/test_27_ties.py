@@ -29,22 +29,11 @@ def _built(name, tmp_path):
     return spec, write_gds(spec, tmp_path / f"{name}.gds")
 
 
-def _ties(gds, name):
-    ly, c = damage._load(gds, name)
-    return damage._ties(ly, c)
-
-
 def _edit(gds, name, out, fn):
     """A copy of the cell with fn(layout, flat top cell) applied."""
     ly, c = damage._load(gds, name)
     fn(ly, c)
     return save_top(ly, c, out)
-
-
-def _contacts_on(ly, c, poly):
-    li = ly.layer(*tech.layer("Cont"))
-    pr = kdb.Region(poly)
-    return li, [s for s in c.shapes(li).each() if not pr.interacting(kdb.Region(s.polygon)).is_empty()]
 
 
 def test_the_case_names_the_untied_nwell(tmp_path):
@@ -54,11 +43,10 @@ def test_the_case_names_the_untied_nwell(tmp_path):
     name = CASE["cell"]
     y = float(re.search(r"y = ([0-9.]+) um", CASE["damage"]).group(1))
     spec, gds = _built(name, tmp_path)
-    ties = _ties(gds, name)
-    at = [i for i, (kind, p) in enumerate(ties)
-          if p.bbox().bottom * tech.DBU <= y <= p.bbox().top * tech.DBU]
-    assert len(at) == 1 and ties[at[0]][0] == "well", (y, ties)
-    bad, what = damage.damage_tie(gds, name, at[0], tmp_path / "d" / f"{name}.gds")
+    ties = damage.damage_ties(gds, name, tmp_path / "d")
+    at = [t for t in ties if t[1].bbox().bottom * tech.DBU <= y <= t[1].bbox().top * tech.DBU]
+    assert len(at) == 1 and at[0][0] == "well", (y, ties)
+    _, _, bad, what = at[0]
     assert bad is not None, what
     r = lvs.run_cell_lvs(spec, bad, tmp_path / "lvs")
     assert not r.match, r.detail
@@ -72,15 +60,15 @@ def test_every_tie_of_a_deviceless_cell_cut_alone_is_named(name, tmp_path):
     contacts: mismatch, naming that tie. The undamaged cell matches."""
     spec, gds = _built(name, tmp_path)
     assert lvs.run_cell_lvs(spec, gds, tmp_path / "ok").match
-    ties = _ties(gds, name)
+    ties = damage.damage_ties(gds, name, tmp_path / "d")
     if spec.raw.get("family") == "tap":
-        assert sorted(k for k, _ in ties) == ["substrate", "substrate", "well"], ties
-    for i, (kind, p) in enumerate(ties):
-        bad, what = damage.damage_tie(gds, name, i, tmp_path / str(i) / f"{name}.gds")
+        assert sorted(t[0] for t in ties) == ["substrate", "substrate", "well"], ties
+    for i, (kind, p, bad, what) in enumerate(ties):
         r = lvs.run_cell_lvs(spec, bad, tmp_path / str(i) / "lvs")
         b = p.bbox()
         assert not r.match and f"{kind} tie at ({b.left * tech.DBU:g}, {b.bottom * tech.DBU:g})" in r.detail, \
             (what, r.detail)
+        assert r.detail.count(" tie at ") == 1, r.detail      # the other ties of the copy are intact
 
 
 def test_one_contact_left_is_tied_none_is_not(tmp_path):
@@ -88,9 +76,10 @@ def test_one_contact_left_is_tied_none_is_not(tmp_path):
     that one removed too, it fails."""
     name = CASE["cell"]
     spec, gds = _built(name, tmp_path)
-    for i, (kind, p) in enumerate(_ties(gds, name)):
+    for i, (kind, p, _, _) in enumerate(damage.damage_ties(gds, name, tmp_path / "d")):
         def keep(ly, c, n):
-            li, hit = _contacts_on(ly, c, p)
+            li = ly.layer(*tech.layer("Cont"))
+            hit = damage.tie_contacts(c, li, p)
             assert len(hit) >= 2, f"{kind} tie {i}: {len(hit)} contact(s)"
             for s in hit[n:]:
                 c.shapes(li).erase(s)
@@ -106,7 +95,7 @@ def test_a_tap_without_its_well_tie_or_its_well_fails(layer, said, tmp_path):
     (the N+ diffusion then ties no well): the well-tap rule names it."""
     name = CASE["cell"]
     spec, gds = _built(name, tmp_path)
-    well = [p for k, p in _ties(gds, name) if k == "well"]
+    well = [t[1] for t in damage.damage_ties(gds, name, tmp_path / "w") if t[0] == "well"]
 
     def cut(ly, c):
         li = ly.layer(*tech.layer(layer))
@@ -132,9 +121,8 @@ def test_a_cell_with_devices_fails_lvs_on_one_cut_substrate_tie(tmp_path):
     """scarp_tiehi has a substrate tie under each VSS rail: with one tie's contacts gone the
     kit's LVS still matches (one substrate), the tie check does not."""
     spec, gds = _built("scarp_tiehi", tmp_path)
-    ties = _ties(gds, spec.name)
-    i = next(i for i, (k, p) in enumerate(ties) if k == "substrate" and p.bbox().bottom > 0)
-    bad, what = damage.damage_tie(gds, spec.name, i, tmp_path / "d" / f"{spec.name}.gds")
+    ties = damage.damage_ties(gds, spec.name, tmp_path / "d")
+    _, _, bad, what = next(t for t in ties if t[0] == "substrate" and t[1].bbox().bottom > 0)
     r = lvs.run_cell_lvs(spec, bad, tmp_path / "lvs")
     assert not r.match and r.method == "kit LVS", r
     assert "substrate tie at" in r.detail and "joins no ground pin (VSS)" in r.detail, r.detail

@@ -269,34 +269,42 @@ def _ties(ly, c) -> list[tuple[str, kdb.Polygon]]:
             [("well", p) for p in sorted(well.each(), key=order)])
 
 
-def damage_tie(gds: Path, top: str, index: int, out: Path) -> tuple[Path | None, str]:
-    """Every contact on the cell's tie number ``index`` (``_ties`` order) removed."""
+def tie_contacts(c: kdb.Cell, li: int, tie: kdb.Polygon) -> list:
+    """The Cont shapes that touch one tie (all of them join it)."""
+    pr = kdb.Region(tie)
+    return [s for s in c.shapes(li).each() if not pr.interacting(kdb.Region(s.polygon)).is_empty()]
+
+
+def damage_ties(gds: Path, top: str, out_dir: Path) -> list[tuple[str, kdb.Polygon, Path | None, str]]:
+    """One copy per tie of the cell (``_ties`` order), each with every contact of that tie
+    removed, as ``out_dir/<n>/<top>.gds``: [(kind, tie, damaged gds or None, what)]."""
+    from .netcheck import at
     ly, c = _load(gds, top)
-    kind, p = _ties(ly, c)[index]
     li = _li(ly, "Cont")
-    pr = kdb.Region(p)
-    hit = [s for s in c.shapes(li).each() if not pr.interacting(kdb.Region(s.polygon)).is_empty()]
-    bb = p.bbox()
-    what = f"{kind} tie at ({bb.left * tech.DBU:g}, {bb.bottom * tech.DBU:g})"
-    if not hit:
-        return None, f"{what} has no contact to remove"
-    for s in hit:
-        c.shapes(li).erase(s)
-    return save_top(ly, c, out), f"{len(hit)} contact(s) of the {what} removed"
+    out = []
+    for i, (kind, p) in enumerate(_ties(ly, c)):
+        what = f"{kind} tie at {at(p)}"
+        shapes = tie_contacts(c, li, p)
+        hit = [s.polygon for s in shapes]
+        if not hit:
+            out.append((kind, p, None, f"{what} has no contact to remove"))
+            continue
+        for s in shapes:
+            c.shapes(li).erase(s)
+        out.append((kind, p, save_top(ly, c, out_dir / str(i) / f"{top}.gds"),
+                    f"{len(hit)} contact(s) of the {what} removed"))
+        for q in hit:
+            c.shapes(li).insert(q)
+    return out
 
 
 def judge_ties(cell: str, spec, gds: Path, work: Path, dev: bool) -> list[Outcome]:
     from .netcheck import tie_faults
     from .netlist import top_subckt
-    ly, c = _load(gds, cell)
-    n = len(_ties(ly, c))
-    if n == 0:
-        return [Outcome(cell, "ties", "n/a", "no tie (no diffusion)")]
     pins = top_subckt(spec.cdl, cell).pins
     out = []
-    for i in range(n):
-        t = time.time()
-        dmg, what = damage_tie(gds, cell, i, work / cell / "ties" / str(i) / f"{cell}.gds")
+    t = time.time()
+    for i, (_, _, dmg, what) in enumerate(damage_ties(gds, cell, work / cell / "ties")):
         if dmg is None:     # a tie without contacts fails the undamaged cell's own LVS step
             out.append(Outcome(cell, "ties", "MISSED", what))
             continue
@@ -307,7 +315,8 @@ def judge_ties(cell: str, spec, gds: Path, work: Path, dev: bool) -> list[Outcom
             bad, det = _lvs_mismatch(cell, spec, dmg, work / cell / "ties" / str(i) / "lvs")
             det = f"LVS {det}"
         out.append(Outcome(cell, "ties", "caught" if bad else "MISSED", f"{what}: {det}", time.time() - t))
-    return out
+        t = time.time()
+    return out or [Outcome(cell, "ties", "n/a", "no tie (no diffusion)")]
 
 
 # ---- class 3: inputs swapped, or an inner node cut -------------------------------------------

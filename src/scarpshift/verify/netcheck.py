@@ -36,6 +36,12 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
 
+def _ties_of(act, psd, nw, poly):
+    """(substrate ties, well ties) from these layers (flat or an extractor's): Activ in pSD
+    outside NWell, Activ outside pSD in NWell, neither under GatPoly."""
+    return ((act & psd) - nw) - poly, ((act - psd) & nw) - poly
+
+
 def _read(gds: Path, top: str) -> tuple[kdb.Layout, kdb.Cell]:
     ly = kdb.Layout()
     ly.read(str(gds))
@@ -56,8 +62,7 @@ def _nets(ly: kdb.Layout, cell: kdb.Cell, through_wells: bool):
     l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, cell, []))
     reg = {n: l2n.make_layer(li(n), n) for n in ["Activ", "GatPoly", "pSD", "NWell", "Cont"] + METALS + VIAS}
     texts = {m: l2n.make_text_layer(li(f"{m}.text"), f"{m}_text") for m in METALS}
-    ptap = ((reg["Activ"] & reg["pSD"]) - reg["NWell"]) - reg["GatPoly"]
-    ntap = ((reg["Activ"] - reg["pSD"]) & reg["NWell"]) - reg["GatPoly"]
+    ptap, ntap = _ties_of(reg["Activ"], reg["pSD"], reg["NWell"], reg["GatPoly"])
     l2n.register(ptap, "ptap")
     l2n.register(ntap, "ntap")
     for lay in [ptap, ntap, reg["Cont"], reg["GatPoly"]] + [reg[n] for n in METALS + VIAS]:
@@ -113,7 +118,8 @@ def check(gds: Path, top: str, pins: list[str], must_join=()) -> tuple[bool, str
     return True, "nets " + ", ".join(f"{p}({nets[p]} rail{'s' if nets[p] > 1 else ''})" for p in pins)
 
 
-def _at(poly) -> str:
+def at(poly) -> str:
+    """Where a polygon is, as the checks name it: its lower left corner in um."""
     b = poly.bbox()
     return f"({b.left * tech.DBU:g}, {b.bottom * tech.DBU:g})"
 
@@ -123,10 +129,9 @@ def _flat(ly: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
 
 
 def tie_regions(ly: kdb.Layout, cell: kdb.Cell) -> tuple[kdb.Region, kdb.Region]:
-    """(substrate ties, well ties) of a cell, merged: Activ in pSD outside NWell, Activ
-    outside pSD in NWell, neither under GatPoly."""
-    act, psd, nw, poly = (_flat(ly, cell, n) for n in ("Activ", "pSD", "NWell", "GatPoly"))
-    return (((act & psd) - nw) - poly).merged(), (((act - psd) & nw) - poly).merged()
+    """(substrate ties, well ties) of a flat cell, merged."""
+    sub, well = _ties_of(*(_flat(ly, cell, n) for n in ("Activ", "pSD", "NWell", "GatPoly")))
+    return sub.merged(), well.merged()
 
 
 def tie_faults(gds: Path, top: str, pins: list[str], devices: bool, welltap: bool = False) -> list[str]:
@@ -144,27 +149,24 @@ def tie_faults(gds: Path, top: str, pins: list[str], devices: bool, welltap: boo
         if _names(net) & power:
             on_power += l2n.shapes_of_net(net, ntap, True)
 
-    def flat(name):
-        return _flat(ly, cell, name)
-
-    act, nw = flat("Activ"), flat("NWell")
+    act, nw = _flat(ly, cell, "Activ"), _flat(ly, cell, "NWell")
     sub_ties, well_ties = tie_regions(ly, cell)
-    faults = [f"substrate tie at {_at(p)} joins no ground pin ({', '.join(sorted(ground)) or 'none'}) "
+    faults = [f"substrate tie at {at(p)} joins no ground pin ({', '.join(sorted(ground)) or 'none'}) "
               f"through its own contacts" for p in sub_ties.not_interacting(on_ground).each()]
     if devices:
-        faults += [f"well tie at {_at(p)} has no contact"
-                   for p in well_ties.not_interacting(flat("Cont")).each()]
+        faults += [f"well tie at {at(p)} has no contact"
+                   for p in well_ties.not_interacting(_flat(ly, cell, "Cont")).each()]
         return faults
-    faults += [f"well tie at {_at(p)} joins no power pin ({', '.join(sorted(power)) or 'none'}) "
+    faults += [f"well tie at {at(p)} joins no power pin ({', '.join(sorted(power)) or 'none'}) "
                f"through its own contacts" for p in well_ties.not_interacting(on_power).each()]
-    faults += [f"diffusion at {_at(p)} is no tie (a cell without devices has ties only)"
+    faults += [f"diffusion at {at(p)} is no tie (a cell without devices has ties only)"
                for p in (act - sub_ties - well_ties).merged().each()]
     if welltap:
-        bnd = flat("prBoundary.boundary")
+        bnd = _flat(ly, cell, "prBoundary.boundary")
         if bnd.is_empty():
             faults.append("well-tap cell without prBoundary: no region to judge")
-        faults += [f"NWell at {_at(p)} is tied to no power pin (no well tie of its own joined to one)"
+        faults += [f"NWell at {at(p)} is tied to no power pin (no well tie of its own joined to one)"
                    for p in (nw & bnd).merged().each() if kdb.Region(p).interacting(on_power).is_empty()]
-        faults += [f"substrate region at {_at(p)} is tied to no ground pin (no substrate tie of its own joined to one)"
+        faults += [f"substrate region at {at(p)} is tied to no ground pin (no substrate tie of its own joined to one)"
                    for p in (bnd - nw).merged().each() if kdb.Region(p).interacting(on_ground).is_empty()]
     return faults
