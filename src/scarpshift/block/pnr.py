@@ -183,7 +183,7 @@ def run_orfs(flow: Path, libs: dict[str, Path], times: dict) -> None:
     for stage in STAGES:
         t0 = time.time()
         _say(f"ORFS {stage} ...")
-        rc = run(make + [stage], BUILD / f"orfs_{stage}.log", env=env, timeout=None)
+        rc = run(make + [stage], BUILD / f"orfs_{stage}.log", env=env)
         times[f"ORFS {stage}"] = time.time() - t0
         if rc != 0:
             tail = (BUILD / f"orfs_{stage}.log").read_text(errors="replace").splitlines()[-5:]
@@ -197,7 +197,7 @@ def openroad(script: str, log: Path, env: dict | None = None) -> str:
     exe = require("openroad", "install OpenROAD (ORFS) and put it on PATH")
     tcl = log.with_suffix(".tcl")
     tcl.write_text(script)
-    rc = run([exe, "-no_init", "-exit", str(tcl)], log, env=env, timeout=None)
+    rc = run([exe, "-no_init", "-exit", str(tcl)], log, env=env)
     text = log.read_text(errors="replace")
     if rc != 0:
         raise BlockError(f"{log}: openroad failed ({text.strip().splitlines()[-1] if text.strip() else rc})")
@@ -337,8 +337,7 @@ puts "SCARP_RELEASE_END"
     log = BUILD / f"sta_{tag}.log"
     tcl = log.with_suffix(".tcl")
     tcl.write_text(script + "puts SCARP_END\n")
-    rc = run([require("sta", "install OpenSTA (sta)"), "-no_init", "-no_splash", "-exit", str(tcl)], log,
-             timeout=None)
+    rc = run([require("sta", "install OpenSTA (sta)"), "-no_init", "-no_splash", "-exit", str(tcl)], log)
     text = log.read_text(errors="replace")
     if rc != 0 or "SCARP_END" not in text:
         raise BlockError(f"{log}: sta ended before the script's end ({text.strip().splitlines()[-1] if text.strip() else rc})")
@@ -450,7 +449,7 @@ def drc(gds: Path) -> dict:
     rd.mkdir(parents=True)
     cmd = [kit_python(), str(tech.kit_file(RUN_DRC)), f"--path={gds}", f"--topcell={TOP}",
            "--no_density", "--mp=1", f"--run_dir={rd}"]  # mp>1 is slower (RECIPES)
-    run(cmd, rd / "run.log", timeout=None)
+    run(cmd, rd / "run.log")
     dbs = sorted(rd.glob("*_full.lyrdb"))
     if not dbs:
         raise BlockError(f"{rd / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")
@@ -464,7 +463,7 @@ def lvs(gds: Path, cdl: Path, rd: Path | None = None) -> dict:
         shutil.rmtree(rd)
     rd.mkdir(parents=True)
     try:
-        ok, detail, db = kit_lvs(gds, cdl, TOP, rd, ("--run_mode=deep",), timeout=None)
+        ok, detail, db = kit_lvs(gds, cdl, TOP, rd, ("--run_mode=deep",))
     except ToolError as e:
         raise BlockError(str(e)) from None
     return {"match": ok, "detail": detail, "db": db}

@@ -207,7 +207,7 @@ def applied(sdc: Path, verilog: Path, top: str, work: Path) -> dict:
         f"read_sdc {sdc}\nwrite_sdc -no_timestamp {out}\nexit\n")
     log = work / "applied.log"
     run([require("sta", "install OpenSTA (sta)"), "-no_init", "-no_splash", "-exit", str(work / "applied.tcl")],
-        log, timeout=None)
+        log)
     if not out.is_file():
         raise SignoffError(f"{log}: OpenSTA wrote no SDC from {sdc}; read the log")
     return parse_written(out.read_text())

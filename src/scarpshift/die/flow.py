@@ -77,7 +77,7 @@ def sealring(out: Path) -> Path:
            "-rd", f"width={w:g}", "-rd", f"height={h:g}", "-rd", f"output={out}"]
     log = out.with_suffix(".log")
     with open(log, "w") as f:
-        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, timeout=600).returncode
+        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env).returncode
     if rc != 0 or not out.is_file():
         raise pnr.BlockError(f"{log}: the kit's sealring.py failed (rc {rc})")
     return out
@@ -96,7 +96,7 @@ def fill(gds: Path, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     log = out.with_suffix(".log")
     with open(log, "w") as f:
-        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env, timeout=3600).returncode
+        rc = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, env=env).returncode
     if rc != 0 or not out.is_file():
         raise pnr.BlockError(f"{log}: the kit's filler.py failed (rc {rc})")
     return out
@@ -186,7 +186,7 @@ def drc(gds: Path, density: bool, rd: Path) -> dict:
     # on a cell (RECIPES.md)
     cmd = [kit_python(), str(tech.kit_file(pnr.RUN_DRC)), f"--path={gds}", f"--topcell={TOP}",
            f"--mp={len(os.sched_getaffinity(0))}", f"--run_dir={rd}"] + ([] if density else ["--no_density"])
-    run(cmd, rd / "run.log", timeout=7200)
+    run(cmd, rd / "run.log")
     dbs = sorted(rd.glob("*_full.lyrdb"))
     if not dbs:
         raise pnr.BlockError(f"{rd / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")
@@ -265,7 +265,7 @@ def kit_io_lvs(census: dict, io_cdl_path: Path, rd: Path) -> dict[str, dict]:
         if d.exists():
             shutil.rmtree(d)
         d.mkdir(parents=True)
-        ok, detail, _ = kit_lvs(tech.kit_file(IO_GDS), io_cdl_path, name, d, ("--run_mode=deep",), timeout=1800)
+        ok, detail, _ = kit_lvs(tech.kit_file(IO_GDS), io_cdl_path, name, d, ("--run_mode=deep",))
         out[name] = {"match": ok, "detail": detail}
     return out
 

@@ -117,7 +117,7 @@ def esd_step(cn: str, work: Path, device: str = f"XD 0 K {ESD_DIODE}", models: s
                       f".temp {c.temp:g}", models, "VK K 0 0", device, ".control", "set noaskquit",
                       f"dc VK 0 {hi:g} {dv:g}", "wrdata iv.txt i(VK)", "echo RESULT done 1",
                       ".endc", ".end", ""])
-    simulate(deck, work, "esd", ["done"], timeout=120)
+    simulate(deck, work, "esd", ["done"])
     d = np.loadtxt(work / "iv.txt")
     v, i = d[:, 0], np.abs(d[:, 1])
     k = int(np.argmax(np.abs(np.diff(i))))
@@ -188,7 +188,7 @@ def en_source(cn: str) -> str:
 def ring(kind: str, cn: str, nets: dict[str, Path], work: Path) -> dict:
     t_stop = 40e-9
     w = work / f"ring_{kind}_{cn}"
-    simulate(ring_deck(kind, cn, nets, t_stop), w, "ring", ["done"], timeout=3600)
+    simulate(ring_deck(kind, cn, nets, t_stop), w, "ring", ["done"])
     return parse_ring(w, cn, t_stop)
 
 
@@ -201,7 +201,7 @@ def die_ring(kind: str, cn: str, nets: dict[str, Path], work: Path, results: Pat
     deck, info = dering.build_deck(kind, cn, results / "6_final.spef", results / "6_final.v", nets,
                                    tech.kit_file(KIT_STD), _head(cn, nets, RAMP), NPAIR, t_stop,
                                    en_source(cn))
-    simulate(deck, w, "ring", ["done"], timeout=3600)
+    simulate(deck, w, "ring", ["done"])
     r = parse_ring(w, cn, t_stop)
     r["deck"] = {k: info[k] for k in ("instances", "tied_high", "resistors", "capacitors")}
     r["wire_cap_ff"] = info["wire_cap_ff"]

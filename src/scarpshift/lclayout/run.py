@@ -56,8 +56,8 @@ def lclayout_netlist(cdl: Path, top: str, out: Path) -> Path:
 def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta", timeout: float = 600,
                  attempt: int = 0) -> Path:
     """lclayout on one cell; returns its raw GDS (``work/<top>.gds``). ``timeout`` is seconds
-    of CPU (load-independent, so the attempt that wins is the same on any machine load); the
-    wall clock gets ten times that as a safety net."""
+    of CPU (load-independent, so the attempt that wins is the same on any machine load); no
+    wall-clock limit."""
     py = venv_python()
     if not py.is_file():
         raise ToolError(f"{py}: lclayout venv missing; run `make setup` (it builds .venv-lclayout)")
@@ -71,7 +71,7 @@ def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta", timeout:
     prefix = ["setarch", platform.machine(), "-R"] if shutil.which("setarch") else []
     rc = run(prefix + [str(py), "-c", _MAIN, "--cell", top, "--netlist", str(net),
               "--tech", str(tech_file()), "--output-dir", str(work / "out"), "--placer", placer],
-             log, cwd=work, timeout=10 * timeout, cpu_limit=timeout,
+             log, cwd=work, cpu_limit=timeout,
              env={"SCARPSHIFT_SRC": str(repo_root() / "src"), "PYTHONPATH": "",
                   # lclayout walks sets of net names: a fixed hash seed makes its result repeatable
                   "PYTHONHASHSEED": "0",

@@ -44,7 +44,7 @@ def _spiceinit(work: Path) -> None:
     os.replace(tmp, dst)
 
 
-def simulate(deck: str, work: Path, name: str, expect: list[str], timeout: float = 3600) -> dict[str, float]:
+def simulate(deck: str, work: Path, name: str, expect: list[str], timeout: float | None = None) -> dict[str, float]:
     exe = require("ngspice", "install ngspice (with the kit's OSDI models) on PATH")
     work.mkdir(parents=True, exist_ok=True)
     _spiceinit(work)

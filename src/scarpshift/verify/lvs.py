@@ -73,14 +73,13 @@ def read_lvsdb(path: Path) -> tuple[bool, str]:
     return not bad, "; ".join(bad) or f"{n} circuit(s) match"
 
 
-def kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, args: tuple[str, ...] = (),
-            timeout: float | None = 1800) -> tuple[bool, str, Path]:
+def kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, args: tuple[str, ...] = ()) -> tuple[bool, str, Path]:
     """The kit's run_lvs.py on gds against cdl in run_dir (which must exist and be empty);
-    returns (match, detail, lvsdb); timeout None: no wall-clock limit. The lvsdb's verdict (pin pairs included) must agree with
+    returns (match, detail, lvsdb). The lvsdb's verdict (pin pairs included) must agree with
     the log's, or the run is an error to inspect, never a verdict."""
     cmd = [kit_python(), str(tech.kit_file(RUN_LVS)), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(cdl).resolve()}", f"--topcell={top}", *args, f"--run_dir={Path(run_dir).resolve()}"]
-    run(cmd, run_dir / "run.log", timeout=timeout)
+    run(cmd, run_dir / "run.log")
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise ToolError(f"{run_dir / 'run.log'}: run_lvs.py left no .lvsdb; read the log")

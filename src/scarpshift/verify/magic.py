@@ -42,7 +42,7 @@ def extract(gds: Path, top: str, work: Path) -> Extraction:
     work.mkdir(parents=True)
     (work / "extract.tcl").write_text(SCRIPT.format(gds=gds.resolve(), top=top))
     run([magic, "-dnull", "-noconsole", "-rcfile", str(tech.kit_file(MAGICRC)), "extract.tcl"],
-        work / "magic.log", cwd=work, timeout=600)
+        work / "magic.log", cwd=work)
     out = Extraction(work / f"{top}_lvs.spice", work / f"{top}_pex.spice")
     for p in (out.lvs, out.pex):
         if not p.is_file() or f"{top}" not in p.read_text(errors="replace"):

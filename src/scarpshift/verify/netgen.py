@@ -25,7 +25,7 @@ def compare(layout_spice: Path, cdl: Path, top: str, work: Path) -> NetgenResult
     if out.exists():
         out.unlink()
     run([netgen, "-batch", "lvs", f"{Path(layout_spice).resolve()} {top}", f"{sch.resolve()} {top}",
-         str(tech.kit_file(SETUP)), str(out.resolve())], work / "netgen.log", cwd=work, timeout=600)
+         str(tech.kit_file(SETUP)), str(out.resolve())], work / "netgen.log", cwd=work)
     if not out.is_file():
         raise ToolError(f"{work / 'netgen.log'}: netgen wrote no report; read the log")
     text = out.read_text(errors="replace")

@@ -42,14 +42,15 @@ def kit_python() -> str:
     return require(exe, "set SCARP_KIT_PYTHON to a Python that has the klayout module")
 
 
-def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float | None = 1800,
+def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float | None = None,
         env: dict | None = None, cpu_limit: float | None = None) -> int:
     """Run cmd, output to log; returns the exit code (callers judge results from files).
     cpu_limit (seconds of CPU, not of wall clock) stops a run the same way on a busy or an
-    idle machine, so a result chosen by it does not depend on the load. timeout None: no
-    wall-clock limit."""
+    idle machine, so a result chosen by it does not depend on the load. No wall-clock limit
+    unless a caller gives ``timeout`` (the kit DRC's retry of a hung run, the die's
+    receiver-array stall) or SCARP_TOOL_TIMEOUT is set."""
     log.parent.mkdir(parents=True, exist_ok=True)
-    # SCARP_TOOL_TIMEOUT caps every tool run (seconds); used by CI and by the timeout test
+    # SCARP_TOOL_TIMEOUT (seconds), when set, caps every tool run; the timeout test sets it
     if os.environ.get("SCARP_TOOL_TIMEOUT"):
         cap = float(os.environ["SCARP_TOOL_TIMEOUT"])
         timeout = cap if timeout is None else min(timeout, cap)

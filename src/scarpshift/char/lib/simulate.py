@@ -73,7 +73,7 @@ def model(name: str) -> LibCell:
     return lib_cell(cells.load(name), build_dir() / "char" / "model" / name)
 
 
-def _run(deck: str, work: Path, stem: str, names: list[str], timeout: float) -> dict[str, float]:
+def _run(deck: str, work: Path, stem: str, names: list[str]) -> dict[str, float]:
     """ngspice, unless the same deck (it names the netlist's hash) already ran to completion."""
     import re
     work = work / stem       # one folder per job: jobs of one cell never share .spiceinit
@@ -85,7 +85,7 @@ def _run(deck: str, work: Path, stem: str, names: list[str], timeout: float) -> 
             return res
         except (KeyError, ValueError):
             pass
-    return simulate(deck, work, stem, names, timeout=timeout)
+    return simulate(deck, work, stem, names)
 
 
 def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]:
@@ -98,9 +98,9 @@ def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]
         nodeset = None
         if cell.pads:   # the state reached after the pad went to its level (stimuli.leak_deck)
             deck, names, _ = leak_deck(cell, c, net, settle=True)
-            nodeset = _run(_stamp(deck, net), work, "leak_settle", names, 1800)
+            nodeset = _run(_stamp(deck, net), work, "leak_settle", names)
         deck, names, vectors = leak_deck(cell, c, net, nodeset=nodeset)
-        res = _run(_stamp(deck, net), work, "leak", names, 1800)
+        res = _run(_stamp(deck, net), work, "leak", names)
         return name, corner, what, {"leakage": leakage(cell, c, vectors, res)}, time.time() - t
     ai, row = (int(x) for x in what.split(":"))
     arc = cell.arcs[ai]
@@ -112,8 +112,7 @@ def _job(name: str, corner: str, what: str) -> tuple[str, str, str, dict, float]
     return name, corner, what, arc_tables(cell, arc, c, pts, res), time.time() - t
 
 
-def simulate_arc(cell: LibCell, arc, c, net: Path, work: Path, stem: str, make_points,
-                 timeout: float = 3600) -> tuple[list, dict]:
+def simulate_arc(cell: LibCell, arc, c, net: Path, work: Path, stem: str, make_points) -> tuple[list, dict]:
     """Run the points ``make_points(stretch)`` of one arc in one ngspice process.
 
     An edge that has not settled within its time (its output short of its 80 %, or of its
@@ -127,7 +126,7 @@ def simulate_arc(cell: LibCell, arc, c, net: Path, work: Path, stem: str, make_p
         pts = [p for p in make_points(stretch) if p.k in pending]
         deck, names = arc_deck(cell, arc, c, net, pts)
         try:
-            got = _run(_stamp(deck, net), work, stem if stretch == STRETCHES[0] else f"{stem}_x{stretch}", names, timeout)
+            got = _run(_stamp(deck, net), work, stem if stretch == STRETCHES[0] else f"{stem}_x{stretch}", names)
         except ToolError as e:
             if "out of interval" not in str(e) or stretch == STRETCHES[-1]:
                 raise

@@ -89,7 +89,7 @@ def _run_one(lib: Path, lef: Path, work: Path, our_cells: set[str]) -> StaResult
                 res.paths[f"{lib.name} u_{cell}/{p}"] = False
     tcl += ["exit"]
     (work / "run.tcl").write_text("\n".join(tcl) + "\n")
-    run([sta, "-no_init", "-no_splash", "-exit", "run.tcl"], res.log, cwd=work, timeout=600)
+    run([sta, "-no_init", "-no_splash", "-exit", "run.tcl"], res.log, cwd=work)
     log = res.log.read_text(errors="replace")
     if "SCARP read" not in log:
         raise ToolError(f"{res.log}: OpenSTA ran no command; read the log")

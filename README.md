@@ -392,6 +392,11 @@ sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
     run: 1113 s (setup 67, make all 375, make test 671).
 - A kit DRC run that hangs (seen once: KLayout's deep mode spinning on one thread for 16 min
   on a layout it checks in a minute elsewhere) times out after 900 s and is run once more.
+- No other tool run has a wall-clock limit (ngspice, Magic, netgen, OpenSTA, OpenROAD, ORFS,
+  the kit's LVS, filler and seal ring). Two limits in seconds remain: that DRC retry, and the
+  die's receiver-array run (`die/measure.py` RX_TIMEOUT, 900 s), which reports a run that
+  does not finish as a stall: there a verdict still depends on the machine's speed (not yet
+  replaced by a count). lclayout's attempts are bounded in CPU seconds.
 
 ## Tap spacing
 The kit's latch-up rules LU.a / LU.b (20 um in `sg13g2_tech_default.json`) bound the
