@@ -127,6 +127,21 @@ def test_ngspice_gives_results_and_reports_errors(tmp_path):
         simulate(deck.replace("R2 b 0 1k", "X9 b 0 nosuchsubckt"), tmp_path, "bad", ["vb"])
 
 
+def test_ngspice_point_limit_at_and_past_it(tmp_path):
+    """max_points is a count (ngspice's own ``stop after``): a transient that needs P time
+    points completes with the limit at P and is an error naming the limit at P - 1; a
+    deck without a .control block cannot take the limit."""
+    deck = ("* rc\nV1 a 0 PULSE(0 1 0 1n 1n 5n 12n)\nR1 a b 1k\nC1 b 0 1p\n.control\n"
+            "tran 10p 30n\nlet n = length(time)\necho RESULT n $&n\n.endc\n.end\n")
+    p = int(simulate(deck, tmp_path / "free", "rc", ["n"])["n"])
+    assert p > 100
+    assert simulate(deck, tmp_path / "at", "rc", ["n"], max_points=p)["n"] == p
+    with pytest.raises(ToolError, match=f"stopped at its limit of {p - 1} time points"):
+        simulate(deck, tmp_path / "past", "rc", ["n"], max_points=p - 1)
+    with pytest.raises(ValueError, match="one .control block"):
+        simulate("* x\nV1 a 0 1\nR1 a 0 1k\n.op\n.end\n", tmp_path / "nc", "x", [], max_points=10)
+
+
 def test_missing_tool_is_one_clear_error(monkeypatch, tmp_path, tiehi):
     spec, gds = tiehi
     monkeypatch.setenv("PATH", str(tmp_path))

@@ -111,19 +111,15 @@ def test_a_crashing_tool_is_named_and_leaves_no_stale_output(sandbox, tmp_path, 
     assert flow.reusable("scarp_tiehi") is None
 
 
-def test_a_tool_that_hangs_times_out(tmp_path, monkeypatch):
-    from scarpshift.layout.gds import write_gds
-    gds = write_gds(cells.load("scarp_tiehi"), tmp_path / "scarp_tiehi.gds")
-    monkeypatch.setenv("SCARP_KIT_PYTHON", _script(tmp_path, "sleep 30"))
-    monkeypatch.setenv("SCARP_TOOL_TIMEOUT", "1")
-    with pytest.raises(ToolError, match="timed out after 1 s"):
-        drc.run_drc(gds, "scarp_tiehi", tmp_path / "drc")
-    assert not list((tmp_path / "drc").glob("*.lyrdb"))
-
-
-def test_a_cpu_limit_stops_a_spinning_tool(tmp_path):
-    """lclayout attempts are limited in CPU seconds (not wall clock), so the same attempt
-    wins on a busy and an idle machine; a tool over its limit is one clear error."""
+def test_no_tool_run_has_a_limit_in_seconds():
+    """Limits are by count, never by seconds: the tool runner takes no time limit and no
+    source asks Python for one (subprocess/wait/communicate timeouts, RLIMIT_CPU, alarms)."""
+    import inspect
+    import re
     from scarpshift.verify.tools import run
-    with pytest.raises(ToolError, match="CPU limit of 1 s"):
-        run(["sh", "-c", "while :; do :; done"], tmp_path / "spin.log", timeout=60, cpu_limit=1)
+    assert set(inspect.signature(run).parameters) == {"cmd", "log", "cwd", "env"}
+    src = Path(cells.repo_root()) / "src" / "scarpshift"
+    pat = re.compile(r"\btimeout\s*=|RLIMIT_CPU|signal\.alarm|setitimer")
+    hits = [f"{f.relative_to(src)}:{i}" for f in sorted(src.rglob("*.py"))
+            for i, ln in enumerate(f.read_text().splitlines(), 1) if pat.search(ln)]
+    assert not hits, hits

@@ -67,6 +67,16 @@ def test_missing_lclayout_venv_is_a_clear_error(tmp_path, monkeypatch):
         lrun.run_lclayout(ROOT / "cells/scarp_inv_1/scarp_inv_1.cdl", "scarp_inv_1", tmp_path / "w")
 
 
+def test_an_lclayout_attempt_is_bounded_by_a_count(tmp_path):
+    """scarp_inv_8's smt placement needs a z3 call of about 3.4e7 resource units (measured,
+    lclayout.run.RLIMIT): with the default limit it completes, with 1e6 it fails and the
+    error names the count."""
+    cdl = ROOT / "cells/scarp_inv_8/scarp_inv_8.cdl"
+    assert lrun.run_lclayout(cdl, "scarp_inv_8", tmp_path / "ok", "smt").is_file()
+    with pytest.raises(ToolError, match="z3 rlimit 1000000"):
+        lrun.run_lclayout(cdl, "scarp_inv_8", tmp_path / "low", "smt", rlimit=1_000_000)
+
+
 def test_piece_without_rows_1_is_refused(tmp_path):
     d = tmp_path / "scarp_x"
     d.mkdir()

@@ -365,16 +365,17 @@ def test_esd_step_is_zero_with_nbv_1(tmp_path):
     assert s["step_a"] < 1e-13
 
 
-@pytest.mark.parametrize("msg", ["/usr/local/bin/ngspice: timed out after 900 s; see sq.log",
+@pytest.mark.parametrize("msg", ["sq.log: ngspice stopped at its limit of 100000 time points",
                                  "sq.log: ngspice error: doAnalyses: TRAN:  Timestep too small; time = 4.7e-09"])
 def test_rx_run_stall_is_reported_with_the_esd_step(tmp_path, monkeypatch, msg):
     real = measure.simulate
 
-    def fake(deck, work, name, expect, timeout=3600):
+    def fake(deck, work, name, expect, max_points=None):
         if name == "sq":
-            assert timeout == measure.RX_TIMEOUT
+            # the limit is a count: RX_POINTS_PER_STEP points per 2 ps step over 10 ns
+            assert max_points == measure.rx_points(4e-9, 2) == 20 * 5000
             raise ToolError(msg)
-        return real(deck, work, name, expect, timeout)
+        return real(deck, work, name, expect, max_points)
 
     monkeypatch.setattr(measure, "simulate", fake)
     with pytest.raises(measure.RxStall, match=r"steps from .* A at 7\d mV reverse bias"):
@@ -384,7 +385,7 @@ def test_rx_run_stall_is_reported_with_the_esd_step(tmp_path, monkeypatch, msg):
 
 
 def test_rx_run_other_errors_are_not_stalls(tmp_path, monkeypatch):
-    def fake(deck, work, name, expect, timeout=3600):
+    def fake(deck, work, name, expect, max_points=None):
         raise ToolError("sq.log: ngspice error: unknown subckt")
 
     monkeypatch.setattr(measure, "simulate", fake)

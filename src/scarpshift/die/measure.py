@@ -46,8 +46,10 @@ RES = {"tt": "res_typ", "ss": "res_wcs", "ff": "res_bcs"}   # cornerRES.lib sect
 #: the kit's secondary-protection diode on padres (sg13g2_io.spi, sg13g2_SecondaryProtection:
 #: XDN iovss core dantenna l=3.1um w=0.64um)
 ESD_DIODE = "dantenna l=3.1u w=0.64u"
-#: wall-clock limit of one receiver-array run (s); see _rx_run
-RX_TIMEOUT = 900
+#: limit of one receiver-array run, by count: time points per print step (rx_span's step) of
+#: its span; see _rx_run. Runs that finish take about one (5032 points for the 5000 steps of
+#: the 10 ns delay run, tt and ss); a stall takes ~1e-15 s steps, 2000 per 2 ps step.
+RX_POINTS_PER_STEP = 20
 
 
 MODELS = "libs.tech/ngspice/models"
@@ -233,10 +235,22 @@ def parse_ring(w: Path, cn: str, t_stop: float, t_en: float = T_EN + 50e-12) -> 
             "pair_ps": float(np.mean(dly)) / NPAIR * 1e12, "cycles": len(per)}
 
 
+def rx_span(period: float, n: int) -> tuple[float, float, float]:
+    """(pad edge, tran print step, tran stop) of a receiver-array run of n periods."""
+    edge = min(100e-12, period / 10)
+    return edge, min(edge / 10, 2e-12), (n + 0.5) * period
+
+
+def rx_points(period: float, n: int) -> int:
+    """The run's limit in time points: RX_POINTS_PER_STEP per print step of its span."""
+    _, step, stop = rx_span(period, n)
+    return int(round(RX_POINTS_PER_STEP * stop / step))
+
+
 def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int, dio: Path | str = "cornerDIO.lib") -> str:
     """dio: the cornerDIO.lib to read (esd_lib's copy, or the kit's by name)."""
     s = supplies(cn)
-    edge = min(100e-12, period / 10)
+    edge, step, stop = rx_span(period, n)
     lines = _head(cn, {"scarp_rxtol3": nets["scarp_rxtol3"]})
     # the pad's resistors (rppd) and diodes need the kit's resistor and diode corners
     lines.insert(2, f".lib cornerRES.lib {RES[cn]}\n.lib {dio} dio_{cn}")
@@ -254,25 +268,26 @@ def rx_deck(cn: str, nets: dict[str, Path], period: float, n: int, dio: Path | s
         lines.append(f"Xa{g} a{g} {ins} VDD VSS sg13g2_and4_1")
         lines.append(f"Xo{g} o{g} {ins} VDD VSS sg13g2_or4_1")
     lines += [".control", "set noaskquit", "option method=gear",
-              f"tran {min(edge / 10, 2e-12):.3e} {(n + 0.5) * period:.4e}",
+              f"tran {step:.3e} {stop:.4e}",
               "wrdata sq.txt v(BOND) " + " ".join(f"v(d{i})" for i in range(NRX)) + " v(STRESS)",
-              "echo RESULT done 1",
+              "let npts = length(time)", "echo RESULT points $&npts", "echo RESULT done 1",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def _rx_run(cn, nets, work, period, n, fwd: list | None = None):
-    """One square-wave run. A run that ngspice does not finish in RX_TIMEOUT, or gives up on
-    with "Timestep too small", is reported as a stall with the kit dantenna's current step
-    (esd_step) in the message: ngspice cannot step the diode's internal rs node over that step
+    """One square-wave run. A run that ngspice does not finish within its count of time
+    points (rx_points), or gives up on with "Timestep too small", is reported as a stall with
+    the kit dantenna's current step (esd_step) in the message: ngspice cannot step the diode's internal rs node over that step
     and its diffusion-charge step (time steps of 1e-15 s from then on, or the time-step
     error, reports/die.md), so waiting longer does not help. The deck reads esd_lib's copy of
     the diode cards; fwd collects the run's largest forward bias on the pad's diodes (V: the
     bond node or padres above VDDH or below VSS)."""
     try:
-        simulate(rx_deck(cn, nets, period, n, esd_lib(work)), work, "sq", ["done"], timeout=RX_TIMEOUT)
+        simulate(rx_deck(cn, nets, period, n, esd_lib(work)), work, "sq", ["done"],
+                 max_points=rx_points(period, n))
     except ToolError as e:
-        if "timed out" not in str(e) and "Timestep too small" not in str(e):
+        if "stopped at its limit" not in str(e) and "Timestep too small" not in str(e):
             raise
         s = esd_step(cn, work / "esd")
         raise RxStall(f"{work}: ngspice did not finish the receiver-array deck ({e}); "

@@ -16,7 +16,14 @@ from pathlib import Path
 from ..verify.netlist import top_subckt
 from ..verify.tools import ToolError, run
 
-_MAIN = "import sys; from lclayout.standalone import main; sys.argv[0] = 'lclayout'; sys.exit(main())"
+# z3's rlimit (SCARP_Z3_RLIMIT): its deterministic resource count per solver call, the same
+# on any machine at any load
+_MAIN = ("import os, sys, z3; z3.set_param('rlimit', int(os.environ['SCARP_Z3_RLIMIT'])); "
+         "from lclayout.standalone import main; sys.argv[0] = 'lclayout'; sys.exit(main())")
+#: z3 resource count per solver call of one lclayout attempt (the smt placer; meta placements
+#: call no solver). Measured here at attempt 0: scarp_inv_8 33,558,455 (one less fails),
+#: scarp_predrv_1 3,937,166; about 9x the largest, as the 90 CPU-seconds it replaces were.
+RLIMIT = 300_000_000
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 
@@ -53,11 +60,12 @@ def lclayout_netlist(cdl: Path, top: str, out: Path) -> Path:
     return out
 
 
-def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta", timeout: float = 600,
+def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta", rlimit: int = RLIMIT,
                  attempt: int = 0) -> Path:
-    """lclayout on one cell; returns its raw GDS (``work/<top>.gds``). ``timeout`` is seconds
-    of CPU (load-independent, so the attempt that wins is the same on any machine load); no
-    wall-clock limit."""
+    """lclayout on one cell; returns its raw GDS (``work/<top>.gds``). Its limits are counts,
+    never seconds: ``rlimit`` bounds each z3 call (the smt placer), lclayout's own counts bound
+    the rest (Euler tours found, router iterations), so the attempt that wins does not
+    depend on the machine or its load."""
     py = venv_python()
     if not py.is_file():
         raise ToolError(f"{py}: lclayout venv missing; run `make setup` (it builds .venv-lclayout)")
@@ -71,8 +79,8 @@ def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta", timeout:
     prefix = ["setarch", platform.machine(), "-R"] if shutil.which("setarch") else []
     rc = run(prefix + [str(py), "-c", _MAIN, "--cell", top, "--netlist", str(net),
               "--tech", str(tech_file()), "--output-dir", str(work / "out"), "--placer", placer],
-             log, cwd=work, cpu_limit=timeout,
-             env={"SCARPSHIFT_SRC": str(repo_root() / "src"), "PYTHONPATH": "",
+             log, cwd=work,
+             env={"SCARP_Z3_RLIMIT": str(int(rlimit)), "SCARPSHIFT_SRC": str(repo_root() / "src"), "PYTHONPATH": "",
                   # lclayout walks sets of net names: a fixed hash seed makes its result repeatable
                   "PYTHONHASHSEED": "0",
                   # a different (but fixed) environment size per attempt moves the addresses,
@@ -82,5 +90,6 @@ def run_lclayout(cdl: Path, top: str, work: Path, placer: str = "meta", timeout:
     if rc != 0 or not gds.is_file():
         text = log.read_text(errors="replace")
         err = re.findall(r"(?m)^.*(?:ERROR|Error|Exception).*$", text)
-        raise ToolError(f"{log}: lclayout failed for {top} ({err[-1].strip()[:160] if err else f'exit {rc}'})")
+        raise ToolError(f"{log}: lclayout failed for {top} ({err[-1].strip()[:160] if err else f'exit {rc}'}; "
+                        f"z3 rlimit {int(rlimit)})")
     return gds

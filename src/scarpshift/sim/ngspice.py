@@ -19,6 +19,7 @@ SPICEINIT = "libs.tech/ngspice/.spiceinit"
 #: burnt the cores the other needed. Passive waiting gives 1.3 s for the pair.
 OMP_ENV = {"OMP_WAIT_POLICY": "PASSIVE"}
 _RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)", re.M)
+_INTERRUPTED = re.compile(r"simulation interrupted", re.I)
 _ERROR = re.compile(r"^\s*(Error|ERROR)\b.*$|^.*(fatal error|Simulation interrupted|singular matrix|"
                     r"Timestep too small|could not find|unknown subckt).*$", re.M | re.I)
 
@@ -44,16 +45,26 @@ def _spiceinit(work: Path) -> None:
     os.replace(tmp, dst)
 
 
-def simulate(deck: str, work: Path, name: str, expect: list[str], timeout: float | None = None) -> dict[str, float]:
+def simulate(deck: str, work: Path, name: str, expect: list[str], max_points: int | None = None) -> dict[str, float]:
+    """Run deck in work; returns its RESULT values. max_points: a limit by count, never by
+    seconds: ngspice's own breakpoint (``stop after N``, first line of the .control block)
+    halts the analysis at its Nth time point, and a run it halted before its end is an error
+    naming the limit (a run that ends at exactly N points is complete)."""
     exe = require("ngspice", "install ngspice (with the kit's OSDI models) on PATH")
+    if max_points is not None:
+        if deck.count("\n.control\n") != 1:
+            raise ValueError(f"deck {name}: max_points needs one .control block")
+        deck = deck.replace("\n.control\n", f"\n.control\nstop after {int(max_points)}\n")
     work.mkdir(parents=True, exist_ok=True)
     _spiceinit(work)
     path = work / f"{name}.sp"
     path.write_text(deck)
     log = work / f"{name}.log"
-    run([exe, "-b", path.name], log, cwd=work, timeout=timeout,
+    run([exe, "-b", path.name], log, cwd=work,
         env={"PDK": "ihp-sg13g2", "PDK_ROOT": str(tech.pdk_root().parent), **OMP_ENV})
     text = log.read_text(errors="replace")
+    if max_points is not None and _INTERRUPTED.search(text):
+        raise ToolError(f"{log}: ngspice stopped at its limit of {int(max_points)} time points")
     err = _ERROR.search(text)
     if err:
         raise ToolError(f"{log}: ngspice error: {err.group(0).strip()[:160]}")

@@ -14,8 +14,7 @@ from .. import tech
 from .tools import ToolError, kit_python, require_gds_top, run
 
 RUN_DRC = "libs.tech/klayout/tech/drc/run_drc.py"
-DRC_ATTEMPTS = 3     # see run_drc: KLayout was seen to hang or crash on a good layout
-DRC_ATTEMPT_S = 900  # a cell or a small array: 15-200 s here, even on 2 loaded cores
+DRC_ATTEMPTS = 3     # see run_drc: KLayout was seen to crash on a good layout
 
 
 @dataclass
@@ -52,18 +51,19 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
     script = tech.kit_file(RUN_DRC)
     cmd = [kit_python(), str(script), f"--path={gds.resolve()}", f"--topcell={top}", "--no_density",
            "--mp=1", f"--run_dir={run_dir.resolve()}"]
-    # KLayout's deep-mode DRC was seen to hang (one thread spinning, no log line for 16 min)
-    # and to crash (exit 11 in the sg13g2_maximal table) on a strap abutment array that it
-    # checks cleanly in 1-2 min on other runs of the same GDS. A run that times out or
-    # leaves no report is started again from scratch, at most DRC_ATTEMPTS times in all;
-    # the verdict is only ever read from a complete report, never assumed.
+    # KLayout's deep-mode DRC was seen to crash (exit 11 in the sg13g2_maximal table) on a
+    # strap abutment array that it checks cleanly in 1-2 min on other runs of the same GDS.
+    # A run that crashes or leaves no report is started again from scratch, at most
+    # DRC_ATTEMPTS times in all (a count; no run has a limit in seconds: one seen to hang,
+    # a thread spinning for 16 min, is waited for); the verdict is only ever read from a
+    # complete report, never assumed.
     dbs: list[Path] = []
     for attempt in range(1, DRC_ATTEMPTS + 1):
         why = ""
         try:
-            run(cmd, run_dir / "run.log", timeout=DRC_ATTEMPT_S)
+            run(cmd, run_dir / "run.log")
         except ToolError as e:
-            if "timed out" not in str(e) and "crashed" not in str(e):
+            if "crashed" not in str(e):
                 raise
             why = str(e)
         dbs = sorted(run_dir.glob("*_full.lyrdb"))

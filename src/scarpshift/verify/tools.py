@@ -42,45 +42,17 @@ def kit_python() -> str:
     return require(exe, "set SCARP_KIT_PYTHON to a Python that has the klayout module")
 
 
-def run(cmd: list[str], log: Path, cwd: Path | None = None, timeout: float | None = None,
-        env: dict | None = None, cpu_limit: float | None = None) -> int:
+def run(cmd: list[str], log: Path, cwd: Path | None = None, env: dict | None = None) -> int:
     """Run cmd, output to log; returns the exit code (callers judge results from files).
-    cpu_limit (seconds of CPU, not of wall clock) stops a run the same way on a busy or an
-    idle machine, so a result chosen by it does not depend on the load. No wall-clock limit
-    unless a caller gives ``timeout`` (the kit DRC's retry of a hung run, the die's
-    receiver-array stall) or SCARP_TOOL_TIMEOUT is set."""
+    No limit in seconds: a run is bounded by the tool's own counts (ngspice's ``stop after``,
+    z3's rlimit) where its caller sets them."""
     log.parent.mkdir(parents=True, exist_ok=True)
-    # SCARP_TOOL_TIMEOUT (seconds), when set, caps every tool run; the timeout test sets it
-    if os.environ.get("SCARP_TOOL_TIMEOUT"):
-        cap = float(os.environ["SCARP_TOOL_TIMEOUT"])
-        timeout = cap if timeout is None else min(timeout, cap)
     with open(log, "w") as f:
         try:
-            pre = None
-            if cpu_limit:
-                import resource
-                lim = int(cpu_limit)
-                pre = lambda: resource.setrlimit(resource.RLIMIT_CPU, (lim, lim + 5))  # noqa: E731
-            # own process group, so a time-out stops the tool's children too (run_drc.py
-            # starts klayout through a shell; a hung klayout would otherwise keep spinning)
-            p = subprocess.Popen(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd,
-                                 env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL,
-                                 preexec_fn=pre, start_new_session=True)
-            try:
-                p.wait(timeout=timeout)
-            except subprocess.TimeoutExpired:
-                import signal as _sig
-                try:
-                    os.killpg(p.pid, _sig.SIGKILL)
-                except ProcessLookupError:
-                    pass
-                p.wait()
-                raise ToolError(f"{cmd[0]}: timed out after {timeout:.0f} s; see {log}") from None
+            p = subprocess.run(cmd, stdout=f, stderr=subprocess.STDOUT, cwd=cwd,
+                               env={**os.environ, **(env or {})}, stdin=subprocess.DEVNULL)
         except OSError as e:
             raise ToolError(f"{cmd[0]}: could not start ({e}); check the installation") from None
-    import signal
-    if cpu_limit and p.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
-        raise ToolError(f"{cmd[0]}: stopped at its CPU limit of {cpu_limit:.0f} s; see {log}")
     if p.returncode < 0:   # killed by a signal: a crash, whatever files it left
         raise ToolError(f"{cmd[0]}: crashed (signal {-p.returncode}); see {log}")
     return p.returncode

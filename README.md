@@ -180,8 +180,8 @@ with klayout.db (the kit rows' NWell, a pSD band, rail taps, Metal1 end caps and
 same-net poly gaps, rectangular pins; width to whole sites) and every piece then goes
 through the kit's DRC and LVS, Magic + netgen and the extracted logic test like any cell;
 lclayout's own LVS is not trusted. lclayout is not repeatable run to run, so each piece
-gets a few time-limited attempts (`params.attempts`, `attempt_seconds`). In the LEF the
-pieces sit on the kit's `CoreSite`; inside our cells `scarpshift.lclayout.place` puts them
+gets a few attempts, each bounded by a count (`params.attempts`, `attempt_rlimit`). In the
+LEF the pieces sit on the kit's `CoreSite`; inside our cells `scarpshift.lclayout.place` puts them
 in the lower row upright or the upper row mirrored (tested DRC-clean both ways).
 
 ## The double-height template
@@ -390,13 +390,18 @@ sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
     make test 835 (396 passed); the routed block alone 343 s.
   - main at 6c87652 (the rate faults added: 397 tests), `taskset -c 2-7` beside the 2-core
     run: 1113 s (setup 67, make all 375, make test 671).
-- A kit DRC run that hangs (seen once: KLayout's deep mode spinning on one thread for 16 min
-  on a layout it checks in a minute elsewhere) times out after 900 s and is run once more.
-- No other tool run has a wall-clock limit (ngspice, Magic, netgen, OpenSTA, OpenROAD, ORFS,
-  the kit's LVS, filler and seal ring). Two limits in seconds remain: that DRC retry, and the
-  die's receiver-array run (`die/measure.py` RX_TIMEOUT, 900 s), which reports a run that
-  does not finish as a stall: there a verdict still depends on the machine's speed (not yet
-  replaced by a count). lclayout's attempts are bounded in CPU seconds.
+- Limits are counts, never seconds: no tool run has a time limit (`verify.tools.run` takes
+  none, and test_26 fails on any `timeout=`, RLIMIT_CPU or alarm in the sources). A kit DRC
+  run that crashes or leaves no report is run again, at most 3 times in all; one seen to hang
+  (KLayout's deep mode spinning on one thread for 16 min on a layout it checks in a minute
+  elsewhere) is waited for. The die's receiver-array run may take at most 20 time points
+  per 2 ps print step of its span (ngspice's own `stop after`, `measure.rx_points`; runs
+  that finish take about one) and reports a run past it as a stall. An lclayout attempt is
+  bounded by z3's resource count per solver call (`params.attempt_rlimit`, default 3e8;
+  scarp_inv_8's smt placement needs 3.4e7) and by lclayout's own counts (200 Euler tours
+  per graph, 1000 PathFinder router iterations), so the attempt used does not depend on the
+  machine's speed or load; those counts can still mean a long run (scarp_inv_8's cell.yaml:
+  its meta placement did not finish in 600 s, hence `placer: smt`).
 
 ## Tap spacing
 The kit's latch-up rules LU.a / LU.b (20 um in `sg13g2_tech_default.json`) bound the
