@@ -312,7 +312,7 @@ def cmd_libcheck(a) -> int:
     jobs = libcheck.plan(Path(a.lib), _names(a.cells) if a.cells else None, points)
     print(f"scarp libcheck: {a.lib}, {len(jobs)} run(s)", flush=True)
     rows = libcheck.run(jobs, log=lambda m: print(m, flush=True))
-    bad = [r for r in rows if not r.ok]
+    bad = libcheck.failed(rows)
     for r in bad:
         print("  FAIL " + r.line())
     table = libcheck.summary(rows)

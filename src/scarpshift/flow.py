@@ -107,19 +107,11 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
             r.sim = ("PASS " if not bad else "FAIL ") + "; ".join(f"{lv.corner}: {lv.note}" for lv in levels)
             r.steps["sim"] = time.time() - t; _say(name, f"dc test {'PASS' if not bad else 'FAIL'}", t)
         if "sim" in steps and spec.raw.get("logic"):
-            from .sim.logic import check_logic
-            from .sim.tristate import check_tristate
             t = time.time()
-            if spec.raw["logic"].get("inout"):  # a tri-state pad: driven and released vectors
-                lres = check_tristate(spec, p["pex"], p["sim"] / "logic")
-            else:
-                lres = check_logic(spec, p["pex"], p["sim"] / "logic")
-            bad = [x for x in lres if not x.ok]
-            text = "; ".join(f"{x.corner}: {x.note}" + (f" ({x.released} with the pad released)"
-                                                        if hasattr(x, "released") else "") for x in lres)
-            r.sim = ("FAIL " if bad or r.sim.startswith("FAIL") else "PASS ") + \
+            ok, text = logic_step(spec, p["pex"], p["sim"] / "logic")
+            r.sim = ("FAIL " if not ok or r.sim.startswith("FAIL") else "PASS ") + \
                 (r.sim.split(" ", 1)[1] + "; " if r.sim not in ("n/a", "") else "") + text
-            r.steps["logic"] = time.time() - t; _say(name, f"logic test {'PASS' if not bad else 'FAIL'}", t)
+            r.steps["logic"] = time.time() - t; _say(name, f"logic test {'PASS' if ok else 'FAIL'}", t)
     except (ToolError, cells.CellError, ValueError, OSError) as e:
         r.error = str(e).splitlines()[0]
     except Exception as e:  # a bug: keep the trace, fail the cell
@@ -135,6 +127,20 @@ def run_cell(name: str, steps=("gds", "drc", "lvs", "pex", "sim")) -> CellResult
         r.stamp, r.gds_sha, r.pex_sha = stamp, file_hash(p["gds"]), file_hash(p["pex"])
         record(r)
     return r
+
+
+def logic_step(spec, netlist: Path, work: Path) -> tuple[bool, str]:
+    """The extracted netlist against the cell's model at every corner its cell.yaml names (a
+    three-state pad: driven and released vectors): (every corner matched, one note per corner)."""
+    from .sim.logic import check_logic
+    from .sim.tristate import check_tristate
+    if spec.raw["logic"].get("inout"):
+        lres = check_tristate(spec, netlist, work)
+    else:
+        lres = check_logic(spec, netlist, work)
+    text = "; ".join(f"{x.corner}: {x.note}" + (f" ({x.released} with the pad released)"
+                                                if hasattr(x, "released") else "") for x in lres)
+    return all(x.ok for x in lres), text
 
 
 ALL_STEPS = ("gds", "drc", "lvs", "pex", "sim")

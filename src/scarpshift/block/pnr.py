@@ -344,6 +344,16 @@ puts "SCARP_RELEASE_END"
     res = {"log": log, "corner": corner.name, "ours": corner.ours, "rules": corner.rules.name,
            "alternative": corner.alternative, "kit_libs": [p.name for p in corner.kit_libs],
            "our_lib": str(libs[corner.ours])}
+    res.update(read_sta(text, log))
+    return res
+
+
+def read_sta(text: str, log: Path) -> dict:
+    """What the sign-off STA script of :func:`sta` printed: worst setup and hold slack (wns,
+    wns_hold; None if not a number), every slew / capacitance / fanout violator with the counts
+    (the slew and capacitance ones must agree with OpenSTA's own), the reason of each violator
+    that goes once the three-state disable arcs are out, the paths through our cells."""
+    res: dict = {}
     for key in ("WNS", "WNS_HOLD"):
         m = re.search(rf"^SCARP_{key} (\S+)", text, re.M)
         res[key.lower()] = float(m.group(1)) if m and _isnum(m.group(1)) else None
@@ -611,6 +621,12 @@ def summary_table(r: BlockResult) -> str:
 
 
 def ok(r: BlockResult) -> bool:
-    return (not r.missing and r.drc.get("errors") == 0 and r.lvs.get("match")
+    """Every row cell placed, kit DRC 0, kit LVS a match, and the STA run at every sign-off
+    corner of the kit (signoff.corners: no more, no fewer) with setup and hold slack >= 0 and
+    every violator explained."""
+    from . import signoff
+    signed = sorted((s["corner"], s["alternative"]) for s in r.sta.values())
+    kit = sorted((c.name, c.alternative) for c in signoff.corners())
+    return (not r.missing and r.drc.get("errors") == 0 and r.lvs.get("match") and signed == kit
             and all(s["wns"] is not None and s["wns"] >= 0 and s["wns_hold"] is not None and s["wns_hold"] >= 0
                     and all(v[:2] in s["reasons"] for v in s["violators"]) for s in r.sta.values()))

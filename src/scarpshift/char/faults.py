@@ -136,6 +136,23 @@ def damage(spec, fault: dict, out: Path) -> Path:
     return save_top(ly, cell, out)
 
 
+def verdict(spec, fault: dict, net: Path, work: Path, corners=("tt",), name: str | None = None) -> FaultResult:
+    """A fault judged on the damaged cell's netlist: caught when the check its ``expect`` names
+    fails the cell for that reason (a failure of the overstress modes at `corners` that starts
+    with it; ``rate``: the receiver bench at ``rate_ghz``, tt, fails)."""
+    want = str(fault["expect"])
+    name = name or fault.get("name", "fault")
+    if want == "rate":
+        from . import rxbench
+        rate = float(fault["rate_ghz"])
+        why = rxbench.verdict_at(spec, net, work / "bench", "tt", rate * 1e9)
+        return FaultResult(name, want, bool(why), [f"tt/bench at {rate:g} GHz: {why}"] if why else [])
+    res = overstress.run(spec, net, work / "sim", corners)
+    reasons = [x for r in res for x in r.failures]
+    caught = any(x.startswith(want) for x in reasons)
+    return FaultResult(name, want, caught, [f"{r.corner}/{r.mode}: {x}" for r in res for x in r.failures])
+
+
 def run(spec, work: Path, corners=("tt",)) -> list[FaultResult]:
     faults = spec.raw.get("faults")
     if not faults:
@@ -165,18 +182,7 @@ def run(spec, work: Path, corners=("tt",)) -> list[FaultResult]:
         if spec.raw.get("pex_merge"):  # as the flow does for this cell: fingers merged, names kept where they match
             from ..verify.merge import merge
             net = merge(ex.pex, spec.cdl, spec.name, d / f"{spec.name}_merged.spice", strict=False)
-        want = str(f["expect"])
-        if want == "rate":
-            from . import rxbench
-            rate = float(f["rate_ghz"])
-            why = rxbench.verdict_at(spec, net, d / "bench", "tt", rate * 1e9)
-            return FaultResult(f.get("name", f"fault {k + 1}"), want, bool(why),
-                               [f"tt/bench at {rate:g} GHz: {why}"] if why else [])
-        res = overstress.run(spec, net, d / "sim", corners)
-        reasons = [x for r in res for x in r.failures]
-        caught = any(x.startswith(want) for x in reasons)
-        return FaultResult(f.get("name", f"fault {k + 1}"), want, caught,
-                           [f"{r.corner}/{r.mode}: {x}" for r in res for x in r.failures])
+        return verdict(spec, f, net, d, corners, f.get("name", f"fault {k + 1}"))
 
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(max_workers=len(faults)) as ex_:   # faults side by side

@@ -30,6 +30,15 @@ KIT_IO_GDS = "libs.ref/sg13g2_io/gds/sg13g2_io.gds"
 SKY130 = ("sky130_fd_sc_hvl__lsbuflv2hv_1", 1.364, 0.506, 86.0)   # quoted: ns rise, ns fall, um^2
 
 
+GOAL_NS = 0.35          # scarp_lsup_hv_1 at tt, both edges, 10 fF
+GOAL_AREA_UM2 = 65.0
+
+
+def goal_met(arc, area_um2: float) -> bool:
+    """scarp_lsup_hv_1's goal: at most GOAL_NS both edges (its tt arc) and at most GOAL_AREA_UM2."""
+    return max(arc.tp_rise, arc.tp_fall) <= GOAL_NS * 1e-9 and area_um2 <= GOAL_AREA_UM2
+
+
 # the cells of issue 5: thick-oxide shifters and isolation cells, found by name
 BENCH = re.compile(r"scarp_(ls(up|dn|en)_hv|iso(lo|hi))_\d+$")
 
@@ -242,10 +251,10 @@ def run(work: Path | None = None) -> str:
     for name, area, res in rows:
         if name == "scarp_lsup_hv_1":
             a = res[0][2]
-            met = max(a.tp_rise, a.tp_fall) <= 0.35e-9 and area <= 65.0
+            met = goal_met(a, area)
             goal = [f"Measured: {a.tp_rise * 1e9:.3f}/{a.tp_fall * 1e9:.3f} ns at tt, {area:.1f} um^2: "
                     f"goal {'met' if met else 'NOT met'}."]
-    md += ["", "Goal for scarp_lsup_hv_1: <= 0.35 ns both edges at tt, <= 65 um^2.", *goal, "",
+    md += ["", f"Goal for scarp_lsup_hv_1: <= {GOAL_NS:g} ns both edges at tt, <= {GOAL_AREA_UM2:g} um^2.", *goal, "",
            *series_table(*run_series(work / "series")),
            "Notes:",
            "- scarp_lsup_hv_1 has no 1.2 V inverter: MNB (gate VDD, source A) pulls Q while A is low,",

@@ -29,6 +29,7 @@ from pathlib import Path
 from ..cells import CellError
 from ..sim.corners import Corner, corner
 from ..sim.ngspice import header, simulate, subckt_pins
+from ..judge import past
 from .overstress import _volts
 
 DESCRIPTION = ("Magic-extracted netlist. The pad is held at the opposite level by a 50 ohm driver while the supplies "
@@ -127,10 +128,10 @@ def run_case(spec, netlist: Path, work: Path, c: Corner, pin: str, low: bool, oh
     # through the resistor into the pull source: positive = the cell sources into its pad
     r = PullResult(c.name, pin, pulled, ohm, cpad_pf, tr["v_end"], tr["i_end"], dc["v_dc"], dc["i_dc"])
     for what, v, i in (("end of transient", r.v_end, r.i_end), ("DC", r.v_dc, r.i_dc)):
-        if abs(v - pulled) > tol:
+        if past(abs(v - pulled), tol):     # at the limit passes (|3.63 - 3.3| is 0.33000000000000007)
             r.failures.append(f"input current: {pin} pulled to {pulled:g} V through {ohm:g} ohm sits at {v:.3f} V "
                               f"({what}), more than {tol:.2f} V off")
-        if abs(i) > imax:
+        if past(abs(i), imax):
             r.failures.append(f"input current: {pin} pulled to {pulled:g} V through {ohm:g} ohm: "
                               f"{abs(i) * 1e6:.2f} uA ({what}) > {imax * 1e6:g} uA")
     return r

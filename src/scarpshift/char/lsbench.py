@@ -23,6 +23,11 @@ CELL = "scarp_lsup3_lv"
 GOAL_NS = 0.6
 
 
+def goal_met(arc) -> bool:
+    """At most GOAL_NS both edges (the tt arc)."""
+    return max(arc.tp_rise, arc.tp_fall) <= GOAL_NS * 1e-9
+
+
 def corners_bench() -> list[Corner]:
     return [corner("tt"), corner("ss")]
 
@@ -68,7 +73,7 @@ def run(work: Path | None = None) -> str:
                       f"{a.tp_fall * 1e9:.3f} | {a.tr_out * 1e9:.3f}/{a.tf_out * 1e9:.3f} | "
                       f"{a.leakage * 1e9:.3f} | {area:.1f} |")
     a = rows[0][3][0][2]
-    met = max(a.tp_rise, a.tp_fall) <= GOAL_NS * 1e-9
+    met = goal_met(a)
     md += ["", f"Goal for {CELL}: <= {GOAL_NS} ns both edges at tt.",
            f"Measured: {a.tp_rise * 1e9:.3f}/{a.tp_fall * 1e9:.3f} ns at tt: goal {'met' if met else 'NOT met'}.", ""]
     text = "\n".join(md) + "\n"

@@ -9,16 +9,19 @@ nodeset, every source at its final level); DC above the device's limit fails. A 
 a supply like an input (``VDD: [1, 1, 0]``: the domain switched off after the other edges, in
 that order); the DC point then has it at its last level. Transient peaks over the run are
 reported, never failed. Also failed: static supply current above the cell's stated limit,
-a node that has not settled by the end, and an expected level (output or internal node)
-not reached within its stated time after the last input edge.
+and an expected level (output or internal node) not reached, or not within its stated time
+after the last input edge.
 
 Edge rate: a mode's inputs switch in ``edge_ps`` (the cell's value, or the mode's own, e.g. a
 100 ns pad edge), each step ``step_ns`` after the last; an edge not shorter than its step is
 refused. Every mode is also run *quasi-static*: the same sequence as one DC sweep, each
 source moved along the mode's path in steps of at most 5 mV, each point continuing from
 the one before. That is the state an infinitely slow edge leaves (a latch that only edge
-coupling flips stays unflipped there); every held state of the sweep is judged for the DC
-limits above, the last (as the transient's DC) also for static currents and expected levels.
+coupling flips stays unflipped there); every held state of the sweep after the first is
+judged for the DC limits above, the last (as the transient's DC) also for static currents and
+expected levels. The first is not: a ramped mode's has every supply at 0, and an unramped
+mode begins at ngspice's first operating point for its first levels, a state no power-up
+reaches (the ramped modes judge the power-up).
 
 Stress time: for every device, quantity and input edge (and the end of a supply ramp),
 the time the quantity spends above the limit between that edge and the next (or the end
@@ -42,6 +45,7 @@ from pathlib import Path
 
 from .. import tech
 from ..cells import CellError
+from ..judge import past
 from ..sim.corners import Corner, corner
 from ..sim.ngspice import header, simulate, subckt_pins
 from ..verify.tools import ToolError
@@ -253,8 +257,9 @@ def quasi_static(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dic
     """The mode's sequence at an infinitely slow rate: one DC sweep that moves every source
     along the mode's path (the supplies' ramp, then each step's edges together), each point
     continuing from the one before, so the cell goes where a slow edge takes it, whatever
-    edge coupling would do. Every held state (each step's end) is judged for device limits;
-    the last, as the transient's DC, also for static currents and the expected levels.
+    edge coupling would do. Every held state (each step's end) after the starting one is judged
+    for device limits; the last, as the transient's DC, also for static currents and the
+    expected levels.
     Returns the failures (prefixed 'quasi-static:') and the worst DC device of the run."""
     marks = ([0.0] if p.ramp else []) + list(range(p.nsteps))   # path points: one per held state
     segs = len(marks) - 1
@@ -292,7 +297,7 @@ def quasi_static(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dic
             lines += src_lines(s, s, path[s])
     for pin in p.seqs:
         lines += src_lines(f"IN_{pin}", f"{pin}_src", path[pin]) + [f"RS_{pin} {pin}_src {pin} {p.rsrc}"]
-    vecs = [f"v({safe[n]})" for n in names["nodes"]] + [f"i(V{s})" for s in p.sup if s != "VSS"] + \
+    vecs = [f"v({safe[n]})" for n in names["nodes"]] + [f"i(V{s})" for s in p.sup] + \
            [f"i(VIN_{pin})" for pin in p.seqs]
     an = f"dc VQS 0 {segs + hold:g} {1 / per:g}" if segs else "op"
     lines += [".control", "set noaskquit", an, f"wrdata qs_{mode}.txt {' '.join(vecs)}", "echo RESULT done 1",
@@ -301,11 +306,14 @@ def quasi_static(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dic
     import numpy as np
     d = np.loadtxt(work / f"qs_{mode}.txt")
     d = d[None, :] if d.ndim == 1 else d
-    cols_n = names["nodes"] + [f"I_{s}" for s in p.sup if s != "VSS"] + [f"I_{pin}" for pin in p.seqs]
+    cols_n = names["nodes"] + [f"I_{s}" for s in p.sup] + [f"I_{pin}" for pin in p.seqs]
     lim = limits()
     imax = float(cfg.get("max_static_ua", 1.0)) * 1e-6
     failures, worst = [], (-1.0, "")
     kinds = {x.name: x.kind for x in devs}
+    # the first point is not judged: a ramp's has every supply at 0, and a mode with its supplies
+    # up from the start begins at ngspice's first operating point, a state no power-up reaches
+    # (a latch sits wherever source stepping left it); the ramped modes judge the power-up
     for k in range(1 if segs else 0, len(marks)):
         row = d[int(np.argmin(np.abs(d[:, 0] - (k + hold / 2))))] if segs else d[0]
         v = {n: float(row[2 * i + 1]) for i, n in enumerate(cols_n)}
@@ -321,16 +329,16 @@ def quasi_static(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dic
         if k < len(marks) - 1:
             continue
         # the held end state, as the transient's DC: static currents and expected levels
-        for s in [s for s in p.sup if s != "VSS"] + list(p.seqs):
+        for s in list(p.sup) + list(p.seqs):
             i = v[f"I_{s}"]
-            if abs(i) > imax:
+            if past(abs(i), imax):
                 failures.append(f"quasi-static: static current: {s} draws {abs(i) * 1e6:.2f} uA > "
                                 f"{imax * 1e6:g} uA ({state})")
         sup_end = {s: (path[s][-1] if s in path else 0.0) for s in p.sup}
         tol = float(cfg.get("level_tolerance", 0.1)) * c.vdd
         for node, want in (cfg["modes"][mode].get("expect") or {}).items():
             target = _level_target(cfg, c, node, want, sup_end)
-            if abs(v[node] - target) > tol:
+            if past(abs(v[node] - target), tol):
                 failures.append(f"quasi-static: settle: {node} ends at {v[node]:.2f} V, not {target:.2f} V")
     return failures, worst[1]
 
@@ -444,7 +452,7 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
         currents[s] = i_dc
         currents[f"{s}@hold"] = i_hold
         for what, i in (("at DC", i_dc), (f"{hold * 0.8 * 1e9:g} ns into the hold", i_hold)):
-            if abs(i) > imax:
+            if past(abs(i), imax):
                 failures.append(f"static current: {s} draws {abs(i) * 1e6:.2f} uA {what} > {imax * 1e6:g} uA")
     # expected levels, reached within the stated time after the last input edge
     within = float(cfg.get("within_ns", 2)) * 1e-9
@@ -454,11 +462,11 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
         if node not in cols:
             raise CellError(f"{spec.folder / 'cell.yaml'}: expected node {node} is not a net of the extracted cell")
         target = _level_target(cfg, c, node, want, sup_end)
-        if abs(dcv[node] - target) > tol:
+        if past(abs(dcv[node] - target), tol):
             failures.append(f"settle: {node} at DC is {dcv[node]:.2f} V, not {target:.2f} V")
         after = tt >= last_edge + within
         dev = np.abs(cols[node][after] - target)
-        if dev.size == 0 or float(dev.max()) > tol:
+        if dev.size == 0 or past(float(dev.max()), tol):
             when = tt[after][int(dev.argmax())] if dev.size else t_end
             failures.append(f"settle: {node} not at {target:.2f} V within {within * 1e9:g} ns of the last edge "
                             f"(off by {float(dev.max()) if dev.size else float('nan'):.2f} V at {when * 1e9:.1f} ns)")

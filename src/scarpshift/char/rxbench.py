@@ -29,6 +29,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import tech
+from ..judge import past, short
 from ..sim.corners import corner
 from ..sim.ngspice import header, simulate, subckt_pins
 from . import overstress
@@ -40,6 +41,7 @@ FIRST_JUDGED = 3
 G2_TOL = 0.10        # of the target
 STRESS_SHARE = 0.20  # of the half period
 RESOLUTION = 0.0005  # V: above the limit means beyond it at 1 mV resolution
+GOAL_GHZ = {"tt": 1.0, "ss": 0.5}   # the rate goals (both readings, no pad cap) unless bench.goal_ghz states them
 
 
 @dataclass
@@ -106,12 +108,12 @@ def half_period_ok(t, v: dict, stack, k: int, high: bool, period: float, vdd: fl
     half = period / 2
     wd = (t >= t0 + shift) & (t < t0 + shift + half)
     din = v["DIN"][wd]
-    if din.size == 0 or (high and din.max() < 0.9 * vdd) or (not high and din.min() > 0.1 * vdd):
+    if din.size == 0 or (high and short(din.max(), 0.9 * vdd)) or (not high and past(din.min(), 0.1 * vdd)):
         return "DIN swing"
     w = (t >= t0) & (t < t0 + half)
     g2 = v["G2"][w]
     target = vdd2 if high else vdd
-    if g2.size == 0 or abs(g2[-1] - target) > G2_TOL * target:
+    if g2.size == 0 or past(abs(g2[-1] - target), G2_TOL * target):   # 2.64 - 2.4 is 0.2400000000000002
         return "G2 target"
     tw = t[w]
     dt = np.diff(tw)
@@ -140,16 +142,40 @@ def _verdicts(spec, netlist, work, c, f_hz, cfg, vdd2, cpad_pf, shift, cache):
     if key not in cache:
         period = 1 / f_hz
         t, v, stack = _run(spec, netlist, work / f"f{f_hz / 1e9:.4f}", c, period, cfg, vdd2, cpad_pf)
-        lim = overstress.limits()
-        res = []
-        for sh in (shift, 0.0):
-            why = ""
-            for k in range(FIRST_JUDGED, N_PERIODS):
-                for high in (True, False):
-                    why = why or half_period_ok(t, v, stack, k, high, period, c.vdd, vdd2, sh, lim["lv"])
-            res.append(why)
-        cache[key] = tuple(res)
+        cache[key] = readings(t, v, stack, period, c.vdd, vdd2, shift, overstress.limits()["lv"])
     return cache[key]
+
+
+def readings(t, v: dict, stack, period: float, vdd: float, vdd2: float, shift: float, limit: float) -> tuple[str, str]:
+    """Every judged half period (periods FIRST_JUDGED + 1 .. N_PERIODS, high and low) of one
+    run, read twice: (fixed latency: windows shifted by ``shift``, same half period: unshifted);
+    each '' when all pass, else the first condition a half period missed."""
+    res = []
+    for sh in (shift, 0.0):
+        why = ""
+        for k in range(FIRST_JUDGED, N_PERIODS):
+            for high in (True, False):
+                why = why or half_period_ok(t, v, stack, k, high, period, vdd, vdd2, sh, limit)
+        res.append(why)
+    return res[0], res[1]
+
+
+def goals_of(spec) -> dict:
+    """corner -> the rate goal (GHz): the cell's ``bench.goal_ghz``, else GOAL_GHZ."""
+    return dict(bench_cfg(spec).get("goal_ghz", GOAL_GHZ))
+
+
+def goal_lines(rows: list[RxBench], goals: dict) -> list[str]:
+    """One line per goal of a benched corner: met when both readings (no pad cap) reach it."""
+    lines = []
+    for cn, g in goals.items():
+        got = [r for r in rows if r.corner == cn and r.cpad_pf == 0]
+        if got:
+            r = got[0]
+            met = min(r.fmax_latency_ghz, r.fmax_same_ghz) >= g
+            lines.append(f"- {cn}: at least {g:g} GHz with every condition met (both readings, no pad cap): "
+                         f"{'met' if met else 'NOT met'} ({r.fmax_latency_ghz:.2f} / {r.fmax_same_ghz:.2f} GHz).")
+    return lines
 
 
 def fmax(ok, lo=0.25e9, hi=2.5e9, steps=5) -> tuple[float, str]:
@@ -235,7 +261,8 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss", "ff")) 
     import time
     t_start = time.time()
     cfg = bench_cfg(spec)
-    goals = cfg.pop("goal_ghz", {"tt": 1.0, "ss": 0.5})
+    goals = goals_of(spec)
+    cfg.pop("goal_ghz", None)
     pad_corners = cfg.pop("pad_corners", ["tt"])   # the pad capacitor is benched at these corners
     pads = [float(cp) for cp in cfg.pop("pad_pf")]
     jobs = [(cn, cp) for cn in corners for cp in pads if cp == 0 or cn in pad_corners]
@@ -287,13 +314,7 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss", "ff")) 
               f"{kit['w']:g} x {kit['h']:g} = {kit['w'] * kit['h']:g} um^2 (with pad and ESD) |",
               "| Ker & Chen 0.13 um, 1/3 V (paper, context only) | 133 MHz | - | - | ~70 x 150 um (active) |", "",
               "## Goals", ""]
-    for cn, g in goals.items():
-        got = [r for r in rows if r.corner == cn and r.cpad_pf == 0]
-        if got:
-            r = got[0]
-            met = min(r.fmax_latency_ghz, r.fmax_same_ghz) >= g
-            lines.append(f"- {cn}: at least {g:g} GHz with every condition met (both readings, no pad cap): "
-                         f"{'met' if met else 'NOT met'} ({r.fmax_latency_ghz:.2f} / {r.fmax_same_ghz:.2f} GHz).")
+    lines += goal_lines(rows, goals)
     if any(r.corner == "ff" for r in rows):
         lines.append(f"- ff: the core supply is {corner('ff').vdd} V, above the {overstress.limits()['lv']} V thin-oxide "
                      "limit, so devices held across VDD are above it at DC and the protection condition is judged "

@@ -22,9 +22,13 @@ from types import SimpleNamespace
 import numpy as np
 
 from .. import tech
+from ..judge import past, short
 from ..sim.corners import corner
 from ..sim.ngspice import header, simulate, subckt_pins
 from . import overstress, rxbench
+
+RATE_GOAL_HZ = 250e6   # toggle rate into 5 pF at tt
+DRIVE_GOAL_A = 4e-3    # sink and source at tt
 
 IO_LIBS = {"tt": "libs.ref/sg13g2_io/lib/sg13g2_io_typ_1p2V_3p3V_25C.lib",
            "ss": "libs.ref/sg13g2_io/lib/sg13g2_io_slow_1p08V_3p0V_125C.lib"}
@@ -90,11 +94,24 @@ def edges(spec, netlist, work, c, vdd2, load_pf) -> TxEdge:
 def toggles(spec, netlist, work, c, vdd2, load_pf, f_hz) -> bool:
     period, n = 1 / f_hz, 8
     t, _, vp = _wave(spec, netlist, work / f"f{f_hz / 1e6:.1f}M", c, vdd2, load_pf, period, n)
+    return toggle_ok(t, vp, period, c.vdd, n)
+
+
+def toggle_ok(t, vp, period: float, vdd: float, n: int = 8) -> bool:
+    """PAD crosses 10 % and 90 % of VDD in every period after the first three (A rises at (k + 1/2) T)."""
     for k in range(3, n):
         w = vp[(t >= (k + 0.5) * period) & (t < (k + 1.5) * period)]
-        if w.size == 0 or w.max() < 0.9 * c.vdd or w.min() > 0.1 * c.vdd:
+        if w.size == 0 or short(w.max(), 0.9 * vdd) or past(w.min(), 0.1 * vdd):   # 0.9 x 1.08 is 0.9720000000000001
             return False
     return True
+
+
+def rate_goal_met(rate_hz: float) -> bool:
+    return rate_hz >= RATE_GOAL_HZ
+
+
+def drive_goal_met(sink_a: float, source_a: float) -> bool:
+    return min(sink_a, source_a) >= DRIVE_GOAL_A
 
 
 def fmax(spec, netlist, work, c, vdd2, load_pf, lo=50e6, hi=3e9, steps=7) -> float:
@@ -224,13 +241,14 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss"), loads=
     for cn in corners:
         lines.append(f"| {cn} | {rates[cn] / 1e6:.0f} MHz |")
     tt = rates.get("tt", 0.0)
-    lines += ["", f"Goal: at least 250 MHz at tt: {'met' if tt >= 250e6 else 'NOT met'} ({tt / 1e6:.0f} MHz).", "",
+    lines += ["", f"Goal: at least {RATE_GOAL_HZ / 1e6:g} MHz at tt: {'met' if rate_goal_met(tt) else 'NOT met'} "
+              f"({tt / 1e6:.0f} MHz).", "",
               "Drive (DC, OE high): sink with A low and the pad held at 0.4 V; source with A high and the pad held "
               "at VDD - 0.4 V:", "", "| corner | sink at 0.4 V (mA) | source at VDD-0.4 V (mA) |", "|---|---:|---:|"]
     for cn in corners:
         lines.append(f"| {cn} | {drv[cn][0] * 1e3:.2f} | {drv[cn][1] * 1e3:.2f} |")
-    lines += ["", f"Goal: at least 4 mA both ways at tt: "
-              f"{'met' if min(drv.get('tt', (0, 0))) >= 4e-3 else 'NOT met'}.", "",
+    lines += ["", f"Goal: at least {DRIVE_GOAL_A * 1e3:g} mA both ways at tt: "
+              f"{'met' if drive_goal_met(*drv.get('tt', (0, 0))) else 'NOT met'}.", "",
               "## Receive (OE and A low)", "",
               "As `reports/receiver.md` (`char/rxbench.py`): pad square wave 0..I/O swing through 50 ohm, edges T/10 "
               "(at most 100 ps), DIN loaded with 10 fF. Two readings of the rate:", "",

@@ -528,7 +528,7 @@ def write_report(r: dict, out: Path) -> Path:
                    "current and charge step on the diode's 110 kOhm series node). tt only scales the "
                    "charge of a forward-biased diode; the largest forward bias on the pad's diodes in "
                    "any run was " + ", ".join(f"{v * 1e3:.0f} mV at {cn}" for cn, v in fw.items())
-                   + f" (the figure stands only below {ESD_FORWARD_MAX * 1e3:.0f} mV)."]
+                   + f" (the figure stands only at or below {ESD_FORWARD_MAX * 1e3:.0f} mV)."]
     md += ["", *r.get("notes", [])]
     md += ["", "## Run time (this machine, `nproc` = " f"{len(os.sched_getaffinity(0))})", "",
            "| step | s |", "|---|---:|"]

@@ -26,8 +26,8 @@ are run (and compared with the model's outputs for them). An input whose domain 
 is 0 in a corner is driven at 0 V for either bit, as a switched-off domain would be.
 
 The model is run with Icarus Verilog (one line per vector); the netlist with ngspice,
-each vector held for a period, outputs sampled at the end of it: above 80 % of the pin's
-supply is 1, below 20 % is 0, anything between is X and fails.
+each vector held for a period, outputs sampled at the end of it: at or above 80 % of the
+pin's swing is 1, at or below 20 % is 0, anything between is X and fails (:func:`level`).
 """
 from __future__ import annotations
 
@@ -36,11 +36,24 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..cells import CellError
+from ..judge import past, short
 from ..verify.tools import ToolError, require, run
 from .corners import Corner, corner
 from .ngspice import header, simulate, subckt_pins
 
 HI, LO = 0.8, 0.2
+
+
+def level(v: float, low: float, high: float) -> str:
+    """The logic level of a sampled output between its low and high rails: '1' at or above
+    HI of the swing, '0' at or below LO, 'x' between (at a limit as :mod:`scarpshift.judge`
+    says)."""
+    x, swing = v - low, high - low
+    if not short(x, HI * swing):
+        return "1"
+    if not past(x, LO * swing):
+        return "0"
+    return "x"
 
 
 @dataclass
@@ -227,7 +240,7 @@ def check_logic(spec, netlist: Path, work: Path, corners=None) -> list[LogicResu
                 vo = vs[domains.get(o, "VDD")]
                 vl = vs[low_domains[o]] if o in low_domains else 0.0
                 v = res[f"{o}_{k}"]
-                got = "1" if v > vl + HI * (vo - vl) else "0" if v < vl + LO * (vo - vl) else "x"
+                got = level(v, vl, vo)
                 if got != exp[j] or got == "x":
                     bad.append(f"{dict(zip(inputs, vec))} -> {o}={v:.3f} V, model {exp[j]}")
         out.append(LogicResult(c.name, len(order), bad))

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..cells import CellError
+from ..judge import past
 from .corners import corner
 from .ngspice import header, simulate, subckt_pins
 
@@ -18,6 +19,13 @@ class TieLevel:
     v_loaded: float
     ok: bool
     note: str
+
+
+def within(v: float, rail: float, offset: float, vdd: float) -> bool:
+    """v is within offset (a fraction of vdd) of the rail; a level exactly at the stated limit
+    passes (:mod:`scarpshift.judge`: 1 % under 1.2 V is 1.188 V, which floating point puts
+    0.012000000000000011 V off the rail)."""
+    return not past(abs(v - rail), offset * vdd)
 
 
 def run_tie_dc(spec, netlist: Path, work: Path, corners=("tt", "ss")) -> list[TieLevel]:
@@ -55,7 +63,7 @@ echo RESULT v1 $&v1
         r = simulate(deck, work / cn, f"{spec.name}_dc", ["v0", "v1"])
         rail = c.vdd if level == "hi" else 0.0
         d0, d1 = abs(r["v0"] - rail) / c.vdd, abs(r["v1"] - rail) / c.vdd
-        ok = d0 <= off and d1 <= off_l
+        ok = within(r["v0"], rail, off, c.vdd) and within(r["v1"], rail, off_l, c.vdd)
         note = (f"{pin}={r['v0']:.4f} V ({d0:.2%} of VDD from rail, limit {off:.0%}); "
                 f"{load:g} uA: {r['v1']:.4f} V ({d1:.2%}, limit {off_l:.0%})")
         out.append(TieLevel(cn, c.vdd, r["v0"], r["v1"], ok, note))

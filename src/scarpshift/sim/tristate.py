@@ -20,8 +20,9 @@ same way in Icarus Verilog (the keeper a ``(weak0, weak1)`` assign), so a vector
 model's pad follows the keeper is one where the cell must release the pad: there the
 extracted pad has to reach the keeper's level (it is floating, a cell that drives it or
 loads it more than the keeper can pull fails), while in the other vectors the cell has to
-drive the pad to the model's level against the keeper. Levels as in :mod:`.logic`: above
-80 % of the pin's supply is 1, below 20 % is 0, between is X and fails; the pad's supply is
+drive the pad to the model's level against the keeper. Levels as in :mod:`.logic`
+(:func:`.logic.level`): at or above 80 % of the pin's supply is 1, at or below 20 % is 0,
+between is X and fails; the pad's supply is
 its domain's while released and VDD while driven.
 """
 from __future__ import annotations
@@ -30,7 +31,7 @@ import itertools
 from pathlib import Path
 
 from ..cells import CellError
-from .logic import HI, LO, LogicResult, _corner, run_model_bench
+from .logic import LogicResult, _corner, level, run_model_bench
 from .ngspice import header, simulate, subckt_pins
 
 
@@ -120,7 +121,7 @@ def check_tristate(spec, netlist: Path, work: Path, corners=None) -> list[LogicR
                 dom = domains.get(pad, "VDD") if (o == pad and released[vec]) else ("VDD" if o == pad else domains.get(o, "VDD"))
                 vo = volts[dom]
                 v = res[f"{o}_{k}"]
-                got = "1" if v > HI * vo else "0" if v < LO * vo else "x"
+                got = level(v, 0.0, vo)
                 if got != exp[j] or got == "x":
                     what = " (pad released)" if o == pad and released[vec] else ""
                     bad.append(f"{dict(zip(inputs + ['keeper'], vec))} -> {o}={v:.3f} V{what}, model {exp[j]}")

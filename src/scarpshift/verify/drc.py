@@ -76,7 +76,14 @@ def run_drc(gds: Path, top: str, run_dir: Path) -> DrcResult:
         for p in run_dir.iterdir():
             if p.is_file():
                 p.unlink()
+    return read_run(top, run_dir)
+
+
+def read_run(top: str, run_dir: Path) -> DrcResult:
+    """The verdict of a finished kit DRC run in run_dir: every item of its ``*_full.lyrdb``
+    counts, per category; clean only with none (no report is an error, never clean)."""
+    dbs = sorted(Path(run_dir).glob("*_full.lyrdb"))
     if not dbs:
-        raise ToolError(f"{run_dir / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")
+        raise ToolError(f"{Path(run_dir) / 'run.log'}: run_drc.py left no *_full.lyrdb; read the log")
     c = count_lyrdb(dbs[0])
     return DrcResult(top, sum(c.values()), dict(c), dbs[0])

@@ -553,10 +553,13 @@ class Row:
 
     @property
     def ok(self) -> bool:
+        """Within the tolerance (or the floor) of the simulation; an entry exactly at that
+        limit passes (:mod:`scarpshift.judge`)."""
+        from ..judge import past
         slack = max(self.tolerance * abs(self.sim), FLOORS[self.kind])
         if self.bound:
-            return self.sim - self.liberty <= slack
-        return abs(self.liberty - self.sim) <= slack
+            return not past(self.sim - self.liberty, slack)
+        return not past(abs(self.liberty - self.sim), slack)
 
     def line(self) -> str:
         if self.bound:
@@ -745,6 +748,11 @@ def run(jobs: list[tuple], workers: int | None = None, log=None) -> list[Row]:
             out.append(f.result())
             log(f"  [{k}/{len(jobs)}] {j[2]} {j[-1]} ({time.time() - t0:.0f} s)")
     return [r for rows in out for r in rows]
+
+
+def failed(rows: list[Row]) -> list[Row]:
+    """The entries that fail: a re-check passes when this is empty (``scarp libcheck``'s exit)."""
+    return [r for r in rows if not r.ok]
 
 
 def summary(rows: list[Row]) -> str:

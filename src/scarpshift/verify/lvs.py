@@ -80,6 +80,13 @@ def kit_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, args: tuple[str, ...]
     cmd = [kit_python(), str(tech.kit_file(RUN_LVS)), f"--layout={Path(gds).resolve()}",
            f"--netlist={Path(cdl).resolve()}", f"--topcell={top}", *args, f"--run_dir={Path(run_dir).resolve()}"]
     run(cmd, run_dir / "run.log")
+    return read_run(run_dir)
+
+
+def read_run(run_dir: Path) -> tuple[bool, str, Path]:
+    """The verdict of a finished kit LVS run in run_dir (its .lvsdb and run.log), as
+    :func:`kit_lvs` returns it."""
+    run_dir = Path(run_dir)
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
         raise ToolError(f"{run_dir / 'run.log'}: run_lvs.py left no .lvsdb; read the log")

@@ -29,5 +29,8 @@ def compare(layout_spice: Path, cdl: Path, top: str, work: Path) -> NetgenResult
     if not out.is_file():
         raise ToolError(f"{work / 'netgen.log'}: netgen wrote no report; read the log")
     text = out.read_text(errors="replace")
-    ok = "Circuits match uniquely." in text and "Netlists do not match" not in text
+    # a device whose W or L differs beyond the kit setup's tolerance still ends in "Circuits
+    # match uniquely.", followed by "Property errors were found.": that is a mismatch too
+    ok = ("Circuits match uniquely." in text and "Netlists do not match" not in text
+          and "Property errors were found" not in text)
     return NetgenResult(ok, out)

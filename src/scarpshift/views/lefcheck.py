@@ -1,5 +1,7 @@
 """LEF against GDS: every pin rectangle of a MACRO lies on a shape of the same net on its
-layer in the cell's GDS, and SIZE is the cell's prBoundary (with the boundary at the origin).
+layer in the cell's GDS, every drawn metal and via cut of the cell lies under a pin or OBS
+rectangle of its layer (a router sees nothing else of the cell), and SIZE is the cell's
+prBoundary (with the boundary at the origin).
 
 Independent of the LEF writer: the GDS is read through KLayout's connectivity (Metal1..5
 joined by Via1..4, nets named by the labels on ``<metal>.text``), and each pin rectangle
@@ -17,6 +19,7 @@ import klayout.db as kdb
 from .. import tech
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = ["Via1", "Via2", "Via3", "Via4"]
 
 
 class LefError(ValueError):
@@ -29,6 +32,7 @@ class Macro:
     size: tuple[float, float] | None = None
     origin: tuple[float, float] = (0.0, 0.0)
     pins: dict[str, list[tuple[str, tuple[float, float, float, float]]]] = field(default_factory=dict)
+    obs: list[tuple[str, tuple[float, float, float, float]]] = field(default_factory=list)
 
 
 def macro_texts(text: str) -> dict[str, str]:
@@ -46,7 +50,7 @@ def macro_texts(text: str) -> dict[str, str]:
 
 
 def read_lef(path: Path) -> dict[str, Macro]:
-    """The MACROs of a LEF file: SIZE, ORIGIN and every pin's (layer, rect)."""
+    """The MACROs of a LEF file: SIZE, ORIGIN, every pin's (layer, rect) and the OBS rects."""
     path = Path(path)
     out: dict[str, Macro] = {}
     cur: Macro | None = None
@@ -77,6 +81,8 @@ def read_lef(path: Path) -> dict[str, Macro]:
                 layer = t[1]
             elif k == "RECT" and pin and not in_obs:
                 cur.pins[pin].append((layer, tuple(float(v) for v in t[1:5])))
+            elif k == "RECT" and in_obs:
+                cur.obs.append((layer, tuple(float(v) for v in t[1:5])))
             elif k == "END" and len(t) > 1 and t[1] == pin:
                 pin = None
         except (IndexError, ValueError):
@@ -105,6 +111,11 @@ def nets_of(layout: kdb.Layout, cell: kdb.Cell) -> list[tuple[set[str], dict[str
         names = set(net.name.split(",")) if net.name else set()
         out.append((names, {m: l2n.shapes_of_net(net, regs[m], True) for m in METALS}))
     return out
+
+
+def _box(r: tuple[float, float, float, float]) -> kdb.Box:
+    x0, y0, x1, y1 = r
+    return kdb.Box(round(x0 / tech.DBU), round(y0 / tech.DBU), round(x1 / tech.DBU), round(y1 / tech.DBU))
 
 
 def _net_shapes(layout: kdb.Layout, cell: kdb.Cell) -> dict[str, dict[str, kdb.Region]]:
@@ -145,10 +156,25 @@ def check_macro(macro: Macro, gds: Path) -> list[str]:
             if layer not in METALS:
                 bad.append(f"{macro.name}/{pin}: unknown layer {layer}")
                 continue
-            box = kdb.Region(kdb.Box(round(x0 / tech.DBU), round(y0 / tech.DBU), round(x1 / tech.DBU), round(y1 / tech.DBU)))
+            box = kdb.Region(_box((x0, y0, x1, y1)))
             on = nets.get(pin, {}).get(layer, kdb.Region())
             if not (box - on).is_empty():
                 bad.append(f"{macro.name}/{pin}: {layer} RECT {x0} {y0} {x1} {y1} is not on a {pin} shape of {layer} in {gds}")
+    # what the router is told of the cell: every drawn metal and via cut inside the boundary
+    # under a RECT of its layer (views/lef.py clips OBS to the cell; metal beyond a side edge
+    # is tests/test_36_cell_edges.py's)
+    for layer in METALS + VIAS:
+        drawn = kdb.Region(cell.begin_shapes_rec(ly.layer(*tech.layer(layer)))).merged()
+        if not bnd.empty():
+            drawn &= kdb.Region(bnd)
+        told = kdb.Region()
+        for lay, r in [x for rects in macro.pins.values() for x in rects] + macro.obs:
+            if lay == layer:
+                told.insert(_box(r))
+        for p in (drawn - told).each():
+            b = p.bbox()
+            bad.append(f"{macro.name}: {layer} at ({b.left * tech.DBU:g}, {b.bottom * tech.DBU:g}) - "
+                       f"({b.right * tech.DBU:g}, {b.top * tech.DBU:g}) is under no PIN or OBS RECT of {layer}")
     return bad
 
 

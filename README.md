@@ -199,10 +199,14 @@ Metal5, and no cell draws any other Metal5 (`tests/test_34_strap_plan.py`).
 ## Library views (`make views`)
 - `lib/scarp_dh.lef`: our SITE and one MACRO per cell, CLASS from `lef_class` in cell.yaml,
   pins on the cell's `<metal>.pin` shapes read from the GDS (one PORT per pin; pins in
-  `must_join` get a PORT per shape and MUSTJOINALLPORTS), USE POWER/GROUND on supplies,
-  every other metal as OBS. `scarp lef` then checks it against the GDS
-  (`views/lefcheck.py`: each pin RECT lies on drawn metal of the net carrying that label,
-  found through KLayout connectivity; SIZE is the prBoundary at the origin).
+  `must_join` get a PORT per shape, no MUSTJOINALLPORTS: the flow's LEF reader refused it),
+  USE POWER/GROUND on supplies, every other metal as OBS. `scarp lef` then checks it against
+  the GDS (`views/lefcheck.py`: each pin RECT lies on drawn metal of the net carrying that
+  label, found through KLayout connectivity; every drawn metal and via cut inside the
+  boundary lies under a PIN or OBS rectangle of its layer; SIZE is the prBoundary at the
+  origin). Metal drawn outside the boundary is not judged there (OBS is clipped to the cell):
+  `scarp_lsup3_lv` and `scarp_trxtol3` have a Metal2 stub on a Via1 0.145 um below their
+  bottom edge (x 0.14-0.34 um) that their LEF does not show.
 - `lib/scarp.v`: each cell's model with its schematic's supply pins as `inout` ports behind
   `ifdef USE_POWER_PINS` (cells without logic: supply pins only). `lib/scarp.cdl`: the cells'
   hand-written schematics, one after another.
@@ -239,7 +243,7 @@ ngspice-45 stalls on the kit's `darea`/`dperim` diode cards in that deck (their 
 branch starts at -3 n Vt, a current step that tt = 700 ns turns into a charge step on the
 diode's 110 kOhm series node; `measure.esd_step` measures it), so the deck reads a local copy
 of the kit's diode library with tt = 0 on those two cards only (`measure.esd_lib`); every run
-measures the largest forward bias on the pad's diodes and the figure stands only below 0.3 V.
+measures the largest forward bias on the pad's diodes and the figure stands only at or below 0.3 V.
 The kit DRC of the die runs one KLayout per rule table (`--mp` = cores; on the die this is
 faster than `--mp=1`, 458 s against 604 s on 2 cores). Decaps go into the core before
 detailed routing (`die/pre_detail_route.tcl`), so that the router sees their Metal1; when
@@ -325,7 +329,15 @@ overhanging pSD 0.25 um apart (pSD.b); fill and tap cells now draw the kit rows'
   region (each row's boundary outside NWell) inside its boundary to its supply. Neither the
   net check nor the kit's LVS sees a tie that lost its contacts while another tie still holds
   the substrate (or the same well); a fill cell (SPACER) is tapless by design and needs no tie.
-- Magic extraction + netgen are a second opinion on every cell with devices.
+- Logic (`sim/logic.py`, `sim/tristate.py`, `flow.logic_step`): the extracted netlist
+  against the Verilog model, every input vector, at every corner the cell.yaml names; a
+  sampled output at or above 80 % of its swing is 1, at or below 20 % is 0, between is X and
+  fails; one corner failing fails the cell.
+- At a limit: every gate passes a value at its limit and fails one past it
+  (`scarpshift.judge`: a part in 1e9 of the limit is floating-point rounding, not an excess:
+  0.8 x 1.08 V is 0.8640000000000001 V).
+- Magic extraction + netgen are a second opinion on every cell with devices; netgen's
+  "Property errors were found" (a W or L outside the kit setup's tolerance) is a mismatch.
 - Tie cells: DC output level on the Magic-extracted netlist (with parasitic caps) at tt
   (1.2 V, 25 C) and ss (1.08 V, 125 C), unloaded and loaded, against the levels stated in
   their `cell.yaml`.
@@ -355,7 +367,22 @@ caught; `build/reports/damage.md` gives the kill count per class and per cell:
   independent re-check (`verify/libcheck.py`, every arc at its table's middle) must fail an
   entry that the undamaged file passes (test_46 judges the undamaged file).
 A class that cannot apply to a cell (no transistor, no tie, one input, symmetric inputs) is
-listed as n/a with its reason. The shared case c-tap (`tests/test_27_ties.py`,
+listed as n/a with its reason.
+
+Every gate at its limit (`tests/test_28_gates.py`): one table per family of gates in
+`tests/cases/gates/` (block sign-off and STA, the die's measurements, a released pad's input
+current, the layout checks: DRC, LVS, netgen, net and tie checks, LEF, kitxor, abutment; the
+Liberty's re-check and design limits; the logic check; tie levels, the three-state pad,
+stress margin and planted faults; overstress; the rate benches' conditions and goals). Each
+gate has the limit the project states, a case just past it on each side and of each kind
+that must fail, one at it that passes, and, where it judges several corners, supplies,
+modes, arcs, pins or layers, a case in which only one of them fails: 104 gates, 693 cases.
+Each case plants its input (a behavioural netlist, a waveform, a Liberty or LEF text, a small
+layout, a tool's report) and runs the project's own check on it (`tests/gates_<family>.py`),
+so a loosened tolerance, threshold or count turns a case red. The test also holds the list of
+gates (`FLOW_GATES`), and every numeric constant of a module that judges is a gate's limit or
+says why it is none. The shared case c-gates (`tests/fixtures/c-gates`) runs through the same
+judges. The shared case c-tap (`tests/test_27_ties.py`,
 `tests/fixtures/c-tap`) cuts the tap's ties one at a time, keeps one contact (passes) or
 none (fails), and takes the tap's well tie or its NWell away. `scarp kitxor` (and test_45) XORs Activ, GatPoly and Metal1 of each
 cell (and of each row of a double-height cell) with every same-size cell of the kit's
@@ -363,7 +390,8 @@ sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
 
 ## Repeatable builds and the CI budget
 - GDS is written without time stamps, and lclayout runs with address randomisation off, a
-  fixed hash seed and per-attempt CPU-second limits (not wall clock), so two builds give
+  fixed hash seed and a per-attempt limit counted by z3 (its resource count, not seconds;
+  see the last item), so two builds give
   byte-identical GDS for every cell (test_gds_is_repeatable) and the committed LEF equals the
   rebuilt one byte for byte (CI fails if `make all` changes lib/).
 - `scarp run` records each cell's full-flow result with a source stamp (`build/stamps/`:
@@ -617,9 +645,15 @@ one every `step_ns`; a mode may set its own (`edge_ps`, `step_ns`, `hold_ns`: th
 than its step is refused (its source's times would run backwards). Every mode is also run
 *quasi-static*: the same sequence as one DC sweep (every source moved along the mode's path
 in steps of at most 5 mV, each point continuing from the last), the state an infinitely slow
-edge leaves; each held state of it is judged for the DC limits, the last (as the transient's
-DC) also for static current and the expected levels (the report's "quasi-static worst DC"
-column). Seen there and not failed (an intermediate state, as in the transient): in
+edge leaves; each held state of it after the first is judged for the DC limits, the last (as
+the transient's DC) also for static current (every supply, VSS included) and the expected
+levels (the report's "quasi-static worst DC" column). The first is not judged: a ramped mode
+starts with every supply at 0, an unramped one at ngspice's first operating point for its
+first levels, a state no power-up reaches (a latch sits wherever source stepping left it).
+That start can be one the cell is not meant to survive: `scarp_trxtol3`'s `receive_low` and
+`receive_low_slow` begin with the cell driving its pad high (OE, A = 1) into the bench's 50 ohm
+source holding it at 0 V, contention that puts 1.98 V on MNR's Vgd (1.90 V at ss) for that
+first step; a bus driven both ways at once is outside what the thin-oxide stack withstands. Seen there and not failed (an intermediate state, as in the transient): in
 `scarp_lsen_hv_1`'s `vdd_then_en`, with VDD and A brought down slowly while EN is still high,
 the shifter rests drawing 31 uA (tt) / 25 uA (ss) from VDDH until EN falls; lower EN first
 (`en_then_vdd`) where the input domain goes down slowly. A latch that
