@@ -7,7 +7,7 @@ runs the project's own check on it, returning that check's verdict (True: the ga
   leave no report, or leave a clean one; and the kit's own DRC (run_drc.py) on a tiny
   klayout.db layout with gaps at and under the kit's rules.
 - LVS: the kit LVS on a copy of a built cell with contacts taken away (lvs.run_cell_lvs); a
-  real lvsdb of scarp_inv_1 (cases/gates/layout/lvs, from a kit LVS run) with its circuit
+  real lvsdb of scarp_inv_1 (build/lvs, from make all's kit LVS run) with its circuit
   status or one pin pair edited (lvs.read_lvsdb), and with the kit's match / mismatch log
   (lvs.read_run, the lvsdb and log agreement).
 - netgen: the real netgen (netgen.compare) on a small layout netlist against the inverter's
@@ -160,11 +160,30 @@ def _lvs_contacts(row, work: Path) -> bool:
     return lvs.run_cell_lvs(cells.load(name), gds, work / "lvs").match
 
 
-LVSDB = CASE / "lvs" / "scarp_inv_1.lvsdb"
+#: the kit LVS's database of scarp_inv_1 as `make all` leaves it (a tool's output: never
+#: committed); run here when the build has none
+BUILT_LVSDB = cells.repo_root() / "build" / "lvs" / "scarp_inv_1" / "scarp_inv_1.lvsdb"
+_LVSDB: list[Path] = []
 XREF_TOP = "X(scarp_inv_1 SCARP_INV_1 1"
 
 
+def _lvsdb() -> Path:
+    if not _LVSDB:
+        if BUILT_LVSDB.is_file():
+            _LVSDB.append(BUILT_LVSDB)
+        else:
+            import tempfile
+            from scarpshift.layout.gds import write_gds
+            work = Path(tempfile.mkdtemp(prefix="gates_lvsdb_"))
+            spec = cells.load("scarp_inv_1")
+            write_gds(spec, work / "scarp_inv_1.gds")
+            lvs.run_cell_lvs(spec, work / "scarp_inv_1.gds", work / "lvs")
+            _LVSDB.append(next((work / "lvs").glob("*.lvsdb")))
+    return _LVSDB[0]
+
+
 def _lvsdb_text(status: str = "match") -> str:
+    LVSDB = _lvsdb()
     text = LVSDB.read_text()
     assert text.count(XREF_TOP) == 1, f"{LVSDB}: no top circuit pair {XREF_TOP!r}"
     return text.replace(XREF_TOP, f"X(scarp_inv_1 SCARP_INV_1 {status}")
@@ -174,6 +193,7 @@ def _lvs_status(row, work: Path) -> bool:
     """The top circuit pair's status set to `value`; `none`: the cross-reference left empty."""
     f = work / "scarp_inv_1.lvsdb"
     if row["value"] == "none":
+        LVSDB = _lvsdb()
         text = LVSDB.read_text()
         assert text.count("\nZ(") == 1, f"{LVSDB}: no cross-reference section"
         f.write_text(text.split("\nZ(")[0] + "\nZ(\n)\n")
@@ -186,6 +206,7 @@ def _lvs_pins(row, work: Path) -> bool:
     """One layout pin of the top circuit renamed (`layout_name`), or its pair in the
     cross-reference left without a layout pin (`drop`)."""
     text = _lvsdb_text()
+    LVSDB = _lvsdb()
     lay, rest = text.split("\nH(", 1)          # the layout netlist, then schematic and xref
     pin = row["pin"]
     m = re.search(rf"\n  P\((\d+) I\({re.escape(pin)}\)\)", lay)

@@ -1,8 +1,8 @@
 origin: written for scarp-shift (issue 34); planted inputs of tests/gates_layout.py.
 
-- lvs/scarp_inv_1.lvsdb: the kit LVS's (run_lvs.py) database of scarp_inv_1 as `make all`
-  built it (top pair: match). The judges edit the top pair's status, one layout pin's name
-  or one pin pair of its cross-reference.
+- (no file) the kit LVS's database of scarp_inv_1 is read from build/lvs/scarp_inv_1 as `make
+  all` leaves it (run again when absent): a tool's output is not committed. The judges edit
+  the top pair's status, one layout pin's name or one pin pair of its cross-reference.
 - lvs/match.log, lvs/mismatch.log: the summary tails of the kit LVS's run.log of a matching
   run (scarp_inv_1) and of a mismatching one (scarp_inv_1 with one source/drain's contact
   removed), the "Results Dir" line left out.
