@@ -141,21 +141,15 @@ def _bound(row, work: Path) -> bool:
                         row["value"], 1.0, "time", bound=True).ok
 
 
-def _lib_text(mt_in: float, mt: float, mc: float) -> str:
-    """One inverter: input transitions 0.1 / 1.0 ns, loads 0.001 / 0.1 pF; its output's
-    transition (at the slower input) 0.5 ns at 0.001 pF, 1.5 ns at 0.1 pF, 1.0 ns at 0.0505 pF."""
-    tab = ('index_1 ("0.1, 1.0"); index_2 ("0.001, 0.1"); '
-           'values ("0.25, 1.0", "0.5, 1.5");')
+def _inverter(tab: str, head: str = "", cell: str = "", a: str = "", y: str = "") -> str:
+    """A Liberty of one inverter g_inv whose four timing tables are ``tab``, with the library,
+    cell, pin A and pin Y attributes given."""
     return f"""library (gates) {{
-  delay_model : table_lookup;
-  time_unit : "1ns";
-  capacitive_load_unit (1, pf);
-  cell (g_inv) {{
+{head}  cell (g_inv) {{
     area : 1.0;
-    pin (A) {{ direction : input; capacitance : 0.001; max_transition : {mt_in}; }}
+{cell}    pin (A) {{ direction : input; capacitance : 0.001; {a} }}
     pin (Y) {{
-      direction : output; function : "!A";
-      max_transition : {mt}; max_capacitance : {mc};
+      direction : output; function : "!A"; {y}
       timing () {{
         related_pin : "A"; timing_sense : negative_unate;
         cell_rise (scalar) {{ {tab} }}
@@ -167,6 +161,15 @@ def _lib_text(mt_in: float, mt: float, mc: float) -> str:
   }}
 }}
 """
+
+
+def _lib_text(mt_in: float, mt: float, mc: float) -> str:
+    """One inverter: input transitions 0.1 / 1.0 ns, loads 0.001 / 0.1 pF; its output's
+    transition (at the slower input) 0.5 ns at 0.001 pF, 1.5 ns at 0.1 pF, 1.0 ns at 0.0505 pF."""
+    tab = ('index_1 ("0.1, 1.0"); index_2 ("0.001, 0.1"); '
+           'values ("0.25, 1.0", "0.5, 1.5");')
+    return _inverter(tab, head='  delay_model : table_lookup;\n  time_unit : "1ns";\n  capacitive_load_unit (1, pf);\n',
+                     a=f"max_transition : {mt_in};", y=f"max_transition : {mt}; max_capacitance : {mc};")
 
 
 def _limits(row, work: Path) -> bool:
@@ -194,28 +197,11 @@ def _audit(row, work: Path) -> bool:
     tab = f'index_1 ("{i1}"); index_2 ("{i2}"); values ({vals});'
     work.mkdir(parents=True, exist_ok=True)
     f = work / "audit.lib"
-    f.write_text(f"""library (gates) {{
-  voltage_map (VDD, 1.2);
-  voltage_map (VSS, 0);
-  cell (g_inv) {{
-    area : 1.0;
-    pg_pin (VDD) {{ pg_type : primary_power; voltage_name : VDD; }}
-    pg_pin (VSS) {{ pg_type : primary_ground; voltage_name : VSS; }}
-    pin (A) {{ direction : input; capacitance : 0.001; related_power_pin : VDD; related_ground_pin : VSS; }}
-    pin (Y) {{
-      direction : output; function : "!A"; power_down_function : "!VDD + VSS";
-      related_power_pin : VDD; related_ground_pin : VSS;
-      timing () {{
-        related_pin : "A"; timing_sense : negative_unate;
-        cell_rise (scalar) {{ {tab} }}
-        cell_fall (scalar) {{ {tab} }}
-        rise_transition (scalar) {{ {tab} }}
-        fall_transition (scalar) {{ {tab} }}
-      }}
-    }}
-  }}
-}}
-""")
+    rails = "related_power_pin : VDD; related_ground_pin : VSS;"
+    f.write_text(_inverter(tab, head="  voltage_map (VDD, 1.2);\n  voltage_map (VSS, 0);\n",
+                           cell="    pg_pin (VDD) { pg_type : primary_power; voltage_name : VDD; }\n"
+                                "    pg_pin (VSS) { pg_type : primary_ground; voltage_name : VSS; }\n",
+                           a=rails, y=f'power_down_function : "!VDD + VSS"; {rails}'))
     # the design limits (not stated in this file) are the limits_* gates' to judge
     return not set(check.audit(f)) - set(check.limits(f))
 
