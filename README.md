@@ -382,9 +382,11 @@ layout, a tool's report) and runs the project's own check on it (`tests/gates_<f
 so a loosened tolerance, threshold or count turns a case red. The test also holds the list of
 gates (`FLOW_GATES`), and every numeric constant of a module that judges is a gate's limit or
 says why it is none. The shared case c-gates (`tests/fixtures/c-gates`) runs through the same
-judges. The shared case c-tap (`tests/test_27_ties.py`,
-`tests/fixtures/c-tap`) cuts the tap's ties one at a time, keeps one contact (passes) or
-none (fails), and takes the tap's well tie or its NWell away. `scarp kitxor` (and test_45) XORs Activ, GatPoly and Metal1 of each
+judges.
+
+The shared case c-tap (`tests/test_27_ties.py`, `tests/fixtures/c-tap`) cuts the tap's ties
+one at a time, keeps one contact (passes) or none (fails), and takes the tap's well tie or its
+NWell away. `scarp kitxor` (and test_45) XORs Activ, GatPoly and Metal1 of each
 cell (and of each row of a double-height cell) with every same-size cell of the kit's
 sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
 
@@ -401,6 +403,12 @@ sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
   breaks removes its GDS, netlist and record, so nothing stale passes for good.
 - `.ci/run` prints a time per stage; `build/reports/results.md` a time per step.
 - Measured, clean clones, `.ci/run` (make setup, make all, make test):
+  - **2 cores** (`taskset -c 0,1`; main at 60b0e12, with the gate cases of
+    `tests/test_28_gates.py`; 1383 passed): **4109 s (68.5 min), past the 60 min budget**:
+    setup 41, make all 1096, make test 2972. A 6-core CI (`taskset -c 2-7`) of the same commit
+    ran beside it for its first 40 min: 2388 s (setup 41, make all 404, make test 1943).
+    Slowest on 2 cores: the die at tt 801 s, rxtol3 planted faults 209 s, the damage classes'
+    setup 167 s, the Liberty re-check's setup 164 s, the routed block 150 s.
   - **2 cores** (`taskset -c 0,1`; main at 687a31d: the dense receiver and the die in make
     test): **3208 s (53.5 min)**: setup 56, make all 805, make test 2347 (419 passed). Slowest
     tests: the die at tt 990 s (ORFS, kit DRC, three LVS runs, both rings), the routed block
@@ -653,7 +661,8 @@ first levels, a state no power-up reaches (a latch sits wherever source stepping
 That start can be one the cell is not meant to survive: `scarp_trxtol3`'s `receive_low` and
 `receive_low_slow` begin with the cell driving its pad high (OE, A = 1) into the bench's 50 ohm
 source holding it at 0 V, contention that puts 1.98 V on MNR's Vgd (1.90 V at ss) for that
-first step; a bus driven both ways at once is outside what the thin-oxide stack withstands. Seen there and not failed (an intermediate state, as in the transient): in
+first step; a bus driven both ways at once is outside what the thin-oxide stack withstands.
+Seen there and not failed (an intermediate state, as in the transient): in
 `scarp_lsen_hv_1`'s `vdd_then_en`, with VDD and A brought down slowly while EN is still high,
 the shifter rests drawing 31 uA (tt) / 25 uA (ss) from VDDH until EN falls; lower EN first
 (`en_then_vdd`) where the input domain goes down slowly. A latch that
