@@ -337,3 +337,28 @@ def test_shared_case_c_gates(family, gate, row, tmp_path):
     passed = judges(family)[gate](row, tmp_path)
     assert passed == (row["expect"] == "pass"), f"{CASE_FILE}: {family}.{gate} {row}: the gate " \
                                                 f"{'passed' if passed else 'failed'}, expected {row['expect']}"
+
+
+#: the limits every library cell states in its cell.yaml (the gates' cases hold the code to
+#: them; this holds the cells): block -> key -> the value (a cell may leave a key out: the
+#: checker's default, the same value, applies). within_ns is each cell's own (its settle time).
+STATED = {
+    "overstress": {"max_static_ua": 1.0, "level_tolerance": 0.1},
+    "input_current": {"max_ua": 1.0, "tolerance": 0.1},
+    "dc_test": {"max_offset": 0.01, "max_offset_loaded": 0.05},
+}
+
+
+def test_every_cell_states_the_librarys_limits():
+    seen = {b: 0 for b in STATED}
+    for spec in cells.discover():
+        for block, keys in STATED.items():
+            cfg = spec.raw.get(block)
+            if not isinstance(cfg, dict):
+                continue
+            seen[block] += 1
+            for k, v in keys.items():
+                if k in cfg:
+                    assert float(cfg[k]) == v, f"{spec.folder / 'cell.yaml'}: {block}.{k} is {cfg[k]}, the library's " \
+                                               f"limit is {v}"
+    assert all(seen.values()), seen

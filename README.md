@@ -381,8 +381,10 @@ Each case plants its input (a behavioural netlist, a waveform, a Liberty or LEF 
 layout, a tool's report) and runs the project's own check on it (`tests/gates_<family>.py`),
 so a loosened tolerance, threshold or count turns a case red. The test also holds the list of
 gates (`FLOW_GATES`), and every numeric constant of a module that judges is a gate's limit or
-says why it is none. The shared case c-gates (`tests/fixtures/c-gates`) runs through the same
-judges.
+says why it is none; and every cell states the library's limits in its cell.yaml (static
+current 1 uA and levels within 10 % of VDD in `overstress`, 1 uA and 10 % in `input_current`,
+1 % / 5 % in `dc_test`). The shared case c-gates (`tests/fixtures/c-gates`) runs through the
+same judges.
 
 The shared case c-tap (`tests/test_27_ties.py`, `tests/fixtures/c-tap`) cuts the tap's ties
 one at a time, keeps one contact (passes) or none (fails), and takes the tap's well tie or its
