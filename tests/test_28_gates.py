@@ -362,3 +362,36 @@ def test_every_cell_states_the_librarys_limits():
                     assert float(cfg[k]) == v, f"{spec.folder / 'cell.yaml'}: {block}.{k} is {cfg[k]}, the library's " \
                                                f"limit is {v}"
     assert all(seen.values()), seen
+
+
+#: the rate bench's conditions as the README and reports/receiver.md state them: the pad
+#: driven 0-3.3 V through 50 ohm at every corner, edges a tenth of the period and at most
+#: 100 ps, DIN loaded with 10 fF, with and without 1 pF at the pad
+BENCH = {"swing": 3.3, "source_ohm": 50.0, "load_ff": 10.0, "edge_ps": 100.0, "pad_pf": [0.0, 1.0]}
+
+
+@pytest.mark.parametrize("period_ns,edge_ps", [(0.5, 50.0), (0.999, 99.9), (1.0, 100.0), (1.001, 100.0),
+                                                (4.0, 100.0)])
+def test_every_rate_bench_runs_under_the_stated_conditions(period_ns, edge_ps, tmp_path):
+    """Every cell with a bench: its settings and the deck the bench writes: the edge a tenth
+    of the period up to 1 ns, then 100 ps (the limit at 1 ns from both sides)."""
+    import re
+    from scarpshift.char import rxbench
+    from scarpshift.sim.corners import corner
+    benched = [s for s in cells.discover() if s.raw.get("bench")]
+    assert benched
+    net = tmp_path / "cell.spice"
+    for spec in benched:
+        cfg = rxbench.bench_cfg(spec)
+        assert {k: cfg[k] for k in BENCH} == BENCH, f"{spec.folder / 'cell.yaml'}: bench conditions {cfg}"
+        net.write_text(f".subckt {spec.name} PAD DIN VDD VDD2 VSS\n.ends\n")
+        for cn in ("tt", "ss", "ff"):
+            deck = rxbench._deck(spec, net, corner(cn), period_ns * 1e-9, 6, cfg, 2.4, 0.0, ["v(PAD)"])
+            m = re.search(r"^VP PADS 0 PULSE\(0 (\S+) \S+ (\S+) (\S+) ", deck, re.M)
+            assert m and float(m.group(1)) == 3.3, deck
+            assert math.isclose(float(m.group(2)), edge_ps * 1e-12, rel_tol=1e-3), (spec.name, period_ns, m.group(2))
+            assert float(m.group(3)) == float(m.group(2))
+            rs = re.search(r"^RS PADS PAD (\S+)$", deck, re.M)
+            cl = re.search(r"^CL DIN 0 (\S+)$", deck, re.M)
+            assert rs and float(rs.group(1)) == 50.0, deck
+            assert cl and math.isclose(float(cl.group(1)), 10e-15, rel_tol=1e-9), deck

@@ -383,7 +383,8 @@ so a loosened tolerance, threshold or count turns a case red. The test also hold
 gates (`FLOW_GATES`), and every numeric constant of a module that judges is a gate's limit or
 says why it is none; and every cell states the library's limits in its cell.yaml (static
 current 1 uA and levels within 10 % of VDD in `overstress`, 1 uA and 10 % in `input_current`,
-1 % / 5 % in `dc_test`). The shared case c-gates (`tests/fixtures/c-gates`) runs through the
+1 % / 5 % in `dc_test`) and benches its rate under the stated conditions (0-3.3 V through
+50 ohm, edges a tenth of the period up to 100 ps, 10 fF on DIN). The shared case c-gates (`tests/fixtures/c-gates`) runs through the
 same judges.
 
 The shared case c-tap (`tests/test_27_ties.py`, `tests/fixtures/c-tap`) cuts the tap's ties
