@@ -18,7 +18,6 @@ levels if not lv.ok]``)."""
 from __future__ import annotations
 
 from pathlib import Path
-from unittest import mock
 
 from scarpshift import cells
 from scarpshift.sim.tie_dc import run_tie_dc
@@ -227,8 +226,7 @@ def _fault_judge(expect: str, key: str):
             if row.get("corner", cn) == cn:
                 vals[key][cn] = float(row["value"])
         net = fault_netlist(vals["vd"], vals["i"], work / "scarp_gfault.spice")
-        with mock.patch("os.cpu_count", return_value=1):   # one ngspice at a time (shared cores)
-            r = faults.verdict(spec, fault, net, work / "fault", CORNERS)
+        r = faults.verdict(spec, fault, net, work / "fault", CORNERS)
         return not r.caught
     return judge
 

@@ -14,7 +14,7 @@ from scarpshift import cells
 from scarpshift.char import overstress
 from scarpshift.sim.corners import corner
 
-from scarpshift.flow import BUILD, paths
+from scarpshift.flow import BUILD, paths, workers
 
 SHARED = cells.repo_root().parent / "shared" / "cases" / "c-slowedge" / "case.yaml"
 FIXTURE = Path(__file__).parent / "fixtures" / "c-slowedge" / "case.yaml"
@@ -64,8 +64,7 @@ OPEN_DRAIN = [(n, c) for n in CASE["cells"] for c in CASE["corners"]]
 @pytest.fixture(scope="module")
 def runs(results):
     """Every rise time and the open-drain pull-up, per cell and corner, side by side (one
-    ngspice per job, as many as the machine has cores)."""
-    import os
+    ngspice per job, as many as this process has cores)."""
     from concurrent.futures import ThreadPoolExecutor
     for n in CASE["cells"]:
         assert results[n].ok, f"{n}: not built clean"
@@ -76,7 +75,7 @@ def runs(results):
         return job, overstress.run_mode(cells.load(name), paths(name)["pex"], BUILD / "test_slow_edge" / name / tag,
                                         "slow_edge", corner(cn), _cfg(name, rise, open_drain=od))
     jobs = [(n, c, r, False) for n, c, r in JOBS] + [(n, c, 0.1, True) for n, c in OPEN_DRAIN]
-    with ThreadPoolExecutor(max_workers=max(1, os.cpu_count() or 1)) as ex:
+    with ThreadPoolExecutor(max_workers=workers()) as ex:
         return dict(ex.map(one, jobs))
 
 

@@ -188,6 +188,8 @@ def reuse_or_run(names: list[str], report: Path | None = None) -> list[CellResul
 
 
 def workers() -> int:
+    """Processes (one ngspice, KLayout... each) to run side by side: the cores this process may
+    use (taskset), not the machine's."""
     return max(1, len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count() or 1)
 
 

@@ -21,12 +21,12 @@ volts, ``core``/``io`` expression or a supply name). Supplies are those of the c
 """
 from __future__ import annotations
 
-import os
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..cells import CellError
+from ..flow import workers
 from ..sim.corners import Corner, corner
 from ..sim.ngspice import header, simulate, subckt_pins
 from ..judge import past
@@ -144,7 +144,7 @@ def run(spec, netlist: Path, work: Path, corners=("tt", "ss")) -> list[PullResul
     caps = [0.0] + [float(x) for x in cfg.get("pads_pf") or [] if float(x) > 0]
     jobs = [(cn, p, low, o, cp) for cn in corners for p in cfg["pins"] for low in (True, False) for o in ohms
             for cp in caps]
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), workers()) or 1) as ex:
         return list(ex.map(lambda j: run_case(spec, netlist, work / j[0], corner(j[0]), j[1], j[2], j[3], cfg, j[4]),
                            jobs))
 

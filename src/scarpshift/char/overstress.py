@@ -480,12 +480,14 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
 
 
 def run(spec, netlist: Path, work: Path, corners=("tt", "ss")) -> list[ModeResult]:
-    """Every mode at every corner, side by side (one ngspice per mode, up to the machine's cores)."""
-    import os
+    """Every mode at every corner, side by side (one ngspice per mode, up to the cores this
+    process may use)."""
     from concurrent.futures import ThreadPoolExecutor
+
+    from ..flow import workers
     cfg = _cfg(spec)
     jobs = [(cn, mode) for cn in corners for mode in cfg["modes"]]
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 1))) as ex:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), workers()) or 1) as ex:
         return list(ex.map(lambda j: run_mode(spec, netlist, work / j[0], j[1], corner(j[0]), cfg), jobs))
 
 

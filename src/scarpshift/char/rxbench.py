@@ -20,7 +20,6 @@ The highest passing rate is found by bisection, per reading; simulations are sha
 """
 from __future__ import annotations
 
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -29,6 +28,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import tech
+from ..flow import workers
 from ..judge import past, short
 from ..sim.corners import corner
 from ..sim.ngspice import header, simulate, subckt_pins
@@ -267,7 +267,7 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss", "ff")) 
     pads = [float(cp) for cp in cfg.pop("pad_pf")]
     jobs = [(cn, cp) for cn in corners for cp in pads if cp == 0 or cn in pad_corners]
     _stack(spec, netlist)  # bad configuration fails before any simulation
-    with ThreadPoolExecutor(max_workers=max(1, min(len(jobs), os.cpu_count() or 2))) as ex:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), workers()) or 1) as ex:
         rows = list(ex.map(lambda j: bench_corner(spec, netlist, work, j[0], cfg, j[1]), jobs))
     for r in rows:
         print(f"bench {spec.name} {r.corner} pad {r.cpad_pf:g} pF: {r.fmax_latency_ghz:.2f} / {r.fmax_same_ghz:.2f} GHz")
@@ -277,7 +277,7 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss", "ff")) 
     _, stack, _ = _stack(spec, netlist)
     lines = [f"# Receiver benchmark: {spec.name}", "",
              f"Regenerate: `make bench` (runs `scarp bench {spec.name}`; {time.time() - t_start:.0f} s on "
-             f"{os.cpu_count()} cores). Magic-extracted netlist with parasitic caps; pad driven 0-{cfg['swing']:g} V "
+             f"{workers()} cores). Magic-extracted netlist with parasitic caps; pad driven 0-{cfg['swing']:g} V "
              f"through {cfg['source_ohm']:g} ohm at every corner, edges T/10 (at most {cfg['edge_ps']:g} ps); DIN "
              f"loaded with {cfg['load_ff']:g} fF; VDD2 = 2 VDD (the corner's core supply).", "",
              "The rate a user may rely on: the highest square-wave rate at which, in every judged half period "

@@ -18,13 +18,13 @@ swing = the kit's I/O supply at the corner (overstress._volts "io").
 from __future__ import annotations
 
 import concurrent.futures as cf
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
 from .. import cells, tech
+from ..flow import workers
 from ..char import overstress
 from ..char.rxbench import _crossings
 from ..sim.corners import corner
@@ -381,14 +381,14 @@ def run_rx(work: Path, nets: dict[str, Path] | None = None) -> dict:
     if nets is None:
         pex = ROOT / "build" / "pex" / "scarp_rxtol3.spice"
         nets = {"scarp_rxtol3": pex} if pex.is_file() else extract_all(work)
-    with cf.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+    with cf.ThreadPoolExecutor(max_workers=workers()) as ex:
         jobs = {("rx", cn): ex.submit(rx_or_stall, cn, nets, work) for cn in ("tt", "ss")}
         return {k: f.result() for k, f in jobs.items()}
 
 
 def run_rings(work: Path, which=(("lv", "tt"), ("lv", "ss"), ("lv", "ff"), ("hv", "tt"), ("hv", "ss"), ("hv", "ff"))) -> dict:
     nets = extract_all(work)
-    with cf.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+    with cf.ThreadPoolExecutor(max_workers=workers()) as ex:
         jobs = {k: ex.submit(ring, k[0], k[1], nets, work) for k in which}
         return {k: f.result() for k, f in jobs.items()}
 
@@ -410,7 +410,7 @@ def run_all(work: Path, results: Path, rx: bool = True, corners: tuple[str, ...]
         rx_corners = ("tt", "ss") if rx else ()
     nets = extract_all(work)
     jobs = {}
-    with cf.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as ex:
+    with cf.ThreadPoolExecutor(max_workers=workers()) as ex:
         for kind in ("lv", "hv"):
             for cn in corners:
                 jobs[(kind, cn)] = ex.submit(die_ring, kind, cn, nets, work, results)

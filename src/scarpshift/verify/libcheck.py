@@ -39,6 +39,8 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..judge import past
+
 TOLERANCE = 0.10
 #: absolute floors (Liberty units): an entry this close to the simulation passes whatever its
 #: relative error: 1 ps (the smallest transitions are 6-10 ps), 1 fJ, 0.1 fF, 0.01 pW
@@ -555,7 +557,6 @@ class Row:
     def ok(self) -> bool:
         """Within the tolerance (or the floor) of the simulation; an entry exactly at that
         limit passes (:mod:`scarpshift.judge`)."""
-        from ..judge import past
         slack = max(self.tolerance * abs(self.sim), FLOORS[self.kind])
         if self.bound:
             return not past(self.sim - self.liberty, slack)
@@ -730,11 +731,13 @@ def _do(job: tuple) -> list[Row]:
 
 
 def run(jobs: list[tuple], workers: int | None = None, log=None) -> list[Row]:
-    """Run the jobs side by side (one ngspice each); rows of every job, in job order."""
-    import os
+    """Run the jobs side by side (one ngspice each, as many as this process has cores); rows of
+    every job, in job order."""
     import time
+
+    from ..flow import workers as cores
     log = log or (lambda s: None)
-    n = workers or max(1, len(os.sched_getaffinity(0)))
+    n = workers or cores()
     t0 = time.time()
     out = []
     if n == 1:

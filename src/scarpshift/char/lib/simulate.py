@@ -11,6 +11,7 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
 from ... import cells, tech
+from ...flow import workers
 from ...sim.ngspice import simulate
 from ...verify.tools import ToolError
 from .corners import lib_corner, lib_corners
@@ -159,11 +160,6 @@ def jobs_for(name: str) -> list[str]:
         return []
     rows = len(kit_grid()[0])
     return ["leak"] + [f"{i}:{r}" for i in range(len(cell.arcs)) for r in range(rows)]
-
-
-def workers() -> int:
-    import os
-    return max(1, len(os.sched_getaffinity(0)))
 
 
 def characterise(names: list[str], corners: list[str] | None = None, log=None) -> dict:
