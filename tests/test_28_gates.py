@@ -178,14 +178,9 @@ def _judging_modules() -> set[str]:
     mods = {"scarpshift.judge", "scarpshift.sim.logic"}
     for gates in TABLE.values():
         for g in gates.values():
-            parts = g["judge"].split(".")
-            for k in range(len(parts), 0, -1):
-                try:
-                    importlib.import_module(".".join(parts[:k]))
-                except ImportError:
-                    continue
-                mods.add(".".join(parts[:k]))
-                break
+            mod, _ = _split(g["judge"])
+            if mod:
+                mods.add(mod)
     return mods
 
 
@@ -225,20 +220,25 @@ def test_a_limit_is_judged_to_its_rounding():
     assert judge.past(1e-18, 0.0) and not judge.past(0.0, 0.0)
 
 
-def _resolve(dotted: str):
-    """The object a dotted path names (module, then attributes), or None."""
+def _split(dotted: str) -> tuple[str | None, list[str]]:
+    """A dotted path as (the longest importable module, the attributes after it)."""
     parts = dotted.split(".")
     for k in range(len(parts), 0, -1):
         try:
-            obj = importlib.import_module(".".join(parts[:k]))
+            importlib.import_module(".".join(parts[:k]))
         except ImportError:
             continue
-        for a in parts[k:]:
-            obj = getattr(obj, a, None)
-            if obj is None:
-                return None
-        return obj
-    return None
+        return ".".join(parts[:k]), parts[k:]
+    return None, parts
+
+
+def _resolve(dotted: str):
+    """The object a dotted path names (module, then attributes), or None."""
+    mod, attrs = _split(dotted)
+    obj = importlib.import_module(mod) if mod else None
+    for a in attrs:
+        obj = getattr(obj, a, None)
+    return obj
 
 
 def _num(v):
