@@ -52,6 +52,20 @@ def _terminals(dev: Dev, kind: str, volts: float) -> dict[str, float]:
             "vgd": {dev.g: volts, dev.s: half, dev.d: 0.0}}[kind]
 
 
+def _across(dev: Dev, kinds: frozenset, volts: float) -> dict[str, float]:
+    """Node voltages that put `volts` across every quantity in `kinds` at once (one or two of
+    them; the third is then 0 V or, for one, half of it): vgs+vgd is the gate against both
+    ends, vgs+vds the drain and gate against the source, vgd+vds the drain against both."""
+    if len(kinds) == 1:
+        return _terminals(dev, next(iter(kinds)), volts)
+    two = {frozenset({"vgs", "vgd"}): {dev.g: volts, dev.d: 0.0, dev.s: 0.0},
+           frozenset({"vgs", "vds"}): {dev.g: volts, dev.d: volts, dev.s: 0.0},
+           frozenset({"vgd", "vds"}): {dev.d: volts, dev.g: 0.0, dev.s: 0.0}}
+    if kinds not in two:
+        raise ValueError(f"{sorted(kinds)}: |Vgs|, |Vgd| and |Vds| cannot all be {volts} V at once")
+    return two[kinds]
+
+
 def _rx_plant(cn="tt", only=None, din_high=None, din_low=None, din_late=None, g2_high=None, g2_low=None,
               stress=()):
     """(t, v, vdd, vdd2) of a receiver run of rxbench.N_PERIODS + 1/2 periods: the pad rises at
@@ -60,7 +74,8 @@ def _rx_plant(cn="tt", only=None, din_high=None, din_low=None, din_late=None, g2
     the bench counts, judged 3..5) or of every period. din_late: DIN reaches only that level
     in the second half of the pad's high half and VDD just after it (in time for the
     fixed-latency reading, too late for the same-half reading). stress: (device, kind, volts,
-    share) held from the start of each half."""
+    share[, start]) held from `start` (a share of the half period, default 0) of each half;
+    quantities of one device whose spans overlap are above the limit together there."""
     c = corner(cn)
     vdd, vdd2 = c.vdd, _vdd2(cn)
     nh = 2 * rxbench.N_PERIODS + 1
@@ -88,13 +103,25 @@ def _rx_plant(cn="tt", only=None, din_high=None, din_low=None, din_late=None, g2
     for d in STACK:
         for n in (d.d, d.g, d.s):
             v[n] = np.zeros_like(t)
-    for name, kind, volts, share in stress:
-        dev = next(d for d in STACK if d.name == name)
-        n = _share_samples(share)
-        for j in range(nh):
-            if hit(j):
-                for node, x in _terminals(dev, kind, volts).items():
-                    v[node][j * H:j * H + n] = x
+    for dev in STACK:
+        mine = [s for s in stress if s[0] == dev.name]
+        if not mine:
+            continue
+        on = {}       # kind -> samples of a half period where it is stressed
+        volts = {}
+        for _, kind, vv, share, *start in mine:
+            a = _share_samples(start[0] if start else 0.0)
+            on.setdefault(kind, np.zeros(H, bool))[a:a + _share_samples(share)] = True
+            volts[kind] = vv
+        if len(set(volts.values())) > 1 and sum(on.values()).max() > 1:
+            raise ValueError(f"{dev.name}: overlapping quantities need one voltage, not {volts}")
+        combo = np.array([frozenset(k for k in on if on[k][i]) for i in range(H)], dtype=object)
+        for kinds in set(combo) - {frozenset()}:
+            idx = np.nonzero(combo == kinds)[0]
+            for node, x in _across(dev, kinds, volts[next(iter(kinds))]).items():
+                for j in range(nh):
+                    if hit(j):
+                        v[node][j * H + idx] = x
     return t, v, vdd, vdd2
 
 
@@ -153,6 +180,28 @@ def _stress_share(row, work: Path) -> bool:
     `value` of each half period; `others`: the other devices for that share."""
     volts = row.get("volts", 1.5)
     return _stress(row, volts, row["value"], (volts, row["others"]) if "others" in row else None)
+
+
+def _stress_union(row, work: Path) -> bool:
+    """Device `device` (M1) stressed in `turns`, [kind, start, share] of each half period
+    (at `volts`, default 1.5 V, well past the voltage limit): its time above the limit is the
+    union of the turns, which must be the row's `value` (else the table is wrong); `others`:
+    the same kind of turns for the other devices."""
+    dev = row.get("device", "M1")
+    volts = row.get("volts", 1.5)
+    stress = [(dev, k, volts, share, start) for k, start, share in row["turns"]]
+    spans = np.zeros(H, bool)
+    for _, _, _, share, start in stress:
+        spans[_share_samples(start):_share_samples(start) + _share_samples(share)] = True
+    if int(spans.sum()) != _share_samples(row["value"]):
+        raise ValueError(f"{row['id']}: the turns are above the limit for {spans.sum() / H} of the half "
+                         f"period, not the value {row['value']}")
+    for d in STACK:
+        if d.name != dev:
+            stress += [(d.name, k, volts, share, start) for k, start, share in row.get("others") or []]
+    t, v, vdd, vdd2 = _rx_plant(row.get("corner", "tt"), row.get("only"), stress=stress)
+    d = next(x for x in STACK if x.name == dev)
+    return _rx_verdict((t, v, vdd, vdd2), f"stress {dev}({d.d},{d.g},{d.s})")
 
 
 def _goal(row, cn: str) -> bool:
@@ -270,6 +319,7 @@ JUDGES = {
     "rx_stress_voltage": _stress_voltage,
     "rx_stress_voltage_negative": _stress_voltage,
     "rx_stress_share": _stress_share,
+    "rx_stress_union": _stress_union,
     "rx_goal_tt": lambda row, work: _goal(row, "tt"),
     "rx_goal_ss": lambda row, work: _goal(row, "ss"),
     "tx_toggle_high": _tx_high,

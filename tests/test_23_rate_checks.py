@@ -50,7 +50,7 @@ def test_g2_off_its_target_fails():
 
 def test_stack_stress_over_a_fifth_of_the_half_period_fails():
     t, v = _waves(stress_ps=300)       # 30 % of the 1 ns half period
-    assert _judge(t, v) == "stress MN2(PAD,G2,N2) vds"
+    assert _judge(t, v).startswith("stress MN2(PAD,G2,N2) vds 30.0 %")
     t, v = _waves(stress_ps=100)       # 10 %: allowed
     assert _judge(t, v) == ""
 

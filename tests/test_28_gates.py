@@ -113,7 +113,7 @@ FLOW_GATES = {
     # the rate benches' half-period conditions and the goals they report (char/*bench.py)
     "rate": {"rx_din_swing_high", "rx_din_swing_low", "rx_g2_high_over", "rx_g2_high_under",
              "rx_g2_low_over", "rx_g2_low_under", "rx_stress_voltage", "rx_stress_voltage_negative",
-             "rx_stress_share", "rx_goal_tt", "rx_goal_ss", "tx_toggle_high", "tx_toggle_low",
+             "rx_stress_share", "rx_stress_union", "rx_goal_tt", "rx_goal_ss", "tx_toggle_high", "tx_toggle_low",
              "tx_rate_goal", "tx_drive_goal", "hv_goal_delay", "hv_goal_area", "hv_series",
              "ls_goal_delay"},
 }

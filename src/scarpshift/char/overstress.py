@@ -26,8 +26,10 @@ reaches (the ramped modes judge the power-up).
 Stress time: for every device, quantity and input edge (and the end of a supply ramp),
 the time the quantity spends above the limit between that edge and the next (or the end
 of the run), judged at the same 1 mV resolution as the DC values (above means above
-limit + 0.5 mV). The worst edge is reported, in ns and as a share of the period at the
-cell's benchmark rate for the corner (``overstress.bench_rate_ghz``); reported, not failed.
+limit + 0.5 mV), and the device's own: the time any of its three quantities is above the
+limit (turns add up, overlaps count once). The worst edge is reported, in ns, and the
+device's as a share of the period at the cell's benchmark rate for the corner
+(``overstress.bench_rate_ghz``); reported, not failed.
 
 Limits: thin-oxide (sg13_lv_*) devices against the kit's core supply (1.2 V, from its typ
 Liberty), thick-oxide (sg13_hv_*) against the I/O supply (3.3 V, from the IO typ Liberty).
@@ -105,7 +107,7 @@ class DevResult:
     limit: float
     dc: dict
     peak: dict
-    stress: dict = field(default_factory=dict)   # quantity -> worst time above the limit after one edge, s
+    stress: dict = field(default_factory=dict)   # vgs/vgd/vds/any -> worst time above the limit after one edge, s
 
     @property
     def ok(self) -> bool:
@@ -438,6 +440,8 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
         dc = dc_all[d.name]
         pk = {k: float(v[post].max()) for k, v in q.items()}
         st = {k: stress_times(tt, v, lim[d.kind], sorted(set(edges)), t_end) for k, v in q.items()}
+        # the device's own time above its limit: any of the three above it (the union, not the worst one)
+        st["any"] = stress_times(tt, np.maximum.reduce(list(q.values())), lim[d.kind], sorted(set(edges)), t_end)
         r = DevResult(label[d.name], d.kind, lim[d.kind], dc, pk, st)
         res.append(r)
         for k in QUANTS:
@@ -527,20 +531,21 @@ def stress_table(results: list[ModeResult]) -> list[str]:
     """Per corner: each device's worst time above the limit after one edge, per mode."""
     out = ["", "## Stress time after each edge", "",
            "Time each |Vgs| / |Vgd| / |Vds| stays above the device's limit after one input edge (worst edge of "
-           "the mode), in ns, and the worst of the three as a share of the period at the benchmark rate. "
+           "the mode), in ns, then the time any of the three is above it (the device's own stress time: "
+           "overlaps count once, turns add up) and that as a share of the period at the benchmark rate. "
            "Reported, not failed (the DC values above are the pass/fail).", ""]
     for cn in dict.fromkeys(r.corner for r in results):
         rs = [r for r in results if r.corner == cn]
         per = rs[0].period
         out += [f"### {cn}" + (f" (benchmark period {per * 1e9:g} ns)" if per else " (no benchmark rate stated)"), "",
-                "| device | " + " | ".join(f"{r.mode} vgs/vgd/vds ns (share)" for r in rs) + " |",
+                "| device | " + " | ".join(f"{r.mode} vgs/vgd/vds/any ns (share)" for r in rs) + " |",
                 "|---|" + "---|" * len(rs)]
         for i, d in enumerate(rs[0].devices):
             cells_ = []
             for r in rs:
                 st = r.devices[i].stress
-                share = f" ({100 * max(st.values()) / per:.0f} %)" if per else ""
-                cells_.append("/".join(f"{st[k] * 1e9:.3f}" for k in QUANTS) + share)
+                share = f" ({100 * st['any'] / per:.0f} %)" if per else ""
+                cells_.append("/".join(f"{st[k] * 1e9:.3f}" for k in QUANTS + ("any",)) + share)
             out.append(f"| {d.name} | " + " | ".join(cells_) + " |")
         out.append("")
     return out

@@ -13,8 +13,9 @@ conditions (``half_period_ok``):
 - G2 (the pad-side blocker's gate) ends the half period within 10 % of its target
   (VDD2 while the pad is high, VDD while it is low).
 - Protection: no device of the blocking stack (every device with a terminal on one of the
-  cell's ``bench.stack_nets``) has |Vgs|, |Vgd| or |Vds| above its limit for more than 20 %
-  of the half period (above: beyond the limit + 0.5 mV, the overstress check's resolution).
+  cell's ``bench.stack_nets``) is above its limit for more than 20 % of the half period,
+  counting the time any of its |Vgs|, |Vgd|, |Vds| is above it (``stress_fault``; above:
+  beyond the limit + 0.5 mV, the overstress check's resolution).
 
 The highest passing rate is found by bisection, per reading; simulations are shared.
 """
@@ -115,14 +116,28 @@ def half_period_ok(t, v: dict, stack, k: int, high: bool, period: float, vdd: fl
     target = vdd2 if high else vdd
     if g2.size == 0 or past(abs(g2[-1] - target), G2_TOL * target):   # 2.64 - 2.4 is 0.2400000000000002
         return "G2 target"
-    tw = t[w]
-    dt = np.diff(tw)
+    dt = np.diff(t[w])
     for d in stack:
-        for q, (a, b) in (("vgs", (d.g, d.s)), ("vgd", (d.g, d.d)), ("vds", (d.d, d.s))):
-            over = np.abs(v[a][w] - v[b][w]) > limit + RESOLUTION
-            if float(np.sum(dt[over[:-1]])) > STRESS_SHARE * half:
-                return f"stress {d.name}({d.d},{d.g},{d.s}) {q}"
+        why = stress_fault(d, {q: np.abs(v[a][w] - v[b][w]) for q, (a, b) in
+                               (("vgs", (d.g, d.s)), ("vgd", (d.g, d.d)), ("vds", (d.d, d.s)))}, dt, half, limit)
+        if why:
+            return why
     return ""
+
+
+def stress_fault(d, volts: dict, dt, half: float, limit: float) -> str:
+    """'' unless device ``d`` is above ``limit`` for more than STRESS_SHARE of the half period,
+    counting the time any of its |Vgs|, |Vgd|, |Vds| (``volts``: name -> samples, ``dt`` the
+    steps between them) is above it: the oxide sees the union, so a pMOS whose Vgs and Vgd take
+    turns as its source and drain swap is judged by their sum, and overlapping stress counts once.
+    Else the failure, naming the quantities that were above the limit and for how long."""
+    over = {q: x > limit + RESOLUTION for q, x in volts.items()}
+    anyq = np.logical_or.reduce(list(over.values()))
+    total = float(np.sum(dt[anyq[:-1]]))
+    if total <= STRESS_SHARE * half:
+        return ""
+    parts = ", ".join(f"{q} {100 * float(np.sum(dt[o[:-1]])) / half:.1f} %" for q, o in over.items() if o[:-1].any())
+    return f"stress {d.name}({d.d},{d.g},{d.s}) {parts}: any {100 * total / half:.1f} %"
 
 
 def delays(spec, netlist, work, c, cfg, vdd2, cpad_pf):
@@ -283,8 +298,9 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss", "ff")) 
              "The rate a user may rely on: the highest square-wave rate at which, in every judged half period "
              f"(periods {FIRST_JUDGED + 1}-{N_PERIODS}), all three hold: DIN completes its 10-90 % swing; G2 ends the "
              f"half period within {G2_TOL * 100:g} % of its target (VDD2 pad high, VDD pad low); and no device of "
-             f"the blocking stack is above {overstress.limits()['lv']} V (|Vgs|, |Vgd|, |Vds|, 1 mV resolution) for "
-             f"more than {STRESS_SHARE * 100:g} % of the half period. DIN read two ways: windows shifted by the "
+             f"the blocking stack is above {overstress.limits()['lv']} V for more than {STRESS_SHARE * 100:g} % of the "
+             "half period, counting the time any of its |Vgs|, |Vgd|, |Vds| is above it (1 mV resolution; "
+             "'limited by' gives each one's share and the union's). DIN read two ways: windows shifted by the "
              "PAD->DIN delay (fixed latency) and unshifted (same half period). The blocking stack: every device "
              f"with a terminal on {', '.join(sorted(set((spec.raw.get('bench') or {}).get('stack_nets'))))} "
              f"({len(stack)} extracted devices). 'limited by': the condition that failed just above the rate found.",

@@ -262,6 +262,7 @@ def run(spec, netlist: Path, gds: Path, work: Path, corners=("tt", "ss"), loads=
         lines.append(f"| {cn} | {sw:g} V | {tr * 1e9:.3f} | {tf * 1e9:.3f} | {fl / 1e9:.2f} GHz | {fs / 1e9:.2f} GHz "
                      f"| {wl} / {ws} |")
     lines += ["", "0.00 GHz: the lowest rate tried (0.25 GHz) already fails; the conditions are `reports/receiver.md`'s "
-              "(DIN swing, G2 within 10 % of its target, no stack device above 1.2 V + 1 mV for more than 20 % of the "
-              "half period)."]
+              f"(DIN swing, G2 within {rxbench.G2_TOL * 100:g} % of its target, no stack device above "
+              f"{overstress.limits()['lv']:g} V, judged at 1 mV, for more than {rxbench.STRESS_SHARE * 100:g} % of the "
+              "half period, counting the time any of its |Vgs|, |Vgd|, |Vds| is above it)."]
     return "\n".join(lines) + "\n"

@@ -154,6 +154,31 @@ rx_stress_share:
     - {id: one_of_many-0.201-kind=vds-device=M3, side: one_of_many, value: 0.201, kind: vds, device: M3, others: 0.20, expect: fail, note: "M3 past, M1 and M2 at the limit"}
     - {id: inside-0.2-kind=vds-device=M3, side: inside, value: 0.20, kind: vds, device: M3, others: 0.20, expect: pass}
     - {id: one_of_many-0.21-kind=vgs-only=5, side: one_of_many, value: 0.21, kind: vgs, only: 5, expect: fail, note: "in period 6 only"}
+rx_stress_union:
+  judge: scarpshift.char.rxbench.stress_fault
+  stated: "a device is above its limit while any of its |Vgs|, |Vgd|, |Vds| is (issue 35): turns add up, overlaps count once; more than 20 % of the half period fails"
+  limit: 0.20
+  step: 0.01
+  sides: [above]
+  items: [vgs, vgd, vds, M1, M2, M3, the halves of periods 4-6]
+  rows:   # value: the union of device M1's turns, [kind, start, share] of each half period at 1.5 V
+    - {id: above-0.201-vgs+vgd, side: above, value: 0.201, turns: [[vgs, 0.0, 0.1005], [vgd, 0.5, 0.1005]], expect: fail, note: "each alone half the limit"}
+    - {id: above-0.2-vgs+vgd, side: above, value: 0.20, turns: [[vgs, 0.0, 0.10], [vgd, 0.5, 0.10]], expect: pass}
+    - {id: above-0.24-vgs+vgd, side: above, value: 0.24, turns: [[vgs, 0.3, 0.12], [vgd, 0.0, 0.12]], expect: fail, note: "c-rate's shares: 12 % and 12 % at different times"}
+    - {id: above-0.201-vgs+vds, side: above, value: 0.201, turns: [[vgs, 0.0, 0.1], [vds, 0.5, 0.101]], expect: fail}
+    - {id: above-0.2-vgs+vds, side: above, value: 0.20, turns: [[vgs, 0.0, 0.1], [vds, 0.5, 0.1]], expect: pass}
+    - {id: above-0.201-vgd+vds, side: above, value: 0.201, turns: [[vds, 0.2, 0.1], [vgd, 0.7, 0.101]], expect: fail}
+    - {id: above-0.2-vgd+vds, side: above, value: 0.20, turns: [[vds, 0.2, 0.1], [vgd, 0.7, 0.1]], expect: pass}
+    - {id: above-0.201-three, side: above, value: 0.201, turns: [[vgs, 0.0, 0.07], [vgd, 0.3, 0.07], [vds, 0.6, 0.061]], expect: fail}
+    - {id: above-0.2-three, side: above, value: 0.20, turns: [[vgs, 0.0, 0.07], [vgd, 0.3, 0.07], [vds, 0.6, 0.06]], expect: pass}
+    - {id: above-0.201-overlap, side: above, value: 0.201, turns: [[vgs, 0.0, 0.15], [vgd, 0.1, 0.101]], expect: fail, note: "0.05 of the two overlap: counted once"}
+    - {id: above-0.2-overlap, side: above, value: 0.20, turns: [[vgs, 0.0, 0.15], [vgd, 0.1, 0.10]], expect: pass, note: "0.15 + 0.10 summed would be 0.25"}
+    - {id: inside-0.15-together, side: inside, value: 0.15, turns: [[vgs, 0.4, 0.15], [vgd, 0.4, 0.15]], expect: pass, note: "both at once, the same 15 %"}
+    - {id: above-0.3-volts=1.2005, side: above, value: 0.30, volts: 1.2005, turns: [[vgs, 0.0, 0.15], [vgd, 0.5, 0.15]], expect: pass, note: "long, but at the voltage limit"}
+    - {id: above-0.3-volts=1.2006, side: above, value: 0.30, volts: 1.2006, turns: [[vgs, 0.0, 0.15], [vgd, 0.5, 0.15]], expect: fail, note: "just past the voltage limit"}
+    - {id: one_of_many-0.201-device=M2, side: one_of_many, value: 0.201, device: M2, turns: [[vgs, 0.0, 0.1005], [vgd, 0.5, 0.1005]], others: [[vgs, 0.0, 0.10], [vgd, 0.5, 0.10]], expect: fail, note: "M2 past, M1 and M3 at the limit"}
+    - {id: inside-0.2-device=M2, side: inside, value: 0.20, device: M2, turns: [[vgs, 0.0, 0.10], [vgd, 0.5, 0.10]], others: [[vgs, 0.0, 0.10], [vgd, 0.5, 0.10]], expect: pass}
+    - {id: one_of_many-0.201-only=4, side: one_of_many, value: 0.201, only: 4, turns: [[vgd, 0.0, 0.1005], [vds, 0.5, 0.1005]], expect: fail, note: "in period 5 only"}
 rx_goal_tt:
   judge: scarpshift.char.rxbench.goal_lines
   stated: "README / reports/receiver.md: tt at least 1 GHz with every condition met (both readings, no pad cap); scarp_rxtol3 bench.goal_ghz"

@@ -376,7 +376,7 @@ Liberty's re-check and design limits; the logic check; tie levels, the three-sta
 stress margin and planted faults; overstress; the rate benches' conditions and goals). Each
 gate has the limit the project states, a case just past it on each side and of each kind
 that must fail, one at it that passes, and, where it judges several corners, supplies,
-modes, arcs, pins or layers, a case in which only one of them fails: 104 gates, 693 cases.
+modes, arcs, pins or layers, a case in which only one of them fails: 105 gates, 710 cases.
 Each case plants its input (a behavioural netlist, a waveform, a Liberty or LEF text, a small
 layout, a tool's report) and runs the project's own check on it (`tests/gates_<family>.py`),
 so a loosened tolerance, threshold or count turns a case red. The test also holds the list of
@@ -386,6 +386,13 @@ current 1 uA and levels within 10 % of VDD in `overstress`, 1 uA and 10 % in `in
 1 % / 5 % in `dc_test`) and benches its rate under the stated conditions (0-3.3 V through
 50 ohm, edges a tenth of the period up to 100 ps, 10 fF on DIN). The shared case c-gates (`tests/fixtures/c-gates`) runs through the
 same judges.
+
+The shared case c-rate (`tests/test_29_stress_union.py`, `tests/fixtures/c-rate`) plants a
+device's |Vgs| and |Vgd| above 1.2 V for 12 % of a half period each, at different times, and
+judges it with the receiver bench's `half_period_ok` (fails: 24 %); the gate
+`rx_stress_union` holds the rule at 20 % for each pair of quantities and all three, with
+overlaps counted once; and the built receiver, benched at the 1.05 GHz tt the README once
+reported, fails.
 
 The shared case c-tap (`tests/test_27_ties.py`, `tests/fixtures/c-tap`) cuts the tap's ties
 one at a time, keeps one contact (passes) or none (fails), and takes the tap's well tie or its
@@ -550,8 +557,21 @@ kept; MNR, MN1 and MN2 only among widths that fold into the same fingers), each 
 re-extracted cell (the first two rounds lost the rate there: 0.91 GHz tt): kit DRC 0, kit
 LVS and netgen match, logic, overstress 14/14 modes tt/ss (with the 100 ns-edge modes and
 the quasi-static reading), faults 4/4 (MCP's plate cut caught by the bench at 1 GHz),
-input current 16/16 (with a 10 pF bus), bench **1.05 GHz tt, 1.05 GHz ss, 0.55 GHz tt with
-1 pF** (every rate from 0.25 to 1.02 GHz passes at tt). The sizes are in the schematic.
+input current 16/16 (with a 10 pF bus), bench 1.05 GHz tt, 1.05 GHz ss, 0.55 GHz tt with
+1 pF (every rate from 0.25 to 1.02 GHz passed at tt). The sizes are in the schematic.
+Every rate in this paragraph was judged one voltage at a time: each of a device's |Vgs|,
+|Vgd| and |Vds| above 1.2 V for at most 20 % of the half period on its own. Judged as the
+bench states its rule (issue 35: the time any of the three is above the limit, turns adding
+up), the same cell benches **0.55 GHz tt, 1.05 GHz ss and 0.33 GHz tt with 1 pF**
+(`reports/receiver.md`): in each low half MPR's finger X12 (gate G2B, source VDD2, drain N2X)
+has |Vgs| above 1.2 V for 94 ps as the pad falls (G2B dips to 1.157 V before the latch lifts
+it to VDD2) and |Vgd| for 80 ps about 300 ps later (N2X clamped to VDD, at most 1.2008 V),
+174 ps in all: 20 % of the half period at 0.575 GHz. Each alone allowed 1.05 GHz. Every
+rate from 0.25 to 0.55 GHz passes at tt (steps of 0.025 GHz) and from 0.25 to 1.05 GHz at ss
+(steps of 0.05). **The tt
+goal of 1 GHz is not met**; the sizes were set against the per-voltage judgement and are
+not re-set here. The plate-cut fault is now judged at 0.5 GHz (the intact cell must pass
+the bench at the fault's rate), where the bench catches it.
 A cell's faults that exchange gates keep their devices off shared gate lines when it is
 re-placed; a fault copy keeps the placement and cuts a shared gate line where needed.
 Not drawn yet: thick-oxide devices in a cell of several wells, a pMOS gate on VSS.
@@ -620,7 +640,8 @@ through 10 kOhm), input current (rx2's check) 0.009 uA tt / 0.024 uA ss with the
 to 0 or to the I/O supply through 10k / 1k (and again onto a 10 pF bus), overstress 18/18 modes
 tt/ss (with the two 100 ns-edge modes and the quasi-static reading of each), faults 4/4;
 without MNA (issue 30) the cell is 381.60 um wide (2885 um^2) and receives at 1.13 GHz tt /
-0.91 GHz ss (both readings; 1.05 / 0.85 before), transmit 290 MHz into 5 pF at tt (454 MHz before
+0.91 GHz ss (both readings, the same whether a device's three voltages are judged one at a time
+or together, issue 35; 1.05 / 0.85 before), transmit 290 MHz into 5 pF at tt (454 MHz before
 GF/GK; goal 250), drive 6.08 / 5.42 mA sink / source
 at tt, all in `reports/transceiver.md`; pad margin in `reports/stress_margin.md`.
 Its Liberty pin PAD is `direction : inout`, `three_state : "!OE"`, `function : "A"`, with a
@@ -634,9 +655,12 @@ point landed in a second DC state of the receive latch (G2 held at VDD, 2 mW). T
 load index (to 0.3 pF), not the kit pad cells' 1-10 pF: the bench gives 5 and 20 pF figures.
 `scarp bench` reports the rate a user may rely on per corner (DIN 10-90 % in every half
 period, read with a fixed latency and within the same half period; G2 within 10 % of its
-target; no blocking-stack device above 1.2 V for more than 20 % of the half period), with
-and without 1 pF at the pad; the overstress report gives each device's stress time after
-each edge.
+target; no blocking-stack device above 1.2 V for more than 20 % of the half period,
+counting the time any of its |Vgs|, |Vgd|, |Vds| is above the limit: a pMOS whose source and
+drain swap with the current has its gate stress at one end, then at the other, and the two
+add up; 'limited by' gives each one's share and the union's), with and without 1 pF at the
+pad; the overstress report gives each device's stress time after each edge, per quantity and
+for the device (any of the three).
 `scarp_lsbias` is drawn by the two-row placer with several wells (`layout/wells.py`, rows in
 its `placement.yaml`), and so is `scarp_rxtol3` (rows of seed 12 in its `placement.yaml`,
 fingers joined inside each device); VDD2 on the strap plan's Metal5 bands. Planted faults of a row

@@ -26,33 +26,33 @@ The quasi-static column: the same sequence as one DC sweep (every source moved a
 
 ## Stress time after each edge
 
-Time each |Vgs| / |Vgd| / |Vds| stays above the device's limit after one input edge (worst edge of the mode), in ns, and the worst of the three as a share of the period at the benchmark rate. Reported, not failed (the DC values above are the pass/fail).
+Time each |Vgs| / |Vgd| / |Vds| stays above the device's limit after one input edge (worst edge of the mode), in ns, then the time any of the three is above it (the device's own stress time: overlaps count once, turns add up) and that as a share of the period at the benchmark rate. Reported, not failed (the DC values above are the pass/fail).
 
 ### tt (no benchmark rate stated)
 
-| device | a_high vgs/vgd/vds ns (share) | a_low vgs/vgd/vds ns (share) |
+| device | a_high vgs/vgd/vds/any ns (share) | a_low vgs/vgd/vds/any ns (share) |
 |---|---|---|
-| MPH=X0(VDD,A,AN) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPO=X1(VDD,AN,X) | 0.084/0.000/0.080 | 0.184/0.184/0.000 |
-| MNO=X2(X,AN,VSS) | 0.084/0.084/0.000 | 0.000/0.184/0.210 |
-| MPH=X3(AN,A,VDD) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPH=X4(AN,A,VDD) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPO=X5(X,AN,VDD) | 0.000/0.084/0.080 | 0.184/0.184/0.000 |
-| MPH=X6(VDD,A,AN) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MNH=X7(AN,A,VSS) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPH=X8(AN,A,VDD) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
+| MPH=X0(VDD,A,AN) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
+| MPO=X1(VDD,AN,X) | 0.084/0.000/0.080/0.134 | 0.184/0.184/0.000/0.184 |
+| MNO=X2(X,AN,VSS) | 0.084/0.084/0.000/0.084 | 0.000/0.184/0.210/0.324 |
+| MPH=X3(AN,A,VDD) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
+| MPH=X4(AN,A,VDD) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
+| MPO=X5(X,AN,VDD) | 0.000/0.084/0.080/0.134 | 0.184/0.184/0.000/0.184 |
+| MPH=X6(VDD,A,AN) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
+| MNH=X7(AN,A,VSS) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
+| MPH=X8(AN,A,VDD) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
 
 ### ss (no benchmark rate stated)
 
-| device | a_high vgs/vgd/vds ns (share) | a_low vgs/vgd/vds ns (share) |
+| device | a_high vgs/vgd/vds/any ns (share) | a_low vgs/vgd/vds/any ns (share) |
 |---|---|---|
-| MPH=X0(VDD,A,AN) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPO=X1(VDD,AN,X) | 0.080/0.000/0.000 | 0.190/0.190/0.000 |
-| MNO=X2(X,AN,VSS) | 0.080/0.080/0.000 | 0.000/0.190/0.000 |
-| MPH=X3(AN,A,VDD) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPH=X4(AN,A,VDD) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPO=X5(X,AN,VDD) | 0.000/0.080/0.000 | 0.190/0.190/0.000 |
-| MPH=X6(VDD,A,AN) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MNH=X7(AN,A,VSS) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
-| MPH=X8(AN,A,VDD) | 0.000/0.000/0.000 | 0.000/0.000/0.000 |
+| MPH=X0(VDD,A,AN) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
+| MPO=X1(VDD,AN,X) | 0.080/0.000/0.000/0.080 | 0.190/0.190/0.000/0.190 |
+| MNO=X2(X,AN,VSS) | 0.080/0.080/0.000/0.080 | 0.000/0.190/0.000/0.190 |
+| MPH=X3(AN,A,VDD) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
+| MPH=X4(AN,A,VDD) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
+| MPO=X5(X,AN,VDD) | 0.000/0.080/0.000/0.080 | 0.190/0.190/0.000/0.190 |
+| MPH=X6(VDD,A,AN) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
+| MNH=X7(AN,A,VSS) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
+| MPH=X8(AN,A,VDD) | 0.000/0.000/0.000/0.000 | 0.000/0.000/0.000/0.000 |
 

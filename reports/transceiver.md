@@ -55,7 +55,7 @@ As `reports/receiver.md` (`char/rxbench.py`): pad square wave 0..I/O swing throu
 
 | corner | pad swing | PAD->DIN rise (ns) | PAD->DIN fall (ns) | rate, fixed latency | rate, same half period | limited by (latency / same) |
 |---|---:|---:|---:|---:|---:|---|
-| tt | 3.3 V | 0.118 | 0.192 | 1.13 GHz | 1.13 GHz | stress XMNR(N2X,PAD,N2) vgd / stress XMNR(N2X,PAD,N2) vgd |
-| ss | 3 V | 0.204 | 0.259 | 0.91 GHz | 0.91 GHz | stress XMN2(PAD,G2,N2) vds / stress XMN2(PAD,G2,N2) vds |
+| tt | 3.3 V | 0.118 | 0.192 | 1.13 GHz | 1.13 GHz | stress XMNR(N2X,PAD,N2) vgd 21.1 %, vds 11.4 %: any 21.1 % / stress XMNR(N2X,PAD,N2) vgd 21.1 %, vds 11.4 %: any 21.1 % |
+| ss | 3 V | 0.204 | 0.259 | 0.91 GHz | 0.91 GHz | stress XMN2(PAD,G2,N2) vds 21.6 %: any 21.6 % / stress XMN2(PAD,G2,N2) vds 21.6 %: any 21.6 % |
 
-0.00 GHz: the lowest rate tried (0.25 GHz) already fails; the conditions are `reports/receiver.md`'s (DIN swing, G2 within 10 % of its target, no stack device above 1.2 V + 1 mV for more than 20 % of the half period).
+0.00 GHz: the lowest rate tried (0.25 GHz) already fails; the conditions are `reports/receiver.md`'s (DIN swing, G2 within 10 % of its target, no stack device above 1.2 V, judged at 1 mV, for more than 20 % of the half period, counting the time any of its |Vgs|, |Vgd|, |Vds| is above it).
