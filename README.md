@@ -566,11 +566,10 @@ up), the same cell benches **0.55 GHz tt, 1.05 GHz ss and 0.33 GHz tt with 1 pF*
 (`reports/receiver.md`): in each low half MPR's finger X12 (gate G2B, source VDD2, drain N2X)
 has |Vgs| above 1.2 V for 94 ps as the pad falls (G2B dips to 1.157 V before the latch lifts
 it to VDD2) and |Vgd| for 80 ps about 300 ps later (N2X clamped to VDD, at most 1.2008 V),
-174 ps in all: 20 % of the half period at 0.575 GHz. Each alone allowed 1.05 GHz. Every
-rate from 0.25 to 0.55 GHz passes at tt (steps of 0.025 GHz) and from 0.25 to 1.05 GHz at ss
-(steps of 0.05). **The tt
-goal of 1 GHz is not met**; the sizes were set against the per-voltage judgement and are
-not re-set here. The plate-cut fault is now judged at 0.5 GHz (the intact cell must pass
+174 ps in all: 20 % of the half period at 0.575 GHz (judged one at a time, each stayed under
+20 % up to 1.05 GHz). Every rate from 0.25 to 0.55 GHz passes at tt (steps of 0.025 GHz) and
+from 0.25 to 1.05 GHz at ss (steps of 0.05). **The tt goal of 1 GHz is not met**; the sizes
+were set against the per-voltage judgement and are not re-set here. The plate-cut fault is now judged at 0.5 GHz (the intact cell must pass
 the bench at the fault's rate), where the bench catches it.
 A cell's faults that exchange gates keep their devices off shared gate lines when it is
 re-placed; a fault copy keeps the placement and cuts a shared gate line where needed.
