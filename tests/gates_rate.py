@@ -115,9 +115,11 @@ def _rx_plant(cn="tt", only=None, din_high=None, din_low=None, din_late=None, g2
             volts[kind] = vv
         if len(set(volts.values())) > 1 and sum(on.values()).max() > 1:
             raise ValueError(f"{dev.name}: overlapping quantities need one voltage, not {volts}")
-        combo = np.array([frozenset(k for k in on if on[k][i]) for i in range(H)], dtype=object)
-        for kinds in set(combo) - {frozenset()}:
-            idx = np.nonzero(combo == kinds)[0]
+        names = list(on)
+        code = sum(on[k].astype(int) << i for i, k in enumerate(names))   # which kinds, per sample
+        for c in np.unique(code[code > 0]):
+            kinds = frozenset(k for i, k in enumerate(names) if c >> i & 1)
+            idx = np.nonzero(code == c)[0]
             for node, x in _across(dev, kinds, volts[next(iter(kinds))]).items():
                 for j in range(nh):
                     if hit(j):

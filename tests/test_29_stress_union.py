@@ -75,9 +75,8 @@ def _planted(high: bool):
     v = {node: levels(str(text), local_ns) for node, text in pw["nodes"].items()}
     v["DIN"] = np.full(t.shape, vdd if high else 0.0)
     v["G2"] = np.full(t.shape, vdd2 if high else vdd)
-    d = pw["device"]
-    dev = Dev(d["name"], "sg13_lv_pmos" if d["name"].upper().startswith("MP") else "sg13_lv_nmos",
-              d["d"], d["g"], d["s"], d["s"])
+    d = pw["device"]   # its model does not enter the judgement (the limit is passed in)
+    dev = Dev(d["name"], "sg13_lv_pmos", d["d"], d["g"], d["s"], d["s"])
     return t, v, [dev], period, vdd, vdd2
 
 

@@ -242,10 +242,17 @@ def plan(spec, mode: str, c: Corner, cfg: dict) -> Plan:
     return Plan(sup, drive, sup_seqs, seqs, nsteps, ramp, step, edge, hold, float(cfg.get("source_ohm", 50)))
 
 
+def quantities(d, v: dict, sel=None) -> dict:
+    """|Vgs|, |Vgd|, |Vds| of device ``d`` (QUANTS, in order) from node voltages ``v``:
+    numbers, or arrays (``sel``: only the samples it selects)."""
+    def at(n):
+        return v[n] if sel is None else v[n][sel]
+    return {"vgs": abs(at(d.g) - at(d.s)), "vgd": abs(at(d.g) - at(d.d)), "vds": abs(at(d.d) - at(d.s))}
+
+
 def _dc_stress(devs, v: dict) -> dict[str, dict]:
     """Per device: |Vgs|, |Vgd|, |Vds| of one DC state, at the report's 1 mV resolution."""
-    return {d.name: {k: round(x, 3) for k, x in (("vgs", abs(v[d.g] - v[d.s])), ("vgd", abs(v[d.g] - v[d.d])),
-                                                   ("vds", abs(v[d.d] - v[d.s])))} for d in devs}
+    return {d.name: {k: round(x, 3) for k, x in quantities(d, v).items()} for d in devs}
 
 
 def _level_target(cfg: dict, c: Corner, node: str, want, sup_end: dict) -> float:
@@ -434,14 +441,15 @@ def run_mode(spec, netlist: Path, work: Path, mode: str, c: Corner, cfg: dict) -
     sch = schematic_names(spec.cdl, spec.name, devs)
     label = {d.name: f"{sch[d.name] + '=' if sch[d.name] else ''}{d.name}({d.d},{d.g},{d.s})" for d in devs}
     dc_all = _dc_stress(devs, dcv)
+    bounds = sorted(set(edges))
     for d in devs:
-        q = {"vgs": abs(cols[d.g] - cols[d.s]), "vgd": abs(cols[d.g] - cols[d.d]), "vds": abs(cols[d.d] - cols[d.s])}
+        q = quantities(d, cols)
         # DC values are judged at the report's resolution, 1 mV (see module doc)
         dc = dc_all[d.name]
         pk = {k: float(v[post].max()) for k, v in q.items()}
-        st = {k: stress_times(tt, v, lim[d.kind], sorted(set(edges)), t_end) for k, v in q.items()}
+        st = {k: stress_times(tt, v, lim[d.kind], bounds, t_end) for k, v in q.items()}
         # the device's own time above its limit: any of the three above it (the union, not the worst one)
-        st["any"] = stress_times(tt, np.maximum.reduce(list(q.values())), lim[d.kind], sorted(set(edges)), t_end)
+        st["any"] = stress_times(tt, np.maximum.reduce(list(q.values())), lim[d.kind], bounds, t_end)
         r = DevResult(label[d.name], d.kind, lim[d.kind], dc, pk, st)
         res.append(r)
         for k in QUANTS:

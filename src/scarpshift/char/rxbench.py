@@ -118,8 +118,7 @@ def half_period_ok(t, v: dict, stack, k: int, high: bool, period: float, vdd: fl
         return "G2 target"
     dt = np.diff(t[w])
     for d in stack:
-        why = stress_fault(d, {q: np.abs(v[a][w] - v[b][w]) for q, (a, b) in
-                               (("vgs", (d.g, d.s)), ("vgd", (d.g, d.d)), ("vds", (d.d, d.s)))}, dt, half, limit)
+        why = stress_fault(d, overstress.quantities(d, v, w), dt, half, limit)
         if why:
             return why
     return ""
