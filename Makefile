@@ -6,7 +6,7 @@ SCARP  := $(VENV)/bin/scarp
 PYTEST := $(VENV)/bin/pytest
 LCLVENV := .venv-lclayout
 
-.PHONY: setup all cells gds png lef verilog cdl views abut block die test clean doctor lvreport reports overstress faults bench area libchar liberty margin trxbench
+.PHONY: setup all readme cells gds png lef verilog cdl views abut block die test clean doctor lvreport reports overstress faults bench area libchar liberty margin trxbench
 
 setup: $(VENV)/.done $(LCLVENV)/.done doctor
 
@@ -27,7 +27,7 @@ doctor: $(VENV)/.done
 	$(SCARP) doctor
 
 # libchar: the Liberty characterisation of every cell at every corner (about 4 min on 2 cores)
-all: cells views libchar abut png
+all: cells views libchar abut png readme
 
 cells: $(VENV)/.done $(LCLVENV)/.done
 	$(SCARP) run
@@ -67,6 +67,11 @@ liberty: $(VENV)/.done
 
 abut: $(VENV)/.done
 	$(SCARP) abut
+
+# README.md's figures of the build (areas, sizes, families, counts, Liberty and report values)
+# rewritten from it; refuses such a figure written without its source (views/readme.py)
+readme: $(VENV)/.done
+	$(SCARP) readme
 
 # the block: our cells placed and routed with the kit's by ORFS ($$FLOW_HOME), then STA,
 # kit DRC and LVS of the merged GDS -> reports/block.md, build/reports/block.png

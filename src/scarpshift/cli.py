@@ -350,6 +350,11 @@ def cmd_margin(a) -> int:
     return 0
 
 
+def cmd_readme(a) -> int:
+    from .views import readme
+    return readme.main((["--check"] if a.check else []) + ["--file", a.file])
+
+
 def cmd_doctor(a) -> int:
     """Check the kit and every external tool, one line each."""
     import shutil
@@ -445,6 +450,10 @@ def main(argv: list[str] | None = None) -> int:
     p = sub.add_parser("kitxor", help="XOR each built cell against the kit's cells of its size (none may be equal)")
     p.add_argument("cells", nargs="*")
     p.set_defaults(fn=cmd_kitxor)
+    p = sub.add_parser("readme", help="write README.md's figures from the build (--check: change nothing, exit 1 if one differs)")
+    p.add_argument("--check", action="store_true")
+    p.add_argument("--file", default=str(cells.repo_root() / "README.md"))
+    p.set_defaults(fn=cmd_readme)
     sub.add_parser("doctor", help="check the kit and the tools").set_defaults(fn=cmd_doctor)
     a = ap.parse_args(argv)
     try:

@@ -162,14 +162,18 @@ def jobs_for(name: str) -> list[str]:
     return ["leak"] + [f"{i}:{r}" for i in range(len(cell.arcs)) for r in range(rows)]
 
 
+def runs(names: list[str], corners: list[str]) -> list[tuple[str, str, str]]:
+    """Every ngspice run of names at corners: (cell, corner, job), in no particular order."""
+    return [(n, c, w) for n in names for c in corners for w in jobs_for(n)]
+
+
 def characterise(names: list[str], corners: list[str] | None = None, log=None) -> dict:
     """Characterise names at corners; returns {corner: {cell: data}} and writes the JSONs."""
     log = log or (lambda m: print(m, flush=True))
     corners = corners or list(lib_corners())
-    todo = []
     for n in names:
         pex(n) if model(n).has_devices else None
-        todo += [(n, c, w) for c in corners for w in jobs_for(n)]
+    todo = runs(names, corners)
     # corners in table order (the first is ready first); in each, the biggest netlists first
     order = {c: i for i, c in enumerate(corners)}
     todo.sort(key=lambda j: (order[j[1]], -pex(j[0]).stat().st_size * model(j[0]).period, j[2]))

@@ -7,6 +7,45 @@ Double-height I/O and level-shifter cells for the IHP SG13G2 130 nm open process
 only from the kit's devices, laid out by our own generators (KLayout `klayout.db`) and
 proven with the kit's own DRC and LVS, Magic extraction, netgen and ngspice.
 
+## Cells
+Every cell is a folder `cells/<cell>/` (cell.yaml, hand-written schematic, Verilog model);
+its family names the generator that draws it: `lcl` lclayout pieces (`cells/lcl.py`), `rows`
+the two-row placer (`layout/rows.py`, `layout/wells.py`), `tiles` / `tiles_planned` the tile
+placer (`cells/iocell.py`, `cells/planned.py`), `lsup_hv` / `lsup_hvx` hand-placement rules
+(`cells/hvshift.py`, `cells/hvdrive.py`), `fill`, `tap`, `tie`. Devices: the schematic's;
+size and area: the prBoundary of the built GDS (`reports/area.md` adds the device area and
+each cell's area goal). Every figure of this kind in this README is written from the build
+(`scarp readme`, run by `make all`; see "README figures" below).
+
+| cell | family (how it is drawn) | devices | W x H (um) | area (um^2) |
+|---|---|---:|---:|---:|
+| `scarp_buf_1` | <!--fig family scarp_buf_1-->lcl<!--/fig--> | <!--fig devices scarp_buf_1-->4<!--/fig--> | <!--fig size scarp_buf_1-->2.40 x 3.78<!--/fig--> | <!--fig area scarp_buf_1-->9.1<!--/fig--> |
+| `scarp_fill_1` | <!--fig family scarp_fill_1-->fill<!--/fig--> | <!--fig devices scarp_fill_1-->0<!--/fig--> | <!--fig size scarp_fill_1-->0.48 x 7.56<!--/fig--> | <!--fig area scarp_fill_1-->3.6<!--/fig--> |
+| `scarp_fill_2` | <!--fig family scarp_fill_2-->fill<!--/fig--> | <!--fig devices scarp_fill_2-->0<!--/fig--> | <!--fig size scarp_fill_2-->0.96 x 7.56<!--/fig--> | <!--fig area scarp_fill_2-->7.3<!--/fig--> |
+| `scarp_fill_4` | <!--fig family scarp_fill_4-->fill<!--/fig--> | <!--fig devices scarp_fill_4-->0<!--/fig--> | <!--fig size scarp_fill_4-->1.92 x 7.56<!--/fig--> | <!--fig area scarp_fill_4-->14.5<!--/fig--> |
+| `scarp_fill_8` | <!--fig family scarp_fill_8-->fill<!--/fig--> | <!--fig devices scarp_fill_8-->0<!--/fig--> | <!--fig size scarp_fill_8-->3.84 x 7.56<!--/fig--> | <!--fig area scarp_fill_8-->29.0<!--/fig--> |
+| `scarp_inv_1` | <!--fig family scarp_inv_1-->lcl<!--/fig--> | <!--fig devices scarp_inv_1-->2<!--/fig--> | <!--fig size scarp_inv_1-->1.44 x 3.78<!--/fig--> | <!--fig area scarp_inv_1-->5.4<!--/fig--> |
+| `scarp_inv_2` | <!--fig family scarp_inv_2-->lcl<!--/fig--> | <!--fig devices scarp_inv_2-->4<!--/fig--> | <!--fig size scarp_inv_2-->2.40 x 3.78<!--/fig--> | <!--fig area scarp_inv_2-->9.1<!--/fig--> |
+| `scarp_inv_4` | <!--fig family scarp_inv_4-->lcl<!--/fig--> | <!--fig devices scarp_inv_4-->8<!--/fig--> | <!--fig size scarp_inv_4-->3.84 x 3.78<!--/fig--> | <!--fig area scarp_inv_4-->14.5<!--/fig--> |
+| `scarp_inv_8` | <!--fig family scarp_inv_8-->lcl<!--/fig--> | <!--fig devices scarp_inv_8-->16<!--/fig--> | <!--fig size scarp_inv_8-->6.72 x 3.78<!--/fig--> | <!--fig area scarp_inv_8-->25.4<!--/fig--> |
+| `scarp_isohi_1` | <!--fig family scarp_isohi_1-->rows<!--/fig--> | <!--fig devices scarp_isohi_1-->6<!--/fig--> | <!--fig size scarp_isohi_1-->2.88 x 7.56<!--/fig--> | <!--fig area scarp_isohi_1-->21.8<!--/fig--> |
+| `scarp_isolo_1` | <!--fig family scarp_isolo_1-->rows<!--/fig--> | <!--fig devices scarp_isolo_1-->8<!--/fig--> | <!--fig size scarp_isolo_1-->2.40 x 7.56<!--/fig--> | <!--fig area scarp_isolo_1-->18.1<!--/fig--> |
+| `scarp_lsbias` | <!--fig family scarp_lsbias-->rows<!--/fig--> | <!--fig devices scarp_lsbias-->14<!--/fig--> | <!--fig size scarp_lsbias-->18.72 x 7.56<!--/fig--> | <!--fig area scarp_lsbias-->141.5<!--/fig--> |
+| `scarp_lsdn_hv_1` | <!--fig family scarp_lsdn_hv_1-->rows<!--/fig--> | <!--fig devices scarp_lsdn_hv_1-->4<!--/fig--> | <!--fig size scarp_lsdn_hv_1-->6.24 x 7.56<!--/fig--> | <!--fig area scarp_lsdn_hv_1-->47.2<!--/fig--> |
+| `scarp_lsen_hv_1` | <!--fig family scarp_lsen_hv_1-->rows<!--/fig--> | <!--fig devices scarp_lsen_hv_1-->8<!--/fig--> | <!--fig size scarp_lsen_hv_1-->10.56 x 7.56<!--/fig--> | <!--fig area scarp_lsen_hv_1-->79.8<!--/fig--> |
+| `scarp_lsup3_lv` | <!--fig family scarp_lsup3_lv-->tiles<!--/fig--> | <!--fig devices scarp_lsup3_lv-->45<!--/fig--> | <!--fig size scarp_lsup3_lv-->199.68 x 7.56<!--/fig--> | <!--fig area scarp_lsup3_lv-->1509.6<!--/fig--> |
+| `scarp_lsup_hv_1` | <!--fig family scarp_lsup_hv_1-->lsup_hv<!--/fig--> | <!--fig devices scarp_lsup_hv_1-->6<!--/fig--> | <!--fig size scarp_lsup_hv_1-->7.68 x 7.56<!--/fig--> | <!--fig area scarp_lsup_hv_1-->58.1<!--/fig--> |
+| `scarp_lsup_hv_2` | <!--fig family scarp_lsup_hv_2-->lsup_hvx<!--/fig--> | <!--fig devices scarp_lsup_hv_2-->6<!--/fig--> | <!--fig size scarp_lsup_hv_2-->10.56 x 7.56<!--/fig--> | <!--fig area scarp_lsup_hv_2-->79.8<!--/fig--> |
+| `scarp_lsup_hv_4` | <!--fig family scarp_lsup_hv_4-->lsup_hvx<!--/fig--> | <!--fig devices scarp_lsup_hv_4-->6<!--/fig--> | <!--fig size scarp_lsup_hv_4-->16.32 x 7.56<!--/fig--> | <!--fig area scarp_lsup_hv_4-->123.4<!--/fig--> |
+| `scarp_nand2_1` | <!--fig family scarp_nand2_1-->lcl<!--/fig--> | <!--fig devices scarp_nand2_1-->4<!--/fig--> | <!--fig size scarp_nand2_1-->2.40 x 3.78<!--/fig--> | <!--fig area scarp_nand2_1-->9.1<!--/fig--> |
+| `scarp_nor2_1` | <!--fig family scarp_nor2_1-->lcl<!--/fig--> | <!--fig devices scarp_nor2_1-->4<!--/fig--> | <!--fig size scarp_nor2_1-->2.40 x 3.78<!--/fig--> | <!--fig area scarp_nor2_1-->9.1<!--/fig--> |
+| `scarp_predrv_1` | <!--fig family scarp_predrv_1-->lcl<!--/fig--> | <!--fig devices scarp_predrv_1-->10<!--/fig--> | <!--fig size scarp_predrv_1-->5.28 x 3.78<!--/fig--> | <!--fig area scarp_predrv_1-->20.0<!--/fig--> |
+| `scarp_rxtol3` | <!--fig family scarp_rxtol3-->rows<!--/fig--> | <!--fig devices scarp_rxtol3-->30<!--/fig--> | <!--fig size scarp_rxtol3-->53.28 x 7.56<!--/fig--> | <!--fig area scarp_rxtol3-->402.8<!--/fig--> |
+| `scarp_tapdh` | <!--fig family scarp_tapdh-->tap<!--/fig--> | <!--fig devices scarp_tapdh-->0<!--/fig--> | <!--fig size scarp_tapdh-->0.96 x 7.56<!--/fig--> | <!--fig area scarp_tapdh-->7.3<!--/fig--> |
+| `scarp_tiehi` | <!--fig family scarp_tiehi-->tie<!--/fig--> | <!--fig devices scarp_tiehi-->3<!--/fig--> | <!--fig size scarp_tiehi-->1.92 x 7.56<!--/fig--> | <!--fig area scarp_tiehi-->14.5<!--/fig--> |
+| `scarp_tielo` | <!--fig family scarp_tielo-->tie<!--/fig--> | <!--fig devices scarp_tielo-->3<!--/fig--> | <!--fig size scarp_tielo-->1.92 x 7.56<!--/fig--> | <!--fig area scarp_tielo-->14.5<!--/fig--> |
+| `scarp_trxtol3` | <!--fig family scarp_trxtol3-->tiles_planned<!--/fig--> | <!--fig devices scarp_trxtol3-->66<!--/fig--> | <!--fig size scarp_trxtol3-->381.60 x 7.56<!--/fig--> | <!--fig area scarp_trxtol3-->2884.9<!--/fig--> |
+
 ## What `make setup` needs and installs
 - The machine: Debian 13 with `klayout`, `magic`, `netgen`, `ngspice` (with the kit's OSDI
   models) on PATH and the IHP kit at `$PDK_ROOT/ihp-sg13g2` (0.3.0). `make setup` ends with
@@ -25,7 +64,8 @@ src/scarpshift/
   cells/             one generator per cell family (fill, tap, tie), registered by decorator
   verify/            kit DRC, kit LVS (+ net check for device-less cells), Magic, netgen, CDL reader
   sim/               corners (from the kit's Liberty names), ngspice runner, tie DC test
-  views/             library views: LEF (+ LEF-vs-GDS check), Verilog, CDL, headers; layout PNGs
+  views/             library views: LEF (+ LEF-vs-GDS check), Verilog, CDL, headers; layout PNGs;
+                     README figures from the build (readme.py)
   block/             the abutment array with kit cells
   flow.py            all steps per cell, cells side by side (nproc), results table
   cli.py             the `scarp` command
@@ -33,6 +73,7 @@ src/scarpshift/
                      placing pieces in the double-height rows, reports/lv_pieces.md
 tech/                our lclayout technology file for SG13G2 (values from scarpshift.tech)
 reports/lv_pieces.md the lclayout pieces beside the kit's cells (make lvreport), committed
+docs/history.md      figures of earlier layouts and runs (design history, not the build)
 cells/<cell>/        cell.yaml (family, parameters, stated tests), <cell>.cdl hand-written
                      schematic, <cell>.v Verilog model where the cell has logic
 lib/scarp_dh.lef     generated (make views / make lef), committed, checked by the tests
@@ -67,6 +108,7 @@ Cells are discovered from `cells/*/cell.yaml`; there is no list of names.
     scarp liberty [CELL...] [--corners tt,ss] [--out DIR] [--write-only]
                                      characterise (ngspice, extracted netlists) -> build/lib/scarp_<corner>.lib
     scarp libreport                  reports/library.md: every cell at tt beside the kit's closest cell
+    scarp readme [--check]           README.md's figures from the build (make all runs it; --check: exit 1 if one differs)
     scarp lef | scarp png | scarp gds | scarp doctor
     make reports                     regenerates every committed report (overstress, faults, bench, lv pieces)
 
@@ -80,7 +122,9 @@ Liberty whose core / I/O supplies and temperature they take (tt 1.2/3.3 V 25 C, 
 1.08/3.0 V 125 C, ff 1.32/3.6 V -40 C); VDD2 = 2 VDD, VDDH = the I/O supply.
 `make all` characterises every cell at every corner (`scarp liberty` -> `build/lib`);
 `make liberty` copies that into the committed `lib/`, and the tests fail when the two differ.
-Measured: 7.2 min on 6 cores (714 ngspice runs, 42 min of ngspice CPU; `reports/library.md`).
+`scarp liberty` makes <!--fig runs-->714<!--/fig--> ngspice runs for the whole library (its first line says how
+many); how long its last runs took (cores, ngspice CPU, the machine's load) is in
+`reports/library.md` (`scarp libreport`).
 Two facts made that possible: ngspice's OpenMP threads spin while waiting, so
 `sim/ngspice.py` sets `OMP_WAIT_POLICY=PASSIVE` (two ngspice processes sharing two cores took
 76 s for a 0.7 s deck without it); and Magic writes the same parasitic capacitors in a
@@ -114,17 +158,18 @@ own transition passes that within its loads, the largest transition its tables r
 loaded to its `max_capacitance` meets its own `max_transition` at every corner, and what a
 slow edge does to the next cell is that cell's input pin's limit to judge. Outputs slower than
 2.5074 ns at their largest load (max_transition in ns, tt / ss / ff):
-`scarp_lsbias` Z, ZB 13.5 / 24.6 / 7.1 and 13.2 / 24.0 / 7.0 (at 0.06 pF: its bias outputs
-settle within 40 ns by design), `scarp_lsup_hv_1` X 5.49 / 8.86 / 3.71, `scarp_lsen_hv_1` X
-3.25 / 5.27 / -, `scarp_trxtol3` PAD 10.0 / 10.0 / 10.2 (its three-state disable: the
+`scarp_lsbias` Z, ZB <!--fig lib tt scarp_lsbias Z max_transition .1f-->13.5<!--/fig--> / <!--fig lib ss scarp_lsbias Z max_transition .1f-->24.6<!--/fig--> / <!--fig lib ff scarp_lsbias Z max_transition .1f-->7.1<!--/fig--> and
+<!--fig lib tt scarp_lsbias ZB max_transition .1f-->13.2<!--/fig--> / <!--fig lib ss scarp_lsbias ZB max_transition .1f-->24.0<!--/fig--> / <!--fig lib ff scarp_lsbias ZB max_transition .1f-->7.0<!--/fig--> (at <!--fig lib tt scarp_lsbias Z max_capacitance .2f-->0.06<!--/fig--> pF: its bias outputs settle within 40 ns by design),
+`scarp_lsup_hv_1` X <!--fig lib tt scarp_lsup_hv_1 X max_transition .2f-->5.49<!--/fig--> / <!--fig lib ss scarp_lsup_hv_1 X max_transition .2f-->8.86<!--/fig--> / <!--fig lib ff scarp_lsup_hv_1 X max_transition .2f-->3.71<!--/fig-->, `scarp_lsen_hv_1` X
+<!--fig lib tt scarp_lsen_hv_1 X max_transition .2f-->3.25<!--/fig--> / <!--fig lib ss scarp_lsen_hv_1 X max_transition .2f-->5.27<!--/fig--> / -, `scarp_trxtol3` PAD <!--fig lib tt scarp_trxtol3 PAD max_transition .1f-->10.0<!--/fig--> / <!--fig lib ss scarp_trxtol3 PAD max_transition .1f-->10.0<!--/fig--> / <!--fig lib ff scarp_trxtol3 PAD max_transition .1f-->10.2<!--/fig--> (its three-state disable: the
 released pad moving through the 10 kOhm characterisation pull), and at ss only
-`scarp_lsup3_lv` X 3.25, `scarp_lsup_hv_2` X 3.37, `scarp_nand2_1` Y 2.73, `scarp_nor2_1` Y
-3.77, `scarp_predrv_1` PU_N 2.72 and PD 3.77. The kit's Liberty has outputs of that kind too
+`scarp_lsup3_lv` X <!--fig lib ss scarp_lsup3_lv X max_transition .2f-->3.25<!--/fig-->, `scarp_lsup_hv_2` X <!--fig lib ss scarp_lsup_hv_2 X max_transition .2f-->3.37<!--/fig-->, `scarp_nand2_1` Y <!--fig lib ss scarp_nand2_1 Y max_transition .2f-->2.73<!--/fig-->, `scarp_nor2_1` Y
+<!--fig lib ss scarp_nor2_1 Y max_transition .2f-->3.77<!--/fig-->, `scarp_predrv_1` PU_N <!--fig lib ss scarp_predrv_1 PU_N max_transition .2f-->2.72<!--/fig--> and PD <!--fig lib ss scarp_predrv_1 PD max_transition .2f-->3.77<!--/fig-->. The kit's Liberty has outputs of that kind too
 without saying so (it states no output `max_transition`: `sg13g2_nor4_1` Y reaches 4.96 ns at
 its 0.3 pF `max_capacitance`, typ). An inout pin is a load of its own net in STA (OpenSTA adds
 its pin capacitance to the net it drives): the tables of `scarp_trxtol3` PAD are indexed by that
-total, the external load plus the pin's own rise / fall capacitance (0.272 / 0.329 pF at tt),
-so its `max_capacitance` 0.572 pF is 0.3 pF outside the cell. One `max_transition` serves PAD
+total, the external load plus the pin's own rise / fall capacitance (<!--fig lib tt scarp_trxtol3 PAD rise_capacitance .3f-->0.272<!--/fig--> / <!--fig lib tt scarp_trxtol3 PAD fall_capacitance .3f-->0.329<!--/fig--> pF at
+tt), so its `max_capacitance` <!--fig lib tt scarp_trxtol3 PAD max_capacitance .3f-->0.572<!--/fig--> pF is 0.3 pF outside the cell. One `max_transition` serves PAD
 both ways: as the receiver's input STA lets the pad's edge reach 10 ns while PAD->DIN's tables
 go to 2.5 ns (beyond them it extrapolates). `check.limits` holds every pin of every corner to
 these rules (and to limits that are reached: a `max_capacitance` short of the tables' last
@@ -186,7 +231,7 @@ in the lower row upright or the upper row mirrored (tested DRC-clean both ways).
 
 ## The double-height template
 Two kit rows (3.78 um each, from the kit LEF's CoreSite): 7.56 um tall cells on our own
-site `scarp_dh_site` (0.48 x 7.56, declared in `lib/scarp_dh.lef`). VSS on both outer
+site `scarp_dh_site` (<!--fig site-->0.48 x 7.56<!--/fig-->, declared in `lib/scarp_dh.lef`). VSS on both outer
 rails, VDD on the shared middle rail; rails are Metal1 with the kit's width and position,
 NWell spans the middle from the kit rows' own well edge, so kit cells abut above, below
 and beside ours (proven by the abutment array). 2.4 V and 3.3 V never use the rails:
@@ -216,6 +261,26 @@ Metal5, and no cell draws any other Metal5 (`tests/test_34_strap_plan.py`).
   every commit, so a regenerate-and-diff test would fail on every commit, and differs
   between a worktree and its merge. The hash changes exactly when a source of that view
   changes; the tests then ask for `make views`.
+
+## README figures (`scarp readme`)
+Every figure of the build in this README is written between two HTML comments naming its
+source (Markdown shows only the figure), e.g. `<!--fig area scarp_rxtol3-->402.8<!--/fig-->`;
+`scarp readme` (run by `make all`) rewrites each from the build, `scarp readme --check`
+changes nothing and names each one that differs, and `.ci/run` fails when `make all` changed
+README.md (as for lib/). Sources (`views/readme.py` `SOURCES`): a cell's `area`, `size`,
+`width` (its prBoundary in the built GDS), `family` (cell.yaml), `devices` (its schematic),
+the `cells` of a family and how many (`ncells`), the Liberty's ngspice `runs` (the count
+`scarp liberty` prints first), the `gates` and `cases` of `tests/cases/gates/`, the `site`, a
+pin attribute of `lib/scarp_<corner>.lib` (`lib`), and a table cell of a committed report
+(`report FILE | row keys | column`). Both refuse a figure of the kinds the build decides
+written without a source (an area in um^2, a width x row-height size, a width before "wide" or
+a cell name, a count of ngspice runs, gates, cases, devices or cells), a sentence saying how a
+named cell is drawn without its `family` or `cells` source, a cell without an area in the
+cell table, an unknown source and a figure left unclosed (`tests/test_47_readme_figures.py`).
+Not written from the build: measured times (CI, characterisation, the re-check), each with the
+commit or report it was measured at; the report figures given beside the report that holds
+them without a source (die, block, overstress, the Liberty re-check: regenerated by the
+command the report names); and figures of earlier layouts, which are in `docs/history.md`.
 
 ## The test die (`make die`, `die/`)
 
@@ -250,9 +315,9 @@ detailed routing (`die/pre_detail_route.tcl`), so that the router sees their Met
 the routed die still needs an antenna diode they all make way (`remove_fillers` in
 `die/antenna_scope.tcl`) and the fill stage refills with rail-only cells. The kit's global
 GatPoly minimum (GFil.g, 15 %) is close on this pad-limited die (the kit io cells' band holds
-5 % GatPoly): the committed report gives the density by region (`flow.gatpoly_bands`). With
-the old 997.9 um^2 receiver it failed (14.84 % rail-only fill, 14.92 % with decaps); with the
-dense receiver the committed run (1 post-route diode, so rail-only fill) reaches 15.06 %.
+5 % GatPoly): the committed report gives the density by region (`flow.gatpoly_bands`). The
+committed run (1 post-route diode, so rail-only fill) reaches 15.06 % (`reports/die.md`); with
+the receiver drawn on tiles it failed (`docs/history.md`).
 `make test` runs the die at tt (tests/test_62_die_flow.py: ORFS, kit DRC --no_density, the
 three LVS runs, both rings); the density DRC, the ss/ff rings and the receiver array are in
 `make die` only (their times: reports/die.md).
@@ -292,12 +357,10 @@ it then is the far end). The block then writes its netlist with power nets (`wri
 (--run_mode=deep) on the merged final GDS; a planted schematic fault must make LVS fail.
 The transceiver's PAD is the block's inout `pad_io` (data and enable from kit flops, DIN
 into one). The widest cells are fixed before global placement (`block/wide_cells.tcl`:
-`scarp_lsup3_lv`, `scarp_rxtol3` and `scarp_lsbias` side by side in the bottom row pair, the 384 um
-`scarp_trxtol3` in the top one, which sets the core's 403.2 um width): placed freely, the
-199.7 um `scarp_lsup3_lv` landed mid-core and a kit net left to cross its obstructions was
-left open by the detailed router (DRT-0206); placed freely beside the 52.8 um dense receiver,
-`scarp_lsbias` got 11 kit M2.b violations from the detailed router at its left edge.
-Last run (`reports/block.md`): 26/26 row cells, utilisation 21 %, kit DRC 0, LVS match.
+`scarp_lsup3_lv`, `scarp_rxtol3` and `scarp_lsbias` side by side in the bottom row pair,
+`scarp_trxtol3` in the top one, which sets the core's width; placed freely they gave the
+detailed router open nets and kit M2.b violations, `docs/history.md`).
+Last run (`reports/block.md`): every row cell of the library, utilisation 21 %, kit DRC 0, LVS match.
 Worst setup / hold slack at 5 ns with the kit's settings: +1.71 / +0.40 ns typ, +0.48 / +0.72
 slow, +2.21 / +0.19 fast (the kit's own corners), and +0.015 ns setup at slow with the
 openrcx max rules, the tightest of the 12 (through `scarp_lsup3_lv`, the worst path through our
@@ -376,7 +439,7 @@ Liberty's re-check and design limits; the logic check; tie levels, the three-sta
 stress margin and planted faults; overstress; the rate benches' conditions and goals). Each
 gate has the limit the project states, a case just past it on each side and of each kind
 that must fail, one at it that passes, and, where it judges several corners, supplies,
-modes, arcs, pins or layers, a case in which only one of them fails: 105 gates, 710 cases.
+modes, arcs, pins or layers, a case in which only one of them fails: <!--fig gates-->105<!--/fig--> gates, <!--fig cases-->710<!--/fig--> cases.
 Each case plants its input (a behavioural netlist, a waveform, a Liberty or LEF text, a small
 layout, a tool's report) and runs the project's own check on it (`tests/gates_<family>.py`),
 so a loosened tolerance, threshold or count turns a case red. The test also holds the list of
@@ -412,30 +475,15 @@ sg13g2_stdcell and sg13g2_io in all eight orientations: none may be equal.
   is current and the files are the recorded ones; anything else is run again. A run that
   breaks removes its GDS, netlist and record, so nothing stale passes for good.
 - `.ci/run` prints a time per stage; `build/reports/results.md` a time per step.
-- Measured, clean clones, `.ci/run` (make setup, make all, make test):
-  - **2 cores** (`taskset -c 0,1`; main at 60b0e12, with the gate cases of
-    `tests/test_28_gates.py`; 1383 passed): **4109 s (68.5 min), past the 60 min budget**:
-    setup 41, make all 1096, make test 2972. A 6-core CI (`taskset -c 2-7`) of the same commit
-    ran beside it for its first 40 min: 2388 s (setup 41, make all 404, make test 1943).
-    Slowest on 2 cores: the die at tt 801 s, rxtol3 planted faults 209 s, the damage classes'
-    setup 167 s, the Liberty re-check's setup 164 s, the routed block 150 s.
-  - **2 cores** (`taskset -c 0,1`; main at 687a31d: the dense receiver and the die in make
-    test): **3208 s (53.5 min)**: setup 56, make all 805, make test 2347 (419 passed). Slowest
-    tests: the die at tt 990 s (ORFS, kit DRC, three LVS runs, both rings), the routed block
-    325 s, rxtol3 planted faults 185 s. Four other cores ran `make die` meanwhile. The density
-    DRC, the ss/ff rings and the receiver array stay in `make die` (reports/die.md: 2269 s on 4
-    cores, 1126 s of it the measurements), because with them CI would pass 60 min on 2 cores.
-  Earlier runs, before the die was in make test:
-  - **2 cores** (`taskset -c 0,1`; main at 0733cbc, 26 cells): **2125 s (35.4 min)**: setup 57,
-    make all 964 (the Liberty at three corners included), make test 1103 (396 passed, none
-    skipped). Slowest tests: the routed block 281 s, the damage classes' setup 112 s, rxtol3
-    planted faults 109 s, lsup3_lv and rxtol3 overstress 66 / 65 s, trxtol3 faults 61 s. The
-    other six cores were busy with another CI run meanwhile (not a quiet machine; the
-    2-core run of 603a7dd before the transceiver's redesign took 2075 s).
-  - **8 cores** (main at ae69dae; one 36 s simulation beside it, otherwise quiet): **1162 s (19.4 min)**: setup 56, make all 271,
-    make test 835 (396 passed); the routed block alone 343 s.
-  - main at 6c87652 (the rate faults added: 397 tests), `taskset -c 2-7` beside the 2-core
-    run: 1113 s (setup 67, make all 375, make test 671).
+- Measured, clean clones, `.ci/run` (make setup, make all, make test), main at 1355118
+  (1412 passed), the two runs started together:
+  - **2 cores** (`taskset -c 0,1`): **4042 s (67 min), past the 60 min budget**: setup 41,
+    make all 1083, make test 2918. Slowest on 2 cores (measured at 60b0e12): the die at tt
+    801 s, rxtol3 planted faults 209 s, the damage classes' setup 167 s, the Liberty
+    re-check's setup 164 s, the routed block 150 s.
+  - **6 cores** (`taskset -c 2-7`): 2453 s (setup 42, make all 412, make test 1999).
+  The density DRC, the ss/ff rings and the receiver array stay in `make die`
+  (`reports/die.md`). Earlier measurements: `docs/history.md`.
 - Limits are counts, never seconds: no tool run has a time limit (`verify.tools.run` takes
   none, and test_26 fails on any `timeout=`, RLIMIT_CPU or alarm in the sources). A kit DRC
   run that crashes or leaves no report is run again, at most 3 times in all; one seen to hang
@@ -463,8 +511,7 @@ Activ line beside its VSS rail, pMOS in the middle NWell beside the shared VDD r
 and a pMOS with the same gate net on one poly line with one contact between them (a pair).
 A device keeps the fingers its schematic gives (`ng`) unless a finger is wider than its row
 allows: then it is folded into more fingers of the same total width (parallel devices of
-the schematic's one; no cell needs this yet, so LVS of a folded device is not yet proven on
-a real cell). Consecutive pairs share a diffusion
+the schematic's one, whose widths the kit's LVS sums). Consecutive pairs share a diffusion
 column where the touching nets agree (series and parallel chains), else the row breaks for
 one column. The pairs are split between the two rows (thin- and thick-oxide devices never
 share a row; an hv row raises its NWell edge for NW.d1 and carries ThickGateOx) to give the
@@ -488,9 +535,8 @@ gate contacts. The island's net is routed like a signal and reaches both Metal5 
 the strap plan through a Via2/Metal3 pad, a Via3 and the Metal4 riser (`layout/straps.py`).
 A gate tied to a rail (MNB's gate on VDD) is a Metal1 stripe from its contact to the rail
 through the empty side of its column. Diffusion terminals keep one landing of their own
-(pin access) so another net cannot take them all. `scarp_lsup_hv_2`, `_4` and
-`scarp_lsen_hv_1` are drawn this way (79.8 / 101.6 / 79.8 um^2, from 196.0 / 290.3 /
-232.2 on `tiles.py`); wide devices are folded, so folded LVS is now proven on real cells.
+(pin access) so another net cannot take them all. The cells of family `rows`:
+<!--fig cells rows-->`scarp_isohi_1`, `scarp_isolo_1`, `scarp_lsbias`, `scarp_lsdn_hv_1`, `scarp_lsen_hv_1`, `scarp_rxtol3`<!--/fig--> (sizes in the cell table above).
 Several wells (`layout/wells.py`): when the pMOS bodies sit on several nets, each pMOS
 goes into the NWell of its body net. The template's VDD well (with its rail tie) stays where
 the template puts it, so kit cells abut; every other body net gets an island, an x range of
@@ -508,69 +554,28 @@ room), and VDD on an nMOS diffusion (a latch's source) is routed on Metal2 to a 
 column's Metal1 stripe. The annealed rows are stored as data in the cell's folder
 (`cells/<cell>/placement.yaml`: `nMOS|pMOS` per gate line, `tie NET`, `gap`), drawn as they
 are by every build; `python -m scarpshift.layout.wells CELL` anneals (several seeds),
-routes and rewrites it. The router uses only columns whose Metal2/Metal3 and via pads stay half the metal spacing inside the cell: a cell of several wells has unused columns beyond its margins, and `scarp_lsbias`'s old rows had an X2 wire 0.29 um outside its left edge, which the block's router (the LEF's OBS are clipped to the cell) shorted to pin A once the receiver beside it changed width; `tests/test_36_cell_edges.py` now fails any Metal2-Metal4 or via beyond a side edge. `scarp_lsbias` (four wells, seed 5: 141.5 um^2; 137.9 with the old rows; 301.2 on `tiles.py`)
-is drawn this way, and so is `scarp_rxtol3` (six wells: 53.28 x 7.56 = 402.8 um^2 since
-issue 30; 52.80 x 7.56 = 399.2 um^2 with MNA; from
-997.9 on `tiles.py`; issue 12). The receiver before its redesign (MCM, MPRC) had been drawn
-in 450.0 um^2 but lost its benchmark rate (0.79 to 0.00 GHz tt: MCP/MCQ were sized against
-the tile layout's wiring, G2 41.6 fF and N2 41.7 fF, and with less of it G2 overshot VDD2
-after each pad rise). The redesigned receiver's annealed rows (seeds 1-22, 54.1-61.1 um) did
-not route in 41 net orders while every finger's gate contact and diffusion column was a
-terminal of its own on Metal2 (seed 10: G2 59, PAD 41, N2 38, G2B 30). `join_fingers: true`
-in a cell.yaml (cells of several wells) joins a device's fingers inside the device before
-routing: the gate fingers of one gate line by a poly and a Metal1 bar along the contact row,
-and each of the device's two signal nets with several diffusion columns by a horizontal
-Metal1 bar, one beside the gate contact row and one beside the rail (the other net's columns
-stop M1.b short of a bar that crosses them; a net on the side's rail is joined by the rail;
-fingers too narrow for a contact beside two bars join one net), so the router sees one
-terminal per device and net (seed 10: G2 13, PAD 6, N2 5, G2B 7, 73 in all). A Via1 pad on a
-joined column meets its bar or keeps M1.b from it; a cut gate line (a fault copy) is refused
-in such a cell. Seed 10's rows then routed (56.16 x 7.56 = 424.6 um^2; kit DRC 0, LVS and
-netgen match, logic, overstress 10/10, input current 8/8) but benched 0.00 GHz at tt, ss and
-ff, failing already at 0.25 GHz: tt on MPF's Vds (G2 up to 2.469 V, ending the high half at
-2.407 V), ss on MR2's Vgs (D2 lagging the pad). Its extracted wiring was smaller on the
-stack (G2 33 fF, N2 19, N1 10 against the tiles' 42, 42, 42) but coupled the limiter and
-string nodes to it (X2 2.1 fF to G2B, none in the tiles; D2 10.5 fF against 5.2), and
-re-sizing MCP/MCQ alone did not recover tt: X2 rising after the pad fall lifted G2B 2 mV
-above VDD2 while N2X sat 1 mV under VDD, so MPR's Vgd stayed above the limit for more than
-20 % of the half period. The receiver holds its stress limit by design (VDD2 = 2 VDD): on
-the tile layout MPR's Vgd ends each low half at 1.2002-1.2003 V, within 0.3 mV of what the
-bench allows, so its rate depends on the exact wiring. Two changes made the dense receiver:
-`place_net_weights` in cell.yaml (extra anneal cost per um of span for named nets; 0.3 on
-X1, X2, Y1, Y2, D1 and D2 keeps the limiter and diode-string nodes short), and the restore
-and bias devices re-sized against the dense extraction: a random search over the widths of
-MPR, MNR, MPK, MCP, MCQ, MPF, MPA, MPB and MNB on the extracted netlists of annealed rows
-(two rounds: 240 samples over wide ranges on two layouts, one passing; then 140 within ±35 %
-with the finger counts kept, so the same seed gives the same rows), then confirmed on the
-re-extracted layout of seed 12: kit DRC 0, kit LVS and netgen match, logic 4/4 tt/ss,
-overstress 10/10, faults 4/4 (MCP's plate cut caught by the bench at 1 GHz), input current
-8/8, bench 1.05 GHz tt and 0.98 GHz ss (0.64 on tiles), 0.48 GHz tt with 1 pF (0.44). Any
-other layout of the cell (other rows, another seed, a changed router) needs its sizes set
-against its own extraction again. Issue 30 did that once more: removing MNA (the second DC
-state, see below) from seed 12's old rows needed four empty gate slots (56.60 um) and changed
-the wiring the sizes were set against (with the old sizes G2 rose to 2.43 V after each pad
-rise and stayed above VDD2 for 80 % of the half period: 0.00 GHz at tt). The rows were
-annealed again without MNA (seed 12: 53.28 x 7.56 = 402.8 um^2) and the restore and bias
-devices re-set on their extraction in three rounds of a local random search (finger counts
-kept; MNR, MN1 and MN2 only among widths that fold into the same fingers), each judged at
-1.05 and 0.98 GHz tt without and 0.5 GHz tt with 1 pF at the pad, then confirmed on the
-re-extracted cell (the first two rounds lost the rate there: 0.91 GHz tt): kit DRC 0, kit
-LVS and netgen match, logic, overstress 14/14 modes tt/ss (with the 100 ns-edge modes and
-the quasi-static reading), faults 4/4 (MCP's plate cut caught by the bench at 1 GHz),
-input current 16/16 (with a 10 pF bus), bench 1.05 GHz tt, 1.05 GHz ss, 0.55 GHz tt with
-1 pF (every rate from 0.25 to 1.02 GHz passed at tt). The sizes are in the schematic.
-Every rate in this paragraph was judged one voltage at a time: each of a device's |Vgs|,
-|Vgd| and |Vds| above 1.2 V for at most 20 % of the half period on its own. Judged as the
-bench states its rule (issue 35: the time any of the three is above the limit, turns adding
-up), the same cell benches **0.55 GHz tt, 1.05 GHz ss and 0.33 GHz tt with 1 pF**
-(`reports/receiver.md`): in each low half MPR's finger X12 (gate G2B, source VDD2, drain N2X)
-has |Vgs| above 1.2 V for 94 ps as the pad falls (G2B dips to 1.157 V before the latch lifts
-it to VDD2) and |Vgd| for 80 ps about 300 ps later (N2X clamped to VDD, at most 1.2008 V),
-174 ps in all: 20 % of the half period at 0.575 GHz (judged one at a time, each stayed under
-20 % up to 1.05 GHz). Every rate from 0.25 to 0.55 GHz passes at tt (steps of 0.025 GHz) and
-from 0.25 to 1.05 GHz at ss (steps of 0.05). **The tt goal of 1 GHz is not met**; the sizes
-were set against the per-voltage judgement and are not re-set here. The plate-cut fault is now judged at 0.5 GHz (the intact cell must pass
-the bench at the fault's rate), where the bench catches it.
+routes and rewrites it. The router uses only columns whose Metal2/Metal3 and via pads stay half the metal spacing inside the cell: a cell of several wells has unused columns beyond its margins, and `scarp_lsbias`'s old rows had an X2 wire 0.29 um outside its left edge, which the block's router (the LEF's OBS are clipped to the cell) shorted to pin A once the receiver beside it changed width; `tests/test_36_cell_edges.py` now fails any Metal2-Metal4 or via beyond a side edge.
+`join_fingers: true` in a cell.yaml (cells of several wells) joins a device's fingers inside
+the device before routing: the gate fingers of one gate line by a poly and a Metal1 bar along
+the contact row, and each of the device's two signal nets with several diffusion columns by a
+horizontal Metal1 bar, one beside the gate contact row and one beside the rail (the other
+net's columns stop M1.b short of a bar that crosses them; a net on the side's rail is joined
+by the rail; fingers too narrow for a contact beside two bars join one net), so the router
+sees one terminal per device and net. A Via1 pad on a joined column meets its bar or keeps
+M1.b from it; a cut gate line (a fault copy) is refused in such a cell.
+`place_net_weights` in a cell.yaml adds an anneal cost per um of span for the nets it names
+(the receiver's keeps its limiter and diode-string nodes short). `scarp_lsbias` (four wells)
+and `scarp_rxtol3` (six wells, fingers joined, net weights) keep their annealed rows in their
+`placement.yaml`. The receiver's restore and bias devices are sized against the extraction of
+its rows (`docs/history.md`): it holds its stress limit by design (VDD2 = 2 VDD), so its rate
+depends on the exact wiring, and any other layout of it (other rows, another seed, a changed
+router) needs its sizes set against its own extraction again. Benched as the bench states its
+rule (a device's time above 1.2 V is the time any of its |Vgs|, |Vgd|, |Vds| is above it), it
+reaches <!--fig report receiver.md | tt | 0 pF | rate, fixed latency-->0.55 GHz<!--/fig--> tt, <!--fig report receiver.md | ss | 0 pF | rate, fixed latency-->1.05 GHz<!--/fig--> ss and <!--fig report receiver.md | tt | 1 pF | rate, fixed latency-->0.33 GHz<!--/fig--> tt with 1 pF
+(`reports/receiver.md`; at tt limited by MPR's finger X12, its |Vgs| as the pad falls and its
+|Vgd| about 300 ps later adding up to 20 % of the half period): **the tt goal of 1 GHz is not
+met**; the sizes were set when each voltage was judged on its own (`docs/history.md`). Its
+plate-cut fault is judged at 0.5 GHz, a rate the intact cell passes, where the bench catches it.
 A cell's faults that exchange gates keep their devices off shared gate lines when it is
 re-placed; a fault copy keeps the placement and cuts a shared gate line where needed.
 Not drawn yet: thick-oxide devices in a cell of several wells, a pMOS gate on VSS.
@@ -608,8 +613,8 @@ every mode of the overstress check drove 100 ps edges. MNA is gone from both pad
 nothing holds G2 at VDD while the pad is high (MPF is off while node 2 is high, the MPL1
 branch while the pad is), so a DC sweep of the pad flips G2 to VDD2 at 1.0-1.2 V pad at tt,
 ss, ff, sf and fs and at -40/25/125 C, and a bare operating point with the pad high lands
-in G2 at VDD2 (0.01 uA). Its rows were annealed again without it (53.28 um, 402.8 um^2; goal
-450) and the restore and bias devices re-set on them (above).
+in G2 at VDD2 (0.01 uA). Its rows were annealed again without it (<!--fig size scarp_rxtol3-->53.28 x 7.56<!--/fig--> um, <!--fig area scarp_rxtol3-->402.8<!--/fig--> um^2;
+goal 450) and the restore and bias devices re-set on them (`docs/history.md`).
 `scarp_trxtol3` (issue 8): the receive path above copied whole, G2 being MN2's own
 gate (48u, 6x the receiver's), with the receiver's fix of branch rx2 (45920f8): node 2 is
 restored through MNR (nMOS, gate PAD) instead of MPRC, so it is never lifted above pad - Vt
@@ -638,10 +643,11 @@ tri-state logic 16/16 vectors tt/ss (8 with the pad released, kept at 0 and at 3
 through 10 kOhm), input current (rx2's check) 0.009 uA tt / 0.024 uA ss with the pad pulled
 to 0 or to the I/O supply through 10k / 1k (and again onto a 10 pF bus), overstress 18/18 modes
 tt/ss (with the two 100 ns-edge modes and the quasi-static reading of each), faults 4/4;
-without MNA (issue 30) the cell is 381.60 um wide (2885 um^2) and receives at 1.13 GHz tt /
-0.91 GHz ss (both readings, the same whether a device's three voltages are judged one at a time
-or together, issue 35; 1.05 / 0.85 before), transmit 290 MHz into 5 pF at tt (454 MHz before
-GF/GK; goal 250), drive 6.08 / 5.42 mA sink / source
+without MNA (issue 30) the cell is <!--fig width scarp_trxtol3-->381.60<!--/fig--> um wide (<!--fig area scarp_trxtol3-->2884.9<!--/fig--> um^2) and receives at
+<!--fig report transceiver.md | tt | 3.3 V | rate, fixed latency-->1.13 GHz<!--/fig--> tt / <!--fig report transceiver.md | ss | 3 V | rate, fixed latency-->0.91 GHz<!--/fig--> ss (both readings, the same whether a device's three voltages
+are judged one at a time or together, issue 35; 1.05 / 0.85 before), transmit
+<!--fig report transceiver.md | tt | rate-->290 MHz<!--/fig--> into 5 pF at tt (454 MHz before GF/GK; goal 250), drive <!--fig report transceiver.md | tt | sink at 0.4 V (mA)-->6.08<!--/fig--> / <!--fig report transceiver.md | tt | source at VDD-0.4 V (mA)-->5.42<!--/fig--> mA
+sink / source
 at tt, all in `reports/transceiver.md`; pad margin in `reports/stress_margin.md`.
 Its Liberty pin PAD is `direction : inout`, `three_state : "!OE"`, `function : "A"`, with a
 combinational A -> PAD arc, OE -> PAD `three_state_enable` / `three_state_disable` arcs (as
@@ -660,9 +666,9 @@ drain swap with the current has its gate stress at one end, then at the other, a
 add up; 'limited by' gives each one's share and the union's), with and without 1 pF at the
 pad; the overstress report gives each device's stress time after each edge, per quantity and
 for the device (any of the three).
-`scarp_lsbias` is drawn by the two-row placer with several wells (`layout/wells.py`, rows in
-its `placement.yaml`), and so is `scarp_rxtol3` (rows of seed 12 in its `placement.yaml`,
-fingers joined inside each device); VDD2 on the strap plan's Metal5 bands. Planted faults of a row
+`scarp_lsbias` is drawn by the two-row placer (family <!--fig family scarp_lsbias-->rows<!--/fig-->) with several wells
+(`layout/wells.py`, rows in its `placement.yaml`), and so is `scarp_rxtol3` (family
+<!--fig family scarp_rxtol3-->rows<!--/fig-->; rows of seed 12 in its `placement.yaml`, fingers joined inside each device); VDD2 on the strap plan's Metal5 bands. Planted faults of a row
 placer cell: gates swapped by drawing the layout with the two gate nets exchanged (placement
 kept), contacts removed from the drawn layout.
 
@@ -699,11 +705,11 @@ input-current check also runs with a bus capacitance on the pad (`input_current.
 edges of 0.1 ns to 1 us and an open-drain pull-up (10 kOhm onto 10 pF) at tt and ss.
 
 ## The thin-oxide up-shifter (`scarp_lsup3_lv`)
-0..1.2 V in, 0..3.3 V out, `sg13_lv` devices only (45 devices; the hand-written schematic's
+0..1.2 V in, 0..3.3 V out, `sg13_lv` devices only (<!--fig devices scarp_lsup3_lv-->45<!--/fig--> devices; the hand-written schematic's
 header explains the circuit): two cascaded voltage-limited cross-coupled shifters
 (GND/VDD -> VDD/VDD2 -> VDD2/VDDH) make the gate levels of a stacked output (MN1-MN3 /
 MP1-MP3), with every inner node of both stacks held in either state, so no device sees more
-than VDD at DC. Drawn by `layout/tiles.py`: 199.68 x 7.56 um = 1509.6 um^2.
+than VDD at DC. Drawn by the tile placer (family <!--fig family scarp_lsup3_lv-->tiles<!--/fig-->): <!--fig size scarp_lsup3_lv-->199.68 x 7.56<!--/fig--> um = <!--fig area scarp_lsup3_lv-->1509.6<!--/fig--> um^2.
 - Overstress (`reports/overstress_scarp_lsup3_lv.md`): 8/8 modes pass at tt and ss: X low
   and X high after input edges, and both states with all three supplies ramped together from
   0 over 100 ns (input held): worst transient 1.202 V, no DC overstress, no static current.
@@ -714,9 +720,9 @@ than VDD at DC. Drawn by `layout/tiles.py`: 199.68 x 7.56 um = 1509.6 um^2.
   but with A low the second stage has not settled 2 ns after VDD2 (H 0.88 V off VDDH).
   So VDD and VDD2 must come up before or together with VDDH, as in the ramped modes; the
   cell does not tolerate the 3.3 V rail alone.
-- Delay at 10 fF (`reports/lsup3_lv.md`): 0.775 / 0.387 ns rise / fall at tt, 1.308 /
-  0.626 ns at ss; the 0.6 ns goal (both edges, tt) is not met. On the schematic netlist
+- Delay at 10 fF (`reports/lsup3_lv.md`): <!--fig report lsup3_lv.md | scarp_lsup3_lv | Magic-extracted | tt (1.2/3.3 V/25 C) | tpd rise (ns)-->0.775<!--/fig--> / <!--fig report lsup3_lv.md | scarp_lsup3_lv | Magic-extracted | tt (1.2/3.3 V/25 C) | tpd fall (ns)-->0.387<!--/fig--> ns rise / fall at tt,
+  <!--fig report lsup3_lv.md | scarp_lsup3_lv | Magic-extracted | ss (1.08/3 V/125 C) | tpd rise (ns)-->1.308<!--/fig--> / <!--fig report lsup3_lv.md | scarp_lsup3_lv | Magic-extracted | ss (1.08/3 V/125 C) | tpd fall (ns)-->0.626<!--/fig--> ns at ss; the 0.6 ns goal (both edges, tt) is not met. On the schematic netlist
   without wiring the rise is 0.270 ns tt: the tile layout's wiring (82 fF on AB, 63 fF on
   G3, 40-50 fF on S1, S1B and H against the 10 fF load) makes most of it. A dense layout is
-  the way to the goal: the wells placer finds legal rows 98.1 um wide but cannot route them
-  yet (`wip/ls3rows.patch`).
+  the way to the goal: the wells placer finds legal rows but cannot route them yet
+  (`wip/ls3rows.patch`; `docs/history.md`).
