@@ -35,22 +35,16 @@ import pytest
 import yaml
 
 from scarpshift import cells
+from scarpshift.views import readme
 
 HERE = Path(__file__).parent
-TABLES = HERE / "cases" / "gates"
+TABLES = readme.GATE_TABLES
 SHARED = cells.repo_root().parent / "shared" / "cases" / "c-gates" / "gates.yaml"
 FIXTURE = HERE / "fixtures" / "c-gates" / "gates.yaml"
 CASE_FILE = SHARED if SHARED.is_file() else FIXTURE
 
 
-def _tables() -> dict[str, dict]:
-    out = {}
-    for f in sorted(TABLES.glob("*.yaml")):
-        out[f.stem] = yaml.safe_load(f.read_text()) or {}
-    return out
-
-
-TABLE = _tables()
+TABLE = readme.gate_tables()
 
 
 def judges(family: str) -> dict:

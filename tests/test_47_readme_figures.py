@@ -41,12 +41,14 @@ def fresh():
 
 
 def stale(text: str, whole: bool = False) -> list[str]:
-    return readme.problems(text, "case.md", whole)[1]
+    """Every problem of ``text``: figures that differ from the build, then the others."""
+    _, differ, other = readme.problems(text, "case.md", whole)
+    return differ + other
 
 
 def test_the_committed_readme_agrees_with_the_build(results):
-    new, bad = readme.problems(TEXT)
-    assert not bad, "\n".join(bad)
+    new, differ, bad = readme.problems(TEXT)
+    assert not differ + bad, "\n".join(differ + bad)
     assert new == TEXT
     assert len(readme.TAG.findall(TEXT)) > 100
 
@@ -118,7 +120,7 @@ def test_a_sentence_saying_how_a_cell_is_drawn_needs_its_family(results):
 
 def test_every_cell_needs_its_row_in_the_cell_table(results):
     row = next(ln for ln in TEXT.splitlines(keepends=True) if "<!--fig area scarp_tapdh-->" in ln)
-    bad = readme.problems(TEXT.replace(row, ""))[1]
+    bad = stale(TEXT.replace(row, ""), whole=True)
     assert len(bad) == 1 and "no area figure of `scarp_tapdh`" in bad[0], bad
 
 
@@ -156,7 +158,7 @@ def test_a_cell_grown_by_one_site_turns_the_readme_red(results, tmp_path, monkey
     ly.write(str(grown))
     real = flow.paths
     monkeypatch.setattr(flow, "paths", lambda n: {**real(n), "gds": grown} if n == name else real(n))
-    bad = readme.problems(TEXT)[1]
+    bad = stale(TEXT, whole=True)
     assert any(f"area {name} says" in b for b in bad) and any(f"size {name} says" in b for b in bad), bad
     assert all(name in b for b in bad), bad
 
@@ -165,7 +167,7 @@ def test_a_cell_moved_to_another_family_turns_the_readme_red(results, monkeypatc
     real = readme._spec.__wrapped__
     monkeypatch.setattr(readme, "_spec", lambda n: dataclasses.replace(real(n), family="rows")
                         if n == "scarp_lsup_hv_4" else real(n))
-    bad = readme.problems(TEXT)[1]
+    bad = stale(TEXT, whole=True)
     assert any("family scarp_lsup_hv_4 says 'lsup_hvx', the build gives 'rows'" in b for b in bad), bad
 
 
@@ -210,17 +212,17 @@ def test_scarp_readme_rewrites_a_stale_figure_and_refuses_an_unsourced_one(resul
     tag = f"<!--fig area scarp_lsup_hv_4-->{readme.value('area scarp_lsup_hv_4')}<!--/fig-->"
     assert TEXT.count(tag) == 1
     f.write_text(TEXT.replace(tag, "<!--fig area scarp_lsup_hv_4-->101.6<!--/fig-->"))
-    assert readme.main(["--check", "--file", str(f)]) == 1
+    assert readme.run(f, check=True) == 1
     assert "the build gives" in capsys.readouterr().err
     assert "-->101.6<" in f.read_text(), "--check changes nothing"
-    assert readme.main(["--file", str(f)]) == 0
+    assert readme.run(f) == 0
     assert f.read_text() == TEXT
     f.write_text(TEXT + "\nArea 101.6 um^2.\n")
-    assert readme.main(["--file", str(f)]) == 1
+    assert readme.run(f) == 1
     assert f.read_text() == TEXT + "\nArea 101.6 um^2.\n", "nothing is written while a figure has no source"
     assert "'101.6 um^2': a figure of the build (area)" in capsys.readouterr().err
 
 
 def test_scarp_readme_names_a_missing_file(tmp_path):
     with pytest.raises(readme.ReadmeError, match=r"nokit\.md: no such file; give the README with --file"):
-        readme.main(["--file", str(tmp_path / "nokit.md")])
+        readme.run(tmp_path / "nokit.md")

@@ -352,7 +352,7 @@ def cmd_margin(a) -> int:
 
 def cmd_readme(a) -> int:
     from .views import readme
-    return readme.main((["--check"] if a.check else []) + ["--file", a.file])
+    return readme.run(Path(a.file), a.check)
 
 
 def cmd_doctor(a) -> int:

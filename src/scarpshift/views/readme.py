@@ -28,7 +28,6 @@ Sources (`SOURCES`; CELL a cell folder's name):
 """
 from __future__ import annotations
 
-import argparse
 import functools
 import re
 import sys
@@ -112,9 +111,13 @@ def _runs() -> int:
     return len(runs([s.name for s in cells.discover()], list(lib_corners())))
 
 
-def _gate_tables() -> dict:
-    root = cells.repo_root() / "tests" / "cases" / "gates"
-    return {f.stem: yaml.safe_load(f.read_text()) or {} for f in sorted(root.glob("*.yaml"))}
+#: the gate tables: one per family of gates (tests/test_28_gates.py runs them)
+GATE_TABLES = cells.repo_root() / "tests" / "cases" / "gates"
+
+
+def gate_tables() -> dict[str, dict]:
+    """{family: {gate: its table entry}} from GATE_TABLES."""
+    return {f.stem: yaml.safe_load(f.read_text()) or {} for f in sorted(GATE_TABLES.glob("*.yaml"))}
 
 
 @functools.lru_cache(maxsize=None)
@@ -130,16 +133,18 @@ def _lib(args: list[str]) -> str:
     if len(args) != 5:
         raise ReadmeError("needs CORNER CELL PIN ATTR FMT (e.g. tt scarp_lsbias Z max_transition .1f)")
     corner, cell, pin, attr, fmt = args
-    from ..char.lib.check import _cells, _s
+    from ..char.lib.check import _cells
+    from ..verify.libcheck import LibCheckError, _pin
     c = _cells(_liberty(corner)).get(cell)
     if c is None:
         raise ReadmeError(f"lib/scarp_{corner}.lib has no cell {cell}")
-    for p in c.get_groups("pin"):
-        if _s(p.args[0]) == pin:
-            if p.get(attr) is None:
-                raise ReadmeError(f"lib/scarp_{corner}.lib: {cell} pin {pin} has no {attr}")
-            return format(float(p[attr]), fmt)
-    raise ReadmeError(f"lib/scarp_{corner}.lib: {cell} has no pin {pin}")
+    try:
+        p = _pin(c, pin)
+    except LibCheckError as e:
+        raise ReadmeError(f"lib/scarp_{corner}.lib: {cell} has {e}") from None
+    if p.get(attr) is None:
+        raise ReadmeError(f"lib/scarp_{corner}.lib: {cell} pin {pin} has no {attr}")
+    return format(float(p[attr]), fmt)
 
 
 def _cells_of(line: str) -> list[str]:
@@ -177,8 +182,8 @@ SOURCES = {
     "ncells": lambda a: str(len(_families(a))),
     "devices": lambda a: str(len(_schematic(_one(a, "CELL")).devices)),
     "runs": lambda a: _none(a) or str(_runs()),
-    "gates": lambda a: _none(a) or str(len([g for t in _gate_tables().values() for g in t])),
-    "cases": lambda a: _none(a) or str(sum(len(g["rows"]) for t in _gate_tables().values() for g in t.values())),
+    "gates": lambda a: _none(a) or str(len([g for t in gate_tables().values() for g in t])),
+    "cases": lambda a: _none(a) or str(sum(len(g["rows"]) for t in gate_tables().values() for g in t.values())),
     "lib": _lib,
 }
 
@@ -238,13 +243,14 @@ def _sentences(text: str):
         para = []
 
 
-def problems(text: str, where: str = "README.md", whole: bool = True) -> tuple[str, list[str]]:
-    """The text with every figure from the build, and what is wrong with the text as it stands
-    (``whole``: it is the README, which must give every cell's area)."""
-    out, bad = [], []
+def problems(text: str, where: str = "README.md", whole: bool = True) -> tuple[str, list[str], list[str]]:
+    """(the text with every figure from the build, its figures that differ from the build, what
+    else is wrong with it); ``whole``: it is the README, which must give every cell's area."""
+    out, stale, bad = [], [], []
     lines = text.splitlines(keepends=True)
     code = _fences([ln.rstrip("\n") for ln in lines])
     names = {s.name for s in cells.discover()}
+    patterns = {**UNSOURCED, "size": _size_pattern()}
     for n, (ln, c) in enumerate(zip(lines, code), 1):
         def sub(m):
             try:
@@ -253,14 +259,14 @@ def problems(text: str, where: str = "README.md", whole: bool = True) -> tuple[s
                 bad.append(f"{where}:{n}: <!--fig {m['src']}-->: {str(e).splitlines()[0]}")
                 return m[0]
             if v != m["val"]:
-                bad.append(f"{where}:{n}: {m['src']} says {m['val']!r}, the build gives {v!r}; run `scarp readme`")
+                stale.append(f"{where}:{n}: {m['src']} says {m['val']!r}, the build gives {v!r}; run `scarp readme`")
             return f"<!--fig {m['src']}-->{v}<!--/fig-->"
         new = TAG.sub(sub, ln)
         if len(OPEN.findall(ln)) != 2 * len(TAG.findall(ln)):
             bad.append(f"{where}:{n}: a <!--fig ...--> without its <!--/fig--> on the same line; close it there")
         if not c:
             bare = TAG.sub("§", ln)
-            for kind, pat in {**UNSOURCED, "size": _size_pattern()}.items():
+            for kind, pat in patterns.items():
                 for m in pat.finditer(bare):
                     if not re.search(r"\d", m["n"]):
                         continue
@@ -287,37 +293,24 @@ def problems(text: str, where: str = "README.md", whole: bool = True) -> tuple[s
         for cell in sorted(named - told):
             bad.append(f"{where}:{n}: says how `{cell}` is drawn without its source; "
                        f"name its family as <!--fig family {cell}-->...<!--/fig-->")
-    return "".join(out), bad
+    return "".join(out), stale, bad
 
 
-def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="scarp readme", description=__doc__.splitlines()[0])
-    ap.add_argument("--check", action="store_true", help="change nothing; exit 1 if a figure differs")
-    ap.add_argument("--file", default=str(README))
-    a = ap.parse_args(argv)
-    path = Path(a.file)
+def run(path: Path, check: bool = False) -> int:
+    """`scarp readme [--check] [--file PATH]`: rewrite (or only check) the figures of ``path``;
+    nothing is written while a figure has no source or a source cannot be read."""
     if not path.is_file():
         raise ReadmeError(f"{path}: no such file; give the README with --file")
     text = path.read_text()
-    new, bad = problems(text, path.name)
-    stale = [b for b in bad if "run `scarp readme`" in b]
-    other = [b for b in bad if b not in stale]
-    for b in (bad if a.check else other):
+    new, stale, bad = problems(text, path.name)
+    for b in (stale + bad if check else bad):
         print(b, file=sys.stderr)
-    if other:
+    if bad:
         return 1
-    if a.check:
+    if check:
         print(f"{path.name}: {len(TAG.findall(text))} figures, {len(stale)} differ from the build")
         return 1 if stale else 0
     if new != text:
         path.write_text(new)
     print(f"{path.name}: {len(TAG.findall(new))} figures from the build, {len(stale)} rewritten")
     return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except cells.CellError as e:
-        print(f"scarp readme: error: {str(e).splitlines()[0]}", file=sys.stderr)
-        sys.exit(2)
